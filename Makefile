@@ -1,0 +1,32 @@
+CELLS := track_hold vtc dfe_delay phase_detector deserializer strobe_receiver deskew_delay phase_divider
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlists lane test check plots clean
+
+all: netlists
+
+netlists: $(CELLS:%=build/netlists/%.spice)
+
+build/netlists/%.spice: cells/%.sch cells/nmos_lvt.sym cells/pmos_lvt.sym cells/xschemrc scripts/netlist.py
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) scripts/netlist.py $*
+
+lane/channel.spice: scripts/channel.py
+	$(PYTHON) scripts/channel.py
+
+lane: netlists lane/channel.spice
+	$(PYTHON) bench/run.py lane --corner $(CORNER)
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+
+clean:
+	rm -rf build

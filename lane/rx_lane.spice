@@ -1,0 +1,55 @@
+* maywake receive lane: pads, termination, strobe path and four time-domain slices
+
+.subckt rx_lane dq dqs_p dqs_n vref vtt en gate
++ trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
++ dfe2 dfe1 dfe0 deskew5 deskew4 deskew3 deskew2 deskew1 deskew0
++ data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
++ ck1g vdd vss
+
+* termination and receive pads
+rterm dq vtt {50*rscale}
+cpad dq vss {150f*cscale}
+rterm_p dqs_p vtt {50*rscale}
+cpad_p dqs_p vss {150f*cscale}
+rterm_n dqs_n vtt {50*rscale}
+cpad_n dqs_n vss {150f*cscale}
+
+* strobe path
+xsrx dqs_p dqs_n en gate sclk_p sclk_n vdd vss strobe_receiver
+xdsk sclk_p sclk_n deskew5 deskew4 deskew3 deskew2 deskew1 deskew0 dclk_p dclk_n vdd vss deskew_delay
+xdiv dclk_p dclk_n rst ph3 ph2 ph1 ph0 phb3 phb2 phb1 phb0 ck1g vdd vss phase_divider
+
+* divider reset while the gate is closed
+nrst_n rst gate vss vss nmos_lvt l=20n nfin=2 asej={2*1.08e-15} adej={2*1.08e-15} psej={2*54e-9+80e-9} pdej={2*54e-9+80e-9}
+nrst_p rst gate vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.08e-15} adej={2*1.08e-15} psej={2*54e-9+80e-9} pdej={2*54e-9+80e-9}
+crst rst vss {cwire*cscale}
+
+* slice 0: bits 4n+0, decision of slice 3 selects the dfe loads
+xth0 dq ph0 phb0 held0 vdd vss track_hold
+xvtc0 held0 vref phb0 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 th0 tl0 vdd vss vtc
+xdfe0 th0 tl0 q3 qb3 dfe2 dfe1 dfe0 dh0 dl0 vdd vss dfe_delay
+xpd0 dh0 dl0 q0 qb0 vdd vss phase_detector
+xdes0 q0 phb0 ck1g data12 data8 data4 data0 vdd vss deserializer
+
+* slice 1: bits 4n+1, decision of slice 0 selects the dfe loads
+xth1 dq ph1 phb1 held1 vdd vss track_hold
+xvtc1 held1 vref phb1 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 th1 tl1 vdd vss vtc
+xdfe1 th1 tl1 q0 qb0 dfe2 dfe1 dfe0 dh1 dl1 vdd vss dfe_delay
+xpd1 dh1 dl1 q1 qb1 vdd vss phase_detector
+xdes1 q1 phb1 ck1g data13 data9 data5 data1 vdd vss deserializer
+
+* slice 2: bits 4n+2, decision of slice 1 selects the dfe loads
+xth2 dq ph2 phb2 held2 vdd vss track_hold
+xvtc2 held2 vref phb2 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 th2 tl2 vdd vss vtc
+xdfe2 th2 tl2 q1 qb1 dfe2 dfe1 dfe0 dh2 dl2 vdd vss dfe_delay
+xpd2 dh2 dl2 q2 qb2 vdd vss phase_detector
+xdes2 q2 phb2 ck1g data14 data10 data6 data2 vdd vss deserializer
+
+* slice 3: bits 4n+3, decision of slice 2 selects the dfe loads
+xth3 dq ph3 phb3 held3 vdd vss track_hold
+xvtc3 held3 vref phb3 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 th3 tl3 vdd vss vtc
+xdfe3 th3 tl3 q2 qb2 dfe2 dfe1 dfe0 dh3 dl3 vdd vss dfe_delay
+xpd3 dh3 dl3 q3 qb3 vdd vss phase_detector
+xdes3 q3 phb3 ck1g data15 data11 data7 data3 vdd vss deserializer
+
+.ends rx_lane
