@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import spicerun
 from maywake import UI, prbs, waveform
 
 EDGE = 20e-12
@@ -171,6 +172,8 @@ def spicerun_vdd(folder):
 
 
 PERIOD = 4 * UI
+# the decks ramp vdd from zero over 100 ps; clock edges before the end are not counted
+SUPPLY_RAMP = 120e-12
 CURVE_MV = list(range(-80, 81, 10))
 
 
@@ -216,21 +219,23 @@ def logic_pwl(values):
 
 
 def evaluation_gaps(time, phb, high, low, count, threshold, first_period=1):
-    """t(low) - t(high) of the rising edges in each evaluation (phb high), one per entry."""
+    """t(low) - t(high) of the rising edges in each evaluation (phb high), one per entry;
+    nan where an evaluation lacks one of its two edges."""
     gaps = []
     rising_phb = waveform.crossings(time, phb, threshold, rising=True)
+    rising_phb = rising_phb[rising_phb > SUPPLY_RAMP]
     edges_h = waveform.crossings(time, high, threshold, rising=True)
     edges_l = waveform.crossings(time, low, threshold, rising=True)
+    if len(rising_phb) < first_period + count:
+        raise MeasurementError(f"{len(rising_phb)} clock edges for {count} evaluations")
     for index in range(count):
-        start = rising_phb[first_period + index - 0] if first_period + index < len(rising_phb) else None
-        if start is None:
-            raise MeasurementError(f"evaluation {index}: no clock edge")
+        start = rising_phb[first_period + index]
         stop = start + PERIOD / 2
         in_h = edges_h[(edges_h > start) & (edges_h < stop)]
         in_l = edges_l[(edges_l > start) & (edges_l < stop)]
-        if len(in_h) != 1 or len(in_l) != 1:
+        if len(in_h) > 1 or len(in_l) > 1:
             raise MeasurementError(f"evaluation {index}: {len(in_h)} high and {len(in_l)} low edges")
-        gaps.append(float(in_l[0] - in_h[0]))
+        gaps.append(float(in_l[0] - in_h[0]) if len(in_h) and len(in_l) else float("nan"))
     return np.array(gaps)
 
 
@@ -255,18 +260,27 @@ def slice_figures(schedule, gaps):
     trim_gaps = np.asarray(gaps[len(CURVE_MV):len(CURVE_MV) + 32])
     shift_gaps = np.asarray(gaps[len(CURVE_MV) + 32:len(CURVE_MV) + 48]).reshape(8, 2)
     levels = np.array(CURVE_MV, dtype=float)
-    if len(gaps) != len(schedule) or np.any(np.diff(curve_gaps) <= 0):
-        raise MeasurementError("the transfer curve is not monotonic")
     inner = np.abs(levels) <= 60
+    if len(gaps) != len(schedule) or not np.all(np.isfinite(curve_gaps[inner])):
+        raise MeasurementError("the transfer curve misses edges within +-60 mV")
+    # beyond +-60 mV a slow corner may give no decision within the hold: the curve ends there
+    present = np.isfinite(curve_gaps)
+    levels, curve_gaps = levels[present], curve_gaps[present]
+    inner = np.abs(levels) <= 60
+    if np.any(np.diff(curve_gaps) <= 0):
+        raise MeasurementError("the transfer curve is not monotonic")
+    if not np.all(np.isfinite(shift_gaps)):
+        raise MeasurementError("a DFE code gave no decision")
     gain = np.polyfit(levels[inner], curve_gaps[inner], 1)[0]
 
     # a trim code moves the whole curve: with the code's own gap at 0 mV, its threshold
     # is where the shifted curve crosses zero
     at_zero = float(np.interp(0.0, levels, curve_gaps))
     thresholds = [float(np.interp(at_zero - trim_gap, curve_gaps, levels, left=np.nan, right=np.nan))
-                  for trim_gap in trim_gaps]
+                  if np.isfinite(trim_gap) else float("nan") for trim_gap in trim_gaps]
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
     return {"gain_ps_per_mv": gain * 1e12,
+            "curve_mv": levels.tolist(),
             "curve_ps": (curve_gaps * 1e12).tolist(),
             "threshold_mv": thresholds,
             "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
@@ -393,14 +407,20 @@ def loop_slack(time, columns, threshold, count):
     loaded first nodes of the second slice's dfe_delay (falling) in the same evaluation."""
     start_a = waveform.crossings(time, columns["phba"], threshold, rising=True)
     start_b = waveform.crossings(time, columns["phbb"], threshold, rising=True)
+    start_a = start_a[start_a > SUPPLY_RAMP]
+    pairs = []
+    for edge in start_a:
+        later = start_b[(start_b > edge) & (start_b < edge + PERIOD / 2)]
+        if len(later):
+            pairs.append((edge, later[0]))
     changes = np.sort(np.concatenate([waveform.crossings(time, columns["qa"], threshold, rising=True),
                                       waveform.crossings(time, columns["qa"], threshold, rising=False)]))
     edges = np.sort(np.concatenate([waveform.crossings(time, columns["first_h"], threshold, rising=False),
                                     waveform.crossings(time, columns["first_l"], threshold, rising=False)]))
     slacks = []
-    for index in range(1, min(count, len(start_a), len(start_b))):
-        window_a = changes[(changes > start_a[index]) & (changes < start_a[index] + PERIOD / 2)]
-        window_b = edges[(edges > start_b[index]) & (edges < start_b[index] + PERIOD / 2)]
+    for begin_a, begin_b in pairs[:count]:
+        window_a = changes[(changes > begin_a) & (changes < begin_a + PERIOD / 2)]
+        window_b = edges[(edges > begin_b) & (edges < begin_b + PERIOD / 2)]
         if len(window_a) and len(window_b):
             slacks.append(window_b[0] - window_a[-1])
     if not slacks:
@@ -410,22 +430,42 @@ def loop_slack(time, columns, threshold, count):
 
 def deskew_table(session):
     """Delay of deskew_delay at each of the 64 codes, stepped inside one transient, with the
-    lane's draw on it."""
-    figures, folder = session.deck("deskew_delay.sp", name="deskew",
-                                   placements=[("xdut", "deskew_delay", "xlane.xdsk")])
+    lane's draw on it. A code whose output lost its edges has no delay and is counted."""
+    folder = session.folder / "deskew"
+    try:
+        figures, folder = session.deck("deskew_delay.sp", name="deskew",
+                                       placements=[("xdut", "deskew_delay", "xlane.xdsk")])
+    except spicerun.SimulationError:
+        figures = None
+    text = (folder / "deskew_delay.log").read_text(errors="replace") if folder.exists() else ""
+    return deskew_figures(text, figures)
+
+
+def deskew_figures(text, figures):
+    """Figures from the deskew deck's log; figures is None when the deck reported an error,
+    which is accepted only when every error is a code that lost its edges."""
     table = {}
-    for line in (folder / "deskew_delay.log").read_text().splitlines():
+    missing = set()
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 6 and words[0] == "code" and words[2] == "delay_ps":
             table[int(words[1])] = float(words[3])
-    if sorted(table) != list(range(64)):
-        raise MeasurementError(f"deskew table has {len(table)} of 64 codes")
-    delays = np.array([table[code] for code in range(64)])
+        elif line.startswith("error: missing edge at code"):
+            missing.add(int(words[-1]))
+    other_errors = [line for line in text.splitlines()
+                    if spicerun.FAILURE.search(line) and not line.lstrip().lower().startswith("warning:")
+                    and "missing edge at code" not in line and "out of interval" not in line]
+    if sorted(table) != list(range(64)) or (figures is None and (other_errors or not missing)):
+        raise MeasurementError(f"deskew deck gave {len(table)} of 64 codes"
+                               + (f"; {other_errors[0]}" if other_errors else ""))
+    delays = np.array([np.nan if code in missing else table[code] for code in range(64)])
     steps = np.diff(delays)
-    return {"deskew_range_ps": float(delays[-1] - delays[0]),
-            "deskew_max_step_ps": float(np.max(steps)),
-            "deskew_min_step_ps": float(np.min(steps)),
-            "deskew_duty_err_ps": figures["duty_err_ps"],
+    finite = steps[np.isfinite(steps)]
+    return {"deskew_range_ps": float(np.nanmax(delays) - delays[0]),
+            "deskew_max_step_ps": float(np.max(finite)),
+            "deskew_min_step_ps": float(np.min(finite)),
+            "deskew_missing_codes": len(missing),
+            "deskew_duty_err_ps": figures["duty_err_ps"] if figures else float("nan"),
             "deskew_delays_ps": delays.tolist()}
 
 
@@ -449,11 +489,27 @@ def choose_codes(pulse, slices, deskew, strobe):
     # the least added delay that reaches the centre, one UI later where the range allows no less
     for turns in range(3):
         target = wanted + turns * ui_ps
-        if target <= added[-1] + 0.5 * float(np.max(np.diff(added))):
+        if target <= np.nanmax(added) + 0.5 * float(np.nanmax(np.diff(added))):
             break
-    deskew_code = int(np.argmin(np.abs(added - target)))
+    deskew_code = int(np.nanargmin(np.abs(added - target)))
     return {"trim": trims, "dfe": dfe, "deskew": deskew_code,
             "deskew_miss_ps": float(abs(added[deskew_code] - target)), "dfe_targets_ps": targets}
+
+
+def worst_of_slices(slices):
+    """The worst of the four slices: least DFE range and step, least VTC gain, and the
+    least shift of each DFE code."""
+    shifts = np.array([table["dfe_shift_ps"] for table in slices])
+    worst = {"dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
+             "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1))),
+             "vtc_gain_ps_per_mv": float(np.min([table["gain_ps_per_mv"] for table in slices]))}
+    for code in range(8):
+        worst[f"dfe_shift_ps_{code}"] = float(np.min(shifts[:, code]))
+    for level in (-60, 0, 60):
+        gaps = [np.interp(level, table["curve_mv"], table["curve_ps"]) for table in slices if "curve_mv" in table]
+        if gaps:
+            worst[f"vtc_gap_ps_{'m' if level < 0 else 'p'}{abs(level)}"] = float(np.mean(gaps))
+    return worst
 
 
 def blocks(session):
@@ -466,11 +522,9 @@ def blocks(session):
     loop = dfe_loop(session, codes["trim"], codes["dfe"])
 
     results = dict(pulse)
-    shifts = np.array([table["dfe_shift_ps"] for table in slices])
-    results["dfe_range_ps"] = float(np.min(shifts[:, 7] - shifts[:, 0]))
-    results["dfe_min_step_ps"] = float(np.min(np.diff(shifts, axis=1)))
-    results["vtc_gain_ps_per_mv"] = float(np.min([table["gain_ps_per_mv"] for table in slices]))
-    for key in ("deskew_range_ps", "deskew_max_step_ps", "deskew_min_step_ps", "deskew_duty_err_ps"):
+    results.update(worst_of_slices(slices))
+    for key in ("deskew_range_ps", "deskew_max_step_ps", "deskew_min_step_ps", "deskew_missing_codes",
+                "deskew_duty_err_ps"):
         results[key] = deskew[key]
     for key in ("duty_err_ps", "quad_err_ps", "sample_phase_ps", "strobe_path_uw",
                 "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps"):

@@ -4,7 +4,8 @@ dfe loop: the decision of one slice switching the dfe loads of the next, at the 
 .include stimulus.spice
 .csparam half={vdd/2}
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100p {vdd})
 vref vref 0 0.35
 
 * phases of the two slices, the second one spacing later (stimulus.spice sets spacing)

@@ -4,7 +4,8 @@ pulse responses at the track-and-hold output: victim and both aggressors
 .include lane/channel.spice
 .include stimulus.spice
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100p {vdd})
 vtt vtt 0 0.35
 vref vref 0 0.35
 

@@ -5,6 +5,7 @@ from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST; outside it (make lane)
 locked corner named by --corner is used with the netlists in build/netlists."""
 
 import argparse
+import math
 import concurrent.futures
 import os
 import pathlib
@@ -100,7 +101,7 @@ def main():
         return 1
 
     for name, value in results.items():
-        if isinstance(value, (int, float)):
+        if isinstance(value, (int, float)) and math.isfinite(value):
             print(f"{name} = {value:.6g}")
     print(f"wall_time_s = {time.monotonic() - start:.0f}")
     return 0

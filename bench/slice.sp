@@ -4,7 +4,8 @@ one slice of the lane: track-and-hold, vtc, dfe_delay, phase detector and deseri
 .include stimulus.spice
 .csparam half={vdd/2}
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100p {vdd})
 vref vref 0 0.35
 
 * 4 GHz phase and its complement through equal inverter drivers

@@ -5,7 +5,8 @@ strobe path: channel, strobe receiver, deskew delay and phase divider with the p
 .include stimulus.spice
 .csparam supply={vdd}
 
-vdd vdd 0 {vdd}
+* supply ramped from zero, so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100p {vdd})
 vtt vtt 0 0.35
 
 * strobe through 50 ohm, its channel, and the receive pads as in rx_lane

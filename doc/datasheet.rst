@@ -109,3 +109,24 @@ Blocks
    * - phase_divider
      - two-latch Johnson counter on clk_p and clk_n, a two-flop reset release on falling
        clk_p, divide-by-four to ck1g, and the phase buffers
+
+Training logic and link model
+-----------------------------
+
+Neither is built yet. They must keep these rules, each of which answers a case of the
+design review:
+
+* The sequencer, the registers, en and gate run on a free-running 500 MHz clk, never on a
+  clock derived from ck1g.
+* Each DQ's 16 bits cross from its own ck1g into clk through an eight-entry FIFO with
+  synchronised Gray pointers, held in reset while the gate is closed, and the eight DQs
+  are read together once each holds a full word. The logic bench sweeps the strobe
+  latency and the ck1g phase over one clk period.
+* Every gate opening, a fast wake included, happens during a static strobe preamble, and
+  the number of strobe cycles before the first bit is fixed. The logic bench sweeps the
+  gate edge over one strobe period with SLIP retained.
+* The deskew code changes only while the gate is closed, and the gate stays closed for
+  2 ns after each write.
+* Every DFE code is 0 during the offset search and is written after it.
+* The model cancels h1 only for a decision that reaches the next slice's loads in time,
+  with the loop delay measured at the same corner.

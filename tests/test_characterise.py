@@ -95,8 +95,24 @@ def test_evaluation_gaps_known_edges():
         low += ((time > start + lead_l) & (time < start + period / 2)) * 0.7
     gaps = characterise.evaluation_gaps(time, phb, high, low, 3, 0.35)
     assert gaps * 1e12 == pytest.approx([5.0, -8.0, 0.5], abs=0.15)
+    missing = characterise.evaluation_gaps(time, phb, high, np.zeros_like(time), 3, 0.35)
+    assert np.all(np.isnan(missing))
     with pytest.raises(characterise.MeasurementError):
-        characterise.evaluation_gaps(time, phb, high, np.zeros_like(time), 3, 0.35)
+        characterise.evaluation_gaps(time, phb, high, low, 5, 0.35)
+
+
+def test_trim_code_without_decision_has_no_threshold():
+    gaps = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
+    gaps[len(characterise.CURVE_MV)] = float("nan")
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    assert np.isnan(figures["threshold_mv"][0])
+    assert figures["threshold_mv"][16] == pytest.approx(0.0, abs=1e-6)
+    gaps[0] = float("nan")
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    assert figures["curve_mv"][0] == -70
+    gaps[characterise.CURVE_MV.index(-60)] = float("nan")
+    with pytest.raises(characterise.MeasurementError):
+        characterise.slice_figures(characterise.slice_schedule(), gaps)
 
 
 def square(time, period, delay, high=0.7):
@@ -185,3 +201,59 @@ def test_following_delay_pairs_each_start_with_the_next_end():
     assert characterise.following_delay(ends[:1], starts, 125e-12) == pytest.approx(85e-12)
     with pytest.raises(characterise.MeasurementError):
         characterise.following_delay(starts, np.array([]), 125e-12)
+
+
+def deskew_log(delays, missing=()):
+    lines = []
+    for code, delay in enumerate(delays):
+        if code in missing:
+            lines.append(f"error: missing edge at code {code}")
+        lines.append(f"code {code} delay_ps {delay} high_ps 62.5")
+    return "\n".join(lines) + "\n"
+
+
+def test_deskew_figures_known_steps():
+    delays = [100.0 + 2.0 * code for code in range(64)]
+    delays[40] += 1.5
+    figures = characterise.deskew_figures(deskew_log(delays), {"duty_err_ps": 0.5})
+    assert figures["deskew_range_ps"] == pytest.approx(126.0)
+    assert figures["deskew_max_step_ps"] == pytest.approx(3.5)
+    assert figures["deskew_min_step_ps"] == pytest.approx(0.5)
+    assert figures["deskew_missing_codes"] == 0
+
+
+def test_deskew_missing_codes_are_counted_not_hidden():
+    delays = [100.0 + 2.0 * code for code in range(64)]
+    delays[50] = 90.0
+    figures = characterise.deskew_figures(deskew_log(delays, missing={62, 63}), None)
+    assert figures["deskew_missing_codes"] == 2
+    assert figures["deskew_min_step_ps"] < 0
+
+
+def test_deskew_garbled_log_fails():
+    with pytest.raises(characterise.MeasurementError):
+        characterise.deskew_figures("code 0 delay_ps 100 high_ps 62\n", {"duty_err_ps": 0.5})
+    delays = [100.0 + 2.0 * code for code in range(64)]
+    with pytest.raises(characterise.MeasurementError):
+        characterise.deskew_figures(deskew_log(delays) + "Error: something else\n", None)
+
+
+def test_worst_of_slices_in_either_order():
+    strong = {"dfe_shift_ps": [0.0, 1.5, 3.0, 4.5, 6.0, 7.5, 9.0, 10.5], "gain_ps_per_mv": 0.45}
+    weak = {"dfe_shift_ps": [0.1, 1.0, 1.8, 3.0, 4.0, 5.0, 6.0, 6.6], "gain_ps_per_mv": 0.30}
+    for order in ([strong, weak], [weak, strong]):
+        worst = characterise.worst_of_slices(order)
+        assert worst["dfe_range_ps"] == pytest.approx(6.5)
+        assert worst["dfe_min_step_ps"] == pytest.approx(0.6)
+        assert worst["vtc_gain_ps_per_mv"] == pytest.approx(0.30)
+        assert worst["dfe_shift_ps_7"] == pytest.approx(6.6)
+
+
+def test_phase_timing_worst_spacing_in_either_order():
+    time = np.arange(0.0, 4e-9, 0.1e-12)
+    period = characterise.PERIOD
+    for late_1, late_3 in ((3e-12, -5e-12), (-5e-12, 3e-12)):
+        delays = [10e-12, 10e-12 + UI + late_1, 10e-12 + 2 * UI, 10e-12 + 3 * UI + late_3]
+        columns = {f"ph{k}": square(time, period, delays[k]) for k in range(4)}
+        result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
+        assert result["quad_err_ps"] == pytest.approx(5.0, abs=0.2)

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -42,13 +44,16 @@ def test_crossings_known_edges():
     assert falling == pytest.approx([75e-12], abs=1e-15)
 
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
 def test_wrdata_missing_and_garbled(tmp_path):
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(tmp_path / "none.txt", ["a"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1 0 2\n1e-12 nonsense 1e-12 3\n")
     with pytest.raises(waveform.WaveformError):
-        waveform.read_wrdata(garbled, ["a", "b"])
+        waveform.read_wrdata(CASES / "wrdata_garbled.txt", ["a", "b"])
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_wrdata(CASES / "wrdata_nan.txt", ["a", "b"])
     short = tmp_path / "short.txt"
     short.write_text("0 1\n1e-12 2\n")
     with pytest.raises(waveform.WaveformError):

@@ -1,0 +1,63 @@
+# Maywake
+
+Maywake is the read-path receiver IP of an LPDDR-style DRAM interface on ASAP7 LVT
+FinFETs. One lane receives a single-ended DQ at 16 Gb/s beside a forwarded 8 GHz strobe on
+a V_TT-terminated line with relaxed impedance matching, and delivers 16 bits on its own
+1 GHz clock. The receiver is quarter-rate and works in the time domain: a track-and-hold
+ahead of each voltage-to-time converter (VTC) holds the bit, the VTC turns it into the gap
+between two edges, a 1-tap DFE acts on that gap, and a phase detector with an SR latch
+restores NRZ. The technique is that of "A time-domain receiver for V_TT-terminated
+signalling with relaxed impedance matching" (Sections II.1 and II.3).
+
+```
+ dq pad ── 50 ohm to vtt ──┬────────────── slice k = 0..3 (bits 4n+k) ───────────────────────────┐
+                           └ track_hold ─► vtc (trim k) ─► dfe_delay ─► phase_detector ─┬► deserializer ─► data[4j+k]
+                              ph[k]/phb[k]   phb[k]       ▲ prev = q of slice k-1       │    phb[k], ck1g
+                                                          └─────────────────────────────┘ (to slice k+1)
+ dqs pads ─► strobe_receiver (en, gate) ─► deskew_delay (6 bit) ─► phase_divider ─► ph0..3, phb0..3, ck1g
+```
+
+The cells, their ports and the clocking are described in doc/datasheet.rst. The design
+review of the plan, with each case and the run that covers it, is in
+doc/design_review.rst, and the failures met while closing the lane are in
+doc/design_notes.rst.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+`make lane` builds the cell netlists and runs the whole lane at the typical corner
+(CORNER=ss_hot and so on for another locked corner). It characterises the blocks, chooses
+the codes, carries the PRBS7 burst through the channel and prints the errors, the bits
+compared and the energy per bit.
+
+`make check` runs the tests and then `signoff run` on each configuration in signoff/.
+
+`signoff` is a tool this project needs: it judges the benches against the locked limits of
+the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one
+list of unmet figures and of parts not built yet.
+
+## How the codes are chosen
+
+The lane's trim, DFE and deskew codes must come from the training logic running on the
+link model. Neither is built yet, so the command script (bench/run.py) chooses them from
+its own block measurements at the same corner: for each converter, the trim code whose
+threshold (measured with the lane's mismatch draw) is nearest zero; the DFE code whose
+shift is nearest h1 at the sampling phase times each converter's gain; and the deskew code
+that puts the falling edges of the phases on the centre of the pulse at the
+track-and-hold. This stands open in signoff/pending as lane-codes-from-logic.
+
+## Mismatch
+
+ASAP7 has no mismatch models. Every transistor of the lane gets a delvtrand of 15 mV sigma,
+drawn from the named seed maywake-lane-draw-1 by its instance path (bench/mismatch.py), so
+that the block decks and the lane deck carry the same draw.
+
+## Packages
+
+CI installs numpy 2.4.6, scipy 1.17.1, scikit-rf 2.3.0, matplotlib 3.11.2 and pytest 9.2.0
+from PyPI. ngspice 45, xschem 3.4.7, the ASAP7 kit under $PDK_ROOT and signoff come with
+the machine.
