@@ -1,5 +1,8 @@
 """Measurements of the blocks and of the lane, as figures for signoff."""
 
+import re
+import sys
+
 import numpy as np
 
 import spicerun
@@ -149,7 +152,9 @@ PIPELINE = 2.5e-9
 
 
 def lane(session, blocks_results):
-    codes = blocks_results["codes"]
+    codes = blocks_results.get("codes")
+    if codes is None:
+        raise MeasurementError("the block measurements gave no codes, so the lane was not run")
     stimulus, _, data_start = lane_stimulus(codes)
     figures, folder = session.deck("lane.sp", files={"stimulus.spice": stimulus},
                                    placements=[("xlane", "rx_lane", "xlane")])
@@ -260,10 +265,11 @@ def slice_figures(schedule, gaps):
     trim_gaps = np.asarray(gaps[len(CURVE_MV):len(CURVE_MV) + 32])
     shift_gaps = np.asarray(gaps[len(CURVE_MV) + 32:len(CURVE_MV) + 48]).reshape(8, 2)
     levels = np.array(CURVE_MV, dtype=float)
-    inner = np.abs(levels) <= 60
-    if len(gaps) != len(schedule) or not np.all(np.isfinite(curve_gaps[inner])):
-        raise MeasurementError("the transfer curve misses edges within +-60 mV")
-    # beyond +-60 mV a slow corner may give no decision within the hold: the curve ends there
+    central = np.abs(levels) <= 30
+    if len(gaps) != len(schedule) or not np.all(np.isfinite(curve_gaps[central])):
+        raise MeasurementError("the transfer curve misses edges within +-30 mV")
+    # a level with no decision within the hold is counted; the curve is what remains
+    undecided = int(np.count_nonzero(~np.isfinite(curve_gaps) & (np.abs(levels) <= 60)))
     present = np.isfinite(curve_gaps)
     levels, curve_gaps = levels[present], curve_gaps[present]
     inner = np.abs(levels) <= 60
@@ -280,6 +286,7 @@ def slice_figures(schedule, gaps):
                   if np.isfinite(trim_gap) else float("nan") for trim_gap in trim_gaps]
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
     return {"gain_ps_per_mv": gain * 1e12,
+            "undecided_levels": undecided,
             "curve_mv": levels.tolist(),
             "curve_ps": (curve_gaps * 1e12).tolist(),
             "threshold_mv": thresholds,
@@ -452,9 +459,11 @@ def deskew_figures(text, figures):
             table[int(words[1])] = float(words[3])
         elif line.startswith("error: missing edge at code"):
             missing.add(int(words[-1]))
+    # a lost edge also fails the deck's measures of that code
     other_errors = [line for line in text.splitlines()
                     if spicerun.FAILURE.search(line) and not line.lstrip().lower().startswith("warning:")
-                    and "missing edge at code" not in line and "out of interval" not in line]
+                    and "missing edge at code" not in line and "out of interval" not in line
+                    and not re.match(r"\s*meas tran \w+ when .* failed!", line)]
     if sorted(table) != list(range(64)) or (figures is None and (other_errors or not missing)):
         raise MeasurementError(f"deskew deck gave {len(table)} of 64 codes"
                                + (f"; {other_errors[0]}" if other_errors else ""))
@@ -500,7 +509,8 @@ def worst_of_slices(slices):
     """The worst of the four slices: least DFE range and step, least VTC gain, and the
     least shift of each DFE code."""
     shifts = np.array([table["dfe_shift_ps"] for table in slices])
-    worst = {"dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
+    worst = {"vtc_undecided_levels": int(sum(table.get("undecided_levels", 0) for table in slices)),
+             "dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
              "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1))),
              "vtc_gain_ps_per_mv": float(np.min([table["gain_ps_per_mv"] for table in slices]))}
     for code in range(8):
@@ -512,26 +522,47 @@ def worst_of_slices(slices):
     return worst
 
 
-def blocks(session):
-    jobs = [(pulse_response, (session,))]
-    jobs += [(slice_tables, (session, index)) for index in range(4)]
-    jobs += [(deskew_table, (session,)), (strobe_path, (session, 0))]
+def measured(function, *args):
+    """The function's figures, or None with the reason on stderr when the circuit gave
+    nothing to measure; a failed simulation still raises."""
+    try:
+        return function(*args)
+    except MeasurementError as error:
+        print(f"{function.__name__}: not measured: {error}", file=sys.stderr)
+        return None
+
+
+def blocks(session, loop=True):
+    """Every block figure that the corner's circuits give. A part that gives nothing to
+    measure leaves its figures out, so that their rows fail as not measured."""
+    jobs = [(measured, (pulse_response, session))]
+    jobs += [(measured, (slice_tables, session, index)) for index in range(4)]
+    jobs += [(measured, (deskew_table, session)), (measured, (strobe_path, session, 0))]
     outcome = session.parallel(jobs)
     pulse, slices, deskew, strobe = outcome[0], outcome[1:5], outcome[5], outcome[6]
-    codes = choose_codes(pulse, slices, deskew, strobe)
-    loop = dfe_loop(session, codes["trim"], codes["dfe"])
 
-    results = dict(pulse)
-    results.update(worst_of_slices(slices))
-    for key in ("deskew_range_ps", "deskew_max_step_ps", "deskew_min_step_ps", "deskew_missing_codes",
-                "deskew_duty_err_ps"):
-        results[key] = deskew[key]
-    for key in ("duty_err_ps", "quad_err_ps", "sample_phase_ps", "strobe_path_uw",
-                "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps"):
-        results[key] = strobe[key]
-    results["strobe_delay_ps"] = (strobe["receiver_delay_ps"] + deskew["deskew_delays_ps"][0]
-                                  + strobe["divider_delay_ps"])
-    results.update(loop)
+    results = dict(pulse or {})
+    if all(slices):
+        results.update(worst_of_slices(slices))
+    if deskew:
+        for key in ("deskew_range_ps", "deskew_max_step_ps", "deskew_min_step_ps", "deskew_missing_codes",
+                    "deskew_duty_err_ps"):
+            results[key] = deskew[key]
+    if strobe:
+        for key in ("duty_err_ps", "quad_err_ps", "sample_phase_ps", "strobe_path_uw",
+                    "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps"):
+            results[key] = strobe[key]
+    if strobe and deskew:
+        results["strobe_delay_ps"] = (strobe["receiver_delay_ps"] + deskew["deskew_delays_ps"][0]
+                                      + strobe["divider_delay_ps"])
+    if not (pulse and all(slices) and deskew and strobe):
+        return results
+
+    codes = measured(choose_codes, pulse, slices, deskew, strobe)
+    if codes is None:
+        return results
+    if loop:
+        results.update(measured(dfe_loop, session, codes["trim"], codes["dfe"]) or {})
     for index, table in enumerate(slices):
         results[f"trim_{index}"] = codes["trim"][index]
         results[f"offset_mv_{index}"] = table["threshold_mv"][codes["trim"][index]]

@@ -93,7 +93,8 @@ def main():
     start = time.monotonic()
     try:
         session = session_from_environment(args.corner, args.workers)
-        results = characterise.blocks(session)
+        # the lane needs the codes, not the loop slack, which the blocks bench prints
+        results = characterise.blocks(session, loop=args.bench == "blocks")
         if args.bench == "lane":
             results.update(characterise.lane(session, results))
     except (spicerun.SimulationError, characterise.MeasurementError) as error:

@@ -111,6 +111,9 @@ def test_trim_code_without_decision_has_no_threshold():
     figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
     assert figures["curve_mv"][0] == -70
     gaps[characterise.CURVE_MV.index(-60)] = float("nan")
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    assert figures["undecided_levels"] == 1
+    gaps[characterise.CURVE_MV.index(-30)] = float("nan")
     with pytest.raises(characterise.MeasurementError):
         characterise.slice_figures(characterise.slice_schedule(), gaps)
 
@@ -225,7 +228,9 @@ def test_deskew_figures_known_steps():
 def test_deskew_missing_codes_are_counted_not_hidden():
     delays = [100.0 + 2.0 * code for code in range(64)]
     delays[50] = 90.0
-    figures = characterise.deskew_figures(deskew_log(delays, missing={62, 63}), None)
+    log = deskew_log(delays, missing={62, 63})
+    log += " meas tran tout when v(out_p)=3.325000e-01 rise=1 td=4.712500e-08 failed!\n"
+    figures = characterise.deskew_figures(log, None)
     assert figures["deskew_missing_codes"] == 2
     assert figures["deskew_min_step_ps"] < 0
 
@@ -257,3 +262,15 @@ def test_phase_timing_worst_spacing_in_either_order():
         columns = {f"ph{k}": square(time, period, delays[k]) for k in range(4)}
         result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
         assert result["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
+
+
+def test_measured_keeps_simulation_failures():
+    def nothing_to_measure():
+        raise characterise.MeasurementError("no edges")
+
+    def simulator_failed():
+        raise characterise.spicerun.SimulationError("ngspice failed")
+
+    assert characterise.measured(nothing_to_measure) is None
+    with pytest.raises(characterise.spicerun.SimulationError):
+        characterise.measured(simulator_failed)
