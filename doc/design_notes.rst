@@ -183,3 +183,34 @@ Time step
    A 0.25 ps step cost about 210 s of CPU a nanosecond of lane. With the cells frozen,
    1 ps and 0.5 ps gave the same thresholds within 0.05 mV and the same DFE shifts within
    0.01 ps, and 2 ps moved them by 0.5 mV, so the decks use 1 ps.
+
+Open at the slow corners
+------------------------
+
+These were met in the first runs of the block benches at every corner, with the lane's
+draw, and are listed in signoff/pending.
+
+Converters at ss_cold
+   With the track-and-hold ahead and the lane's draw, the converters give no decision
+   within the 125 ps hold for inputs beyond about 30 mV, so no threshold table and no
+   code can be measured there. The P-type path is the slow one.
+
+DFE shift at ss_hot
+   Through the whole slice the DFE shift reaches only 3.4 ps at code 7 and falls between
+   some codes, although dfe_delay alone gives 12.7 ps at ss_hot. The late VTC edges reach
+   the loaded node while it is still being switched.
+
+Strobe path at ss_hot
+   The divider's reset release waits one more cycle and one phase has a short high time,
+   which gives 154 ps of quadrature error through the whole strobe path. The deskew line
+   at ss_hot, with the lane's draw, loses its pulses above code 47, where its range
+   already exceeds 130 ps.
+
+Slice thresholds with mismatch
+   With 15 mV per device the thresholds of the four slices at code 16 lie at -34.9,
+   -15.6, +1.3 and -14.9 mV at tt, and their gains at 0.27, 0.33, 0.57 and 0.39 ps/mV,
+   against the review's gain target of 0.4 ps/mV. The trim brings every threshold within
+   4.2 mV, but its steps are coarse at the ends of the code range, and code 0 puts every
+   threshold beyond the +80 mV that the curve spans. The systematic part of the offset (the track-and-hold pedestal
+   and the converter's own imbalance) is negative, which uses up most of one side of the
+   trim range.

@@ -76,9 +76,11 @@ and the test or run that covers it. A row marked pending has no covering test ye
        bring adjacent phases 4 ps closer, so a late decision adds h1 instead of cancelling it.
      - errors at ss
      - The loop slack is measured at every corner against the shortest phase spacing
-       (one UI less the allowed 4 ps of clock error and 3 sigma of jitter); the model's
-       decision-in-time rule is pending with the model.
-     - row dfe_loop_slack; model part pending
+       (one UI less the allowed 4 ps of clock error and 3 sigma of jitter), from the
+       decision to the falling edge on the loaded first node. The model's decision-in-time
+       rule waits for the model.
+     - row dfe_loop_slack (pending at ss_cold, where it is not measured); model part
+       pending
    * - C2
      - A gate opened on a toggling strobe moves the divider's start by one strobe cycle, so
        the word boundary shifts against a retained SLIP.
@@ -92,7 +94,8 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - sampling 6 ps off centre
      - The deskew range is designed to about 100 ps at ff (one UI plus the widest passing
        window), step limit kept.
-     - row deskew_whole_window
+     - row deskew_whole_window; the step limit is still missed at ff_hot and ss_hot
+       (row deskew_step pending)
    * - C4
      - A four-entry FIFO from ck1g to clk is overwritten before a synchronised pointer
        allows the read.

@@ -24,7 +24,35 @@ doc/design_notes.rst.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of `.ci/run` on commit 751e7f5 (2026-12-20), all from the
+transistor schematics with the estimated wire loads and the lane's fixed mismatch draw,
+except where a row says otherwise. A burst of 272 bits proves no low error rate.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared | 0 in 272 | 1 in 272 | not run (no codes) | 0 in 272 | 0 in 272 | 0, at least 256 bits |
+| Energy per bit, data and strobe path (pJ) | 0.076 | 0.064 | not run | 0.092 | 0.097 | 0.6 at tt |
+| Residual offset after trim, worst converter (mV) | 4.1 | 1.4 | not measured | 2.5 | 2.5 | 12 at ss (offset bench pending) |
+| DFE range through the slice, worst of four (ps) | 9.38 | 3.43 | not measured | 8.79 | 8.46 | at least 6 |
+| DFE smallest step (ps) | 0.50 | -1.69 | not measured | 0.57 | 0.62 | at least 0 |
+| Deskew range (ps) | 137.5 | 177.1 | 143.2 | 105.6 | 131.1 | at least 62.5 (100 for a whole window) |
+| Deskew largest step (ps) | 3.70 | 17.18 | 3.04 | 3.63 | 4.27 | at most 4 |
+| Deskew smallest step (ps) | 1.26 | -13.79 | -1.51 | 1.12 | 1.43 | at least 0 |
+| DFE loop slack at the shortest phase spacing (ps) | 10.6 | 28.0 | not measured | 12.6 | 9.2 | at least 0 |
+| Main cursor h0 and h1 at the track-and-hold (mV) | 43.1, 13.5 | 46.5, 14.8 | 46.5, 14.8 | 38.5, 11.8 | 38.4, 11.9 | |
+| Timing margin, statistical eye (model) | pending | pending | pending | pending | pending | at least 0.15 UI |
+| Training and fast wake (model) | pending | pending | pending | pending | pending | 4 us, 100 ns |
+
+The codes that the lane used at tt were trims 10, 12, 18 and 12, DFE code 4 and deskew
+code 19. The energy is that of vdd alone over the burst, with the termination and V_TT
+left out. In that run each blocks bench took 644 to 1170 s and each lane bench 2222 to
+2455 s of wall time on 8 cores shared by the ten runs, and the whole of `make check`
+took 2466 s. signoff's verdict was SIGNOFF OPEN: prbs_typical, energy, deskew_range and
+deskew_whole_window are met, and every other row is on signoff/pending with its reason.
+
+Plots: doc/channel_loss.png (channel model), doc/pulse_response.png and
+doc/vtc_transfer.png (schematic, tt, made by scripts/plots.py from that run's blocks
+folder).
 
 ## Commands
 
