@@ -382,9 +382,10 @@ LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20,
 
 
 def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
-    """Slack of the DFE loop: from the first slice's decision to the second slice's VTC edges
-    at its dfe_delay, at the shortest phase spacing, over large and small bits of either sign.
-    Also counts the second slice's decisions that the loads came too late to correct."""
+    """Slack of the DFE loop: from the first slice's decision to the edges on the loaded
+    first nodes of the second slice's dfe_delay, at the shortest phase spacing, over large and
+    small bits of either sign; dfe_loop_cases counts the evaluations in which the first
+    slice's decision changed."""
     first, second = slices
     schedule = [(0, 0)] + LOOP_PATTERN
     levels_a = [0.35 + a * 1e-3 for a, _ in schedule]

@@ -179,6 +179,25 @@ Operating point of the whole lane
    lane deck ramps vdd (and the code levels) from zero over 100 ps, so that the
    operating point is the unpowered one and the lane powers up in the transient.
 
+Receiver state before the preamble
+   With both strobe legs released at exactly V_TT the receiver's output is undefined
+   until the static preamble. The released legs now rest 10 mV each side of V_TT at the
+   driver, which leaves the receiver low and adds only a small slow offset to the channel.
+
+Loop slack paired across the supply ramp
+   The first loop-slack figure at ff_cold was -240 ps. A clock driver whose source starts
+   high gave an extra rising edge during the supply ramp, so the two slices' evaluations
+   were paired by index one period apart. Clock edges before the end of the ramp are now
+   ignored, and each evaluation of the second slice is paired by time with the first
+   slice's.
+
+Converters that give no decision
+   At ss_hot and ss_cold some trim codes and input levels leave one converter edge outside
+   the hold, and the slice measurement stopped there. Such an evaluation now has no gap:
+   a trim code without a decision has no threshold, undecided levels within 60 mV are
+   counted in the row vtc_decides, and the bench gives up only when the curve within
+   30 mV is incomplete.
+
 Time step
    A 0.25 ps step cost about 210 s of CPU a nanosecond of lane. With the cells frozen,
    1 ps and 0.5 ps gave the same thresholds within 0.05 mV and the same DFE shifts within
@@ -197,8 +216,9 @@ Converters at ss_cold
 
 DFE shift at ss_hot
    Through the whole slice the DFE shift reaches only 3.4 ps at code 7 and falls between
-   some codes, although dfe_delay alone gives 12.7 ps at ss_hot. The late VTC edges reach
-   the loaded node while it is still being switched.
+   some codes, although dfe_delay alone gives 12.7 ps at ss_hot. The cause is not found
+   yet. The slow VTC edges at ss_hot, which change the first node's slew, are the first
+   suspect; no run has isolated it.
 
 Strobe path at ss_hot
    The divider's reset release waits one more cycle and one phase has a short high time,

@@ -19,6 +19,16 @@ import characterise  # noqa: E402
 from maywake import UI, waveform  # noqa: E402
 
 
+def finish(figure, axis, xlabel, ylabel, title, out):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def pulse_plot(folder, label, out):
     time, columns = waveform.read_wrdata(folder / "pulse" / "pulse.txt", ["held", "far_v"])
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
@@ -26,31 +36,23 @@ def pulse_plot(folder, label, out):
         window = (time > start - 0.1e-9) & (time < start + 1.4e-9)
         base = np.interp(start - 0.05e-9, time, columns["held"])
         axis.plot((time[window] - start) * 1e12, (columns["held"][window] - base) * 1e3, colour, label=line)
-    axis.set_xlabel("time after the bit leaves the driver (ps)")
-    axis.set_ylabel("track-and-hold output (mV)")
-    axis.set_title(f"single-bit pulse responses, schematic, {label}", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "time after the bit leaves the driver (ps)", "track-and-hold output (mV)",
+           f"single-bit pulse responses, schematic, {label}", out)
 
 
 def vtc_plot(folder, label, out):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     schedule = characterise.slice_schedule()
+    half = characterise.spicerun_vdd(folder / "slice0") / 2
     for index in range(4):
         time, columns = waveform.read_wrdata(folder / f"slice{index}" / "slice.txt", ["phb", "dh", "dl", "q"])
-        gaps = characterise.evaluation_gaps(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), 0.35)
+        gaps = characterise.evaluation_gaps(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), half)
         table = characterise.slice_figures(schedule, gaps)
         axis.plot(table["curve_mv"], table["curve_ps"], marker="o", markersize=3,
                   label=f"slice {index}, {table['gain_ps_per_mv']:.2f} ps/mV")
-    axis.set_xlabel("input above VREF at the pad (mV), trim code 16")
-    axis.set_ylabel("gap t(out_l) - t(out_h) at the DFE output (ps)")
-    axis.set_title(f"converter transfer with the lane's draw, schematic, {label}", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "input above VREF at the pad (mV), trim code 16",
+           "gap t(out_l) - t(out_h) at the DFE output (ps)",
+           f"converter transfer with the lane's draw, schematic, {label}", out)
 
 
 def main():

@@ -78,6 +78,14 @@ shift is nearest h1 at the sampling phase times each converter's gain; and the d
 that puts the falling edges of the phases on the centre of the pulse at the
 track-and-hold. This stands open in signoff/pending as lane-codes-from-logic.
 
+## Bench stimulus
+
+The dq and strobe drivers are released (the line at V_TT) until the burst, as on an idle
+terminated bus. The released strobe legs rest 10 mV each side of V_TT, so that the
+receiver's output is defined. The strobe is then driven static (p low) for 0.5 ns, in which
+the gate opens, and toggles for eight cycles before the first bit. vdd ramps from zero
+over 100 ps at the start of every deck.
+
 ## Mismatch
 
 ASAP7 has no mismatch models. Every transistor of the lane gets a delvtrand of 15 mV sigma,
