@@ -7,6 +7,12 @@ CORNER ?= tt
 
 all: netlists
 
+# python packages, one pinned list for make and CI
+build/packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 netlists: $(CELLS:%=build/netlists/%.spice)
 
 build/netlists/%.spice: cells/%.sch cells/nmos_lvt.sym cells/pmos_lvt.sym cells/xschemrc scripts/netlist.py
@@ -16,10 +22,10 @@ build/netlists/%.spice: cells/%.sch cells/nmos_lvt.sym cells/pmos_lvt.sym cells/
 lane/channel.spice: scripts/channel.py
 	$(PYTHON) scripts/channel.py
 
-lane: netlists lane/channel.spice
+lane: build/packages.stamp netlists lane/channel.spice
 	$(PYTHON) bench/run.py lane --corner $(CORNER)
 
-test: netlists
+test: build/packages.stamp netlists
 	$(PYTHON) -m pytest -q tests
 
 check: test

@@ -16,93 +16,51 @@ class MeasurementError(RuntimeError):
     pass
 
 
+PULSE_STARTS = {"v": 1e-9, "a1": 3.5e-9, "a2": 6e-9}
+PULSE_STOP = 8.5e-9
+PULSE_STEP = 0.25e-12
+PULSE_BEFORE = 50e-12
+PULSE_AFTER = 2.4e-9
+PULSE_COLUMNS = {"v": "victim_mv", "a1": "aggressor1_mv", "a2": "aggressor2_mv"}
+
+# Largest internal step of the slice and loop decks, which time edges of the same converters
+# against each other and hold within 0.25 ps at 2 ps. The decks through the channel and the
+# clock path keep tran 1p, because at 3 ps their sampling phases moved by 2.5 ps.
+MAX_STEP = {"slice": 2e-12, "dfe_loop": 2e-12}
+
+
 def pulse_response(session):
-    """Cursors at the track-and-hold output for one victim bit and one bit on each aggressor."""
-    starts = {"v": 1e-9, "a1": 3.5e-9, "a2": 6e-9}
-    stop = 8.5e-9
+    """Held node of the track-and-hold for one bit on the victim and on each aggressor."""
     sources = []
-    for line, start in starts.items():
+    for line, start in PULSE_STARTS.items():
         points = prbs.pwl([1, 0], UI, EDGE, 0.0, SWING, start=start)
         sources.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
-    stimulus = "\n".join(sources) + f"\n.csparam tstop={stop:.6e}\n"
+    stimulus = "\n".join(sources) + f"\n.csparam tstop={PULSE_STOP:.6e}\n"
     _, folder = session.deck("pulse.sp", files={"stimulus.spice": stimulus},
                              placements=[("xth", "track_hold", "xlane.xth0"),
                                          ("xvtc", "vtc", "xlane.xvtc0")])
     time, columns = waveform.read_wrdata(folder / "pulse.txt", ["held", "far_v"])
-    return cursors(time, columns["held"], starts, window=2.5e-9)
+    return pulse_table(time, columns["held"], PULSE_STARTS)
 
 
-def cursors(time, held, starts, window):
-    """Victim cursors around the pulse centre, and each aggressor's crosstalk at that phase."""
-    def segment(start):
-        base = np.interp(start - 0.05e-9, time, held)
-        grid = start - 0.05e-9 + np.arange(0.0, window - 0.1e-9, 0.25e-12)
-        return grid - start, np.interp(grid, time, held) - base
-
-    offset, victim = segment(starts["v"])
-    peak = int(np.argmax(victim))
-    if victim[peak] <= 0.01:
-        raise MeasurementError(f"victim pulse of {victim[peak] * 1e3:.1f} mV: nothing came through")
-    half = victim[peak] / 2
-    above = np.nonzero(victim >= half)[0]
-    centre = 0.5 * (offset[above[0]] + offset[above[-1]])
-
-    # cursors of a +-1 symbol: half the response to one bit of the full swing
-    def at(time_offset):
-        return 0.5 * float(np.interp(time_offset, offset, victim))
-
-    result = {"pulse_centre_ps": centre * 1e12,
-              "h0_mv": at(centre) * 1e3,
-              "h1_mv": at(centre + UI) * 1e3,
-              "h2_mv": at(centre + 2 * UI) * 1e3,
-              "hm1_mv": at(centre - UI) * 1e3}
-    worst = 0.0
-    for line in ("a1", "a2"):
-        offset_a, aggressor = segment(starts[line])
-        taps = np.interp(centre + UI * np.arange(-8, 30), offset_a, aggressor)
-        worst += 0.5 * float(np.sum(np.abs(taps)))
-        result[f"xtalk_{line}_peak_mv"] = 0.5 * float(np.max(np.abs(aggressor))) * 1e3
-    result["xtalk_sum_mv"] = worst * 1e3
-    return result
-
-
-
-
-LANE_BITS = 300
-FILL_WORDS = 3
-AGGRESSOR_SEEDS = {"a1": 0x5A17, "a2": 0x2E4B}
+def pulse_table(time, held, starts):
+    """The held node after each launch on a 0.25 ps grid, less its value 50 ps before."""
+    count = int(round((PULSE_AFTER + PULSE_BEFORE) / PULSE_STEP)) + 1
+    offsets = -PULSE_BEFORE + PULSE_STEP * np.arange(count)
+    table = {"start_ps": -PULSE_BEFORE * 1e12, "step_ps": PULSE_STEP * 1e12}
+    for line, column in PULSE_COLUMNS.items():
+        grid = starts[line] + offsets
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise MeasurementError(f"the waveform does not cover the response to {line}")
+        values = np.interp(grid, time, held)
+        table[column] = ((values - values[0]) * 1e3).tolist()
+    if max(table["victim_mv"]) <= 10.0:
+        raise MeasurementError(f"victim pulse of {max(table['victim_mv']):.1f} mV: nothing came through")
+    return table
 
 
 def code_bits(name, code, width):
     return [(f"{name}{width - 1 - index}", (code >> (width - 1 - index)) & 1) for index in range(width)]
-
-
-def lane_stimulus(codes, bits=LANE_BITS):
-    """Sources of the lane deck: PRBS7 on the victim, seeded aggressors, the strobe after a
-    static preamble, en from the start, the gate opened during the preamble, and the codes."""
-    data_start = 2.0e-9
-    stop = data_start + (bits + 4) * UI
-    lines = []
-
-    victim = prbs.prbs7(bits)
-    # dq released (at V_TT) until the burst, as on an idle terminated bus
-    lines.append(f"vsrc_v src_v 0 {prbs.pwl_text(prbs.released_pwl(victim, UI, EDGE, 0.0, SWING, data_start, RELEASED))}")
-    for line, seed in AGGRESSOR_SEEDS.items():
-        pattern = prbs.seeded_bits(bits, seed)
-        lines.append(f"vsrc_{line} src_{line} 0 "
-                     f"{prbs.pwl_text(prbs.released_pwl(pattern, UI, EDGE, 0.0, SWING, data_start, RELEASED))}")
-
-    lines += strobe_sources(bits, data_start)
-    settings = []
-    for slice_index in range(4):
-        settings += code_bits(f"trim{slice_index}_", codes["trim"][slice_index], 5)
-    settings += code_bits("dfe", codes["dfe"], 3)
-    settings += code_bits("deskew", codes["deskew"], 6)
-    for net, bit in settings:
-        lines.append(f"vset_{net} {net} 0 {'pwl(0 0 100p {vdd})' if bit else '0'}")
-    lines.append(f".csparam tburst={data_start + PIPELINE:.6e}")
-    lines.append(f".csparam tstop={stop:.6e}")
-    return "\n".join(lines) + "\n", victim, data_start
 
 
 RELEASED = 0.35
@@ -132,42 +90,6 @@ def strobe_sources(bits, data_start):
             f"vgate gate_src 0 pwl(0 0 {gate_open:.4e} 0 {gate_open + EDGE:.4e} {{vdd}})"]
 
 
-def lane_words(time, columns, threshold, after):
-    """16-bit words sampled half a ck1g period after each rising ck1g edge past after, data0 first."""
-    edges = waveform.crossings(time, columns["ck1g"], threshold, rising=True)
-    if len(edges) < 3:
-        raise MeasurementError(f"ck1g gave {len(edges)} rising edges")
-    period = float(np.median(np.diff(edges)))
-    if abs(period - 16 * UI) > 0.02 * 16 * UI:
-        raise MeasurementError(f"ck1g period of {period * 1e12:.0f} ps")
-    instants = edges + period / 2
-    instants = instants[(instants > after) & (instants < time[-1])]
-    words = [[int(waveform.sample(time, columns[f"data{index}"], instant) > threshold) for index in range(16)]
-             for instant in instants]
-    return words, period
-
-
-# the first word compared: past the channel, the strobe path and the deserializer's pipeline
-PIPELINE = 2.5e-9
-
-
-def lane(session, blocks_results):
-    codes = blocks_results.get("codes")
-    if codes is None:
-        raise MeasurementError("the block measurements gave no codes, so the lane was not run")
-    stimulus, _, data_start = lane_stimulus(codes)
-    figures, folder = session.deck("lane.sp", files={"stimulus.spice": stimulus},
-                                   placements=[("xlane", "rx_lane", "xlane")])
-    names = ["ck1g"] + [f"data{index}" for index in range(16)]
-    time, columns = waveform.read_wrdata(folder / "lane.txt", names)
-    supply = float(spicerun_vdd(folder))
-    words, period = lane_words(time, columns, supply / 2, data_start + PIPELINE)
-    stream = [bit for word in words for bit in word]
-    errors, bits, offset = waveform.compare(stream, prbs.prbs7(prbs.PERIOD))
-    return {"errors": errors, "bits": bits, "prbs_offset": offset,
-            "energy_pj_per_bit": figures["energy_pj_per_bit"]}
-
-
 def spicerun_vdd(folder):
     for line in (folder / "header.spice").read_text().splitlines():
         words = line.replace("=", " ").split()
@@ -180,6 +102,8 @@ PERIOD = 4 * UI
 # the decks ramp vdd from zero over 100 ps; clock edges before the end are not counted
 SUPPLY_RAMP = 120e-12
 CURVE_MV = list(range(-80, 81, 10))
+SLICE_CELLS = (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"), ("pd", "phase_detector"),
+               ("des", "deserializer"))
 
 
 def slice_schedule():
@@ -214,6 +138,7 @@ def slice_stimulus(schedule):
     lines.append(f"vprev prevsrc 0 {logic_pwl([entry[3] for entry in schedule])}")
     stop = (len(schedule) + 2) * PERIOD
     lines.append(f".csparam tstop={stop:.6e}")
+    lines.append(f".csparam tmax={MAX_STEP['slice']:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -223,16 +148,17 @@ def logic_pwl(values):
     return prbs.pwl_text([(time, "{vdd}" if value else "0") for time, value in points])
 
 
-def evaluation_gaps(time, phb, high, low, count, threshold, first_period=1):
-    """t(low) - t(high) of the rising edges in each evaluation (phb high), one per entry;
-    nan where an evaluation lacks one of its two edges."""
-    gaps = []
+def evaluation_edges(time, phb, high, low, count, threshold, first_period=1):
+    """For each evaluation (phb high), t(low) - t(high) of its rising edges and the later
+    of the two after the evaluation edge; nan where an evaluation lacks either edge."""
     rising_phb = waveform.crossings(time, phb, threshold, rising=True)
     rising_phb = rising_phb[rising_phb > SUPPLY_RAMP]
     edges_h = waveform.crossings(time, high, threshold, rising=True)
     edges_l = waveform.crossings(time, low, threshold, rising=True)
     if len(rising_phb) < first_period + count:
         raise MeasurementError(f"{len(rising_phb)} clock edges for {count} evaluations")
+    gaps = np.full(count, np.nan)
+    latest = np.full(count, np.nan)
     for index in range(count):
         start = rising_phb[first_period + index]
         stop = start + PERIOD / 2
@@ -240,33 +166,38 @@ def evaluation_gaps(time, phb, high, low, count, threshold, first_period=1):
         in_l = edges_l[(edges_l > start) & (edges_l < stop)]
         if len(in_h) > 1 or len(in_l) > 1:
             raise MeasurementError(f"evaluation {index}: {len(in_h)} high and {len(in_l)} low edges")
-        gaps.append(float(in_l[0] - in_h[0]) if len(in_h) and len(in_l) else float("nan"))
-    return np.array(gaps)
+        if len(in_h) and len(in_l):
+            gaps[index] = in_l[0] - in_h[0]
+            latest[index] = max(in_h[0], in_l[0]) - start
+    return gaps, latest
 
 
 def slice_tables(session, index):
-    """Transfer curve, threshold at every trim code and DFE shift at every code of slice
-    index, each with the lane's draw on that slice's cells."""
+    """Transfer curve, thresholds, DFE shifts and latest edge of slice index, with the
+    lane's draw on that slice's cells."""
     schedule = slice_schedule()
-    placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in
-                  (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"),
-                   ("pd", "phase_detector"), ("des", "deserializer"))]
+    placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     _, folder = session.deck("slice.sp", name=f"slice{index}",
                              files={"stimulus.spice": slice_stimulus(schedule)}, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
-    supply = float(spicerun_vdd(folder))
-    gaps = evaluation_gaps(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), supply / 2)
-    return slice_figures(schedule, gaps)
+    threshold = float(spicerun_vdd(folder)) / 2
+    gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold)
+    return slice_figures(schedule, gaps, latest)
 
 
-def slice_figures(schedule, gaps):
-    """Gain, thresholds and DFE shifts from the gaps (s) of slice_schedule's evaluations."""
-    curve_gaps = np.asarray(gaps[:len(CURVE_MV)])
-    trim_gaps = np.asarray(gaps[len(CURVE_MV):len(CURVE_MV) + 32])
-    shift_gaps = np.asarray(gaps[len(CURVE_MV) + 32:len(CURVE_MV) + 48]).reshape(8, 2)
+def slice_figures(schedule, gaps, latest):
+    """Gain, curve, thresholds, DFE shifts and latest edge from the gaps and latest edges (s)
+    of slice_schedule's evaluations."""
+    curves = len(CURVE_MV)
+    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + 48:
+        raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
+    gaps = np.asarray(gaps, dtype=float)
+    curve_gaps = gaps[:curves]
+    trim_gaps = gaps[curves:curves + 32]
+    shift_gaps = gaps[curves + 32:curves + 48].reshape(8, 2)
     levels = np.array(CURVE_MV, dtype=float)
     central = np.abs(levels) <= 30
-    if len(gaps) != len(schedule) or not np.all(np.isfinite(curve_gaps[central])):
+    if not np.all(np.isfinite(curve_gaps[central])):
         raise MeasurementError("the transfer curve misses edges within +-30 mV")
     # a level with no decision within the hold is counted; the curve is what remains
     undecided = int(np.count_nonzero(~np.isfinite(curve_gaps) & (np.abs(levels) <= 60)))
@@ -287,19 +218,41 @@ def slice_figures(schedule, gaps):
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
     return {"gain_ps_per_mv": gain * 1e12,
             "undecided_levels": undecided,
+            "latest_edge_ps": float(np.nanmax(latest)) * 1e12,
             "curve_mv": levels.tolist(),
             "curve_ps": (curve_gaps * 1e12).tolist(),
             "threshold_mv": thresholds,
             "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
 
 
+def worst_of_slices(slices):
+    """The worst of the four slices: least DFE range, step and VTC gain, latest edge, every
+    undecided level, and the least shift of each DFE code."""
+    shifts = np.array([table["dfe_shift_ps"] for table in slices])
+    worst = {"vtc_undecided_levels": int(sum(table["undecided_levels"] for table in slices)),
+             "vtc_latest_edge_ps": float(max(table["latest_edge_ps"] for table in slices)),
+             "vtc_gain_ps_per_mv": float(min(table["gain_ps_per_mv"] for table in slices)),
+             "dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
+             "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1)))}
+    for code in range(8):
+        worst[f"dfe_shift_ps_{code}"] = float(np.min(shifts[:, code]))
+    for level in (-60, 0, 60):
+        gaps = [np.interp(level, table["curve_mv"], table["curve_ps"]) for table in slices]
+        worst[f"vtc_gap_ps_{'m' if level < 0 else 'p'}{abs(level)}"] = float(np.mean(gaps))
+    return worst
+
+
 STROBE_BITS = 48
+# a phase pulse is at full width when its high time is within this fraction of half its period
+FULL_WIDTH = 0.2
 
 
 def strobe_path(session, deskew_code=0):
-    """Sampling instants (falling edges of ph0..ph3) against the strobe's launch grid, duty
-    and quadrature errors, from the strobe at the driver through channel and strobe path."""
+    """Sampling phases, insertion delay, duty and quadrature errors and settling of the
+    strobe path, from the strobe at the driver through channel and strobe path."""
     data_start = 2.0e-9
+    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * UI
+    gate_open = toggle_start - STATIC_PREAMBLE / 2
     lines = strobe_sources(STROBE_BITS, data_start)
     lines += [f"vset_{net} {net} 0 {{{'vdd' if bit else '0'}}}" for net, bit in code_bits("deskew", deskew_code, 6)]
     stop = data_start + STROBE_BITS * UI
@@ -311,9 +264,15 @@ def strobe_path(session, deskew_code=0):
                    [(f"xth{index}", "track_hold", f"xlane.xth{index}") for index in range(4)])
     names = ["ph0", "ph1", "ph2", "ph3", "ck1g", "sclk_p", "dclk_p", "far_p", "far_n"]
     time, columns = waveform.read_wrdata(folder / "strobe.txt", names)
-    supply = float(spicerun_vdd(folder))
-    result = phase_timing(time, columns, supply / 2, data_start, settle=data_start)
-    result.update(stage_delays(time, columns, supply / 2, settle=data_start))
+    threshold = float(spicerun_vdd(folder)) / 2
+    cycles, settled_at = settling(time, columns, threshold, gate_open)
+    # errors of the running phases: start-up pulses before the burst are left to settle_cycles
+    settle = max(data_start, settled_at)
+    result = phase_timing(time, columns, threshold, data_start, settle=settle)
+    result.update(stage_delays(time, columns, threshold, toggle_start, settle=settle))
+    result["settle_cycles"] = cycles
+    if "strobe_path_uw" not in figures:
+        raise MeasurementError("the strobe path deck printed no power")
     result["strobe_path_uw"] = figures["strobe_path_uw"]
     return result
 
@@ -330,23 +289,41 @@ def following_delay(starts, ends, limit):
     return float(np.median(delays))
 
 
-def stage_delays(time, columns, threshold, settle):
-    """Strobe pins to the receiver's output, and the deskew output to ph0, each shorter than
-    the period that it is paired over; the ck1g edge against ph1."""
+def counted_delay(starts, ends, begin, settle):
+    """Median delay from the n-th start after begin to the n-th end after begin, over the
+    starts after settle; both lines rest before begin, so the counts pair the edges."""
+    starts = starts[starts > begin]
+    ends = ends[ends > begin]
+    pairs = min(len(starts), len(ends))
+    delays = [ends[index] - starts[index] for index in range(pairs) if starts[index] > settle]
+    # a lost edge moves the pairing by a whole period
+    if not delays or min(delays) <= 0 or np.ptp(delays) > UI / 2:
+        raise MeasurementError("the edges of the deskew line do not pair")
+    return float(np.median(delays))
+
+
+def stage_delays(time, columns, threshold, begin, settle):
+    """Strobe pins to the receiver's output and the deskew output to ph0, each shorter than
+    the strobe period; the deskew line by edge count from begin, the first toggle; the
+    insertion delay, strobe pins to the rising edge of ph0, is their sum."""
     strobe = waveform.crossings(time, columns["far_p"] - columns["far_n"], 0.0, rising=True)
     sclk = waveform.crossings(time, columns["sclk_p"], threshold, rising=True)
     dclk = waveform.crossings(time, columns["dclk_p"], threshold, rising=True)
     ph0 = waveform.crossings(time, columns["ph0"], threshold, rising=True)
     ph1 = waveform.crossings(time, columns["ph1"], threshold, rising=True)
     ck1g = waveform.crossings(time, columns["ck1g"], threshold, rising=True)
-    return {"receiver_delay_ps": following_delay(strobe[strobe > settle], sclk, 2 * UI) * 1e12,
-            "divider_delay_ps": following_delay(dclk[dclk > settle], ph0, 2 * UI) * 1e12
-            if len(ph0) else float("nan"),
+    receiver = following_delay(strobe[strobe > settle], sclk, 2 * UI)
+    line = counted_delay(sclk, dclk, begin, settle)
+    divider = following_delay(dclk[dclk > settle], ph0, 2 * UI)
+    return {"receiver_delay_ps": receiver * 1e12,
+            "deskew_delay_ps": line * 1e12,
+            "divider_delay_ps": divider * 1e12,
+            "insertion_ps": (receiver + line + divider) * 1e12,
             "ck1g_after_ph1_ps": following_delay(ph1[ph1 > settle], ck1g, 4 * UI) * 1e12}
 
 
 def phase_timing(time, columns, threshold, grid_start, settle):
-    """Duty and quadrature errors of ph0..ph3, and the falling edges against the bit grid."""
+    """Duty and quadrature errors of ph0..ph3, and the falling edge of each against the bit grid."""
     rising = [waveform.crossings(time, columns[f"ph{k}"], threshold, rising=True) for k in range(4)]
     falling = [waveform.crossings(time, columns[f"ph{k}"], threshold, rising=False) for k in range(4)]
     rising = [edges[edges > settle] for edges in rising]
@@ -364,14 +341,36 @@ def phase_timing(time, columns, threshold, grid_start, settle):
             later = following[following > edge]
             if len(later):
                 spacing.append(later[0] - edge - UI)
-    instants = np.concatenate(falling)
-    phase = np.mod(instants - grid_start, UI)
-    # keep the circular mean so that edges near the wrap do not split
-    angle = np.angle(np.mean(np.exp(2j * np.pi * phase / UI)))
+    if not duty or not spacing:
+        raise MeasurementError("the phases give no whole pulse after the gate opens")
+    phases = []
+    for edges in falling:
+        # the circular mean, so that edges near the wrap do not split
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - grid_start) / UI)))
+        phases.append(float(np.mod(angle / (2 * np.pi) * UI, UI)) * 1e12)
     return {"duty_err_ps": float(np.max(np.abs(duty))) * 1e12,
             "quad_err_ps": float(np.max(np.abs(spacing))) * 1e12,
-            "sample_phase_ps": float(np.mod(angle / (2 * np.pi) * UI, UI)) * 1e12,
-            "sample_spread_ps": float(np.ptp(np.mod(phase - np.mod(angle / (2 * np.pi) * UI, UI) + UI / 2, UI))) * 1e12}
+            "sample_phase_ps": phases}
+
+
+def settling(time, columns, threshold, gate_open):
+    """Strobe cycles from the gate opening to the rising edge of the first phase pulse from
+    which every pulse of every phase is at full width, and the time of that edge."""
+    settled_at = gate_open
+    for k in range(4):
+        rising = waveform.crossings(time, columns[f"ph{k}"], threshold, rising=True)
+        falling = waveform.crossings(time, columns[f"ph{k}"], threshold, rising=False)
+        rising = rising[rising > gate_open]
+        pulses = [(rise, falling[falling > rise][0] - rise) for rise in rising if np.any(falling > rise)]
+        if len(pulses) < 2:
+            raise MeasurementError(f"ph{k} gives {len(pulses)} pulses after the gate opens")
+        widths = np.array([width for _, width in pulses])
+        full = np.abs(widths - PERIOD / 2) <= FULL_WIDTH * PERIOD / 2
+        if not full[-1]:
+            raise MeasurementError(f"ph{k} is not at full width by the end of the deck")
+        first = len(full) - int(np.argmin(full[::-1])) if not np.all(full) else 0
+        settled_at = max(settled_at, pulses[first][0])
+    return int(np.ceil((settled_at - gate_open) / (2 * UI))), settled_at
 
 
 # shortest spacing of adjacent phases: one UI less the allowed duty-cycle and quadrature
@@ -398,11 +397,10 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
         lines += [f"vset_trim{tag}{bit} trim{tag}{bit} 0 {{{'vdd' if (code >> bit) & 1 else '0'}}}" for bit in range(5)]
     lines += [f"vset_dfe{bit} dfe{bit} 0 {{{'vdd' if (dfe_code >> bit) & 1 else '0'}}}" for bit in range(3)]
     lines.append(f".csparam tstop={(len(schedule) + 2) * PERIOD:.6e}")
+    lines.append(f".csparam tmax={MAX_STEP['dfe_loop']:.6e}")
     placements = []
     for tag, index in (("a", first), ("b", second)):
-        placements += [(f"x{cell}{tag}", subckt, f"xlane.x{cell}{index}") for cell, subckt in
-                       (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"),
-                        ("pd", "phase_detector"), ("des", "deserializer"))]
+        placements += [(f"x{cell}{tag}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     _, folder = session.deck("dfe_loop.sp", files={"stimulus.spice": "\n".join(lines) + "\n"},
                              placements=placements)
     time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "first_h", "first_l", "qb"])
@@ -436,95 +434,68 @@ def loop_slack(time, columns, threshold, count):
     return {"dfe_loop_slack_ps": float(min(slacks)) * 1e12, "dfe_loop_cases": len(slacks)}
 
 
+# a code whose output high time falls below this fraction of the half period is shrunk
+SHRUNK_FRACTION = 0.8
+
+
 def deskew_table(session):
-    """Delay of deskew_delay at each of the 64 codes, stepped inside one transient, with the
-    lane's draw on it. A code whose output lost its edges has no delay and is counted."""
+    """Delay and output high time of deskew_delay at each of the 64 codes, stepped inside
+    one transient, with the lane's draw on it."""
     folder = session.folder / "deskew"
     try:
-        figures, folder = session.deck("deskew_delay.sp", name="deskew",
-                                       placements=[("xdut", "deskew_delay", "xlane.xdsk")])
+        session.deck("deskew_delay.sp", name="deskew", placements=[("xdut", "deskew_delay", "xlane.xdsk")])
+        failed = False
     except spicerun.SimulationError:
-        figures = None
+        failed = True
     text = (folder / "deskew_delay.log").read_text(errors="replace") if folder.exists() else ""
-    return deskew_figures(text, figures)
+    return deskew_figures(text, failed)
 
 
-def deskew_figures(text, figures):
-    """Figures from the deskew deck's log; figures is None when the deck reported an error,
-    which is accepted only when every error is a code that lost its edges."""
-    table = {}
-    missing = set()
+def deskew_figures(text, failed):
+    """Figures and table from the deskew deck's log; failed when the deck reported an
+    error, which is accepted only when every error is a code that lost its edges."""
+    delays = {}
+    highs = {}
+    lost = set()
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 6 and words[0] == "code" and words[2] == "delay_ps":
-            table[int(words[1])] = float(words[3])
+        if len(words) == 6 and words[0] == "code" and words[2] == "delay_ps" and words[4] == "high_ps":
+            delays[int(words[1])] = float(words[3])
+            highs[int(words[1])] = float(words[5])
         elif line.startswith("error: missing edge at code"):
-            missing.add(int(words[-1]))
+            lost.add(int(words[-1]))
     # a lost edge also fails the deck's measures of that code
     other_errors = [line for line in text.splitlines()
                     if spicerun.FAILURE.search(line) and not line.lstrip().lower().startswith("warning:")
                     and "missing edge at code" not in line and "out of interval" not in line
                     and not re.match(r"\s*meas tran \w+ when .* failed!", line)]
-    if sorted(table) != list(range(64)) or (figures is None and (other_errors or not missing)):
-        raise MeasurementError(f"deskew deck gave {len(table)} of 64 codes"
+    if sorted(delays) != list(range(64)) or (failed and (other_errors or not lost)):
+        raise MeasurementError(f"deskew deck gave {len(delays)} of 64 codes"
                                + (f"; {other_errors[0]}" if other_errors else ""))
-    delays = np.array([np.nan if code in missing else table[code] for code in range(64)])
-    steps = np.diff(delays)
+    table = np.array([np.nan if code in lost else delays[code] for code in range(64)])
+    if not np.all(np.isfinite(table[[code for code in range(64) if code not in lost]])):
+        raise MeasurementError("the deskew deck printed a delay that is not a number")
+    half = PERIOD / 4 * 1e12
+    working = [code for code in range(64) if code not in lost]
+    shrunk = [code for code in working if highs[code] < SHRUNK_FRACTION * half]
+    duty = max(abs(highs[code] - half) for code in working) if working else float("nan")
+    steps = np.diff(table)
     finite = steps[np.isfinite(steps)]
-    return {"deskew_range_ps": float(np.nanmax(delays) - delays[0]),
-            "deskew_max_step_ps": float(np.max(finite)),
-            "deskew_min_step_ps": float(np.min(finite)),
-            "deskew_missing_codes": len(missing),
-            "deskew_duty_err_ps": figures["duty_err_ps"] if figures else float("nan"),
-            "deskew_delays_ps": delays.tolist()}
-
-
-def choose_codes(pulse, slices, deskew, strobe):
-    """Trim nearest zero threshold per converter, DFE code from h1 at the sampling phase
-    times each converter's gain, deskew code that puts the sampling edges on the pulse centre."""
-    trims = []
-    for table in slices:
-        thresholds = np.array(table["threshold_mv"])
-        valid = np.nonzero(np.isfinite(thresholds))[0]
-        if not len(valid):
-            raise MeasurementError("no trim code puts the threshold inside the measured curve")
-        trims.append(int(valid[np.argmin(np.abs(thresholds[valid]))]))
-    targets = [table["gain_ps_per_mv"] * pulse["h1_mv"] for table in slices]
-    costs = [sum(abs(table["dfe_shift_ps"][code] - target) for table, target in zip(slices, targets))
-             for code in range(8)]
-    dfe = int(np.argmin(costs))
-    ui_ps = UI * 1e12
-    wanted = np.mod(pulse["pulse_centre_ps"] - strobe["sample_phase_ps"], ui_ps)
-    added = np.array(deskew["deskew_delays_ps"]) - deskew["deskew_delays_ps"][0]
-    # the least added delay that reaches the centre, one UI later where the range allows no less
-    for turns in range(3):
-        target = wanted + turns * ui_ps
-        if target <= np.nanmax(added) + 0.5 * float(np.nanmax(np.diff(added))):
-            break
-    deskew_code = int(np.nanargmin(np.abs(added - target)))
-    return {"trim": trims, "dfe": dfe, "deskew": deskew_code,
-            "deskew_miss_ps": float(abs(added[deskew_code] - target)), "dfe_targets_ps": targets}
-
-
-def worst_of_slices(slices):
-    """The worst of the four slices: least DFE range and step, least VTC gain, and the
-    least shift of each DFE code."""
-    shifts = np.array([table["dfe_shift_ps"] for table in slices])
-    worst = {"vtc_undecided_levels": int(sum(table.get("undecided_levels", 0) for table in slices)),
-             "dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
-             "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1))),
-             "vtc_gain_ps_per_mv": float(np.min([table["gain_ps_per_mv"] for table in slices]))}
-    for code in range(8):
-        worst[f"dfe_shift_ps_{code}"] = float(np.min(shifts[:, code]))
-    for level in (-60, 0, 60):
-        gaps = [np.interp(level, table["curve_mv"], table["curve_ps"]) for table in slices if "curve_mv" in table]
-        if gaps:
-            worst[f"vtc_gap_ps_{'m' if level < 0 else 'p'}{abs(level)}"] = float(np.mean(gaps))
-    return worst
+    if not len(finite):
+        raise MeasurementError("no two adjacent deskew codes kept their edges")
+    figures = {"deskew_range_ps": float(np.nanmax(table) - table[0]),
+               "deskew_max_step_ps": float(np.max(finite)),
+               "deskew_min_step_ps": float(np.min(finite)),
+               "deskew_missing_codes": len(lost),
+               "deskew_shrunk_codes": len(shrunk),
+               "deskew_duty_err_ps": float(duty)}
+    table = {"delay_ps": [None if not np.isfinite(value) else float(value) for value in table],
+             "lost": sorted(lost), "shrunk": shrunk, "duty_err_ps": float(duty)}
+    return figures, table
 
 
 def measured(function, *args):
-    """The function's figures, or None with the reason on stderr when the circuit gave
+    """The function's result, or None with the reason on stderr when the circuit gave
     nothing to measure; a failed simulation still raises."""
     try:
         return function(*args)
@@ -533,41 +504,43 @@ def measured(function, *args):
         return None
 
 
-def blocks(session, loop=True):
-    """Every block figure that the corner's circuits give. A part that gives nothing to
-    measure leaves its figures out, so that their rows fail as not measured."""
-    jobs = [(measured, (pulse_response, session))]
+STROBE_FIGURES = ("duty_err_ps", "quad_err_ps", "strobe_path_uw", "insertion_ps", "settle_cycles",
+                  "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps")
+
+
+def measure(session):
+    """Every block figure that the corner's circuits give, and the corner table. A part
+    that gives nothing to measure leaves its figures out, so that their rows fail as not
+    measured, and then there is no table."""
+    jobs = [(measured, (deskew_table, session))]
     jobs += [(measured, (slice_tables, session, index)) for index in range(4)]
-    jobs += [(measured, (deskew_table, session)), (measured, (strobe_path, session, 0))]
+    jobs += [(measured, (strobe_path, session, 0)), (measured, (pulse_response, session))]
     outcome = session.parallel(jobs)
-    pulse, slices, deskew, strobe = outcome[0], outcome[1:5], outcome[5], outcome[6]
+    deskew, slices, strobe, pulse = outcome[0], outcome[1:5], outcome[5], outcome[6]
+    slices = slices if all(slices) else None
 
-    results = dict(pulse or {})
-    if all(slices):
-        results.update(worst_of_slices(slices))
+    figures = {}
+    if slices:
+        figures.update(worst_of_slices(slices))
     if deskew:
-        for key in ("deskew_range_ps", "deskew_max_step_ps", "deskew_min_step_ps", "deskew_missing_codes",
-                    "deskew_duty_err_ps"):
-            results[key] = deskew[key]
+        figures.update(deskew[0])
     if strobe:
-        for key in ("duty_err_ps", "quad_err_ps", "sample_phase_ps", "strobe_path_uw",
-                    "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps"):
-            results[key] = strobe[key]
-    if strobe and deskew:
-        results["strobe_delay_ps"] = (strobe["receiver_delay_ps"] + deskew["deskew_delays_ps"][0]
-                                      + strobe["divider_delay_ps"])
-    if not (pulse and all(slices) and deskew and strobe):
-        return results
+        figures.update({name: strobe[name] for name in STROBE_FIGURES})
+    if not (pulse and slices and deskew and strobe):
+        return figures, None
 
-    codes = measured(choose_codes, pulse, slices, deskew, strobe)
-    if codes is None:
-        return results
-    if loop:
-        results.update(measured(dfe_loop, session, codes["trim"], codes["dfe"]) or {})
-    for index, table in enumerate(slices):
-        results[f"trim_{index}"] = codes["trim"][index]
-        results[f"offset_mv_{index}"] = table["threshold_mv"][codes["trim"][index]]
-    results["dfe_code"] = codes["dfe"]
-    results["deskew_code"] = codes["deskew"]
-    results["codes"] = codes
-    return results
+    keys = ("curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps", "latest_edge_ps", "undecided_levels")
+    converters = [{key: table[key] for key in keys} for table in slices]
+    for converter in converters:
+        converter["threshold_mv"] = [value if np.isfinite(value) else None for value in converter["threshold_mv"]]
+    table = {"format": "maywake-blocks-1",
+             "generator": "bench/run.py blocks",
+             "corner": session.corner,
+             "source": "schematic",
+             "ui_ps": round(UI * 1e12, 9),
+             "pulse": pulse,
+             "converters": converters,
+             "deskew": deskew[1],
+             "strobe": {name: strobe[name] for name in
+                        ("sample_phase_ps", "insertion_ps", "duty_err_ps", "quad_err_ps", "settle_cycles")}}
+    return figures, table

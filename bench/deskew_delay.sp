@@ -54,7 +54,9 @@ cdiv_n div_n 0 {1f*cscale}
 
 .control
 source mismatch.ngs
-tran 1p 48.25n 0 1p
+* a 2 ps step moves each code's delay by up to 0.6 ps but the steps between codes by
+* under 0.05 ps at tt, for 30 % less time than 1 ps
+tran 1p 48.25n 0 2p
 
 * code 0 by edge count: the line starts at rest, so the third output edge belongs to the third input edge
 meas tran tin0 when v(in_p)=$&half rise=3

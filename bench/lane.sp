@@ -8,7 +8,8 @@ maywake lane: PRBS7 at 16 Gb/s through driver, pads, coupled channel and the tra
 * supply ramped from zero: the operating point of the lane is then the unpowered one
 vdd vdd 0 pwl(0 0 100p {vdd})
 .csparam supply={vdd}
-.options klu
+* abstol and vntol raised: no gap moves by 0.01 ps, and the run takes 0.9 times the CPU time
+.options klu abstol=1e-10 vntol=1e-5
 vtt vtt 0 0.35
 vref vref 0 0.35
 
@@ -71,11 +72,23 @@ xlck ck1g vdd logic_input
 
 .control
 source mismatch.ngs
-save v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) vdd#branch
-tran 1p $&tstop
-meas tran ivdd avg vdd#branch from=$&tburst to=$&tstop
-let energy_pj_per_bit = abs(ivdd) * $&supply / 16e9 * 1e12
-echo "energy_pj_per_bit = $&energy_pj_per_bit"
-wrdata lane.txt v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
+save v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.dh0) v(xlane.dh1) v(xlane.dh2) v(xlane.dh3) v(xlane.dl0) v(xlane.dl1) v(xlane.dl2) v(xlane.dl3) vdd#branch
+tran $&tstep $&tstop
+source bench/energy.ngs
+let burst_uw = supply_uw
+
+* supply power of the windows before the burst
+meas tran istatic_closed avg vdd#branch from=$&static_closed_from to=$&static_closed_to
+let static_closed_uw = abs(istatic_closed) * $&supply * 1e6
+echo "static_closed_uw = $&static_closed_uw"
+meas tran istatic_open avg vdd#branch from=$&static_open_from to=$&static_open_to
+let static_open_uw = abs(istatic_open) * $&supply * 1e6
+echo "static_open_uw = $&static_open_uw"
+meas tran itoggling avg vdd#branch from=$&toggling_from to=$&toggling_to
+let toggling_uw = abs(itoggling) * $&supply * 1e6
+echo "toggling_uw = $&toggling_uw"
+echo "burst_uw = $&burst_uw"
+
+wrdata lane.txt v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.dh0) v(xlane.dh1) v(xlane.dh2) v(xlane.dh3) v(xlane.dl0) v(xlane.dl1) v(xlane.dl2) v(xlane.dl3)
 .endc
 .end

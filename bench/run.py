@@ -1,15 +1,17 @@
-"""Block characterisation and the whole-lane PRBS run at one corner.
+"""Block characterisation, training on the model and the whole-lane PRBS run at one corner.
 
 python3 bench/run.py blocks|lane, from the project root. Under signoff the corner comes
 from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST; outside it (make lane) the
 locked corner named by --corner is used with the netlists in build/netlists."""
 
 import argparse
-import math
 import concurrent.futures
+import json
+import math
 import os
 import pathlib
 import shutil
+import subprocess
 import sys
 import time
 
@@ -18,8 +20,11 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 
 import characterise  # noqa: E402
+import lane  # noqa: E402
 import mismatch  # noqa: E402
 import spicerun  # noqa: E402
+from maywake import link as links  # noqa: E402
+from maywake import measurements  # noqa: E402
 
 ROOT = spicerun.ROOT
 
@@ -27,7 +32,7 @@ ROOT = spicerun.ROOT
 class Session:
     """One corner's run folder, its header and cell netlists, and the lane's draw."""
 
-    def __init__(self, corner, folder, header_file=None, netlist_file=None, workers=2):
+    def __init__(self, corner, folder, header_file=None, netlist_file=None, workers=1):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.workers = workers
@@ -79,31 +84,141 @@ def session_from_environment(corner, workers):
             raise spicerun.SimulationError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR go together")
         corner = os.environ.get("SIGNOFF_CORNER", corner)
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "work"
-        return Session(corner, folder, header, netlist, workers)
-    return Session(corner, ROOT / "build" / "lane" / corner, workers=workers)
+        return Session(corner, folder, header, netlist, workers or 1)
+    return Session(corner, ROOT / "build" / "lane" / corner, workers=workers or os.cpu_count())
+
+
+def centre_code(link):
+    """The working deskew code whose sampling instants lie nearest the pulse centre."""
+    best = None
+    for code in range(measurements.DESKEW_CODES):
+        if link.code_fails(code):
+            continue
+        miss = max(abs(link.sampling_ps(index, code) - link.centre_ps) for index in range(4))
+        if best is None or miss < best[0]:
+            best = (miss, code)
+    if best is None:
+        raise links.LinkError("no deskew code passes pulses")
+    return best[1]
+
+
+def loop_codes(table):
+    """Trims nearest zero and the DFE code by the model's rule at the pulse centre, for the
+    loop deck, which runs before the training."""
+    link = links.Link(measurements.from_dict(dict(table, loop={"slack_ps": None, "trims": [16] * 4,
+                                                               "dfe_code": 0})))
+    trims = [link.best_trim(index) for index in range(4)]
+    return trims, link.dfe_code(trims, centre_code(link))
+
+
+def train(session, table_path):
+    """The RTL's cold training and fast wake of eight DQs on this corner's model."""
+    folder = session.folder / "training"
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--table", str(table_path), "--folder", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (session.folder / "training.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spicerun.SimulationError(f"training failed: {(result.stderr or result.stdout).strip()[-400:]}")
+    return json.loads((folder / "training.json").read_text())
+
+
+def model_figures(link, codes):
+    """Eye width at the trained codes, and each converter's residual offset."""
+    margin = link.margin(codes["trim"], codes["dfe"], codes["deskew"])
+    figures = {"margin_ui": margin["margin_ui"], "margin_worst_slice": margin["worst_slice"]}
+    for index in range(4):
+        figures[f"width_ui_{index}"] = margin["width_ui"][index]
+        figures[f"offset_mv_{index}"] = margin["offset_mv"][index]
+    sample = link.sampling_ps(0, codes["deskew"])
+    cursors = link.cursors(0, sample)
+    figures.update({"h0_mv": cursors.h(0), "h1_mv": cursors.h(1)})
+    return figures
+
+
+def blocks(session):
+    """Block figures, the corner table, the loop slack, the training on the model and the
+    model's margin at the trained codes. A part that gives nothing to measure leaves its
+    figures out, so that their rows fail as not measured."""
+    figures, table = characterise.measure(session)
+    if table is None:
+        return figures, None
+    trims, dfe_code = loop_codes(table)
+    loop = characterise.measured(characterise.dfe_loop, session, trims, dfe_code)
+    if loop:
+        figures.update(loop)
+    table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code}
+    table_path = session.folder / "blocks.json"
+    table_path.write_text(json.dumps(table, indent=1) + "\n")
+
+    training = train(session, table_path)
+    codes = {"trim": training["trims"][0], "dfe": training["dfe"], "deskew": training["deskew"][0],
+             "slip": training["slip"][0]}
+    (session.folder / "codes.json").write_text(json.dumps(
+        {"trims": codes["trim"], "dfe": codes["dfe"], "deskew": codes["deskew"], "slip": codes["slip"]}) + "\n")
+    figures.update({"training_ns": training["training_ns"], "wake_ns": training["wake_ns"],
+                    "dfe_code": codes["dfe"], "deskew_code": codes["deskew"],
+                    "cal_timeouts": sum(map(bool, sum(training["cal_timeout"], []))),
+                    "deskew_timeouts": sum(map(bool, training["deskew_timeout"]))})
+    for index in range(4):
+        figures[f"trim_{index}"] = codes["trim"][index]
+
+    link = links.Link(measurements.load(table_path))
+    figures.update(model_figures(link, codes))
+    best = link.best_deskew(codes["dfe"], codes["trim"])
+    if best is not None:
+        figures["model_deskew_code"] = best
+    return figures, (link, codes)
+
+
+def lane_bench(session, link, codes):
+    """The transistor lane on a PRBS7 burst with the codes that the RTL found for DQ 0, and
+    the model's worst time gap over the same bits and codes against the transistor one."""
+    figures, burst = lane.run(session, codes)
+    aggressors = [burst["aggressor_bits"]["a1"], burst["aggressor_bits"]["a2"]]
+    model_gap = link.worst_gap_ps(codes["trim"], codes["dfe"], codes["deskew"], burst["victim_bits"],
+                                  aggressors, burst["compared"])
+    result = {key: value for key, value in figures.items() if key != "gaps_ps"}
+    result["model_worst_gap_ps"] = model_gap
+    transistor = figures["worst_gap_ps"]
+    if figures["gap_failures"] == 0 and transistor > 0:
+        result["margin_error_pct"] = abs(model_gap - transistor) / transistor * 100
+    else:
+        print(f"lane: model agreement not measured: {figures['gap_failures']} missing edges, "
+              f"transistor worst gap {transistor:.3g} ps", file=sys.stderr)
+    return result
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("MAYWAKE_WORKERS", "2")))
+    # under signoff every bench and corner runs at once, so each keeps to one worker
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MAYWAKE_WORKERS", "0")))
     args = parser.parse_args()
 
     start = time.monotonic()
     try:
         session = session_from_environment(args.corner, args.workers)
-        # the lane needs the codes, not the loop slack, which the blocks bench prints
-        results = characterise.blocks(session, loop=args.bench == "blocks")
+        results, trained = blocks(session)
         if args.bench == "lane":
-            results.update(characterise.lane(session, results))
-    except (spicerun.SimulationError, characterise.MeasurementError) as error:
+            if trained is None:
+                raise characterise.MeasurementError("the block measurements gave no model, so no codes and no lane run")
+            results.update(lane_bench(session, *trained))
+    except (spicerun.SimulationError, characterise.MeasurementError, links.LinkError,
+            measurements.TableError) as error:
         print(f"error: {error}", file=sys.stderr)
+        print(f"cpu_s = {children_cpu():.1f}")
         return 1
 
     for name, value in results.items():
         if isinstance(value, (int, float)) and math.isfinite(value):
             print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {children_cpu():.1f}")
     print(f"wall_time_s = {time.monotonic() - start:.0f}")
     return 0
 

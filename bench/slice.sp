@@ -41,7 +41,7 @@ n2 y a vdd vdd pmos_lvt l=20n nfin=6
 .control
 source mismatch.ngs
 save v(dh) v(dl) v(phb) v(q)
-tran 1p $&tstop
+tran 1p $&tstop 0 $&tmax
 wrdata slice.txt v(phb) v(dh) v(dl) v(q)
 .endc
 .end

@@ -103,3 +103,51 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Eight entries with synchronised Gray pointers; all eight DQs read together once each
        holds a full word.
      - pending (logic bench sweep of strobe latency and ck1g phase)
+   * - R10
+     - At ss_cold the VTC's edges arrive 74 to 122 ps after the evaluation edge at trim 16
+       and DFE code 0, and for held inputs below -10 mV the later edge misses the 125 ps
+       hold. With no transfer curve there is no DFE table and no code, so the lane is not run
+       at ss_cold.
+     - blocks the lane at ss_cold
+     - Both edges within 100 ps of the evaluation edge at every corner, for held inputs
+       within ±80 mV, at every trim code and DFE code 7. The converter is redesigned in the
+       slow-corner work that follows.
+     - pending: blocks bench prints vtc_latest_edge_ps and vtc_undecided_levels (row
+       vtc_decides); prbs_corners at ss_cold
+   * - R11
+     - The loop budget kept 45 ps against a phase spacing taken at 3 sigma of jitter. At
+       1e-12 the spacing is 48 ps, and the budget terms sum to 56 to 60 ps at ss, so a
+       small, late decision of phase k-1 leaves the stale bit on phase k's loads.
+     - errors at the slow corners if the measured slack is not the worst
+     - Loop slack measured at 48 ps spacing with the small late decision on phase k-1, in
+       both orders, at every corner. The model cancels h1 only where the measured slack is
+       positive.
+     - pending (loop deck at 48 ps in the slow-corner work); the model's rule is covered by
+       the model tests
+   * - R12
+     - 100 ps of deskew at ff is about 175 ps at ss_hot, where codes above 47 shrink the
+       pulses and 62 and 63 lose them. Training can centre a window above code 47, that DQ's
+       ck1g stops, its FIFO never fills and the byte's read stalls.
+     - breaks deskew_step, deskew_monotonic, prbs_corners at ss_hot and cold training
+     - Every code must pass full-swing pulses (deskew line redesign, pending). The model
+       fails lost and shrunk codes, and each DQ has its own word time-out, so a silent DQ
+       fails its code.
+     - logic bench case with a DQ that delivers no word; rows deskew_codes_working,
+       deskew_step and deskew_monotonic pending at ss_hot
+   * - R13
+     - The DFE range through the slice is 3.4 ps at ss_hot against a need of about 5.9 ps,
+       with a -1.7 ps step, and a code from h1 times a mean gain over a mean step differs by
+       one code depending on the gain used.
+     - breaks dfe_range, dfe_monotonic and timing_margin at ss_hot
+     - The DFE code is found by inverting each converter's measured curve at +h1 and -h1
+       and taking the nearest measured DFE entry. The cell's range at ss_hot is fixed in
+       the slow-corner work (pending).
+     - model test with converters of unequal gains in both orders; rows dfe_range and
+       dfe_monotonic pending at ss_hot
+   * - R14
+     - The block characterisation took 23 CPU minutes a corner and the lane bench repeated
+       it, so with the offset bench and faults CI would need 80 to 100 minutes on 8 cores.
+     - misses the 30 minute aim
+     - Block characterisation of at most 5 CPU minutes a corner (slices in one deck, fewer
+       cycles per deskew code), a leaner lane deck, and every bench prints its CPU seconds.
+     - blocks.cpu_s, lane.cpu_s and logic.cpu_s in the README's results table

@@ -1,200 +1,254 @@
+import json
+
 import numpy as np
 import pytest
 
 import characterise
 from maywake import UI
 
+PERIOD = characterise.PERIOD
+STARTS = characterise.PULSE_STARTS
 
-def synthetic_held(starts, victim_taps, aggressor_taps):
-    """A held waveform whose victim pulse rises linearly to its taps, one per UI after 300 ps."""
-    time = np.arange(0.0, 9e-9, 0.25e-12)
+
+def triangle(time, start, peak_at, width, height):
+    return height * np.clip(1.0 - np.abs(time - start - peak_at) / width, 0.0, None)
+
+
+def synthetic_held(victim_mv, aggressor1_mv, aggressor2_mv):
+    """A held node at 0.2625 V with a triangular response 300 ps after each launch."""
+    time = np.arange(0.0, 8.6e-9, 0.5e-12)
     held = np.full_like(time, 0.2625)
-    for line, start in starts.items():
-        taps = victim_taps if line == "v" else aggressor_taps[line]
-        knots = start + 300e-12 + UI * np.arange(len(taps))
-        held += np.interp(time, np.concatenate([[knots[0] - UI], knots, [knots[-1] + UI]]),
-                          np.concatenate([[0.0], taps, [0.0]]))
+    for line, height in (("v", victim_mv), ("a1", aggressor1_mv), ("a2", aggressor2_mv)):
+        held += triangle(time, STARTS[line], 300e-12, 100e-12, height * 1e-3)
     return time, held
 
 
-STARTS = {"v": 1e-9, "a1": 3.5e-9, "a2": 6e-9}
+def at_offset(table, column, offset_ps):
+    return table[column][int(round((offset_ps - table["start_ps"]) / table["step_ps"]))]
 
 
-def test_cursors_known_answer():
-    time, held = synthetic_held(STARTS, [0.03, 0.10, 0.03], {"a1": [0.004], "a2": [-0.002]})
-    result = characterise.cursors(time, held, STARTS, window=2.5e-9)
-    assert result["pulse_centre_ps"] == pytest.approx(362.5, abs=2.0)
-    assert result["h0_mv"] == pytest.approx(50.0, abs=1.0)
-    assert result["h1_mv"] == pytest.approx(15.0, abs=1.0)
-    assert result["hm1_mv"] == pytest.approx(15.0, abs=1.0)
-    assert result["h2_mv"] == pytest.approx(0.0, abs=0.5)
-    assert result["xtalk_a1_peak_mv"] == pytest.approx(2.0, abs=0.1)
-    assert result["xtalk_a2_peak_mv"] == pytest.approx(1.0, abs=0.1)
-    assert result["xtalk_sum_mv"] == pytest.approx(3.0, abs=0.2)
+def test_pulse_table_known_answer():
+    time, held = synthetic_held(80.0, 4.0, -2.0)
+    table = characterise.pulse_table(time, held, STARTS)
+    assert table["start_ps"] == -50.0
+    assert table["step_ps"] == 0.25
+    assert len(table["victim_mv"]) == 9801
+    assert table["victim_mv"][0] == 0.0
+    assert at_offset(table, "victim_mv", 300.0) == pytest.approx(80.0, abs=1e-6)
+    assert at_offset(table, "victim_mv", 250.0) == pytest.approx(40.0, abs=1e-6)
+    assert int(np.argmax(table["victim_mv"])) == 1400
+    assert at_offset(table, "aggressor1_mv", 300.0) == pytest.approx(4.0, abs=1e-6)
+    assert at_offset(table, "aggressor2_mv", 300.0) == pytest.approx(-2.0, abs=1e-6)
+    json.dumps(table)
 
 
-def test_aggressors_in_either_order():
-    time, held = synthetic_held(STARTS, [0.03, 0.10, 0.03], {"a1": [-0.002], "a2": [0.004]})
-    result = characterise.cursors(time, held, STARTS, window=2.5e-9)
-    assert result["xtalk_a1_peak_mv"] == pytest.approx(1.0, abs=0.1)
-    assert result["xtalk_a2_peak_mv"] == pytest.approx(2.0, abs=0.1)
+def test_pulse_table_keeps_each_aggressor_apart():
+    time, held = synthetic_held(80.0, -2.0, 4.0)
+    table = characterise.pulse_table(time, held, STARTS)
+    assert at_offset(table, "aggressor1_mv", 300.0) == pytest.approx(-2.0, abs=1e-6)
+    assert at_offset(table, "aggressor2_mv", 300.0) == pytest.approx(4.0, abs=1e-6)
 
 
-def test_no_pulse_fails():
-    time = np.arange(0.0, 9e-9, 0.25e-12)
-    held = np.full_like(time, 0.2625)
+def test_pulse_table_baseline_is_removed():
+    time, held = synthetic_held(80.0, 4.0, -2.0)
+    table = characterise.pulse_table(time, held + 0.1, STARTS)
+    assert at_offset(table, "victim_mv", 300.0) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_pulse_table_without_pulse_or_short_waveform_fails():
+    time, held = synthetic_held(5.0, 4.0, -2.0)
     with pytest.raises(characterise.MeasurementError):
-        characterise.cursors(time, held, STARTS, window=2.5e-9)
+        characterise.pulse_table(time, held, STARTS)
+    time, held = synthetic_held(80.0, 4.0, -2.0)
+    short = time < 8.0e-9
+    with pytest.raises(characterise.MeasurementError):
+        characterise.pulse_table(time[short], held[short], STARTS)
 
 
-def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s):
-    """Gaps of an ideal slice: linear gain, a trim that moves the threshold by trim_step_mv
-    a code about code 16, and a DFE shift of dfe_step_s a code."""
-    gaps = []
+def evaluation_waveforms(leads, count=None):
+    """phb and two outputs whose rising edges come lead_h and lead_l after each evaluation edge."""
+    count = count or len(leads) + 1
+    time = np.arange(0.0, (count + 1) * PERIOD, 0.1e-12)
+    phb = ((time % PERIOD) > PERIOD / 2).astype(float) * 0.7
+    high = np.zeros_like(time)
+    low = np.zeros_like(time)
+    for index, (lead_h, lead_l) in enumerate(leads):
+        start = (index + 1) * PERIOD + PERIOD / 2
+        if lead_h is not None:
+            high += ((time > start + lead_h) & (time < start + PERIOD / 2)) * 0.7
+        if lead_l is not None:
+            low += ((time > start + lead_l) & (time < start + PERIOD / 2)) * 0.7
+    return time, phb, high, low
+
+
+def test_evaluation_edges_known_answer():
+    time, phb, high, low = evaluation_waveforms([(30e-12, 35e-12), (40e-12, 32e-12), (30e-12, None)])
+    gaps, latest = characterise.evaluation_edges(time, phb, high, low, 3, 0.35)
+    assert gaps[:2] * 1e12 == pytest.approx([5.0, -8.0], abs=0.15)
+    assert latest[:2] * 1e12 == pytest.approx([35.0, 40.0], abs=0.15)
+    assert np.isnan(gaps[2]) and np.isnan(latest[2])
+
+
+def test_evaluation_edges_too_few_clocks_fails():
+    time, phb, high, low = evaluation_waveforms([(30e-12, 35e-12)] * 3)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.evaluation_edges(time, phb, high, low, 5, 0.35)
+
+
+def test_evaluation_edges_double_edge_fails():
+    time, phb, high, low = evaluation_waveforms([(30e-12, 35e-12)] * 3)
+    start = PERIOD + PERIOD / 2
+    high[(time > start + 60e-12) & (time < start + 70e-12)] = 0.0
+    with pytest.raises(characterise.MeasurementError):
+        characterise.evaluation_edges(time, phb, high, low, 3, 0.35)
+
+
+def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12):
+    """Gaps and latest edges of an ideal slice: linear gain, a trim that moves the threshold
+    by trim_step_mv a code about code 16, and a DFE shift of dfe_step_s a code."""
+    gaps, latest = [], []
     for level, trim, dfe, prev in characterise.slice_schedule():
         threshold = offset_mv + (trim - 16) * trim_step_mv
         gap = gain_s_per_mv * (level - threshold)
         gap += -dfe * dfe_step_s if prev else dfe * dfe_step_s
         gaps.append(gap)
-    return gaps
+        latest.append(late_s + 1e-12 * abs(level) / 10)
+    return np.array(gaps), np.array(latest)
+
+
+def index_of(entry):
+    return characterise.slice_schedule().index(entry)
+
+
+def test_slice_schedule_order():
+    schedule = characterise.slice_schedule()
+    assert len(schedule) == 65
+    assert schedule[0] == (-80, 16, 0, 0) and schedule[16] == (80, 16, 0, 0)
+    assert schedule[17] == (0, 0, 0, 0) and schedule[48] == (0, 31, 0, 0)
+    assert schedule[49] == (0, 16, 0, 0) and schedule[64] == (0, 16, 7, 1)
 
 
 def test_slice_figures_known_answer():
-    gaps = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12)
-    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12)
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
     assert figures["gain_ps_per_mv"] == pytest.approx(0.5, rel=1e-6)
     assert figures["threshold_mv"][16] == pytest.approx(7.0, abs=1e-6)
     assert figures["threshold_mv"][18] == pytest.approx(-1.0, abs=1e-6)
     assert figures["threshold_mv"][0] == pytest.approx(71.0, abs=1e-6)
     assert figures["dfe_shift_ps"][7] == pytest.approx(8.75, abs=1e-6)
     assert figures["dfe_shift_ps"][0] == pytest.approx(0.0, abs=1e-9)
+    assert figures["curve_ps"][0] == pytest.approx(0.5 * (-80 - 7.0), abs=1e-6)
+    assert figures["latest_edge_ps"] == pytest.approx(68.0, abs=1e-6)
+    assert figures["undecided_levels"] == 0
 
 
 def test_slice_sign_of_dfe_shift():
-    gaps = synthetic_gaps(0.5e-12, 0.0, -4.0, -1.25e-12)
-    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, -1.25e-12)
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
     assert figures["dfe_shift_ps"][7] == pytest.approx(-8.75, abs=1e-6)
 
 
 def test_slice_non_monotonic_curve_fails():
-    gaps = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
-    gaps[3], gaps[4] = gaps[4], gaps[3]
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
+    first, second = index_of((-50, 16, 0, 0)), index_of((-40, 16, 0, 0))
+    gaps[first], gaps[second] = gaps[second], gaps[first]
     with pytest.raises(characterise.MeasurementError):
-        characterise.slice_figures(characterise.slice_schedule(), gaps)
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
 
 
-def test_evaluation_gaps_known_edges():
-    period = characterise.PERIOD
-    time = np.arange(0.0, 5 * period, 0.1e-12)
-    phb = ((time % period) > period / 2).astype(float) * 0.7
-    high = np.zeros_like(time)
-    low = np.zeros_like(time)
-    for index, (lead_h, lead_l) in enumerate([(30e-12, 35e-12), (40e-12, 32e-12), (30e-12, 30.5e-12)]):
-        start = (index + 1) * period + period / 2
-        high += ((time > start + lead_h) & (time < start + period / 2)) * 0.7
-        low += ((time > start + lead_l) & (time < start + period / 2)) * 0.7
-    gaps = characterise.evaluation_gaps(time, phb, high, low, 3, 0.35)
-    assert gaps * 1e12 == pytest.approx([5.0, -8.0, 0.5], abs=0.15)
-    missing = characterise.evaluation_gaps(time, phb, high, np.zeros_like(time), 3, 0.35)
-    assert np.all(np.isnan(missing))
+def test_slice_wrong_count_fails():
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
     with pytest.raises(characterise.MeasurementError):
-        characterise.evaluation_gaps(time, phb, high, low, 5, 0.35)
+        characterise.slice_figures(characterise.slice_schedule(), gaps[:-1], latest[:-1])
 
 
 def test_trim_code_without_decision_has_no_threshold():
-    gaps = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
-    gaps[len(characterise.CURVE_MV)] = float("nan")
-    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    schedule = characterise.slice_schedule()
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
+    gaps[index_of((0, 0, 0, 0))] = np.nan
+    figures = characterise.slice_figures(schedule, gaps, latest)
     assert np.isnan(figures["threshold_mv"][0])
     assert figures["threshold_mv"][16] == pytest.approx(0.0, abs=1e-6)
-    gaps[0] = float("nan")
-    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    gaps[index_of((-80, 16, 0, 0))] = np.nan
+    figures = characterise.slice_figures(schedule, gaps, latest)
     assert figures["curve_mv"][0] == -70
-    gaps[characterise.CURVE_MV.index(-60)] = float("nan")
-    figures = characterise.slice_figures(characterise.slice_schedule(), gaps)
+    assert figures["undecided_levels"] == 0
+    gaps[index_of((-60, 16, 0, 0))] = np.nan
+    figures = characterise.slice_figures(schedule, gaps, latest)
     assert figures["undecided_levels"] == 1
-    gaps[characterise.CURVE_MV.index(-30)] = float("nan")
+    gaps[index_of((-30, 16, 0, 0))] = np.nan
     with pytest.raises(characterise.MeasurementError):
-        characterise.slice_figures(characterise.slice_schedule(), gaps)
+        characterise.slice_figures(schedule, gaps, latest)
 
 
-def square(time, period, delay, high=0.7):
-    return np.where(np.mod(time - delay, period) < period / 2, high, 0.0)
-
-
-def test_lane_words_known_bits():
-    time = np.arange(0.0, 6e-9, 1e-12)
-    columns = {"ck1g": square(time, 1e-9, 0.3e-9)}
-    words = [[(word + index) % 2 for index in range(16)] for word in range(6)]
-    for index in range(16):
-        level = np.zeros_like(time)
-        for word in range(6):
-            level[(time >= 0.3e-9 + word * 1e-9 + 50e-12)] = words[word][index] * 0.7
-        columns[f"data{index}"] = level
-    got, period = characterise.lane_words(time, columns, 0.35, after=1.0e-9)
-    assert period == pytest.approx(1e-9, rel=1e-3)
-    assert got == words[1:6]
-
-
-def test_lane_words_wrong_clock_fails():
-    time = np.arange(0.0, 6e-9, 1e-12)
-    columns = {"ck1g": square(time, 0.5e-9, 0.3e-9)}
-    columns.update({f"data{index}": np.zeros_like(time) for index in range(16)})
+def test_slice_dfe_code_without_decision_fails():
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
+    gaps[index_of((0, 16, 5, 1))] = np.nan
     with pytest.raises(characterise.MeasurementError):
-        characterise.lane_words(time, columns, 0.35, after=0.0)
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
 
 
-def test_phase_timing_known_skews():
+def test_worst_of_slices_in_either_order():
+    strong = {"dfe_shift_ps": [0.0, 1.5, 3.0, 4.5, 6.0, 7.5, 9.0, 10.5], "gain_ps_per_mv": 0.45,
+              "latest_edge_ps": 70.0, "undecided_levels": 1, "curve_mv": [-60.0, 60.0], "curve_ps": [-30.0, 24.0]}
+    weak = {"dfe_shift_ps": [0.1, 1.0, 1.8, 3.0, 4.0, 5.0, 6.0, 6.6], "gain_ps_per_mv": 0.30,
+            "latest_edge_ps": 90.0, "undecided_levels": 2, "curve_mv": [-60.0, 60.0], "curve_ps": [-20.0, 16.0]}
+    for order in ([strong, weak], [weak, strong]):
+        worst = characterise.worst_of_slices(order)
+        assert worst["dfe_range_ps"] == pytest.approx(6.5)
+        assert worst["dfe_min_step_ps"] == pytest.approx(0.6)
+        assert worst["vtc_gain_ps_per_mv"] == pytest.approx(0.30)
+        assert worst["vtc_latest_edge_ps"] == pytest.approx(90.0)
+        assert worst["vtc_undecided_levels"] == 3
+        assert worst["dfe_shift_ps_7"] == pytest.approx(6.6)
+        assert worst["vtc_gap_ps_m60"] == pytest.approx(-25.0)
+        assert worst["vtc_gap_ps_p0"] == pytest.approx(-2.5)
+
+
+def square(time, period, delay, high=0.7, width=None):
+    width = period / 2 if width is None else width
+    return np.where(np.mod(time - delay, period) < width, high, 0.0)
+
+
+def test_phase_timing_known_phases():
     time = np.arange(0.0, 4e-9, 0.1e-12)
-    period = characterise.PERIOD
     delays = [10e-12, 10e-12 + UI + 3e-12, 10e-12 + 2 * UI, 10e-12 + 3 * UI]
-    columns = {f"ph{k}": square(time, period, delays[k]) for k in range(4)}
+    columns = {f"ph{k}": square(time, PERIOD, delays[k]) for k in range(4)}
     result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
     assert result["quad_err_ps"] == pytest.approx(3.0, abs=0.2)
     assert result["duty_err_ps"] == pytest.approx(0.0, abs=0.1)
-    # falling edges sit 10 ps (and 13 ps for ph1) after the grid, modulo one UI
-    assert result["sample_phase_ps"] == pytest.approx(10.75, abs=0.3)
+    # falling edges half a period after the rising ones: 135 ps, and 138 ps for ph1, modulo one UI
+    assert result["sample_phase_ps"] == pytest.approx([10.0, 13.0, 10.0, 10.0], abs=0.1)
 
 
-def test_loop_slack_takes_the_smallest():
-    time = np.arange(0.0, 3e-9, 0.1e-12)
-    period = characterise.PERIOD
-    spacing = 54e-12
-    columns = {"phba": square(time, period, period / 2), "phbb": square(time, period, period / 2 + spacing)}
-    qa = np.zeros_like(time)
-    thb = np.full_like(time, 0.7)
-    tlb = np.full_like(time, 0.7)
-    decisions = [0, 1, 0, 1, 1, 0]
-    # the decision of evaluation n settles 40 ps (30 ps in evaluation 3) into it
-    for n in range(1, 6):
-        start = n * period + period / 2
-        settle = start + (30e-12 if n == 3 else 40e-12)
-        qa[time >= settle] = decisions[n] * 0.7
-        edge = start + spacing + 20e-12
-        window = (time >= edge) & (time < start + period / 2 + spacing)
-        thb[window] = 0.0
-        tlb[(time >= edge + 5e-12) & (time < start + period / 2 + spacing)] = 0.0
-    columns.update({"qa": qa, "first_h": thb, "first_l": tlb, "qb": np.zeros_like(time)})
-    result = characterise.loop_slack(time, columns, 0.35, 6)
-    # 54 + 20 - 40 = 34 ps; evaluation 3 gives 44 ps; evaluation 4 has no change
-    assert result["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
-    assert result["dfe_loop_cases"] == 4
+def test_phase_timing_against_the_grid_start():
+    time = np.arange(0.0, 4e-9, 0.1e-12)
+    columns = {f"ph{k}": square(time, PERIOD, 10e-12 + k * UI) for k in range(4)}
+    result = characterise.phase_timing(time, columns, 0.35, grid_start=20e-12, settle=1e-9)
+    assert result["sample_phase_ps"] == pytest.approx([52.5] * 4, abs=0.1)
 
 
-def test_choose_codes_picks_nearest():
-    pulse = {"h1_mv": 10.0, "pulse_centre_ps": 400.0}
-    slices = [{"threshold_mv": [30.0 - 4 * code for code in range(32)], "gain_ps_per_mv": 0.5,
-               "dfe_shift_ps": [1.2 * code for code in range(8)]},
-              {"threshold_mv": [-20.0 + 3 * code for code in range(32)], "gain_ps_per_mv": 0.5,
-               "dfe_shift_ps": [1.2 * code for code in range(8)]}]
-    deskew = {"deskew_delays_ps": [100.0 + 2.0 * code for code in range(64)]}
-    strobe = {"sample_phase_ps": 30.0}
-    codes = characterise.choose_codes(pulse, slices, deskew, strobe)
-    assert codes["trim"] == [7, 7]
-    # 5 ps wanted: code 4 gives 4.8 ps
-    assert codes["dfe"] == 4
-    # the centre is 400 mod 62.5 = 25 ps, 5 ps before the edges: 57.5 ps more, code 29 (58 ps)
-    assert codes["deskew"] == 29
+def test_phase_timing_worst_in_either_order():
+    time = np.arange(0.0, 4e-9, 0.1e-12)
+    for late_1, late_3 in ((3e-12, -5e-12), (-5e-12, 3e-12)):
+        delays = [10e-12, 10e-12 + UI + late_1, 10e-12 + 2 * UI, 10e-12 + 3 * UI + late_3]
+        columns = {f"ph{k}": square(time, PERIOD, delays[k]) for k in range(4)}
+        result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
+        assert result["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
+    for wide, narrow in ((0, 2), (2, 0)):
+        widths = [PERIOD / 2] * 4
+        widths[wide] += 1.5e-12
+        widths[narrow] -= 2.5e-12
+        columns = {f"ph{k}": square(time, PERIOD, 10e-12 + k * UI, width=widths[k]) for k in range(4)}
+        result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
+        assert result["duty_err_ps"] == pytest.approx(2.5, abs=0.2)
+
+
+def test_phase_timing_without_toggling_fails():
+    time = np.arange(0.0, 4e-9, 0.1e-12)
+    columns = {f"ph{k}": np.zeros_like(time) for k in range(4)}
+    with pytest.raises(characterise.MeasurementError):
+        characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
 
 
 def test_following_delay_pairs_each_start_with_the_next_end():
@@ -206,62 +260,183 @@ def test_following_delay_pairs_each_start_with_the_next_end():
         characterise.following_delay(starts, np.array([]), 125e-12)
 
 
-def deskew_log(delays, missing=()):
+def test_counted_delay_longer_than_a_period():
+    starts = 1e-9 + 125e-12 * np.arange(10)
+    ends = starts + 180e-12
+    assert characterise.counted_delay(starts, ends, begin=0.9e-9, settle=1.2e-9) == pytest.approx(180e-12)
+    # an edge lost on the line shifts the count, and the pairs no longer agree
+    with pytest.raises(characterise.MeasurementError):
+        characterise.counted_delay(starts, np.delete(ends, 5), begin=0.9e-9, settle=1.2e-9)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.counted_delay(starts, np.array([]), begin=0.9e-9, settle=1.2e-9)
+
+
+def strobe_columns(receiver, line, divider):
+    """Waveforms of the strobe path with known stage delays, toggling from 1 ns on."""
+    time = np.arange(0.0, 4e-9, 0.1e-12)
+    begin = 1e-9
+    period = 2 * UI
+    toggling = time >= begin
+    strobe = np.where(toggling, square(time, period, begin), 0.0)
+    columns = {"far_p": strobe * 0.3 / 0.7 + 0.2, "far_n": 0.35 - (strobe * 0.3 / 0.7 - 0.15)}
+    columns["sclk_p"] = np.where(time >= begin + receiver, square(time, period, begin + receiver), 0.0)
+    columns["dclk_p"] = np.where(time >= begin + receiver + line, square(time, period, begin + receiver + line), 0.0)
+    first = begin + receiver + line + divider
+    for k in range(4):
+        columns[f"ph{k}"] = np.where(time >= first, square(time, PERIOD, first + k * UI), 0.0)
+    columns["ck1g"] = np.where(time >= first, square(time, 16 * UI, first + UI + 30e-12), 0.0)
+    return time, columns, begin
+
+
+def test_stage_delays_known_answer():
+    time, columns, begin = strobe_columns(25e-12, 160e-12, 40e-12)
+    result = characterise.stage_delays(time, columns, 0.35, begin - 50e-12, settle=2e-9)
+    assert result["receiver_delay_ps"] == pytest.approx(25.0, abs=0.2)
+    assert result["deskew_delay_ps"] == pytest.approx(160.0, abs=0.2)
+    assert result["divider_delay_ps"] == pytest.approx(40.0, abs=0.2)
+    assert result["insertion_ps"] == pytest.approx(225.0, abs=0.4)
+    assert result["ck1g_after_ph1_ps"] == pytest.approx(30.0, abs=0.2)
+
+
+def settling_phases(runts):
+    """Phases that toggle from 1 ns on, each with `runts` short pulses of 40 ps first and
+    an alternation of 124 and 127 ps after them."""
+    time = np.arange(0.0, 5e-9, 0.1e-12)
+    columns = {}
+    for k in range(4):
+        first = 1e-9 + k * UI
+        value = np.where(time >= first, square(time, PERIOD, first), 0.0)
+        for pulse in range(16):
+            rise = first + pulse * PERIOD
+            width = 40e-12 if pulse < runts else (124e-12 if pulse % 2 else 127e-12)
+            value[(time >= rise) & (time < rise + width)] = 0.7
+            value[(time >= rise + width) & (time < rise + PERIOD - 1e-12)] = 0.0
+        columns[f"ph{k}"] = value
+    return time, columns
+
+
+def test_settling_known_answer():
+    time, columns = settling_phases(3)
+    # ph3's first full pulse rises at 1 ns + 3 UI + 3 periods = 1.9375 ns, 14.7 cycles after 0.1 ns
+    cycles, settled_at = characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
+    assert cycles == 15
+    assert settled_at == pytest.approx(1.9375e-9, abs=0.2e-12)
+    time, columns = settling_phases(0)
+    assert characterise.settling(time, columns, 0.35, gate_open=0.1e-9)[0] == 9
+
+
+def test_settling_takes_the_latest_phase():
+    time, columns = settling_phases(0)
+    for late in (0, 2):
+        shifted = dict(columns)
+        rise = 1e-9 + late * UI + 4 * PERIOD
+        phase = shifted[f"ph{late}"].copy()
+        phase[(time >= rise + 40e-12) & (time < rise + PERIOD / 2 + 1e-12)] = 0.0
+        shifted[f"ph{late}"] = phase
+        cycles, _ = characterise.settling(time, shifted, 0.35, gate_open=0.1e-9)
+        assert cycles == int(np.ceil((rise + PERIOD - 0.1e-9) / (2 * UI)))
+
+
+def test_settling_without_full_width_fails():
+    time, columns = settling_phases(0)
+    last = 1e-9 + UI + 15 * PERIOD
+    columns["ph1"][(time > last + 40e-12) & (time < last + PERIOD / 2 + 1e-12)] = 0.0
+    with pytest.raises(characterise.MeasurementError):
+        characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
+    columns = {f"ph{k}": np.zeros_like(time) for k in range(4)}
+    with pytest.raises(characterise.MeasurementError):
+        characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
+
+
+def test_loop_slack_takes_the_smallest():
+    time = np.arange(0.0, 3e-9, 0.1e-12)
+    spacing = 54e-12
+    columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + spacing)}
+    qa = np.zeros_like(time)
+    thb = np.full_like(time, 0.7)
+    tlb = np.full_like(time, 0.7)
+    decisions = [0, 1, 0, 1, 1, 0]
+    # the decision of evaluation n settles 40 ps (30 ps in evaluation 3) into it
+    for n in range(1, 6):
+        start = n * PERIOD + PERIOD / 2
+        settle = start + (30e-12 if n == 3 else 40e-12)
+        qa[time >= settle] = decisions[n] * 0.7
+        edge = start + spacing + 20e-12
+        window = (time >= edge) & (time < start + PERIOD / 2 + spacing)
+        thb[window] = 0.0
+        tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.0
+    columns.update({"qa": qa, "first_h": thb, "first_l": tlb, "qb": np.zeros_like(time)})
+    result = characterise.loop_slack(time, columns, 0.35, 6)
+    # 54 + 20 - 40 = 34 ps; evaluation 3 gives 44 ps; evaluation 4 has no change
+    assert result["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
+    assert result["dfe_loop_cases"] == 4
+
+
+def test_loop_slack_without_a_change_fails():
+    time = np.arange(0.0, 3e-9, 0.1e-12)
+    columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + 54e-12),
+               "qa": np.zeros_like(time), "first_h": np.zeros_like(time), "first_l": np.zeros_like(time),
+               "qb": np.zeros_like(time)}
+    with pytest.raises(characterise.MeasurementError):
+        characterise.loop_slack(time, columns, 0.35, 6)
+
+
+def deskew_log(delays, highs=None, lost=()):
     lines = []
     for code, delay in enumerate(delays):
-        if code in missing:
+        if code in lost:
             lines.append(f"error: missing edge at code {code}")
-        lines.append(f"code {code} delay_ps {delay} high_ps 62.5")
+        high = 62.5 if highs is None else highs[code]
+        lines.append(f"code {code} delay_ps {delay} high_ps {high}")
     return "\n".join(lines) + "\n"
 
 
 def test_deskew_figures_known_steps():
     delays = [100.0 + 2.0 * code for code in range(64)]
     delays[40] += 1.5
-    figures = characterise.deskew_figures(deskew_log(delays), {"duty_err_ps": 0.5})
+    highs = [62.5] * 64
+    highs[10] = 63.5
+    figures, table = characterise.deskew_figures(deskew_log(delays, highs), failed=False)
     assert figures["deskew_range_ps"] == pytest.approx(126.0)
     assert figures["deskew_max_step_ps"] == pytest.approx(3.5)
     assert figures["deskew_min_step_ps"] == pytest.approx(0.5)
     assert figures["deskew_missing_codes"] == 0
+    assert figures["deskew_duty_err_ps"] == pytest.approx(1.0)
+    assert table["delay_ps"][40] == pytest.approx(181.5)
+    assert table["lost"] == [] and table["shrunk"] == []
+    json.dumps(table)
 
 
-def test_deskew_missing_codes_are_counted_not_hidden():
+def test_deskew_lost_and_shrunk_codes_are_listed():
     delays = [100.0 + 2.0 * code for code in range(64)]
     delays[50] = 90.0
-    log = deskew_log(delays, missing={62, 63})
+    highs = [62.5] * 64
+    highs[48] = 49.9
+    highs[49] = 50.1
+    highs[60] = 75.0
+    log = deskew_log(delays, highs, lost={62, 63})
     log += " meas tran tout when v(out_p)=3.325000e-01 rise=1 td=4.712500e-08 failed!\n"
-    figures = characterise.deskew_figures(log, None)
+    figures, table = characterise.deskew_figures(log, failed=True)
     assert figures["deskew_missing_codes"] == 2
+    assert figures["deskew_shrunk_codes"] == 1
     assert figures["deskew_min_step_ps"] < 0
+    assert figures["deskew_duty_err_ps"] == pytest.approx(12.6)
+    assert table["lost"] == [62, 63]
+    assert table["shrunk"] == [48]
+    assert table["delay_ps"][62] is None and table["delay_ps"][63] is None
+    assert figures["deskew_range_ps"] == pytest.approx(222.0 - 100.0)
 
 
 def test_deskew_garbled_log_fails():
     with pytest.raises(characterise.MeasurementError):
-        characterise.deskew_figures("code 0 delay_ps 100 high_ps 62\n", {"duty_err_ps": 0.5})
+        characterise.deskew_figures("code 0 delay_ps 100 high_ps 62\n", failed=False)
     delays = [100.0 + 2.0 * code for code in range(64)]
     with pytest.raises(characterise.MeasurementError):
-        characterise.deskew_figures(deskew_log(delays) + "Error: something else\n", None)
-
-
-def test_worst_of_slices_in_either_order():
-    strong = {"dfe_shift_ps": [0.0, 1.5, 3.0, 4.5, 6.0, 7.5, 9.0, 10.5], "gain_ps_per_mv": 0.45}
-    weak = {"dfe_shift_ps": [0.1, 1.0, 1.8, 3.0, 4.0, 5.0, 6.0, 6.6], "gain_ps_per_mv": 0.30}
-    for order in ([strong, weak], [weak, strong]):
-        worst = characterise.worst_of_slices(order)
-        assert worst["dfe_range_ps"] == pytest.approx(6.5)
-        assert worst["dfe_min_step_ps"] == pytest.approx(0.6)
-        assert worst["vtc_gain_ps_per_mv"] == pytest.approx(0.30)
-        assert worst["dfe_shift_ps_7"] == pytest.approx(6.6)
-
-
-def test_phase_timing_worst_spacing_in_either_order():
-    time = np.arange(0.0, 4e-9, 0.1e-12)
-    period = characterise.PERIOD
-    for late_1, late_3 in ((3e-12, -5e-12), (-5e-12, 3e-12)):
-        delays = [10e-12, 10e-12 + UI + late_1, 10e-12 + 2 * UI, 10e-12 + 3 * UI + late_3]
-        columns = {f"ph{k}": square(time, period, delays[k]) for k in range(4)}
-        result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9)
-        assert result["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
+        characterise.deskew_figures(deskew_log(delays) + "Error: something else\n", failed=True)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.deskew_figures(deskew_log(delays), failed=True)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.deskew_figures(deskew_log(delays).replace("delay_ps 140.0", "delay_ps nan"), failed=False)
 
 
 def test_measured_keeps_simulation_failures():
@@ -274,3 +449,60 @@ def test_measured_keeps_simulation_failures():
     assert characterise.measured(nothing_to_measure) is None
     with pytest.raises(characterise.spicerun.SimulationError):
         characterise.measured(simulator_failed)
+
+
+class FakeSession:
+    corner = "tt"
+    workers = 1
+
+    def parallel(self, jobs):
+        return [function(*args) for function, args in jobs]
+
+
+def fake_parts(monkeypatch, slice_ok=True):
+    gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12)
+    gaps[index_of((0, 0, 0, 0))] = np.nan
+    converter = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    time, held = synthetic_held(80.0, 4.0, -2.0)
+    delays = [100.0 + 2.0 * code for code in range(64)]
+    strobe = {"sample_phase_ps": [10.0, 12.0, 11.0, 9.0], "insertion_ps": 220.0, "duty_err_ps": 1.0,
+              "quad_err_ps": 1.5, "settle_cycles": 9, "strobe_path_uw": 500.0, "receiver_delay_ps": 25.0,
+              "divider_delay_ps": 40.0, "ck1g_after_ph1_ps": 30.0}
+
+    def slices(session, index):
+        if not slice_ok and index == 2:
+            raise characterise.MeasurementError("no decision")
+        return converter
+
+    monkeypatch.setattr(characterise, "slice_tables", slices)
+    monkeypatch.setattr(characterise, "deskew_table",
+                        lambda session: characterise.deskew_figures(deskew_log(delays), False))
+    monkeypatch.setattr(characterise, "pulse_response", lambda session: characterise.pulse_table(time, held, STARTS))
+    monkeypatch.setattr(characterise, "strobe_path", lambda session, code: strobe)
+
+
+def test_measure_builds_the_corner_table(monkeypatch):
+    fake_parts(monkeypatch)
+    figures, table = characterise.measure(FakeSession())
+    assert table["format"] == "maywake-blocks-1"
+    assert table["corner"] == "tt" and table["source"] == "schematic" and table["ui_ps"] == 62.5
+    assert "loop" not in table
+    assert len(table["converters"]) == 4
+    assert table["converters"][0]["threshold_mv"][0] is None
+    assert table["converters"][0]["threshold_mv"][16] == pytest.approx(7.0)
+    assert set(table["converters"][0]) == {"curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps",
+                                           "latest_edge_ps", "undecided_levels"}
+    assert table["strobe"]["sample_phase_ps"] == [10.0, 12.0, 11.0, 9.0]
+    assert table["deskew"]["delay_ps"][1] == pytest.approx(102.0)
+    assert figures["dfe_range_ps"] == pytest.approx(8.75)
+    assert figures["deskew_range_ps"] == pytest.approx(126.0)
+    assert figures["insertion_ps"] == 220.0
+    json.loads(json.dumps(table, allow_nan=False))
+
+
+def test_measure_without_a_part_gives_no_table(monkeypatch):
+    fake_parts(monkeypatch, slice_ok=False)
+    figures, table = characterise.measure(FakeSession())
+    assert table is None
+    assert "dfe_range_ps" not in figures
+    assert figures["deskew_range_ps"] == pytest.approx(126.0)

@@ -1,0 +1,228 @@
+"""The whole transistor lane on a PRBS7 burst: bits, sampling gaps and supply power."""
+
+import os
+
+import numpy as np
+
+import spicerun
+from characterise import MeasurementError, code_bits, spicerun_vdd, strobe_sources
+from maywake import UI, prbs, waveform
+
+LANE_BITS = 300
+EDGE = 20e-12
+SWING = 0.7
+RELEASED = 0.35
+AGGRESSOR_SEEDS = {"a1": 0x5A17, "a2": 0x2E4B}
+DATA_START = 2.0e-9
+PERIOD = 4 * UI
+BIT_RATE = 16e9
+
+# internal steps tried in turn. Against 1 ps, 2 ps moves the worst gap by 0.09 ps and no
+# gap by more than 0.51 ps for 0.72 times the CPU time, but 2.5 ps and 3 ps stop on a time
+# step too small at a channel node 1.1 ns into the burst, so a run that stops so at 2 ps is
+# repeated at 1 ps
+STEPS = (2e-12, 1e-12)
+
+# the first word compared: past the channel, the strobe path and the deserializer's pipeline
+PIPELINE = 2.5e-9
+
+# supply windows before the burst, (from, to) in s: en high with the gate closed, the
+# gate open on the static preamble, and the strobe toggling at the pads (the channel takes
+# about 0.33 ns) while the divider has not yet released the phases (near 2.15 ns at tt)
+WINDOWS = {"static_closed": (0.30e-9, 0.70e-9),
+           "static_open": (0.90e-9, 1.30e-9),
+           "toggling": (1.50e-9, 2.00e-9)}
+
+SLICES = 4
+WORD = 16
+
+
+def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0]):
+    """Sources of the lane deck and the burst record: PRBS7 on the victim and seeded bits on
+    the aggressors, all released at V_TT until data_start, the strobe, en, gate and codes."""
+    stop = data_start + (bits + 4) * UI
+    if stop <= data_start + PIPELINE + WORD * UI:
+        raise MeasurementError(f"a burst of {bits} bits ends before the first word compared")
+    victim = prbs.prbs7(bits)
+    aggressors = {line: prbs.seeded_bits(bits, seed) for line, seed in AGGRESSOR_SEEDS.items()}
+
+    lines = []
+    for line, pattern in [("v", victim)] + list(aggressors.items()):
+        points = prbs.released_pwl(pattern, UI, EDGE, 0.0, SWING, data_start, RELEASED)
+        lines.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
+    lines += strobe_sources(bits, data_start)
+
+    settings = []
+    for slice_index in range(SLICES):
+        settings += code_bits(f"trim{slice_index}_", codes["trim"][slice_index], 5)
+    settings += code_bits("dfe", codes["dfe"], 3)
+    settings += code_bits("deskew", codes["deskew"], 6)
+    for net, bit in settings:
+        lines.append(f"vset_{net} {net} 0 {'pwl(0 0 100p {vdd})' if bit else '0'}")
+
+    lines.append(f".csparam tburst={data_start + PIPELINE:.6e}")
+    lines.append(f".csparam tstop={stop:.6e}")
+    lines.append(f".csparam tstep={step:.6e}")
+    lines.append(f".csparam bit_rate={BIT_RATE:.6e}")
+    for name, (start, end) in WINDOWS.items():
+        lines.append(f".csparam {name}_from={start:.6e}")
+        lines.append(f".csparam {name}_to={end:.6e}")
+    record = {"victim_bits": victim, "aggressor_bits": aggressors, "data_start": data_start}
+    return "\n".join(lines) + "\n", record
+
+
+def lane_words(time, columns, threshold, after):
+    """16-bit words, data0 first, sampled half a ck1g period after each rising ck1g edge
+    past after; returns the words, the ck1g edges that loaded them and the period."""
+    edges = waveform.crossings(time, columns["ck1g"], threshold, rising=True)
+    if len(edges) < 3:
+        raise MeasurementError(f"ck1g gave {len(edges)} rising edges")
+    period = float(np.median(np.diff(edges)))
+    if abs(period - WORD * UI) > 0.02 * WORD * UI:
+        raise MeasurementError(f"ck1g period of {period * 1e12:.0f} ps")
+    instants = edges + period / 2
+    keep = (instants > after) & (instants < time[-1])
+    instants = instants[keep]
+    words = [[int(waveform.sample(time, columns[f"data{index}"], instant) > threshold) for index in range(WORD)]
+             for instant in instants]
+    return words, edges[keep], period
+
+
+def evaluation_starts(capture_edges, phb_edges):
+    """Start of the evaluation that decided each received bit, in stream order.
+
+    Bit 4p+k of a word is slice k's. Its deserializer shifts the decision in on the rising
+    phb edge after the evaluation, and the word is loaded on ck1g, so the newest bit (p = 3)
+    was evaluated from the second-last phb edge before the loading ck1g edge."""
+    starts = []
+    for capture in capture_edges:
+        word = np.zeros(WORD)
+        for k in range(SLICES):
+            before = np.nonzero(phb_edges[k] < capture)[0]
+            if len(before) < SLICES + 1:
+                raise MeasurementError(f"slice {k} has {len(before)} evaluations before the word at "
+                                       f"{capture * 1e9:.3f} ns")
+            last = before[-1]
+            for position in range(SLICES):
+                word[SLICES * position + k] = phb_edges[k][last - SLICES + position]
+        starts.extend(word)
+    return np.array(starts)
+
+
+def sent_indices(offset, starts, data_start, sent_count, period=prbs.PERIOD):
+    """Index into the sent bits of each received bit, from the comparison's offset and the
+    evaluation times: the one alignment whose latency lies within one PRBS period."""
+    received = np.arange(len(starts))
+    launches = data_start + (offset + received) * UI
+    latency = float(np.median(starts - launches))
+    turns = int(np.floor(latency / (period * UI)))
+    indices = offset + turns * period + received
+    latencies = starts - (data_start + indices * UI)
+    if np.ptp(latencies) > UI / 2:
+        raise MeasurementError(f"evaluation latencies spread over {np.ptp(latencies) * 1e12:.1f} ps")
+    if indices[0] < 0 or indices[-1] >= sent_count:
+        raise MeasurementError(f"received bits map to sent bits {indices[0]} to {indices[-1]}")
+    return indices
+
+
+def decided_gaps(time, high, low, starts, threshold):
+    """t(low) - t(high) of the rising edges of dh and dl in each evaluation (phb high);
+    nan where either edge is missing or doubled."""
+    edges_h = waveform.crossings(time, high, threshold, rising=True)
+    edges_l = waveform.crossings(time, low, threshold, rising=True)
+    gaps = np.full(len(starts), np.nan)
+    for index, start in enumerate(starts):
+        stop = start + PERIOD / 2
+        in_h = edges_h[(edges_h > start) & (edges_h < stop)]
+        in_l = edges_l[(edges_l > start) & (edges_l < stop)]
+        if len(in_h) == 1 and len(in_l) == 1:
+            gaps[index] = in_l[0] - in_h[0]
+    return gaps
+
+
+def sampling_margin(time, columns, threshold, capture_edges, offset, victim, data_start):
+    """Signed gap at each compared bit's phase detector, positive for a correct decision,
+    its worst, the count of evaluations without both edges, and (sent index, slice) pairs."""
+    phb_edges = [waveform.crossings(time, columns[f"phb{k}"], threshold, rising=True) for k in range(SLICES)]
+    starts = evaluation_starts(capture_edges, phb_edges)
+    indices = sent_indices(offset, starts, data_start, len(victim))
+    slices = np.arange(len(starts)) % SLICES
+    raw = np.full(len(starts), np.nan)
+    for k in range(SLICES):
+        chosen = slices == k
+        raw[chosen] = decided_gaps(time, columns[f"dh{k}"], columns[f"dl{k}"], starts[chosen], threshold)
+    sign = np.where(np.asarray(victim)[indices] == 1, 1.0, -1.0)
+    signed = raw * sign
+    decided = signed[np.isfinite(signed)]
+    return {"worst_gap_ps": float(np.min(decided)) * 1e12 if len(decided) else float("nan"),
+            "gap_failures": int(np.count_nonzero(~np.isfinite(signed))),
+            "gaps_ps": (signed * 1e12).tolist(),
+            "compared": [[int(index), int(k)] for index, k in zip(indices, slices)]}
+
+
+def window_power(figures):
+    """Supply power of each window and of the burst (uW), read from the deck's figures."""
+    names = [f"{name}_uw" for name in WINDOWS] + ["burst_uw"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"the lane deck printed no {', '.join(missing)}")
+    empty = [name for name in names if figures[name] <= 0]
+    if empty:
+        raise MeasurementError(f"the lane deck gave no supply current for {', '.join(empty)}")
+    return {name: figures[name] for name in names}
+
+
+SAVED = (["ck1g"] + [f"data{index}" for index in range(WORD)]
+         + [f"xlane.{node}{k}" for node in ("phb", "dh", "dl") for k in range(SLICES)])
+
+
+def column_name(vector):
+    return vector.removeprefix("xlane.")
+
+
+def run(session, codes, bits=LANE_BITS, deck="lane.sp", name=None):
+    """The lane deck on a burst of bits with codes {"trim": [4], "dfe": n, "deskew": n};
+    returns the figures and the burst record."""
+    before = os.times()
+    for step in STEPS:
+        text, record = stimulus(codes, bits, step=step)
+        try:
+            figures, folder = session.deck(deck, name=name, files={"stimulus.spice": text},
+                                           placements=[("xlane", "rx_lane", "xlane")])
+            break
+        except spicerun.SimulationError as error:
+            if step == STEPS[-1] or "timestep too small" not in str(error).lower():
+                raise
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    result, burst = measure(folder, figures, record)
+    result["lane_step_ps"] = step * 1e12
+    result["lane_cpu_s"] = cpu
+    result["lane_cpu_s_per_bit"] = cpu / (bits + 4)
+    return result, burst
+
+
+def measure(folder, figures, record):
+    """Figures of a finished lane run from its waveforms and printed figures."""
+    if "energy_pj_per_bit" not in figures:
+        raise MeasurementError("the lane deck printed no energy_pj_per_bit")
+    # ngspice gives an average of 0 for a window that ends before it starts
+    if figures["energy_pj_per_bit"] <= 0:
+        raise MeasurementError("the lane deck gave no supply current over the burst")
+    power = window_power(figures)
+    time, columns = waveform.read_wrdata(folder / "lane.txt", [column_name(vector) for vector in SAVED])
+    supply = spicerun_vdd(folder)
+    words, capture_edges, _ = lane_words(time, columns, supply / 2, record["data_start"] + PIPELINE)
+    stream = [bit for word in words for bit in word]
+    errors, count, offset = waveform.compare(stream, prbs.prbs7(prbs.PERIOD))
+    margin = sampling_margin(time, columns, supply / 2, capture_edges, offset, record["victim_bits"],
+                             record["data_start"])
+
+    result = {"errors": errors, "bits": count, "prbs_offset": offset,
+              "energy_pj_per_bit": figures["energy_pj_per_bit"],
+              "worst_gap_ps": margin["worst_gap_ps"], "gap_failures": margin["gap_failures"]}
+    result.update(power)
+    result["gaps_ps"] = margin["gaps_ps"]
+    burst = {"victim_bits": record["victim_bits"], "aggressor_bits": record["aggressor_bits"],
+             "compared": margin["compared"]}
+    return result, burst

@@ -1,0 +1,251 @@
+"""Corner tables of the block measurements (format maywake-blocks-1).
+
+Times are in ps and voltages in mV. Every field is checked on loading, and a missing,
+mistyped or non-finite entry raises TableError with the field's path."""
+
+import dataclasses
+import json
+import math
+import pathlib
+
+import numpy as np
+
+FORMAT = "maywake-blocks-1"
+TRIM_CODES = 32
+DFE_CODES = 8
+DESKEW_CODES = 64
+SLICES = 4
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Pulse:
+    start_ps: float
+    step_ps: float
+    victim_mv: np.ndarray
+    aggressor1_mv: np.ndarray
+    aggressor2_mv: np.ndarray
+
+    @property
+    def time_ps(self):
+        return self.start_ps + self.step_ps * np.arange(len(self.victim_mv))
+
+
+@dataclasses.dataclass(frozen=True)
+class Converter:
+    curve_mv: np.ndarray
+    curve_ps: np.ndarray
+    threshold_mv: np.ndarray
+    dfe_shift_ps: np.ndarray
+    latest_edge_ps: float
+    undecided_levels: int
+
+    def gap_ps(self, input_mv):
+        """Transfer curve, extended past its ends along the end segments."""
+        return extrapolate(input_mv, self.curve_mv, self.curve_ps)
+
+    def input_mv(self, gap_ps):
+        """Inverse transfer curve, extended the same way."""
+        return extrapolate(gap_ps, self.curve_ps, self.curve_mv)
+
+
+@dataclasses.dataclass(frozen=True)
+class Deskew:
+    delay_ps: np.ndarray
+    lost: frozenset
+    shrunk: frozenset
+    duty_err_ps: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Strobe:
+    sample_phase_ps: np.ndarray
+    insertion_ps: float
+    duty_err_ps: float
+    quad_err_ps: float
+    settle_cycles: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    slack_ps: float | None
+    trims: tuple
+    dfe_code: int
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    generator: str
+    source: str
+    ui_ps: float
+    pulse: Pulse
+    converters: tuple
+    deskew: Deskew
+    strobe: Strobe
+    loop: Loop
+
+
+def extrapolate(x, xp, fp):
+    """Piecewise-linear interpolation, linear past both ends."""
+    x = np.asarray(x, dtype=float)
+    inside = np.interp(x, xp, fp)
+    low = fp[0] + (x - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0])
+    high = fp[-1] + (x - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
+    return np.where(x < xp[0], low, np.where(x > xp[-1], high, inside))
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+class Fields:
+    """Typed access to one JSON object, with the path of each field for the errors."""
+
+    def __init__(self, data, path):
+        if not isinstance(data, dict):
+            raise TableError(f"{path or 'table'}: not an object")
+        self.data = data
+        self.path = path
+
+    def name(self, key):
+        return f"{self.path}.{key}" if self.path else key
+
+    def get(self, key):
+        if key not in self.data:
+            raise TableError(f"{self.name(key)}: missing")
+        return self.data[key]
+
+    def text(self, key):
+        value = self.get(key)
+        if not isinstance(value, str) or not value:
+            raise TableError(f"{self.name(key)}: not a string")
+        return value
+
+    def number(self, key, positive=False):
+        value = self.get(key)
+        if not is_number(value):
+            raise TableError(f"{self.name(key)}: {value!r} is not a finite number")
+        if positive and value <= 0:
+            raise TableError(f"{self.name(key)}: {value} is not positive")
+        return float(value)
+
+    def optional_number(self, key):
+        return None if self.get(key) is None else self.number(key)
+
+    def integer(self, key, low=None, high=None):
+        value = self.get(key)
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise TableError(f"{self.name(key)}: {value!r} is not an integer")
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise TableError(f"{self.name(key)}: {value} outside {low}..{high}")
+        return value
+
+    def numbers(self, key, length=None, nullable=False, minimum_length=2):
+        value = self.get(key)
+        if not isinstance(value, list):
+            raise TableError(f"{self.name(key)}: not a list")
+        if length is not None and len(value) != length:
+            raise TableError(f"{self.name(key)}: {len(value)} entries, {length} expected")
+        if len(value) < minimum_length:
+            raise TableError(f"{self.name(key)}: {len(value)} entries, at least {minimum_length} expected")
+        for index, item in enumerate(value):
+            if not (is_number(item) or (nullable and item is None)):
+                raise TableError(f"{self.name(key)}[{index}]: {item!r} is not a finite number")
+        return np.array([np.nan if item is None else float(item) for item in value])
+
+    def codes(self, key, high):
+        value = self.get(key)
+        if not isinstance(value, list):
+            raise TableError(f"{self.name(key)}: not a list")
+        for index, item in enumerate(value):
+            if not isinstance(item, int) or isinstance(item, bool) or not 0 <= item <= high:
+                raise TableError(f"{self.name(key)}[{index}]: {item!r} is not a code in 0..{high}")
+        return frozenset(value)
+
+    def child(self, key):
+        return Fields(self.get(key), self.name(key))
+
+
+def pulse_from(fields):
+    victim = fields.numbers("victim_mv", minimum_length=16)
+    aggressors = [fields.numbers(key, length=len(victim)) for key in ("aggressor1_mv", "aggressor2_mv")]
+    return Pulse(fields.number("start_ps"), fields.number("step_ps", positive=True), victim, *aggressors)
+
+
+def converter_from(fields):
+    curve_mv = fields.numbers("curve_mv")
+    curve_ps = fields.numbers("curve_ps", length=len(curve_mv))
+    for key, values in (("curve_mv", curve_mv), ("curve_ps", curve_ps)):
+        if np.any(np.diff(values) <= 0):
+            raise TableError(f"{fields.name(key)}: not increasing")
+    return Converter(curve_mv, curve_ps,
+                     fields.numbers("threshold_mv", length=TRIM_CODES, nullable=True),
+                     fields.numbers("dfe_shift_ps", length=DFE_CODES),
+                     fields.number("latest_edge_ps"),
+                     fields.integer("undecided_levels", low=0))
+
+
+def deskew_from(fields):
+    delay = fields.numbers("delay_ps", length=DESKEW_CODES, nullable=True)
+    lost = fields.codes("lost", DESKEW_CODES - 1)
+    shrunk = fields.codes("shrunk", DESKEW_CODES - 1)
+    unexplained = [code for code in np.nonzero(np.isnan(delay))[0] if code not in lost]
+    if unexplained:
+        raise TableError(f"{fields.name('delay_ps')}: no delay at codes {unexplained}, which are not lost")
+    if np.isnan(delay[0]):
+        raise TableError(f"{fields.name('delay_ps')}[0]: code 0 is the reference and has no delay")
+    return Deskew(delay, lost, shrunk, fields.number("duty_err_ps"))
+
+
+def strobe_from(fields):
+    return Strobe(fields.numbers("sample_phase_ps", length=SLICES),
+                  fields.number("insertion_ps"), fields.number("duty_err_ps"),
+                  fields.number("quad_err_ps"), fields.integer("settle_cycles", low=0))
+
+
+def loop_from(fields):
+    trims = fields.get("trims")
+    if not isinstance(trims, list) or len(trims) != SLICES:
+        raise TableError(f"{fields.name('trims')}: not a list of {SLICES} codes")
+    for index, code in enumerate(trims):
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < TRIM_CODES:
+            raise TableError(f"{fields.name('trims')}[{index}]: {code!r} is not a trim code")
+    return Loop(fields.optional_number("slack_ps"), tuple(trims),
+                fields.integer("dfe_code", low=0, high=DFE_CODES - 1))
+
+
+def from_dict(data):
+    table = Fields(data, "")
+    if table.get("format") != FORMAT:
+        raise TableError(f"format: {table.get('format')!r}, {FORMAT!r} expected")
+    converters = table.get("converters")
+    if not isinstance(converters, list) or len(converters) != SLICES:
+        raise TableError(f"converters: not a list of {SLICES}")
+    return Corner(name=table.text("corner"), generator=table.text("generator"), source=table.text("source"),
+                  ui_ps=table.number("ui_ps", positive=True),
+                  pulse=pulse_from(table.child("pulse")),
+                  converters=tuple(converter_from(Fields(item, f"converters[{index}]"))
+                                   for index, item in enumerate(converters)),
+                  deskew=deskew_from(table.child("deskew")),
+                  strobe=strobe_from(table.child("strobe")),
+                  loop=loop_from(table.child("loop")))
+
+
+def load(path):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot be read ({error.strerror})") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path}: not JSON ({error})") from error
+    try:
+        return from_dict(data)
+    except TableError as error:
+        raise TableError(f"{path}: {error}") from error

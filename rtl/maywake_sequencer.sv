@@ -1,0 +1,576 @@
+module maywake_sequencer #(
+    parameter int OFFSET_TIMEOUT  = 128,
+    parameter int DESKEW_TIMEOUT  = 1600,
+    // up to four chunks decided at the old trim are still in the FIFO or its synchroniser
+    parameter int MEASURE_SKIP    = 5,
+    parameter int TRACK_CHUNKS    = 4,
+    parameter int MEASURE_TIMEOUT = 20,
+    parameter int CHECKED_CHUNKS  = 4,
+    parameter int WORD_TIMEOUT    = 24,
+    parameter int FAST_TIMEOUT    = 32
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+
+    input  logic         start_cold,
+    input  logic         start_fast,
+    input  logic         sleep,
+    input  logic         dfe_hold,
+    input  logic         dfe_written,
+    input  logic [2:0]   dfe_code,
+    input  logic [7:0]   settle,
+    input  logic [7:0]   trim_write,
+    input  logic [7:0]   deskew_write,
+    input  logic [7:0]   slip_write,
+    input  logic [31:0]  write_data,
+
+    input  logic [7:0]   take,
+    input  logic [255:0] chunk,
+    input  logic [255:0] last_chunk,
+    input  logic         valid,
+    input  logic [255:0] word,
+
+    output logic         en,
+    output logic         gate,
+    output logic         byte_mode,
+    output logic         word_mode,
+    output logic [1:0]   pattern,
+    output logic [159:0] trim,
+    output logic [47:0]  deskew,
+    output logic [39:0]  slip,
+    output logic [2:0]   dfe,
+    output logic [7:0]   dead,
+    output logic [31:0]  cal_timeout,
+    output logic [7:0]   deskew_timeout,
+    output logic [7:0]   align_failed,
+    output logic         fast_wake_failed,
+    output logic         busy,
+    output logic         done,
+    output logic [3:0]   step,
+    output logic [15:0]  cycles
+);
+    localparam logic [31:0] FRAME = 32'h0000_00FF;
+
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] WAKE   = 4'd1;
+    localparam logic [3:0] OFFSET = 4'd2;
+    localparam logic [3:0] DFE    = 4'd3;
+    localparam logic [3:0] DESKEW = 4'd4;
+    localparam logic [3:0] ALIGN  = 4'd5;
+    localparam logic [3:0] FAST   = 4'd6;
+    localparam logic [3:0] RUN    = 4'd7;
+
+    localparam logic [1:0] APPLY   = 2'd0;
+    localparam logic [1:0] COLLECT = 2'd1;
+    localparam logic [1:0] UPDATE  = 2'd2;
+
+    localparam logic [1:0] CLOSE = 2'd0;
+    localparam logic [1:0] WRITE = 2'd1;
+    localparam logic [1:0] OPEN  = 2'd2;
+    localparam logic [1:0] TEST  = 2'd3;
+
+    localparam logic [2:0] COARSE = 3'd0;
+    localparam logic [2:0] SCAN   = 3'd1;
+    localparam logic [2:0] LEFT   = 3'd2;
+    localparam logic [2:0] RIGHT  = 3'd3;
+
+    localparam logic [1:0] BURST = 2'd0;
+    localparam logic [1:0] VTT   = 2'd1;
+    localparam logic [1:0] PRBS  = 2'd2;
+
+    logic [3:0]  state;
+    logic        cold;
+    logic [10:0] step_count;
+    logic [15:0] run_count;
+    logic        dfe_fresh;
+
+    logic [4:0]  trim_code [32];
+    logic [5:0]  deskew_code [8];
+    logic [4:0]  slip_code [8];
+
+    // offset search
+    logic [1:0]  measure;
+    logic [3:0]  round;
+    logic [7:0]  measure_count;
+    logic [3:0]  seen [8];
+    logic [7:0]  got;
+    logic [7:0]  quiet;
+    logic [5:0]  ones [32];
+    logic [4:0]  low [32];
+    logic [4:0]  high [32];
+    logic [31:0] decision_low;
+    logic [31:0] track_ok;
+    logic [5:0]  track_ones [32];
+    logic [31:0] converged;
+
+    // deskew search
+    logic [1:0]  gate_step;
+    logic [2:0]  search;
+    logic [4:0]  index;
+    logic [31:0] coarse_pass [8];
+    logic [2:0]  test_seen [8];
+    logic [7:0]  test_done;
+    logic [7:0]  test_pass;
+    logic [7:0]  test_count;
+    logic [5:0]  run_length [8];
+    logic [4:0]  run_start [8];
+    logic [5:0]  best_length [8];
+    logic [4:0]  best_start [8];
+    logic [7:0]  left_pass;
+    logic [7:0]  right_pass;
+    logic [5:0]  test_code [8];
+    logic [5:0]  centre [8];
+
+    logic [7:0]  align_seen;
+    logic [5:0]  frame_at [8];
+
+    // code outputs
+    always_comb begin
+        for (int c = 0; c < 32; c++) trim[5 * c +: 5] = trim_code[c];
+        for (int i = 0; i < 8; i++) begin
+            deskew[6 * i +: 6] = deskew_code[i];
+            slip[5 * i +: 5] = slip_code[i];
+        end
+    end
+
+    // deskew codes under test
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            logic [5:0] start_code;
+            logic [5:0] end_code;
+            logic [5:0] left;
+            logic [5:0] right;
+            logic [6:0] sum;
+            logic [5:0] last_index;
+            start_code = {best_start[i], 1'b0};
+            last_index = 6'(best_start[i]) + best_length[i] - 6'd1;
+            end_code = {last_index[4:0], 1'b0};
+            left = best_start[i] != 5'd0 && left_pass[i] ? start_code - 6'd1 : start_code;
+            right = right_pass[i] ? end_code + 6'd1 : end_code;
+            sum = {1'b0, left} + {1'b0, right};
+            centre[i] = dead[i] ? 6'd0 : sum[6:1];
+            case (search)
+                COARSE:  test_code[i] = {index, 1'b0};
+                LEFT:    test_code[i] = best_start[i] == 5'd0 ? 6'd0 : start_code - 6'd1;
+                RIGHT:   test_code[i] = end_code + 6'd1;
+                default: test_code[i] = 6'd0;
+            endcase
+            if (dead[i]) test_code[i] = 6'd0;
+        end
+    end
+
+    function automatic logic prbs_error(input logic [31:0] now, input logic [31:0] previous);
+        logic [38:0] stream;
+        logic error;
+        stream = {now, previous[31:25]};
+        error = now == 32'd0;
+        for (int n = 7; n < 39; n++) error = error | (stream[n] ^ stream[n - 6] ^ stream[n - 7]);
+        return error;
+    endfunction
+
+    function automatic logic [3:0] slice_ones(input logic [31:0] value, input int slice);
+        logic [3:0] count;
+        count = 4'd0;
+        for (int n = 0; n < 8; n++) count = count + {3'd0, value[4 * n + slice]};
+        return count;
+    endfunction
+
+    // bit 5 set when the frame is found, bits 4:0 the lowest position that holds it
+    function automatic logic [5:0] frame_position(input logic [31:0] now, input logic [31:0] previous);
+        logic [63:0] window;
+        logic [5:0] position;
+        window = {now, previous};
+        position = 6'd0;
+        for (int p = 31; p >= 0; p--) if (window[p +: 32] == FRAME) position = {1'b1, 5'(p)};
+        return position;
+    endfunction
+
+    function automatic logic [5:0] from_half(input logic [5:0] count);
+        return count >= 6'(4 * TRACK_CHUNKS) ? count - 6'(4 * TRACK_CHUNKS) : 6'(4 * TRACK_CHUNKS) - count;
+    endfunction
+
+    always_comb
+        for (int i = 0; i < 8; i++) frame_at[i] = frame_position(chunk[32 * i +: 32], last_chunk[32 * i +: 32]);
+
+    assign step = state;
+    assign busy = state != IDLE && state != RUN;
+    assign byte_mode = state == ALIGN || state == FAST || state == RUN;
+    assign word_mode = state == FAST || state == RUN;
+
+    always_comb begin
+        if (state == ALIGN || state == FAST || state == RUN || (state == WAKE && !cold)) pattern = BURST;
+        else if (state == WAKE || state == OFFSET) pattern = VTT;
+        else if (state == DFE || state == DESKEW) pattern = PRBS;
+        else pattern = BURST;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            cold <= 1'b0;
+            en <= 1'b0;
+            gate <= 1'b0;
+            dfe <= 3'd0;
+            dfe_fresh <= 1'b0;
+            step_count <= '0;
+            run_count <= '0;
+            cycles <= '0;
+            done <= 1'b0;
+            dead <= '0;
+            cal_timeout <= '0;
+            deskew_timeout <= '0;
+            align_failed <= '0;
+            fast_wake_failed <= 1'b0;
+            measure <= APPLY;
+            round <= '0;
+            measure_count <= '0;
+            got <= '0;
+            quiet <= '0;
+            decision_low <= '0;
+            track_ok <= '0;
+            converged <= '0;
+            gate_step <= CLOSE;
+            search <= COARSE;
+            index <= '0;
+            test_done <= '0;
+            test_pass <= '0;
+            test_count <= '0;
+            left_pass <= '0;
+            right_pass <= '0;
+            align_seen <= '0;
+            for (int c = 0; c < 32; c++) begin
+                trim_code[c] <= 5'd16;
+                ones[c] <= '0;
+                low[c] <= '0;
+                high[c] <= '0;
+                track_ones[c] <= '0;
+            end
+            for (int i = 0; i < 8; i++) begin
+                deskew_code[i] <= '0;
+                slip_code[i] <= '0;
+                seen[i] <= '0;
+                coarse_pass[i] <= '0;
+                test_seen[i] <= '0;
+                run_length[i] <= '0;
+                run_start[i] <= '0;
+                best_length[i] <= '0;
+                best_start[i] <= '0;
+            end
+        end else begin
+            if (busy) run_count <= run_count + 16'd1;
+            if (dfe_written) dfe_fresh <= 1'b1;
+
+            // software writes the codes only while idle, when the gate is closed
+            if (state == IDLE) begin
+                for (int i = 0; i < 8; i++) begin
+                    if (trim_write[i])
+                        for (int k = 0; k < 4; k++) trim_code[4 * i + k] <= write_data[8 * k +: 5];
+                    if (deskew_write[i]) deskew_code[i] <= write_data[5:0];
+                    if (slip_write[i]) slip_code[i] <= write_data[4:0];
+                end
+            end
+
+            case (state)
+                IDLE, RUN: begin
+                    if (start_cold || start_fast) begin
+                        state <= WAKE;
+                        cold <= start_cold;
+                        en <= 1'b1;
+                        gate <= 1'b0;
+                        step_count <= '0;
+                        run_count <= '0;
+                        done <= 1'b0;
+                        fast_wake_failed <= 1'b0;
+                        if (start_cold) begin
+                            dfe <= 3'd0;
+                            dfe_fresh <= 1'b0;
+                            dead <= '0;
+                            cal_timeout <= '0;
+                            deskew_timeout <= '0;
+                            align_failed <= '0;
+                        end
+                    end
+                end
+
+                WAKE: begin
+                    step_count <= step_count + 11'd1;
+                    if (step_count + 11'd1 >= {3'd0, settle}) begin
+                        gate <= 1'b1;
+                        step_count <= '0;
+                        if (cold) begin
+                            state <= OFFSET;
+                            measure <= APPLY;
+                            round <= '0;
+                            quiet <= '0;
+                            converged <= '0;
+                            track_ok <= '0;
+                            for (int c = 0; c < 32; c++) begin
+                                low[c] <= 5'd0;
+                                high[c] <= 5'd31;
+                            end
+                        end else begin
+                            state <= FAST;
+                        end
+                    end
+                end
+
+                // trim search on the decisions at VTT, DFE held at 0
+                OFFSET: begin
+                    step_count <= step_count + 11'd1;
+                    case (measure)
+                        APPLY: begin
+                            for (int c = 0; c < 32; c++) begin
+                                if (!converged[c]) begin
+                                    if (round == 4'd0) trim_code[c] <= 5'd0;
+                                    else if (round <= 4'd6) trim_code[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
+                                    else if (round == 4'd7) trim_code[c] <= low[c];
+                                    else trim_code[c] <= high[c];
+                                end
+                            end
+                            for (int i = 0; i < 8; i++) seen[i] <= '0;
+                            got <= '0;
+                            measure_count <= '0;
+                            measure <= COLLECT;
+                        end
+                        COLLECT: begin
+                            measure_count <= measure_count + 8'd1;
+                            for (int i = 0; i < 8; i++) begin
+                                if (take[i] && !got[i]) begin
+                                    seen[i] <= seen[i] + 4'd1;
+                                    if (seen[i] == 4'(MEASURE_SKIP))
+                                        for (int k = 0; k < 4; k++)
+                                            ones[4 * i + k] <= {2'd0, slice_ones(chunk[32 * i +: 32], k)};
+                                    else if (seen[i] > 4'(MEASURE_SKIP))
+                                        for (int k = 0; k < 4; k++)
+                                            ones[4 * i + k] <= ones[4 * i + k] + {2'd0, slice_ones(chunk[32 * i +: 32], k)};
+                                    if (seen[i] == 4'(MEASURE_SKIP) + (round >= 4'd7 ? 4'(TRACK_CHUNKS - 1) : 4'd0))
+                                        got[i] <= 1'b1;
+                                end
+                            end
+                            if (&(got | quiet) || measure_count == 8'(MEASURE_TIMEOUT)) measure <= UPDATE;
+                        end
+                        default: begin
+                            // a DQ with no word in the first measurement is not waited for again
+                            if (round == 4'd0) quiet <= ~got;
+                            for (int c = 0; c < 32; c++) begin
+                                if (round == 4'd0) begin
+                                    if (got[c / 4]) decision_low[c] <= ones[c] >= 6'd4;
+                                end else if (round <= 4'd6) begin
+                                    if (got[c / 4] && high[c] - low[c] > 5'd1) begin
+                                        if ((ones[c] >= 6'd4) == decision_low[c])
+                                            low[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
+                                        else
+                                            high[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
+                                    end
+                                end else if (round == 4'd7) begin
+                                    track_ok[c] <= got[c / 4];
+                                    track_ones[c] <= ones[c];
+                                end else if (got[c / 4] && track_ok[c] && !converged[c] &&
+                                             (decision_low[c] ? track_ones[c] > ones[c] : track_ones[c] < ones[c])) begin
+                                    converged[c] <= 1'b1;
+                                    trim_code[c] <= (from_half(track_ones[c]) <= from_half(ones[c])) ? low[c] : high[c];
+                                end
+                            end
+                            round <= round == 4'd8 ? 4'd7 : round + 4'd1;
+                            measure <= APPLY;
+                        end
+                    endcase
+
+                    if ((measure == APPLY && round == 4'd7 && &converged) ||
+                        step_count + 11'd1 >= 11'(OFFSET_TIMEOUT)) begin
+                        for (int c = 0; c < 32; c++) begin
+                            if (!converged[c]) begin
+                                cal_timeout[c] <= 1'b1;
+                                trim_code[c] <= 5'd16;
+                            end
+                        end
+                        state <= DFE;
+                        step_count <= '0;
+                    end
+                end
+
+                DFE: begin
+                    if (!dfe_hold || dfe_fresh) begin
+                        dfe <= dfe_code;
+                        state <= DESKEW;
+                        gate_step <= CLOSE;
+                        search <= COARSE;
+                        index <= '0;
+                        step_count <= '0;
+                    end
+                end
+
+                // window search on PRBS7, gate closed for every code change
+                DESKEW: begin
+                    step_count <= step_count + 11'd1;
+                    case (gate_step)
+                        CLOSE: begin
+                            gate <= 1'b0;
+                            gate_step <= WRITE;
+                            if (search == LEFT) begin
+                                for (int i = 0; i < 8; i++) begin
+                                    if (best_length[i] == 6'd0) begin
+                                        dead[i] <= 1'b1;
+                                        deskew_timeout[i] <= 1'b1;
+                                    end
+                                end
+                            end
+                        end
+                        WRITE: begin
+                            for (int i = 0; i < 8; i++) deskew_code[i] <= test_code[i];
+                            gate_step <= OPEN;
+                        end
+                        OPEN: begin
+                            gate <= 1'b1;
+                            test_done <= dead;
+                            test_pass <= '0;
+                            test_count <= '0;
+                            for (int i = 0; i < 8; i++) test_seen[i] <= '0;
+                            gate_step <= TEST;
+                        end
+                        default: begin
+                            if (search == SCAN) begin
+                                for (int i = 0; i < 8; i++) begin
+                                    if (coarse_pass[i][index]) begin
+                                        run_length[i] <= run_length[i] + 6'd1;
+                                        if (run_length[i] == 6'd0) run_start[i] <= index;
+                                        if (run_length[i] + 6'd1 > best_length[i]) begin
+                                            best_length[i] <= run_length[i] + 6'd1;
+                                            best_start[i] <= run_length[i] == 6'd0 ? index : run_start[i];
+                                        end
+                                    end else begin
+                                        run_length[i] <= '0;
+                                    end
+                                end
+                                index <= index + 5'd1;
+                                if (index == 5'd31) begin
+                                    search <= LEFT;
+                                    gate_step <= CLOSE;
+                                end
+                            end else if (&test_done) begin
+                                gate_step <= CLOSE;
+                                case (search)
+                                    COARSE: begin
+                                        for (int i = 0; i < 8; i++) coarse_pass[i][index] <= test_pass[i];
+                                        index <= index + 5'd1;
+                                        if (index == 5'd31) begin
+                                            search <= SCAN;
+                                            gate_step <= TEST;
+                                            for (int i = 0; i < 8; i++) begin
+                                                run_length[i] <= '0;
+                                                best_length[i] <= '0;
+                                                best_start[i] <= '0;
+                                            end
+                                        end
+                                    end
+                                    LEFT: begin
+                                        left_pass <= test_pass;
+                                        search <= RIGHT;
+                                    end
+                                    default: begin
+                                        right_pass <= test_pass;
+                                        state <= ALIGN;
+                                        step_count <= '0;
+                                    end
+                                endcase
+                            end else begin
+                                test_count <= test_count + 8'd1;
+                                for (int i = 0; i < 8; i++) begin
+                                    if (take[i] && !test_done[i]) begin
+                                        test_seen[i] <= test_seen[i] + 3'd1;
+                                        if (test_seen[i] != 3'd0) begin
+                                            if (prbs_error(chunk[32 * i +: 32], last_chunk[32 * i +: 32])) begin
+                                                test_done[i] <= 1'b1;
+                                            end else if (test_seen[i] == 3'(CHECKED_CHUNKS)) begin
+                                                test_done[i] <= 1'b1;
+                                                test_pass[i] <= 1'b1;
+                                            end
+                                        end
+                                    end
+                                end
+                                // a DQ without words fails its code instead of holding the byte
+                                if (test_count == 8'(WORD_TIMEOUT)) test_done <= '1;
+                            end
+                        end
+                    endcase
+
+                    if (step_count + 11'd1 >= 11'(DESKEW_TIMEOUT)) begin
+                        deskew_timeout <= ~dead;
+                        dead <= '1;
+                        state <= ALIGN;
+                        gate_step <= CLOSE;
+                        step_count <= '0;
+                    end
+                end
+
+                // centre codes, then the slip that puts the first burst bit at bit 0
+                ALIGN: begin
+                    step_count <= step_count + 11'd1;
+                    case (gate_step)
+                        CLOSE: begin
+                            gate <= 1'b0;
+                            gate_step <= WRITE;
+                        end
+                        WRITE: begin
+                            for (int i = 0; i < 8; i++) deskew_code[i] <= centre[i];
+                            gate_step <= OPEN;
+                        end
+                        OPEN: begin
+                            gate <= 1'b1;
+                            align_seen <= '0;
+                            test_done <= dead;
+                            test_count <= '0;
+                            gate_step <= TEST;
+                        end
+                        default: begin
+                            test_count <= test_count + 8'd1;
+                            for (int i = 0; i < 8; i++) begin
+                                if (take[i] && !test_done[i]) begin
+                                    align_seen[i] <= 1'b1;
+                                    if (align_seen[i]) begin
+                                        test_done[i] <= 1'b1;
+                                        if (frame_at[i][5]) slip_code[i] <= frame_at[i][4:0];
+                                        else align_failed[i] <= 1'b1;
+                                    end
+                                end
+                            end
+                            if (&test_done) begin
+                                state <= RUN;
+                                done <= 1'b1;
+                                cycles <= run_count + 16'd1;
+                            end else if (test_count == 8'(2 * WORD_TIMEOUT)) begin
+                                align_failed <= align_failed | ~test_done;
+                                test_done <= '1;
+                            end
+                        end
+                    endcase
+                end
+
+                // one checked word after a fast wake
+                FAST: begin
+                    step_count <= step_count + 11'd1;
+                    if (valid) begin
+                        for (int i = 0; i < 8; i++)
+                            if (!dead[i] && word[32 * i +: 32] != FRAME) fast_wake_failed <= 1'b1;
+                        state <= RUN;
+                        done <= 1'b1;
+                        cycles <= run_count + 16'd1;
+                    end else if (step_count + 11'd1 >= 11'(FAST_TIMEOUT)) begin
+                        fast_wake_failed <= 1'b1;
+                        state <= RUN;
+                        done <= 1'b1;
+                        cycles <= run_count + 16'd1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+
+            if (sleep) begin
+                state <= IDLE;
+                en <= 1'b0;
+                gate <= 1'b0;
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,273 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+import lane
+from characterise import MeasurementError
+from maywake import UI, prbs, waveform
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+STEP = 0.1e-12
+HIGH = 0.7
+
+
+def square(time, period, delay, high=HIGH):
+    return np.where(np.mod(time - delay, period) < period / 2, high, 0.0)
+
+
+def test_lane_words_known_bits():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    columns = {"ck1g": square(time, 1e-9, 0.3e-9)}
+    words = [[(word + index) % 2 for index in range(16)] for word in range(6)]
+    for index in range(16):
+        level = np.zeros_like(time)
+        for word in range(6):
+            level[(time >= 0.3e-9 + word * 1e-9 + 50e-12)] = words[word][index] * HIGH
+        columns[f"data{index}"] = level
+    got, edges, period = lane.lane_words(time, columns, 0.35, after=1.0e-9)
+    assert period == pytest.approx(1e-9, rel=1e-3)
+    assert got == words[1:6]
+    assert edges * 1e9 == pytest.approx([1.3, 2.3, 3.3, 4.3, 5.3], abs=1e-3)
+
+
+def test_lane_words_wrong_clock_fails():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    columns = {"ck1g": square(time, 0.5e-9, 0.3e-9)}
+    columns.update({f"data{index}": np.zeros_like(time) for index in range(16)})
+    with pytest.raises(MeasurementError):
+        lane.lane_words(time, columns, 0.35, after=0.0)
+
+
+class Burst:
+    """Synthetic slice waveforms: received bit j is sent bit first + j, evaluated by slice
+    j % 4 from data_start + (first + j) UI + latency, with dh rising 40 ps into it and dl
+    after it by gap (before it for a 0). Words load half a UI after slice 3's shift edge."""
+
+    def __init__(self, gaps, victim, first=9, latency=400e-12, data_start=1e-9):
+        self.count = len(gaps)
+        self.first = first
+        self.data_start = data_start
+        self.victim = list(victim)
+        span = data_start + (first + self.count + 16) * UI + latency + lane.PERIOD
+        self.time = np.arange(0.0, span, STEP)
+        self.starts = data_start + (first + np.arange(self.count)) * UI + latency
+        self.columns = {}
+        for k in range(4):
+            edges = data_start + (first + k + 4 * np.arange(-2, self.count // 4 + 4)) * UI + latency
+            phb = np.zeros_like(self.time)
+            for edge in edges:
+                phb[(self.time >= edge) & (self.time < edge + lane.PERIOD / 2)] = HIGH
+            self.columns[f"phb{k}"] = phb
+            self.columns[f"dh{k}"] = np.zeros_like(self.time)
+            self.columns[f"dl{k}"] = np.zeros_like(self.time)
+        for j, gap in enumerate(gaps):
+            raw = gap if self.victim[first + j] else -gap
+            self.set_edge(j, "dh", 40e-12)
+            self.set_edge(j, "dl", 40e-12 + raw)
+        self.captures = np.array([data_start + (first + 16 * word + 19.5) * UI + latency
+                                  for word in range(self.count // 16)])
+
+    def set_edge(self, j, node, delay):
+        start = self.starts[j]
+        column = self.columns[f"{node}{j % 4}"]
+        window = (self.time >= start) & (self.time < start + lane.PERIOD / 2)
+        column[window] = np.where(self.time[window] >= start + delay, HIGH, 0.0)
+
+    def margin(self, offset=None, victim=None):
+        offset = self.first % prbs.PERIOD if offset is None else offset
+        return lane.sampling_margin(self.time, self.columns, HIGH / 2, self.captures, offset,
+                                    self.victim if victim is None else victim, self.data_start)
+
+
+VICTIM = prbs.prbs7(120)
+
+
+def test_margin_known_gaps():
+    gaps = np.full(64, 10e-12)
+    gaps[21] = 3.5e-12
+    burst = Burst(gaps, VICTIM)
+    margin = burst.margin()
+    assert margin["worst_gap_ps"] == pytest.approx(3.5, abs=0.2)
+    assert margin["gap_failures"] == 0
+    assert np.array(margin["gaps_ps"]) == pytest.approx(gaps * 1e12, abs=0.2)
+    assert margin["compared"][0] == [9, 0]
+    assert margin["compared"][21] == [30, 1]
+    assert len(margin["compared"]) == 64
+
+
+def test_margin_worst_at_either_end():
+    for worst in (0, 63):
+        gaps = np.full(64, 12e-12)
+        gaps[worst] = 2.0e-12
+        gaps[63 - worst] = 6.0e-12
+        assert Burst(gaps, VICTIM).margin()["worst_gap_ps"] == pytest.approx(2.0, abs=0.2)
+
+
+def test_swapped_edges_give_a_negative_gap():
+    for j in (28, 29):
+        burst = Burst(np.full(64, 10e-12), VICTIM)
+        raw = 10e-12 if VICTIM[9 + j] else -10e-12
+        burst.set_edge(j, "dh", 40e-12 + raw)
+        burst.set_edge(j, "dl", 40e-12)
+        assert burst.margin()["worst_gap_ps"] == pytest.approx(-10.0, abs=0.2)
+
+
+def test_wrong_sign_of_sent_bits_fails():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    inverted = [1 - bit for bit in VICTIM]
+    assert burst.margin(victim=inverted)["worst_gap_ps"] == pytest.approx(-10.0, abs=0.2)
+
+
+def test_missing_and_stale_edges_are_failures():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    column = burst.columns["dl2"]
+    start = burst.starts[18]
+    column[(burst.time >= start) & (burst.time < start + lane.PERIOD / 2)] = 0.0
+    # dh of bit 23 stays high from its slice's previous evaluation, so it has no rising edge
+    column = burst.columns["dh3"]
+    column[(burst.time >= burst.starts[19] + 40e-12) & (burst.time < burst.starts[23] + lane.PERIOD / 2)] = HIGH
+    margin = burst.margin()
+    assert margin["gap_failures"] == 2
+    assert np.isnan(margin["gaps_ps"][18]) and np.isnan(margin["gaps_ps"][23])
+    assert margin["worst_gap_ps"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_doubled_edge_is_a_failure():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    column = burst.columns["dh1"]
+    start = burst.starts[5]
+    column[(burst.time >= start + 60e-12) & (burst.time < start + 70e-12)] = 0.0
+    assert burst.margin()["gap_failures"] == 1
+
+
+def test_sent_index_past_one_prbs_period():
+    # the offset alone says sent bit 9 or 136; a latency under one PRBS period says 136
+    burst = Burst(np.full(64, 10e-12), prbs.prbs7(260), first=136, latency=20 * UI + 20e-12)
+    margin = burst.margin(offset=9)
+    assert margin["compared"][0] == [136, 0]
+    assert margin["worst_gap_ps"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_slipped_evaluation_fails():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    burst.captures[2] += lane.PERIOD
+    with pytest.raises(MeasurementError):
+        burst.margin()
+
+
+def test_bits_outside_the_burst_fail():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    with pytest.raises(MeasurementError):
+        burst.margin(victim=VICTIM[:60])
+
+
+def test_too_few_evaluations_fail():
+    phb = [np.array([1e-9, 1.25e-9]) + k * UI for k in range(4)]
+    with pytest.raises(MeasurementError):
+        lane.evaluation_starts(np.array([1.5e-9]), phb)
+
+
+def test_window_power_needs_every_window():
+    figures = {"static_closed_uw": 10.0, "static_open_uw": 12.0, "toggling_uw": 400.0, "burst_uw": 1200.0}
+    assert lane.window_power(figures)["toggling_uw"] == 400.0
+    del figures["static_open_uw"]
+    with pytest.raises(MeasurementError):
+        lane.window_power(figures)
+    figures["static_open_uw"] = 0.0
+    with pytest.raises(MeasurementError):
+        lane.window_power(figures)
+
+
+def test_stimulus_carries_codes_and_record():
+    text, record = lane.stimulus({"trim": [10, 12, 18, 12], "dfe": 4, "deskew": 19}, bits=60)
+    assert record["victim_bits"] == prbs.prbs7(60)
+    assert record["aggressor_bits"]["a1"] == prbs.seeded_bits(60, lane.AGGRESSOR_SEEDS["a1"])
+    lines = text.splitlines()
+    assert "vset_trim2_4 trim2_4 0 pwl(0 0 100p {vdd})" in lines
+    assert "vset_trim2_1 trim2_1 0 pwl(0 0 100p {vdd})" in lines
+    assert "vset_trim2_0 trim2_0 0 0" in lines
+    assert "vset_dfe2 dfe2 0 pwl(0 0 100p {vdd})" in lines
+    assert "vset_deskew0 deskew0 0 pwl(0 0 100p {vdd})" in lines
+    assert "vset_deskew2 deskew2 0 0" in lines
+    assert f".csparam tstop={2.0e-9 + 64 * UI:.6e}" in lines
+    assert ".csparam static_open_from=9.000000e-10" in lines
+
+
+FIGURES = {"energy_pj_per_bit": 0.076, "static_closed_uw": 200.0, "static_open_uw": 175.0,
+           "toggling_uw": 500.0, "burst_uw": 1210.0}
+
+
+def test_measure_without_waveform_fails(tmp_path):
+    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    with pytest.raises(waveform.WaveformError):
+        lane.measure(tmp_path, FIGURES, record)
+
+
+def test_measure_with_garbled_waveform_fails(tmp_path):
+    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    (tmp_path / "lane.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    with pytest.raises(waveform.WaveformError):
+        lane.measure(tmp_path, FIGURES, record)
+
+
+def test_measure_without_energy_fails(tmp_path):
+    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    figures = dict(FIGURES)
+    figures["energy_pj_per_bit"] = 0.0
+    with pytest.raises(MeasurementError):
+        lane.measure(tmp_path, figures, record)
+    del figures["energy_pj_per_bit"]
+    with pytest.raises(MeasurementError):
+        lane.measure(tmp_path, figures, record)
+
+
+def test_burst_too_short_for_a_word_fails():
+    with pytest.raises(MeasurementError):
+        lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=20)
+
+
+class Session:
+    """Stands in for run.Session: fails each step listed in failures with that message."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.steps = []
+
+    def deck(self, deck, name=None, files=None, placements=()):
+        text = files["stimulus.spice"]
+        step = float(text.split(".csparam tstep=")[1].split()[0])
+        self.steps.append(step)
+        if step in self.failures:
+            raise lane.spicerun.SimulationError(self.failures[step])
+        return dict(FIGURES), "folder"
+
+
+CODES = {"trim": [16] * 4, "dfe": 0, "deskew": 0}
+TOO_SMALL = "lane.sp: ngspice failed (exit 1); doAnalyses: TRAN:  Timestep too small; time = 3.1e-09"
+
+
+def fake_measure(folder, figures, record):
+    return {"errors": 0}, {}
+
+
+def test_run_repeats_at_the_finer_step(monkeypatch):
+    monkeypatch.setattr(lane, "measure", fake_measure)
+    session = Session({2e-12: TOO_SMALL})
+    result, _ = lane.run(session, CODES, bits=60)
+    assert session.steps == [2e-12, 1e-12]
+    assert result["lane_step_ps"] == pytest.approx(1.0)
+    session = Session({})
+    assert lane.run(session, CODES, bits=60)[0]["lane_step_ps"] == pytest.approx(2.0)
+    assert session.steps == [2e-12]
+
+
+def test_run_keeps_other_failures(monkeypatch):
+    monkeypatch.setattr(lane, "measure", fake_measure)
+    session = Session({2e-12: "lane.sp: ngspice failed (exit 1); Error: no such vector"})
+    with pytest.raises(lane.spicerun.SimulationError):
+        lane.run(session, CODES, bits=60)
+    assert session.steps == [2e-12]
+    session = Session({2e-12: TOO_SMALL, 1e-12: TOO_SMALL})
+    with pytest.raises(lane.spicerun.SimulationError):
+        lane.run(session, CODES, bits=60)
