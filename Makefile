@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists lane test check plots clean
+.PHONY: all netlists lane logic test check plots clean
 
 all: netlists
 
@@ -24,6 +24,17 @@ lane/channel.spice: scripts/channel.py
 
 lane: build/packages.stamp netlists lane/channel.spice
 	$(PYTHON) bench/run.py lane --corner $(CORNER)
+
+# logic bench: the RTL's training around the model of tb/blocks_tt.json, and the reset test
+logic: build/packages.stamp
+	$(PYTHON) tb/logic_bench.py
+
+# datasheet plots from one lane run (RUN=build/lane/tt by default)
+RUN ?= build/lane/$(CORNER)
+plots: build/packages.stamp
+	$(PYTHON) scripts/plots.py $(RUN)/blocks.json "$(CORNER)"
+	$(PYTHON) scripts/eye_plot.py $(RUN)/blocks.json $(RUN)/codes.json doc/eye_$(CORNER).png
+	$(PYTHON) tb/trace_plot.py $(RUN)/training/trace.csv doc/training_trace.png
 
 test: build/packages.stamp netlists
 	$(PYTHON) -m pytest -q tests

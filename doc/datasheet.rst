@@ -110,23 +110,259 @@ Blocks
      - two-latch Johnson counter on clk_p and clk_n, a two-flop reset release on falling
        clk_p, divide-by-four to ck1g, and the phase buffers
 
-Training logic and link model
------------------------------
+Training logic
+--------------
 
-Neither is built yet. They must keep these rules, each of which answers a case of the
-design review:
+The logic (rtl/, top ``maywake_logic``) serves eight DQs from one strobe. The sequencer,
+the register block, en and gate run on clk, a free-running 500 MHz word clock, and never
+on a clock derived from ck1g. Each DQ's 16 bits cross from its own ck1g into clk through an
+eight-entry FIFO of 16-bit entries with synchronised Gray pointers, held in reset while
+the gate is closed. The eight DQs are read together, two entries at a time, once each holds
+a full 32-bit word. Reset (rst_n) is asynchronous and active low.
 
-* The sequencer, the registers, en and gate run on a free-running 500 MHz clk, never on a
-  clock derived from ck1g.
-* Each DQ's 16 bits cross from its own ck1g into clk through an eight-entry FIFO with
-  synchronised Gray pointers, held in reset while the gate is closed, and the eight DQs
-  are read together once each holds a full word. The logic bench sweeps the strobe
-  latency and the ck1g phase over one clk period.
-* Every gate opening, a fast wake included, happens during a static strobe preamble, and
-  the number of strobe cycles before the first bit is fixed. The logic bench sweeps the
-  gate edge over one strobe period with SLIP retained.
-* The deskew code changes only while the gate is closed, and the gate stays closed for
-  2 ns after each write.
-* Every DFE code is 0 during the offset search and is written after it.
-* The model cancels h1 only for a decision that reaches the next slice's loads in time,
-  with the loop delay measured at the same corner.
+.. list-table:: maywake_logic ports
+   :header-rows: 1
+   :widths: 16 8 10 66
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - free-running 500 MHz word clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - addr, wdata, write
+     - in
+     - 8, 32, 1
+     - register write port on clk (byte address)
+   * - rdata
+     - out
+     - 32
+     - register at addr, valid one clk cycle after addr
+   * - en, gate
+     - out
+     - 1, 1
+     - strobe path enable and strobe gate, byte-wide
+   * - pattern
+     - out
+     - 2
+     - what the controller drives on DQ: 0 read burst, 1 released to V_TT, 2 PRBS7
+   * - trim
+     - out
+     - 160
+     - DQ d, phase k at bits 20d+5k+4 to 20d+5k
+   * - deskew
+     - out
+     - 48
+     - DQ d at bits 6d+5 to 6d
+   * - dfe
+     - out
+     - 3
+     - DFE code, 0 from a cold start until the dfe step
+   * - ck1g
+     - in
+     - 8
+     - 1 GHz clock of DQ d (bit d)
+   * - data
+     - in
+     - 128
+     - 16 bits of DQ d at bits 16d+15 to 16d, bit 16d the oldest, taken on the rising
+       ck1g edge
+   * - word
+     - out
+     - 256
+     - 32-bit word of DQ d at bits 32d+31 to 32d, bit 32d the first burst bit
+   * - valid
+     - out
+     - 1
+     - word valid for one clk cycle
+
+.. list-table:: Registers (code registers are written only while the sequencer is idle)
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x00
+     - CTRL
+     - 0 start_cold, 1 start_fast, 2 sleep (write 1 to act, read 0); 3 dfe_hold (the dfe
+       step waits for a write of DFE)
+   * - 0x04
+     - STATUS
+     - read only: 0 busy, 1 done, 2 error, 3 fast_wake_failed, 7:4 step (0 idle, 1 wake,
+       2 offset, 3 dfe, 4 deskew, 5 align, 6 fast, 7 run), 31:16 cycles of the last
+       training or wake
+   * - 0x08
+     - CAL_TIMEOUT
+     - read only: bit 4d+k set when converter k of DQ d timed out
+   * - 0x0C
+     - FLAGS
+     - read only: 7:0 deskew_timeout per DQ, 15:8 align_failed per DQ
+   * - 0x10
+     - DFE
+     - 2:0 code, reset 0
+   * - 0x14
+     - SETTLE
+     - 7:0 wait before the gate opens, reset 16
+   * - 0x20 + 4d
+     - TRIM
+     - phase k at bits 8k+4 to 8k, reset 16
+   * - 0x40 + 4d
+     - DESKEW
+     - 5:0, reset 0
+   * - 0x60 + 4d
+     - SLIP
+     - 4:0, bit slip over the 32-bit word, reset 0
+
+A cold training is started by writing start_cold with dfe_hold set. Software reads the
+trained trims when STATUS shows the dfe step, computes the DFE code from the model's pulse
+response on those trims (the link model's rule below), and writes DFE, which releases the
+sequence. The steps run as follows.
+
+.. list-table:: Training sequence (clk cycles of 2 ns)
+   :header-rows: 1
+   :widths: 12 62 13 13
+
+   * - Step
+     - Action
+     - Budget
+     - At tt
+   * - wake
+     - assert en, wait the settle count, open the gate
+     - 16
+     - WAKE_CYCLES
+   * - offset
+     - every DFE code held at 0, DQ released to V_TT; per converter a binary search of the
+       5-bit trim on the decisions, then a tracking check over 32 decisions at each of the
+       two last codes, keeping the code whose count of ones is nearest half; a converter
+       that never toggles times out (128 cycles) and is flagged in CAL_TIMEOUT
+     - 80
+     - OFFSET_CYCLES
+   * - dfe
+     - software writes the DFE code
+     - 2
+     - DFE_CYCLES
+   * - deskew
+     - close the gate, write the code, reopen, for every code; coarse sweep of the 64
+       codes in steps of 2 on PRBS7 with a self-synchronising checker of 128 bits a code,
+       one fine test at each edge of the widest passing window, then its centre; a DQ
+       that delivers no word within 24 cycles fails that code, so a silent DQ cannot stall
+       the byte, and a DQ with no passing window is flagged in FLAGS
+     - 770, time-out 1600
+     - DESKEW_CYCLES
+   * - align
+     - find the bit slip that puts the first bit of the burst's frame word (0x000000FF)
+       at bit 0
+     - 32
+     - ALIGN_CYCLES
+   * - fast wake
+     - wake with the retained codes, then one checked frame word; a failed check sets
+       fast_wake_failed
+     - 40
+     - FAST_CYCLES
+
+The coarse step is 2 codes rather than 4, because with steps of 4 an open eye passed every
+coarse point on some DQs and the windows one UI apart merged. Every gate opening, a fast
+wake included, falls in a static strobe preamble (p low, n high), and the strobe toggles a
+fixed number of cycles before the first bit, so the divider's reset release and the word
+boundary repeat whatever the phase of clk to the strobe. The deskew code changes only
+while the gate is closed.
+
+Logic bench
+~~~~~~~~~~~
+
+tb/ closes the training around the link model in cocotb on Icarus. The model's ``Byte``
+is the analog front end of eight DQs: DQ 0 carries the lane's own draw, and DQs 1 to 7
+carry seeded extra converter offsets (8 mV rms) and strobe skews (within 20 ps). Each DQ's
+ck1g runs only while en is high and the gate is open, after a strobe latency. The model
+is built from tb/blocks_tt.json, the corner table that the blocks bench wrote at tt (its
+``run`` field names the run). The bench (``python3 tb/logic_bench.py``, the signoff bench
+logic) runs these cases and prints the failed ones as listed misses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - Passes when
+   * - cold training
+     - every trim is within one code of the model's best, the DFE code is as written,
+       and every deskew code lies within two codes (or half the window) of the centre of a
+       window as wide as the widest, where the window is the run of codes at which each
+       converter's model BER lets a 128-bit check pass at least half the time
+   * - calibration time-out
+     - a converter 200 mV beyond the trim range times out with its flag set while the
+       others train
+   * - fast wake
+     - retained codes, one checked word, within 100 ns
+   * - retraining
+     - every DFE code stays 0 through the offset step of a trained lane
+   * - deskew static
+     - the deskew code never changes while the gate is open, over a whole training
+   * - cold from sleep
+     - the register write that starts training is taken with ck1g stopped
+   * - gate sweep
+     - the gate edge swept over one strobe period (8 points) with SLIP retained gives the
+       same word boundary every time
+   * - FIFO depth
+     - the strobe latency and the ck1g phase swept over one clk period lose and repeat no
+       word
+   * - silent DQ
+     - a DQ that delivers no word fails its codes and flags deskew_timeout, and the
+       others train
+   * - registers
+     - every register reads back what was written
+
+The deskew reference is the window that the logic's own check can see, because at tt the
+model's eye is closed at 1e-12 on some converters (see Results), which is the margin's
+shortfall, not the logic's. A reset test in Icarus (tb/reset_tb.sv) drives every input,
+applies reset and counts the output bits that are X or Z. Yosys synthesises rtl/ with
+read_slang in ``make test``, which fails on a latch or on a warning that is not explained
+in rtl/synth_waivers.txt.
+
+Link model
+----------
+
+The link model (model/maywake) reads the corner table that the blocks bench writes at the
+same corner (blocks.json). It holds the pulse responses at the track-and-hold output of
+the victim and both aggressors, each converter's transfer curve at trim 16 and its
+threshold at every trim code, the DFE shift of each converter at every code, the deskew
+table with its lost and shrunk codes, the strobe path's per-phase sampling instants,
+insertion delay, duty-cycle and quadrature errors, and the DFE loop slack. All of these
+are measured on the schematic with the lane's mismatch draw.
+
+The statistical eye of each converter is built at its sampling instant. The cursors are
+half the single-bit response at that instant plus whole UIs, for symbols of plus and minus
+one. The distribution of the held voltage for each sent bit is the convolution of the
+two-point distributions of every other victim cursor and every aggressor cursor, with
+1 mV rms Gaussian noise. The threshold is the converter's residual offset at its trim
+code. The DFE moves the threshold by its measured shift, taken back to the input through
+the converter's own curve, so a quantised code leaves a residual h1, and only where the
+loop slack at that corner is positive. The BER at each instant is the mean over both bits
+of the probability of crossing the threshold, and is convolved in time with 1.5 ps rms
+Gaussian jitter. The eye width at an estimated BER of 1e-12 is the width of the run of
+instants around the trained sampling instant where the BER is below 1e-12, and
+blocks.margin_ui is the least of the four converters. A rate from the model is an
+estimate, under these noise and jitter figures.
+
+The DFE code that software writes is found from each converter's measured curve. At each
+code, the converter's thresholds after a 0 and after a 1 are its trained threshold moved by
+the code's measured shift, taken back to the input through its own curve, and half their
+distance is the h1 that the code cancels on that converter. The four slices share one code,
+so the code chosen is the one that leaves the least residual h1 on the worst converter. A deskew code whose pulses were lost or
+shrunk (high time under 80 % of the half period) in the block measurement fails in the
+model with a BER of 0.5.
+
+The lane bench compares the model with the transistors over one burst. For every compared
+bit, the model's gap at the phase detector's inputs is the converter's curve at the held
+voltage from every bit of the victim and both aggressors, less the curve at its trimmed
+threshold, with the DFE shift by the previous bit. The transistor gap is taken from the
+rising edges at the phase detector's inputs in the evaluation that decided that bit, and a
+missing edge counts as a failure. lane.margin_error_pct is the difference of the two worst
+gaps over the transistor one.

@@ -202,6 +202,169 @@ Time step
    A 0.25 ps step cost about 210 s of CPU a nanosecond of lane. With the cells frozen,
    1 ps and 0.5 ps gave the same thresholds within 0.05 mV and the same DFE shifts within
    0.01 ps, and 2 ps moved them by 0.5 mV, so the decks use 1 ps.
+   For cost, the slice, loop, deskew and lane decks later moved to 2 ps, where the
+   thresholds move by up to 0.8 mV (Block characterisation, below).
+
+Lane deck time step
+   The lane deck's cost is device evaluation at every time point. At tran 1p a 100-bit
+   run took 9189 points, every one at the 1 ps limit with none rejected, at 3.1 Newton
+   iterations each, and loading the devices took 89 % of the CPU time, so the error
+   tolerances (trtol, chgtol, reltol) changed nothing. Trapezoidal steps of 2.5 and 3 ps
+   stopped at 3.13 ns on a time step too small at channel nodes near the far end of the
+   victim line, and Gear with a 2 ps step stopped at 4.13 ns. A 2 ps trapezoidal step ran
+   300 bits with the same errors, the worst gap 0.09 ps away and no gap more than 0.51 ps
+   away, while every clock edge moved by about 0.9 ps together. The lane deck steps at
+   2 ps and repeats a run at 1 ps if it stops on a time step too small: 3.54 CPU s a bit
+   at tt against 5.63 before. The channel ladder costs under 6 % of a run.
+
+Empty measure windows
+   In ngspice 45 ``meas ... avg`` over a window that ends before it starts returns 0 with
+   no error. The lane bench refuses a zero energy or window power, and a burst too short
+   to reach the first compared word.
+
+Deserializer current with the phases stopped
+   With the divider in reset (phb held high) the deserializers draw 0.10 mW with the gate
+   open and 0.13 mW with it closed, more than their 0.09 mW while running. The current
+   flows in the third TSPC stage through the 4-fin pull-ups, whose gate is a dynamic node
+   that floats while the clock is high. Not fixed. A keeper on that node, or phb held low
+   in reset, would remove it.
+
+Block characterisation
+----------------------
+
+Cost a corner
+   The block decks cost about 1280 CPU s a corner at tt and ss_hot (slices 717, deskew
+   418, strobe path 115, pulse 33), and the DFE loop deck 80 more. The slice and loop
+   decks time edges of the same converters against each other, and their figures hold
+   within 0.25 ps at a 2 ps step (0.4 ps of scatter at 4 ps), so they run at 2 ps: the
+   slices take 443 s at tt. The deskew deck at 2 ps moves each code's delay by up to
+   0.6 ps and its steps by under 0.05 ps at tt, and keeps its lost and shrunk codes at
+   ss_hot, for 291 s instead of 418. The decks through the channel and the clock path
+   keep 1 ps, because at 3 ps the sampling phases moved by 2.5 ps and the pulse by up to
+   2.9 mV at 4 ps. The characterisation now takes about 920 CPU s a corner, against the
+   aim of 300. The rest is BSIM-CMG evaluation at 1 to 2 ps steps on decks that cannot
+   be shortened further without moving a figure (below), so the aim needs fewer devices
+   or evaluations, which are circuit decisions.
+
+Four slices in one deck
+   One deck with all four slices cost more than four decks: 522 against 443 CPU s at
+   2 ps. With the lane's draw each slice's edges fall at different times, and every slice
+   then takes the time points of all the others' edges. The slices stay in four decks.
+
+The deserializer in the slice deck
+   Replacing each slice's deserializer by its gate loads moved the gap near 0 mV by up to
+   0.7 ps (3.5 mV on a threshold of slice 0 at tt). When both converter edges arrive close
+   together, the latch output switches while the later edge is still rising, and the
+   deserializer's clocked input loads it differently from a plain gate. The slice deck
+   keeps the real deserializer.
+
+Deskew window per code
+   Fewer strobe cycles per deskew code gave wrong delays: with 3 cycles codes above 32
+   read up to 3.7 ps off at tt, with 4 cycles ss_hot codes from 44 up moved by 2.5 to
+   16 ps, and with 5 cycles codes 45 to 47 still moved by 0.5 ps. The measured edge must
+   leave the input after the code has changed, with settled edges ahead of it, so the
+   window must cover the longest delay (about 370 ps at ss_hot) and two cycles more. The
+   deck keeps 6 cycles a code.
+
+Shrunk deskew codes depend on history
+   At ss_hot the delays of the shrunk codes (48 to 61) differ by up to 27 ps between
+   windows of 5 and 6 cycles, and whether code 59 counts as shrunk also depends on the
+   window. Above code 47 at ss_hot the output depends on how long the code has been held,
+   so the model fails every shrunk code.
+
+Converter memory
+   With each slice evaluation run only once, the DFE shift at code 0 moved by up to
+   0.4 ps, because the reference evaluation then followed another input level. The
+   schedule keeps its repeated reference evaluations in their order.
+
+Strobe start-up at ss_hot
+   At ss_hot the phases were still starting when the burst began: ph3 gave a 32 ps pulse
+   0.37 ns after the first bit, so the duty and quadrature errors taken from the first bit
+   read 92.7 and 154.4 ps. The strobe-path deck now counts the strobe cycles from the gate
+   opening until every phase pulse is at full width (12 at tt, 15 at ss_hot) and takes the
+   errors over the running phases, 7.5 and 8.4 ps at ss_hot.
+
+Latest converter edge
+   The later edge at the phase detector's inputs arrives 114 to 121 ps after the
+   evaluation edge at tt and 124 ps at ss_hot, within 1 to 11 ps of the end of the 125 ps
+   hold and beyond the 100 ps aim. It is printed as vtc_latest_edge_ps for the converter
+   redesign.
+
+Link model
+----------
+
+Shared DFE code against unequal converter gains
+   At tt with the lane's draw the four converters' gains at their trained thresholds
+   differ by about four to one. Converter 0 trims from -35 mV at code 16 to -4 mV, where
+   its curve has flattened to about 0.2 ps/mV, and converter 2 sits near 0 mV at about
+   0.8 ps/mV. To cancel h1 of 13.5 mV they need 2.7, 4.5, 10.8 and 6.0 ps, and even code
+   7 gives converter 2 only 9.6 ps. The shared code 4 over-cancels converter 0 by about
+   11 mV and under-cancels converter 2 by about 7 mV, and both eyes close at 1e-12, so the
+   model's margin at tt is 0 UI against 0.15. Each converter at its own best code would
+   give 0.11 to 0.17 UI, but the seeded converters of the other DQs still close on some
+   phases, because the inner eye left after the other cursors (26.6 mV of residual ISI
+   and 12.3 mV of crosstalk against h0 of 43 mV) is only a few millivolts. The margin
+   stays open for the converter redesign (gain of at least 0.4 ps/mV over 60 mV, even
+   trim steps), which flattens the gain spread and the residual offset together.
+
+Shared DFE code chosen by its summed error
+   The first rule took the code whose shifts were nearest each converter's need in ps,
+   summed over the four converters. At tt it gave code 4, which over-cancels the
+   low-gain converter 0 by about 11 mV. With the trims that the RTL trained (converter 0
+   at code 9, 6.7 mV above zero, because its trim steps 11.6 mV there), the lane made one
+   error in 272 bits, a 1 after 0001 on slice 0, with a worst gap of 0.71 ps at the phase
+   detector's inputs (the model gave 0.61 ps). A sum in ps weights the steep converters
+   most, while what each converter sees is its residual h1 at the input. The rule now
+   takes the code that leaves the least input-referred residual on the worst converter,
+   which is code 3 at tt, and the model's worst gap over the same burst rises to 2.1 ps.
+
+Model checks
+   The statistical eye was checked against 2e6 Monte Carlo draws at one instant
+   (8.14e-4 against 8.27e-4 with DFE 0, 2.75e-5 against 3.21e-5 with DFE 4) and against a
+   hand-computed width for a single-cursor pulse (30.693 ps against 30.692 ps).
+
+Training logic
+--------------
+
+Deskew windows merged on an open eye
+   With a coarse step of 4 codes and 64 checked bits, a wide-open eye passed every coarse
+   point on some DQs, the windows one UI apart merged into one run, and the centre fell
+   between them. The coarse sweep now steps by 2 codes, checks 128 PRBS7 bits a code, and
+   makes one fine test at each window edge. Deskew takes about 470 cycles, within 770.
+
+A silent DQ stalled the offset step
+   Every measurement waited its 20-cycle time-out for the silent DQ, so the 128-cycle
+   offset time-out expired first, every converter was flagged and every deskew code then
+   failed. A DQ that gives no word in the first measurement is not waited for again.
+
+Tracking check near the threshold
+   When a converter's threshold lies within the noise of 0 mV at one of the two final
+   codes, majority decisions at both codes often agree, and 2 of 32 converters timed out
+   on the first run. The check now compares the count of ones over 32 decisions at each
+   code and keeps the code whose count is nearest half.
+
+A latch from a constant FIFO bit
+   The read pointer advanced by two, so its low bit was a constant flop, which Yosys
+   logged as a latch during optimisation. The pointer now counts in pairs.
+
+FIFO overflow on a large DQ spread
+   With byte-wide reads, a DQ whose ck1g starts more than about one clk period before the
+   slowest one overflows eight entries. The real spread is the strobe skew plus the
+   deskew difference (under 200 ps), so the FIFO case sweeps the common phase over one
+   clk period with the DQs within 175 ps of each other.
+
+Coarse trim steps
+   When both codes next to zero are more than about 3 mV away, the decisions cannot tell
+   which is nearer. Converter 0 at tt steps 11.6 mV between trims 9 and 10 (7.5 against
+   -4.1 mV), and the search keeps 9, which leaves 7.5 mV on that converter. The trim step
+   must come down to the 4 mV of the converter redesign.
+
+Deskew reference of the logic bench
+   On the tt table the model has no deskew code below 1e-12 on several DQs, so a check of
+   the trained codes against the model's best at 1e-12 failed four cases for a reason of
+   the analog margin, and hid the logic fault. The bench now takes as reference the
+   window that the logic's own 128-bit check can see (a model BER at which the check
+   passes at least half the time), which the trained codes match on every DQ.
 
 Open at the slow corners
 ------------------------

@@ -121,12 +121,25 @@ def test_dfe_code_from_each_curve(steep):
 
 
 @pytest.mark.parametrize("weak", [0, 3])
+def test_dfe_code_minimises_the_worst_residual(weak):
+    gains = [0.5] * 4
+    gains[weak] = 0.2
+    lane = build(table(WITH_H1, converters=[converter(gain=gain) for gain in gains]))
+    # h1 of 10 mV, steps of 1.25 ps: the steep converters cancel 2.5 mV a code and the weak
+    # one 6.25 mV, so code 2 leaves at most 5 mV, where the least summed error in ps
+    # (needs of 5 and 2 ps) would give code 4 and 15 mV on the weak converter
+    assert lane.dfe_cancel_mv(weak, 16, 2) == pytest.approx(12.5)
+    assert lane.dfe_cancel_mv((weak + 1) % 4, 16, 2) == pytest.approx(5.0)
+    assert lane.dfe_code([16] * 4, 0) == 2
+
+
+@pytest.mark.parametrize("weak", [0, 3])
 def test_margin_names_the_weak_converter(weak):
     gains = [0.5] * 4
     gains[weak] = 0.25
     lane = build(table(WITH_H1, converters=[converter(gain=gain) for gain in gains]))
-    code = lane.dfe_code([16] * 4, 0)
-    assert code == 4
+    # code 4 cancels h1 on the three steep converters and doubles it on the weak one
+    code = 4
     result = lane.margin([16] * 4, code, 0)
     assert result["worst_slice"] == weak
     assert result["margin_ui"] == min(result["width_ui"])

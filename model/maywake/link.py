@@ -129,18 +129,25 @@ class Link:
         threshold = self.base_threshold_mv(slice_index, trim)
         return float(converter.gap_ps(threshold + h1_mv) - converter.gap_ps(threshold - h1_mv)) / 2
 
+    def dfe_cancel_mv(self, slice_index, trim, dfe_code):
+        """Input-referred h1 that the code cancels on one converter: half the distance
+        between its thresholds after a 0 and after a 1, through its own measured curve."""
+        low, high = self.dfe_thresholds(slice_index, trim, dfe_code, in_time=True)
+        return (high - low) / 2
+
     def dfe_code(self, trims, deskew_code):
-        """The DFE code whose measured shifts are nearest each converter's need, summed
-        over the four converters."""
-        costs = np.zeros(DFE_CODES)
+        """The shared DFE code that leaves the least residual h1 on the worst converter, each
+        converter's residual taken at the input through its own measured curve."""
+        worst = np.zeros(DFE_CODES)
         for slice_index in range(SLICES):
             instant = self.sampling_ps(slice_index, deskew_code)
             if instant is None:
                 raise LinkError(f"deskew code {deskew_code} has no sampling instant")
             h1 = self.cursors(slice_index, instant).h(1)
-            need = self.dfe_need_ps(slice_index, trims[slice_index], h1)
-            costs += np.abs(self.corner.converters[slice_index].dfe_shift_ps - need)
-        return int(np.argmin(costs))
+            residual = [abs(h1 - self.dfe_cancel_mv(slice_index, trims[slice_index], code))
+                        for code in range(DFE_CODES)]
+            worst = np.maximum(worst, residual)
+        return int(np.argmin(worst))
 
     # statistical eye
 

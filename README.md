@@ -56,27 +56,32 @@ folder).
 
 ## Commands
 
-`make lane` builds the cell netlists and runs the whole lane at the typical corner
-(CORNER=ss_hot and so on for another locked corner). It characterises the blocks, chooses
-the codes, carries the PRBS7 burst through the channel and prints the errors, the bits
-compared and the energy per bit.
+`make lane` installs the pinned Python packages (requirements.txt), builds the cell
+netlists and runs the whole lane at the typical corner (CORNER=ss_hot and so on for another
+locked corner) on all the machine's cores. It characterises the blocks, builds the link
+model, trains the byte with the RTL on that model, carries the PRBS7 burst through the
+channel with the codes that the RTL found for DQ 0, and prints the errors, the bits
+compared, the energy per bit, the model's margin and the CPU seconds.
 
-`make check` runs the tests and then `signoff run` on each configuration in signoff/.
+`make check` runs the tests (`make test`, which also synthesises the RTL with Yosys) and
+then `signoff run` on each configuration in signoff/. `make logic` runs the logic bench
+alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one
-list of unmet figures and of parts not built yet.
+list of unmet figures and of parts not built yet. Under signoff every bench and corner runs
+at once, so each bench keeps to one ngspice process at a time.
 
 ## How the codes are chosen
 
-The lane's trim, DFE and deskew codes must come from the training logic running on the
-link model. Neither is built yet, so the command script (bench/run.py) chooses them from
-its own block measurements at the same corner: for each converter, the trim code whose
-threshold (measured with the lane's mismatch draw) is nearest zero; the DFE code whose
-shift is nearest h1 at the sampling phase times each converter's gain; and the deskew code
-that puts the falling edges of the phases on the centre of the pulse at the
-track-and-hold. This stands open in signoff/pending as lane-codes-from-logic.
+The blocks bench writes the corner's measurements as a table (blocks.json in its run
+folder), from which the link model (model/maywake) is built. The training logic (rtl/)
+then trains eight DQs in cocotb on Icarus around that model (tb/train.py), DQ 0 carrying
+the lane's own draw, and software writes the DFE code that the model computes from the
+trained trims. The lane bench runs the transistor lane with DQ 0's trims, DFE code and
+deskew code. The loop deck, which runs before the training, takes the trims nearest zero
+and the model's DFE code.
 
 ## Bench stimulus
 
@@ -94,6 +99,6 @@ that the block decks and the lane deck carry the same draw.
 
 ## Packages
 
-CI installs numpy 2.4.6, scipy 1.17.1, scikit-rf 2.3.0, matplotlib 3.11.2 and pytest 9.2.0
-from PyPI. ngspice 45, xschem 3.4.7, the ASAP7 kit under $PDK_ROOT and signoff come with
-the machine.
+requirements.txt pins the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest and
+cocotb), which both `make` and CI install from PyPI. ngspice 45, xschem, Icarus Verilog,
+Yosys, the ASAP7 kit under $PDK_ROOT and signoff come with the machine.
