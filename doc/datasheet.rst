@@ -236,18 +236,18 @@ sequence. The steps run as follows.
    * - wake
      - assert en, wait the settle count, open the gate
      - 16
-     - WAKE_CYCLES
+     - 16
    * - offset
      - every DFE code held at 0, DQ released to V_TT; per converter a binary search of the
        5-bit trim on the decisions, then a tracking check over 32 decisions at each of the
        two last codes, keeping the code whose count of ones is nearest half; a converter
        that never toggles times out (128 cycles) and is flagged in CAL_TIMEOUT
      - 80
-     - OFFSET_CYCLES
+     - 92
    * - dfe
      - software writes the DFE code
      - 2
-     - DFE_CYCLES
+     - 5 (software read and write)
    * - deskew
      - close the gate, write the code, reopen, for every code; coarse sweep of the 64
        codes in steps of 2 on PRBS7 with a self-synchronising checker of 128 bits a code,
@@ -255,19 +255,24 @@ sequence. The steps run as follows.
        that delivers no word within 24 cycles fails that code, so a silent DQ cannot stall
        the byte, and a DQ with no passing window is flagged in FLAGS
      - 770, time-out 1600
-     - DESKEW_CYCLES
+     - 508
    * - align
      - find the bit slip that puts the first bit of the burst's frame word (0x000000FF)
        at bit 0
      - 32
-     - ALIGN_CYCLES
+     - 11
    * - fast wake
      - wake with the retained codes, then one checked frame word; a failed check sets
        fast_wake_failed
      - 40
-     - FAST_CYCLES
+     - 26
 
-The coarse step is 2 codes rather than 4, because with steps of 4 an open eye passed every
+The "At tt" column is DQ 0's trace of the cold training and fast wake on the tt model of
+the sign-off run of commit 90f4274 (doc/training_trace.png). A full training takes 634
+cycles (1268 ns) from the write of start_cold and a fast wake 26 cycles (52 ns), against
+4 us and 100 ns. The offset step takes 92 cycles against its budget of 80 because of the
+tracking check's 32 decisions at each of the two last codes, and stays inside its
+128-cycle time-out. The coarse step is 2 codes rather than 4, because with steps of 4 an open eye passed every
 coarse point on some DQs and the windows one UI apart merged. Every gate opening, a fast
 wake included, falls in a static strobe preamble (p low, n high), and the strobe toggles a
 fixed number of cycles before the first bit, so the divider's reset release and the word

@@ -215,7 +215,10 @@ Lane deck time step
    300 bits with the same errors, the worst gap 0.09 ps away and no gap more than 0.51 ps
    away, while every clock edge moved by about 0.9 ps together. The lane deck steps at
    2 ps and repeats a run at 1 ps if it stops on a time step too small: 3.54 CPU s a bit
-   at tt against 5.63 before. The channel ladder costs under 6 % of a run.
+   at tt against 5.63 before. The channel ladder costs under 6 % of a run. At ff_cold in
+   the sign-off run the 2 ps step stopped on a time step too small and the run was
+   repeated at 1 ps, which took 7.0 CPU s a bit and made that lane bench the longest of
+   CI (3220 CPU s).
 
 Empty measure windows
    In ngspice 45 ``meas ... avg`` over a window that ends before it starts returns 0 with
@@ -356,8 +359,14 @@ FIFO overflow on a large DQ spread
 Coarse trim steps
    When both codes next to zero are more than about 3 mV away, the decisions cannot tell
    which is nearer. Converter 0 at tt steps 11.6 mV between trims 9 and 10 (7.5 against
-   -4.1 mV), and the search keeps 9, which leaves 7.5 mV on that converter. The trim step
-   must come down to the 4 mV of the converter redesign.
+   -4.1 mV), and the search keeps 9, which leaves 7.5 mV on that converter. In the
+   sign-off run of commit 90f4274 the same happened at ff_cold, where converter 0 steps
+   10.7 mV between codes 3 and 4 (8.3 against -2.4 mV): the logic kept 3, and the lane
+   made 5 errors in 272 bits with a worst gap of -0.58 ps at the phase detector (the
+   model gave +1.2 ps). The bench's own choice of the code nearest zero had carried the
+   burst at ff_cold without error before the logic chose the codes. Nothing in the
+   decisions at V_TT can break the tie, so the trim step must come down to the 4 mV of
+   the converter redesign.
 
 Deskew reference of the logic bench
    On the tt table the model has no deskew code below 1e-12 on several DQs, so a check of

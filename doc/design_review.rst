@@ -23,19 +23,21 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Each lane converter's threshold is measured at every trim code with the lane's own
        draw (same seed, same instance paths), and the codes come from those tables.
      - lane bench prints offset_mv_0 to offset_mv_3; rows prbs_typical, prbs_corners;
-       model_agreement pending
+       model_agreement (met at tt, pending at the other corners); the lane runs on the
+       codes that the logic found on the model built from these tables
    * - R2
      - A word clock divided from ck1g is not clocked before training opens the gate.
      - blocks training
      - A free-running 500 MHz clk runs the sequencer and registers; each DQ's bits cross
        from its own ck1g through a FIFO.
-     - pending (logic bench)
+     - logic bench cases cold from sleep and FIFO depth; row logic_bench
    * - R3
      - A deskew code that changes while the clock runs passes through wrong codes and can
        swallow an edge.
      - breaks training
      - The code changes only while the gate is closed.
-     - pending (logic bench assertion)
+     - logic bench case deskew static, asserted on every clk cycle of a training; row
+       logic_bench
    * - R4
      - The divider counted edges from a strobe receiver still starting, so the word boundary
        moved after a fast wake.
@@ -48,7 +50,8 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Offset search with the DFE on settles at plus or minus h1.
      - breaks retraining
      - DFE codes are held at 0 through the offset step.
-     - pending (logic bench)
+     - logic bench case retraining; the logic fault (DFE code kept through a retraining)
+       is caught by it
    * - R6
      - Ideal capacitor loads spread the deskew range by the device ratio times cscale.
      - breaks deskew_step at ss
@@ -64,7 +67,8 @@ and the test or run that covers it. A row marked pending has no covering test ye
        crosstalk.
      - degrades margin
      - VTC gain target 0.4 ps/mV, track bandwidth 16 GHz at ss, residual offset target 5 mV.
-     - blocks bench prints the cursors and crosstalk; timing_margin pending
+     - row timing_margin (model), printed at every corner that decides and still short
+       (pending)
    * - R9
      - CI time undercounted: benches share no results, the lane repeats the block work.
      - misses the CI aim
@@ -79,15 +83,16 @@ and the test or run that covers it. A row marked pending has no covering test ye
        (one UI less the allowed 4 ps of clock error and 3 sigma of jitter), from the
        decision to the falling edge on the loaded first node. The model's decision-in-time
        rule waits for the model.
-     - row dfe_loop_slack (pending at ss_cold, where it is not measured); model part
-       pending
+     - row dfe_loop_slack (pending at ss_cold, where it is not measured); the model's
+       rule is covered by its test of the DFE with and without slack
    * - C2
      - A gate opened on a toggling strobe moves the divider's start by one strobe cycle, so
        the word boundary shifts against a retained SLIP.
      - wrong data after wake
      - Every gate opening, wake included, has a static strobe preamble; the lane bench opens
-       the gate in it. The logic's gate-edge sweep is pending with the logic.
-     - lane bench; logic sweep pending
+       the gate in it.
+     - lane bench; logic bench case gate sweep (8 gate edges over one strobe period, same
+       word boundary)
    * - C3
      - At ff a 75 ps deskew range can cut both ends of the passing windows, so centring
        relies on a codes-per-UI value that software cannot know for the chip.
@@ -102,7 +107,8 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - first word lost
      - Eight entries with synchronised Gray pointers; all eight DQs read together once each
        holds a full word.
-     - pending (logic bench sweep of strobe latency and ck1g phase)
+     - logic bench case FIFO depth (strobe latency and ck1g phase swept over one clk
+       period, no word lost or repeated)
    * - R10
      - At ss_cold the VTC's edges arrive 74 to 122 ps after the evaluation edge at trim 16
        and DFE code 0, and for held inputs below -10 mV the later edge misses the 125 ps

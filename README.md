@@ -7,7 +7,11 @@ a V_TT-terminated line with relaxed impedance matching, and delivers 16 bits on 
 ahead of each voltage-to-time converter (VTC) holds the bit, the VTC turns it into the gap
 between two edges, a 1-tap DFE acts on that gap, and a phase detector with an SR latch
 restores NRZ. The technique is that of "A time-domain receiver for V_TT-terminated
-signalling with relaxed impedance matching" (Sections II.1 and II.3).
+signalling with relaxed impedance matching" (Sections II.1 and II.3). Synthesisable
+SystemVerilog trains a byte of eight such DQs (offset trim, DFE code, deskew and word
+alignment) and brings each DQ's words into a free-running 500 MHz clock, and a Python link
+model built from the blocks' own measurements stands in for the analog front end while the
+logic trains and gives the statistical eye.
 
 ```
  dq pad ── 50 ohm to vtt ──┬────────────── slice k = 0..3 (bits 4n+k) ───────────────────────────┐
@@ -15,6 +19,7 @@ signalling with relaxed impedance matching" (Sections II.1 and II.3).
                               ph[k]/phb[k]   phb[k]       ▲ prev = q of slice k-1       │    phb[k], ck1g
                                                           └─────────────────────────────┘ (to slice k+1)
  dqs pads ─► strobe_receiver (en, gate) ─► deskew_delay (6 bit) ─► phase_divider ─► ph0..3, phb0..3, ck1g
+ data[15:0], ck1g (x8 DQs) ─► maywake_logic: FIFO per DQ ─► 32-bit words on clk; sequencer ─► en, gate, trim, dfe, deskew
 ```
 
 The cells, their ports and the clocking are described in doc/datasheet.rst. The design
@@ -24,35 +29,77 @@ doc/design_notes.rst.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on commit 751e7f5 (2026-12-20), all from the
-transistor schematics with the estimated wire loads and the lane's fixed mismatch draw,
-except where a row says otherwise. A burst of 272 bits proves no low error rate.
+Figures from the sign-off run of `.ci/run` on commit 90f4274 (2026-12-21) in a fresh clone.
+Rows marked transistors come from the transistor schematics with the estimated wire loads
+and the lane's fixed mismatch draw; rows marked model come from the link model built from
+that run's block measurements at the same corner; training figures come from the RTL in
+Icarus around that model. A burst of 272 bits proves no low error rate, and a model rate
+is an estimate with 1 mV rms noise and 1.5 ps rms jitter.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, bits compared | 0 in 272 | 1 in 272 | not run (no codes) | 0 in 272 | 0 in 272 | 0, at least 256 bits |
-| Energy per bit, data and strobe path (pJ) | 0.076 | 0.064 | not run | 0.092 | 0.097 | 0.6 at tt |
-| Residual offset after trim, worst converter (mV) | 4.1 | 1.4 | not measured | 2.5 | 2.5 | 12 at ss (offset bench pending) |
-| DFE range through the slice, worst of four (ps) | 9.38 | 3.43 | not measured | 8.79 | 8.46 | at least 6 |
-| DFE smallest step (ps) | 0.50 | -1.69 | not measured | 0.57 | 0.62 | at least 0 |
-| Deskew range (ps) | 137.5 | 177.1 | 143.2 | 105.6 | 131.1 | at least 62.5 (100 for a whole window) |
-| Deskew largest step (ps) | 3.70 | 17.18 | 3.04 | 3.63 | 4.27 | at most 4 |
-| Deskew smallest step (ps) | 1.26 | -13.79 | -1.51 | 1.12 | 1.43 | at least 0 |
-| DFE loop slack at the shortest phase spacing (ps) | 10.6 | 28.0 | not measured | 12.6 | 9.2 | at least 0 |
-| Main cursor h0 and h1 at the track-and-hold (mV) | 43.1, 13.5 | 46.5, 14.8 | 46.5, 14.8 | 38.5, 11.8 | 38.4, 11.9 | |
-| Timing margin, statistical eye (model) | pending | pending | pending | pending | pending | at least 0.15 UI |
-| Training and fast wake (model) | pending | pending | pending | pending | pending | 4 us, 100 ns |
+| PRBS7 errors at 16 Gb/s, bits compared (transistors) | 0 in 272 | 5 in 272 | not run (no decision) | 5 in 272 | 0 in 272 | 0, at least 256 bits |
+| Energy per bit, data and strobe path (transistors, pJ) | 0.075 | 0.068 | not run | 0.091 | 0.096 | 0.6 at tt |
+| Worst gap at the phase detector over the burst, transistors and model (ps) | 2.01, 2.14 | -2.37 (93 edges missing), 3.88 | not run | -0.58, 1.20 | 2.74, 3.59 | |
+| Model agreement (%) | 6.5 | not measured | not run | not measured | 31.0 | at most 20 |
+| Timing margin at an estimated 1e-12 (model, UI) | 0 | 0 | not measured | 0 | 0 | at least 0.15 |
+| Residual offset of DQ 0's converters at the trained trims (model, mV) | 6.7, -1.1, 0.4, -1.0 | 1.3, -0.1, -0.2, -1.4 | not measured | 8.3, -1.1, 0.4, 0.2 | 2.6, 2.1, -1.1, 1.5 | 12 at ss (offset bench pending) |
+| Full training from cold, fast wake (RTL on the model, ns) | 1268, 52 | 1256, 52 | not run | 1216, 50 | 1268, 52 | 4000 (2000 stretch), 100 |
+| Codes of DQ 0: trims, DFE, deskew | 9 12 17 12, 3, 17 | 14 14 14 15, 6, 25 | | 3 7 24 10, 3, 22 | 9 9 17 12, 3, 7 | |
+| DFE range through the slice, smallest step (transistors, ps) | 9.35, 0.49 | 3.42, -1.69 | not measured | 8.78, 0.58 | 8.44, 0.64 | at least 6, at least 0 |
+| Deskew range, largest and smallest step (transistors, ps) | 137.4, 3.66, 1.22 | 177.1, 17.53, -14.20 | 143.0, 3.13, -1.52 | 105.1, 3.65, 1.08 | 130.9, 4.32, 1.38 | at least 62.5 (100 whole window), at most 4, at least 0 |
+| DFE loop slack at the shortest phase spacing (transistors, ps) | 10.1 | 28.0 | not measured | 12.3 | 7.5 | at least 0 |
+| h0 and h1 at DQ 0's trained sampling instant (model of the schematic's pulse, mV) | 42.7, 14.8 | 46.4, 15.9 | | 38.0, 13.1 | 38.4, 12.3 | |
+| Latest converter edge after the evaluation edge, least gain (transistors) | 120.7 ps, 0.26 ps/mV | 124.3, 0.28 | no decision | 93.9, 0.31 | 105.3, 0.22 | 100 ps, 0.4 ps/mV (plan) |
+| Phase duty-cycle and quadrature errors (transistors, ps) | 3.8, 4.0 | 7.5, 8.4 | 4.6, 7.8 | 1.8, 4.6 | 3.0, 3.0 | 2 (plan) |
+| CPU seconds of the blocks and lane benches | 1057, 2148 | 1004, 2080 | 961, 992 | 1116, 3220 | 1148, 2249 | |
 
-The codes that the lane used at tt were trims 10, 12, 18 and 12, DFE code 4 and deskew
-code 19. The energy is that of vdd alone over the burst, with the termination and V_TT
-left out. In that run each blocks bench took 644 to 1170 s and each lane bench 2222 to
-2455 s of wall time on 8 cores shared by the ten runs, and the whole of `make check`
-took 2466 s. signoff's verdict was SIGNOFF OPEN: prbs_typical, energy, deskew_range and
-deskew_whole_window are met, and every other row is on signoff/pending with its reason.
+The logic bench (no corner) passed all ten cases, flagged the converter that cannot be
+trimmed, found no unknown output after reset, and took 75 CPU s, and its fault (the DFE
+code kept through a retraining's offset step) was caught. The lane deck took 3.5 to 3.9
+CPU s a bit (7.0 at ff_cold, where the 2 ps step stopped on a time step too small and the
+run was repeated at 1 ps), and the block characterisation 960 to 1150 CPU s a corner with
+the loop deck and the training, against aims of 1 CPU s a bit and 300 CPU s a corner, both
+still open. The whole `make check` took 3392 s on 8 cores against the aim of 30 minutes,
+of which the tests took about 1 minute, and the longest bench was the lane at ff_cold.
+signoff's verdict was SIGNOFF OPEN. The rows prbs_typical, energy, deskew_range,
+deskew_whole_window, logic_bench, logic_timeout_case and logic_reset are met, as is the
+fault check. training and fast_wake are met at the four corners where the converters
+decide and not measured at ss_cold, and every row that failed is on signoff/pending with
+its reason.
 
-Plots: doc/channel_loss.png (channel model), doc/pulse_response.png and
-doc/vtc_transfer.png (schematic, tt, made by scripts/plots.py from that run's blocks
-folder).
+The timing margin is closed at every corner at 1e-12 in the model. The residual ISI and
+crosstalk leave an inner eye of a few millivolts, the four converters' gains differ by up
+to four to one, so one shared DFE code leaves several millivolts of h1 on some of them,
+and trim steps of up to 11.6 mV leave up to 8 mV of offset. Decisions at V_TT cannot tell
+which of two codes that straddle zero is nearer, and the logic keeps the lower one. At
+ff_cold converter 0 is trained to code 3 (8.3 mV) where code 4 gives -2.4 mV, and the lane
+makes 5 errors in 272 bits with a worst gap of -0.58 ps, where the bench's own choice of
+the codes nearest zero had carried the burst without error in the previous run. At ss_hot
+the slow converter edges and the weak DFE miss the hold on 93 compared bits. Both are open
+for the converter, DFE and deskew redesign, and are listed in signoff/pending with the
+other open rows.
+
+At tt the lane draws 1.21 mW from vdd over the compared burst (0.075 pJ/bit at 16 Gb/s,
+termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.20 mW
+with the gate closed and 0.18 mW with it open, and 0.52 mW with the strobe toggling and
+the divider not yet running (figures of the same tt lane bench). A separate 20-bit
+analysis run at tt (trims 10, 12, 18 and 12, DFE code 4, deskew code 19, from a copy of
+the lane deck that reads each device's channel current, not kept in the repository) put
+about 0.07 mW of the static draw in the strobe receiver's first stages, biased between the
+rails on a static strobe, and 0.10 to 0.13 mW in the deserializers' third TSPC stages
+while phb is held high. Over the first nanosecond of data the same run gave 0.18 mW in the
+strobe receiver, 0.31 in the deskew line, 0.16 in the divider and phase buffers, 0.51 in
+the four converters and 0.19 in the DFE, phase detectors and deserializers together, each
+2.5 to 10 times under its line in the plan's energy budget, which is where the earlier
+estimates of 0.13 to 0.19 pJ/bit came from. tests/test_energy.py checks the measurement
+with the same ngspice lines on an inverter chain switching 200 fF at 500 MHz, which gives
+C V^2 f within 5 %.
+
+Plots (doc/): channel_loss.png (channel model); pulse_response.png, vtc_transfer.png,
+eye_tt.png (statistical eye and bathtubs at DQ 0's trained codes, model) and
+training_trace.png (DQ 0's codes and the sequencer's step against clk cycles, RTL on the
+model), all from the tt lane bench of that run.
 
 ## Commands
 
