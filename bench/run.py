@@ -88,27 +88,13 @@ def session_from_environment(corner, workers):
     return Session(corner, ROOT / "build" / "lane" / corner, workers=workers or os.cpu_count())
 
 
-def centre_code(link):
-    """The working deskew code whose sampling instants lie nearest the pulse centre."""
-    best = None
-    for code in range(measurements.DESKEW_CODES):
-        if link.code_fails(code):
-            continue
-        miss = max(abs(link.sampling_ps(index, code) - link.centre_ps) for index in range(4))
-        if best is None or miss < best[0]:
-            best = (miss, code)
-    if best is None:
-        raise links.LinkError("no deskew code passes pulses")
-    return best[1]
-
-
 def loop_codes(table):
     """Trims nearest zero and the DFE code by the model's rule at the pulse centre, for the
     loop deck, which runs before the training."""
     link = links.Link(measurements.from_dict(dict(table, loop={"slack_ps": None, "trims": [16] * 4,
                                                                "dfe_code": 0})))
     trims = [link.best_trim(index) for index in range(4)]
-    return trims, link.dfe_code(trims, centre_code(link))
+    return trims, link.dfe_code(trims, link.centre_code())
 
 
 def train(session, table_path):

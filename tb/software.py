@@ -3,7 +3,6 @@
 import os
 import pathlib
 
-import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 from cocotb.utils import get_sim_time
 
@@ -94,18 +93,9 @@ async def flags(dut):
             "align_failed": [(other >> (8 + dq)) & 1 for dq in range(8)]}
 
 
-def centre_code(link):
-    """Deskew code whose slice 0 sampling instant is nearest the pulse centre."""
-    gaps = []
-    for code in range(64):
-        instant = link.sampling_ps(0, code)
-        gaps.append(abs(instant - link.centre_ps) if instant is not None and not link.code_fails(code) else np.inf)
-    return int(np.argmin(gaps))
-
-
 def model_dfe(trims):
     link = lane_link()
-    return link.dfe_code(trims, centre_code(link))
+    return link.dfe_code(trims, link.centre_code())
 
 
 async def cold_train(dut, limit=4000, dfe=None):

@@ -351,3 +351,13 @@ def test_eye_plot_without_codes(tmp_path):
                              str(tmp_path / "absent.json"), str(tmp_path / "eye.png")], capture_output=True)
     assert result.returncode != 0
     assert not (tmp_path / "eye.png").exists()
+
+
+def test_centre_code_skips_lost_codes():
+    lane = build(table(WITH_H1))
+    code = lane.centre_code()
+    assert abs(lane.sampling_ps(0, code) - lane.centre_ps) <= 1.0
+    lost = build(table(WITH_H1, lost=(code,)))
+    other = lost.centre_code()
+    assert other != code
+    assert abs(lost.sampling_ps(0, other) - lost.centre_ps) <= 3.0

@@ -89,6 +89,15 @@ class Link:
         phase = self.corner.strobe.sample_phase_ps[0] + added + self.skew_ps
         return int(np.floor(phase / self.ui_ps)) % WORD_BITS
 
+    def centre_code(self):
+        """The working deskew code whose slice 0 sampling instant lies nearest the pulse
+        centre, where software reads h1 for the DFE code before deskew is trained."""
+        misses = [abs(self.sampling_ps(0, code) - self.centre_ps) if not self.code_fails(code) else np.inf
+                  for code in range(DESKEW_CODES)]
+        if not np.isfinite(min(misses)):
+            raise LinkError("no deskew code passes pulses")
+        return int(np.argmin(misses))
+
     def cursors(self, slice_index, sample_ps):
         return pulses.cursors(self.corner.pulse, sample_ps, self.ui_ps)
 
