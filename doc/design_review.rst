@@ -145,9 +145,10 @@ and the test or run that covers it. A row marked pending has no covering test ye
        with a -1.7 ps step, and a code from h1 times a mean gain over a mean step differs by
        one code depending on the gain used.
      - breaks dfe_range, dfe_monotonic and timing_margin at ss_hot
-     - The DFE code is found by inverting each converter's measured curve at +h1 and -h1
-       and taking the nearest measured DFE entry. The cell's range at ss_hot is fixed in
-       the slow-corner work (pending).
+     - The DFE code is found from each converter's measured curve: each measured DFE
+       entry is taken back to the input through that curve, and the shared code is the one
+       that leaves the least residual h1 on the worst converter. The cell's range at ss_hot
+       is fixed in the slow-corner work (pending).
      - model test with converters of unequal gains in both orders; rows dfe_range and
        dfe_monotonic pending at ss_hot
    * - R14
