@@ -34,7 +34,8 @@ Rows marked transistors come from the transistor schematics with the estimated w
 and the lane's fixed mismatch draw; rows marked model come from the link model built from
 that run's block measurements at the same corner; training figures come from the RTL in
 Icarus around that model. A burst of 272 bits proves no low error rate, and a model rate
-is an estimate with 1 mV rms noise and 1.5 ps rms jitter.
+is an estimate with 1 mV rms noise and 1.5 ps rms jitter. A second run on commit f99f301,
+which moved one rule into the model, gave the same codes, errors and model figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
