@@ -138,7 +138,7 @@ def test_margin_names_the_weak_converter(weak):
     gains = [0.5] * 4
     gains[weak] = 0.25
     lane = build(table(WITH_H1, converters=[converter(gain=gain) for gain in gains]))
-    # code 4 cancels h1 on the three steep converters and doubles it on the weak one
+    # code 4 cancels h1 on the three steep converters and over-cancels it by 10 mV on the weak one
     code = 4
     result = lane.margin([16] * 4, code, 0)
     assert result["worst_slice"] == weak
