@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists lane logic test check plots clean
+.PHONY: all netlists lane logic test check plots clean wire-loads
 
 all: netlists
 
@@ -35,6 +35,19 @@ plots: build/packages.stamp
 	$(PYTHON) scripts/plots.py $(RUN)/blocks.json "$(CORNER)"
 	$(PYTHON) scripts/eye_plot.py $(RUN)/blocks.json $(RUN)/codes.json doc/eye_$(CORNER).png
 	$(PYTHON) tb/trace_plot.py $(RUN)/training/trace.csv doc/training_trace.png
+
+# doubled wire loads against the nominal, outside CI; NOMINAL may name the report.json of a
+# signoff run that holds these corners, and the table fails while any figure is missing
+WIRE_CORNERS := tt ss_hot ss_cold
+WIRE_BENCHES := blocks lane track_hold cursor
+NOMINAL ?=
+wire-loads: build/packages.stamp netlists lane/channel.spice
+	for corner in $(WIRE_CORNERS); do \
+	  signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $$corner --at cwire=0.3e-15 --out build/signoff/wire-$$corner || true; \
+	  [ -n "$(NOMINAL)" ] || signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $$corner --out build/signoff/nominal-$$corner || true; \
+	done
+	$(PYTHON) scripts/wire_loads.py --corners "$(WIRE_CORNERS)" --doubled 'build/signoff/wire-{corner}' \
+	  --nominal '$(or $(NOMINAL),build/signoff/nominal-{corner})' --out doc/wire_loads.rst
 
 test: build/packages.stamp netlists
 	$(PYTHON) -m pytest -q tests

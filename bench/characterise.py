@@ -216,7 +216,11 @@ def slice_figures(schedule, gaps, latest):
     thresholds = [float(np.interp(at_zero - trim_gap, curve_gaps, levels, left=np.nan, right=np.nan))
                   if np.isfinite(trim_gap) else float("nan") for trim_gap in trim_gaps]
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
+    trim = trim_figures(thresholds)
     return {"gain_ps_per_mv": gain * 1e12,
+            "trim_max_step_mv": trim["max_step_mv"],
+            "trim_reversals": trim["reversals"],
+            "trim_range_mv": trim["range_mv"],
             "undecided_levels": undecided,
             "latest_edge_ps": float(np.nanmax(latest)) * 1e12,
             "curve_mv": levels.tolist(),
@@ -225,13 +229,39 @@ def slice_figures(schedule, gaps, latest):
             "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
 
 
+# trim steps are held within this band about zero, where most converters train
+TRIM_BAND_MV = 30
+
+
+def trim_figures(thresholds):
+    """Largest threshold step between adjacent trim codes whose thresholds both lie within
+    TRIM_BAND_MV of zero, steps against the trim's own direction (or flat), and the range,
+    the smaller of the furthest threshold reached on either side; nan where not measured."""
+    values = np.asarray(thresholds, dtype=float)
+    steps = np.diff(values)
+    known = np.isfinite(steps)
+    if np.count_nonzero(known) < 2:
+        return {"max_step_mv": float("nan"), "reversals": float("nan"), "range_mv": float("nan")}
+    direction = np.sign(np.median(steps[known]))
+    reversals = int(np.count_nonzero(np.sign(steps[known]) != direction))
+    band = known & (np.abs(values[:-1]) <= TRIM_BAND_MV) & (np.abs(values[1:]) <= TRIM_BAND_MV)
+    largest = float(np.max(np.abs(steps[band]))) if np.any(band) else float("nan")
+    finite = values[np.isfinite(values)]
+    reach = min(float(np.max(finite)), float(-np.min(finite)))
+    return {"max_step_mv": largest, "reversals": reversals, "range_mv": reach}
+
+
 def worst_of_slices(slices):
-    """The worst of the four slices: least DFE range, step and VTC gain, latest edge, every
-    undecided level, and the least shift of each DFE code."""
+    """The worst of the four slices: least DFE range, step, VTC gain and trim range, latest
+    edge, largest trim step, every undecided level and trim reversal, and the least shift of
+    each DFE code. A figure that one slice did not give is nan."""
     shifts = np.array([table["dfe_shift_ps"] for table in slices])
     worst = {"vtc_undecided_levels": int(sum(table["undecided_levels"] for table in slices)),
              "vtc_latest_edge_ps": float(max(table["latest_edge_ps"] for table in slices)),
              "vtc_gain_ps_per_mv": float(min(table["gain_ps_per_mv"] for table in slices)),
+             "vtc_trim_max_step_mv": float(np.max([table["trim_max_step_mv"] for table in slices])),
+             "vtc_trim_reversals": float(np.sum([table["trim_reversals"] for table in slices])),
+             "vtc_trim_range_mv": float(np.min([table["trim_range_mv"] for table in slices])),
              "dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
              "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1)))}
     for code in range(8):
@@ -265,12 +295,13 @@ def strobe_path(session, deskew_code=0):
     names = ["ph0", "ph1", "ph2", "ph3", "ck1g", "sclk_p", "dclk_p", "far_p", "far_n"]
     time, columns = waveform.read_wrdata(folder / "strobe.txt", names)
     threshold = float(spicerun_vdd(folder)) / 2
-    cycles, settled_at = settling(time, columns, threshold, gate_open)
+    cycles, settled_at, runts = settling(time, columns, threshold, gate_open)
     # errors of the running phases: start-up pulses before the burst are left to settle_cycles
     settle = max(data_start, settled_at)
     result = phase_timing(time, columns, threshold, data_start, settle=settle)
     result.update(stage_delays(time, columns, threshold, toggle_start, settle=settle))
     result["settle_cycles"] = cycles
+    result["phase_runts"] = runts
     if "strobe_path_uw" not in figures:
         raise MeasurementError("the strobe path deck printed no power")
     result["strobe_path_uw"] = figures["strobe_path_uw"]
@@ -355,8 +386,10 @@ def phase_timing(time, columns, threshold, grid_start, settle):
 
 def settling(time, columns, threshold, gate_open):
     """Strobe cycles from the gate opening to the rising edge of the first phase pulse from
-    which every pulse of every phase is at full width, and the time of that edge."""
+    which every pulse of every phase is at full width, the time of that edge, and the count
+    of phase pulses after the gate opens that are not at full width."""
     settled_at = gate_open
+    runts = 0
     for k in range(4):
         rising = waveform.crossings(time, columns[f"ph{k}"], threshold, rising=True)
         falling = waveform.crossings(time, columns[f"ph{k}"], threshold, rising=False)
@@ -366,25 +399,25 @@ def settling(time, columns, threshold, gate_open):
             raise MeasurementError(f"ph{k} gives {len(pulses)} pulses after the gate opens")
         widths = np.array([width for _, width in pulses])
         full = np.abs(widths - PERIOD / 2) <= FULL_WIDTH * PERIOD / 2
+        runts += int(np.count_nonzero(~full))
         if not full[-1]:
             raise MeasurementError(f"ph{k} is not at full width by the end of the deck")
         first = len(full) - int(np.argmin(full[::-1])) if not np.all(full) else 0
         settled_at = max(settled_at, pulses[first][0])
-    return int(np.ceil((settled_at - gate_open) / (2 * UI))), settled_at
+    return int(np.ceil((settled_at - gate_open) / (2 * UI))), settled_at, runts
 
 
-# shortest spacing of adjacent phases: one UI less the allowed duty-cycle and quadrature
-# errors (2 ps each) and three sigma of the 1.5 ps rms jitter
-LOOP_SPACING = UI - 4e-12 - 3 * 1.5e-12
+# shortest spacing of adjacent phases at 1e-12: one UI less the allowed duty-cycle and
+# quadrature errors (2 ps each) and 7.03 sigma of the 1.5 ps rms jitter, 48 ps
+LOOP_SPACING = UI - 4e-12 - 7.03 * 1.5e-12
 LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20, -20), (-20, 20),
                 (6, -60), (-6, 60)]
 
 
 def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
-    """Slack of the DFE loop: from the first slice's decision to the edges on the loaded
-    first nodes of the second slice's dfe_delay, at the shortest phase spacing, over large and
-    small bits of either sign; dfe_loop_cases counts the evaluations in which the first
-    slice's decision changed."""
+    """Slack of the DFE loop: from the first slice's decision to the second slice's earlier
+    converter edge, at the shortest phase spacing, over large and small bits of either sign;
+    dfe_loop_cases counts the evaluations in which the first slice's decision changed."""
     first, second = slices
     schedule = [(0, 0)] + LOOP_PATTERN
     levels_a = [0.35 + a * 1e-3 for a, _ in schedule]
@@ -403,14 +436,15 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
         placements += [(f"x{cell}{tag}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     _, folder = session.deck("dfe_loop.sp", files={"stimulus.spice": "\n".join(lines) + "\n"},
                              placements=placements)
-    time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "first_h", "first_l", "qb"])
+    time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "thb", "tlb", "qb"])
     supply = float(spicerun_vdd(folder))
     return loop_slack(time, columns, supply / 2, len(schedule))
 
 
 def loop_slack(time, columns, threshold, count):
-    """Smallest time from a change of the first slice's decision to the earlier edge on the
-    loaded first nodes of the second slice's dfe_delay (falling) in the same evaluation."""
+    """Smallest time from a change of the first slice's decision to the second slice's
+    earlier converter edge (rising) in the same evaluation. A select that changes after
+    that edge switches its loads onto a moving node, which shifts far more than the code."""
     start_a = waveform.crossings(time, columns["phba"], threshold, rising=True)
     start_b = waveform.crossings(time, columns["phbb"], threshold, rising=True)
     start_a = start_a[start_a > SUPPLY_RAMP]
@@ -421,8 +455,8 @@ def loop_slack(time, columns, threshold, count):
             pairs.append((edge, later[0]))
     changes = np.sort(np.concatenate([waveform.crossings(time, columns["qa"], threshold, rising=True),
                                       waveform.crossings(time, columns["qa"], threshold, rising=False)]))
-    edges = np.sort(np.concatenate([waveform.crossings(time, columns["first_h"], threshold, rising=False),
-                                    waveform.crossings(time, columns["first_l"], threshold, rising=False)]))
+    edges = np.sort(np.concatenate([waveform.crossings(time, columns["thb"], threshold, rising=True),
+                                    waveform.crossings(time, columns["tlb"], threshold, rising=True)]))
     slacks = []
     for begin_a, begin_b in pairs[:count]:
         window_a = changes[(changes > begin_a) & (changes < begin_a + PERIOD / 2)]
@@ -488,6 +522,7 @@ def deskew_figures(text, failed):
                "deskew_min_step_ps": float(np.min(finite)),
                "deskew_missing_codes": len(lost),
                "deskew_shrunk_codes": len(shrunk),
+               "deskew_failing_codes": len(lost) + len(shrunk),
                "deskew_duty_err_ps": float(duty)}
     table = {"delay_ps": [None if not np.isfinite(value) else float(value) for value in table],
              "lost": sorted(lost), "shrunk": shrunk, "duty_err_ps": float(duty)}
@@ -504,7 +539,7 @@ def measured(function, *args):
         return None
 
 
-STROBE_FIGURES = ("duty_err_ps", "quad_err_ps", "strobe_path_uw", "insertion_ps", "settle_cycles",
+STROBE_FIGURES = ("duty_err_ps", "quad_err_ps", "strobe_path_uw", "insertion_ps", "settle_cycles", "phase_runts",
                   "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps")
 
 

@@ -55,7 +55,9 @@ def prepare(folder, header_text=None, header_file=None, netlist_file=None):
         if pathlib.Path(netlist_file).resolve() != cells.resolve():
             shutil.copyfile(netlist_file, cells)
     else:
-        netlists = sorted((ROOT / "build" / "netlists").glob("*.spice"))
+        # a design run may point at its own netlist folder
+        source = pathlib.Path(os.environ.get("MAYWAKE_NETLISTS", ROOT / "build" / "netlists"))
+        netlists = sorted(source.resolve().glob("*.spice"))
         if not netlists:
             raise SimulationError("no cell netlists: run make netlists")
         cells.write_text("".join(f'.include "{path}"\n' for path in netlists))

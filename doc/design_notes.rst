@@ -60,18 +60,56 @@ Operating point at -40 C
 DFE delay
 ---------
 
-Floating loads
-   The operating point failed at ff_cold with the load nodes behind open switches. A 1-fin
-   PMOS now holds every idle load at vdd, which also makes a change of prev in mid-cycle
-   deterministic.
+Code loading the idle path
+   In the first cell each load sat behind a code transmission gate and then a prev
+   transmission gate, so with a code bit on, the junctions between the two gates loaded
+   the first node whether or not prev selected that path. In slice 0 at ss_hot, code 7
+   with prev low slowed the idle H first node from 16.1 to 30.6 ps after the converter
+   edge and the selected L node from 15.1 to 31.6 ps (+16.4 against +21.1 ps at the
+   outputs). The shift came only from that small difference, which gave 4.8 ps of range
+   with a -1.37 ps step and added 21 ps to the later edge. The old design deck drove the
+   cell with sharp edges and gave 12.7 ps, so the design deck now drives the cell from
+   the converter.
 
-LSB switch
-   With 2-fin switches the 1-unit load gave about as much as the 2-unit one. The switches
-   now scale 1, 2 and 4 with the loads.
+Loads behind one PMOS switch
+   Each load is now an NMOS gate behind one PMOS switch, the only device on the first
+   node. The latch output reaches the switch gate through a static transmission gate
+   while the code bit is on, and the switch gate is held at vdd while the bit is off, so
+   code 7 adds under 0.05 ps to the idle path at every corner. Through slice 0 with the
+   first converter the range is 8.0 to 11.9 ps over the five corners and 8.0 to 11.4 ps
+   at the four crossings, every step above 0.89 ps, and code 7 adds 7.9 to 11.9 ps to the
+   later edge (21 ps before).
 
-Base delay against range
-   A 3-fin first inverter cut the base delay to 12 ps but left 5.5 ps of range at ff_cold.
-   It was reverted, and the output PMOS went from 3 to 4 fins instead.
+Switches set the weights
+   With 1-fin switches, going from 3, 6 and 12 to 2, 5 and 11 load fins moved the ss_hot
+   range only from 15.7 to 15.1 ps, because the load node lagged its first node by 0.17 V
+   during the fall. Switches of 2, 3 and 6 fins with 3, 11 and 26 load fins give steps of
+   0.9 to 1.3 ps at ff_cold.
+
+PMOS loads against the corner spread
+   PMOS gate loads were tried to narrow the spread between corners. The ss_hot to ff_cold
+   ratio rose from 1.49 to 1.81, because at -40 C the PMOS load inverts only late in the
+   swing. NMOS loads were kept.
+
+Reset before the next edge
+   The converter outputs stay high for about 100 ps into the reset phase at ss_hot, so the
+   first node and any selected load are reset only in the last few tens of picoseconds. A
+   4-fin pull-down with a 3-fin reset left the first node 11.3 mV below vdd when the
+   converter fired; a 4-fin reset leaves 0.4 mV.
+
+Select coupling
+   A select change couples through the switch gates about 20 mV down into the selected
+   first node and up to 25 mV up into the idle one, and recovers within about 15 ps at
+   ff_cold, so a late select gives slightly less than the settled shift.
+
+Loop slack with the first converter
+   With the new cell and the first converter, the loop slack at code 7 (48 ps spacing, to
+   the second slice's earlier converter edge) is -2.2 ps at tt, -12.7 at ss_hot and -9.7
+   at ss_cold, against -20.3, -5.0 and +14.7 ps for the old cell on the same trims (the
+   cells flip slice 0's decisions on different inputs, so the like case is the fair
+   comparison: it improved by 8 to 18 ps). In each failing case slice 0 decides a -4 mV
+   input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
+   to 115 ps, so the rest is the converter's latency.
 
 Phase detector
 --------------
@@ -231,6 +269,27 @@ Deserializer current with the phases stopped
    flows in the third TSPC stage through the 4-fin pull-ups, whose gate is a dynamic node
    that floats while the clock is high. Not fixed. A keeper on that node, or phb held low
    in reset, would remove it.
+
+Lane error at ss_hot
+   In the sign-off run of commit 751e7f5 the lane made one error in 272 bits at ss_hot
+   (DFE code 6, deskew code 4, trims 14, 14, 14 and 15). A rerun of that commit's lane
+   deck with slice 0's internal nodes saved gave the same error (1 in 272 bits, 1750 CPU
+   s): bit 161, the fourth 1 of 011110, decided 0 by slice 0. The held input was +61 mV
+   and the converter's H edge led by 17.9 ps, so neither the input nor the residual
+   offset of trim 14 (+1.3 mV) was the cause, and the later edge reached the phase
+   detector 11.3 ps before the hold ended. Slice 3's decision changed the DFE select from
+   0 to 1 at 78.7 ps after the evaluation edge, 15 ps after the converter's H edge, so
+   the loads held at vdd were switched onto a first node that was already falling. Over
+   the burst a changed select shifted the edges by about 11.3 ps, against 5.0 ps for a
+   repeated one and 6.3 ps in the slice deck, whose select settles in the reset phase.
+   This one left 4.4 ps at the phase detector. The arbiter node that fell in the
+   previous decision had recovered only to 0.54 V against 0.66 V when the first input
+   arrived, because the inputs return low only 27 ps into the evaluation and the
+   arbiter is restored through two 1-fin PMOS in series. That memory favoured the
+   previous decision by about 5 ps on slice 0, and the 4.4 ps change went the wrong way
+   (a 5.1 ps change on another bit resolved 55 ps after the hold ended). The loop deck
+   now measures its slack to the second slice's earlier converter edge instead of the
+   falling first node, and the phase detector's reset is redesigned.
 
 Block characterisation
 ----------------------

@@ -140,6 +140,37 @@ def test_slice_figures_known_answer():
     assert figures["curve_ps"][0] == pytest.approx(0.5 * (-80 - 7.0), abs=1e-6)
     assert figures["latest_edge_ps"] == pytest.approx(68.0, abs=1e-6)
     assert figures["undecided_levels"] == 0
+    assert figures["trim_max_step_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["trim_reversals"] == 0
+    # code 0 at +71 mV, code 31 at -53 mV
+    assert figures["trim_range_mv"] == pytest.approx(53.0, abs=1e-6)
+
+
+def test_trim_figures_known_steps():
+    thresholds = [60.0 - 4.0 * code for code in range(32)]
+    thresholds[14] += 2.5
+    figures = characterise.trim_figures(thresholds)
+    # codes 13, 14, 15 at 8, 6.5, 0 mV: the largest step in the band is 6.5 mV
+    assert figures["max_step_mv"] == pytest.approx(6.5)
+    assert figures["reversals"] == 0
+    assert figures["range_mv"] == pytest.approx(60.0)
+    thresholds[20] = thresholds[19] + 1.0
+    figures = characterise.trim_figures(thresholds)
+    assert figures["reversals"] == 1
+    steps_outside = [60.0 - 4.0 * code for code in range(32)]
+    steps_outside[2] = 80.0
+    assert characterise.trim_figures(steps_outside)["max_step_mv"] == pytest.approx(4.0)
+    rising = [-value for value in thresholds]
+    assert characterise.trim_figures(rising)["reversals"] == 1
+    # code 20 moved to 15 mV, so code 21 at 24 mV is 9 mV on
+    assert characterise.trim_figures(rising)["max_step_mv"] == pytest.approx(9.0)
+
+
+def test_trim_figures_without_thresholds_are_nan():
+    figures = characterise.trim_figures([float("nan")] * 31 + [0.0])
+    assert all(np.isnan(value) for value in figures.values())
+    wide = [90.0 - 50.0 * code for code in range(4)] + [float("nan")] * 28
+    assert np.isnan(characterise.trim_figures(wide)["max_step_mv"])
 
 
 def test_slice_sign_of_dfe_shift():
@@ -190,9 +221,11 @@ def test_slice_dfe_code_without_decision_fails():
 
 def test_worst_of_slices_in_either_order():
     strong = {"dfe_shift_ps": [0.0, 1.5, 3.0, 4.5, 6.0, 7.5, 9.0, 10.5], "gain_ps_per_mv": 0.45,
-              "latest_edge_ps": 70.0, "undecided_levels": 1, "curve_mv": [-60.0, 60.0], "curve_ps": [-30.0, 24.0]}
+              "latest_edge_ps": 70.0, "undecided_levels": 1, "curve_mv": [-60.0, 60.0], "curve_ps": [-30.0, 24.0],
+              "trim_max_step_mv": 3.0, "trim_reversals": 0, "trim_range_mv": 70.0}
     weak = {"dfe_shift_ps": [0.1, 1.0, 1.8, 3.0, 4.0, 5.0, 6.0, 6.6], "gain_ps_per_mv": 0.30,
-            "latest_edge_ps": 90.0, "undecided_levels": 2, "curve_mv": [-60.0, 60.0], "curve_ps": [-20.0, 16.0]}
+            "latest_edge_ps": 90.0, "undecided_levels": 2, "curve_mv": [-60.0, 60.0], "curve_ps": [-20.0, 16.0],
+            "trim_max_step_mv": 5.0, "trim_reversals": 1, "trim_range_mv": 52.0}
     for order in ([strong, weak], [weak, strong]):
         worst = characterise.worst_of_slices(order)
         assert worst["dfe_range_ps"] == pytest.approx(6.5)
@@ -203,6 +236,12 @@ def test_worst_of_slices_in_either_order():
         assert worst["dfe_shift_ps_7"] == pytest.approx(6.6)
         assert worst["vtc_gap_ps_m60"] == pytest.approx(-25.0)
         assert worst["vtc_gap_ps_p0"] == pytest.approx(-2.5)
+        assert worst["vtc_trim_max_step_mv"] == pytest.approx(5.0)
+        assert worst["vtc_trim_reversals"] == 1
+        assert worst["vtc_trim_range_mv"] == pytest.approx(52.0)
+    unmeasured = dict(strong, trim_max_step_mv=float("nan"))
+    for order in ([unmeasured, weak], [weak, unmeasured]):
+        assert np.isnan(characterise.worst_of_slices(order)["vtc_trim_max_step_mv"])
 
 
 def square(time, period, delay, high=0.7, width=None):
@@ -318,11 +357,13 @@ def settling_phases(runts):
 def test_settling_known_answer():
     time, columns = settling_phases(3)
     # ph3's first full pulse rises at 1 ns + 3 UI + 3 periods = 1.9375 ns, 14.7 cycles after 0.1 ns
-    cycles, settled_at = characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
+    cycles, settled_at, runts = characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
     assert cycles == 15
     assert settled_at == pytest.approx(1.9375e-9, abs=0.2e-12)
+    assert runts == 12
     time, columns = settling_phases(0)
     assert characterise.settling(time, columns, 0.35, gate_open=0.1e-9)[0] == 9
+    assert characterise.settling(time, columns, 0.35, gate_open=0.1e-9)[2] == 0
 
 
 def test_settling_takes_the_latest_phase():
@@ -331,9 +372,10 @@ def test_settling_takes_the_latest_phase():
         shifted = dict(columns)
         rise = 1e-9 + late * UI + 4 * PERIOD
         phase = shifted[f"ph{late}"].copy()
-        phase[(time >= rise + 40e-12) & (time < rise + PERIOD / 2 + 1e-12)] = 0.0
+        phase[(time >= rise + 40e-12) & (time < rise + PERIOD / 2 + 4e-12)] = 0.0
         shifted[f"ph{late}"] = phase
-        cycles, _ = characterise.settling(time, shifted, 0.35, gate_open=0.1e-9)
+        cycles, _, runts = characterise.settling(time, shifted, 0.35, gate_open=0.1e-9)
+        assert runts == 1
         assert cycles == int(np.ceil((rise + PERIOD - 0.1e-9) / (2 * UI)))
 
 
@@ -353,8 +395,8 @@ def test_loop_slack_takes_the_smallest():
     spacing = 54e-12
     columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + spacing)}
     qa = np.zeros_like(time)
-    thb = np.full_like(time, 0.7)
-    tlb = np.full_like(time, 0.7)
+    thb = np.zeros_like(time)
+    tlb = np.zeros_like(time)
     decisions = [0, 1, 0, 1, 1, 0]
     # the decision of evaluation n settles 40 ps (30 ps in evaluation 3) into it
     for n in range(1, 6):
@@ -363,9 +405,9 @@ def test_loop_slack_takes_the_smallest():
         qa[time >= settle] = decisions[n] * 0.7
         edge = start + spacing + 20e-12
         window = (time >= edge) & (time < start + PERIOD / 2 + spacing)
-        thb[window] = 0.0
-        tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.0
-    columns.update({"qa": qa, "first_h": thb, "first_l": tlb, "qb": np.zeros_like(time)})
+        thb[window] = 0.7
+        tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.7
+    columns.update({"qa": qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
     result = characterise.loop_slack(time, columns, 0.35, 6)
     # 54 + 20 - 40 = 34 ps; evaluation 3 gives 44 ps; evaluation 4 has no change
     assert result["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
@@ -375,7 +417,7 @@ def test_loop_slack_takes_the_smallest():
 def test_loop_slack_without_a_change_fails():
     time = np.arange(0.0, 3e-9, 0.1e-12)
     columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + 54e-12),
-               "qa": np.zeros_like(time), "first_h": np.zeros_like(time), "first_l": np.zeros_like(time),
+               "qa": np.zeros_like(time), "thb": np.zeros_like(time), "tlb": np.zeros_like(time),
                "qb": np.zeros_like(time)}
     with pytest.raises(characterise.MeasurementError):
         characterise.loop_slack(time, columns, 0.35, 6)
@@ -401,6 +443,7 @@ def test_deskew_figures_known_steps():
     assert figures["deskew_max_step_ps"] == pytest.approx(3.5)
     assert figures["deskew_min_step_ps"] == pytest.approx(0.5)
     assert figures["deskew_missing_codes"] == 0
+    assert figures["deskew_failing_codes"] == 0
     assert figures["deskew_duty_err_ps"] == pytest.approx(1.0)
     assert table["delay_ps"][40] == pytest.approx(181.5)
     assert table["lost"] == [] and table["shrunk"] == []
@@ -419,6 +462,7 @@ def test_deskew_lost_and_shrunk_codes_are_listed():
     figures, table = characterise.deskew_figures(log, failed=True)
     assert figures["deskew_missing_codes"] == 2
     assert figures["deskew_shrunk_codes"] == 1
+    assert figures["deskew_failing_codes"] == 3
     assert figures["deskew_min_step_ps"] < 0
     assert figures["deskew_duty_err_ps"] == pytest.approx(12.6)
     assert table["lost"] == [62, 63]
@@ -466,7 +510,7 @@ def fake_parts(monkeypatch, slice_ok=True):
     time, held = synthetic_held(80.0, 4.0, -2.0)
     delays = [100.0 + 2.0 * code for code in range(64)]
     strobe = {"sample_phase_ps": [10.0, 12.0, 11.0, 9.0], "insertion_ps": 220.0, "duty_err_ps": 1.0,
-              "quad_err_ps": 1.5, "settle_cycles": 9, "strobe_path_uw": 500.0, "receiver_delay_ps": 25.0,
+              "quad_err_ps": 1.5, "settle_cycles": 9, "phase_runts": 0, "strobe_path_uw": 500.0, "receiver_delay_ps": 25.0,
               "divider_delay_ps": 40.0, "ck1g_after_ph1_ps": 30.0}
 
     def slices(session, index):
