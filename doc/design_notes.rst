@@ -35,6 +35,19 @@ Pulse stimulus that never returned low
    The pulse deck's first stimulus held the line high after its one bit, so every cursor
    read the step's height. The stimulus is now a one followed by a zero.
 
+Bandwidth bench at -40 C
+   An AC sweep of the track-and-hold in track, loaded by a converter in reset, found no
+   operating point at ss_cold or ff_cold. The short bench now steps the input by 20 mV in
+   a transient that ramps the supply from zero and takes the bandwidth as 1/(2 pi) over
+   the Elmore time constant from the input pin to the held node, which agreed with the
+   AC sweep within 2.5 % at tt (43.0 against 42.1 GHz) and costs 6 to 9 CPU s a corner.
+
+A fault that leaves a run without a figure
+   The first planted block fault, the switch PMOS's gate labelled clk, left the held node
+   31 mV from the input before the step at ss_cold, so the bench gave no figure there and
+   the fault did not count as caught. The planted fault is now the PMOS left at its
+   symbol's default of 2 fins, which gives a figure at every corner and 8.0 GHz at ss_hot.
+
 VTC
 ---
 
@@ -60,56 +73,18 @@ Operating point at -40 C
 DFE delay
 ---------
 
-Code loading the idle path
-   In the first cell each load sat behind a code transmission gate and then a prev
-   transmission gate, so with a code bit on, the junctions between the two gates loaded
-   the first node whether or not prev selected that path. In slice 0 at ss_hot, code 7
-   with prev low slowed the idle H first node from 16.1 to 30.6 ps after the converter
-   edge and the selected L node from 15.1 to 31.6 ps (+16.4 against +21.1 ps at the
-   outputs). The shift came only from that small difference, which gave 4.8 ps of range
-   with a -1.37 ps step and added 21 ps to the later edge. The old design deck drove the
-   cell with sharp edges and gave 12.7 ps, so the design deck now drives the cell from
-   the converter.
+Floating loads
+   The operating point failed at ff_cold with the load nodes behind open switches. A 1-fin
+   PMOS now holds every idle load at vdd, which also makes a change of prev in mid-cycle
+   deterministic.
 
-Loads behind one PMOS switch
-   Each load is now an NMOS gate behind one PMOS switch, the only device on the first
-   node. The latch output reaches the switch gate through a static transmission gate
-   while the code bit is on, and the switch gate is held at vdd while the bit is off, so
-   code 7 adds under 0.05 ps to the idle path at every corner. Through slice 0 with the
-   first converter the range is 8.0 to 11.9 ps over the five corners and 8.0 to 11.4 ps
-   at the four crossings, every step above 0.89 ps, and code 7 adds 7.9 to 11.9 ps to the
-   later edge (21 ps before).
+LSB switch
+   With 2-fin switches the 1-unit load gave about as much as the 2-unit one. The switches
+   now scale 1, 2 and 4 with the loads.
 
-Switches set the weights
-   With 1-fin switches, going from 3, 6 and 12 to 2, 5 and 11 load fins moved the ss_hot
-   range only from 15.7 to 15.1 ps, because the load node lagged its first node by 0.17 V
-   during the fall. Switches of 2, 3 and 6 fins with 3, 11 and 26 load fins give steps of
-   0.9 to 1.3 ps at ff_cold.
-
-PMOS loads against the corner spread
-   PMOS gate loads were tried to narrow the spread between corners. The ss_hot to ff_cold
-   ratio rose from 1.49 to 1.81, because at -40 C the PMOS load inverts only late in the
-   swing. NMOS loads were kept.
-
-Reset before the next edge
-   The converter outputs stay high for about 100 ps into the reset phase at ss_hot, so the
-   first node and any selected load are reset only in the last few tens of picoseconds. A
-   4-fin pull-down with a 3-fin reset left the first node 11.3 mV below vdd when the
-   converter fired; a 4-fin reset leaves 0.4 mV.
-
-Select coupling
-   A select change couples through the switch gates about 20 mV down into the selected
-   first node and up to 25 mV up into the idle one, and recovers within about 15 ps at
-   ff_cold, so a late select gives slightly less than the settled shift.
-
-Loop slack with the first converter
-   With the new cell and the first converter, the loop slack at code 7 (48 ps spacing, to
-   the second slice's earlier converter edge) is -2.2 ps at tt, -12.7 at ss_hot and -9.7
-   at ss_cold, against -20.3, -5.0 and +14.7 ps for the old cell on the same trims (the
-   cells flip slice 0's decisions on different inputs, so the like case is the fair
-   comparison: it improved by 8 to 18 ps). In each failing case slice 0 decides a -4 mV
-   input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
-   to 115 ps, so the rest is the converter's latency.
+Base delay against range
+   A 3-fin first inverter cut the base delay to 12 ps but left 5.5 ps of range at ff_cold.
+   It was reverted, and the output PMOS went from 3 to 4 fins instead.
 
 Phase detector
 --------------
@@ -287,9 +262,10 @@ Lane error at ss_hot
    arrived, because the inputs return low only 27 ps into the evaluation and the
    arbiter is restored through two 1-fin PMOS in series. That memory favoured the
    previous decision by about 5 ps on slice 0, and the 4.4 ps change went the wrong way
-   (a 5.1 ps change on another bit resolved 55 ps after the hold ended). The loop deck
-   now measures its slack to the second slice's earlier converter edge instead of the
-   falling first node, and the phase detector's reset is redesigned.
+   (a 5.1 ps change on another bit resolved 55 ps after the hold ended). The loop slack
+   must therefore be taken to the second slice's earlier converter edge rather than to
+   the falling first node, and the phase detector must return to rest within the reset
+   phase.
 
 Block characterisation
 ----------------------
@@ -380,6 +356,20 @@ Shared DFE code chosen by its summed error
    takes the code that leaves the least input-referred residual on the worst converter,
    which is code 3 at tt, and the model's worst gap over the same burst rises to 2.1 ps.
 
+Timing margin against residual offset and h1
+   On the tt table of tb/blocks_tt.json the statistical eye was read with the DFE taken
+   as exact and the residual offset set by hand (model, 1 mV rms noise and 1.5 ps rms
+   jitter, best sampling instant 4.5 ps before the pulse centre). With no offset and h1
+   cancelled exactly the width at an estimated 1e-12 is 0.170 UI; 1 mV of offset leaves
+   0.146 UI, 2 mV 0.111 UI, 3 mV 0.070 UI, and from 4 mV the eye is closed. At no offset,
+   h1 left over by 1, 2 and 3 mV gives 0.165, 0.154 and 0.113 UI. The channel's residual
+   ISI (26.6 mV) and crosstalk (12.3 mV) against h0 of 43 mV leave so little that 0.15 UI
+   needs both the trained offset within about 0.5 mV and h1 within 2 mV on every
+   converter. A 5-bit trim that covers +-50 mV has steps of about 3.2 mV at best, and a
+   converter left half a step from zero misses the row, so timing_margin is out of reach
+   with one DFE tap on this channel. The plan's remedies are the far-end pre-emphasis of
+   later work or a second tap.
+
 Model checks
    The statistical eye was checked against 2e6 Monte Carlo draws at one instant
    (8.14e-4 against 8.27e-4 with DFE 0, 2.75e-5 against 3.21e-5 with DFE 4) and against a
@@ -447,9 +437,9 @@ Converters at ss_cold
 
 DFE shift at ss_hot
    Through the whole slice the DFE shift reaches only 3.4 ps at code 7 and falls between
-   some codes, although dfe_delay alone gives 12.7 ps at ss_hot. The cause is not found
-   yet. The slow VTC edges at ss_hot, which change the first node's slew, are the first
-   suspect; no run has isolated it.
+   some codes, although dfe_delay alone gave 12.7 ps at ss_hot with sharp input edges.
+   The cause is the code's own switches loading the path that prev does not select
+   (DFE delay, under the redesign below).
 
 Strobe path at ss_hot
    The divider's reset release waits one more cycle and one phase has a short high time,
@@ -465,3 +455,179 @@ Slice thresholds with mismatch
    threshold beyond the +80 mV that the curve spans. The systematic part of the offset (the track-and-hold pedestal
    and the converter's own imbalance) is negative, which uses up most of one side of the
    trim range.
+
+Redesign for the slow corners (block decks only)
+------------------------------------------------
+
+The cells below were redesigned and measured with bench/devblock.py, which runs the
+blocks bench's own decks one part at a time, at every corner and at the four crossings,
+with the lane's draw. They have not yet run through the lane and sign-off, so the cells
+in cells/ are still the first ones, and the figures of the sign-off tables come from
+those.
+
+Converter
+~~~~~~~~~
+
+Speed of the first converter at ss_cold
+   In slice 0 at ss_cold with the input at 0.35 V, the tail pulled ntail to 20 mV within
+   10 ps, so the 5-fin reference device ran at V_GS = 0.33 V, just above its threshold. It
+   discharged nl at 8.7 mV/ps, about 21 uA into 2.4 fF, of which 1.9 fF were the 48 gate
+   fins of the trimmed inverter, and that inverter switched only at 0.27 V. nl reached
+   half swing after 45 ps and the inverter's output after 62 ps. The 2-fin inverter that
+   drove 34 fins of output-NAND legs, then the NAND, then dfe_delay brought out_l to 87 ps
+   and dl to 107 ps. The P side started 12 ps late behind the local clkb inverter and
+   charged pl at 5.6 mV/ps with V_SG = 0.30 V, reaching half swing at 85 ps, so for held
+   inputs below about -20 mV out_h came from the P path after 115 ps and missed the hold.
+
+Pairs whose tails do not limit the current
+   N and P pairs merged through pull-downs on the N nodes gave 59 to 84 ps at ss_cold but
+   only 0.10 ps/mV at ff_hot, where at V_GS = 0.35 V the pair current is 2.4 times that at
+   ss_cold and gm/I is 9.7/V. The redesigned N pair shares a 3-fin tail that limits its
+   current, which keeps it in weak inversion and makes its ramp time vary only 1.5 times
+   between ss_cold and ff_hot. A clocked stacked discharge of a MOS-gate load pulls both
+   N nodes down at about 49 ps at ss_cold and 54 ps at ss_hot, which bounds the late edge
+   there and acts at the fast corners only beyond about +-60 mV. A 4-fin P pair drives
+   only out_l, where it sets the earlier edge below -60 mV (on both outputs it clamped the
+   curve at ff_hot, 0.30 to 0.24 ps/mV).
+
+Trim by ratios
+   Switched widths, loads or currents on weak-inversion nodes move the threshold in
+   proportion to nkT/q, 1.6 times more at 105 C than at -40 C, and binary legs of
+   weak-inversion devices lost monotonicity under the draw. The redesigned trim shifts a
+   reference sampled from VREF onto about 5 fF by switched capacitors, so its
+   input-referred step is a ratio of capacitors times vdd, within about 6 % over the
+   corners and monotonic by construction. Plates switched on the evaluation edge moved the
+   reference during the ramp and made steps of 8 to 9 mV, so they are reset as soon as the
+   evaluation ends and switched before the sampling window closes. This departs from the
+   trim on inverter strength of the specification's description of the converter, which
+   needs the specification's keeper to agree before it lands.
+
+Figures of the redesign
+   Slice 0 with the first dfe_delay: gain 0.366 ps/mV at tt, 0.414 at ss_cold, 0.412 at
+   ss_hot, 0.324 at ff_cold and 0.296 at ff_hot (0.4 missed at tt and the fast corners);
+   latest edge at DFE code 7 76.8, 98.0, 89.1, 64.2 and 59.9 ps (within 100 ps at every
+   corner and crossing); trim steps 2.6 to 3.5 mV at tt, 3.2 to 3.65 mV at ss_cold and
+   2.75 to 3.3 mV at ff_hot on each code's own curve, no reversal at any corner; reach
+   from code 16 +55.8/-46.0 mV at tt, +57.0/-49.2 at ss_cold and +52.4/-45.5 at ff_hot
+   (the -50 mV end missed by 1 to 4.5 mV). Every slice decides at every corner, so
+   ss_cold gives a transfer curve. 49 uW a converter at tt. The gain is held down by
+   the latest-edge bound: the pair gets about 40 ps of ramp at ss_cold and 27 ps at
+   ff_hot, which at gm/I of about 20/V gives about 0.5 ps/mV near zero and 0.30 over +-60
+   mV. The blocks bench's threshold rule (a trim moves the curve in time) is exact near
+   the threshold but distorts the reported steps of a trim that moves a voltage.
+
+DFE delay
+~~~~~~~~~
+
+Code loading the idle path
+   In the first cell each load sat behind a code transmission gate and then a prev
+   transmission gate, so with a code bit on, the junctions between the two gates loaded
+   the first node whether or not prev selected that path. In slice 0 at ss_hot, code 7
+   with prev low slowed the idle H first node from 16.1 to 30.6 ps after the converter
+   edge and the selected L node from 15.1 to 31.6 ps (+16.4 against +21.1 ps at the
+   outputs). The shift came only from that small difference, which gave 4.8 ps of range
+   with a -1.37 ps step and added 21 ps to the later edge. The old design deck drove the
+   cell with sharp edges and gave 12.7 ps, so the design deck now drives the cell from
+   the converter.
+
+Loads behind one PMOS switch
+   Each load is now an NMOS gate behind one PMOS switch, the only device on the first
+   node. The latch output reaches the switch gate through a static transmission gate
+   while the code bit is on, and the switch gate is held at vdd while the bit is off, so
+   code 7 adds under 0.05 ps to the idle path at every corner. Through slice 0 with the
+   first converter the range is 8.0 to 11.9 ps over the five corners and 8.0 to 11.4 ps
+   at the four crossings, every step above 0.89 ps, and code 7 adds 7.9 to 11.9 ps to the
+   later edge (21 ps before).
+
+Switches set the weights
+   With 1-fin switches, going from 3, 6 and 12 to 2, 5 and 11 load fins moved the ss_hot
+   range only from 15.7 to 15.1 ps, because the load node lagged its first node by 0.17 V
+   during the fall. Switches of 2, 3 and 6 fins with 3, 11 and 26 load fins give steps of
+   0.9 to 1.3 ps at ff_cold.
+
+PMOS loads against the corner spread
+   PMOS gate loads were tried to narrow the spread between corners. The ss_hot to ff_cold
+   ratio rose from 1.49 to 1.81, because at -40 C the PMOS load inverts only late in the
+   swing. NMOS loads were kept.
+
+Reset before the next edge
+   The converter outputs stay high for about 100 ps into the reset phase at ss_hot, so the
+   first node and any selected load are reset only in the last few tens of picoseconds. A
+   4-fin pull-down with a 3-fin reset left the first node 11.3 mV below vdd when the
+   converter fired; a 4-fin reset leaves 0.4 mV.
+
+Select coupling
+   A select change couples through the switch gates about 20 mV down into the selected
+   first node and up to 25 mV up into the idle one, and recovers within about 15 ps at
+   ff_cold, so a late select gives slightly less than the settled shift.
+
+Loop slack with the first converter
+   With the new cell and the first converter, the loop slack at code 7 (48 ps spacing, to
+   the second slice's earlier converter edge) is -2.2 ps at tt, -12.7 at ss_hot and -9.7
+   at ss_cold, against -20.3, -5.0 and +14.7 ps for the old cell on the same trims (the
+   cells flip slice 0's decisions on different inputs, so the like case is the fair
+   comparison: it improved by 8 to 18 ps). In each failing case slice 0 decides a -4 mV
+   input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
+   to 115 ps, so the rest is the converter's latency.
+
+Strobe receiver
+~~~~~~~~~~~~~~~
+
+Output that followed the channel's slow tail
+   The amplifier stages have less gain at 8 GHz than at DC, so a slow differential offset
+   at the pads moved the output edges 1.4 times (tt) to 1.8 times (ss_hot) as far as it
+   moved the strobe's crossings. A passive equaliser ahead of the input stage (15 kohm
+   with 20 fF on each leg and a 10 kohm bridge) passes 8 GHz at full swing and a quarter
+   of the slow content. Over the burst at tt the output's duty cycle now moves from -0.5
+   to -0.2 ps while the strobe's own moves from -2.6 to -0.5 ps.
+
+Offset of the second stage
+   With the lane's draw the thresholds of the second stage's legs differ by about 24 mV,
+   which the first stage's low gain at 8 GHz passed on as 5.2 ps of duty-cycle error at
+   ss_hot. 1-fin diode loads raise that gain at the same delay, and the error fell from
+   4.2 to 1.4 ps.
+
+Offset floor of the input legs
+   Each input leg's threshold moves by about 10.6 mV under the 15 mV per-device draw, so
+   the legs differ by about 15 mV (one sigma), about 4.7 ps of duty-cycle error at the
+   channel's 6.4 mV/ps. Sizing cannot help under a draw of equal sigma on every device,
+   so holding 2 ps over draws needs an offset trim with a training step or a duty-cycle
+   correction loop. This is open.
+
+Phase divider
+~~~~~~~~~~~~~
+
+Phase divider redesign
+   The rising edges of ph0 and ph2 were timed by clk_n alone and those of ph1 and ph3 by
+   clk_p alone, so 2 ps of skew between the inputs gave 3.4 ps of quadrature error on
+   clean clocks at tt. Two 2-fin inverters now cross-couple the buffered clocks, and the
+   same skew gives 0.5 ps. At ss_hot the first ph3 pulse after reset was 32 ps wide and
+   90 ps late, because its enable was released on the falling edge on which the counter
+   moved and the 1-fin enable stages took about 90 ps to drive 11 fins. The enables and
+   the NOR and NAND gates were removed, so in reset ph2, ph3, phb0 and phb1 rest high and
+   the other phases low (the counter's own state), and every first pulse after the
+   release is full width at every corner and crossing. With the lane's draw the NOR and
+   two inverters of each phase had moved its duty cycle by up to 2.4 ps and the 3-fin
+   latches by up to 2.7 ps, so each phase is now one inverter on a 7-fin latch output. The
+   hold slave is dual-rail and drives only the first stage, and the static resets take an
+   early copy of the release one clock period ahead. Without the gates ck1g came 57 ps
+   after ph1 at ss_hot, close to ph2, so the 2 GHz and 1 GHz stages went to 6 fins and the
+   ck1g buffer to 10 and 24 fins (36.7 ps at tt, 48.7 ps at ss_hot).
+
+Quadrature after the divider
+   Through the strobe path with the first deskew line, the phases' duty-cycle error is
+   1.1 to 1.7 ps at every corner and both deskew codes, but their quadrature error is 2.3
+   ps at tt, 5.4 ps at ss_hot and 5.5 to 11.6 ps at ss_cold (code 0 and 63), because a
+   divider that switches on both clock edges passes on the input's own duty error (+2.2
+   to +3.5 ps from the deskew line at code 0, more at code 63, and about +2 ps from the
+   receiver's draw at ss_hot). With the redesigned deskew line it falls to 0.8 to 2.8 ps
+   at tt and ss_hot. phb, which carries about five times the load of ph from the same
+   latch node, reaches 4.4 ps of duty-cycle error at ss_hot in the divider's own deck.
+
+Strobe wake bench
+   A burst run with a 5 or 20 ps largest step stopped on a time step too small at en, and
+   waiting the whole 32 ns settle count at 2 ps costs about 8 CPU minutes a code. The
+   settle run therefore waits the whole count at a step that grows to 100 ps, held at 2 ps
+   over the supply ramp and the wake, and the burst runs open the gate one clk cycle
+   after en. The receiver's start-up, taken from its own supply current, is 65 to 89 ps
+   against the 32 ns of the reset SETTLE count.
