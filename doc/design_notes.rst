@@ -570,6 +570,71 @@ Loop slack with the first converter
    input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
    to 115 ps, so the rest is the converter's latency.
 
+Phase detector
+~~~~~~~~~~~~~~
+
+Reset too slow for late inputs
+   In the phase detector's own deck at ss_hot, with dfe_delay driving the inputs and the
+   inputs returning low 30 ps into the next evaluation, the node that fell in the
+   previous decision had recovered only to 0.31 V when the next strong edges arrived, and
+   the gap at which the decision changes after a strong 1 and after a strong 0 differed
+   by more than the 3 ps searched (3.5 ps at tt). The two 1-fin series PMOS of the reset
+   were the cause. They are now 4 fins each, and the device next to each node is gated
+   by that node's own input, so the winner's inner node is not discharged during the
+   evaluation. The two thresholds now differ by at most 0.19 ps (ss_hot) with late
+   inputs, at every corner and crossing, and the delay to q and qb is within 0.08 ps of
+   the first cell's (19.7 ps at tt, 27.7 ps at ss_hot). In slice 0 at ss_hot every one
+   of 65 decisions follows the sign of the gap, where the first cell kept a 0 for gaps of
+   +0.02 to +1.55 ps.
+
+The output drivers were not the memory
+   With the real loads and the inputs returning early, the first cell's thresholds after
+   a 1 and a 0 differed by only 0.06 ps at ss_hot, so the offset that followed the last
+   decision came from the reset, and q and qb are still driven straight from the arbiter
+   nodes. Output inverters taken from the opposite node starved the losing node (0.52 V
+   at ss_hot), and outputs buffered through three or four stages cost 7 to 10 ps.
+
+Regeneration at the slow corners
+   At ss_hot the undecided nodes sit at 0.28 to 0.33 V, within about 0.1 V of both pairs'
+   thresholds, and the regeneration time constant stayed between 8.7 and 11 ps over
+   cross-coupled NMOS of 4 to 7 fins and PMOS of 2 to 4 fins. A 1 ps gap settles 52 ps
+   after the later edge at ss_hot and 34 ps at tt, against an aim of 20 ps, and a 0.25 ps
+   gap resolves before the capture edge only when the later edge comes by 60 to 98 ps.
+   The inputs now carry 13 fins against 6, which makes dfe_delay's output edge 0.8 to
+   1.0 ps later. This is open.
+
+Deskew delay
+~~~~~~~~~~~~
+
+Switched-plate loads
+   The first line switched NMOS gate loads through series NMOS switches, and its range
+   spread 1.68 from ff_cold to ss_hot. Each load now has its gate on the line node and its
+   drain and source on a plate that the code drives, so its channel forms only while the
+   plate is low, and that charge falls with the supply and rises with the threshold as
+   the drive does. The top three bits are thermometer-coded into seven units of four
+   nodes. Through the deskew deck with the lane's draw the range is 107.9 ps at ff_cold,
+   117.8 at ff_hot, 112.0 at tt, 110.0 at ss_cold and 123.8 at ss_hot (spread 1.15), the
+   steps 0.44 to 2.42 ps, every code full width at every corner and crossing, and up to
+   0.78 mW at tt. The operating point failed in 4 of 20 runs at ff_cold and ss_cold with
+   the load drains on the plate, so each plate feeds its drains through 100 ohm, and the
+   plate drivers are 12 to 36 fins, because 4-fin ones took 650 ps to move a unit's plate
+   at ss_hot.
+
+Pulse width along the line
+   With 3-fin stages and 40-fin loads on 24 nodes, a 5 ps duty error at the input grew to
+   16 ps at the output at ss_hot, and with the draw the high time fell to 31 ps at code
+   63, because an NMOS load is inverted near vdd and a short high pulse starts its fall
+   early. A 5-fin PMOS against the 3-fin NMOS with 35-fin loads on 32 nodes brings that
+   gain to 1.24.
+
+Duty-cycle error under the draw
+   Without the draw the high time is 61.8 to 62.2 ps. With the lane's draw it is 57.9 to
+   61.6 ps, 2.5 ps off at tt and 4.6 ps at ss_hot against the 2 ps aim. The output
+   coupling averages the two lines, so half the difference of their own rise and fall
+   asymmetries remains, which grows with the square root of the stage count. Removing
+   the internal couplers made it worse and 2-fin couplers gained 0.3 ps for 14 ps of
+   delay, so reaching 2 ps needs a duty-cycle corrector after the line. This is open.
+
 Strobe receiver
 ~~~~~~~~~~~~~~~
 
