@@ -407,18 +407,17 @@ def settling(time, columns, threshold, gate_open):
     return int(np.ceil((settled_at - gate_open) / (2 * UI))), settled_at, runts
 
 
-# shortest spacing of adjacent phases: one UI less the allowed duty-cycle and quadrature
-# errors (2 ps each) and three sigma of the 1.5 ps rms jitter
-LOOP_SPACING = UI - 4e-12 - 3 * 1.5e-12
+# shortest spacing of adjacent phases at 1e-12: one UI less the allowed duty-cycle and
+# quadrature errors (2 ps each) and 7.03 sigma of the 1.5 ps rms jitter, 48 ps
+LOOP_SPACING = UI - 4e-12 - 7.03 * 1.5e-12
 LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20, -20), (-20, 20),
                 (6, -60), (-6, 60)]
 
 
 def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
-    """Slack of the DFE loop: from the first slice's decision to the edges on the loaded
-    first nodes of the second slice's dfe_delay, at the shortest phase spacing, over large and
-    small bits of either sign; dfe_loop_cases counts the evaluations in which the first
-    slice's decision changed."""
+    """Slack of the DFE loop: from the first slice's decision to the second slice's earlier
+    converter edge, at the shortest phase spacing, over large and small bits of either sign;
+    dfe_loop_cases counts the evaluations in which the first slice's decision changed."""
     first, second = slices
     schedule = [(0, 0)] + LOOP_PATTERN
     levels_a = [0.35 + a * 1e-3 for a, _ in schedule]
@@ -437,14 +436,15 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
         placements += [(f"x{cell}{tag}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     _, folder = session.deck("dfe_loop.sp", files={"stimulus.spice": "\n".join(lines) + "\n"},
                              placements=placements)
-    time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "first_h", "first_l", "qb"])
+    time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "thb", "tlb", "qb"])
     supply = float(spicerun_vdd(folder))
     return loop_slack(time, columns, supply / 2, len(schedule))
 
 
 def loop_slack(time, columns, threshold, count):
-    """Smallest time from a change of the first slice's decision to the earlier edge on the
-    loaded first nodes of the second slice's dfe_delay (falling) in the same evaluation."""
+    """Smallest time from a change of the first slice's decision to the second slice's
+    earlier converter edge (rising) in the same evaluation. A select that changes after
+    that edge switches its loads onto a moving node, which shifts far more than the code."""
     start_a = waveform.crossings(time, columns["phba"], threshold, rising=True)
     start_b = waveform.crossings(time, columns["phbb"], threshold, rising=True)
     start_a = start_a[start_a > SUPPLY_RAMP]
@@ -455,8 +455,8 @@ def loop_slack(time, columns, threshold, count):
             pairs.append((edge, later[0]))
     changes = np.sort(np.concatenate([waveform.crossings(time, columns["qa"], threshold, rising=True),
                                       waveform.crossings(time, columns["qa"], threshold, rising=False)]))
-    edges = np.sort(np.concatenate([waveform.crossings(time, columns["first_h"], threshold, rising=False),
-                                    waveform.crossings(time, columns["first_l"], threshold, rising=False)]))
+    edges = np.sort(np.concatenate([waveform.crossings(time, columns["thb"], threshold, rising=True),
+                                    waveform.crossings(time, columns["tlb"], threshold, rising=True)]))
     slacks = []
     for begin_a, begin_b in pairs[:count]:
         window_a = changes[(changes > begin_a) & (changes < begin_a + PERIOD / 2)]

@@ -54,8 +54,8 @@ cdiv_n div_n 0 {1f*cscale}
 
 .control
 source mismatch.ngs
-* a 2 ps step moves each code's delay by up to 0.6 ps but the steps between codes by
-* under 0.05 ps at tt, for 30 % less time than 1 ps
+* a 2 ps step moves each code's delay by up to 1 ps but the steps between codes by
+* under 0.1 ps at tt, for 35 % less time than 1 ps
 tran 1p 48.25n 0 2p
 
 * code 0 by edge count: the line starts at rest, so the third output edge belongs to the third input edge

@@ -1,177 +1,176 @@
-dfe_delay testbench
+dfe_delay behind the converter: shift per code, added delay and energy
 .include header.spice
 .include cells.spice
-
-.param setup=20p
 .csparam half={vdd/2}
 .csparam supply={vdd}
 
-vsupply vdd 0 {vdd}
-vblock vdd_block 0 {vdd}
+* supply ramped from zero, so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100p {vdd})
+vblock vdd_block 0 pwl(0 0 100p {vdd})
+vref vref 0 0.35
 
-* vtc output stand-ins, in rises 150 ps into every 250 ps cycle
-vdata data_bar 0 pulse({vdd} 0 140p 20p 20p 105p 250p)
-Ndrive1 in_h data_bar 0 0 nmos_lvt l=20n nfin=3
-Ndrive2 in_h data_bar vdd vdd pmos_lvt l=20n nfin=4
-Ndrive3 in_l data_bar 0 0 nmos_lvt l=20n nfin=3
-Ndrive4 in_l data_bar vdd vdd pmos_lvt l=20n nfin=4
+* 4 GHz phase and its complement through equal inverter drivers
+vph phsrc 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
+vphb phbsrc 0 pulse({vdd} 0 0 15p 15p 110p 250p)
+xd1 phsrc phn vdd 0 driver
+xd2 phn ph vdd 0 driver
+xd3 phbsrc phbn vdd 0 driver
+xd4 phbn phb vdd 0 driver
 
-* sr latch output stages, prev high in even cycles, switching 80 ps before the edges
-vprev prev_bar 0 pulse({vdd} 0 560p 20p 20p 230p 500p)
-vprevb prevb_bar 0 pulse(0 {vdd} 560p 20p 20p 230p 500p)
-Nlatch1 prev prev_bar 0 0 nmos_lvt l=20n nfin=4
-Nlatch2 prev prev_bar vdd vdd pmos_lvt l=20n nfin=6
-Nlatch3 prevb prevb_bar 0 0 nmos_lvt l=20n nfin=4
-Nlatch4 prevb prevb_bar vdd vdd pmos_lvt l=20n nfin=6
+* converter at trim 16 on a held input at vref
+rdq vref dq {25*rscale}
+xth dq ph phb held vdd 0 track_hold
+xvtc held vref phb vdd 0 0 0 0 th tl vdd 0 vtc
 
-* code c in cycles 2c+1 and 2c+2
-vcode0 code0_source 0 pulse(0 {vdd} 810p 20p 20p 480p 1000p)
-vcode1 code1_source 0 pulse(0 {vdd} 1310p 20p 20p 980p 2000p)
-vcode2 code2_source 0 pulse(0 {vdd} 2310p 20p 20p 2000p 4000p)
-rcode0 code0_source code0 {1k*rscale}
-rcode1 code1_source code1 {1k*rscale}
-rcode2 code2_source code2 {1k*rscale}
+* prev high in odd evaluations, changed 20 ps into the reset phase like the latch
+vprev prevsrc 0 pulse(0 {vdd} 520p 20p 20p 230p 500p)
+xp1 prevsrc prevn vdd 0 driver
+xp2 prevn prev vdd 0 driver
+xp3 prev prevb vdd 0 driver
 
-Xdfe in_h in_l prev prevb code2 code1 code0 out_h out_l vdd_block 0 dfe_delay
+* code c in evaluations 2c+1 and 2c+2
+vcode0 code0 0 pulse(0 {vdd} 770p 20p 20p 480p 1000p)
+vcode1 code1 0 pulse(0 {vdd} 1270p 20p 20p 980p 2000p)
+vcode2 code2 0 pulse(0 {vdd} 2270p 20p 20p 2000p 4000p)
 
-* arbiter nand inputs, the other input held high
-Nnand1 nand_h out_h stack_h 0 nmos_lvt l=20n nfin=3
-Nnand2 stack_h vdd 0 0 nmos_lvt l=20n nfin=3
-Nnand3 nand_h out_h vdd vdd pmos_lvt l=20n nfin=3
-Nnand4 nand_h vdd vdd vdd pmos_lvt l=20n nfin=3
-Nnand5 nand_l out_l stack_l 0 nmos_lvt l=20n nfin=3
-Nnand6 stack_l vdd 0 0 nmos_lvt l=20n nfin=3
-Nnand7 nand_l out_l vdd vdd pmos_lvt l=20n nfin=3
-Nnand8 nand_l vdd vdd vdd pmos_lvt l=20n nfin=3
-cout_h out_h 0 {0.5f*cscale}
-cout_l out_l 0 {0.5f*cscale}
+xdfe th tl prev prevb code2 code1 code0 dh dl vdd_block 0 dfe_delay
+xpd dh dl q qb vdd 0 phase_detector
 
-* late prev at code 7: settled low in cycle 0, rising late in 1, settled high in 2, falling late in 3
-Nlate1 late_in_h data_bar 0 0 nmos_lvt l=20n nfin=3
-Nlate2 late_in_h data_bar vdd vdd pmos_lvt l=20n nfin=4
-Nlate3 late_in_l data_bar 0 0 nmos_lvt l=20n nfin=3
-Nlate4 late_in_l data_bar vdd vdd pmos_lvt l=20n nfin=4
-vlate late_prev_bar 0 pulse({vdd} 0 {390p-setup} 20p 20p 480p 10n)
-vlateb late_prevb_bar 0 pulse(0 {vdd} {390p-setup} 20p 20p 480p 10n)
-Nlate5 late_prev late_prev_bar 0 0 nmos_lvt l=20n nfin=4
-Nlate6 late_prev late_prev_bar vdd vdd pmos_lvt l=20n nfin=6
-Nlate7 late_prevb late_prevb_bar 0 0 nmos_lvt l=20n nfin=4
-Nlate8 late_prevb late_prevb_bar vdd vdd pmos_lvt l=20n nfin=6
-rlate vdd late_code {1k*rscale}
-Xlate late_in_h late_in_l late_prev late_prevb late_code late_code late_code late_out_h late_out_l vdd 0 dfe_delay
-Nlate9 late_nand_h late_out_h late_stack_h 0 nmos_lvt l=20n nfin=3
-Nlate10 late_stack_h vdd 0 0 nmos_lvt l=20n nfin=3
-Nlate11 late_nand_h late_out_h vdd vdd pmos_lvt l=20n nfin=3
-Nlate12 late_nand_h vdd vdd vdd pmos_lvt l=20n nfin=3
-Nlate13 late_nand_l late_out_l late_stack_l 0 nmos_lvt l=20n nfin=3
-Nlate14 late_stack_l vdd 0 0 nmos_lvt l=20n nfin=3
-Nlate15 late_nand_l late_out_l vdd vdd pmos_lvt l=20n nfin=3
-Nlate16 late_nand_l vdd vdd vdd pmos_lvt l=20n nfin=3
-clate_h late_out_h 0 {0.5f*cscale}
-clate_l late_out_l 0 {0.5f*cscale}
+.subckt driver a y vdd vss
+n1 y a vss vss nmos_lvt l=20n nfin=6
+n2 y a vdd vdd pmos_lvt l=20n nfin=6
+.ends
 
 .control
-tran 0.25p 4.3n
+tran 1p 4.5n 0 2p
 set failed = 0
 
-* gap per cycle
-let gap = vector(16)*0
-foreach rise 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let cycle = $rise - 1
-  let edge_h = -1
-  let edge_l = -1
-  meas tran edge_h when v(out_h)=$&half rise=$rise > /dev/null
-  meas tran edge_l when v(out_l)=$&half rise=$rise > /dev/null
-  if edge_h < cycle*250p or edge_h > (cycle + 1)*250p or edge_l < cycle*250p or edge_l > (cycle + 1)*250p
-    echo "dfe_delay error: no output edges in cycle $&cycle"
+* evaluation e starts on the rising phb edge of cycle e + 1
+let start = vector(17)*0
+let rise_h = vector(17)*0
+let rise_l = vector(17)*0
+let fall_h = vector(17)*0
+let fall_l = vector(17)*0
+let deficit = vector(17)*0
+let quarter = $&half/2
+foreach cycle 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let begin = $cycle*250p + 100p
+  let edge = -1
+  meas tran edge when v(phb)=$&half rise=1 td=$&begin > /dev/null
+  if edge < $cycle*250p + 100p or edge > $cycle*250p + 150p
+    echo "error: no evaluation edge in cycle $cycle"
     set failed = 1
   end
-  let gap[cycle - 1] = edge_l - edge_h
+  let start[$cycle] = edge
+  let found_h = -1
+  let found_l = -1
+  let first_h = -1
+  let first_l = -1
+  meas tran found_h when v(dh)=$&half rise=1 td=$&edge > /dev/null
+  meas tran found_l when v(dl)=$&half rise=1 td=$&edge > /dev/null
+  meas tran first_h when v(xdfe.first_h)=$&half fall=1 td=$&edge > /dev/null
+  meas tran first_l when v(xdfe.first_l)=$&half fall=1 td=$&edge > /dev/null
+  let level_h = -1
+  let level_l = -1
+  meas tran level_h find v(xdfe.first_h) when v(th)=$&quarter rise=1 td=$&edge > /dev/null
+  meas tran level_l find v(xdfe.first_l) when v(tl)=$&quarter rise=1 td=$&edge > /dev/null
+  let lower = level_h
+  if level_l < level_h
+    let lower = level_l
+  end
+  if lower < 0
+    echo "error: no first node level in cycle $cycle"
+    set failed = 1
+  end
+  let deficit[$cycle] = ($&supply - lower)*1e3
+  let late = edge + 125p
+  if found_h < edge or found_h > late or found_l < edge or found_l > late or first_h < edge or first_h > late or first_l < edge or first_l > late
+    echo "error: an edge is missing in cycle $cycle"
+    set failed = 1
+  end
+  let rise_h[$cycle] = (found_h - edge)*1e12
+  let rise_l[$cycle] = (found_l - edge)*1e12
+  let fall_h[$cycle] = (first_h - edge)*1e12
+  let fall_l[$cycle] = (first_l - edge)*1e12
 end
 
-* half the gap change between prev = 0 and prev = 1, so the shift of the decision for either value of prev
+* shift per code: half the gap change between prev = 0 and prev = 1
 let shift = vector(8)*0
+let latest = vector(8)*0
 foreach code 0 1 2 3 4 5 6 7
-  let shift[$code] = (gap[2*$code] - gap[2*$code + 1])/2*1e12
+  let gap_low = rise_l[2*$code + 1] - rise_h[2*$code + 1]
+  let gap_high = rise_l[2*$code + 2] - rise_h[2*$code + 2]
+  let shift[$code] = (gap_low - gap_high)/2
   let value = shift[$code]
-  echo "dfe_delay_ps_$code = $&value"
+  echo "dfe_shift_ps_$code = $&value"
+  let four = vector(4)
+  let four[0] = rise_h[2*$code + 1]
+  let four[1] = rise_l[2*$code + 1]
+  let four[2] = rise_h[2*$code + 2]
+  let four[3] = rise_l[2*$code + 2]
+  let latest[$code] = vecmax(four)
 end
 let dfe_range = shift[7] - shift[0]
 let steps = shift[1,7] - shift[0,6]
 let min_step = vecmin(steps)
+let latest_7 = latest[7]
+let added_7 = latest[7] - latest[0]
 echo "dfe_range_ps = $&dfe_range"
 echo "dfe_min_step_ps = $&min_step"
+echo "latest_edge_ps_7 = $&latest_7"
+echo "added_delay_ps_7 = $&added_7"
 
+* delay that code 7 adds to the path whose loads are off
+let idle_h = rise_h[15] - rise_h[1]
+let idle_l = rise_l[16] - rise_l[2]
+let idle_first_h = fall_h[15] - fall_h[1]
+let idle_first_l = fall_l[16] - fall_l[2]
+echo "idle_added_ps_h = $&idle_h"
+echo "idle_added_ps_l = $&idle_l"
+echo "idle_added_first_ps_h = $&idle_first_h"
+echo "idle_added_first_ps_l = $&idle_first_l"
+
+* first nodes not yet reset when the converter's edges begin
+let worst_deficit = vecmax(deficit)
+echo "reset_deficit_mv = $&worst_deficit"
+
+* delay of the cell at code 0, from the converter's edge to the output
 let input_h = -1
-meas tran input_h when v(in_h)=$&half rise=2 > /dev/null
-let base_out = -1
-meas tran base_out when v(out_h)=$&half rise=2 > /dev/null
-let base = (base_out - input_h)*1e12
-if input_h < 250p or input_h > 500p or base <= 0
-  echo "dfe_delay error: base delay not measured"
+let first_start = start[1]
+meas tran input_h when v(th)=$&half rise=1 td=$&first_start > /dev/null
+if input_h < start[1] or input_h > start[1] + 125p
+  echo "error: no converter edge in cycle 1"
   set failed = 1
 end
-echo "base_delay_ps = $&base"
+let cell_delay = rise_h[1] - (input_h - start[1])*1e12
+let first_delay = fall_h[1] - (input_h - start[1])*1e12
+echo "cell_delay_ps = $&cell_delay"
+echo "first_node_delay_ps = $&first_delay"
+
+* gate lines of the weight-4 loads after the select changes into the last evaluation
+let prev_rise = -1
+let prevb_fall = -1
+let gate_h = -1
+let gate_l = -1
+meas tran prev_rise when v(prev)=$&half rise=1 td=3900p > /dev/null
+meas tran prevb_fall when v(prevb)=$&half fall=1 td=3900p > /dev/null
+meas tran gate_h when v(xdfe.gate_h2)=$&half fall=1 td=3900p > /dev/null
+meas tran gate_l when v(xdfe.gate_l2)=$&half rise=1 td=3900p > /dev/null
+if prev_rise < 3900p or prevb_fall < 3900p or gate_h < 3900p or gate_l < 3900p
+  echo "error: the gate lines did not follow the select"
+  set failed = 1
+end
+let gate_delay_h = (gate_h - prevb_fall)*1e12
+let gate_delay_l = (gate_l - prev_rise)*1e12
+echo "gate_delay_ps_h = $&gate_delay_h"
+echo "gate_delay_ps_l = $&gate_delay_l"
 
 meas tran current avg i(vblock) from=250p to=4250p > /dev/null
 let power = -current*$&supply*1e6
 echo "power_uw = $&power"
 
-* late prev: bisect the setup that still gives 90 % of the settled shift
-set passing = 40
-set failing = -30
-set setup = 0
-set found = 0
-foreach iteration 1 2 3 4 5 6 7
-  let trial = ($passing + $failing)/2
-  set trial = "$&trial"
-  alterparam setup = {$trial*1e-12}
-  reset
-  tran 0.5p 1n
-  let late = vector(4)*0
-  foreach rise 1 2 3 4
-    let edge_h = -1
-    let edge_l = -1
-    meas tran edge_h when v(late_out_h)=$&half rise=$rise > /dev/null
-    meas tran edge_l when v(late_out_l)=$&half rise=$rise > /dev/null
-    if edge_h < ($rise - 1)*250p or edge_h > $rise*250p or edge_l < ($rise - 1)*250p or edge_l > $rise*250p
-      echo "dfe_delay error: no late-prev output edges at setup $trial ps"
-      set failed = 1
-    end
-    let late[$rise - 1] = edge_l - edge_h
-  end
-  let input_rise = -1
-  let input_fall = -1
-  let prev_rise = -1
-  let prev_fall = -1
-  meas tran input_rise when v(late_in_h)=$&half rise=2 > /dev/null
-  meas tran input_fall when v(late_in_h)=$&half rise=4 > /dev/null
-  meas tran prev_rise when v(late_prev)=$&half rise=1 > /dev/null
-  meas tran prev_fall when v(late_prev)=$&half fall=1 > /dev/null
-  let full = late[0] - late[2]
-  let fraction_rise = (late[0] - late[1])/full
-  let fraction_fall = (late[3] - late[2])/full
-  if fraction_rise < 0.9 or fraction_fall < 0.9
-    set failing = "$trial"
-  else
-    set passing = "$trial"
-    let actual = (input_rise - prev_rise)*1e12
-    if (input_fall - prev_fall)*1e12 > actual
-      let actual = (input_fall - prev_fall)*1e12
-    end
-    set setup = "$&actual"
-    set found = 1
-  end
-end
-if $found = 0
-  echo "dfe_delay error: under 90 % of the shift at every setup tried"
-  set failed = 1
-end
-let setup = $setup
-echo "prev_setup_ps = $&setup"
-
 if $failed = 1
-  echo "dfe_delay error: invalid measurement, see above"
+  echo "error: invalid measurement, see above"
 end
 .endc
 

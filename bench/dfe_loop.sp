@@ -53,8 +53,8 @@ n2 y a vdd vdd pmos_lvt l=20n nfin=6
 
 .control
 source mismatch.ngs
-save v(phba) v(phbb) v(qa) v(xdfeb.first_h) v(xdfeb.first_l) v(qb)
+save v(phba) v(phbb) v(qa) v(thb) v(tlb) v(qb)
 tran 1p $&tstop 0 $&tmax
-wrdata loop.txt v(phba) v(phbb) v(qa) v(xdfeb.first_h) v(xdfeb.first_l) v(qb)
+wrdata loop.txt v(phba) v(phbb) v(qa) v(thb) v(tlb) v(qb)
 .endc
 .end

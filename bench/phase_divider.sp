@@ -109,8 +109,8 @@ foreach run a b
   let counts[$&index] = floor((tlaunch - tfirst) / (2 * ui)) + 1
   let index = index + 1
 
-  * outputs at rest during reset
-  foreach node ph0 ph1 ph2 ph3 ck1g
+  * outputs at rest during reset: the counter's reset state, ph2 and ph3 high
+  foreach node ph0 ph1 phb2 phb3 ck1g
     unlet level
     meas tran level max v($node$run) from=0.3n to=$&trst
     if level > 0.1 * vtop
@@ -118,11 +118,22 @@ foreach run a b
       let bad = bad + 1
     end
   end
-  foreach node phb0 phb1 phb2 phb3
+  foreach node ph2 ph3 phb0 phb1
     unlet level
     meas tran level min v($node$run) from=0.3n to=$&trst
     if level < 0.9 * vtop
       echo "error: $node of release $run is not high in reset"
+      let bad = bad + 1
+    end
+  end
+
+  * first pulse of every phase after the release at full width
+  foreach node ph0 ph1 ph2 ph3
+    unlet up down
+    meas tran up trig at=0 targ v($node$run) val=$&vmid rise=1 td=$&trst
+    meas tran down trig at=0 targ v($node$run) val=$&vmid fall=1 td=$&up
+    if down - up < 1.6 * ui
+      echo "error: the first $node pulse of release $run is a runt"
       let bad = bad + 1
     end
   end

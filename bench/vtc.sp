@@ -1,10 +1,9 @@
 vtc: gain, conversion time, trim range and power
 .param code=16 code_pos=31 code_neg=0
-.param lev_ref=0.35 lev_p=0.41 lev_m=0.29
+.param lev_ref=0.35 lev_p=0.41 lev_m=0.29 lev_pp=0.43 lev_mm=0.27
 .include header.spice
 .include cells.spice
 
-.param half={vdd/2}
 .param bit4={floor(code/16)-2*floor(code/32)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -28,9 +27,10 @@ N2 clkmid clkin vaux vaux pmos_lvt l=20n nfin=6 asej={6*1.08e-15} adej={6*1.08e-
 N3 clk clkmid 0 0 nmos_lvt l=20n nfin=8 asej={8*1.08e-15} adej={8*1.08e-15} psej={8*54e-9+80e-9} pdej={8*54e-9+80e-9}
 N4 clk clkmid vaux vaux pmos_lvt l=20n nfin=12 asej={12*1.08e-15} adej={12*1.08e-15} psej={12*54e-9+80e-9} pdej={12*54e-9+80e-9}
 
-* held input: one level per evaluation, changed while clk is low
-vin insrc 0 pwl(0 {lev_ref} 790p {lev_ref} 800p {lev_p} 1040p {lev_p} 1050p {lev_m}
-+ 1290p {lev_m} 1300p {lev_ref})
+* held input: one level per evaluation, changed in the middle of the reset before it
+* evaluations start near 365 ps + k * 250 ps; k = 1 ref, 2 +60 mV, 3 -60 mV, 4 +80 mV, 5 -80 mV
+vin insrc 0 pwl(0 {lev_ref} 785p {lev_ref} 795p {lev_p} 1035p {lev_p} 1045p {lev_m}
++ 1285p {lev_m} 1295p {lev_pp} 1535p {lev_pp} 1545p {lev_mm} 1785p {lev_mm} 1795p {lev_ref})
 rin insrc in {1k*rscale}
 chold in 0 {3f*cscale}
 vref refsrc 0 {lev_ref}
@@ -50,67 +50,70 @@ rt0 t0src trim0 {1k*rscale}
 
 xdut in ref clk trim4 trim3 trim2 trim1 trim0 out_h out_l vdd 0 vtc
 
-* dfe_delay first node on each output
-N5 nexth out_h 0 0 nmos_lvt l=20n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
-N6 nexth out_h vaux vaux pmos_lvt l=20n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
-N7 nextl out_l 0 0 nmos_lvt l=20n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
-N8 nextl out_l vaux vaux pmos_lvt l=20n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
-cwireh out_h 0 {0.5f*cscale}
-cwirel out_l 0 {0.5f*cscale}
+* the dfe delay cell at code 0 as the load
+xdfe out_h out_l 0 vaux 0 0 0 dh dl vaux 0 dfe_delay
 
 .control
 * meas results go to meas.out, so that the log carries only the figures below
-* evaluations start near 115 ps + k * 250 ps; k = 2 ref, 3 +60 mV, 4 -60 mV
-tran 0.25p 1.6n
-meas tran tclk2 when v(clk)=$&half rise=2 > meas.out
-meas tran th2 when v(out_h)=$&half rise=1 td=600p > meas.out
-meas tran tl2 when v(out_l)=$&half rise=1 td=600p > meas.out
-meas tran th3 when v(out_h)=$&half rise=1 td=850p > meas.out
-meas tran tl3 when v(out_l)=$&half rise=1 td=850p > meas.out
-meas tran th4 when v(out_h)=$&half rise=1 td=1100p > meas.out
-meas tran tl4 when v(out_l)=$&half rise=1 td=1100p > meas.out
-meas tran iavg avg i(vcell) from=350p to=1350p > meas.out
-let gap0 = (tl2 - th2) * 1e12
-let gap_p = (tl3 - th3) * 1e12
-let gap_m = (tl4 - th4) * 1e12
+tran 1p 1.9n
+meas tran tclk1 when v(clk)=$&half rise=2 > meas.out
+meas tran th1 when v(out_h)=$&half rise=1 td=550p > meas.out
+meas tran tl1 when v(out_l)=$&half rise=1 td=550p > meas.out
+meas tran th2 when v(out_h)=$&half rise=1 td=800p > meas.out
+meas tran tl2 when v(out_l)=$&half rise=1 td=800p > meas.out
+meas tran th3 when v(out_h)=$&half rise=1 td=1050p > meas.out
+meas tran tl3 when v(out_l)=$&half rise=1 td=1050p > meas.out
+meas tran th4 when v(out_h)=$&half rise=1 td=1300p > meas.out
+meas tran tl4 when v(out_l)=$&half rise=1 td=1300p > meas.out
+meas tran th5 when v(out_h)=$&half rise=1 td=1550p > meas.out
+meas tran tl5 when v(out_l)=$&half rise=1 td=1550p > meas.out
+meas tran iavg avg i(vcell) from=600p to=1600p > meas.out
+let gap0 = (tl1 - th1) * 1e12
+let gap_p = (tl2 - th2) * 1e12
+let gap_m = (tl3 - th3) * 1e12
 let gain = (gap_p - gap_m) / $&swing_mv
-let conv = (th2 - tclk2) * 1e12
-if tl2 > th2
-  let conv = (tl2 - tclk2) * 1e12
+let conv = (th1 - tclk1) * 1e12
+if tl1 > th1
+  let conv = (tl1 - tclk1) * 1e12
 end
+let late_p = (tl4 - tclk1) * 1e12 - 750
+let late_m = (th5 - tclk1) * 1e12 - 1000
 let power = -iavg * $&half * 2 * 1e6
 echo "gap_ps_ref = $&gap0"
 echo "gap_ps_p60 = $&gap_p"
 echo "gap_ps_m60 = $&gap_m"
 echo "gain_ps_per_mv = $&gain"
 echo "conv_ps = $&conv"
+echo "late_ps_p80 = $&late_p"
+echo "late_ps_m80 = $&late_m"
 echo "power_uw = $&power"
 
 * every edge must fall inside its own evaluation
-if conv > 125 or conv < 0 or gain <= 0 or tl3 > 1100p or th4 > 1350p
+if conv > 125 or conv < 0 or gain <= 0 or late_p > 125 or late_m > 125 or th4 > 1490p or tl5 > 1740p
   echo "error: missing, late or reversed vtc edge"
 end
 set gain_saved = "$&gain"
+set gap_saved = "$&gap0"
 
 alterparam code=$&code_pos
 reset
-tran 0.25p 1.6n
-meas tran th2pos when v(out_h)=$&half rise=1 td=600p > meas.out
-meas tran tl2pos when v(out_l)=$&half rise=1 td=600p > meas.out
-let trim_pos = (tl2pos - th2pos) * 1e12 / $gain_saved
+tran 1p 900p
+meas tran th1pos when v(out_h)=$&half rise=1 td=550p > meas.out
+meas tran tl1pos when v(out_l)=$&half rise=1 td=550p > meas.out
+let trim_pos = ((tl1pos - th1pos) * 1e12 - $gap_saved) / $gain_saved
 echo "trim_pos_mv = $&trim_pos"
-if trim_pos <= 0 or tl2pos > 850p
+if trim_pos <= 0 or tl1pos > 750p
   echo "error: trim at the top code is missing or has the wrong sign"
 end
 
 alterparam code=$&code_neg
 reset
-tran 0.25p 1.6n
-meas tran th2neg when v(out_h)=$&half rise=1 td=600p > meas.out
-meas tran tl2neg when v(out_l)=$&half rise=1 td=600p > meas.out
-let trim_neg = (tl2neg - th2neg) * 1e12 / $gain_saved
+tran 1p 900p
+meas tran th1neg when v(out_h)=$&half rise=1 td=550p > meas.out
+meas tran tl1neg when v(out_l)=$&half rise=1 td=550p > meas.out
+let trim_neg = ((tl1neg - th1neg) * 1e12 - $gap_saved) / $gain_saved
 echo "trim_neg_mv = $&trim_neg"
-if trim_neg >= 0 or th2neg > 850p
+if trim_neg >= 0 or th1neg > 750p
   echo "error: trim at the bottom code is missing or has the wrong sign"
 end
 .endc

@@ -23,8 +23,8 @@ C {lab_pin.sym} -420 200 0 0 {name=l14 lab=code2}
 C {lab_pin.sym} -380 200 0 0 {name=l15 lab=vss}
 T {1 fin: static code, speed does not matter} -360 180 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} -400 300 0 0 {name=N2 nfin=1 l=20n}
-C {lab_pin.sym} -380 270 0 0 {name=l16 lab=codeb2}
-C {lab_pin.sym} -380 330 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} -380 270 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} -380 330 0 0 {name=l17 lab=codeb2}
 C {lab_pin.sym} -420 300 0 0 {name=l18 lab=code2}
 C {lab_pin.sym} -380 300 0 0 {name=l19 lab=vdd}
 T {1 fin: static code, speed does not matter} -360 280 0 0 0.15 0.15 {}
@@ -35,8 +35,8 @@ C {lab_pin.sym} -420 400 0 0 {name=l22 lab=code1}
 C {lab_pin.sym} -380 400 0 0 {name=l23 lab=vss}
 T {1 fin: static code, speed does not matter} -360 380 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} -400 500 0 0 {name=N4 nfin=1 l=20n}
-C {lab_pin.sym} -380 470 0 0 {name=l24 lab=codeb1}
-C {lab_pin.sym} -380 530 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} -380 470 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} -380 530 0 0 {name=l25 lab=codeb1}
 C {lab_pin.sym} -420 500 0 0 {name=l26 lab=code1}
 C {lab_pin.sym} -380 500 0 0 {name=l27 lab=vdd}
 T {1 fin: static code, speed does not matter} -360 480 0 0 0.15 0.15 {}
@@ -47,310 +47,316 @@ C {lab_pin.sym} -420 600 0 0 {name=l30 lab=code0}
 C {lab_pin.sym} -380 600 0 0 {name=l31 lab=vss}
 T {1 fin: static code, speed does not matter} -360 580 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} -400 700 0 0 {name=N6 nfin=1 l=20n}
-C {lab_pin.sym} -380 670 0 0 {name=l32 lab=codeb0}
-C {lab_pin.sym} -380 730 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} -380 670 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} -380 730 0 0 {name=l33 lab=codeb0}
 C {lab_pin.sym} -420 700 0 0 {name=l34 lab=code0}
 C {lab_pin.sym} -380 700 0 0 {name=l35 lab=vdd}
 T {1 fin: static code, speed does not matter} -360 680 0 0 0.15 0.15 {}
 T {H path, loaded while prev is high} 200 120 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 200 200 0 0 {name=N7 nfin=2 l=20n}
+C {nmos_lvt.sym} 200 200 0 0 {name=N7 nfin=4 l=20n}
 C {lab_pin.sym} 220 170 0 0 {name=l36 lab=first_h}
 C {lab_pin.sym} 220 230 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 180 200 0 0 {name=l38 lab=in_h}
 C {lab_pin.sym} 220 200 0 0 {name=l39 lab=vss}
-T {2 fins: weak pull-down, so the switched loads give about 11 ps at code 7 at tt} 240 180 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 300 0 0 {name=N8 nfin=3 l=20n}
-C {lab_pin.sym} 220 270 0 0 {name=l40 lab=first_h}
-C {lab_pin.sym} 220 330 0 0 {name=l41 lab=vdd}
+T {4 fins: pull-down that the loads slow, sized with them for 8 ps of range at ff_cold} 240 180 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 300 0 0 {name=N8 nfin=4 l=20n}
+C {lab_pin.sym} 220 270 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 220 330 0 0 {name=l41 lab=first_h}
 C {lab_pin.sym} 180 300 0 0 {name=l42 lab=in_h}
 C {lab_pin.sym} 220 300 0 0 {name=l43 lab=vdd}
-T {3 fins: resets the first node and every connected load within the reset half} 240 280 0 0 0.15 0.15 {}
+T {4 fins: resets the first node and a selected load before the converter's next edge at ss_hot} 240 280 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 200 450 0 0 {name=N9 nfin=2 l=20n}
 C {lab_pin.sym} 220 420 0 0 {name=l44 lab=out_h}
 C {lab_pin.sym} 220 480 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 180 450 0 0 {name=l46 lab=first_h}
 C {lab_pin.sym} 220 450 0 0 {name=l47 lab=vss}
 T {2 fins: reset of the output only, its edge is not timed} 240 430 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 550 0 0 {name=N10 nfin=4 l=20n}
-C {lab_pin.sym} 220 520 0 0 {name=l48 lab=out_h}
-C {lab_pin.sym} 220 580 0 0 {name=l49 lab=vdd}
+C {pmos_lvt.sym} 200 550 0 0 {name=N10 nfin=6 l=20n}
+C {lab_pin.sym} 220 520 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 220 580 0 0 {name=l49 lab=out_h}
 C {lab_pin.sym} 180 550 0 0 {name=l50 lab=first_h}
 C {lab_pin.sym} 220 550 0 0 {name=l51 lab=vdd}
-T {4 fins: rising edge into the arbiter nand (6 fins) plus 0.5 fF, keeps the base delay near 15 ps at tt} 240 530 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 200 0 0 {name=N11 nfin=1 l=20n}
-C {lab_pin.sym} 920 170 0 0 {name=l52 lab=first_h}
-C {lab_pin.sym} 920 230 0 0 {name=l53 lab=mid_h0}
-C {lab_pin.sym} 880 200 0 0 {name=l54 lab=code0}
-C {lab_pin.sym} 920 200 0 0 {name=l55 lab=vss}
-T {1 fin: scaled with the weight, code switch next to the node so code 0 adds nothing} 940 180 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 300 0 0 {name=N12 nfin=1 l=20n}
-C {lab_pin.sym} 920 270 0 0 {name=l56 lab=mid_h0}
-C {lab_pin.sym} 920 330 0 0 {name=l57 lab=first_h}
-C {lab_pin.sym} 880 300 0 0 {name=l58 lab=codeb0}
-C {lab_pin.sym} 920 300 0 0 {name=l59 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 940 280 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 400 0 0 {name=N13 nfin=1 l=20n}
-C {lab_pin.sym} 920 370 0 0 {name=l60 lab=mid_h0}
-C {lab_pin.sym} 920 430 0 0 {name=l61 lab=cap_h0}
-C {lab_pin.sym} 880 400 0 0 {name=l62 lab=prev}
-C {lab_pin.sym} 920 400 0 0 {name=l63 lab=vss}
-T {1 fin: gate driven straight from the latch, no logic in the loop} 940 380 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 500 0 0 {name=N14 nfin=1 l=20n}
-C {lab_pin.sym} 920 470 0 0 {name=l64 lab=cap_h0}
-C {lab_pin.sym} 920 530 0 0 {name=l65 lab=mid_h0}
-C {lab_pin.sym} 880 500 0 0 {name=l66 lab=prevb}
-C {lab_pin.sym} 920 500 0 0 {name=l67 lab=vdd}
-T {same as the nmos, full-swing load node} 940 480 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 600 0 0 {name=N15 nfin=3 l=20n}
-C {lab_pin.sym} 920 570 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 920 630 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=l70 lab=cap_h0}
-C {lab_pin.sym} 920 600 0 0 {name=l71 lab=vss}
-T {3 fins of gate: weight 1 load, tracks the drive of the first inverter} 940 580 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1250 300 0 0 {name=N16 nfin=1 l=20n}
-C {lab_pin.sym} 1270 270 0 0 {name=l72 lab=mid_h0}
-C {lab_pin.sym} 1270 330 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1230 300 0 0 {name=l74 lab=code0}
-C {lab_pin.sym} 1270 300 0 0 {name=l75 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 1290 280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1250 500 0 0 {name=N17 nfin=1 l=20n}
-C {lab_pin.sym} 1270 470 0 0 {name=l76 lab=cap_h0}
-C {lab_pin.sym} 1270 530 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1230 500 0 0 {name=l78 lab=prev}
-C {lab_pin.sym} 1270 500 0 0 {name=l79 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 1290 480 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 200 0 0 {name=N18 nfin=2 l=20n}
-C {lab_pin.sym} 1620 170 0 0 {name=l80 lab=first_h}
-C {lab_pin.sym} 1620 230 0 0 {name=l81 lab=mid_h1}
-C {lab_pin.sym} 1580 200 0 0 {name=l82 lab=code1}
-C {lab_pin.sym} 1620 200 0 0 {name=l83 lab=vss}
-T {2 fins: scaled with the weight, code switch next to the node so code 0 adds nothing} 1640 180 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1600 300 0 0 {name=N19 nfin=2 l=20n}
-C {lab_pin.sym} 1620 270 0 0 {name=l84 lab=mid_h1}
-C {lab_pin.sym} 1620 330 0 0 {name=l85 lab=first_h}
-C {lab_pin.sym} 1580 300 0 0 {name=l86 lab=codeb1}
-C {lab_pin.sym} 1620 300 0 0 {name=l87 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 1640 280 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 400 0 0 {name=N20 nfin=2 l=20n}
-C {lab_pin.sym} 1620 370 0 0 {name=l88 lab=mid_h1}
-C {lab_pin.sym} 1620 430 0 0 {name=l89 lab=cap_h1}
-C {lab_pin.sym} 1580 400 0 0 {name=l90 lab=prev}
-C {lab_pin.sym} 1620 400 0 0 {name=l91 lab=vss}
-T {2 fins: gate driven straight from the latch, no logic in the loop} 1640 380 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1600 500 0 0 {name=N21 nfin=2 l=20n}
-C {lab_pin.sym} 1620 470 0 0 {name=l92 lab=cap_h1}
-C {lab_pin.sym} 1620 530 0 0 {name=l93 lab=mid_h1}
-C {lab_pin.sym} 1580 500 0 0 {name=l94 lab=prevb}
-C {lab_pin.sym} 1620 500 0 0 {name=l95 lab=vdd}
-T {same as the nmos, full-swing load node} 1640 480 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 600 0 0 {name=N22 nfin=6 l=20n}
-C {lab_pin.sym} 1620 570 0 0 {name=l96 lab=vss}
-C {lab_pin.sym} 1620 630 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 1580 600 0 0 {name=l98 lab=cap_h1}
-C {lab_pin.sym} 1620 600 0 0 {name=l99 lab=vss}
-T {6 fins of gate: weight 2 load, tracks the drive of the first inverter} 1640 580 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1950 300 0 0 {name=N23 nfin=1 l=20n}
-C {lab_pin.sym} 1970 270 0 0 {name=l100 lab=mid_h1}
-C {lab_pin.sym} 1970 330 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 1930 300 0 0 {name=l102 lab=code1}
-C {lab_pin.sym} 1970 300 0 0 {name=l103 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 1990 280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1950 500 0 0 {name=N24 nfin=1 l=20n}
-C {lab_pin.sym} 1970 470 0 0 {name=l104 lab=cap_h1}
-C {lab_pin.sym} 1970 530 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1930 500 0 0 {name=l106 lab=prev}
-C {lab_pin.sym} 1970 500 0 0 {name=l107 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 1990 480 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 200 0 0 {name=N25 nfin=4 l=20n}
-C {lab_pin.sym} 2320 170 0 0 {name=l108 lab=first_h}
-C {lab_pin.sym} 2320 230 0 0 {name=l109 lab=mid_h2}
-C {lab_pin.sym} 2280 200 0 0 {name=l110 lab=code2}
-C {lab_pin.sym} 2320 200 0 0 {name=l111 lab=vss}
-T {4 fins: scaled with the weight, code switch next to the node so code 0 adds nothing} 2340 180 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2300 300 0 0 {name=N26 nfin=4 l=20n}
-C {lab_pin.sym} 2320 270 0 0 {name=l112 lab=mid_h2}
-C {lab_pin.sym} 2320 330 0 0 {name=l113 lab=first_h}
-C {lab_pin.sym} 2280 300 0 0 {name=l114 lab=codeb2}
-C {lab_pin.sym} 2320 300 0 0 {name=l115 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 2340 280 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 400 0 0 {name=N27 nfin=4 l=20n}
-C {lab_pin.sym} 2320 370 0 0 {name=l116 lab=mid_h2}
-C {lab_pin.sym} 2320 430 0 0 {name=l117 lab=cap_h2}
-C {lab_pin.sym} 2280 400 0 0 {name=l118 lab=prev}
-C {lab_pin.sym} 2320 400 0 0 {name=l119 lab=vss}
-T {4 fins: gate driven straight from the latch, no logic in the loop} 2340 380 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2300 500 0 0 {name=N28 nfin=4 l=20n}
-C {lab_pin.sym} 2320 470 0 0 {name=l120 lab=cap_h2}
-C {lab_pin.sym} 2320 530 0 0 {name=l121 lab=mid_h2}
-C {lab_pin.sym} 2280 500 0 0 {name=l122 lab=prevb}
-C {lab_pin.sym} 2320 500 0 0 {name=l123 lab=vdd}
-T {same as the nmos, full-swing load node} 2340 480 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 600 0 0 {name=N29 nfin=12 l=20n}
-C {lab_pin.sym} 2320 570 0 0 {name=l124 lab=vss}
-C {lab_pin.sym} 2320 630 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 2280 600 0 0 {name=l126 lab=cap_h2}
-C {lab_pin.sym} 2320 600 0 0 {name=l127 lab=vss}
-T {12 fins of gate: weight 4 load, tracks the drive of the first inverter} 2340 580 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2650 300 0 0 {name=N30 nfin=1 l=20n}
-C {lab_pin.sym} 2670 270 0 0 {name=l128 lab=mid_h2}
-C {lab_pin.sym} 2670 330 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 2630 300 0 0 {name=l130 lab=code2}
-C {lab_pin.sym} 2670 300 0 0 {name=l131 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 2690 280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2650 500 0 0 {name=N31 nfin=1 l=20n}
-C {lab_pin.sym} 2670 470 0 0 {name=l132 lab=cap_h2}
-C {lab_pin.sym} 2670 530 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 2630 500 0 0 {name=l134 lab=prev}
-C {lab_pin.sym} 2670 500 0 0 {name=l135 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 2690 480 0 0 0.15 0.15 {}
-T {L path, loaded while prevb is high} 200 820 0 0 0.2 0.2 {}
-C {nmos_lvt.sym} 200 900 0 0 {name=N32 nfin=2 l=20n}
-C {lab_pin.sym} 220 870 0 0 {name=l136 lab=first_l}
-C {lab_pin.sym} 220 930 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 180 900 0 0 {name=l138 lab=in_l}
-C {lab_pin.sym} 220 900 0 0 {name=l139 lab=vss}
-T {2 fins: weak pull-down, so the switched loads give about 11 ps at code 7 at tt} 240 880 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 1000 0 0 {name=N33 nfin=3 l=20n}
-C {lab_pin.sym} 220 970 0 0 {name=l140 lab=first_l}
-C {lab_pin.sym} 220 1030 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 180 1000 0 0 {name=l142 lab=in_l}
-C {lab_pin.sym} 220 1000 0 0 {name=l143 lab=vdd}
-T {3 fins: resets the first node and every connected load within the reset half} 240 980 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 200 1150 0 0 {name=N34 nfin=2 l=20n}
-C {lab_pin.sym} 220 1120 0 0 {name=l144 lab=out_l}
-C {lab_pin.sym} 220 1180 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 180 1150 0 0 {name=l146 lab=first_l}
-C {lab_pin.sym} 220 1150 0 0 {name=l147 lab=vss}
-T {2 fins: reset of the output only, its edge is not timed} 240 1130 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 1250 0 0 {name=N35 nfin=4 l=20n}
-C {lab_pin.sym} 220 1220 0 0 {name=l148 lab=out_l}
-C {lab_pin.sym} 220 1280 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 180 1250 0 0 {name=l150 lab=first_l}
-C {lab_pin.sym} 220 1250 0 0 {name=l151 lab=vdd}
-T {4 fins: rising edge into the arbiter nand (6 fins) plus 0.5 fF, keeps the base delay near 15 ps at tt} 240 1230 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 900 0 0 {name=N36 nfin=1 l=20n}
-C {lab_pin.sym} 920 870 0 0 {name=l152 lab=first_l}
-C {lab_pin.sym} 920 930 0 0 {name=l153 lab=mid_l0}
-C {lab_pin.sym} 880 900 0 0 {name=l154 lab=code0}
-C {lab_pin.sym} 920 900 0 0 {name=l155 lab=vss}
-T {1 fin: scaled with the weight, code switch next to the node so code 0 adds nothing} 940 880 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 1000 0 0 {name=N37 nfin=1 l=20n}
-C {lab_pin.sym} 920 970 0 0 {name=l156 lab=mid_l0}
-C {lab_pin.sym} 920 1030 0 0 {name=l157 lab=first_l}
-C {lab_pin.sym} 880 1000 0 0 {name=l158 lab=codeb0}
-C {lab_pin.sym} 920 1000 0 0 {name=l159 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 940 980 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 1100 0 0 {name=N38 nfin=1 l=20n}
-C {lab_pin.sym} 920 1070 0 0 {name=l160 lab=mid_l0}
-C {lab_pin.sym} 920 1130 0 0 {name=l161 lab=cap_l0}
-C {lab_pin.sym} 880 1100 0 0 {name=l162 lab=prevb}
-C {lab_pin.sym} 920 1100 0 0 {name=l163 lab=vss}
-T {1 fin: gate driven straight from the latch, no logic in the loop} 940 1080 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 1200 0 0 {name=N39 nfin=1 l=20n}
-C {lab_pin.sym} 920 1170 0 0 {name=l164 lab=cap_l0}
-C {lab_pin.sym} 920 1230 0 0 {name=l165 lab=mid_l0}
-C {lab_pin.sym} 880 1200 0 0 {name=l166 lab=prev}
-C {lab_pin.sym} 920 1200 0 0 {name=l167 lab=vdd}
-T {same as the nmos, full-swing load node} 940 1180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 1300 0 0 {name=N40 nfin=3 l=20n}
-C {lab_pin.sym} 920 1270 0 0 {name=l168 lab=vss}
-C {lab_pin.sym} 920 1330 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 880 1300 0 0 {name=l170 lab=cap_l0}
-C {lab_pin.sym} 920 1300 0 0 {name=l171 lab=vss}
-T {3 fins of gate: weight 1 load, tracks the drive of the first inverter} 940 1280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1250 1000 0 0 {name=N41 nfin=1 l=20n}
-C {lab_pin.sym} 1270 970 0 0 {name=l172 lab=mid_l0}
-C {lab_pin.sym} 1270 1030 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 1230 1000 0 0 {name=l174 lab=code0}
-C {lab_pin.sym} 1270 1000 0 0 {name=l175 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 1290 980 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1250 1200 0 0 {name=N42 nfin=1 l=20n}
-C {lab_pin.sym} 1270 1170 0 0 {name=l176 lab=cap_l0}
-C {lab_pin.sym} 1270 1230 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 1230 1200 0 0 {name=l178 lab=prevb}
-C {lab_pin.sym} 1270 1200 0 0 {name=l179 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 1290 1180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 900 0 0 {name=N43 nfin=2 l=20n}
-C {lab_pin.sym} 1620 870 0 0 {name=l180 lab=first_l}
-C {lab_pin.sym} 1620 930 0 0 {name=l181 lab=mid_l1}
-C {lab_pin.sym} 1580 900 0 0 {name=l182 lab=code1}
-C {lab_pin.sym} 1620 900 0 0 {name=l183 lab=vss}
-T {2 fins: scaled with the weight, code switch next to the node so code 0 adds nothing} 1640 880 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1600 1000 0 0 {name=N44 nfin=2 l=20n}
-C {lab_pin.sym} 1620 970 0 0 {name=l184 lab=mid_l1}
-C {lab_pin.sym} 1620 1030 0 0 {name=l185 lab=first_l}
-C {lab_pin.sym} 1580 1000 0 0 {name=l186 lab=codeb1}
-C {lab_pin.sym} 1620 1000 0 0 {name=l187 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 1640 980 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 1100 0 0 {name=N45 nfin=2 l=20n}
-C {lab_pin.sym} 1620 1070 0 0 {name=l188 lab=mid_l1}
-C {lab_pin.sym} 1620 1130 0 0 {name=l189 lab=cap_l1}
-C {lab_pin.sym} 1580 1100 0 0 {name=l190 lab=prevb}
-C {lab_pin.sym} 1620 1100 0 0 {name=l191 lab=vss}
-T {2 fins: gate driven straight from the latch, no logic in the loop} 1640 1080 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1600 1200 0 0 {name=N46 nfin=2 l=20n}
-C {lab_pin.sym} 1620 1170 0 0 {name=l192 lab=cap_l1}
-C {lab_pin.sym} 1620 1230 0 0 {name=l193 lab=mid_l1}
-C {lab_pin.sym} 1580 1200 0 0 {name=l194 lab=prev}
-C {lab_pin.sym} 1620 1200 0 0 {name=l195 lab=vdd}
-T {same as the nmos, full-swing load node} 1640 1180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1600 1300 0 0 {name=N47 nfin=6 l=20n}
-C {lab_pin.sym} 1620 1270 0 0 {name=l196 lab=vss}
-C {lab_pin.sym} 1620 1330 0 0 {name=l197 lab=vss}
-C {lab_pin.sym} 1580 1300 0 0 {name=l198 lab=cap_l1}
-C {lab_pin.sym} 1620 1300 0 0 {name=l199 lab=vss}
-T {6 fins of gate: weight 2 load, tracks the drive of the first inverter} 1640 1280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1950 1000 0 0 {name=N48 nfin=1 l=20n}
-C {lab_pin.sym} 1970 970 0 0 {name=l200 lab=mid_l1}
-C {lab_pin.sym} 1970 1030 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 1930 1000 0 0 {name=l202 lab=code1}
-C {lab_pin.sym} 1970 1000 0 0 {name=l203 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 1990 980 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1950 1200 0 0 {name=N49 nfin=1 l=20n}
-C {lab_pin.sym} 1970 1170 0 0 {name=l204 lab=cap_l1}
-C {lab_pin.sym} 1970 1230 0 0 {name=l205 lab=vdd}
-C {lab_pin.sym} 1930 1200 0 0 {name=l206 lab=prevb}
-C {lab_pin.sym} 1970 1200 0 0 {name=l207 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 1990 1180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 900 0 0 {name=N50 nfin=4 l=20n}
-C {lab_pin.sym} 2320 870 0 0 {name=l208 lab=first_l}
-C {lab_pin.sym} 2320 930 0 0 {name=l209 lab=mid_l2}
-C {lab_pin.sym} 2280 900 0 0 {name=l210 lab=code2}
-C {lab_pin.sym} 2320 900 0 0 {name=l211 lab=vss}
-T {4 fins: scaled with the weight, code switch next to the node so code 0 adds nothing} 2340 880 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2300 1000 0 0 {name=N51 nfin=4 l=20n}
-C {lab_pin.sym} 2320 970 0 0 {name=l212 lab=mid_l2}
-C {lab_pin.sym} 2320 1030 0 0 {name=l213 lab=first_l}
-C {lab_pin.sym} 2280 1000 0 0 {name=l214 lab=codeb2}
-C {lab_pin.sym} 2320 1000 0 0 {name=l215 lab=vdd}
-T {same as the nmos: passes the top of the swing, an nmos alone leaves the load at vdd minus vth} 2340 980 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 1100 0 0 {name=N52 nfin=4 l=20n}
-C {lab_pin.sym} 2320 1070 0 0 {name=l216 lab=mid_l2}
-C {lab_pin.sym} 2320 1130 0 0 {name=l217 lab=cap_l2}
-C {lab_pin.sym} 2280 1100 0 0 {name=l218 lab=prevb}
-C {lab_pin.sym} 2320 1100 0 0 {name=l219 lab=vss}
-T {4 fins: gate driven straight from the latch, no logic in the loop} 2340 1080 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2300 1200 0 0 {name=N53 nfin=4 l=20n}
-C {lab_pin.sym} 2320 1170 0 0 {name=l220 lab=cap_l2}
-C {lab_pin.sym} 2320 1230 0 0 {name=l221 lab=mid_l2}
-C {lab_pin.sym} 2280 1200 0 0 {name=l222 lab=prev}
-C {lab_pin.sym} 2320 1200 0 0 {name=l223 lab=vdd}
-T {same as the nmos, full-swing load node} 2340 1180 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2300 1300 0 0 {name=N54 nfin=12 l=20n}
-C {lab_pin.sym} 2320 1270 0 0 {name=l224 lab=vss}
-C {lab_pin.sym} 2320 1330 0 0 {name=l225 lab=vss}
-C {lab_pin.sym} 2280 1300 0 0 {name=l226 lab=cap_l2}
-C {lab_pin.sym} 2320 1300 0 0 {name=l227 lab=vss}
-T {12 fins of gate: weight 4 load, tracks the drive of the first inverter} 2340 1280 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2650 1000 0 0 {name=N55 nfin=1 l=20n}
-C {lab_pin.sym} 2670 970 0 0 {name=l228 lab=mid_l2}
-C {lab_pin.sym} 2670 1030 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 2630 1000 0 0 {name=l230 lab=code2}
-C {lab_pin.sym} 2670 1000 0 0 {name=l231 lab=vdd}
-T {1 fin: holds the idle load at its reset level, so that no node floats at the operating point} 2690 980 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2650 1200 0 0 {name=N56 nfin=1 l=20n}
-C {lab_pin.sym} 2670 1170 0 0 {name=l232 lab=cap_l2}
-C {lab_pin.sym} 2670 1230 0 0 {name=l233 lab=vdd}
-C {lab_pin.sym} 2630 1200 0 0 {name=l234 lab=prevb}
-C {lab_pin.sym} 2670 1200 0 0 {name=l235 lab=vdd}
-T {1 fin: same while the load is off, and the load is already charged when it is switched in} 2690 1180 0 0 0.15 0.15 {}
+T {6 fins: rising edge into the arbiter's 6 fins of gate, short delay at code 0} 240 530 0 0 0.15 0.15 {}
+T {weight 1} 1000 120 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1000 200 0 0 {name=N11 nfin=2 l=20n}
+C {lab_pin.sym} 1020 170 0 0 {name=l52 lab=first_h}
+C {lab_pin.sym} 1020 230 0 0 {name=l53 lab=load_h0}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=gate_h0}
+C {lab_pin.sym} 1020 200 0 0 {name=l55 lab=vdd}
+T {2 fins: only this device touches the first node, so an idle load adds nothing at any code. A pmos resets the load to vdd} 1040 180 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 300 0 0 {name=N12 nfin=3 l=20n}
+C {lab_pin.sym} 1020 270 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 1020 330 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 980 300 0 0 {name=l58 lab=load_h0}
+C {lab_pin.sym} 1020 300 0 0 {name=l59 lab=vss}
+T {3 fins of gate: weight 1 with the switch and holders, a MOS gate tracks the pull-down} 1040 280 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 400 0 0 {name=N13 nfin=1 l=20n}
+C {lab_pin.sym} 1020 370 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 1020 430 0 0 {name=l61 lab=load_h0}
+C {lab_pin.sym} 980 400 0 0 {name=l62 lab=prev}
+C {lab_pin.sym} 1020 400 0 0 {name=l63 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 1040 380 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 500 0 0 {name=N14 nfin=1 l=20n}
+C {lab_pin.sym} 1020 470 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 1020 530 0 0 {name=l65 lab=load_h0}
+C {lab_pin.sym} 980 500 0 0 {name=l66 lab=code0}
+C {lab_pin.sym} 1020 500 0 0 {name=l67 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 1040 480 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 650 0 0 {name=N15 nfin=1 l=20n}
+C {lab_pin.sym} 1020 620 0 0 {name=l68 lab=gate_h0}
+C {lab_pin.sym} 1020 680 0 0 {name=l69 lab=prevb}
+C {lab_pin.sym} 980 650 0 0 {name=l70 lab=code0}
+C {lab_pin.sym} 1020 650 0 0 {name=l71 lab=vss}
+T {1 fin: passes the latch output to the switch while the bit is on, no gate in the loop} 1040 630 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 750 0 0 {name=N16 nfin=1 l=20n}
+C {lab_pin.sym} 1020 720 0 0 {name=l72 lab=prevb}
+C {lab_pin.sym} 1020 780 0 0 {name=l73 lab=gate_h0}
+C {lab_pin.sym} 980 750 0 0 {name=l74 lab=codeb0}
+C {lab_pin.sym} 1020 750 0 0 {name=l75 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 1040 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 850 0 0 {name=N17 nfin=1 l=20n}
+C {lab_pin.sym} 1020 820 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 1020 880 0 0 {name=l77 lab=gate_h0}
+C {lab_pin.sym} 980 850 0 0 {name=l78 lab=code0}
+C {lab_pin.sym} 1020 850 0 0 {name=l79 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 1040 830 0 0 0.15 0.15 {}
+T {weight 2} 1900 120 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1900 200 0 0 {name=N18 nfin=3 l=20n}
+C {lab_pin.sym} 1920 170 0 0 {name=l80 lab=first_h}
+C {lab_pin.sym} 1920 230 0 0 {name=l81 lab=load_h1}
+C {lab_pin.sym} 1880 200 0 0 {name=l82 lab=gate_h1}
+C {lab_pin.sym} 1920 200 0 0 {name=l83 lab=vdd}
+T {3 fins: with its load, about twice the weight 1 step} 1940 180 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1900 300 0 0 {name=N19 nfin=11 l=20n}
+C {lab_pin.sym} 1920 270 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1920 330 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1880 300 0 0 {name=l86 lab=load_h1}
+C {lab_pin.sym} 1920 300 0 0 {name=l87 lab=vss}
+T {11 fins of gate: weight 2 with the switch and holders, a MOS gate tracks the pull-down} 1940 280 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 400 0 0 {name=N20 nfin=1 l=20n}
+C {lab_pin.sym} 1920 370 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 1920 430 0 0 {name=l89 lab=load_h1}
+C {lab_pin.sym} 1880 400 0 0 {name=l90 lab=prev}
+C {lab_pin.sym} 1920 400 0 0 {name=l91 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 1940 380 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 500 0 0 {name=N21 nfin=1 l=20n}
+C {lab_pin.sym} 1920 470 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1920 530 0 0 {name=l93 lab=load_h1}
+C {lab_pin.sym} 1880 500 0 0 {name=l94 lab=code1}
+C {lab_pin.sym} 1920 500 0 0 {name=l95 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 1940 480 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1900 650 0 0 {name=N22 nfin=1 l=20n}
+C {lab_pin.sym} 1920 620 0 0 {name=l96 lab=gate_h1}
+C {lab_pin.sym} 1920 680 0 0 {name=l97 lab=prevb}
+C {lab_pin.sym} 1880 650 0 0 {name=l98 lab=code1}
+C {lab_pin.sym} 1920 650 0 0 {name=l99 lab=vss}
+T {1 fin: passes the latch output to the switch while the bit is on, no gate in the loop} 1940 630 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 750 0 0 {name=N23 nfin=1 l=20n}
+C {lab_pin.sym} 1920 720 0 0 {name=l100 lab=prevb}
+C {lab_pin.sym} 1920 780 0 0 {name=l101 lab=gate_h1}
+C {lab_pin.sym} 1880 750 0 0 {name=l102 lab=codeb1}
+C {lab_pin.sym} 1920 750 0 0 {name=l103 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 1940 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 850 0 0 {name=N24 nfin=1 l=20n}
+C {lab_pin.sym} 1920 820 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 1920 880 0 0 {name=l105 lab=gate_h1}
+C {lab_pin.sym} 1880 850 0 0 {name=l106 lab=code1}
+C {lab_pin.sym} 1920 850 0 0 {name=l107 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 1940 830 0 0 0.15 0.15 {}
+T {weight 4} 2800 120 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2800 200 0 0 {name=N25 nfin=6 l=20n}
+C {lab_pin.sym} 2820 170 0 0 {name=l108 lab=first_h}
+C {lab_pin.sym} 2820 230 0 0 {name=l109 lab=load_h2}
+C {lab_pin.sym} 2780 200 0 0 {name=l110 lab=gate_h2}
+C {lab_pin.sym} 2820 200 0 0 {name=l111 lab=vdd}
+T {6 fins: with its load, about four times the weight 1 step} 2840 180 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2800 300 0 0 {name=N26 nfin=26 l=20n}
+C {lab_pin.sym} 2820 270 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 2820 330 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 2780 300 0 0 {name=l114 lab=load_h2}
+C {lab_pin.sym} 2820 300 0 0 {name=l115 lab=vss}
+T {26 fins of gate: weight 4 with the switch and holders, a MOS gate tracks the pull-down} 2840 280 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 400 0 0 {name=N27 nfin=1 l=20n}
+C {lab_pin.sym} 2820 370 0 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 2820 430 0 0 {name=l117 lab=load_h2}
+C {lab_pin.sym} 2780 400 0 0 {name=l118 lab=prev}
+C {lab_pin.sym} 2820 400 0 0 {name=l119 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 2840 380 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 500 0 0 {name=N28 nfin=1 l=20n}
+C {lab_pin.sym} 2820 470 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 2820 530 0 0 {name=l121 lab=load_h2}
+C {lab_pin.sym} 2780 500 0 0 {name=l122 lab=code2}
+C {lab_pin.sym} 2820 500 0 0 {name=l123 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 2840 480 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2800 650 0 0 {name=N29 nfin=2 l=20n}
+C {lab_pin.sym} 2820 620 0 0 {name=l124 lab=gate_h2}
+C {lab_pin.sym} 2820 680 0 0 {name=l125 lab=prevb}
+C {lab_pin.sym} 2780 650 0 0 {name=l126 lab=code2}
+C {lab_pin.sym} 2820 650 0 0 {name=l127 lab=vss}
+T {2 fins: passes the latch output to the switch while the bit is on, no gate in the loop} 2840 630 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 750 0 0 {name=N30 nfin=2 l=20n}
+C {lab_pin.sym} 2820 720 0 0 {name=l128 lab=prevb}
+C {lab_pin.sym} 2820 780 0 0 {name=l129 lab=gate_h2}
+C {lab_pin.sym} 2780 750 0 0 {name=l130 lab=codeb2}
+C {lab_pin.sym} 2820 750 0 0 {name=l131 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 2840 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 850 0 0 {name=N31 nfin=1 l=20n}
+C {lab_pin.sym} 2820 820 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 2820 880 0 0 {name=l133 lab=gate_h2}
+C {lab_pin.sym} 2780 850 0 0 {name=l134 lab=code2}
+C {lab_pin.sym} 2820 850 0 0 {name=l135 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 2840 830 0 0 0.15 0.15 {}
+T {L path, loaded while prevb is high} 200 1520 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 200 1600 0 0 {name=N32 nfin=4 l=20n}
+C {lab_pin.sym} 220 1570 0 0 {name=l136 lab=first_l}
+C {lab_pin.sym} 220 1630 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 180 1600 0 0 {name=l138 lab=in_l}
+C {lab_pin.sym} 220 1600 0 0 {name=l139 lab=vss}
+T {4 fins: pull-down that the loads slow, sized with them for 8 ps of range at ff_cold} 240 1580 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 1700 0 0 {name=N33 nfin=4 l=20n}
+C {lab_pin.sym} 220 1670 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 220 1730 0 0 {name=l141 lab=first_l}
+C {lab_pin.sym} 180 1700 0 0 {name=l142 lab=in_l}
+C {lab_pin.sym} 220 1700 0 0 {name=l143 lab=vdd}
+T {4 fins: resets the first node and a selected load before the converter's next edge at ss_hot} 240 1680 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 1850 0 0 {name=N34 nfin=2 l=20n}
+C {lab_pin.sym} 220 1820 0 0 {name=l144 lab=out_l}
+C {lab_pin.sym} 220 1880 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 180 1850 0 0 {name=l146 lab=first_l}
+C {lab_pin.sym} 220 1850 0 0 {name=l147 lab=vss}
+T {2 fins: reset of the output only, its edge is not timed} 240 1830 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 1950 0 0 {name=N35 nfin=6 l=20n}
+C {lab_pin.sym} 220 1920 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 220 1980 0 0 {name=l149 lab=out_l}
+C {lab_pin.sym} 180 1950 0 0 {name=l150 lab=first_l}
+C {lab_pin.sym} 220 1950 0 0 {name=l151 lab=vdd}
+T {6 fins: rising edge into the arbiter's 6 fins of gate, short delay at code 0} 240 1930 0 0 0.15 0.15 {}
+T {weight 1} 1000 1520 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1000 1600 0 0 {name=N36 nfin=2 l=20n}
+C {lab_pin.sym} 1020 1570 0 0 {name=l152 lab=first_l}
+C {lab_pin.sym} 1020 1630 0 0 {name=l153 lab=load_l0}
+C {lab_pin.sym} 980 1600 0 0 {name=l154 lab=gate_l0}
+C {lab_pin.sym} 1020 1600 0 0 {name=l155 lab=vdd}
+T {2 fins: only this device touches the first node, so an idle load adds nothing at any code. A pmos resets the load to vdd} 1040 1580 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 1700 0 0 {name=N37 nfin=3 l=20n}
+C {lab_pin.sym} 1020 1670 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 1020 1730 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 980 1700 0 0 {name=l158 lab=load_l0}
+C {lab_pin.sym} 1020 1700 0 0 {name=l159 lab=vss}
+T {3 fins of gate: weight 1 with the switch and holders, a MOS gate tracks the pull-down} 1040 1680 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 1800 0 0 {name=N38 nfin=1 l=20n}
+C {lab_pin.sym} 1020 1770 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1020 1830 0 0 {name=l161 lab=load_l0}
+C {lab_pin.sym} 980 1800 0 0 {name=l162 lab=prevb}
+C {lab_pin.sym} 1020 1800 0 0 {name=l163 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 1040 1780 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 1900 0 0 {name=N39 nfin=1 l=20n}
+C {lab_pin.sym} 1020 1870 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 1020 1930 0 0 {name=l165 lab=load_l0}
+C {lab_pin.sym} 980 1900 0 0 {name=l166 lab=code0}
+C {lab_pin.sym} 1020 1900 0 0 {name=l167 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 1040 1880 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 2050 0 0 {name=N40 nfin=1 l=20n}
+C {lab_pin.sym} 1020 2020 0 0 {name=l168 lab=gate_l0}
+C {lab_pin.sym} 1020 2080 0 0 {name=l169 lab=prev}
+C {lab_pin.sym} 980 2050 0 0 {name=l170 lab=code0}
+C {lab_pin.sym} 1020 2050 0 0 {name=l171 lab=vss}
+T {1 fin: passes the latch output to the switch while the bit is on, no gate in the loop} 1040 2030 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 2150 0 0 {name=N41 nfin=1 l=20n}
+C {lab_pin.sym} 1020 2120 0 0 {name=l172 lab=prev}
+C {lab_pin.sym} 1020 2180 0 0 {name=l173 lab=gate_l0}
+C {lab_pin.sym} 980 2150 0 0 {name=l174 lab=codeb0}
+C {lab_pin.sym} 1020 2150 0 0 {name=l175 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 1040 2130 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 2250 0 0 {name=N42 nfin=1 l=20n}
+C {lab_pin.sym} 1020 2220 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 1020 2280 0 0 {name=l177 lab=gate_l0}
+C {lab_pin.sym} 980 2250 0 0 {name=l178 lab=code0}
+C {lab_pin.sym} 1020 2250 0 0 {name=l179 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 1040 2230 0 0 0.15 0.15 {}
+T {weight 2} 1900 1520 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1900 1600 0 0 {name=N43 nfin=3 l=20n}
+C {lab_pin.sym} 1920 1570 0 0 {name=l180 lab=first_l}
+C {lab_pin.sym} 1920 1630 0 0 {name=l181 lab=load_l1}
+C {lab_pin.sym} 1880 1600 0 0 {name=l182 lab=gate_l1}
+C {lab_pin.sym} 1920 1600 0 0 {name=l183 lab=vdd}
+T {3 fins: with its load, about twice the weight 1 step} 1940 1580 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1900 1700 0 0 {name=N44 nfin=11 l=20n}
+C {lab_pin.sym} 1920 1670 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 1920 1730 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 1880 1700 0 0 {name=l186 lab=load_l1}
+C {lab_pin.sym} 1920 1700 0 0 {name=l187 lab=vss}
+T {11 fins of gate: weight 2 with the switch and holders, a MOS gate tracks the pull-down} 1940 1680 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 1800 0 0 {name=N45 nfin=1 l=20n}
+C {lab_pin.sym} 1920 1770 0 0 {name=l188 lab=vdd}
+C {lab_pin.sym} 1920 1830 0 0 {name=l189 lab=load_l1}
+C {lab_pin.sym} 1880 1800 0 0 {name=l190 lab=prevb}
+C {lab_pin.sym} 1920 1800 0 0 {name=l191 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 1940 1780 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 1900 0 0 {name=N46 nfin=1 l=20n}
+C {lab_pin.sym} 1920 1870 0 0 {name=l192 lab=vdd}
+C {lab_pin.sym} 1920 1930 0 0 {name=l193 lab=load_l1}
+C {lab_pin.sym} 1880 1900 0 0 {name=l194 lab=code1}
+C {lab_pin.sym} 1920 1900 0 0 {name=l195 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 1940 1880 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1900 2050 0 0 {name=N47 nfin=1 l=20n}
+C {lab_pin.sym} 1920 2020 0 0 {name=l196 lab=gate_l1}
+C {lab_pin.sym} 1920 2080 0 0 {name=l197 lab=prev}
+C {lab_pin.sym} 1880 2050 0 0 {name=l198 lab=code1}
+C {lab_pin.sym} 1920 2050 0 0 {name=l199 lab=vss}
+T {1 fin: passes the latch output to the switch while the bit is on, no gate in the loop} 1940 2030 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 2150 0 0 {name=N48 nfin=1 l=20n}
+C {lab_pin.sym} 1920 2120 0 0 {name=l200 lab=prev}
+C {lab_pin.sym} 1920 2180 0 0 {name=l201 lab=gate_l1}
+C {lab_pin.sym} 1880 2150 0 0 {name=l202 lab=codeb1}
+C {lab_pin.sym} 1920 2150 0 0 {name=l203 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 1940 2130 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1900 2250 0 0 {name=N49 nfin=1 l=20n}
+C {lab_pin.sym} 1920 2220 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 1920 2280 0 0 {name=l205 lab=gate_l1}
+C {lab_pin.sym} 1880 2250 0 0 {name=l206 lab=code1}
+C {lab_pin.sym} 1920 2250 0 0 {name=l207 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 1940 2230 0 0 0.15 0.15 {}
+T {weight 4} 2800 1520 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 2800 1600 0 0 {name=N50 nfin=6 l=20n}
+C {lab_pin.sym} 2820 1570 0 0 {name=l208 lab=first_l}
+C {lab_pin.sym} 2820 1630 0 0 {name=l209 lab=load_l2}
+C {lab_pin.sym} 2780 1600 0 0 {name=l210 lab=gate_l2}
+C {lab_pin.sym} 2820 1600 0 0 {name=l211 lab=vdd}
+T {6 fins: with its load, about four times the weight 1 step} 2840 1580 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2800 1700 0 0 {name=N51 nfin=26 l=20n}
+C {lab_pin.sym} 2820 1670 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 2820 1730 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 2780 1700 0 0 {name=l214 lab=load_l2}
+C {lab_pin.sym} 2820 1700 0 0 {name=l215 lab=vss}
+T {26 fins of gate: weight 4 with the switch and holders, a MOS gate tracks the pull-down} 2840 1680 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 1800 0 0 {name=N52 nfin=1 l=20n}
+C {lab_pin.sym} 2820 1770 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 2820 1830 0 0 {name=l217 lab=load_l2}
+C {lab_pin.sym} 2780 1800 0 0 {name=l218 lab=prevb}
+C {lab_pin.sym} 2820 1800 0 0 {name=l219 lab=vdd}
+T {1 fin: holds the load at vdd while the other path is selected} 2840 1780 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 1900 0 0 {name=N53 nfin=1 l=20n}
+C {lab_pin.sym} 2820 1870 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 2820 1930 0 0 {name=l221 lab=load_l2}
+C {lab_pin.sym} 2780 1900 0 0 {name=l222 lab=code2}
+C {lab_pin.sym} 2820 1900 0 0 {name=l223 lab=vdd}
+T {1 fin: same while the code bit is off, so no node floats at the operating point} 2840 1880 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2800 2050 0 0 {name=N54 nfin=2 l=20n}
+C {lab_pin.sym} 2820 2020 0 0 {name=l224 lab=gate_l2}
+C {lab_pin.sym} 2820 2080 0 0 {name=l225 lab=prev}
+C {lab_pin.sym} 2780 2050 0 0 {name=l226 lab=code2}
+C {lab_pin.sym} 2820 2050 0 0 {name=l227 lab=vss}
+T {2 fins: passes the latch output to the switch while the bit is on, no gate in the loop} 2840 2030 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 2150 0 0 {name=N55 nfin=2 l=20n}
+C {lab_pin.sym} 2820 2120 0 0 {name=l228 lab=prev}
+C {lab_pin.sym} 2820 2180 0 0 {name=l229 lab=gate_l2}
+C {lab_pin.sym} 2780 2150 0 0 {name=l230 lab=codeb2}
+C {lab_pin.sym} 2820 2150 0 0 {name=l231 lab=vdd}
+T {same as the nmos, so the switch gate reaches both rails} 2840 2130 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2800 2250 0 0 {name=N56 nfin=1 l=20n}
+C {lab_pin.sym} 2820 2220 0 0 {name=l232 lab=vdd}
+C {lab_pin.sym} 2820 2280 0 0 {name=l233 lab=gate_l2}
+C {lab_pin.sym} 2780 2250 0 0 {name=l234 lab=code2}
+C {lab_pin.sym} 2820 2250 0 0 {name=l235 lab=vdd}
+T {1 fin: keeps the switch off while the bit is off} 2840 2230 0 0 0.15 0.15 {}

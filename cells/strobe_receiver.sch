@@ -64,52 +64,52 @@ T {1 fin: parks the input stage in sleep, strobe low opens the latch} 470 220 0 
 T {input stage} 0 320 0 0 0.3 0.3 {}
 C {nmos_lvt.sym} 0 400 0 0 {name=N9 nfin=6 l=20n}
 C {lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=a1n}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=dqs_p}
+C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=vssa_p}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {6 fins: gain at 8 GHz within 2 fF input load} 50 440 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 420 400 0 0 {name=N10 nfin=6 l=20n}
 C {lab_pin.sym} 440 370 0 1 {name=l37 sig_type=std_logic lab=vdda_p}
-C {lab_pin.sym} 400 400 0 0 {name=l38 sig_type=std_logic lab=dqs_p}
+C {lab_pin.sym} 400 400 0 0 {name=l38 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 440 430 0 1 {name=l39 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 440 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {6 fins: gain at 8 GHz within 2 fF input load} 470 440 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 840 400 0 0 {name=N11 nfin=6 l=20n}
 C {lab_pin.sym} 860 370 0 1 {name=l41 sig_type=std_logic lab=a1p}
-C {lab_pin.sym} 820 400 0 0 {name=l42 sig_type=std_logic lab=dqs_n}
+C {lab_pin.sym} 820 400 0 0 {name=l42 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 860 430 0 1 {name=l43 sig_type=std_logic lab=vssa_n}
 C {lab_pin.sym} 860 400 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {6 fins: gain at 8 GHz within 2 fF input load} 890 440 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1260 400 0 0 {name=N12 nfin=6 l=20n}
 C {lab_pin.sym} 1280 370 0 1 {name=l45 sig_type=std_logic lab=vdda_n}
-C {lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=dqs_n}
+C {lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 1280 430 0 1 {name=l47 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 1280 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {6 fins: gain at 8 GHz within 2 fF input load} 1310 440 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1680 400 0 0 {name=N13 nfin=2 l=20n}
+C {nmos_lvt.sym} 1680 400 0 0 {name=N13 nfin=1 l=20n}
 C {lab_pin.sym} 1700 370 0 1 {name=l49 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1660 400 0 0 {name=l50 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1700 430 0 1 {name=l51 sig_type=std_logic lab=vssa_p}
 C {lab_pin.sym} 1700 400 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {2 fins: diode load, trades gain for less phase lag at 8 GHz} 1730 440 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2100 400 0 0 {name=N14 nfin=2 l=20n}
+T {1 fin: diode load, light enough that the first stage's gain at 8 GHz keeps the offsets of the later stages small} 1730 440 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 400 0 0 {name=N14 nfin=1 l=20n}
 C {lab_pin.sym} 2120 370 0 1 {name=l53 sig_type=std_logic lab=vdda_p}
 C {lab_pin.sym} 2080 400 0 0 {name=l54 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 2120 430 0 1 {name=l55 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 2120 400 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {2 fins: diode load, trades gain for less phase lag at 8 GHz} 2150 440 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 0 580 0 0 {name=N15 nfin=2 l=20n}
+T {1 fin: diode load, light enough that the first stage's gain at 8 GHz keeps the offsets of the later stages small} 2150 440 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 580 0 0 {name=N15 nfin=1 l=20n}
 C {lab_pin.sym} 20 550 0 1 {name=l57 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} -20 580 0 0 {name=l58 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 20 610 0 1 {name=l59 sig_type=std_logic lab=vssa_n}
 C {lab_pin.sym} 20 580 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {2 fins: diode load, trades gain for less phase lag at 8 GHz} 50 620 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 420 580 0 0 {name=N16 nfin=2 l=20n}
+T {1 fin: diode load, light enough that the first stage's gain at 8 GHz keeps the offsets of the later stages small} 50 620 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 580 0 0 {name=N16 nfin=1 l=20n}
 C {lab_pin.sym} 440 550 0 1 {name=l61 sig_type=std_logic lab=vdda_n}
 C {lab_pin.sym} 400 580 0 0 {name=l62 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 440 610 0 1 {name=l63 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 440 580 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {2 fins: diode load, trades gain for less phase lag at 8 GHz} 470 620 0 0 0.15 0.15 {}
+T {1 fin: diode load, light enough that the first stage's gain at 8 GHz keeps the offsets of the later stages small} 470 620 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 840 580 0 0 {name=N17 nfin=1 l=20n}
 C {lab_pin.sym} 860 550 0 1 {name=l65 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 820 580 0 0 {name=l66 sig_type=std_logic lab=a1n}
@@ -591,3 +591,24 @@ C {lab_pin.sym} 1240 3560 0 0 {name=l378 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1280 3590 0 1 {name=l379 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 1280 3560 0 1 {name=l380 sig_type=std_logic lab=vdd}
 T {2 fins: holds the outputs complementary} 1310 3600 0 0 0.15 0.15 {}
+T {input equaliser} 2600 320 0 0 0.3 0.3 {}
+C {res.sym} 2600 400 0 0 {name=R1 value=\{15k*rscale\} m=1}
+C {lab_pin.sym} 2600 370 0 0 {name=l381 sig_type=std_logic lab=dqs_p}
+C {lab_pin.sym} 2600 430 0 0 {name=l382 sig_type=std_logic lab=x_p}
+T {15k: with the bridge, a quarter of the strobe's slow differential tail reaches the input stage} 2630 440 0 0 0.15 0.15 {}
+C {capa.sym} 3020 400 0 0 {name=C1 value=\{20f*cscale\} m=1}
+C {lab_pin.sym} 3020 370 0 0 {name=l383 sig_type=std_logic lab=dqs_p}
+C {lab_pin.sym} 3020 430 0 0 {name=l384 sig_type=std_logic lab=x_p}
+T {20 fF: passes 8 GHz at full swing, zero near 0.5 GHz} 3050 440 0 0 0.15 0.15 {}
+C {res.sym} 3440 400 0 0 {name=R2 value=\{15k*rscale\} m=1}
+C {lab_pin.sym} 3440 370 0 0 {name=l385 sig_type=std_logic lab=dqs_n}
+C {lab_pin.sym} 3440 430 0 0 {name=l386 sig_type=std_logic lab=x_n}
+T {15k: equal to the p leg} 3470 440 0 0 0.15 0.15 {}
+C {capa.sym} 3860 400 0 0 {name=C2 value=\{20f*cscale\} m=1}
+C {lab_pin.sym} 3860 370 0 0 {name=l387 sig_type=std_logic lab=dqs_n}
+C {lab_pin.sym} 3860 430 0 0 {name=l388 sig_type=std_logic lab=x_n}
+T {20 fF: equal to the p leg} 3890 440 0 0 0.15 0.15 {}
+C {res.sym} 4280 400 0 0 {name=R3 value=\{10k*rscale\} m=1}
+C {lab_pin.sym} 4280 370 0 0 {name=l389 sig_type=std_logic lab=x_p}
+C {lab_pin.sym} 4280 430 0 0 {name=l390 sig_type=std_logic lab=x_n}
+T {10k bridge: its middle sits at the strobe's common mode, so the legs keep their bias} 4310 440 0 0 0.15 0.15 {}

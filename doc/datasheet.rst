@@ -92,8 +92,9 @@ Blocks
        outputs rise on the first arrival
    * - dfe_delay
      - two inverters a path; the first node carries 1, 2 and 4 units of NMOS-gate load,
-       each behind a transmission gate on the code bit and one on prev (H path) or prevb
-       (L path)
+       each behind one PMOS switch whose gate takes prevb (H path) or prev (L path)
+       through a transmission gate while its code bit is on, so that the code adds no load
+       to the path that prev does not select
    * - phase_detector
      - cross-coupled NAND arbiter whose nodes reset only when both inputs are low, driving
        q and qb directly, with a weak keeper
@@ -101,14 +102,16 @@ Blocks
      - four TSPC flops shifting on phb[k] and four TSPC flops loading on a buffered ck1g,
        with keepers on the dynamic nodes
    * - strobe_receiver
-     - five pseudo-differential inverter stages with cross-coupling, per-leg sleep
-       switches, and a gate latch transparent while the strobe is low
+     - a passive input equaliser, five pseudo-differential inverter stages with
+       cross-coupling, per-leg sleep switches, and a gate latch transparent while the
+       strobe is low
    * - deskew_delay
      - two cross-coupled lines of 18 inverters with switched NMOS-gate loads, binary for
        the low four bits and three thermometer units for the top two
    * - phase_divider
-     - two-latch Johnson counter on clk_p and clk_n, a two-flop reset release on falling
-       clk_p, divide-by-four to ck1g, and the phase buffers
+     - two-latch Johnson counter with cross-coupled clock inputs, a reset release on the
+       second falling clk_p edge, divide-by-four to ck1g, and one output inverter a phase;
+       in reset ph2, ph3, phb0 and phb1 are high and the other phases low
 
 Training logic
 --------------

@@ -45,9 +45,7 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - The divider leaves reset on the second falling edge of the gated, deskewed clock;
        en comes a settle count before the gate.
      - phase_divider bench (reset_cycles at two release phases); lane bench opens the gate
-       in a static preamble; bench/strobe_wake.py (four wakes at deskew codes 0 and 63 gave
-       0 boundary changes at tt, ss_cold and ff_hot on the redesigned divider, block decks
-       only), pending until that divider runs in the lane
+       in a static preamble; strobe-path wake bench at ss_cold and ff_hot pending
    * - R5
      - Offset search with the DFE on settles at plus or minus h1.
      - breaks retraining
@@ -121,9 +119,7 @@ and the test or run that covers it. A row marked pending has no covering test ye
        within ±80 mV, at every trim code and DFE code 7. The converter is redesigned in the
        slow-corner work that follows.
      - pending: blocks bench prints vtc_latest_edge_ps and vtc_undecided_levels (row
-       vtc_decides); prbs_corners at ss_cold. The redesigned converter puts the later edge
-       at 60 to 98 ps at DFE code 7 and decides at every corner and crossing in the slice
-       decks (design notes), not yet through the lane
+       vtc_decides); prbs_corners at ss_cold
    * - R11
      - The loop budget kept 45 ps against a phase spacing taken at 3 sigma of jitter. At
        1e-12 the spacing is 48 ps, and the budget terms sum to 56 to 60 ps at ss, so a
@@ -132,9 +128,8 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Loop slack measured at 48 ps spacing with the small late decision on phase k-1, in
        both orders, at every corner. The model cancels h1 only where the measured slack is
        positive.
-     - pending: the loop deck at 48 ps, taken to the second slice's earlier converter edge,
-       gave -2.2 ps at tt and -12.7 ps at ss_hot with the redesigned DFE cell and the first
-       converter (design notes); the model's rule is covered by the model tests
+     - pending (loop deck at 48 ps in the slow-corner work); the model's rule is covered by
+       the model tests
    * - R12
      - 100 ps of deskew at ff is about 175 ps at ss_hot, where codes above 47 shrink the
        pulses and 62 and 63 lose them. Training can centre a window above code 47, that DQ's
@@ -155,9 +150,7 @@ and the test or run that covers it. A row marked pending has no covering test ye
        that leaves the least residual h1 on the worst converter. The cell's range at ss_hot
        is fixed in the slow-corner work (pending).
      - model test with converters of unequal gains in both orders; rows dfe_range and
-       dfe_monotonic pending at ss_hot. The cause was found in the slice deck at ss_hot
-       (the code's switches load the unselected path), and the redesigned cell gives 8.0
-       to 11.9 ps, monotonic, at every corner and crossing in the slice decks
+       dfe_monotonic pending at ss_hot
    * - R14
      - The block characterisation took 23 CPU minutes a corner and the lane bench repeated
        it, so with the offset bench and faults CI would need 80 to 100 minutes on 8 cores.

@@ -395,8 +395,8 @@ def test_loop_slack_takes_the_smallest():
     spacing = 54e-12
     columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + spacing)}
     qa = np.zeros_like(time)
-    thb = np.full_like(time, 0.7)
-    tlb = np.full_like(time, 0.7)
+    thb = np.zeros_like(time)
+    tlb = np.zeros_like(time)
     decisions = [0, 1, 0, 1, 1, 0]
     # the decision of evaluation n settles 40 ps (30 ps in evaluation 3) into it
     for n in range(1, 6):
@@ -405,9 +405,9 @@ def test_loop_slack_takes_the_smallest():
         qa[time >= settle] = decisions[n] * 0.7
         edge = start + spacing + 20e-12
         window = (time >= edge) & (time < start + PERIOD / 2 + spacing)
-        thb[window] = 0.0
-        tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.0
-    columns.update({"qa": qa, "first_h": thb, "first_l": tlb, "qb": np.zeros_like(time)})
+        thb[window] = 0.7
+        tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.7
+    columns.update({"qa": qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
     result = characterise.loop_slack(time, columns, 0.35, 6)
     # 54 + 20 - 40 = 34 ps; evaluation 3 gives 44 ps; evaluation 4 has no change
     assert result["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
@@ -417,7 +417,7 @@ def test_loop_slack_takes_the_smallest():
 def test_loop_slack_without_a_change_fails():
     time = np.arange(0.0, 3e-9, 0.1e-12)
     columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + 54e-12),
-               "qa": np.zeros_like(time), "first_h": np.zeros_like(time), "first_l": np.zeros_like(time),
+               "qa": np.zeros_like(time), "thb": np.zeros_like(time), "tlb": np.zeros_like(time),
                "qb": np.zeros_like(time)}
     with pytest.raises(characterise.MeasurementError):
         characterise.loop_slack(time, columns, 0.35, 6)

@@ -81,17 +81,6 @@ the slow converter edges and the weak DFE miss the hold on 93 compared bits. Bot
 for the converter, DFE and deskew redesign, and are listed in signoff/pending with the
 other open rows.
 
-Two short benches on the track-and-hold run beside them (transistors, schematic, the lane's
-draw), from `signoff sim` runs of each corner on the cells above. Each takes 6 to 13 CPU s
-a corner, and the two circuit faults aim at them.
-
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| track bandwidth (GHz) | 43.0 | 25.6 | 28.4 | 78.2 | 72.9 | at least 16 |
-| the model's main cursor h0 at the pulse centre (mV) | 43.08 | 46.49 | 46.45 | 38.45 | 38.44 | at least 38 |
-| with the PMOS switch left at 2 fins (GHz) | 17.2 | 8.0 | 5.8 | 43.4 | 45.2 | fault caught |
-| with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
-
 At tt the lane draws 1.21 mW from vdd over the compared burst (0.075 pJ/bit at 16 Gb/s,
 termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.20 mW
 with the gate closed and 0.18 mW with it open, and 0.52 mW with the strobe toggling and
@@ -125,12 +114,6 @@ compared, the energy per bit, the model's margin and the CPU seconds.
 `make check` runs the tests (`make test`, which also synthesises the RTL with Yosys) and
 then `signoff run` on each configuration in signoff/. `make logic` runs the logic bench
 alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run.
-`make wire-loads` runs, outside CI, the blocks, lane and short benches at tt, ss_hot and
-ss_cold with the wire loads doubled and writes how each margin moves to doc/wire_loads.rst
-(it has not been run on the present cells). While designing, `python3 bench/devblock.py
-PART --corner C` runs one part of the block characterisation (slice0 to slice3, deskew,
-strobe, pulse, loop) exactly as the blocks bench does, and `--at vdd=0.665` runs it at a
-crossing.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
