@@ -1,0 +1,342 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+import mismatch
+import offset
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+HIGH = 0.7
+
+
+def toggling_at(code, first=0):
+    """Decisions that leave their code-0 value from code on."""
+    return [first] * code + [1 - first] * (offset.CODES - code)
+
+
+def test_search_keeps_the_code_below_each_threshold():
+    for code in range(1, offset.CODES):
+        for first in (0, 1):
+            assert offset.trim_search(toggling_at(code, first)) == (code - 1, False)
+
+
+def test_search_threshold_between_two_codes():
+    assert offset.trim_search(toggling_at(13)) == (12, False)
+    assert offset.trim_search(toggling_at(13, first=1)) == (12, False)
+
+
+def test_search_threshold_at_code_0():
+    assert offset.trim_search([0] + [1] * 31) == (0, False)
+
+
+def test_search_threshold_at_code_31():
+    assert offset.trim_search([1] * 31 + [0]) == (30, False)
+
+
+def test_search_never_toggles_times_out_at_code_16():
+    assert offset.trim_search([0] * 32) == (16, True)
+    assert offset.trim_search([1] * 32) == (16, True)
+
+
+def test_search_non_monotonic_table():
+    # the decision dips at codes 10 to 12 and comes back, so the search runs to the top
+    assert offset.trim_search([1] * 10 + [0] * 3 + [1] * 19) == (16, True)
+    # a lone toggle at code 15 is found before the real one at 21
+    assert offset.trim_search([1] * 15 + [0] + [1] * 5 + [0] * 11) == (14, False)
+
+
+def test_search_without_a_decision_where_it_looks_fails():
+    decisions = toggling_at(13)
+    decisions[15] = None
+    with pytest.raises(offset.OffsetError):
+        offset.trim_search(decisions)
+    decisions = toggling_at(13)
+    decisions[25] = None
+    assert offset.trim_search(decisions) == (12, False)
+    with pytest.raises(offset.OffsetError):
+        offset.trim_search(toggling_at(13)[:31])
+
+
+def test_kept_code_and_the_side_of_its_threshold():
+    # dl first at V_TT up to code 12: the threshold at code 12 lies above V_TT
+    assert offset.kept_code(toggling_at(13)) == (12, False, 1)
+    assert offset.kept_code(toggling_at(13, first=1)) == (12, False, -1)
+    assert offset.kept_code([1] * 32) == (16, True, -1)
+    decisions = [0] * 32
+    decisions[16] = None
+    with pytest.raises(offset.OffsetError):
+        offset.kept_code(decisions)
+
+
+GAIN_PS_PER_MV = 0.4
+
+
+def held_edges(threshold_mv, direction, gain=GAIN_PS_PER_MV, curve=None, swap=False, levels_mv=offset.LEVELS_MV):
+    """dh and dl either side of 100 ps at the held levels, for a gap of gain * (level -
+    threshold) ps, or curve(level) - curve(threshold)."""
+    levels = direction * np.asarray(levels_mv, dtype=float)
+    curve = curve or (lambda value: gain * value)
+    gaps = (curve(levels) - curve(threshold_mv)) * 1e-12
+    edges_h, edges_l = 100e-12 - gaps / 2, 100e-12 + gaps / 2
+    return (edges_l, edges_h) if swap else (edges_h, edges_l)
+
+
+def test_residual_known_answer():
+    assert offset.residual_mv(1, *held_edges(7.3, 1)) == (pytest.approx(7.3, abs=1e-9), False)
+    assert offset.residual_mv(1, *held_edges(13.4, 1)) == (pytest.approx(13.4, abs=1e-9), False)
+
+
+def test_residual_does_not_depend_on_the_gain():
+    assert offset.residual_mv(1, *held_edges(7.3, 1, gain=2 * GAIN_PS_PER_MV))[0] == pytest.approx(7.3, abs=1e-9)
+    assert offset.residual_mv(1, *held_edges(7.3, 1, gain=0.5 * GAIN_PS_PER_MV))[0] == pytest.approx(7.3, abs=1e-9)
+
+
+def test_residual_of_the_opposite_sign():
+    assert offset.residual_mv(-1, *held_edges(-7.3, -1))[0] == pytest.approx(-7.3, abs=1e-9)
+    far = offset.FAR_LEVELS_MV
+    assert offset.residual_mv(-1, *held_edges(-44.0, -1, levels_mv=far), far)[0] == pytest.approx(-44.0, abs=1e-9)
+
+
+def test_residual_with_swapped_edges_fails():
+    # dh and dl swapped turn the curve over
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, *held_edges(7.3, 1, swap=True))
+
+
+def test_residual_on_a_curved_transfer():
+    def curve(value):
+        return 0.3 * value + 0.004 * value * np.abs(value)
+
+    # read between levels 6 and 10 mV, where the slope changes by 9 %
+    assert offset.residual_mv(1, *held_edges(8.0, 1, curve=curve))[0] == pytest.approx(8.0, abs=0.05)
+    assert offset.residual_mv(-1, *held_edges(-8.0, -1, curve=curve))[0] == pytest.approx(-8.0, abs=0.05)
+
+
+def test_marginal_decision_is_caught_by_the_near_level():
+    assert offset.residual_mv(1, *held_edges(-1.5, 1))[0] == pytest.approx(-1.5, abs=1e-9)
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, *held_edges(-5.0, 1))
+
+
+def test_threshold_beyond_the_outermost_level_is_counted_there():
+    assert offset.residual_mv(1, *held_edges(20.0, 1)) == (16.0, True)
+    assert offset.residual_mv(-1, *held_edges(-20.0, -1)) == (-16.0, True)
+    far = offset.FAR_LEVELS_MV
+    assert offset.residual_mv(1, *held_edges(95.0, 1, levels_mv=far), far) == (80.0, True)
+
+
+def test_residual_where_the_levels_lost_their_edges_fails():
+    edges_h, edges_l = held_edges(12.0, 1)
+    edges_l[offset.LEVELS_MV.index(10):] = np.nan
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, edges_h, edges_l)
+    edges_h, edges_l = held_edges(20.0, 1)
+    edges_h[-1] = np.nan
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, edges_h, edges_l)
+    # one missing edge away from the crossing does not matter
+    edges_h, edges_l = held_edges(7.3, 1)
+    edges_h[-1] = np.nan
+    assert offset.residual_mv(1, edges_h, edges_l)[0] == pytest.approx(7.3, abs=1e-9)
+
+
+def test_residual_on_a_folded_curve_or_short_table_fails():
+    edges_h, edges_l = held_edges(7.3, 1)
+    edges_h[[3, 4]] = edges_h[[4, 3]]
+    edges_l[[3, 4]] = edges_l[[4, 3]]
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, edges_h, edges_l)
+    with pytest.raises(offset.OffsetError):
+        offset.residual_mv(1, *(edges[:-1] for edges in held_edges(7.3, 1)))
+
+
+def test_decision_from_the_first_edge():
+    assert offset.decision(60e-12, 62e-12) == 1
+    assert offset.decision(62e-12, 60e-12) == 0
+    assert offset.decision(60e-12, np.nan) == 1
+    assert offset.decision(np.nan, 60e-12) == 0
+    assert offset.decision(np.nan, np.nan) is None
+
+
+def entry(index, residual, timed_out=False):
+    return {"converter": index, "residual_mv": residual, "timed_out": timed_out, "beyond_levels": False}
+
+
+def test_worst_converter_in_either_order():
+    results = [entry(0, 3.0), entry(1, -9.0), entry(2, 8.5)]
+    for ordered in (results, results[::-1]):
+        figures = offset.figures(ordered)
+        assert figures["residual_mv"] == 9.0
+        assert figures["residual_converter"] == 1
+        assert figures["converters"] == 3
+        assert figures["untrimmed"] == 0
+        assert "untrimmed_mv" not in figures
+    with pytest.raises(offset.OffsetError):
+        offset.figures([])
+
+
+def test_worst_untrimmed_offset_of_those_that_timed_out():
+    results = [entry(0, -41.0), entry(1, 35.0, timed_out=True), entry(2, -38.0, timed_out=True)]
+    for ordered in (results, results[::-1]):
+        figures = offset.figures(ordered)
+        assert figures["untrimmed"] == 2
+        assert figures["untrimmed_mv"] == 38.0
+        assert figures["residual_mv"] == 41.0
+
+
+RISE = 10e-12
+PHB_START = 130e-12
+
+
+def write_wrdata(path, lines, stop, step=0.7e-12):
+    """ngspice's wrdata layout: a time column before each line's values."""
+    time = np.arange(0.0, stop, step)
+    table = []
+    for points in lines:
+        table += [time, np.interp(time, *zip(*points))]
+    np.savetxt(path, np.column_stack(table))
+
+
+def pulses(spans):
+    """Points of a line at 0 with a pulse of HIGH over each (rise, fall), 50 % times, RISE edges."""
+    points = [(0.0, 0.0)]
+    for rise, fall in spans:
+        points += [(rise - RISE / 2, 0.0), (rise + RISE / 2, HIGH), (fall - RISE / 2, HIGH), (fall + RISE / 2, 0.0)]
+    return points
+
+
+def phb(count):
+    return pulses([(PHB_START + index * offset.PERIOD, PHB_START + (index + 0.5) * offset.PERIOD)
+                   for index in range(count)])
+
+
+def output(delays):
+    """dh or dl: a rise delays[k] after the start of evaluation k, low again at its end; nan
+    leaves evaluation k without an edge."""
+    spans = []
+    for index, delay in enumerate(delays):
+        begin = PHB_START + (1 + index) * offset.PERIOD
+        if np.isfinite(delay):
+            spans.append((begin + delay, begin + offset.PERIOD / 2))
+    return pulses(spans)
+
+
+def test_edges_from_a_waveform_file(tmp_path):
+    path = tmp_path / "offset.txt"
+    write_wrdata(path, [phb(5), output([60e-12, 70e-12, np.nan]), output([62.5e-12, 65e-12, 80e-12])],
+                 stop=PHB_START + 5 * offset.PERIOD)
+    time, starts, columns = offset.read_group(path, [5], HIGH / 2)
+    edges_h, edges_l = offset.evaluation_edges(time, starts, *columns[5], HIGH / 2, 3)
+    assert edges_h[:2] * 1e12 == pytest.approx([60.0, 70.0], abs=0.05)
+    assert np.isnan(edges_h[2])
+    assert edges_l * 1e12 == pytest.approx([62.5, 65.0, 80.0], abs=0.05)
+    assert [offset.decision(high, low) for high, low in zip(edges_h, edges_l)] == [1, 0, 0]
+    with pytest.raises(offset.OffsetError):
+        offset.evaluation_edges(time, starts, *columns[5], HIGH / 2, 5)
+
+
+def test_two_edges_in_one_hold_fail(tmp_path):
+    path = tmp_path / "offset.txt"
+    begin = PHB_START + offset.PERIOD
+    glitch = pulses([(begin + 40e-12, begin + 60e-12), (begin + 80e-12, begin + offset.PERIOD / 2)])
+    write_wrdata(path, [phb(3), glitch, output([65e-12])], stop=PHB_START + 3 * offset.PERIOD)
+    time, starts, columns = offset.read_group(path, [0], HIGH / 2)
+    with pytest.raises(offset.OffsetError):
+        offset.evaluation_edges(time, starts, *columns[0], HIGH / 2, 1)
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(offset.OffsetError):
+        offset.read_group(tmp_path / "offset.txt", [0], HIGH / 2)
+    with pytest.raises(offset.OffsetError):
+        offset.read_group(CASES / "offset_garbled.txt", [0], HIGH / 2)
+    with pytest.raises(offset.OffsetError):
+        offset.read_group(CASES / "offset_truncated.txt", [0], HIGH / 2)
+
+
+CELLS = """
+.subckt track_hold in clk clkb out vdd vss
+N1 in clk out vss nmos_lvt l=20n nfin=12
+.ends
+.subckt vtc in out vdd vss
+N1 out in vss vss nmos_lvt l=20n nfin=2
+N2 out in vdd vdd pmos_lvt l=20n nfin=2
+.ends
+.subckt dfe_delay in out vdd vss
+N1 out in vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt phase_detector in out vdd vss
+N1 out in vss vss nmos_lvt l=20n nfin=4
+.ends
+"""
+
+
+def test_each_converter_has_its_own_draw_wherever_it_is_placed():
+    subckts = mismatch.read_subckts([CELLS])
+    alone = offset.draw_lines(subckts, [5])
+    grouped = offset.draw_lines(subckts, list(range(8)))
+    assert len(alone) == 5
+    assert alone == [line for line in grouped if "xconv5." in line]
+    assert alone[1].startswith("alter @n.xconv5.xvtc.n1[delvtrand] = ")
+    value = float(alone[1].split("=")[-1])
+    assert value == pytest.approx(mismatch.draw("xvtc.n1", "maywake-offset-5", 0.015), rel=1e-6)
+    assert value != pytest.approx(mismatch.draw("xvtc.n1", "maywake-offset-6", 0.015), rel=1e-3)
+    assert value != pytest.approx(mismatch.draw("xvtc.n1"), rel=1e-3)
+
+
+def test_search_asks_for_the_codes_of_the_sequencer_in_turn():
+    table = toggling_at(13)
+    known = {}
+    asked = []
+    while (code := offset.next_code(known)) is not None:
+        asked.append(code)
+        known[code] = table[code]
+    # code 0, then the middles of [0, 31], [15, 31], [7, 15], [11, 15] and [11, 13]
+    assert asked == [0, 15, 7, 11, 13, 12]
+    assert offset.search(known) == (12, False)
+    # a threshold above code 30 leaves high at 31, which the search then asks for
+    known = {}
+    asked = []
+    while (code := offset.next_code(known)) is not None:
+        asked.append(code)
+        known[code] = 0
+    assert asked == [0, 15, 23, 27, 29, 30, 31, 16]
+    assert offset.search(known) == (16, True)
+
+
+def test_deck_holds_each_converter_on_its_own_schedule():
+    text, count = offset.schedule_lines({3: offset.search_schedule(12),
+                                         9: offset.level_schedule(5, -1, offset.LEVELS_MV)})
+    assert count == offset.WARM_UP + len(offset.LEVELS_MV)
+    assert text.count("vdq") == 2
+    def level(name):
+        return text.split(f"{name} 0 pwl(\n+ 0.000000e+00 ")[1].split()[0]
+
+    # code 12 on converter 3, code 5 on converter 9, held from the start
+    assert [level(f"vset3_trim{bit} trim3_{bit}") for bit in range(5)] == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert [level(f"vset9_trim{bit} trim9_{bit}") for bit in range(5)] == ["{vdd}", "0", "{vdd}", "0", "0"]
+    # converter 9 steps down from V_TT + 2 mV to V_TT - 16 mV; converter 3 stays at V_TT
+    assert "0.352" in text.split("vdq9")[1] and "0.334" in text.split("vdq9")[1]
+    assert text.split("vdq3 dqsrc3 0 ")[1].split("vset")[0] == "pwl(\n+ 0.000000e+00 0.35 )\n"
+    assert "0.352" not in text.split("vdq9")[0]
+    assert f"tstop={(count + offset.TAIL_PERIODS) * offset.PERIOD:.6e}" in text
+    lines = offset.converter_lines([3, 9]).splitlines()
+    assert lines[1] == "xconv9 dqsrc9 vref phsrc phbsrc trim9_4 trim9_3 trim9_2 trim9_1 trim9_0 vdd 0 converter"
+
+
+def test_rows_of_the_offset_bench_hold_at_the_slow_corners_only(monkeypatch):
+    import spicerun
+
+    assert spicerun.row_corners("offset") == {"ss_hot", "ss_cold"}
+    assert spicerun.row_corners("lane") is None
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.row_corners("nobench")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert spicerun.idle_corner("offset", "tt") is None
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    assert spicerun.idle_corner("offset", "tt").startswith("offset: its rows hold at ss_cold, ss_hot only")
+    assert spicerun.idle_corner("offset", "ss_cold") is None
+    assert spicerun.idle_corner("lane", "ff_hot") is None
+    assert spicerun.idle_corner("strobe_wake", "tt") is not None
+    assert spicerun.idle_corner("strobe_wake", "ff_hot") is None
