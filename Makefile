@@ -38,16 +38,17 @@ plots: build/packages.stamp
 
 # doubled wire loads against the nominal, outside CI; NOMINAL may name the report.json of a
 # signoff run that holds these corners, and the table fails while any figure is missing
-WIRE_CORNERS := tt ss_hot ss_cold
+WIRE_CORNERS := tt,ss_hot,ss_cold
 WIRE_BENCHES := blocks lane track_hold cursor
+WIRE_CORES ?= $(shell nproc)
 NOMINAL ?=
 wire-loads: build/packages.stamp netlists lane/channel.spice
-	for corner in $(WIRE_CORNERS); do \
-	  signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $$corner --at cwire=0.3e-15 --out build/signoff/wire-$$corner || true; \
-	  [ -n "$(NOMINAL)" ] || signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $$corner --out build/signoff/nominal-$$corner || true; \
-	done
-	$(PYTHON) scripts/wire_loads.py --corners "$(WIRE_CORNERS)" --doubled 'build/signoff/wire-{corner}' \
-	  --nominal '$(or $(NOMINAL),build/signoff/nominal-{corner})' --out doc/wire_loads.rst
+	signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at cwire=0.3e-15 \
+	  -j $(WIRE_CORES) --out build/signoff/wire || true
+	[ -n "$(NOMINAL)" ] || signoff sim signoff/maywake.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) \
+	  -j $(WIRE_CORES) --out build/signoff/nominal || true
+	$(PYTHON) scripts/wire_loads.py --corners "$(WIRE_CORNERS)" --doubled build/signoff/wire \
+	  --nominal '$(or $(NOMINAL),build/signoff/nominal)' --out doc/wire_loads.rst
 
 test: build/packages.stamp netlists
 	$(PYTHON) -m pytest -q tests
