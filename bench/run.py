@@ -132,7 +132,8 @@ def blocks(session):
     loop = characterise.measured(characterise.dfe_loop, session, trims, dfe_code)
     if loop:
         figures.update(loop)
-    table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code}
+    table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code,
+                     "spacing_ps": characterise.LOOP_SPACING * 1e12}
     table_path = session.folder / "blocks.json"
     table_path.write_text(json.dumps(table, indent=1) + "\n")
 

@@ -190,6 +190,41 @@ def test_worst_gap_known_answer():
         without.worst_gap_ps([16] * 4, 4, 0, bits, quiet, [(0, 0)])
 
 
+
+def test_worst_gap_takes_the_dfe_at_the_burst_spacing():
+    converters = [converter(offset_mv=2.0) for _ in range(4)]
+    bits = [1, 1, 0, 0, 1, 0, 1, 1]
+    quiet = [[0] * len(bits), [0] * len(bits)]
+    compared = [(index, index % 4) for index in range(1, len(bits))]
+
+    def lane(slack, spacing):
+        data = table(TRIANGLE, converters=converters, slack=slack)
+        if spacing is not None:
+            data["loop"]["spacing_ps"] = spacing
+        return build(data)
+
+    # -4 ps at 48 ps is +9.5 ps at the burst's 62.5 - 1 ps: the DFE acts on the burst, while
+    # the eye at the worst spacing still goes without it
+    late = lane(-4.0, 48.0)
+    assert late.dfe_in_time(61.5) and not late.dfe_in_time(51.0) and not late.dfe_active
+    assert late.worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared) == pytest.approx(16.5, abs=1e-6)
+    # -14 ps at 48 ps stays late at 61.5 ps
+    assert lane(-14.0, 48.0).worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared) == pytest.approx(21.5, abs=1e-6)
+    # a slack measured at the burst's own spacing is taken as it is, in both signs
+    assert lane(-1.0, 61.5).worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared) == pytest.approx(21.5, abs=1e-6)
+    assert lane(1.0, 61.5).worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared) == pytest.approx(16.5, abs=1e-6)
+    # a table without the spacing, or without a slack, falls back on the slack's own sign
+    assert lane(-4.0, None).worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared) == pytest.approx(21.5, abs=1e-6)
+    assert not lane(None, 48.0).dfe_in_time(61.5)
+    bad = table(TRIANGLE, converters=converters)
+    bad["loop"]["spacing_ps"] = "48"
+    with pytest.raises(measurements.TableError):
+        build(bad)
+    bad["loop"]["spacing_ps"] = -48.0
+    with pytest.raises(measurements.TableError):
+        build(bad)
+
+
 # deskew codes
 
 def test_sampling_instant_and_word_boundary():

@@ -57,6 +57,18 @@ class Link:
         slack = self.corner.loop.slack_ps
         return slack is not None and slack > 0
 
+    def dfe_in_time(self, spacing_ps):
+        """Whether the previous decision reaches the loads in time at a phase spacing of
+        spacing_ps. The slack was measured at the loop deck's own spacing, and each
+        picosecond more between the phases adds one picosecond to it; a table that does
+        not name that spacing falls back on dfe_active."""
+        loop = self.corner.loop
+        if loop.slack_ps is None:
+            return False
+        if loop.spacing_ps is None:
+            return self.dfe_active
+        return loop.slack_ps + (spacing_ps - loop.spacing_ps) > 0
+
     # sampling instants
 
     def added_delay_ps(self, deskew_code):
@@ -238,8 +250,11 @@ class Link:
         that a right decision is positive. compared holds (bit index, slice) pairs, the
         slice that decided that bit; the gap is the measured curve at the held voltage less
         the curve at the trimmed threshold, less the DFE shift for a previous 1 and plus it
-        for a previous 0 when the loop has slack."""
+        for a previous 0 when the loop has slack at the burst's own phase spacing (one UI
+        less the strobe path's quadrature error: the burst has no jitter and no clock
+        error)."""
         victim_bits = list(victim_bits)
+        in_time = self.dfe_in_time(self.ui_ps - self.corner.strobe.quad_err_ps)
         if len(aggressor_bits) != 2 or any(len(bits) != len(victim_bits) for bits in aggressor_bits):
             raise LinkError("two aggressor bit lists as long as the victim's are needed")
         if self.code_fails(deskew_code):
@@ -255,7 +270,7 @@ class Link:
             held = self.held_mv(slice_index, deskew_code, victim_bits, aggressor_bits, index)
             held -= self.offsets_mv[slice_index]
             gap = float(converter.gap_ps(held) - converter.gap_ps(self.base_threshold_mv(slice_index, trim)))
-            if self.dfe_active:
+            if in_time:
                 gap -= (1 if victim_bits[index - 1] else -1) * converter.dfe_shift_ps[dfe_code]
             gaps.append(gap if victim_bits[index] else -gap)
         if not gaps:

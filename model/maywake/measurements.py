@@ -74,6 +74,8 @@ class Loop:
     slack_ps: float | None
     trims: tuple
     dfe_code: int
+    # phase spacing at which the slack was measured; None in tables written before it was kept
+    spacing_ps: float | None = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -215,7 +217,8 @@ def loop_from(fields):
         if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < TRIM_CODES:
             raise TableError(f"{fields.name('trims')}[{index}]: {code!r} is not a trim code")
     return Loop(fields.optional_number("slack_ps"), tuple(trims),
-                fields.integer("dfe_code", low=0, high=DFE_CODES - 1))
+                fields.integer("dfe_code", low=0, high=DFE_CODES - 1),
+                fields.number("spacing_ps", positive=True) if "spacing_ps" in fields.data else None)
 
 
 def from_dict(data):
