@@ -113,6 +113,44 @@ Blocks
        second falling clk_p edge, divide-by-four to ck1g, and one output inverter a phase;
        in reset ph2, ph3, phb0 and phb1 are high and the other phases low
 
+Offset trim over mismatch
+-------------------------
+
+The offset bench (bench/offset.py, rows offset_residual and offset_runs at ss_hot and
+ss_cold) builds 64 converters, each a track-and-hold, vtc, dfe_delay at code 0 and phase
+detector with the deserializer's clock load, each with its own draw of 15 mV sigma
+delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It trims each by
+the sequencer's own search (code 0, then five halvings of [low, high], low kept when the
+decision there is the first and the one at high is not) on the transistors' own
+decisions with the input at V_TT, then finds the input-referred threshold at the kept code
+on held levels. A converter that cannot be trimmed keeps code 16 and counts with its
+untrimmed offset.
+
+.. list-table:: Design runs of commit 204a184 (transistors, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Converters trimmed
+     - Kept codes
+     - Worst residual (mV)
+     - RMS residual (mV)
+     - CPU s
+   * - ss_hot
+     - 64 of 64
+     - 2 to 28
+     - 3.60
+     - 2.18
+     - 2556
+   * - ss_cold
+     - 64 of 64
+     - 3 to 28
+     - 4.76
+     - 2.37
+     - 2664
+
+The search keeps the lower of the two codes that straddle the threshold, so every residual
+lies on one side of zero, within one trim step; the limit is 12 mV.
+
 Training logic
 --------------
 

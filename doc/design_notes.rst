@@ -73,56 +73,18 @@ Operating point at -40 C
 DFE delay
 ---------
 
-Code loading the idle path
-   In the first cell each load sat behind a code transmission gate and then a prev
-   transmission gate, so with a code bit on, the junctions between the two gates loaded
-   the first node whether or not prev selected that path. In slice 0 at ss_hot, code 7
-   with prev low slowed the idle H first node from 16.1 to 30.6 ps after the converter
-   edge and the selected L node from 15.1 to 31.6 ps (+16.4 against +21.1 ps at the
-   outputs). The shift came only from that small difference, which gave 4.8 ps of range
-   with a -1.37 ps step and added 21 ps to the later edge. The old design deck drove the
-   cell with sharp edges and gave 12.7 ps, so the design deck now drives the cell from
-   the converter.
+Floating loads
+   The operating point failed at ff_cold with the load nodes behind open switches. A 1-fin
+   PMOS now holds every idle load at vdd, which also makes a change of prev in mid-cycle
+   deterministic.
 
-Loads behind one PMOS switch
-   Each load is now an NMOS gate behind one PMOS switch, the only device on the first
-   node. The latch output reaches the switch gate through a static transmission gate
-   while the code bit is on, and the switch gate is held at vdd while the bit is off, so
-   code 7 adds under 0.05 ps to the idle path at every corner. Through slice 0 with the
-   first converter the range is 8.0 to 11.9 ps over the five corners and 8.0 to 11.4 ps
-   at the four crossings, every step above 0.89 ps, and code 7 adds 7.9 to 11.9 ps to the
-   later edge (21 ps before).
+LSB switch
+   With 2-fin switches the 1-unit load gave about as much as the 2-unit one. The switches
+   now scale 1, 2 and 4 with the loads.
 
-Switches set the weights
-   With 1-fin switches, going from 3, 6 and 12 to 2, 5 and 11 load fins moved the ss_hot
-   range only from 15.7 to 15.1 ps, because the load node lagged its first node by 0.17 V
-   during the fall. Switches of 2, 3 and 6 fins with 3, 11 and 26 load fins give steps of
-   0.9 to 1.3 ps at ff_cold.
-
-PMOS loads against the corner spread
-   PMOS gate loads were tried to narrow the spread between corners. The ss_hot to ff_cold
-   ratio rose from 1.49 to 1.81, because at -40 C the PMOS load inverts only late in the
-   swing. NMOS loads were kept.
-
-Reset before the next edge
-   The converter outputs stay high for about 100 ps into the reset phase at ss_hot, so the
-   first node and any selected load are reset only in the last few tens of picoseconds. A
-   4-fin pull-down with a 3-fin reset left the first node 11.3 mV below vdd when the
-   converter fired; a 4-fin reset leaves 0.4 mV.
-
-Select coupling
-   A select change couples through the switch gates about 20 mV down into the selected
-   first node and up to 25 mV up into the idle one, and recovers within about 15 ps at
-   ff_cold, so a late select gives slightly less than the settled shift.
-
-Loop slack with the first converter
-   With the new cell and the first converter, the loop slack at code 7 (48 ps spacing, to
-   the second slice's earlier converter edge) is -2.2 ps at tt, -12.7 at ss_hot and -9.7
-   at ss_cold, against -20.3, -5.0 and +14.7 ps for the old cell on the same trims (the
-   cells flip slice 0's decisions on different inputs, so the like case is the fair
-   comparison: it improved by 8 to 18 ps). In each failing case slice 0 decides a -4 mV
-   input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
-   to 115 ps, so the rest is the converter's latency.
+Base delay against range
+   A 3-fin first inverter cut the base delay to 12 ps but left 5.5 ps of range at ff_cold.
+   It was reverted, and the output PMOS went from 3 to 4 fins instead.
 
 Phase detector
 --------------
@@ -184,27 +146,6 @@ Duty-cycle error from the channel's slow tail
    followed by eight toggling cycles before the first bit. The dq driver is likewise
    released before the burst, as on an idle terminated bus.
 
-Output that followed the channel's slow tail
-   The amplifier stages have less gain at 8 GHz than at DC, so a slow differential offset
-   at the pads moved the output edges 1.4 times (tt) to 1.8 times (ss_hot) as far as it
-   moved the strobe's crossings. A passive equaliser ahead of the input stage (15 kohm
-   with 20 fF on each leg and a 10 kohm bridge) passes 8 GHz at full swing and a quarter
-   of the slow content. Over the burst at tt the output's duty cycle now moves from -0.5
-   to -0.2 ps while the strobe's own moves from -2.6 to -0.5 ps.
-
-Offset of the second stage
-   With the lane's draw the thresholds of the second stage's legs differ by about 24 mV,
-   which the first stage's low gain at 8 GHz passed on as 5.2 ps of duty-cycle error at
-   ss_hot. 1-fin diode loads raise that gain at the same delay, and the error fell from
-   4.2 to 1.4 ps.
-
-Offset floor of the input legs
-   Each input leg's threshold moves by about 10.6 mV under the 15 mV per-device draw, so
-   the legs differ by about 15 mV (one sigma), about 4.7 ps of duty-cycle error at the
-   channel's 6.4 mV/ps. Sizing cannot help under a draw of equal sigma on every device,
-   so holding 2 ps over draws needs an offset trim with a training step or a duty-cycle
-   correction loop. This is open.
-
 Deskew delay
 ------------
 
@@ -241,41 +182,6 @@ Late ck1g
 Open at ss_hot
    At ss_hot one phase has a 26 ps high time in the measured cycle and the release waits
    one more cycle. The cause is not found yet.
-
-Phase divider redesign
-   The rising edges of ph0 and ph2 were timed by clk_n alone and those of ph1 and ph3 by
-   clk_p alone, so 2 ps of skew between the inputs gave 3.4 ps of quadrature error on
-   clean clocks at tt. Two 2-fin inverters now cross-couple the buffered clocks, and the
-   same skew gives 0.5 ps. At ss_hot the first ph3 pulse after reset was 32 ps wide and
-   90 ps late, because its enable was released on the falling edge on which the counter
-   moved and the 1-fin enable stages took about 90 ps to drive 11 fins. The enables and
-   the NOR and NAND gates were removed, so in reset ph2, ph3, phb0 and phb1 rest high and
-   the other phases low (the counter's own state), and every first pulse after the
-   release is full width at every corner and crossing. With the lane's draw the NOR and
-   two inverters of each phase had moved its duty cycle by up to 2.4 ps and the 3-fin
-   latches by up to 2.7 ps, so each phase is now one inverter on a 7-fin latch output. The
-   hold slave is dual-rail and drives only the first stage, and the static resets take an
-   early copy of the release one clock period ahead. Without the gates ck1g came 57 ps
-   after ph1 at ss_hot, close to ph2, so the 2 GHz and 1 GHz stages went to 6 fins and the
-   ck1g buffer to 10 and 24 fins (36.7 ps at tt, 48.7 ps at ss_hot).
-
-Quadrature after the divider
-   Through the strobe path with the first deskew line, the phases' duty-cycle error is
-   1.1 to 1.7 ps at every corner and both deskew codes, but their quadrature error is 2.3
-   ps at tt, 5.4 ps at ss_hot and 5.5 to 11.6 ps at ss_cold (code 0 and 63), because a
-   divider that switches on both clock edges passes on the input's own duty error (+2.2
-   to +3.5 ps from the deskew line at code 0, more at code 63, and about +2 ps from the
-   receiver's draw at ss_hot). With the redesigned deskew line it falls to 0.8 to 2.8 ps
-   at tt and ss_hot. phb, which carries about five times the load of ph from the same
-   latch node, reaches 4.4 ps of duty-cycle error at ss_hot in the divider's own deck.
-
-Strobe wake bench
-   A burst run with a 5 or 20 ps largest step stopped on a time step too small at en, and
-   waiting the whole 32 ns settle count at 2 ps costs about 8 CPU minutes a code. The
-   settle run therefore waits the whole count at a step that grows to 100 ps, held at 2 ps
-   over the supply ramp and the wake, and the burst runs open the gate one clk cycle
-   after en. The receiver's start-up, taken from its own supply current, is 65 to 89 ps
-   against the 32 ns of the reset SETTLE count.
 
 Lane bench
 ----------
@@ -356,9 +262,10 @@ Lane error at ss_hot
    arrived, because the inputs return low only 27 ps into the evaluation and the
    arbiter is restored through two 1-fin PMOS in series. That memory favoured the
    previous decision by about 5 ps on slice 0, and the 4.4 ps change went the wrong way
-   (a 5.1 ps change on another bit resolved 55 ps after the hold ended). The loop deck
-   now measures its slack to the second slice's earlier converter edge instead of the
-   falling first node, and the phase detector's reset is redesigned.
+   (a 5.1 ps change on another bit resolved 55 ps after the hold ended). The loop slack
+   must therefore be taken to the second slice's earlier converter edge rather than to
+   the falling first node, and the phase detector must return to rest within the reset
+   phase.
 
 Block characterisation
 ----------------------
@@ -421,6 +328,48 @@ Latest converter edge
    hold and beyond the 100 ps aim. It is printed as vtc_latest_edge_ps for the converter
    redesign.
 
+Offset bench
+------------
+
+Search in rounds
+   The first bench stepped every converter through all 32 codes at V_TT, each code held
+   for two evaluations, then held each at its kept code over eleven levels: about 93 CPU s
+   a converter at tt. The bench now runs the sequencer's own search (code 0, then the
+   middles of [low, high]) one deck a round, each converter on its own trim and dq nets at
+   the code it asks for, and then one deck of six levels at the kept code. At tt two
+   converters kept the same codes (17 and 7) as the full sweep and gave residuals of 2.32
+   and 1.47 mV against 2.33 and 1.40, for 63 CPU s against 186.
+
+Converter state after the supply ramp
+   Every deck starts unpowered, and one converter's gap at a fixed code read -7.6, 0.03,
+   0.94, 1.04 and 1.05 ps over its first evaluations at tt. The first two evaluations of
+   every deck are therefore a warm-up and not counted; the third is within 0.1 ps.
+
+Operating point of eight unpowered converters at -40 C
+   At ss_cold the first deck of eight converters found no operating point (a singular
+   matrix at an internal node of one dfe_delay with the supply at 0 V) and then stopped on
+   a time step too small. The decks start from every node at zero (uic), which is the
+   unpowered state that the supply ramp begins from.
+
+Cost
+   Eight converters at ss_cold took 339 CPU s, so the 64 take about 2600 CPU s a corner
+   (2556 at ss_hot and 2664 at ss_cold in the design runs below), against the aim of a
+   few CPU minutes. A deck's device count sets its cost at a 2 ps largest step, and a 5 ps
+   step moved the gaps by up to 1 ps (2.5 mV). Of the 35 periods that a converter
+   simulates, 19 are the warm-up and tail of its seven decks. A search that runs in one
+   deck (the trim set from the decisions inside ngspice) would save most of them; it is
+   not built. The rows hold at ss_hot and ss_cold only, and the bench runs no deck at the
+   other corners.
+
+Figures
+   Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,
+   transistors, schematic, 15 mV sigma delvtrand on every device of each converter's
+   track-and-hold, vtc, dfe_delay and phase detector, seeds maywake-offset-0 to -63): at
+   ss_hot every converter was trimmed (codes 2 to 28), and the worst residual is 3.60 mV
+   (converter 47), 2.18 mV rms; at ss_cold every converter was trimmed (codes 3 to 28),
+   worst 4.76 mV (converter 23), 2.37 mV rms. The search keeps the lower of the two codes
+   that straddle the threshold, so every residual lies on one side, within one step.
+
 Link model
 ----------
 
@@ -462,6 +411,18 @@ Timing margin against residual offset and h1
    converter left half a step from zero misses the row, so timing_margin is out of reach
    with one DFE tap on this channel. The plan's remedies are the far-end pre-emphasis of
    later work or a second tap.
+
+DFE in the burst comparison
+   In the development sign-off run of commit e84b3c7 the model's worst gap over the burst
+   was 2.42 ps at ss_hot against 7.78 ps on the transistors (69 %), and 3.03 against
+   3.95 ps at ss_cold (23 %). The loop slack there is negative at the 48 ps spacing of the
+   loop deck, so the model took the DFE as late on every bit, while the burst runs at the
+   strobe path's own spacing (one UI less its quadrature error, no jitter), where the slack
+   is about 10 ps. The comparison now takes the DFE when the slack, moved by the
+   difference of the two spacings, is positive; the eye and the margin keep the 48 ps
+   rule. Recomputed from that run's waveforms and tables, the model gives 6.36 ps at
+   ss_hot (18.3 %) and 4.60 ps at ss_cold (16.4 %), and the same 4.66 ps at tt (0.9 %) and
+   4.30 ps at ff_hot (7.7 %), where the slack is positive at 48 ps already.
 
 Model checks
    The statistical eye was checked against 2e6 Monte Carlo draws at one instant
@@ -521,7 +482,8 @@ Open at the slow corners
 ------------------------
 
 These were met in the first runs of the block benches at every corner, with the lane's
-draw, and are listed in signoff/pending.
+draw. The first three are closed by the redesign below, as the development sign-off run
+of commit e84b3c7 shows (Through the lane, below).
 
 Converters at ss_cold
    With the track-and-hold ahead and the lane's draw, the converters give no decision
@@ -530,9 +492,9 @@ Converters at ss_cold
 
 DFE shift at ss_hot
    Through the whole slice the DFE shift reaches only 3.4 ps at code 7 and falls between
-   some codes, although dfe_delay alone gives 12.7 ps at ss_hot. The cause is not found
-   yet. The slow VTC edges at ss_hot, which change the first node's slew, are the first
-   suspect; no run has isolated it.
+   some codes, although dfe_delay alone gave 12.7 ps at ss_hot with sharp input edges.
+   The cause is the code's own switches loading the path that prev does not select
+   (DFE delay, under the redesign below).
 
 Strobe path at ss_hot
    The divider's reset release waits one more cycle and one phase has a short high time,
@@ -548,3 +510,395 @@ Slice thresholds with mismatch
    threshold beyond the +80 mV that the curve spans. The systematic part of the offset (the track-and-hold pedestal
    and the converter's own imbalance) is negative, which uses up most of one side of the
    trim range.
+
+Redesign for the slow corners
+-----------------------------
+
+The cells below were redesigned and measured with bench/devblock.py, which runs the
+blocks bench's own decks one part at a time, at every corner and at the four crossings,
+with the lane's draw. From commit e84b3c7 they are the cells in cells/. The figures in
+the subsections are those of the block decks while each cell was designed; the
+development sign-off run of commit e84b3c7 (`signoff run` whole, every bench at all five
+corners, outside CI) took them through the lane, and its figures are under Through the
+lane at the end.
+
+Converter
+~~~~~~~~~
+
+Speed of the first converter at ss_cold
+   In slice 0 at ss_cold with the input at 0.35 V, the tail pulled ntail to 20 mV within
+   10 ps, so the 5-fin reference device ran at V_GS = 0.33 V, just above its threshold. It
+   discharged nl at 8.7 mV/ps, about 21 uA into 2.4 fF, of which 1.9 fF were the 48 gate
+   fins of the trimmed inverter, and that inverter switched only at 0.27 V. nl reached
+   half swing after 45 ps and the inverter's output after 62 ps. The 2-fin inverter that
+   drove 34 fins of output-NAND legs, then the NAND, then dfe_delay brought out_l to 87 ps
+   and dl to 107 ps. The P side started 12 ps late behind the local clkb inverter and
+   charged pl at 5.6 mV/ps with V_SG = 0.30 V, reaching half swing at 85 ps, so for held
+   inputs below about -20 mV out_h came from the P path after 115 ps and missed the hold.
+
+Pairs whose tails do not limit the current
+   N and P pairs merged through pull-downs on the N nodes gave 59 to 84 ps at ss_cold but
+   only 0.10 ps/mV at ff_hot, where at V_GS = 0.35 V the pair current is 2.4 times that at
+   ss_cold and gm/I is 9.7/V. The redesigned N pair shares a 3-fin tail that limits its
+   current, which keeps it in weak inversion and makes its ramp time vary only 1.5 times
+   between ss_cold and ff_hot. A clocked stacked discharge of a MOS-gate load pulls both
+   N nodes down at about 49 ps at ss_cold and 54 ps at ss_hot, which bounds the late edge
+   there and acts at the fast corners only beyond about +-60 mV. A 4-fin P pair drives
+   only out_l, where it sets the earlier edge below -60 mV (on both outputs it clamped the
+   curve at ff_hot, 0.30 to 0.24 ps/mV).
+
+Trim by ratios
+   Switched widths, loads or currents on weak-inversion nodes move the threshold in
+   proportion to nkT/q, 1.6 times more at 105 C than at -40 C, and binary legs of
+   weak-inversion devices lost monotonicity under the draw. The redesigned trim shifts a
+   reference sampled from VREF onto about 5 fF by switched capacitors, so its
+   input-referred step is a ratio of capacitors times vdd, within about 6 % over the
+   corners and monotonic by construction. Plates switched on the evaluation edge moved the
+   reference during the ramp and made steps of 8 to 9 mV, so they are reset as soon as the
+   evaluation ends and switched before the sampling window closes. This departs from the
+   trim on inverter strength of the specification's description of the converter, which
+   needs the specification's keeper to agree before it lands.
+
+Figures of the redesign
+   Slice 0 with the first dfe_delay: gain 0.366 ps/mV at tt, 0.414 at ss_cold, 0.412 at
+   ss_hot, 0.324 at ff_cold and 0.296 at ff_hot (0.4 missed at tt and the fast corners);
+   latest edge at DFE code 7 76.8, 98.0, 89.1, 64.2 and 59.9 ps (within 100 ps at every
+   corner and crossing); trim steps 2.6 to 3.5 mV at tt, 3.2 to 3.65 mV at ss_cold and
+   2.75 to 3.3 mV at ff_hot on each code's own curve, no reversal at any corner; reach
+   from code 16 +55.8/-46.0 mV at tt, +57.0/-49.2 at ss_cold and +52.4/-45.5 at ff_hot
+   (the -50 mV end missed by 1 to 4.5 mV). Every slice decides at every corner, so
+   ss_cold gives a transfer curve. 49 uW a converter at tt. The gain is held down by
+   the latest-edge bound: the pair gets about 40 ps of ramp at ss_cold and 27 ps at
+   ff_hot, which at gm/I of about 20/V gives about 0.5 ps/mV near zero and 0.30 over +-60
+   mV. The blocks bench's threshold rule (a trim moves the curve in time) is exact near
+   the threshold but distorts the reported steps of a trim that moves a voltage.
+
+Trim thresholds read from one curve
+   The blocks bench measures each slice's curve at trim 16 and only the gap at 0 mV at
+   the other codes, and reads each code's threshold off the code-16 curve as if the code
+   moved the curve in time. A design run at tt on one converter of the offset bench
+   (seed maywake-offset-0, thresholds found directly on held levels 5 mV apart at nine
+   codes) put them at +61.6, +47.6, +33.6, +19.7, +5.9, -8.1, -22.1, -35.4 and -43.8 mV
+   for codes 0 to 28 in fours and 31: steps of 3.5 mV a code within +-30 mV. The rule
+   read +53.9 to -55.2 mV: within 0.6 mV of the direct thresholds at codes 12 to 20,
+   2.5 mV off at codes 8 and 24, and 5 to 11.5 mV off beyond +-35 mV. Reading the code as a shift along the input axis
+   instead was as far off the other way (+71.0 to -41.9 mV), because the code changes the
+   curve's shape as well as its place. The rule was kept, and the rows vtc_trim_step and
+   vtc_trim_range judge its figures; a direct threshold at every code would take another
+   32 evaluations a slice.
+
+DFE delay
+~~~~~~~~~
+
+Code loading the idle path
+   In the first cell each load sat behind a code transmission gate and then a prev
+   transmission gate, so with a code bit on, the junctions between the two gates loaded
+   the first node whether or not prev selected that path. In slice 0 at ss_hot, code 7
+   with prev low slowed the idle H first node from 16.1 to 30.6 ps after the converter
+   edge and the selected L node from 15.1 to 31.6 ps (+16.4 against +21.1 ps at the
+   outputs). The shift came only from that small difference, which gave 4.8 ps of range
+   with a -1.37 ps step and added 21 ps to the later edge. The old design deck drove the
+   cell with sharp edges and gave 12.7 ps, so the design deck now drives the cell from
+   the converter.
+
+Loads behind one PMOS switch
+   Each load is now an NMOS gate behind one PMOS switch, the only device on the first
+   node. The latch output reaches the switch gate through a static transmission gate
+   while the code bit is on, and the switch gate is held at vdd while the bit is off, so
+   code 7 adds under 0.05 ps to the idle path at every corner. Through slice 0 with the
+   first converter the range is 8.0 to 11.9 ps over the five corners and 8.0 to 11.4 ps
+   at the four crossings, every step above 0.89 ps, and code 7 adds 7.9 to 11.9 ps to the
+   later edge (21 ps before).
+
+Switches set the weights
+   With 1-fin switches, going from 3, 6 and 12 to 2, 5 and 11 load fins moved the ss_hot
+   range only from 15.7 to 15.1 ps, because the load node lagged its first node by 0.17 V
+   during the fall. Switches of 2, 3 and 6 fins with 3, 11 and 26 load fins give steps of
+   0.9 to 1.3 ps at ff_cold.
+
+PMOS loads against the corner spread
+   PMOS gate loads were tried to narrow the spread between corners. The ss_hot to ff_cold
+   ratio rose from 1.49 to 1.81, because at -40 C the PMOS load inverts only late in the
+   swing. NMOS loads were kept.
+
+Reset before the next edge
+   The converter outputs stay high for about 100 ps into the reset phase at ss_hot, so the
+   first node and any selected load are reset only in the last few tens of picoseconds. A
+   4-fin pull-down with a 3-fin reset left the first node 11.3 mV below vdd when the
+   converter fired; a 4-fin reset leaves 0.4 mV.
+
+Select coupling
+   A select change couples through the switch gates about 20 mV down into the selected
+   first node and up to 25 mV up into the idle one, and recovers within about 15 ps at
+   ff_cold, so a late select gives slightly less than the settled shift.
+
+Loop slack with the first converter
+   With the new cell and the first converter, the loop slack at code 7 (48 ps spacing, to
+   the second slice's earlier converter edge) is -2.2 ps at tt, -12.7 at ss_hot and -9.7
+   at ss_cold, against -20.3, -5.0 and +14.7 ps for the old cell on the same trims (the
+   cells flip slice 0's decisions on different inputs, so the like case is the fair
+   comparison: it improved by 8 to 18 ps). In each failing case slice 0 decides a -4 mV
+   input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
+   to 115 ps, so the rest is the converter's latency.
+
+Phase detector
+~~~~~~~~~~~~~~
+
+Reset too slow for late inputs
+   In the phase detector's own deck at ss_hot, with dfe_delay driving the inputs and the
+   inputs returning low 30 ps into the next evaluation, the node that fell in the
+   previous decision had recovered only to 0.31 V when the next strong edges arrived, and
+   the gap at which the decision changes after a strong 1 and after a strong 0 differed
+   by more than the 3 ps searched (3.5 ps at tt). The two 1-fin series PMOS of the reset
+   were the cause. They are now 4 fins each, and the device next to each node is gated
+   by that node's own input, so the winner's inner node is not discharged during the
+   evaluation. The two thresholds now differ by at most 0.19 ps (ss_hot) with late
+   inputs, at every corner and crossing, and the delay to q and qb is within 0.08 ps of
+   the first cell's (19.7 ps at tt, 27.7 ps at ss_hot). In slice 0 at ss_hot every one
+   of 65 decisions follows the sign of the gap, where the first cell kept a 0 for gaps of
+   +0.02 to +1.55 ps.
+
+The output drivers were not the memory
+   With the real loads and the inputs returning early, the first cell's thresholds after
+   a 1 and a 0 differed by only 0.06 ps at ss_hot, so the offset that followed the last
+   decision came from the reset, and q and qb are still driven straight from the arbiter
+   nodes. Output inverters taken from the opposite node starved the losing node (0.52 V
+   at ss_hot), and outputs buffered through three or four stages cost 7 to 10 ps.
+
+Regeneration at the slow corners
+   At ss_hot the undecided nodes sit at 0.28 to 0.33 V, within about 0.1 V of both pairs'
+   thresholds, and the regeneration time constant stayed between 8.7 and 11 ps over
+   cross-coupled NMOS of 4 to 7 fins and PMOS of 2 to 4 fins. A 1 ps gap settles 52 ps
+   after the later edge at ss_hot and 34 ps at tt, against an aim of 20 ps, and a 0.25 ps
+   gap resolves before the capture edge only when the later edge comes by 60 to 98 ps.
+   The inputs now carry 13 fins against 6, which makes dfe_delay's output edge 0.8 to
+   1.0 ps later. This is open.
+
+Deskew delay
+~~~~~~~~~~~~
+
+Switched-plate loads
+   The first line switched NMOS gate loads through series NMOS switches, and its range
+   spread 1.68 from ff_cold to ss_hot. Each load now has its gate on the line node and its
+   drain and source on a plate that the code drives, so its channel forms only while the
+   plate is low, and that charge falls with the supply and rises with the threshold as
+   the drive does. The top three bits are thermometer-coded into seven units of four
+   nodes. Through the deskew deck with the lane's draw the range is 107.9 ps at ff_cold,
+   117.8 at ff_hot, 112.0 at tt, 110.0 at ss_cold and 123.8 at ss_hot (spread 1.15), the
+   steps 0.44 to 2.42 ps, every code full width at every corner and crossing, and up to
+   0.78 mW at tt. The operating point failed in 4 of 20 runs at ff_cold and ss_cold with
+   the load drains on the plate, so each plate feeds its drains through 100 ohm, and the
+   plate drivers are 12 to 36 fins, because 4-fin ones took 650 ps to move a unit's plate
+   at ss_hot.
+
+Pulse width along the line
+   With 3-fin stages and 40-fin loads on 24 nodes, a 5 ps duty error at the input grew to
+   16 ps at the output at ss_hot, and with the draw the high time fell to 31 ps at code
+   63, because an NMOS load is inverted near vdd and a short high pulse starts its fall
+   early. A 5-fin PMOS against the 3-fin NMOS with 35-fin loads on 32 nodes brings that
+   gain to 1.24.
+
+Duty-cycle error under the draw
+   Without the draw the high time is 61.8 to 62.2 ps. With the lane's draw it is 57.9 to
+   61.6 ps, 2.5 ps off at tt and 4.6 ps at ss_hot against the 2 ps aim. The output
+   coupling averages the two lines, so half the difference of their own rise and fall
+   asymmetries remains, which grows with the square root of the stage count. Removing
+   the internal couplers made it worse and 2-fin couplers gained 0.3 ps for 14 ps of
+   delay, so reaching 2 ps needs a duty-cycle corrector after the line. This is open.
+
+Strobe receiver
+~~~~~~~~~~~~~~~
+
+Output that followed the channel's slow tail
+   The amplifier stages have less gain at 8 GHz than at DC, so a slow differential offset
+   at the pads moved the output edges 1.4 times (tt) to 1.8 times (ss_hot) as far as it
+   moved the strobe's crossings. A passive equaliser ahead of the input stage (15 kohm
+   with 20 fF on each leg and a 10 kohm bridge) passes 8 GHz at full swing and a quarter
+   of the slow content. Over the burst at tt the output's duty cycle now moves from -0.5
+   to -0.2 ps while the strobe's own moves from -2.6 to -0.5 ps.
+
+Offset of the second stage
+   With the lane's draw the thresholds of the second stage's legs differ by about 24 mV,
+   which the first stage's low gain at 8 GHz passed on as 5.2 ps of duty-cycle error at
+   ss_hot. 1-fin diode loads raise that gain at the same delay, and the error fell from
+   4.2 to 1.4 ps.
+
+Offset floor of the input legs
+   Each input leg's threshold moves by about 10.6 mV under the 15 mV per-device draw, so
+   the legs differ by about 15 mV (one sigma), about 4.7 ps of duty-cycle error at the
+   channel's 6.4 mV/ps. Sizing cannot help under a draw of equal sigma on every device,
+   so holding 2 ps over draws needs an offset trim with a training step or a duty-cycle
+   correction loop. This is open.
+
+Phase divider
+~~~~~~~~~~~~~
+
+Phase divider redesign
+   The rising edges of ph0 and ph2 were timed by clk_n alone and those of ph1 and ph3 by
+   clk_p alone, so 2 ps of skew between the inputs gave 3.4 ps of quadrature error on
+   clean clocks at tt. Two 2-fin inverters now cross-couple the buffered clocks, and the
+   same skew gives 0.5 ps. At ss_hot the first ph3 pulse after reset was 32 ps wide and
+   90 ps late, because its enable was released on the falling edge on which the counter
+   moved and the 1-fin enable stages took about 90 ps to drive 11 fins. The enables and
+   the NOR and NAND gates were removed, so in reset ph2, ph3, phb0 and phb1 rest high and
+   the other phases low (the counter's own state), and every first pulse after the
+   release is full width at every corner and crossing. With the lane's draw the NOR and
+   two inverters of each phase had moved its duty cycle by up to 2.4 ps and the 3-fin
+   latches by up to 2.7 ps, so each phase is now one inverter on a 7-fin latch output. The
+   hold slave is dual-rail and drives only the first stage, and the static resets take an
+   early copy of the release one clock period ahead. Without the gates ck1g came 57 ps
+   after ph1 at ss_hot, close to ph2, so the 2 GHz and 1 GHz stages went to 6 fins and the
+   ck1g buffer to 10 and 24 fins (36.7 ps at tt, 48.7 ps at ss_hot).
+
+Quadrature after the divider
+   Through the strobe path with the first deskew line, the phases' duty-cycle error is
+   1.1 to 1.7 ps at every corner and both deskew codes, but their quadrature error is 2.3
+   ps at tt, 5.4 ps at ss_hot and 5.5 to 11.6 ps at ss_cold (code 0 and 63), because a
+   divider that switches on both clock edges passes on the input's own duty error (+2.2
+   to +3.5 ps from the deskew line at code 0, more at code 63, and about +2 ps from the
+   receiver's draw at ss_hot). With the redesigned deskew line it falls to 0.8 to 2.8 ps
+   at tt and ss_hot. phb, which carries about five times the load of ph from the same
+   latch node, reaches 4.4 ps of duty-cycle error at ss_hot in the divider's own deck.
+
+Strobe wake bench
+   A burst run with a 5 or 20 ps largest step stopped on a time step too small at en, and
+   waiting the whole 32 ns settle count at 2 ps costs about 8 CPU minutes a code. The
+   settle run therefore waits the whole count at a step that grows to 100 ps, held at 2 ps
+   over the supply ramp and the wake, and the burst runs open the gate one clk cycle
+   after en. The receiver's start-up, taken from its own supply current, is 65 to 89 ps
+   against the 32 ns of the reset SETTLE count.
+
+Through the lane
+~~~~~~~~~~~~~~~~
+
+The development sign-off run of commit e84b3c7 (`signoff run signoff/maywake.toml` whole,
+every bench at all five corners, outside CI) took the redesigned cells through the blocks
+and lane benches (transistors, schematic, the lane's draw; the codes are those that the
+RTL found on each corner's model). Figures at tt, ss_hot, ss_cold, ff_cold and ff_hot:
+
+- PRBS7 errors over the compared bits: 0 in 272, 0 in 256, 0 in 272, 0 in 272 and 0 in
+  272, so the lane carries the burst at every corner, with trims 18 17 18 14, 18 17 18
+  14, 19 17 18 14, 19 18 19 14 and 17 16 17 13, DFE codes 6, 6, 6, 6 and 4 and deskew
+  codes 29, 31, 29, 45 and 24. At ff_cold the 2 ps step stopped on a time step too small
+  and the run was repeated at 1 ps, as before.
+- Energy per bit: 0.084, 0.073, 0.068, 0.106 and 0.105 pJ.
+- Worst gap at the phase detector, transistors against model: 4.61 against 4.66 ps, 7.78
+  against 2.42, 3.95 against 3.03, 2.77 against 3.33 and 3.99 against 4.30 ps (model
+  agreement 0.9, 68.9, 23.3, 20.2 and 7.7 %; see DFE in the burst comparison).
+- Converter: latest edge 64.5, 80.7, 78.1, 52.9 and 54.2 ps; least gain 0.364, 0.399,
+  0.396, 0.317 and 0.279 ps/mV; largest trim step within +-30 mV as the blocks bench
+  reads it 4.29, 4.40, 4.52, 5.90 and 3.71 mV, no reversal; every level decided.
+- DFE range 8.19, 9.65, 9.17, 6.91 and 7.28 ps, smallest step 0.58 to 0.81 ps; loop slack
+  at 48 ps 6.6, -4.4, -3.3, 15.1 and 17.6 ps.
+- Deskew range 111.9, 123.8, 110.0, 107.9 and 117.8 ps, steps 0.44 to 2.42 ps, no failing
+  code; its output's duty-cycle error 2.53, 4.64, 2.82, 1.72 and 2.27 ps.
+- Phases: duty-cycle error 1.10, 1.20, 1.25, 1.02 and 1.25 ps; quadrature error 2.06,
+  0.76, 1.44, 4.05 and 3.32 ps; no runt; settled after 11 to 14 strobe cycles.
+- Training 1268, 1256, 1254, 1268 and 1268 ns, fast wake 52 ns; the model's timing margin
+  at the trained codes 0.095, 0, 0, 0 and 0.138 UI.
+- Strobe wake at ss_cold and ff_hot: no boundary change over four wakes at deskew codes 0
+  and 63, start-up 0.067 and 0.089 ns, 31.9 ns inside the settle count.
+- Track bandwidth 41.4, 24.7, 27.6, 75.1 and 69.8 GHz; h0 43.07, 46.47, 46.43, 38.45 and
+  38.43 mV.
+- CPU: blocks 1063, 1032, 1129, 1068 and 1053 s; the lane deck 3.26 to 3.48 CPU s a bit
+  (6.95 at ff_cold at 1 ps).
+
+Rows still open
+~~~~~~~~~~~~~~~
+
+Each row that the run above still misses, with its recorded attempts and best figure.
+
+timing_margin (at least 0.15 UI, model)
+   1. First cells, DFE code by the summed error in ps (run 90f4274): 0 UI at every corner
+      (Shared DFE code against unequal converter gains).
+   2. DFE code by the least residual h1 on the worst converter: still 0 UI at tt, ss_hot,
+      ff_cold and ff_hot (Shared DFE code chosen by its summed error).
+   3. Redesigned converter with 3.5 mV trim steps and a narrower gain spread (run
+      e84b3c7): 0.095 UI at tt and 0.138 UI at ff_hot, the best figure. At ss_hot and
+      ss_cold the loop slack at 48 ps is negative, so the eye is taken without the DFE and
+      closes; at ff_cold the margin at the trained codes is 0 UI (trained deskew code 45,
+      where the model's best is 8).
+   Analysis (Timing margin against residual offset and h1): 0.15 UI needs both the
+   residual offset within about 0.5 mV and h1 within 2 mV on every converter, which one
+   DFE tap and a 3.5 mV trim step cannot give on this channel. Out of reach as specified.
+
+dfe_loop_slack (at least 0 ps at 48 ps spacing)
+   1. First DFE cell and converter: -20.3 ps at tt, -5.0 at ss_hot (Loop slack with the
+      first converter, like-for-like trims).
+   2. Redesigned DFE cell, first converter: -2.2, -12.7 and -9.7 ps at tt, ss_hot and
+      ss_cold.
+   3. Redesigned DFE cell, converter and phase detector (run e84b3c7): +6.6, -4.4, -3.3,
+      +15.1 and +17.6 ps. Best figure at the slow corners -3.3 ps at ss_cold.
+   The rest is the small, late decision: the phase detector takes 34 to 52 ps to resolve
+   a 1 ps gap (Regeneration at the slow corners). Open.
+
+model_agreement (at most 20 %)
+   1. First cells (run 90f4274): 6.5 % at tt, 31.0 % at ff_hot, not measured elsewhere.
+   2. Redesigned cells (run e84b3c7): 0.9, 68.9, 23.3, 20.2 and 7.7 %.
+   3. DFE taken at the burst's own spacing (DFE in the burst comparison), recomputed from
+      run e84b3c7: 0.9, 18.3, 16.4, 20.2 and 7.7 %. Best figure 20.2 % at ff_cold. Over
+      every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
+      average at every corner, so the model is optimistic by a bias that is not yet
+      traced (the DFE shift with a late select and the curve at the trained trim, which
+      the model takes from trim 16, are the first suspects).
+
+vtc_gain (at least 0.4 ps/mV)
+   1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).
+   2. N and P pairs merged through pull-downs: 0.10 ps/mV at ff_hot (Pairs whose tails do
+      not limit the current).
+   3. Tail-limited N pair with the sampled reference (run e84b3c7): 0.364, 0.399, 0.396,
+      0.317 and 0.279 ps/mV. Best figure 0.399 at ss_hot.
+   The same pair sets the gain and the latest edge: about 40 ps of ramp at ss_cold and 27
+   ps at ff_hot give about 0.5 ps/mV near zero and 0.30 over +-60 mV (Figures of the
+   redesign). Open.
+
+vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
+   1. First converter: steps of 1.5 to 22.6 mV a code at tt (run 90f4274).
+   2. Binary legs of weak-inversion devices: not monotonic under the draw (Trim by
+      ratios).
+   3. Switched-capacitor shift of the sampled reference (run e84b3c7): the blocks bench
+      reads the largest step as 4.29, 4.40, 4.52, 5.90 and 3.71 mV and the reach as 41.8,
+      49.7, 39.8, 14.8 and 30.4 mV. Its rule reads the thresholds off the code-16 curve
+      (Trim thresholds read from one curve); directly measured on one converter at tt the
+      steps are 3.5 mV a code and the reach +61.6 and -43.8 mV. The offset bench's 64
+      converters all trim at both slow corners.
+   Open: a direct threshold at each code would settle the figures.
+
+deskew_duty (at most 2 ps)
+   1. First line: 6.2 ps at tt.
+   2. 5-fin PMOS against 3-fin NMOS with 35-fin loads (Pulse width along the line).
+   3. Switched-plate line, couplers kept (run e84b3c7): 2.53, 4.64, 2.82, 1.72 and
+      2.27 ps. Best figure 1.72 ps at ff_cold. Reaching 2 ps under the draw needs a
+      duty-cycle corrector after the line (Duty-cycle error under the draw). Open.
+
+phase_quadrature (at most 2 ps)
+   1. First divider: 4.0 ps at tt.
+   2. Cross-coupled clock inputs: 0.5 ps on clean clocks (Phase divider redesign).
+   3. With the redesigned deskew line (run e84b3c7): 2.06, 0.76, 1.44, 4.05 and 3.32 ps.
+      The divider passes on the duty-cycle error of the deskew output, so this row follows
+      deskew_duty. Open.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+Each block's shortest bench ran once at the four crossings of the architecture's Corners
+section on the cells of commit e84b3c7 (design runs outside CI: `python3 bench/devblock.py
+slice0` and `strobe` with the crossing's --at settings, and `signoff sim ... track_hold
+cursor --at ...`; transistors, schematic, the lane's draw). The deskew line's deck ran at
+the same crossings while it was designed (Switched-plate loads). Figures at ff_hot with
+vdd=0.665, ss_hot with rscale and cscale at 0.8, ff_cold with both at 1.2 and ss_cold with
+vdd=0.735:
+
+- slice 0 (track-and-hold, converter, DFE, phase detector, deserializer): every level
+  decided; latest edge 57.6, 76.3, 53.7 and 70.8 ps; gain 0.295, 0.394, 0.334 and
+  0.325 ps/mV; largest trim step as read 3.25, 3.59, 3.97 and 4.12 mV, no reversal; reach
+  as read 40.4, 42.3, 47.2 and 41.0 mV; DFE range 7.96, 9.66, 7.55 and 9.25 ps, smallest
+  step 0.81 ps.
+- strobe path at deskew code 0: duty-cycle error 1.24, 1.17, 1.08 and 1.10 ps; quadrature
+  error 2.18, 2.14, 2.45 and 2.28 ps; no runt; settled after 11 to 13 strobe cycles.
+- track bandwidth 53.7, 33.2, 54.6 and 33.9 GHz; h0 38.39, 38.22, 46.92 and 46.75 mV.
+
+No block stopped working at a crossing. The rows missed there (vtc_gain, vtc_trim_step at
+ss_cold with vdd=0.735, vtc_trim_range and phase_quadrature) are the rows that already
+miss at the locked corners and stay on signoff/pending; no crossing is kept as a row of
+its own. The slice and strobe decks took 124 to 153 CPU s each.

@@ -44,8 +44,10 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - breaks fast wake
      - The divider leaves reset on the second falling edge of the gated, deskewed clock;
        en comes a settle count before the gate.
-     - phase_divider bench (reset_cycles at two release phases); lane bench opens the gate
-       in a static preamble; strobe-path wake bench at ss_cold and ff_hot pending
+     - lane bench opens the gate in a static preamble; strobe_wake bench at ss_cold and
+       ff_hot (four wakes at deskew codes 0 and 63), rows strobe_wake_boundary and
+       strobe_wake_settle, met in the development sign-off run of commit e84b3c7 (0 boundary
+       changes, 31.9 ns inside the settle count)
    * - R5
      - Offset search with the DFE on settles at plus or minus h1.
      - breaks retraining
@@ -118,8 +120,9 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Both edges within 100 ps of the evaluation edge at every corner, for held inputs
        within ±80 mV, at every trim code and DFE code 7. The converter is redesigned in the
        slow-corner work that follows.
-     - pending: blocks bench prints vtc_latest_edge_ps and vtc_undecided_levels (row
-       vtc_decides); prbs_corners at ss_cold
+     - rows vtc_latest_edge (52.9 to 80.7 ps), vtc_decides and prbs_corners, met at every
+       corner in the development sign-off run of commit e84b3c7; vtc_gain, vtc_trim_step and
+       vtc_trim_range pending (design notes, Rows still open)
    * - R11
      - The loop budget kept 45 ps against a phase spacing taken at 3 sigma of jitter. At
        1e-12 the spacing is 48 ps, and the budget terms sum to 56 to 60 ps at ss, so a
@@ -128,18 +131,20 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - Loop slack measured at 48 ps spacing with the small late decision on phase k-1, in
        both orders, at every corner. The model cancels h1 only where the measured slack is
        positive.
-     - pending (loop deck at 48 ps in the slow-corner work); the model's rule is covered by
-       the model tests
+     - row dfe_loop_slack: the loop deck at 48 ps gave +6.6, -4.4, -3.3, +15.1 and +17.6 ps
+       (tt, ss_hot, ss_cold, ff_cold, ff_hot) in the development sign-off run of commit
+       e84b3c7, pending at the slow corners; the model's rule is covered by the model tests
    * - R12
      - 100 ps of deskew at ff is about 175 ps at ss_hot, where codes above 47 shrink the
        pulses and 62 and 63 lose them. Training can centre a window above code 47, that DQ's
        ck1g stops, its FIFO never fills and the byte's read stalls.
      - breaks deskew_step, deskew_monotonic, prbs_corners at ss_hot and cold training
-     - Every code must pass full-swing pulses (deskew line redesign, pending). The model
-       fails lost and shrunk codes, and each DQ has its own word time-out, so a silent DQ
-       fails its code.
+     - Every code must pass full-swing pulses (switched-plate deskew line, 107.9 to 123.8 ps
+       over the corners). The model fails lost and shrunk codes, and each DQ has its own word
+       time-out, so a silent DQ fails its code.
      - logic bench case with a DQ that delivers no word; rows deskew_codes_working,
-       deskew_step and deskew_monotonic pending at ss_hot
+       deskew_step and deskew_monotonic met at every corner in the development sign-off run
+       of commit e84b3c7
    * - R13
      - The DFE range through the slice is 3.4 ps at ss_hot against a need of about 5.9 ps,
        with a -1.7 ps step, and a code from h1 times a mean gain over a mean step differs by
@@ -147,14 +152,16 @@ and the test or run that covers it. A row marked pending has no covering test ye
      - breaks dfe_range, dfe_monotonic and timing_margin at ss_hot
      - The DFE code is found from each converter's measured curve: each measured DFE
        entry is taken back to the input through that curve, and the shared code is the one
-       that leaves the least residual h1 on the worst converter. The cell's range at ss_hot
-       is fixed in the slow-corner work (pending).
-     - model test with converters of unequal gains in both orders; rows dfe_range and
-       dfe_monotonic pending at ss_hot
+       that leaves the least residual h1 on the worst converter. The cell's switches no
+       longer load the path that prev does not select.
+     - model test with converters of unequal gains in both orders; rows dfe_range (6.91 to
+       9.65 ps) and dfe_monotonic (smallest step 0.58 ps) met at every corner in the
+       development sign-off run of commit e84b3c7
    * - R14
      - The block characterisation took 23 CPU minutes a corner and the lane bench repeated
        it, so with the offset bench and faults CI would need 80 to 100 minutes on 8 cores.
      - misses the 30 minute aim
      - Block characterisation of at most 5 CPU minutes a corner (slices in one deck, fewer
        cycles per deskew code), a leaner lane deck, and every bench prints its CPU seconds.
-     - blocks.cpu_s, lane.cpu_s and logic.cpu_s in the README's results table
+     - blocks.cpu_s, lane.cpu_s, offset.cpu_s and logic.cpu_s in the README's results table;
+       cost-block-characterisation, cost-lane-deck and cost-offset-bench pending

@@ -29,63 +29,69 @@ doc/design_notes.rst.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on commit 90f4274 (2026-12-21) in a fresh clone.
-Rows marked transistors come from the transistor schematics with the estimated wire loads
-and the lane's fixed mismatch draw; rows marked model come from the link model built from
-that run's block measurements at the same corner; training figures come from the RTL in
-Icarus around that model. A burst of 272 bits proves no low error rate, and a model rate
-is an estimate with 1 mV rms noise and 1.5 ps rms jitter. A second run on commit f99f301,
-which moved one rule into the model, gave the same codes, errors and model figures.
+Figures from the development sign-off run of commit e84b3c7 (2026-12-21, `signoff run`
+whole, every bench at all five corners, outside CI); the cells, benches and codes are those
+of the CI run named below, which reproduced them. Rows marked transistors come from the
+transistor schematics with the estimated wire loads and the lane's fixed mismatch draw;
+rows marked model come from the link model built from that run's block measurements at
+the same corner; training figures come from the RTL in Icarus around that model. A burst
+of 256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
+noise and 1.5 ps rms jitter.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, bits compared (transistors) | 0 in 272 | 5 in 272 | not run (no decision) | 5 in 272 | 0 in 272 | 0, at least 256 bits |
-| Energy per bit, data and strobe path (transistors, pJ) | 0.075 | 0.068 | not run | 0.091 | 0.096 | 0.6 at tt |
-| Worst gap at the phase detector over the burst, transistors and model (ps) | 2.01, 2.14 | -2.37 (93 edges missing), 3.88 | not run | -0.58, 1.20 | 2.74, 3.59 | |
-| Model agreement (%) | 6.5 | not measured | not run | not measured | 31.0 | at most 20 |
-| Timing margin at an estimated 1e-12 (model, UI) | 0 | 0 | not measured | 0 | 0 | at least 0.15 |
-| Residual offset of DQ 0's converters at the trained trims (model, mV) | 6.7, -1.1, 0.4, -1.0 | 1.3, -0.1, -0.2, -1.4 | not measured | 8.3, -1.1, 0.4, 0.2 | 2.6, 2.1, -1.1, 1.5 | 12 at ss (offset bench pending) |
-| Full training from cold, fast wake (RTL on the model, ns) | 1268, 52 | 1256, 52 | not run | 1216, 50 | 1268, 52 | 4000 (2000 stretch), 100 |
-| Codes of DQ 0: trims, DFE, deskew | 9 12 17 12, 3, 17 | 14 14 14 15, 6, 25 | | 3 7 24 10, 3, 22 | 9 9 17 12, 3, 7 | |
-| DFE range through the slice, smallest step (transistors, ps) | 9.35, 0.49 | 3.42, -1.69 | not measured | 8.78, 0.58 | 8.44, 0.64 | at least 6, at least 0 |
-| Deskew range, largest and smallest step (transistors, ps) | 137.4, 3.66, 1.22 | 177.1, 17.53, -14.20 | 143.0, 3.13, -1.52 | 105.1, 3.65, 1.08 | 130.9, 4.32, 1.38 | at least 62.5 (100 whole window), at most 4, at least 0 |
-| DFE loop slack at the shortest phase spacing (transistors, ps) | 10.1 | 28.0 | not measured | 12.3 | 7.5 | at least 0 |
-| h0 and h1 at DQ 0's trained sampling instant (model of the schematic's pulse, mV) | 42.7, 14.8 | 46.4, 15.9 | | 38.0, 13.1 | 38.4, 12.3 | |
-| Latest converter edge after the evaluation edge, least gain (transistors) | 120.7 ps, 0.26 ps/mV | 124.3, 0.28 | no decision | 93.9, 0.31 | 105.3, 0.22 | 100 ps, 0.4 ps/mV (plan) |
-| Phase duty-cycle and quadrature errors (transistors, ps) | 3.8, 4.0 | 7.5, 8.4 | 4.6, 7.8 | 1.8, 4.6 | 3.0, 3.0 | 2 (plan) |
-| CPU seconds of the blocks and lane benches | 1057, 2148 | 1004, 2080 | 961, 992 | 1116, 3220 | 1148, 2249 | |
+| PRBS7 errors at 16 Gb/s, bits compared (transistors) | 0 in 272 | 0 in 256 | 0 in 272 | 0 in 272 | 0 in 272 | 0, at least 256 bits |
+| Energy per bit, data and strobe path (transistors, pJ) | 0.084 | 0.073 | 0.068 | 0.106 | 0.105 | 0.6 at tt |
+| Worst gap at the phase detector over the burst, transistors and model (ps) | 4.61, 4.66 | 7.78, 6.36 | 3.95, 4.60 | 2.77, 3.33 | 3.99, 4.30 | |
+| Model agreement (%) | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
+| Timing margin at an estimated 1e-12 (model, UI) | 0.095 | 0 | 0 | 0 | 0.138 | at least 0.15 |
+| Residual offset of DQ 0's converters at the trained trims (model, mV) | -0.1, -0.5, -0.7, 0.3 | 0.6, 0.1, -0.5, -0.2 | 0.0, 1.5, 1.2, 1.3 | -0.4, -0.3, 1.2, 1.2 | 0.2, 1.0, 1.7, 1.0 | |
+| Worst residual offset of 64 converters with their own draws, trimmed by the sequencer's search (transistors, mV) | | 3.60 | 4.76 | | | at most 12, 64 converters |
+| Full training from cold, fast wake (RTL on the model, ns) | 1268, 52 | 1256, 52 | 1254, 52 | 1268, 52 | 1268, 52 | 4000 (2000 stretch), 100 |
+| Codes of DQ 0: trims, DFE, deskew | 18 17 18 14, 6, 29 | 18 17 18 14, 6, 31 | 19 17 18 14, 6, 29 | 19 18 19 14, 6, 45 | 17 16 17 13, 4, 24 | |
+| DFE range through the slice, smallest step (transistors, ps) | 8.19, 0.72 | 9.65, 0.67 | 9.17, 0.58 | 6.91, 0.75 | 7.28, 0.81 | at least 6, at least 0 |
+| Deskew range, largest and smallest step (transistors, ps) | 111.9, 1.97, 0.70 | 123.8, 2.16, 0.61 | 110.0, 2.03, 0.44 | 107.9, 1.91, 0.83 | 117.8, 2.42, 0.88 | at least 62.5 (100 whole window), at most 4, at least 0 |
+| DFE loop slack at 48 ps phase spacing (transistors, ps) | 6.6 | -4.4 | -3.3 | 15.1 | 17.6 | at least 0 |
+| h0 and h1 at DQ 0's trained sampling instant (model of the schematic's pulse, mV) | 42.8, 14.6 | 46.1, 14.1 | 46.4, 14.7 | 38.2, 12.7 | 38.4, 12.2 | |
+| Latest converter edge, least gain, largest trim step within +-30 mV (transistors) | 64.5 ps, 0.364 ps/mV, 4.29 mV | 80.7, 0.399, 4.40 | 78.1, 0.396, 4.52 | 52.9, 0.317, 5.90 | 54.2, 0.279, 3.71 | 100 ps, 0.4 ps/mV, 4 mV |
+| Phase duty-cycle and quadrature errors, deskew output's duty-cycle error (transistors, ps) | 1.10, 2.06, 2.53 | 1.20, 0.76, 4.64 | 1.25, 1.44, 2.82 | 1.02, 4.05, 1.72 | 1.25, 3.32, 2.27 | 2 each |
+| Strobe wake: boundary changes over four wakes, margin inside the settle count (transistors) | | | 0, 31.9 ns | | 0, 31.9 ns | 0, at least 0 |
+| CPU seconds of the blocks and lane benches | 1063, 2067 | 1032, 1991 | 1129, 2141 | 1068, 3186 | 1053, 2120 | |
+| CPU seconds of the offset bench | | 2556 | 2664 | | | |
 
-The logic bench (no corner) passed all ten cases, flagged the converter that cannot be
-trimmed, found no unknown output after reset, and took 75 CPU s, and its fault (the DFE
-code kept through a retraining's offset step) was caught. The lane deck took 3.5 to 3.9
-CPU s a bit (7.0 at ff_cold, where the 2 ps step stopped on a time step too small and the
-run was repeated at 1 ps), and the block characterisation 960 to 1150 CPU s a corner with
-the loop deck and the training, against aims of 1 CPU s a bit and 300 CPU s a corner, both
-still open. The whole `make check` took 3392 s on 8 cores against the aim of 30 minutes,
-of which the tests took about 1 minute, and the longest bench was the lane at ff_cold.
-signoff's verdict was SIGNOFF OPEN. The rows prbs_typical, energy, deskew_range,
-deskew_whole_window, logic_bench, logic_timeout_case and logic_reset are met, as is the
-fault check. training and fast_wake are met at the four corners where the converters
-decide and not measured at ss_cold, and every row that failed is on signoff/pending with
-its reason.
+The model's worst gaps and agreement are those of the CI run, whose burst comparison takes
+the DFE at the burst's own phase spacing (design notes, DFE in the burst comparison); the
+development run, before that rule, gave 2.42 ps (68.9 %) at ss_hot and 3.03 ps (23.3 %) at
+ss_cold. The offset figures come from design runs of the bench at commit 204a184 with two
+workers. The logic bench (no corner) passed all ten cases and took 83 CPU s, and the three
+faults were caught. The lane deck took 3.26 to 3.48 CPU s a bit (6.95 at ff_cold, where the
+2 ps step stopped on a time step too small and the run was repeated at 1 ps).
 
-The timing margin is closed at every corner at 1e-12 in the model. The residual ISI and
-crosstalk leave an inner eye of a few millivolts, the four converters' gains differ by up
-to four to one, so one shared DFE code leaves several millivolts of h1 on some of them,
-and trim steps of up to 11.6 mV leave up to 8 mV of offset. Decisions at V_TT cannot tell
-which of two codes that straddle zero is nearer, and the logic keeps the lower one. At
-ff_cold converter 0 is trained to code 3 (8.3 mV) where code 4 gives -2.4 mV, and the lane
-makes 5 errors in 272 bits with a worst gap of -0.58 ps, where the bench's own choice of
-the codes nearest zero had carried the burst without error in the previous run. At ss_hot
-the slow converter edges and the weak DFE miss the hold on 93 compared bits. Both are open
-for the converter, DFE and deskew redesign, and are listed in signoff/pending with the
-other open rows.
+The lane carries the burst without error at every corner with the codes that the RTL found
+on each corner's model. What is still missed is listed in signoff/pending, each row with
+three recorded attempts in the design notes (Rows still open): the model's timing margin
+(0.15 UI is out of reach with one DFE tap on this channel, and at ss_hot and ss_cold the
+loop slack at the worst-case 48 ps spacing is negative, so the model's eye goes without
+the DFE), the loop slack at the slow corners, model agreement at ff_cold (20.2 %), the
+converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench reads
+them, the deskew output's duty-cycle error and the phases' quadrature error.
 
-At tt the lane draws 1.21 mW from vdd over the compared burst (0.075 pJ/bit at 16 Gb/s,
-termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.20 mW
-with the gate closed and 0.18 mW with it open, and 0.52 mW with the strobe toggling and
+Two short benches on the track-and-hold run beside them (transistors, schematic, the lane's
+draw). Each takes 5 to 9 CPU s a corner, and the two circuit faults aim at them; the fault
+figures are those of the first cells, whose track-and-hold is unchanged.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| track bandwidth (GHz) | 41.4 | 24.7 | 27.6 | 75.1 | 69.8 | at least 16 |
+| the model's main cursor h0 at the pulse centre (mV) | 43.07 | 46.47 | 46.43 | 38.45 | 38.43 | at least 38 |
+| with the PMOS switch left at 2 fins (GHz) | 17.2 | 8.0 | 5.8 | 43.4 | 45.2 | fault caught |
+| with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
+
+At tt the lane draws 1.34 mW from vdd over the compared burst (0.084 pJ/bit at 16 Gb/s,
+termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.11 mW
+with the gate closed and 0.09 mW with it open, and 0.76 mW with the strobe toggling and
 the divider not yet running (figures of the same tt lane bench). A separate 20-bit
-analysis run at tt (trims 10, 12, 18 and 12, DFE code 4, deskew code 19, from a copy of
+analysis run at tt on the first cells (trims 10, 12, 18 and 12, DFE code 4, deskew code 19, from a copy of
 the lane deck that reads each device's channel current, not kept in the repository) put
 about 0.07 mW of the static draw in the strobe receiver's first stages, biased between the
 rails on a static strobe, and 0.10 to 0.13 mW in the deserializers' third TSPC stages
@@ -97,10 +103,11 @@ estimates of 0.13 to 0.19 pJ/bit came from. tests/test_energy.py checks the meas
 with the same ngspice lines on an inverter chain switching 200 fF at 500 MHz, which gives
 C V^2 f within 5 %.
 
-Plots (doc/): channel_loss.png (channel model); pulse_response.png, vtc_transfer.png,
-eye_tt.png (statistical eye and bathtubs at DQ 0's trained codes, model) and
+Plots (doc/): channel_loss.png (channel model); pulse_response.png, vtc_transfer.png and
 training_trace.png (DQ 0's codes and the sequencer's step against clk cycles, RTL on the
-model), all from the tt lane bench of that run.
+model) from the tt lane bench of the development run; eye_tt.png, eye_ss_hot.png,
+eye_ss_cold.png, eye_ff_cold.png and eye_ff_hot.png (statistical eye and bathtubs at DQ
+0's trained codes, model) from each corner's lane bench of that run.
 
 ## Commands
 
@@ -114,6 +121,12 @@ compared, the energy per bit, the model's margin and the CPU seconds.
 `make check` runs the tests (`make test`, which also synthesises the RTL with Yosys) and
 then `signoff run` on each configuration in signoff/. `make logic` runs the logic bench
 alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run.
+`make wire-loads` runs, outside CI, the blocks, lane and short benches at tt, ss_hot and
+ss_cold with the wire loads doubled and writes how each margin moves to doc/wire_loads.rst
+(it has not been run on the present cells). While designing, `python3 bench/devblock.py
+PART --corner C` runs one part of the block characterisation (slice0 to slice3, deskew,
+strobe, pulse, loop) exactly as the blocks bench does, and `--at vdd=0.665` runs it at a
+crossing.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
