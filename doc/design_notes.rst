@@ -878,6 +878,19 @@ phase_quadrature (at most 2 ps)
       The divider passes on the duty-cycle error of the deskew output, so this row follows
       deskew_duty. Open.
 
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+`make wire-loads` on the cells of commit e84b3c7 (doc/wire_loads.rst, and the datasheet's
+Doubled wire loads) left the lane error-free at tt and ss_hot, but at ss_cold slice 0's
+transfer curve folded by 0.5 ps between -80 and -70 mV (-24.3 against -24.8 ps) and slice
+1's was flat there (-30.2 ps at both), so the blocks bench refused the curve as not
+monotonic and gave no corner table, training or lane run. The fold sits at the negative
+end, where the P pair sets the earlier edge, 10 mV beyond the +-60 mV over which the gain
+is held; within +-70 mV the curves rise. Its cause is not traced. With the doubled loads the loop
+slack at 48 ps also falls by 7 to 9 ps (to -0.3 ps at tt). Both are open; the estimated
+0.15 fF a net stays the design's wire load.
+
 Crossed corners
 ~~~~~~~~~~~~~~~
 

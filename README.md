@@ -123,7 +123,9 @@ then `signoff run` on each configuration in signoff/. `make logic` runs the logi
 alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run.
 `make wire-loads` runs, outside CI, the blocks, lane and short benches at tt, ss_hot and
 ss_cold with the wire loads doubled and writes how each margin moves to doc/wire_loads.rst
-(it has not been run on the present cells). While designing, `python3 bench/devblock.py
+(NOMINAL=FOLDER/report.json takes the nominal figures from an earlier signoff run). On the
+present cells the lane stays error-free at tt and ss_hot, and at ss_cold the converter's
+curve folds at -80 mV so the run gives no lane result (datasheet, Doubled wire loads). While designing, `python3 bench/devblock.py
 PART --corner C` runs one part of the block characterisation (slice0 to slice3, deskew,
 strobe, pulse, loop) exactly as the blocks bench does, and `--at vdd=0.665` runs it at a
 crossing.
