@@ -29,9 +29,9 @@ doc/design_notes.rst.
 
 ## Results
 
-Figures from the development sign-off run of commit e84b3c7 (2026-12-21, `signoff run`
-whole, every bench at all five corners, outside CI); the cells, benches and codes are those
-of the CI run named below, which reproduced them. Rows marked transistors come from the
+Figures from the sign-off run of `.ci/run` on commit ea17ccf (2026-12-21) in a fresh clone
+with an empty HOME; the development sign-off run of commit e84b3c7, on the same cells,
+gave the same codes, errors and lane figures. Rows marked transistors come from the
 transistor schematics with the estimated wire loads and the lane's fixed mismatch draw;
 rows marked model come from the link model built from that run's block measurements at
 the same corner; training figures come from the RTL in Icarus around that model. A burst
@@ -53,19 +53,21 @@ noise and 1.5 ps rms jitter.
 | Deskew range, largest and smallest step (transistors, ps) | 111.9, 1.97, 0.70 | 123.8, 2.16, 0.61 | 110.0, 2.03, 0.44 | 107.9, 1.91, 0.83 | 117.8, 2.42, 0.88 | at least 62.5 (100 whole window), at most 4, at least 0 |
 | DFE loop slack at 48 ps phase spacing (transistors, ps) | 6.6 | -4.4 | -3.3 | 15.1 | 17.6 | at least 0 |
 | h0 and h1 at DQ 0's trained sampling instant (model of the schematic's pulse, mV) | 42.8, 14.6 | 46.1, 14.1 | 46.4, 14.7 | 38.2, 12.7 | 38.4, 12.2 | |
-| Latest converter edge, least gain, largest trim step within +-30 mV (transistors) | 64.5 ps, 0.364 ps/mV, 4.29 mV | 80.7, 0.399, 4.40 | 78.1, 0.396, 4.52 | 52.9, 0.317, 5.90 | 54.2, 0.279, 3.71 | 100 ps, 0.4 ps/mV, 4 mV |
+| Latest converter edge, least gain, largest trim step within +-30 mV (transistors) | 64.5 ps, 0.364 ps/mV, 4.29 mV | 80.7, 0.399, 4.40 | 78.1, 0.396, 4.52 | 52.9, 0.317, 3.67 | 54.2, 0.279, 3.66 | 100 ps, 0.4 ps/mV, 4 mV |
 | Phase duty-cycle and quadrature errors, deskew output's duty-cycle error (transistors, ps) | 1.10, 2.06, 2.53 | 1.20, 0.76, 4.64 | 1.25, 1.44, 2.82 | 1.02, 4.05, 1.72 | 1.25, 3.32, 2.27 | 2 each |
 | Strobe wake: boundary changes over four wakes, margin inside the settle count (transistors) | | | 0, 31.9 ns | | 0, 31.9 ns | 0, at least 0 |
-| CPU seconds of the blocks and lane benches | 1063, 2067 | 1032, 1991 | 1129, 2141 | 1068, 3186 | 1053, 2120 | |
-| CPU seconds of the offset bench | | 2556 | 2664 | | | |
+| CPU seconds of the blocks and lane benches | 994, 1936 | 950, 1907 | 1022, 1980 | 939, 2985 | 930, 1978 | |
+| CPU seconds of the offset bench | | 2530 | 2542 | | | |
 
-The model's worst gaps and agreement are those of the CI run, whose burst comparison takes
-the DFE at the burst's own phase spacing (design notes, DFE in the burst comparison); the
-development run, before that rule, gave 2.42 ps (68.9 %) at ss_hot and 3.03 ps (23.3 %) at
-ss_cold. The offset figures come from design runs of the bench at commit 204a184 with two
-workers. The logic bench (no corner) passed all ten cases and took 83 CPU s, and the three
-faults were caught. The lane deck took 3.26 to 3.48 CPU s a bit (6.95 at ff_cold, where the
-2 ps step stopped on a time step too small and the run was repeated at 1 ps).
+The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
+DFE in the burst comparison); the development run, before that rule, gave 2.42 ps (68.9 %)
+at ss_hot and 3.03 ps (23.3 %) at ss_cold. The logic bench (no corner) passed all ten cases
+and took 91 CPU s, and the three faults were caught. The lane deck took 3.11 to 3.29 CPU s a
+bit (6.53 at ff_cold, where the 2 ps step stopped on a time step too small and the run was
+repeated at 1 ps). signoff's verdict was SIGNOFF OPEN, and `make check` took 4837 s on 8
+cores, against the aim of 30 minutes, while the machine was also running `make wire-loads`
+for its first 30 minutes; the longest benches were the lane at ff_cold (3235 s) and the
+offset bench at ss_cold and ss_hot (2555 and 2549 s).
 
 The lane carries the burst without error at every corner with the codes that the RTL found
 on each corner's model. What is still missed is listed in signoff/pending, each row with
