@@ -390,11 +390,6 @@ def session_from_environment(corner, workers, folder, overrides):
     return session
 
 
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -410,16 +405,11 @@ def main():
     try:
         overrides = dict(item.split("=", 1) for item in args.at)
         session = session_from_environment(args.corner, args.workers, args.folder, overrides)
-        idle = spicerun.idle_corner("offset", session.corner)
-        if idle:
-            print(idle)
-            print(f"cpu_s = {children_cpu():.1f}")
-            return 0
         with concurrent.futures.ThreadPoolExecutor(session.workers) as pool:
             outcome = list(pool.map(lambda group: measure_group(session, group), groups))
     except (spicerun.SimulationError, OffsetError, characterise.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"cpu_s = {children_cpu():.1f}")
+        print(f"cpu_s = {run.children_cpu():.1f}")
         return 1
 
     results = sorted((entry for group_results, _ in outcome for entry in group_results),
@@ -436,13 +426,13 @@ def main():
                   f"{entry['code']}, counted at {entry['residual_mv']:g} mV", file=sys.stderr)
     if not results:
         print("error: no converter was measured", file=sys.stderr)
-        print(f"cpu_s = {children_cpu():.1f}")
+        print(f"cpu_s = {run.children_cpu():.1f}")
         return 1
 
     for name, value in figures(results).items():
         print(f"{name} = {value:.6g}")
     print(f"not_measured = {len(failures)}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {run.children_cpu():.1f}")
     print(f"wall_time_s = {time.monotonic() - start:.0f}")
     return 0
 

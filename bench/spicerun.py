@@ -40,32 +40,6 @@ def corner_header(name, **overrides):
     return "\n".join(lines) + "\n"
 
 
-def row_corners(bench):
-    """Corners at which a row of the configuration (locked or the project's own) reads a
-    figure of bench, or None when some row reads one at every corner."""
-    corners = set()
-    for path in (LIMITS, ROOT / "signoff" / "maywake.toml"):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            if row["figure"].split(".")[0] == bench:
-                if "corners" not in row:
-                    return None
-                corners.update(row["corners"])
-    if not corners:
-        raise SimulationError(f"no row reads a figure of the {bench} bench")
-    return corners
-
-
-def idle_corner(bench, corner):
-    """Under signoff, a line saying that no row reads bench at corner, so that it runs no
-    deck there; None where it must run."""
-    if not os.environ.get("SIGNOFF_HEADER"):
-        return None
-    corners = row_corners(bench)
-    if corners is None or corner in corners:
-        return None
-    return f"{bench}: its rows hold at {', '.join(sorted(corners))} only, so no deck runs at {corner}"
-
-
 def prepare(folder, header_text=None, header_file=None, netlist_file=None):
     """A run folder with header.spice, cells.spice and a one-thread .spiceinit."""
     folder = pathlib.Path(folder)

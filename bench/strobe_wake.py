@@ -272,11 +272,6 @@ def main():
     try:
         settle = settle_cycles()
         session = session_for(args.corner, max(1, args.workers))
-        idle = spicerun.idle_corner("strobe_wake", session.corner)
-        if idle:
-            print(idle)
-            print(f"cpu_s = {run.children_cpu():.1f}")
-            return 0
         jobs = [(settle_run, (session, settle))] + [(burst_run, (session, code)) for code in CODES]
         results = session.parallel(jobs)
         outcome = dict(zip(CODES, results[1:]))

@@ -358,8 +358,8 @@ Cost
    step moved the gaps by up to 1 ps (2.5 mV). Of the 35 periods that a converter
    simulates, 19 are the warm-up and tail of its seven decks. A search that runs in one
    deck (the trim set from the decisions inside ngspice) would save most of them; it is
-   not built. The rows hold at ss_hot and ss_cold only, and the bench runs no deck at the
-   other corners.
+   not built. Its rows hold at ss_hot and ss_cold only, and signoff runs the bench at those
+   two corners alone.
 
 Figures
    Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,

@@ -324,19 +324,3 @@ def test_deck_holds_each_converter_on_its_own_schedule():
     lines = offset.converter_lines([3, 9]).splitlines()
     assert lines[1] == "xconv9 dqsrc9 vref phsrc phbsrc trim9_4 trim9_3 trim9_2 trim9_1 trim9_0 vdd 0 converter"
 
-
-def test_rows_of_the_offset_bench_hold_at_the_slow_corners_only(monkeypatch):
-    import spicerun
-
-    assert spicerun.row_corners("offset") == {"ss_hot", "ss_cold"}
-    assert spicerun.row_corners("lane") is None
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.row_corners("nobench")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert spicerun.idle_corner("offset", "tt") is None
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    assert spicerun.idle_corner("offset", "tt").startswith("offset: its rows hold at ss_cold, ss_hot only")
-    assert spicerun.idle_corner("offset", "ss_cold") is None
-    assert spicerun.idle_corner("lane", "ff_hot") is None
-    assert spicerun.idle_corner("strobe_wake", "tt") is not None
-    assert spicerun.idle_corner("strobe_wake", "ff_hot") is None
