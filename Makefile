@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists lane logic test check plots clean wire-loads
+.PHONY: all netlists lane lane18 logic test check plots clean wire-loads
 
 all: netlists
 
@@ -24,6 +24,10 @@ lane/channel.spice: scripts/channel.py
 
 lane: build/packages.stamp netlists lane/channel.spice
 	$(PYTHON) bench/run.py lane --corner $(CORNER)
+
+# the lane at 18 Gb/s, held at the typical corner only
+lane18: build/packages.stamp netlists lane/channel.spice
+	$(PYTHON) bench/run.py lane --rate 18 --corner tt
 
 # logic bench: the RTL's training around the model of tb/blocks_tt.json, and the reset test
 logic: build/packages.stamp

@@ -33,7 +33,7 @@ def pulse_response(session):
     """Held node of the track-and-hold for one bit on the victim and on each aggressor."""
     sources = []
     for line, start in PULSE_STARTS.items():
-        points = prbs.pwl([1, 0], UI, EDGE, 0.0, SWING, start=start)
+        points = prbs.pwl([1, 0], session.ui, EDGE, 0.0, SWING, start=start)
         sources.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
     stimulus = "\n".join(sources) + f"\n.csparam tstop={PULSE_STOP:.6e}\n"
     _, folder = session.deck("pulse.sp", files={"stimulus.spice": stimulus},
@@ -59,6 +59,40 @@ def pulse_table(time, held, starts):
     return table
 
 
+def picoseconds(value):
+    """A time as the decks write it, in ps rounded to 1e-6 ps (110p, 96.111111p)."""
+    return f"{round(value * 1e12, 6):.12g}p"
+
+
+def clock_source(name, node, delay, width, period, inverted=False):
+    """A clock source with 15 ps edges; delay and period are deck text or times in s."""
+    levels = "{vdd} 0" if inverted else "0 {vdd}"
+    delay, period = (value if isinstance(value, str) else picoseconds(value) for value in (delay, period))
+    return f"{name} {node} 0 pulse({levels} {delay} 15p 15p {picoseconds(width)} {period})\n"
+
+
+SLICE_PHASES = (("vph", "phsrc", "0", False), ("vphb", "phbsrc", "0", True))
+LOOP_PHASES = (("vpha", "pha_src", "0", False), ("vphba", "phba_src", "0", True),
+               ("vphb", "phb_src", "{spacing}", False), ("vphbb", "phbb_src", "{spacing}", True))
+
+
+def phase_sources(ui, sources=SLICE_PHASES):
+    """Quarter-rate phase sources, each (name, node, delay, inverted)."""
+    return "".join(clock_source(name, node, delay, 2 * ui - 15e-12, 4 * ui, inverted)
+                   for name, node, delay, inverted in sources)
+
+
+def word_clock_source(ui):
+    return clock_source("vck", "ck1gsrc", "0", 8 * ui - 15e-12, 16 * ui)
+
+
+def strobe_clock_sources(ui):
+    """The deskew deck's strobe: tper, and both legs from 40 ps with {tper} as period."""
+    return (f".param tper={picoseconds(2 * ui)}\n"
+            + clock_source("vclk_p", "src_p", "40p", ui - 15e-12, "{tper}")
+            + clock_source("vclk_n", "src_n", "40p", ui - 15e-12, "{tper}", inverted=True))
+
+
 def code_bits(name, code, width):
     return [(f"{name}{width - 1 - index}", (code >> (width - 1 - index)) & 1) for index in range(width)]
 
@@ -71,18 +105,18 @@ STROBE_BIAS = 0.01
 TOGGLE_PREAMBLE = 8
 
 
-def strobe_sources(bits, data_start):
+def strobe_sources(bits, data_start, ui=UI):
     """The strobe released (both legs at V_TT) until a static preamble (p low, n high) in
     which the gate opens, then TOGGLE_PREAMBLE cycles of toggling before the first bit,
     edge-aligned with dq at the driver; en from the start."""
-    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * UI
+    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * ui
     drive_at = toggle_start - STATIC_PREAMBLE
     gate_open = drive_at + STATIC_PREAMBLE / 2
     count = bits + 2 * TOGGLE_PREAMBLE + 4
     toggles = [index % 2 == 0 for index in range(count)]
-    leg_p = prbs.released_pwl(toggles, UI, EDGE, 0.0, SWING, toggle_start,
+    leg_p = prbs.released_pwl(toggles, ui, EDGE, 0.0, SWING, toggle_start,
                               RELEASED - STROBE_BIAS, drive_at, 0.0)
-    leg_n = prbs.released_pwl([not t for t in toggles], UI, EDGE, 0.0, SWING, toggle_start,
+    leg_n = prbs.released_pwl([not t for t in toggles], ui, EDGE, 0.0, SWING, toggle_start,
                               RELEASED + STROBE_BIAS, drive_at, SWING)
     return [f"vsrc_p src_p 0 {prbs.pwl_text(leg_p)}",
             f"vsrc_n src_n 0 {prbs.pwl_text(leg_n)}",
@@ -114,41 +148,43 @@ def slice_schedule():
     return schedule
 
 
-def staircase(values, change_at, edge, first_period=1):
+def staircase(values, change_at, edge, first_period=1, period=PERIOD):
     """PWL points that take values[e] from period first_period + e on, changed at change_at."""
     points = [(0.0, values[0])]
     level = values[0]
     for index, value in enumerate(values):
         if value != level:
-            start = (first_period + index) * PERIOD + change_at - PERIOD
+            start = (first_period + index) * period + change_at - period
             points += [(start, level), (start + edge, value)]
             level = value
     return points
 
 
-def slice_stimulus(schedule):
+def slice_stimulus(schedule, ui=UI):
+    period = 4 * ui
     lines = []
     levels = [0.35 + level * 1e-3 for level, _, _, _ in schedule]
-    # dq moves during the hold before the evaluation's own track phase
-    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(staircase(levels, 150e-12, EDGE))}")
+    # dq moves during the hold before the evaluation's own track phase, which starts 2 UI
+    # into the period (111 ps at 18 Gb/s), and settles 20 ps later
+    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(staircase(levels, 150e-12, EDGE, period=period))}")
     for width, name, column in ((5, "trim", 1), (3, "dfe", 2)):
         for bit in range(width):
             values = [(entry[column] >> bit) & 1 for entry in schedule]
-            lines.append(f"vset_{name}{bit} {name}{bit} 0 {logic_pwl(values)}")
-    lines.append(f"vprev prevsrc 0 {logic_pwl([entry[3] for entry in schedule])}")
-    stop = (len(schedule) + 2) * PERIOD
+            lines.append(f"vset_{name}{bit} {name}{bit} 0 {logic_pwl(values, period)}")
+    lines.append(f"vprev prevsrc 0 {logic_pwl([entry[3] for entry in schedule], period)}")
+    stop = (len(schedule) + 2) * period
     lines.append(f".csparam tstop={stop:.6e}")
     lines.append(f".csparam tmax={MAX_STEP['slice']:.6e}")
     return "\n".join(lines) + "\n"
 
 
-def logic_pwl(values):
+def logic_pwl(values, period=PERIOD):
     """A control level per evaluation, changed early in the reset phase before it."""
-    points = staircase([float(value) for value in values], PERIOD + 20e-12, EDGE)
+    points = staircase([float(value) for value in values], period + 20e-12, EDGE, period=period)
     return prbs.pwl_text([(time, "{vdd}" if value else "0") for time, value in points])
 
 
-def evaluation_edges(time, phb, high, low, count, threshold, first_period=1):
+def evaluation_edges(time, phb, high, low, count, threshold, first_period=1, period=PERIOD):
     """For each evaluation (phb high), t(low) - t(high) of its rising edges and the later
     of the two after the evaluation edge; nan where an evaluation lacks either edge."""
     rising_phb = waveform.crossings(time, phb, threshold, rising=True)
@@ -161,7 +197,7 @@ def evaluation_edges(time, phb, high, low, count, threshold, first_period=1):
     latest = np.full(count, np.nan)
     for index in range(count):
         start = rising_phb[first_period + index]
-        stop = start + PERIOD / 2
+        stop = start + period / 2
         in_h = edges_h[(edges_h > start) & (edges_h < stop)]
         in_l = edges_l[(edges_l > start) & (edges_l < stop)]
         if len(in_h) > 1 or len(in_l) > 1:
@@ -177,11 +213,13 @@ def slice_tables(session, index):
     lane's draw on that slice's cells."""
     schedule = slice_schedule()
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
-    _, folder = session.deck("slice.sp", name=f"slice{index}",
-                             files={"stimulus.spice": slice_stimulus(schedule)}, placements=placements)
+    files = {"stimulus.spice": slice_stimulus(schedule, session.ui), "phases.spice": phase_sources(session.ui),
+             "word_clock.spice": word_clock_source(session.ui)}
+    _, folder = session.deck("slice.sp", name=f"slice{index}", files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
     threshold = float(spicerun_vdd(folder)) / 2
-    gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold)
+    gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold,
+                                    period=4 * session.ui)
     return slice_figures(schedule, gaps, latest)
 
 
@@ -280,12 +318,13 @@ FULL_WIDTH = 0.2
 def strobe_path(session, deskew_code=0):
     """Sampling phases, insertion delay, duty and quadrature errors and settling of the
     strobe path, from the strobe at the driver through channel and strobe path."""
+    ui = session.ui
     data_start = 2.0e-9
-    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * UI
+    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * ui
     gate_open = toggle_start - STATIC_PREAMBLE / 2
-    lines = strobe_sources(STROBE_BITS, data_start)
+    lines = strobe_sources(STROBE_BITS, data_start, ui)
     lines += [f"vset_{net} {net} 0 {{{'vdd' if bit else '0'}}}" for net, bit in code_bits("deskew", deskew_code, 6)]
-    stop = data_start + STROBE_BITS * UI
+    stop = data_start + STROBE_BITS * ui
     lines += [f".csparam tburst={data_start:.6e}", f".csparam tstop={stop:.6e}"]
     figures, folder = session.deck(
         "strobe_path.sp", name=f"strobe_path{deskew_code}", files={"stimulus.spice": "\n".join(lines) + "\n"},
@@ -295,11 +334,11 @@ def strobe_path(session, deskew_code=0):
     names = ["ph0", "ph1", "ph2", "ph3", "ck1g", "sclk_p", "dclk_p", "far_p", "far_n"]
     time, columns = waveform.read_wrdata(folder / "strobe.txt", names)
     threshold = float(spicerun_vdd(folder)) / 2
-    cycles, settled_at, runts = settling(time, columns, threshold, gate_open)
+    cycles, settled_at, runts = settling(time, columns, threshold, gate_open, ui)
     # errors of the running phases: start-up pulses before the burst are left to settle_cycles
     settle = max(data_start, settled_at)
-    result = phase_timing(time, columns, threshold, data_start, settle=settle)
-    result.update(stage_delays(time, columns, threshold, toggle_start, settle=settle))
+    result = phase_timing(time, columns, threshold, data_start, settle=settle, ui=ui)
+    result.update(stage_delays(time, columns, threshold, toggle_start, settle=settle, ui=ui))
     result["settle_cycles"] = cycles
     result["phase_runts"] = runts
     if "strobe_path_uw" not in figures:
@@ -320,7 +359,7 @@ def following_delay(starts, ends, limit):
     return float(np.median(delays))
 
 
-def counted_delay(starts, ends, begin, settle):
+def counted_delay(starts, ends, begin, settle, ui=UI):
     """Median delay from the n-th start after begin to the n-th end after begin, over the
     starts after settle; both lines rest before begin, so the counts pair the edges."""
     starts = starts[starts > begin]
@@ -328,12 +367,12 @@ def counted_delay(starts, ends, begin, settle):
     pairs = min(len(starts), len(ends))
     delays = [ends[index] - starts[index] for index in range(pairs) if starts[index] > settle]
     # a lost edge moves the pairing by a whole period
-    if not delays or min(delays) <= 0 or np.ptp(delays) > UI / 2:
+    if not delays or min(delays) <= 0 or np.ptp(delays) > ui / 2:
         raise MeasurementError("the edges of the deskew line do not pair")
     return float(np.median(delays))
 
 
-def stage_delays(time, columns, threshold, begin, settle):
+def stage_delays(time, columns, threshold, begin, settle, ui=UI):
     """Strobe pins to the receiver's output and the deskew output to ph0, each shorter than
     the strobe period; the deskew line by edge count from begin, the first toggle; the
     insertion delay, strobe pins to the rising edge of ph0, is their sum."""
@@ -343,17 +382,17 @@ def stage_delays(time, columns, threshold, begin, settle):
     ph0 = waveform.crossings(time, columns["ph0"], threshold, rising=True)
     ph1 = waveform.crossings(time, columns["ph1"], threshold, rising=True)
     ck1g = waveform.crossings(time, columns["ck1g"], threshold, rising=True)
-    receiver = following_delay(strobe[strobe > settle], sclk, 2 * UI)
-    line = counted_delay(sclk, dclk, begin, settle)
-    divider = following_delay(dclk[dclk > settle], ph0, 2 * UI)
+    receiver = following_delay(strobe[strobe > settle], sclk, 2 * ui)
+    line = counted_delay(sclk, dclk, begin, settle, ui)
+    divider = following_delay(dclk[dclk > settle], ph0, 2 * ui)
     return {"receiver_delay_ps": receiver * 1e12,
             "deskew_delay_ps": line * 1e12,
             "divider_delay_ps": divider * 1e12,
             "insertion_ps": (receiver + line + divider) * 1e12,
-            "ck1g_after_ph1_ps": following_delay(ph1[ph1 > settle], ck1g, 4 * UI) * 1e12}
+            "ck1g_after_ph1_ps": following_delay(ph1[ph1 > settle], ck1g, 4 * ui) * 1e12}
 
 
-def phase_timing(time, columns, threshold, grid_start, settle):
+def phase_timing(time, columns, threshold, grid_start, settle, ui=UI):
     """Duty and quadrature errors of ph0..ph3, and the falling edge of each against the bit grid."""
     rising = [waveform.crossings(time, columns[f"ph{k}"], threshold, rising=True) for k in range(4)]
     falling = [waveform.crossings(time, columns[f"ph{k}"], threshold, rising=False) for k in range(4)]
@@ -361,33 +400,35 @@ def phase_timing(time, columns, threshold, grid_start, settle):
     falling = [edges[edges > settle] for edges in falling]
     if any(len(edges) < 2 for edges in rising + falling):
         raise MeasurementError("the phases do not toggle after the gate opens")
+    period = 4 * ui
     duty = []
     for k in range(4):
-        highs = [fall - rise for rise in rising[k] for fall in falling[k] if 0 < fall - rise < PERIOD]
-        duty += [high - PERIOD / 2 for high in highs]
+        highs = [fall - rise for rise in rising[k] for fall in falling[k] if 0 < fall - rise < period]
+        duty += [high - period / 2 for high in highs]
     spacing = []
     for k in range(4):
         following = rising[(k + 1) % 4]
         for edge in rising[k]:
             later = following[following > edge]
             if len(later):
-                spacing.append(later[0] - edge - UI)
+                spacing.append(later[0] - edge - ui)
     if not duty or not spacing:
         raise MeasurementError("the phases give no whole pulse after the gate opens")
     phases = []
     for edges in falling:
         # the circular mean, so that edges near the wrap do not split
-        angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - grid_start) / UI)))
-        phases.append(float(np.mod(angle / (2 * np.pi) * UI, UI)) * 1e12)
+        angle = np.angle(np.mean(np.exp(2j * np.pi * (edges - grid_start) / ui)))
+        phases.append(float(np.mod(angle / (2 * np.pi) * ui, ui)) * 1e12)
     return {"duty_err_ps": float(np.max(np.abs(duty))) * 1e12,
             "quad_err_ps": float(np.max(np.abs(spacing))) * 1e12,
             "sample_phase_ps": phases}
 
 
-def settling(time, columns, threshold, gate_open):
+def settling(time, columns, threshold, gate_open, ui=UI):
     """Strobe cycles from the gate opening to the rising edge of the first phase pulse from
     which every pulse of every phase is at full width, the time of that edge, and the count
     of phase pulses after the gate opens that are not at full width."""
+    period = 4 * ui
     settled_at = gate_open
     runts = 0
     for k in range(4):
@@ -398,18 +439,22 @@ def settling(time, columns, threshold, gate_open):
         if len(pulses) < 2:
             raise MeasurementError(f"ph{k} gives {len(pulses)} pulses after the gate opens")
         widths = np.array([width for _, width in pulses])
-        full = np.abs(widths - PERIOD / 2) <= FULL_WIDTH * PERIOD / 2
+        full = np.abs(widths - period / 2) <= FULL_WIDTH * period / 2
         runts += int(np.count_nonzero(~full))
         if not full[-1]:
             raise MeasurementError(f"ph{k} is not at full width by the end of the deck")
         first = len(full) - int(np.argmin(full[::-1])) if not np.all(full) else 0
         settled_at = max(settled_at, pulses[first][0])
-    return int(np.ceil((settled_at - gate_open) / (2 * UI))), settled_at, runts
+    return int(np.ceil((settled_at - gate_open) / (2 * ui))), settled_at, runts
 
 
-# shortest spacing of adjacent phases at 1e-12: one UI less the allowed duty-cycle and
-# quadrature errors (2 ps each) and 7.03 sigma of the 1.5 ps rms jitter, 48 ps
-LOOP_SPACING = UI - 4e-12 - 7.03 * 1.5e-12
+def loop_spacing(ui=UI):
+    """Shortest spacing of adjacent phases at 1e-12: one UI less the allowed duty-cycle and
+    quadrature errors (2 ps each) and 7.03 sigma of the 1.5 ps rms jitter, 48 ps at 16 Gb/s."""
+    return ui - 4e-12 - 7.03 * 1.5e-12
+
+
+LOOP_SPACING = loop_spacing()
 LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20, -20), (-20, 20),
                 (6, -60), (-6, 60)]
 
@@ -419,29 +464,32 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
     converter edge, at the shortest phase spacing, over large and small bits of either sign;
     dfe_loop_cases counts the evaluations in which the first slice's decision changed."""
     first, second = slices
+    period = 4 * session.ui
+    spacing = loop_spacing(session.ui)
     schedule = [(0, 0)] + LOOP_PATTERN
     levels_a = [0.35 + a * 1e-3 for a, _ in schedule]
     levels_b = [0.35 + b * 1e-3 for _, b in schedule]
-    lines = [f"vdqa dqa_src 0 {prbs.pwl_text(staircase(levels_a, 150e-12, EDGE))}",
-             f"vdqb dqb_src 0 {prbs.pwl_text(staircase(levels_b, 150e-12 + LOOP_SPACING, EDGE))}",
+    lines = [f"vdqa dqa_src 0 {prbs.pwl_text(staircase(levels_a, 150e-12, EDGE, period=period))}",
+             f"vdqb dqb_src 0 {prbs.pwl_text(staircase(levels_b, 150e-12 + spacing, EDGE, period=period))}",
              "vpreva preva_src 0 0",
-             f".param spacing={LOOP_SPACING:.6e}"]
+             f".param spacing={spacing:.6e}"]
     for tag, code in (("a", trims[first]), ("b", trims[second])):
         lines += [f"vset_trim{tag}{bit} trim{tag}{bit} 0 {{{'vdd' if (code >> bit) & 1 else '0'}}}" for bit in range(5)]
     lines += [f"vset_dfe{bit} dfe{bit} 0 {{{'vdd' if (dfe_code >> bit) & 1 else '0'}}}" for bit in range(3)]
-    lines.append(f".csparam tstop={(len(schedule) + 2) * PERIOD:.6e}")
+    lines.append(f".csparam tstop={(len(schedule) + 2) * period:.6e}")
     lines.append(f".csparam tmax={MAX_STEP['dfe_loop']:.6e}")
     placements = []
     for tag, index in (("a", first), ("b", second)):
         placements += [(f"x{cell}{tag}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
-    _, folder = session.deck("dfe_loop.sp", files={"stimulus.spice": "\n".join(lines) + "\n"},
-                             placements=placements)
+    files = {"stimulus.spice": "\n".join(lines) + "\n", "phases.spice": phase_sources(session.ui, LOOP_PHASES),
+             "word_clock.spice": word_clock_source(session.ui)}
+    _, folder = session.deck("dfe_loop.sp", files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "thb", "tlb", "qb"])
     supply = float(spicerun_vdd(folder))
-    return loop_slack(time, columns, supply / 2, len(schedule))
+    return loop_slack(time, columns, supply / 2, len(schedule), period)
 
 
-def loop_slack(time, columns, threshold, count):
+def loop_slack(time, columns, threshold, count, period=PERIOD):
     """Smallest time from a change of the first slice's decision to the second slice's
     earlier converter edge (rising) in the same evaluation. A select that changes after
     that edge switches its loads onto a moving node, which shifts far more than the code."""
@@ -450,7 +498,7 @@ def loop_slack(time, columns, threshold, count):
     start_a = start_a[start_a > SUPPLY_RAMP]
     pairs = []
     for edge in start_a:
-        later = start_b[(start_b > edge) & (start_b < edge + PERIOD / 2)]
+        later = start_b[(start_b > edge) & (start_b < edge + period / 2)]
         if len(later):
             pairs.append((edge, later[0]))
     changes = np.sort(np.concatenate([waveform.crossings(time, columns["qa"], threshold, rising=True),
@@ -459,8 +507,8 @@ def loop_slack(time, columns, threshold, count):
                                     waveform.crossings(time, columns["tlb"], threshold, rising=True)]))
     slacks = []
     for begin_a, begin_b in pairs[:count]:
-        window_a = changes[(changes > begin_a) & (changes < begin_a + PERIOD / 2)]
-        window_b = edges[(edges > begin_b) & (edges < begin_b + PERIOD / 2)]
+        window_a = changes[(changes > begin_a) & (changes < begin_a + period / 2)]
+        window_b = edges[(edges > begin_b) & (edges < begin_b + period / 2)]
         if len(window_a) and len(window_b):
             slacks.append(window_b[0] - window_a[-1])
     if not slacks:
@@ -477,15 +525,16 @@ def deskew_table(session):
     one transient, with the lane's draw on it."""
     folder = session.folder / "deskew"
     try:
-        session.deck("deskew_delay.sp", name="deskew", placements=[("xdut", "deskew_delay", "xlane.xdsk")])
+        session.deck("deskew_delay.sp", name="deskew", files={"strobe_clock.spice": strobe_clock_sources(session.ui)},
+                     placements=[("xdut", "deskew_delay", "xlane.xdsk")])
         failed = False
     except spicerun.SimulationError:
         failed = True
     text = (folder / "deskew_delay.log").read_text(errors="replace") if folder.exists() else ""
-    return deskew_figures(text, failed)
+    return deskew_figures(text, failed, session.ui)
 
 
-def deskew_figures(text, failed):
+def deskew_figures(text, failed, ui=UI):
     """Figures and table from the deskew deck's log; failed when the deck reported an
     error, which is accepted only when every error is a code that lost its edges."""
     delays = {}
@@ -509,7 +558,7 @@ def deskew_figures(text, failed):
     table = np.array([np.nan if code in lost else delays[code] for code in range(64)])
     if not np.all(np.isfinite(table[[code for code in range(64) if code not in lost]])):
         raise MeasurementError("the deskew deck printed a delay that is not a number")
-    half = PERIOD / 4 * 1e12
+    half = ui * 1e12
     working = [code for code in range(64) if code not in lost]
     shrunk = [code for code in working if highs[code] < SHRUNK_FRACTION * half]
     duty = max(abs(highs[code] - half) for code in working) if working else float("nan")
@@ -543,10 +592,10 @@ STROBE_FIGURES = ("duty_err_ps", "quad_err_ps", "strobe_path_uw", "insertion_ps"
                   "receiver_delay_ps", "divider_delay_ps", "ck1g_after_ph1_ps")
 
 
-def measure(session):
-    """Every block figure that the corner's circuits give, and the corner table. A part
-    that gives nothing to measure leaves its figures out, so that their rows fail as not
-    measured, and then there is no table."""
+def measure(session, ui=UI):
+    """Every block figure that the corner's circuits give, and the corner table at a UI of
+    ui. A part that gives nothing to measure leaves its figures out, so that their rows fail
+    as not measured, and then there is no table."""
     jobs = [(measured, (deskew_table, session))]
     jobs += [(measured, (slice_tables, session, index)) for index in range(4)]
     jobs += [(measured, (strobe_path, session, 0)), (measured, (pulse_response, session))]
@@ -572,7 +621,7 @@ def measure(session):
              "generator": "bench/run.py blocks",
              "corner": session.corner,
              "source": "schematic",
-             "ui_ps": round(UI * 1e12, 9),
+             "ui_ps": round(ui * 1e12, 9),
              "pulse": pulse,
              "converters": converters,
              "deskew": deskew[1],

@@ -2,21 +2,20 @@ deskew_delay: delay, range and step over the 64 codes, duty cycle, power
 .include header.spice
 .include cells.spice
 
-.param tper=125p
 .param ncycle=6
 .param tcode={ncycle*tper}
 .csparam half={vdd/2}
 .csparam supply={vdd}
 .csparam tper={tper}
 .csparam tcode={tcode}
+.csparam tstop={64*tcode+250p}
 
 * supplies: the cell alone on vdd_dut, bench drivers and loads on vdd_bench
 vdut vdd_dut 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* complementary 8 GHz strobe, 15 ps edges, through two inverters each
-vclk_p src_p 0 pulse(0 {vdd} 40p 15p 15p 47.5p {tper})
-vclk_n src_n 0 pulse({vdd} 0 40p 15p 15p 47.5p {tper})
+* complementary strobe of period tper, 15 ps edges, through two inverters each
+.include strobe_clock.spice
 Ndrv_p1 mid_p src_p 0 0 nmos_lvt l=20n nfin=2
 Ndrv_p2 mid_p src_p vdd_bench vdd_bench pmos_lvt l=20n nfin=2
 Ndrv_p3 in_p mid_p 0 0 nmos_lvt l=20n nfin=4
@@ -56,7 +55,7 @@ cdiv_n div_n 0 {1f*cscale}
 source mismatch.ngs
 * a 2 ps step moves each code's delay by up to 1 ps but the steps between codes by
 * under 0.1 ps at tt, for 35 % less time than 1 ps
-tran 1p 48.25n 0 2p
+tran 1p $&tstop 0 2p
 
 * code 0 by edge count: the line starts at rest, so the third output edge belongs to the third input edge
 meas tran tin0 when v(in_p)=$&half rise=3

@@ -1,6 +1,6 @@
 """Run one part of the block characterisation at one corner while designing.
 
-python3 bench/devblock.py slice0 --corner ss_cold [--at vdd=0.735] [--folder build/dev/x]
+python3 bench/devblock.py slice0 --corner ss_cold [--at vdd=0.735] [--rate 18] [--folder build/dev/x]
 Parts: slice0..slice3, deskew, strobe, pulse, loop (trims and code from --trims, --dfe)."""
 
 import argparse
@@ -28,12 +28,15 @@ def main():
     parser.add_argument("--trims", default="16,16,16,16")
     parser.add_argument("--dfe", type=int, default=4)
     parser.add_argument("--deskew", type=int, default=0)
+    parser.add_argument("--rate", type=float, default=run.BIT_RATE / 1e9, help="bit rate in Gb/s")
     args = parser.parse_args()
 
     overrides = dict(item.split("=", 1) for item in args.at)
-    tag = "-".join([args.part, args.corner] + [item.replace("=", "") for item in args.at])
+    rate = args.rate * 1e9
+    tag = "-".join([args.part, args.corner] + [item.replace("=", "") for item in args.at]
+                   + ([] if rate == run.BIT_RATE else [f"{args.rate:g}g"]))
     folder = pathlib.Path(args.folder or spicerun.ROOT / "build" / "dev" / tag)
-    session = run.Session(args.corner, folder, workers=1)
+    session = run.Session(args.corner, folder, workers=1, bit_rate=rate)
     spicerun.prepare(folder, header_text=spicerun.corner_header(args.corner, **overrides))
 
     start = time.monotonic()

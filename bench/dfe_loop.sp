@@ -9,10 +9,7 @@ vdd vdd 0 pwl(0 0 100p {vdd})
 vref vref 0 0.35
 
 * phases of the two slices, the second one spacing later (stimulus.spice sets spacing)
-vpha pha_src 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
-vphba phba_src 0 pulse({vdd} 0 0 15p 15p 110p 250p)
-vphb phb_src 0 pulse(0 {vdd} {spacing} 15p 15p 110p 250p)
-vphbb phbb_src 0 pulse({vdd} 0 {spacing} 15p 15p 110p 250p)
+.include phases.spice
 xd1 pha_src pha_n vdd 0 driver
 xd2 pha_n pha vdd 0 driver
 xd3 phba_src phba_n vdd 0 driver
@@ -21,7 +18,7 @@ xd5 phb_src phb_n vdd 0 driver
 xd6 phb_n phb vdd 0 driver
 xd7 phbb_src phbb_n vdd 0 driver
 xd8 phbb_n phbb vdd 0 driver
-vck ck1gsrc 0 pulse(0 {vdd} 0 15p 15p 485p 1000p)
+.include word_clock.spice
 xd9 ck1gsrc ck1gn vdd 0 driver
 xd10 ck1gn ck1g vdd 0 driver
 

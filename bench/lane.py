@@ -15,7 +15,6 @@ RELEASED = 0.35
 AGGRESSOR_SEEDS = {"a1": 0x5A17, "a2": 0x2E4B}
 DATA_START = 2.0e-9
 PERIOD = 4 * UI
-BIT_RATE = 16e9
 
 # internal steps tried in turn. Against 1 ps, 2 ps moves the worst gap by 0.09 ps and no
 # gap by more than 0.51 ps for 0.72 times the CPU time, but 2.5 ps and 3 ps stop on a time
@@ -37,20 +36,26 @@ SLICES = 4
 WORD = 16
 
 
-def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0]):
+def burst_bits(ui=UI):
+    """LANE_BITS, lengthened at a shorter UI by the bits that PIPELINE spans beyond its
+    span at 16 Gb/s, so that the same 16.5 word periods follow it (305 bits at 18 Gb/s)."""
+    return LANE_BITS + round(PIPELINE / ui - PIPELINE / UI)
+
+
+def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0], ui=UI):
     """Sources of the lane deck and the burst record: PRBS7 on the victim and seeded bits on
     the aggressors, all released at V_TT until data_start, the strobe, en, gate and codes."""
-    stop = data_start + (bits + 4) * UI
-    if stop <= data_start + PIPELINE + WORD * UI:
+    stop = data_start + (bits + 4) * ui
+    if stop <= data_start + PIPELINE + WORD * ui:
         raise MeasurementError(f"a burst of {bits} bits ends before the first word compared")
     victim = prbs.prbs7(bits)
     aggressors = {line: prbs.seeded_bits(bits, seed) for line, seed in AGGRESSOR_SEEDS.items()}
 
     lines = []
     for line, pattern in [("v", victim)] + list(aggressors.items()):
-        points = prbs.released_pwl(pattern, UI, EDGE, 0.0, SWING, data_start, RELEASED)
+        points = prbs.released_pwl(pattern, ui, EDGE, 0.0, SWING, data_start, RELEASED)
         lines.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
-    lines += strobe_sources(bits, data_start)
+    lines += strobe_sources(bits, data_start, ui)
 
     settings = []
     for slice_index in range(SLICES):
@@ -63,22 +68,22 @@ def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0]):
     lines.append(f".csparam tburst={data_start + PIPELINE:.6e}")
     lines.append(f".csparam tstop={stop:.6e}")
     lines.append(f".csparam tstep={step:.6e}")
-    lines.append(f".csparam bit_rate={BIT_RATE:.6e}")
+    lines.append(f".csparam bit_rate={1.0 / ui:.6e}")
     for name, (start, end) in WINDOWS.items():
         lines.append(f".csparam {name}_from={start:.6e}")
         lines.append(f".csparam {name}_to={end:.6e}")
-    record = {"victim_bits": victim, "aggressor_bits": aggressors, "data_start": data_start}
+    record = {"victim_bits": victim, "aggressor_bits": aggressors, "data_start": data_start, "ui": ui}
     return "\n".join(lines) + "\n", record
 
 
-def lane_words(time, columns, threshold, after):
+def lane_words(time, columns, threshold, after, ui=UI):
     """16-bit words, data0 first, sampled half a ck1g period after each rising ck1g edge
     past after; returns the words, the ck1g edges that loaded them and the period."""
     edges = waveform.crossings(time, columns["ck1g"], threshold, rising=True)
     if len(edges) < 3:
         raise MeasurementError(f"ck1g gave {len(edges)} rising edges")
     period = float(np.median(np.diff(edges)))
-    if abs(period - WORD * UI) > 0.02 * WORD * UI:
+    if abs(period - WORD * ui) > 0.02 * WORD * ui:
         raise MeasurementError(f"ck1g period of {period * 1e12:.0f} ps")
     instants = edges + period / 2
     keep = (instants > after) & (instants < time[-1])
@@ -109,30 +114,30 @@ def evaluation_starts(capture_edges, phb_edges):
     return np.array(starts)
 
 
-def sent_indices(offset, starts, data_start, sent_count, period=prbs.PERIOD):
+def sent_indices(offset, starts, data_start, sent_count, period=prbs.PERIOD, ui=UI):
     """Index into the sent bits of each received bit, from the comparison's offset and the
     evaluation times: the one alignment whose latency lies within one PRBS period."""
     received = np.arange(len(starts))
-    launches = data_start + (offset + received) * UI
+    launches = data_start + (offset + received) * ui
     latency = float(np.median(starts - launches))
-    turns = int(np.floor(latency / (period * UI)))
+    turns = int(np.floor(latency / (period * ui)))
     indices = offset + turns * period + received
-    latencies = starts - (data_start + indices * UI)
-    if np.ptp(latencies) > UI / 2:
+    latencies = starts - (data_start + indices * ui)
+    if np.ptp(latencies) > ui / 2:
         raise MeasurementError(f"evaluation latencies spread over {np.ptp(latencies) * 1e12:.1f} ps")
     if indices[0] < 0 or indices[-1] >= sent_count:
         raise MeasurementError(f"received bits map to sent bits {indices[0]} to {indices[-1]}")
     return indices
 
 
-def decided_gaps(time, high, low, starts, threshold):
+def decided_gaps(time, high, low, starts, threshold, period=PERIOD):
     """t(low) - t(high) of the rising edges of dh and dl in each evaluation (phb high);
     nan where either edge is missing or doubled."""
     edges_h = waveform.crossings(time, high, threshold, rising=True)
     edges_l = waveform.crossings(time, low, threshold, rising=True)
     gaps = np.full(len(starts), np.nan)
     for index, start in enumerate(starts):
-        stop = start + PERIOD / 2
+        stop = start + period / 2
         in_h = edges_h[(edges_h > start) & (edges_h < stop)]
         in_l = edges_l[(edges_l > start) & (edges_l < stop)]
         if len(in_h) == 1 and len(in_l) == 1:
@@ -140,17 +145,17 @@ def decided_gaps(time, high, low, starts, threshold):
     return gaps
 
 
-def sampling_margin(time, columns, threshold, capture_edges, offset, victim, data_start):
+def sampling_margin(time, columns, threshold, capture_edges, offset, victim, data_start, ui=UI):
     """Signed gap at each compared bit's phase detector, positive for a correct decision,
     its worst, the count of evaluations without both edges, and (sent index, slice) pairs."""
     phb_edges = [waveform.crossings(time, columns[f"phb{k}"], threshold, rising=True) for k in range(SLICES)]
     starts = evaluation_starts(capture_edges, phb_edges)
-    indices = sent_indices(offset, starts, data_start, len(victim))
+    indices = sent_indices(offset, starts, data_start, len(victim), ui=ui)
     slices = np.arange(len(starts)) % SLICES
     raw = np.full(len(starts), np.nan)
     for k in range(SLICES):
         chosen = slices == k
-        raw[chosen] = decided_gaps(time, columns[f"dh{k}"], columns[f"dl{k}"], starts[chosen], threshold)
+        raw[chosen] = decided_gaps(time, columns[f"dh{k}"], columns[f"dl{k}"], starts[chosen], threshold, 4 * ui)
     sign = np.where(np.asarray(victim)[indices] == 1, 1.0, -1.0)
     signed = raw * sign
     decided = signed[np.isfinite(signed)]
@@ -180,12 +185,13 @@ def column_name(vector):
     return vector.removeprefix("xlane.")
 
 
-def run(session, codes, bits=LANE_BITS, deck="lane.sp", name=None):
-    """The lane deck on a burst of bits with codes {"trim": [4], "dfe": n, "deskew": n};
-    returns the figures and the burst record."""
+def run(session, codes, bits=None, deck="lane.sp", name=None, ui=UI):
+    """The lane deck at a UI of ui on a burst of bits (burst_bits by default) with codes
+    {"trim": [4], "dfe": n, "deskew": n}; returns the figures and the burst record."""
+    bits = bits or burst_bits(ui)
     before = os.times()
     for step in STEPS:
-        text, record = stimulus(codes, bits, step=step)
+        text, record = stimulus(codes, bits, step=step, ui=ui)
         try:
             figures, folder = session.deck(deck, name=name, files={"stimulus.spice": text},
                                            placements=[("xlane", "rx_lane", "xlane")])
@@ -212,11 +218,12 @@ def measure(folder, figures, record):
     power = window_power(figures)
     time, columns = waveform.read_wrdata(folder / "lane.txt", [column_name(vector) for vector in SAVED])
     supply = spicerun_vdd(folder)
-    words, capture_edges, _ = lane_words(time, columns, supply / 2, record["data_start"] + PIPELINE)
+    ui = record["ui"]
+    words, capture_edges, _ = lane_words(time, columns, supply / 2, record["data_start"] + PIPELINE, ui)
     stream = [bit for word in words for bit in word]
     errors, count, offset = waveform.compare(stream, prbs.prbs7(prbs.PERIOD))
     margin = sampling_margin(time, columns, supply / 2, capture_edges, offset, record["victim_bits"],
-                             record["data_start"])
+                             record["data_start"], ui)
 
     result = {"errors": errors, "bits": count, "prbs_offset": offset,
               "energy_pj_per_bit": figures["energy_pj_per_bit"],

@@ -1,4 +1,4 @@
-maywake lane: PRBS7 at 16 Gb/s through driver, pads, coupled channel and the transistor lane
+maywake lane: PRBS7 burst through driver, pads, coupled channel and the transistor lane
 .include header.spice
 .include cells.spice
 .include lane/channel.spice

@@ -1,8 +1,8 @@
 """Block characterisation, training on the model and the whole-lane PRBS run at one corner.
 
-python3 bench/run.py blocks|lane, from the project root. Under signoff the corner comes
-from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST; outside it (make lane) the
-locked corner named by --corner is used with the netlists in build/netlists."""
+python3 bench/run.py blocks|lane [--rate 18], from the project root. Under signoff the
+corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST; outside it (make
+lane) the locked corner named by --corner is used with the netlists in build/netlists."""
 
 import argparse
 import concurrent.futures
@@ -23,6 +23,7 @@ import characterise  # noqa: E402
 import lane  # noqa: E402
 import mismatch  # noqa: E402
 import spicerun  # noqa: E402
+from maywake import BIT_RATE  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
 
@@ -30,12 +31,15 @@ ROOT = spicerun.ROOT
 
 
 class Session:
-    """One corner's run folder, its header and cell netlists, and the lane's draw."""
+    """One corner's run folder, its header and cell netlists, the lane's draw and the bit
+    rate, whose UI the decks' generated sources take."""
 
-    def __init__(self, corner, folder, header_file=None, netlist_file=None, workers=1):
+    def __init__(self, corner, folder, header_file=None, netlist_file=None, workers=1, bit_rate=BIT_RATE):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.workers = workers
+        self.bit_rate = bit_rate
+        self.ui = 1.0 / bit_rate
         if header_file:
             spicerun.prepare(self.folder, header_file=header_file, netlist_file=netlist_file)
         else:
@@ -76,7 +80,7 @@ class Session:
             return [future.result() for future in futures]
 
 
-def session_from_environment(corner, workers):
+def session_from_environment(corner, workers, bit_rate=BIT_RATE):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header or netlist:
@@ -84,8 +88,9 @@ def session_from_environment(corner, workers):
             raise spicerun.SimulationError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR go together")
         corner = os.environ.get("SIGNOFF_CORNER", corner)
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "work"
-        return Session(corner, folder, header, netlist, workers or 1)
-    return Session(corner, ROOT / "build" / "lane" / corner, workers=workers or os.cpu_count())
+        return Session(corner, folder, header, netlist, workers or 1, bit_rate)
+    name = corner if bit_rate == BIT_RATE else f"{corner}_{bit_rate / 1e9:g}g"
+    return Session(corner, ROOT / "build" / "lane" / name, workers=workers or os.cpu_count(), bit_rate=bit_rate)
 
 
 def loop_codes(table):
@@ -125,7 +130,7 @@ def blocks(session):
     """Block figures, the corner table, the loop slack, the training on the model and the
     model's margin at the trained codes. A part that gives nothing to measure leaves its
     figures out, so that their rows fail as not measured."""
-    figures, table = characterise.measure(session)
+    figures, table = characterise.measure(session, session.ui)
     if table is None:
         return figures, None
     trims, dfe_code = loop_codes(table)
@@ -133,7 +138,7 @@ def blocks(session):
     if loop:
         figures.update(loop)
     table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code,
-                     "spacing_ps": characterise.LOOP_SPACING * 1e12}
+                     "spacing_ps": characterise.loop_spacing(session.ui) * 1e12}
     table_path = session.folder / "blocks.json"
     table_path.write_text(json.dumps(table, indent=1) + "\n")
 
@@ -160,7 +165,7 @@ def blocks(session):
 def lane_bench(session, link, codes):
     """The transistor lane on a PRBS7 burst with the codes that the RTL found for DQ 0, and
     the model's worst time gap over the same bits and codes against the transistor one."""
-    figures, burst = lane.run(session, codes)
+    figures, burst = lane.run(session, codes, ui=session.ui)
     aggressors = [burst["aggressor_bits"]["a1"], burst["aggressor_bits"]["a2"]]
     model_gap = link.worst_gap_ps(codes["trim"], codes["dfe"], codes["deskew"], burst["victim_bits"],
                                   aggressors, burst["compared"])
@@ -184,13 +189,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rate", type=float, default=BIT_RATE / 1e9, help="bit rate in Gb/s")
     # under signoff every bench and corner runs at once, so each keeps to one worker
     parser.add_argument("--workers", type=int, default=int(os.environ.get("MAYWAKE_WORKERS", "0")))
     args = parser.parse_args()
 
     start = time.monotonic()
     try:
-        session = session_from_environment(args.corner, args.workers)
+        session = session_from_environment(args.corner, args.workers, args.rate * 1e9)
         results, trained = blocks(session)
         if args.bench == "lane":
             if trained is None:

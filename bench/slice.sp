@@ -8,14 +8,13 @@ one slice of the lane: track-and-hold, vtc, dfe_delay, phase detector and deseri
 vdd vdd 0 pwl(0 0 100p {vdd})
 vref vref 0 0.35
 
-* 4 GHz phase and its complement through equal inverter drivers
-vph phsrc 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
-vphb phbsrc 0 pulse({vdd} 0 0 15p 15p 110p 250p)
+* quarter-rate phase and its complement through equal inverter drivers
+.include phases.spice
 xd1 phsrc phn vdd 0 driver
 xd2 phn ph vdd 0 driver
 xd3 phbsrc phbn vdd 0 driver
 xd4 phbn phb vdd 0 driver
-vck ck1gsrc 0 pulse(0 {vdd} 0 15p 15p 485p 1000p)
+.include word_clock.spice
 xd5 ck1gsrc ck1gn vdd 0 driver
 xd6 ck1gn ck1g vdd 0 driver
 

@@ -9,8 +9,6 @@ from maywake import prbs
 DQS = 8
 SLICES = 4
 WORD_BITS = 16
-CK1G_HALF_PS = 500
-STROBE_PERIOD_PS = 125
 FRAME = 0x000000FF
 FRAME_BITS = 32
 # the strobe toggles this many bits ahead of the first burst bit
@@ -21,6 +19,16 @@ BURST, VTT, PRBS = 0, 1, 2
 
 PRBS_BITS = np.array(prbs.prbs7(127), dtype=np.uint8)
 FRAME_ARRAY = np.array([(FRAME >> index) & 1 for index in range(FRAME_BITS)], dtype=np.uint8)
+
+
+def ck1g_half_ps(ui_ps):
+    """Half of ck1g's period of 16 UI in whole ps, the simulator's step: 500 ps at 16 Gb/s
+    and 444 ps at 18 Gb/s, where ck1g runs at 1.126 GHz rather than 1.125 GHz."""
+    return round(8 * ui_ps)
+
+
+def strobe_period_ps(ui_ps):
+    return 2 * ui_ps
 
 
 def burst_bits(start, count):
@@ -59,7 +67,7 @@ class Lane:
         strobe = self.link.corner.strobe
         added = self.link.added_delay_ps(code)
         return (self.latency_ps + strobe.insertion_ps + added + self.link.skew_ps
-                + strobe.settle_cycles * STROBE_PERIOD_PS)
+                + strobe.settle_cycles * strobe_period_ps(self.link.ui_ps))
 
     def draw_flips(self, code, dfe, trims):
         key = (code, dfe, tuple(trims))
@@ -134,6 +142,7 @@ class ByteFrontEnd:
         lane.cycle = 0
         lane.sent = []
         bit = 1 << lane.index
+        half_ps = ck1g_half_ps(lane.link.ui_ps)
         while self.open() and self.openings == opening:
             pattern = int(self.dut.pattern.value)
             trims = [field(int(self.dut.trim.value), 4 * lane.index + k, 5) for k in range(SLICES)]
@@ -142,9 +151,9 @@ class ByteFrontEnd:
             self.data = (self.data & ~(0xFFFF << (16 * lane.index))) | (word << (16 * lane.index))
             self.dut.data.value = self.data
             self.words[lane.index] += 1
-            await Timer(CK1G_HALF_PS, unit="ps")
+            await Timer(half_ps, unit="ps")
             self.ck1g |= bit
             self.dut.ck1g.value = self.ck1g
-            await Timer(CK1G_HALF_PS, unit="ps")
+            await Timer(half_ps, unit="ps")
             self.ck1g &= ~bit
             self.dut.ck1g.value = self.ck1g

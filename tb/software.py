@@ -9,8 +9,9 @@ from cocotb.utils import get_sim_time
 from maywake import link as links
 from maywake import measurements
 
+import frontend
+
 HERE = pathlib.Path(__file__).resolve().parent
-CLK_PS = 2000
 
 CTRL, STATUS, CAL_TIMEOUT, FLAGS, DFE, SETTLE = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 TRIM, DESKEW, SLIP = 0x20, 0x40, 0x60
@@ -29,6 +30,14 @@ def lane_link():
     if path not in _links:
         _links[path] = links.Link(measurements.load(path))
     return _links[path]
+
+
+def clock_ps():
+    """Period of clk at the table's rate: two ck1g periods, so that each 32-bit read takes
+    what two ck1g cycles wrote (2000 ps at 16 Gb/s, and 1776 ps or 563.1 MHz at 18 Gb/s,
+    where 500 MHz would carry only 16 Gb/s). A slower clk lets the eight-entry FIFO
+    overrun, which the logic does not detect."""
+    return 4 * frontend.ck1g_half_ps(lane_link().ui_ps)
 
 
 async def write(dut, address, value):
@@ -112,7 +121,7 @@ async def cold_train(dut, limit=4000, dfe=None):
     await write(dut, DFE, code)
     if await wait_state(dut, (RUN,), limit) is None:
         return None, code
-    return round((get_sim_time(unit="ps") - began) / CLK_PS), code
+    return round((get_sim_time(unit="ps") - began) / clock_ps()), code
 
 
 async def fast_wake(dut, limit=200):
@@ -121,4 +130,4 @@ async def fast_wake(dut, limit=200):
     await write(dut, CTRL, START_FAST)
     if await wait_state(dut, (RUN,), limit) is None:
         return None
-    return round((get_sim_time(unit="ps") - began) / CLK_PS)
+    return round((get_sim_time(unit="ps") - began) / clock_ps())

@@ -57,7 +57,7 @@ class Monitor:
 
 
 async def start(dut, stuck=None, silent=None, latency_ps=3000, phase_ps=None):
-    Clock(dut.clk, sw.CLK_PS, unit="ps").start()
+    Clock(dut.clk, sw.clock_ps(), unit="ps").start()
     byte = links.Byte(sw.lane_link(), SEED, stuck=stuck, silent=silent)
     front = frontend.ByteFrontEnd(dut, byte, seed=SEED, latency_ps=latency_ps, phase_ps=phase_ps)
     front.start()
@@ -252,7 +252,7 @@ async def case_gate_sweep(dut):
     for point in range(8):
         await sw.write(dut, CTRL, sw.SLEEP)
         await ClockCycles(dut.clk, 10)
-        front.set_latency(3000 + point * frontend.STROBE_PERIOD_PS / 8)
+        front.set_latency(3000 + point * frontend.strobe_period_ps(sw.lane_link().ui_ps) / 8)
         task = cocotb.start_soon(collect_words(dut, 2))
         wake = await sw.fast_wake(dut)
         words = await task
@@ -281,7 +281,7 @@ async def case_fifo_depth(dut):
         await sw.write(dut, CTRL, sw.SLEEP)
         await ClockCycles(dut.clk, 10)
         # common phase over one clk period, each DQ within the deskew range of the others
-        front.set_latency(3000 + point * sw.CLK_PS / 8, [25.0 * dq for dq in range(8)])
+        front.set_latency(3000 + point * sw.clock_ps() / 8, [25.0 * dq for dq in range(8)])
         task = cocotb.start_soon(collect_words(dut, 40))
         await sw.fast_wake(dut)
         words = await task

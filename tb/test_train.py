@@ -46,10 +46,11 @@ async def train(dut):
     result = {
         "generator": "tb/train.py",
         "table": os.environ.get("MAYWAKE_TABLE"),
-        "training_ns": None if cycles is None else cycles * sw.CLK_PS / 1000,
+        "clk_ps": sw.clock_ps(),
+        "training_ns": None if cycles is None else cycles * sw.clock_ps() / 1000,
         "training_cycles": cycles,
         "logic_cycles": status["cycles"],
-        "wake_ns": None if wake is None else wake * sw.CLK_PS / 1000,
+        "wake_ns": None if wake is None else wake * sw.clock_ps() / 1000,
         "wake_cycles": wake,
         "dfe": dfe,
         "trims": trims,

@@ -120,6 +120,14 @@ model, trains the byte with the RTL on that model, carries the PRBS7 burst throu
 channel with the codes that the RTL found for DQ 0, and prints the errors, the bits
 compared, the energy per bit, the model's margin and the CPU seconds.
 
+`make lane18` runs the same lane at 18 Gb/s at the typical corner, which is signoff's
+bench lane18 (`python3 bench/run.py lane --rate 18`). Every step takes the rate: the blocks
+are characterised with the strobe at 9 GHz, the phases at 4.5 GHz and ck1g at 1.125 GHz,
+the model is built from that table, and the RTL trains on it with clk at 563.1 MHz
+(1776 ps), since 32-bit words at 500 MHz carry only 16 Gb/s. The burst is 305 bits, so
+that as many words follow the fixed 2.5 ns wait as at 16 Gb/s. Its row, prbs_18g, is a
+stretch row and gates nothing. Without --rate every bench runs at 16 Gb/s.
+
 `make check` runs the tests (`make test`, which also synthesises the RTL with Yosys) and
 then `signoff run` on each configuration in signoff/. `make logic` runs the logic bench
 alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run.
@@ -130,7 +138,7 @@ present cells the lane stays error-free at tt and ss_hot, and at ss_cold the con
 curve folds at -80 mV so the run gives no lane result (datasheet, Doubled wire loads). While designing, `python3 bench/devblock.py
 PART --corner C` runs one part of the block characterisation (slice0 to slice3, deskew,
 strobe, pulse, loop) exactly as the blocks bench does, and `--at vdd=0.665` runs it at a
-crossing.
+crossing, and `--rate 18` at 18 Gb/s.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
