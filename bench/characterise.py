@@ -164,8 +164,8 @@ def slice_stimulus(schedule, ui=UI):
     period = 4 * ui
     lines = []
     levels = [0.35 + level * 1e-3 for level, _, _, _ in schedule]
-    # dq moves during the hold before the evaluation's own track phase, which starts 2 UI
-    # into the period (111 ps at 18 Gb/s), and settles 20 ps later
+    # dq moves 150 ps into the period, inside the hold (from 2 UI, 111 ps at 18 Gb/s) and
+    # before the evaluation's own track phase
     lines.append(f"vdq dqsrc 0 {prbs.pwl_text(staircase(levels, 150e-12, EDGE, period=period))}")
     for width, name, column in ((5, "trim", 1), (3, "dfe", 2)):
         for bit in range(width):

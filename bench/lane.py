@@ -27,7 +27,9 @@ PIPELINE = 2.5e-9
 
 # supply windows before the burst, (from, to) in s: en high with the gate closed, the
 # gate open on the static preamble, and the strobe toggling at the pads (the channel takes
-# about 0.33 ns) while the divider has not yet released the phases (near 2.15 ns at tt)
+# about 0.33 ns) while the divider has not yet released the phases (near 2.15 ns at tt).
+# They hold at 18 Gb/s, where the gate opens at 0.88 ns, the strobe first crosses at the
+# pads at 1.50 ns and the phases start at 2.05 ns.
 WINDOWS = {"static_closed": (0.30e-9, 0.70e-9),
            "static_open": (0.90e-9, 1.30e-9),
            "toggling": (1.50e-9, 2.00e-9)}
