@@ -251,6 +251,118 @@ def trim_figures(thresholds):
     return {"max_step_mv": largest, "reversals": reversals, "range_mv": reach}
 
 
+# Held levels of the direct deck reach this far beyond the two estimates of a code's
+# threshold. At ff_hot the straight line missed codes 29 to 31 by more than 5 mV, where the
+# steps shrink to about 2.3 mV, and the curve rule is 5 to 11.5 mV off at tt beyond +-35 mV.
+DIRECT_MARGIN_MV = 3.0
+# codes whose thresholds the curve rule reads within 0.6 mV, which set the line's step
+ESTIMATE_CODES = range(12, 21)
+
+
+def direct_estimates(thresholds):
+    """Two estimates of each code's threshold (mV): the curve rule's own, and a straight line
+    through the rule's thresholds at ESTIMATE_CODES, anchored at code 16."""
+    values = np.asarray(thresholds, dtype=float)
+    codes = np.array([code for code in ESTIMATE_CODES if np.isfinite(values[code])])
+    if len(codes) < 2 or not np.isfinite(values[16]):
+        raise MeasurementError("the curve rule gave too few thresholds near code 16 to place the levels")
+    step = np.polyfit(codes, values[codes], 1)[0]
+    line = values[16] + step * (np.arange(len(values)) - 16)
+    rule = np.where(np.isfinite(values), values, line)
+    return [(float(min(a, b)), float(max(a, b))) for a, b in zip(rule, line)]
+
+
+def direct_schedule(estimates):
+    """Evaluations of the direct deck: each code at three levels from DIRECT_MARGIN_MV below
+    the lower of its estimates to as far above the higher."""
+    schedule = []
+    for code, (low, high) in enumerate(estimates):
+        low, high = low - DIRECT_MARGIN_MV, high + DIRECT_MARGIN_MV
+        schedule += [(level, code, 0, 0) for level in (low, (low + high) / 2, high)]
+    return schedule
+
+
+def direct_thresholds(session, index, estimates):
+    """Each trim code's threshold on slice index, found where the gap over held levels about
+    its estimates crosses zero, with the lane's draw on that slice's cells. A code whose
+    levels miss its threshold is held again about the crossing that its own gaps point to."""
+    schedule = direct_schedule(estimates)
+    gaps = direct_deck(session, index, schedule, f"direct{index}")
+    figures = direct_figures(schedule, gaps)
+    missed = [code for code, value in enumerate(figures["threshold_mv"]) if not np.isfinite(value)]
+    if not missed:
+        return dict(figures, retried_codes=0)
+    retry = direct_retry(schedule, gaps, missed)
+    retry_gaps = direct_deck(session, index, retry, f"direct{index}_retry")
+    kept = [(entry, gap) for entry, gap in zip(schedule, gaps) if entry[1] not in missed]
+    kept += list(zip(retry, retry_gaps))
+    figures = direct_figures([entry for entry, _ in kept], np.array([gap for _, gap in kept]))
+    figures["retried_codes"] = len(missed)
+    return figures
+
+
+def direct_deck(session, index, schedule, name):
+    placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
+    _, folder = session.deck("slice.sp", name=name, files={"stimulus.spice": slice_stimulus(schedule)},
+                             placements=placements)
+    time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
+    threshold = float(spicerun_vdd(folder)) / 2
+    gaps, _ = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold)
+    return gaps
+
+
+# half the span of the levels about a missed code's new estimate
+RETRY_SPAN_MV = 4.0
+
+
+def direct_retry(schedule, gaps, codes):
+    """Three levels for each of codes about the level where a line through its two outermost
+    gaps on the threshold's side reaches zero."""
+    retry = []
+    for code in codes:
+        rows = sorted((level, gap) for (level, trim, _, _), gap in zip(schedule, gaps)
+                      if trim == code and np.isfinite(gap))
+        if len(rows) < 2:
+            raise MeasurementError(f"code {code}: fewer than two decisions in the direct deck")
+        (near, near_gap), (far, far_gap) = (rows[-2], rows[-1]) if rows[-1][1] < 0 else (rows[1], rows[0])
+        slope = (far_gap - near_gap) / (far - near)
+        if slope <= 0:
+            raise MeasurementError(f"code {code}: the gap does not rise with the input")
+        centre = far - far_gap / slope
+        retry += [(centre + offset, code, 0, 0) for offset in (-RETRY_SPAN_MV, 0.0, RETRY_SPAN_MV)]
+    return retry
+
+
+def direct_figures(schedule, gaps):
+    """Thresholds (mV) from the gaps (s) of direct_schedule's evaluations, nan for a code whose
+    gaps do not change sign over its levels, and the trim figures of those thresholds."""
+    if len(gaps) != len(schedule):
+        raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
+    codes = sorted({code for _, code, _, _ in schedule})
+    thresholds = []
+    for code in codes:
+        rows = [(level, gap) for (level, trim, _, _), gap in zip(schedule, gaps) if trim == code]
+        levels = np.array([level for level, _ in rows])
+        values = np.array([gap for _, gap in rows])
+        order = np.argsort(levels)
+        levels, values = levels[order], values[order]
+        present = np.isfinite(values)
+        levels, values = levels[present], values[present]
+        found = float("nan")
+        if len(values) >= 2:
+            if np.any(np.diff(values) <= 0):
+                raise MeasurementError(f"code {code}: the gap does not rise with the input")
+            if values[0] <= 0 <= values[-1]:
+                found = float(np.interp(0.0, values, levels))
+        thresholds.append(found)
+    trim = trim_figures(thresholds)
+    return {"trim_max_step_mv": trim["max_step_mv"],
+            "trim_reversals": trim["reversals"],
+            "trim_range_mv": trim["range_mv"],
+            "unbracketed_codes": int(np.count_nonzero(~np.isfinite(thresholds))),
+            "threshold_mv": thresholds}
+
+
 def worst_of_slices(slices):
     """The worst of the four slices: least DFE range, step, VTC gain and trim range, latest
     edge, largest trim step, every undecided level and trim reversal, and the least shift of

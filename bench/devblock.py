@@ -1,7 +1,8 @@
 """Run one part of the block characterisation at one corner while designing.
 
 python3 bench/devblock.py slice0 --corner ss_cold [--at vdd=0.735] [--folder build/dev/x]
-Parts: slice0..slice3, deskew, strobe, pulse, loop (trims and code from --trims, --dfe)."""
+Parts: slice0..slice3, direct0..direct3 (the slice, then each trim code's threshold
+found directly), deskew, strobe, pulse, loop (trims and code from --trims, --dfe)."""
 
 import argparse
 import json
@@ -28,6 +29,7 @@ def main():
     parser.add_argument("--trims", default="16,16,16,16")
     parser.add_argument("--dfe", type=int, default=4)
     parser.add_argument("--deskew", type=int, default=0)
+    parser.add_argument("--slice-result", help="result.json of the same slice and corner, for direct parts")
     args = parser.parse_args()
 
     overrides = dict(item.split("=", 1) for item in args.at)
@@ -39,6 +41,14 @@ def main():
     start = time.monotonic()
     if args.part.startswith("slice"):
         result = characterise.slice_tables(session, int(args.part[5:]))
+    elif args.part.startswith("direct"):
+        index = int(args.part[6:])
+        if args.slice_result:
+            result = json.loads(pathlib.Path(args.slice_result).read_text())
+        else:
+            result = characterise.slice_tables(session, index)
+        direct = characterise.direct_thresholds(session, index, characterise.direct_estimates(result["threshold_mv"]))
+        result.update({f"direct_{key}": value for key, value in direct.items()})
     elif args.part == "deskew":
         result = characterise.deskew_table(session)
     elif args.part == "strobe":

@@ -550,3 +550,106 @@ def test_measure_without_a_part_gives_no_table(monkeypatch):
     assert table is None
     assert "dfe_range_ps" not in figures
     assert figures["deskew_range_ps"] == pytest.approx(126.0)
+
+
+def direct_gaps(schedule, thresholds_mv, gain_ps_per_mv, bend=0.0):
+    """Gaps (s) of a converter whose code c has its threshold at thresholds_mv[c], with a
+    gain that grows by bend per mV of distance from the threshold."""
+    gaps = []
+    for level, code, _, _ in schedule:
+        distance = level - thresholds_mv[code]
+        gaps.append(distance * (gain_ps_per_mv + bend * abs(distance)) * 1e-12)
+    return np.array(gaps)
+
+
+def line_estimates():
+    return characterise.direct_estimates([56.0 - 3.5 * code for code in range(32)])
+
+
+def test_direct_estimates_span_the_rule_and_the_line():
+    rule = [56.0 - 3.5 * code for code in range(32)]
+    rule[0], rule[31] = 50.0, -60.0
+    estimates = characterise.direct_estimates(rule)
+    assert estimates[16] == pytest.approx((0.0, 0.0))
+    assert estimates[0] == pytest.approx((50.0, 56.0))
+    assert estimates[31] == pytest.approx((-60.0, -52.5))
+    rule[2] = float("nan")
+    assert characterise.direct_estimates(rule)[2] == pytest.approx((49.0, 49.0))
+
+
+def test_direct_estimates_need_code_16():
+    rule = [56.0 - 3.5 * code for code in range(32)]
+    rule[16] = float("nan")
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_estimates(rule)
+
+
+def test_direct_schedule_levels():
+    schedule = characterise.direct_schedule([(50.0, 56.0), (-1.0, -1.0)])
+    assert [entry[0] for entry in schedule] == pytest.approx([47.0, 53.0, 59.0, -4.0, -1.0, 2.0])
+    assert [entry[1] for entry in schedule] == [0, 0, 0, 1, 1, 1]
+
+
+def test_direct_figures_known_answer():
+    estimates = line_estimates()
+    thresholds = [high + 2.0 for _, high in estimates]
+    thresholds[31] = estimates[31][0] - 2.5
+    schedule = characterise.direct_schedule(estimates)
+    assert len(schedule) == 96
+    figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4))
+    assert figures["threshold_mv"][16] == pytest.approx(2.0, abs=1e-9)
+    assert figures["threshold_mv"][31] == pytest.approx(-55.0, abs=1e-9)
+    assert figures["trim_max_step_mv"] == pytest.approx(3.5, abs=1e-9)
+    assert figures["trim_range_mv"] == pytest.approx(55.0, abs=1e-9)
+    assert figures["trim_reversals"] == 0
+    assert figures["unbracketed_codes"] == 0
+
+
+def test_direct_figures_interpolate_between_the_bracketing_levels():
+    estimates = line_estimates()
+    thresholds = [high - 1.0 for _, high in estimates]
+    schedule = characterise.direct_schedule(estimates)
+    figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4, bend=0.02))
+    # gaps of -0.88 and +0.42 ps at 3 mV below the estimate and at it put the crossing at
+    # -0.969 mV, against the true -1 mV
+    assert figures["threshold_mv"][16] == pytest.approx(-3.0 + 3.0 * 0.88 / 1.30, abs=1e-9)
+    assert figures["threshold_mv"][0] == pytest.approx(56.0 - 3.0 + 3.0 * 0.88 / 1.30, abs=1e-9)
+
+
+def test_direct_figures_leave_an_unbracketed_code_out():
+    estimates = line_estimates()
+    thresholds = [high for _, high in estimates]
+    thresholds[0] += 4.0
+    thresholds[5] -= 3.5
+    schedule = characterise.direct_schedule(estimates)
+    figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4))
+    assert np.isnan(figures["threshold_mv"][0]) and np.isnan(figures["threshold_mv"][5])
+    assert figures["unbracketed_codes"] == 2
+    assert figures["trim_range_mv"] == pytest.approx(52.5, abs=1e-9)
+
+
+def test_direct_figures_refuse_a_falling_gap_and_a_short_list():
+    estimates = line_estimates()
+    schedule = characterise.direct_schedule(estimates)
+    gaps = direct_gaps(schedule, [high for _, high in estimates], 0.4)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_figures(schedule, -gaps)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_figures(schedule, gaps[:-1])
+
+
+def test_direct_retry_aims_at_the_crossing_beyond_the_levels():
+    estimates = line_estimates()
+    thresholds = [high for _, high in estimates]
+    thresholds[28] += 6.0
+    thresholds[2] -= 5.0
+    schedule = characterise.direct_schedule(estimates)
+    gaps = direct_gaps(schedule, thresholds, 0.4)
+    retry = characterise.direct_retry(schedule, gaps, [2, 28])
+    assert [entry[1] for entry in retry] == [2, 2, 2, 28, 28, 28]
+    assert [entry[0] for entry in retry] == pytest.approx(
+        [thresholds[2] - 4.0, thresholds[2], thresholds[2] + 4.0,
+         thresholds[28] - 4.0, thresholds[28], thresholds[28] + 4.0])
+    gaps[[3 * 28, 3 * 28 + 1]] = np.nan
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_retry(schedule, gaps, [28])
