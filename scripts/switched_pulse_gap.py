@@ -117,7 +117,7 @@ def main():
             aggressors = [aggressors["a1"], aggressors["a2"]]
         before = gaps(link, codes, tracked, victim, aggressors, compared)
         after = gaps(link, codes, switched, victim, aggressors, compared)
-        line = (f"{name}: worst {before.min():.2f} -> {after.min():.2f} ps, mean {before.mean():.2f} -> "
+        line = (f"{name}: worst {before.min():.3f} -> {after.min():.3f} ps, mean {before.mean():.2f} -> "
                 f"{after.mean():.2f} ps, mean change {np.mean(after - before):+.2f} ps")
         if transistor is not None:
             good = np.isfinite(transistor)
