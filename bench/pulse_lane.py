@@ -71,7 +71,8 @@ def trim_sources(trims):
 
 def pulse_stimulus(instants_ps, trims):
     lines = []
-    total = (len(launches()) - 1) * LAUNCH_SPACING + 1
+    # one bit more after the last launch, so that the line returns low after it
+    total = (len(launches()) - 1) * LAUNCH_SPACING + 2
     for line in LINES:
         pattern = [0] * total
         for index, (name, start) in enumerate(launches()):

@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import pulse_lane  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
 from maywake import pulse as pulses  # noqa: E402
@@ -30,9 +31,10 @@ FIELDS = {"v": "victim_mv", "a1": "aggressor1_mv", "a2": "aggressor2_mv"}
 WINDOW = (24, 296)
 
 
-def cursor_sets(link, instants, switched=None, read=0):
+def cursor_sets(link, instants, switched=None, read=0, dropped=()):
     """Per slice and line, cursors by bit offset n (mV, half the single-bit response), and
-    the spread of the switched samples' instants about the model's."""
+    the spread of the switched samples' instants about the model's. The launches named in
+    dropped (indices into pulse_lane.launches()) keep the tracked cursors that they read."""
     pulse = link.corner.pulse
     time = pulse.time_ps
     ui = link.ui_ps
@@ -47,7 +49,8 @@ def cursor_sets(link, instants, switched=None, read=0):
             if switched is not None:
                 for at, readings in switched[line][k]:
                     n = int(round((at - instants[k]) / ui))
-                    if n not in values:
+                    if n not in values or any(pulse_lane.launches()[index][0] == line
+                                              and (k - index - n) % SLICES == 0 for index in dropped):
                         continue
                     misplaced.append(at - instants[k] - n * ui)
                     tracked = float(pulses.sample(time, response, at))
@@ -83,6 +86,7 @@ def main():
     parser.add_argument("pulse_lane")
     parser.add_argument("--lane")
     parser.add_argument("--read", type=int, default=0)
+    parser.add_argument("--drop", type=int, action="append", default=[], help="launch index whose samples are left out")
     args = parser.parse_args()
 
     folder = pathlib.Path(args.run)
@@ -92,7 +96,7 @@ def main():
     instants = [link.sampling_ps(k, codes["deskew"]) for k in range(SLICES)]
 
     tracked, _ = cursor_sets(link, instants)
-    switched, placement = cursor_sets(link, instants, measured["pulses"], args.read)
+    switched, placement = cursor_sets(link, instants, measured["pulses"], args.read, args.drop)
     print(f"read {measured['reads_ps'][args.read]:g} ps after the phase falls; switched instants "
           f"{placement[0]:+.2f} ps off the model's on average, spread {placement[1]:.2f} ps")
     print("slice  h0 tracked  h0 switched  h1 tracked  h1 switched  h2 tracked  h2 switched  h-1 tracked  h-1 switched")

@@ -127,3 +127,24 @@ def test_phase_sources_fall_in_order():
     delays = [float(line.split()[5]) for line in text.splitlines() if line.startswith("vph") and "phb" not in line]
     spacing = np.mod(np.diff(delays), pulse_lane.PERIOD)
     assert spacing == pytest.approx([UI * 1e-12] * 3)
+
+
+def test_every_line_ends_low():
+    text = pulse_lane.pulse_stimulus([PEAK_PS] * 4, [16] * 4)
+    for line in pulse_lane.LINES:
+        source = text[text.index(f"vsrc_{line}"):]
+        source = source[:source.index(")")]
+        assert float(source.split()[-1]) == 0.0
+
+
+def test_dropped_launch_keeps_the_tracked_cursor():
+    lane = build(table(TRIANGLE))
+    instants = [lane.sampling_ps(k, 0) for k in range(4)]
+    switched = {line: [[] for _ in range(4)] for line in ("v", "a1", "a2")}
+    # launch 1 of the victim is read by slice 0 at cursors n = -1 (mod 4)
+    switched["v"][0] = [(instants[0] - UI, [4.0]), (instants[0], [94.0])]
+    kept, _ = switched_pulse_gap.cursor_sets(lane, instants, switched)
+    dropped, _ = switched_pulse_gap.cursor_sets(lane, instants, switched, dropped=[1])
+    assert kept[0]["v"][-1] == pytest.approx(2.0)
+    assert dropped[0]["v"][-1] == pytest.approx(0.0)
+    assert kept[0]["v"][0] == dropped[0]["v"][0] == pytest.approx(47.0)
