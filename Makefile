@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists lane logic test check plots clean wire-loads
+.PHONY: all netlists lane logic flow layout-picture test check plots clean wire-loads
 
 all: netlists
 
@@ -28,6 +28,14 @@ lane: build/packages.stamp netlists lane/channel.spice
 # logic bench: the RTL's training around the model of tb/blocks_tt.json, and the reset test
 logic: build/packages.stamp
 	$(PYTHON) tb/logic_bench.py
+
+# stock OpenROAD flow of the logic on asap7, into build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# picture of the routed logic from the last make flow
+layout-picture:
+	$(or $(PYTHON_EXE),$(PYTHON)) flow/layout_png.py build/flow/results/asap7/maywake_logic/base/6_final.gds doc/layout.png
 
 # datasheet plots from one lane run (RUN=build/lane/tt by default)
 RUN ?= build/lane/$(CORNER)
