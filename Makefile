@@ -33,9 +33,10 @@ logic: build/packages.stamp
 flow:
 	$(PYTHON) flow/run.py
 
-# picture of the routed logic from the last make flow
+# picture of the routed logic, from make flow unless GDS names another run's
+GDS ?= build/flow/results/asap7/maywake_logic/base/6_final.gds
 layout-picture:
-	$(or $(PYTHON_EXE),$(PYTHON)) flow/layout_png.py build/flow/results/asap7/maywake_logic/base/6_final.gds doc/layout.png
+	$(or $(PYTHON_EXE),$(PYTHON)) flow/layout_png.py $(GDS) doc/layout.png
 
 # datasheet plots from one lane run (RUN=build/lane/tt by default)
 RUN ?= build/lane/$(CORNER)

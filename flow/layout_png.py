@@ -21,12 +21,18 @@ def main():
     view.zoom_fit()
 
     # cells drawn to full depth turn the picture grey, so only the routing metals and the
-    # boundary are shown
-    shown = {(20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0), (100, 0)}
+    # boundary are shown, each in one solid colour
+    colours = {(20, 0): 0x4060ff, (30, 0): 0x20a040, (40, 0): 0xe04040, (50, 0): 0xc080ff,
+               (60, 0): 0xffa020, (70, 0): 0x20c0c0, (100, 0): 0x000000}
     layer = view.begin_layers()
     while not layer.at_end():
         props = layer.current().dup()
-        props.visible = (props.source_layer, props.source_datatype) in shown
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in colours
+        if key in colours:
+            props.fill_color = colours[key]
+            props.frame_color = colours[key]
+            props.dither_pattern = 0 if key != (100, 0) else 1
         view.set_layer_properties(layer, props)
         layer.next()
 
