@@ -20,8 +20,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # cells drawn to full depth turn the picture grey, so only the routing metals and the
-    # boundary are shown, each in one solid colour
+    # routing metals and boundary only
     colours = {(20, 0): 0x4060ff, (30, 0): 0x20a040, (40, 0): 0xe04040, (50, 0): 0xc080ff,
                (60, 0): 0xffa020, (70, 0): 0x20c0c0, (100, 0): 0x000000}
     layer = view.begin_layers()

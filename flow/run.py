@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Logic flow bench: the stock OpenROAD flow on asap7, then each corner timed alone."""
-
 import json
 import os
 import pathlib
