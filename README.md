@@ -143,9 +143,10 @@ crossing, and `--rate 18` at 18 Gb/s.
 `make flow` takes rtl/ through the stock OpenROAD flow on asap7 (flow/config.mk and
 flow/constraint.sdc) into build/flow. It then times the routed logic at the slow and the
 fast Liberty corner, each with only its own Liberty loaded, and prints the worst setup and
-hold slack, the routing violations and the CPU seconds. signoff runs the same script as
-its bench flow. `make layout-picture` draws doc/layout.png with KLayout from that run's
-GDS, or from another run's (GDS=FILE). The flow's own `make lvs` fails as installed, so no LVS of the logic is run.
+hold slack, the routing violations and the CPU seconds. The routed flow takes well over an
+hour of CPU on the present logic, so it is not yet a signoff bench and its rows stay on
+signoff/pending. `make layout-picture` draws doc/layout.png with KLayout from a run's GDS
+(GDS=FILE). The flow's own `make lvs` fails as installed, so no LVS of the logic is run.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
