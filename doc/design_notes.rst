@@ -233,6 +233,26 @@ Lane deck time step
    repeated at 1 ps, which took 7.0 CPU s a bit and made that lane bench the longest of
    CI (3220 CPU s).
 
+Lane deck stop at ff_cold
+   At ff_cold the 2 ps step stops at 2.549 ns on a time step too small, with ngspice
+   naming xch.v_114, a plain LC node of the victim line six sections from the far end
+   (design runs of the lane deck on a 60-bit burst at ff_cold, cost-lane-deck under Rows
+   still open). Every accepted point before it lies at 2 ps or on a source's breakpoint,
+   and the step then falls to 2.5e-24 s without another accepted point. The channel's
+   last 15 sections are smooth there (v_114 at 0.415 V, rising by 1 mV a ps), so the step
+   was not cut for truncation error, and Newton iteration failed at every smaller step
+   instead. The point is the first falling edge of ck1g (0.55 to 0.22 V between 2547 and
+   2549 ps), 500 ps after the divider released it, while slice 1 tracks. The run stops at
+   the same point with 40 Newton iterations a point (itl4=40) and with SPARSE 1.3 in place
+   of KLU. A conductance of 1e-12 S from every node to ground (rshunt=1e12) lets the 2 ps
+   step pass, with the decisions of the 1 ps run and gaps within 0.55 ps of it. The
+   failure therefore most likely starts at a node that the ck1g edge leaves with no
+   conducting path, such as the node between two series devices that are both off, and
+   the channel node is probably named only because its inductors and capacitors leave the
+   matrix too badly scaled to solve at steps of 1e-20 s and below. The node was not
+   traced. Whether the CI run stopped at the same edge is not known, because its log is
+   not kept.
+
 Empty measure windows
    In ngspice 45 ``meas ... avg`` over a window that ends before it starts returns 0 with
    no error. The lane bench refuses a zero energy or window power, and a burst too short
@@ -284,6 +304,29 @@ Cost a corner
    be shortened further without moving a figure (below), so the aim needs fewer devices
    or evaluations, which are circuit decisions.
 
+Cost per part at tt
+   Each part was run alone at tt with `python3 bench/devblock.py PART --corner tt` (cells
+   of commit a4d97a1, transistors, the lane's draw). Every slice deck runs 9463 time
+   points.
+
+   ===================  =====
+   Part                 CPU s
+   ===================  =====
+   Slice 0              89.8
+   Slice 1              76.7
+   Slice 2              67.5
+   Slice 3              74.4
+   Deskew line          295.9
+   Strobe path          123.8
+   DFE loop             47.9
+   Pulse                17.2
+   All parts            793.2
+   ===================  =====
+
+   The slices take 39 % and the deskew line 37 %. The blocks bench took 994 CPU s at tt in
+   the CI run of commit ea17ccf, and the rest of that figure (the training on the model
+   and the link model) was not timed.
+
 Four slices in one deck
    One deck with all four slices cost more than four decks: 522 against 443 CPU s at
    2 ps. With the lane's draw each slice's edges fall at different times, and every slice
@@ -328,6 +371,21 @@ Latest converter edge
    hold and beyond the 100 ps aim. It is printed as vtc_latest_edge_ps for the converter
    redesign.
 
+Trim thresholds measured directly
+   The direct deck (direct_thresholds in bench/characterise.py, part directN of
+   bench/devblock.py) runs the slice deck again with each trim code held at three input
+   levels, from 3 mV below the lower to 3 mV above the higher of two estimates of its
+   threshold. One estimate is the curve rule's own reading, and the other is a line
+   through the rule's thresholds at codes 12 to 20, anchored at code 16. The threshold is
+   where the gap crosses zero between the levels. Levels placed about the line alone, 5 mV
+   each side, missed codes 29 to 31 at ff_hot and 27 to 31 at tt on slice 0, so a code
+   whose levels miss its threshold is now held again in a second deck, at three levels
+   4 mV apart about the crossing that its own two outermost gaps point to. On the
+   product's slice 0, codes 27 to 31 were found in the second deck at tt, and 17 codes at
+   ff_cold. The first deck has 96 evaluations and the second three for each code held
+   again. The two take about 100 to 240 CPU s a slice and corner, so a direct reading of
+   all four slices would add about 400 to 1000 CPU s a corner to the blocks bench.
+
 Offset bench
 ------------
 
@@ -355,11 +413,32 @@ Cost
    Eight converters at ss_cold took 339 CPU s, so the 64 take about 2600 CPU s a corner
    (2556 at ss_hot and 2664 at ss_cold in the design runs below), against the aim of a
    few CPU minutes. A deck's device count sets its cost at a 2 ps largest step, and a 5 ps
-   step moved the gaps by up to 1 ps (2.5 mV). Of the 35 periods that a converter
-   simulates, 19 are the warm-up and tail of its seven decks. A search that runs in one
-   deck (the trim set from the decisions inside ngspice) would save most of them; it is
-   not built. Its rows hold at ss_hot and ss_cold only, and signoff runs the bench at those
+   step moved the gaps by up to 1 ps (2.5 mV). Each of a converter's seven decks (six
+   search rounds and the levels) runs two warm-up evaluations and a tail of 1.25 periods
+   (WARM_UP and TAIL_PERIODS in bench/offset.py), so about 23 of the 35 periods that a
+   converter simulates are warm-up and tail. Search decks that look ahead (below) need
+   three search decks instead of six, and in design runs they cut the searches' time
+   points by 22 % at both slow corners. A search that runs in one deck (the trim set from
+   the decisions inside ngspice) would save most of the warm-up and tail. It is not
+   built. Its rows hold at ss_hot and ss_cold only, and signoff runs the bench at those
    two corners alone.
+
+Search decks that look ahead
+   A search deck can carry, after the warm-up at its first code, one evaluation at each
+   code that the sequencer's search may ask for in its next two rounds on either decision
+   (codes 0 and 15, then three codes, then three). A converter then takes three search
+   decks instead of six and simulates about 27 periods instead of 35, and a counted
+   evaluation follows one at another code rather than two at its own. Against the deck of
+   one code this moved the gaps at the codes that both searches took by at most 0.11 ps
+   on 16 converters at ss_hot and by up to 0.27 ps on 8 at ss_cold, and once by 1.43 ps
+   (converter 1 at code 8 at ss_cold, 0.82 against 2.25 ps, after an evaluation at code
+   10), with no decision changed there. Over the 64 converters at ss_hot it changed one
+   decision. Converter 47's gap at code 15 went from +0.004 to -0.033 ps, so it kept code
+   15 (0.006 mV) instead of 14 (3.60 mV). The CPU time fell by 26 % at ss_hot and by 40 %
+   at ss_cold on the same eight converters. A converter whose threshold lies this close to
+   V_TT at some code keeps one of two codes by numerical detail, so no change to the decks
+   can promise the same codes on all 64. The change is not committed (cost-offset-bench
+   under Rows still open).
 
 Figures
    Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,
@@ -424,6 +503,77 @@ DFE in the burst comparison
    ss_hot (18.3 %) and 4.60 ps at ss_cold (16.4 %), and the same 4.66 ps at tt (0.9 %) and
    4.30 ps at ff_hot (7.7 %), where the slack is positive at 48 ps already.
 
+Sampling instant of a switched track-and-hold
+   The pulse deck holds one track-and-hold in track and reads its held node at the
+   phase's half-supply crossing, while in the lane four switch on their own phases, two
+   tracking at once. With the four on the pad (bench/pulse_lane.sp, design runs at tt,
+   ff_cold and ss_hot, transistors, the lane's draw), the pad's own response moved by
+   under 0.2 mV rms at tt, so loading and kickback change little. Referred to the pad
+   through their dc gain (1.05 to 1.09 at 5 ps after the phase, from a dc level stepped at
+   the pad in bench/pulse_dc.sp), the held samples match the pulse deck's pulse read 1.2
+   to 1.4 ps earlier at tt, 1.0 to 1.25 ps earlier at ff_cold and 1.35 to 1.65 ps earlier
+   at ss_hot, with 0.04 to 0.11 mV rms left against 0.14 to 0.37 mV unshifted. The switch
+   therefore stops tracking about 1.3 ps before its phase crosses half the supply, and
+   the model samples that much late. At every slice h1 rises by 0.24 to 0.47 mV, h-1 falls
+   by 0.12 to 1.0 mV, and h0 moves by under 0.45 mV.
+
+   The phases of the switched deck were placed with an assumed driver delay and fell
+   2.7 ps late at tt, 0.8 ps early at ff_cold and 1.6 ps late at ss_hot, so each cursor is
+   the pulse deck's value at the model's instant plus the difference between the switched
+   sample and the pulse deck's pulse at the sample's own instant. The first stimulus left
+   the second aggressor high after its last launch, and that launch's samples were left
+   out (``--drop 11``). The stimulus now ends every line low, and a rerun at ss_hot gave a
+   worst gap of 6.607 ps against 6.608 ps with the launch left out.
+
+   The model with its sampling instants moved 1.3 ps earlier and the pulse deck kept gives
+   worst gaps over the burst of 4.58, 3.30 and 6.60 ps at tt, ff_cold and ss_hot, within
+   0.03 ps of the switched pulse's. That is the cheaper fix. The aperture would be read
+   once a corner from a short deck and taken off the sampling phases, where the pulse
+   deck with four slices takes 430 to 620 CPU s a corner against 33. The correction moves
+   the trained codes as well. At tt with the instants 1.3 ps earlier, deskew code 29
+   leaves converter 2's instant just outside its 0.095 UI region (0 UI), and the model's
+   best code becomes 31, where the margin is again 0.095 UI. On the model, the lane at
+   code 29 therefore samples converter 2 at the edge of its eye, and the fix lands
+   together with a training rerun at every corner.
+
+DFE midpoint against the trim
+   At the trained codes the effective offsets at tt (model, blocks run that reproduces the
+   CI run of commit ea17ccf) are -1.30, +0.34, -2.48 and +1.12 mV, while the trimmed
+   residuals are only -0.06, -0.49, -0.67 and +0.27 mV. The rest is the skew of the
+   midpoint of the thresholds after a 0 and after a 1, -1.24, +0.83, -1.81 and +0.85 mV,
+   which a curve steeper on one side of the threshold gives when the DFE shift is taken
+   back to the input. At ff_cold the skew is -3.23, +0.41, -3.21 and -0.16 mV. On the tt
+   table every converter's width falls from 0.172 UI at zero effective offset to 0.164 at
+   0.5 mV, 0.148 at 1 mV, 0.132 at 1.5 mV and 0.114 at 2 mV, of either sign. The trim step
+   near the trained codes reads 3.2 to 3.8 mV at tt, so a trim chosen on the midpoint
+   leaves up to about 2 mV.
+
+   =================  ====  ========  ==============  ===========  ===========  ===========  ================
+   Corner, converter  Trim  Residual  After a 0,      Effective    Width (UI)   Width at     Midpoint trim,
+                            (mV)      after a 1 (mV)  offset (mV)               zero         its effective
+                                                                                offset (UI)  offset (mV),
+                                                                                             width (UI)
+   =================  ====  ========  ==============  ===========  ===========  ===========  ================
+   tt, 0              18    -0.06     -15.51, +12.91  -1.30        0.139        0.173        18, -1.30, 0.139
+   tt, 1              17    -0.49     -13.41, +14.09  +0.34        0.167        0.172        17, +0.34, 0.167
+   tt, 2              18    -0.67     -16.42, +11.46  -2.48        0.095        0.172        17, +1.93, 0.111
+   tt, 3              14    +0.27     -12.85, +15.10  +1.12        0.144        0.172        14, +1.12, 0.144
+   ff_cold, 0         19    -0.36     -18.62, +11.43  -3.60        0 (0.075 at  0.221        18, -0.43, 0.216
+                                                                   its best
+                                                                   instant)
+   ff_cold, 1         18    -0.26     -11.20, +11.50  +0.15        0.216        0.217        18, +0.15, 0.216
+   ff_cold, 2         19    +1.17     -17.19, +13.10  -2.04        0.153        0.220        18, +0.69, 0.208
+   ff_cold, 3         14    +1.21     -11.12, +13.21  +1.05        0.194        0.220        14, +1.05, 0.194
+   =================  ====  ========  ==============  ===========  ===========  ===========  ================
+
+   The plan bounds the midpoint's skew to 0.5 mV at the trained code (Maywake
+   architecture, Blocks). Until the curve is symmetric, a trim written from the model's
+   midpoint recovers most of the margin at ff_cold, and at tt the row needs a trim step of
+   about 1.9 mV as well. The trim cannot be found from decisions at V_TT with the select
+   forced each way and the two codes averaged, because the trim steps are unequal over the
+   8 to 14 codes between the two crossings, and that average left converters 0 and 2 at
+   ff_cold 6.6 and 7.0 mV off.
+
 Model checks
    The statistical eye was checked against 2e6 Monte Carlo draws at one instant
    (8.14e-4 against 8.27e-4 with DFE 0, 2.75e-5 against 3.21e-5 with DFE 4) and against a
@@ -477,6 +627,46 @@ Deskew reference of the logic bench
    the analog margin, and hid the logic fault. The bench now takes as reference the
    window that the logic's own 128-bit check can see (a model BER at which the check
    passes at least half the time), which the trained codes match on every DQ.
+
+Logic layout
+------------
+
+FIFO entries read straight into the sequencer
+   The first constraints held every path from a ck1g to clk to one ck1g period (1000 ps)
+   of data path. At synthesis, on the slow Liberty with the 5 % derate, the path from a
+   FIFO entry through the chunk multiplexer and the sequencer's bit count to
+   ``sequencer.ones[99]`` missed it by 109 ps, because the entries feed clk logic
+   directly. An entry is read no earlier than two clk edges after its Gray pointer reaches
+   the first synchroniser stage, so the entries are now held to one clk period (2000 ps)
+   and the Gray pointer bits alone to one ck1g period.
+
+Maximum delays between asynchronous groups
+   With plain ``set_clock_groups -asynchronous``, OpenSTA reported no path at all from a
+   ck1g to clk, so neither maximum delay was applied. The groups now carry
+   ``-allow_paths``, which keeps the crossings timed under their maximum delays.
+
+Hold repair across the asynchronous trees
+   With ``-allow_paths`` the crossings were also checked for hold against the clock
+   trees. After the tree was built, clk's deeper tree put 608 endpoints in hold
+   violation, worst -101 ps at a first synchroniser stage, and the flow's hold repair had
+   inserted 1714 buffers after 350 iterations when the run was stopped. Hold is not
+   checked from a ck1g to clk (``set_false_path -hold``), and the rerun found no hold
+   violation to repair.
+
+Run time
+   With timing-driven global placement and the metric reports after each stage, global
+   placement took 358 CPU s, and the floorplan and resize stages 88 and 141 CPU s, with
+   300 ps of setup slack left at placement. Both are off in flow/config.mk
+   (``GPL_TIMING_DRIVEN = 0``, ``SKIP_REPORT_METRICS = 1``), and the same stages then took
+   41, 14 and 41 CPU s. The bench and the layout fault each run the whole flow.
+
+Detailed routing on one core
+   The first bench run under signoff, with one thread, spent 930 CPU s in the global
+   router's pin access and as long again in the detailed router's, and reached signoff's
+   60-minute time-out at 30 % of the first detailed-routing pass, with 1743 violations
+   open and 6.8 GB in use. The bench allows 150 minutes. A run of the layout fault in
+   parallel was stopped at the same point to keep the two routers' memory within the
+   machine.
 
 Open at the slow corners
 ------------------------
@@ -584,8 +774,80 @@ Trim thresholds read from one curve
    2.5 mV off at codes 8 and 24, and 5 to 11.5 mV off beyond +-35 mV. Reading the code as a shift along the input axis
    instead was as far off the other way (+71.0 to -41.9 mV), because the code changes the
    curve's shape as well as its place. The rule was kept, and the rows vtc_trim_step and
-   vtc_trim_range judge its figures; a direct threshold at every code would take another
-   32 evaluations a slice.
+   vtc_trim_range judge its figures. Each code's threshold was later measured directly on
+   slice 0 at every corner and on slices 1 to 3 at ss_cold (Trim thresholds measured
+   directly, Trim steps at the negative end).
+
+Gain at ff_hot
+   The edges of the product's slice 0 at ff_hot show what holds the gain at 0.296 ps/mV
+   (design runs of `python3 bench/devblock.py slice0 --corner ff_hot`, transistors, the
+   lane's draw).
+   From 0 to +80 mV the earlier edge (dh) moves 11.6 ps earlier but the later edge (dl)
+   only 5.0 ps later, of which 1.0 ps above +40 mV. From 0 to -80 mV the later edge (dh)
+   moves 14.8 ps and flattens at 52.4 to 54.2 ps from -60 mV down, where the clamp ends
+   it, while the earlier edge (dl) moves only 5.2 ps. With the timer load at 28, 34 and 38
+   fins the later edge flattens at 60.7, 65.2 and 68.0 ps at -80 mV. The P path never set
+   the earlier edge within +-80 mV. On both outputs behind a lockout it moved the edges at
+   +-80 mV by at most 0.6 ps, and a 4-fin P tail did not change that. A 2-fin N tail alone
+   moved the edges near 0 mV 5 to 7 ps later but left the gain at 0.294 ps/mV, because the
+   later edge then flattened at 53 to 56 ps from -40 mV down. With the clamp moved later
+   as well (timer load 28 fins) the gain rose to 0.349 ps/mV, and the latest edge at
+   ss_hot to 87.8 ps. The input side's edges move about twice as far as the reference
+   side's, which is also the curve's asymmetry about its threshold (Design review of the
+   plan, Third round, R15). Its cause is not traced.
+
+Gain against the latest edge
+   With the N tail at 2 fins, raising the timer load from 28 to 34 and then 38 fins gave
+   slice 0 0.033 and then 0.014 ps/mV more at ff_hot, and 5.2 and then 3.2 ps more latest
+   edge at ss_hot (table under vtc_gain in Rows still open). The gain at ff_hot is held by
+   the clamp on the input side's later edge and by the reference side's later edge, which
+   stops moving above +40 mV, so a later clamp buys gain at ff_hot only with latest edge
+   at the slow corners. At 38 fins the latest edge at ss_hot is 96.2 ps for 0.396 ps/mV at
+   ff_hot, and the 0.42 ps/mV that the least slice would need lies beyond 100 ps on this
+   trend. Closing the row needs a ramp that varies less over the corners than that of the
+   tail-limited pair, so that ff_hot gets the ramp time that ss_hot has now.
+
+Trim steps at the negative end
+   On the product's slice 0 the directly measured steps (Trim thresholds measured
+   directly) are 3.3 to 3.55 mV a code from code 0 to code 20 at tt and fall to 2.1 mV by
+   code 31. At ff_hot they fall to 2.2 mV from about code 12 on, at ss_hot and ss_cold to
+   3.0 and 3.2 mV over the last codes, and at ff_cold from 3.2 mV at code 14 to 1.4 mV at
+   code 31. Code 31 then reaches only -36.3 mV at tt and -22.0 mV at ff_cold. The steps
+   shrink only where the codes lower the sampled reference, which lowers both inputs of
+   the pairs at the threshold and so makes the N edges later and the P edges earlier. The
+   P path reached only out_l, so it can move the threshold up there. With the P path on
+   both outputs (N26 and N28 on wh, as N30 and N32 are on wl) behind a lockout (a 2-fin
+   PMOS in series with each P pull-up, gated by the other output), the P path acts on both
+   edges alike, and every step lies between 3.4 and 3.7 mV at tt, 3.4 and 3.6 mV at ss_hot,
+   3.2 and 3.4 mV at ff_hot and 3.0 and 3.6 mV at ff_cold, where code 31 then reaches
+   -40.8 mV instead of -22.0 mV. The lockout lets the P path give only an earlier edge.
+   Once one output has risen, the P path can no longer end the other output's late edge,
+   which on both outputs without a lockout clamped the curve (Pairs whose tails do not
+   limit the current). On slice 3 at ss_cold, whose code-16 threshold is negative, the
+   steps grow instead over the same codes, from 3.6 mV at code 10 to 4.8 mV at code 24,
+   and the lockout leaves them so (4.6 to 4.85 mV at codes 23 to 27). That growth has
+   another cause, not traced. The first two codes of slice 3 also step by 6.2 and 7.4 mV
+   (8.5 mV with the lockout), outside +-30 mV.
+
+Reach against the converter's own offset
+   The row vtc_trim_range takes the smaller of the furthest thresholds on either side of
+   zero input, so it includes the converter's own offset. With code 16 at zero the far
+   side is reached by 15 codes, so 50 mV on a converter whose code-16 threshold sits at
+   V_os needs a mean step of (50 + V_os)/15 over codes 16 to 31. Slice 0 of the lane's
+   draw has V_os of +10.6 mV at tt and +11.3 mV at ss_hot with the zero at code 16, which
+   needs 4.04 and 4.09 mV, beyond the 4 mV step. With C2 of 15 units the far side has 16
+   codes, but code 15 is then the zero. A 5-bit trim with equal steps of at most 4 mV
+   cannot meet the row on this draw. Slice 3, whose code-16 threshold is -2.6 mV at
+   ss_cold with the zero at code 16, reaches 60.0 mV. The row needs a sixth trim bit,
+   larger steps outside +-30 mV (which binary plates cannot give), or the reach taken
+   about code 16's own threshold, which is the specification keeper's decision.
+
+Unit capacitor of the trim
+   The trim's unit capacitor (C3) is 0.025 fF, against the architecture's condition of at
+   least 0.1 fF for a trim by switched capacitors. Keeping a step of about 3.5 mV with a
+   0.1 fF unit needs about 20 fF on sref instead of about 5 fF, and the held node's
+   kickback would then have to be matched to the sampled reference again. It has not been
+   changed.
 
 DFE delay
 ~~~~~~~~~
@@ -672,7 +934,76 @@ Regeneration at the slow corners
    after the later edge at ss_hot and 34 ps at tt, against an aim of 20 ps, and a 0.25 ps
    gap resolves before the capture edge only when the later edge comes by 60 to 98 ps.
    The inputs now carry 13 fins against 6, which makes dfe_delay's output edge 0.8 to
-   1.0 ps later. This is open.
+   1.0 ps later. The regeneration is still slower than the 20 ps aim. The loop deck later
+   showed that it does not set the loop slack, because q crosses half supply 25.9 ps
+   after the later input for a 1.0 ps gap at ss_hot, long before the nodes settle, and
+   the output stage takes most of that time (Delay to q at the slow corners).
+
+Delay to q at the slow corners
+   The loop deck (`python3 bench/devblock.py loop`, cells of commit a4d97a1, the lane's
+   draw) was probed at tt, ss_hot and ss_cold, in a copy that also wrote ah, al, ahb, alb,
+   qb and the weight-4 switch gates of the second slice's dfe_delay. Each interval starts
+   where the previous one ends. The first input is the earlier dfe_delay output at half
+   supply, the arbiter node is the first of ah and al to fall through half supply, and
+   the switch gate is the weight-4 gate of the second slice's dfe_delay.
+
+   ==============================  ============  ============  ============  ============
+   Interval (ps)                   ss_hot,       ss_hot,       ss_cold,      tt,
+                                   trims 16,     trims 18 17,  trims 19 17,  trims 18 17,
+                                   code 4        code 6        code 6        code 6
+   ==============================  ============  ============  ============  ============
+   first input to arbiter node     8.6 to 9.1    8.7 to 8.8    7.4 to 7.6    6.4 to 6.5
+   arbiter node to q               15.3 to 17.9  16.0 to 17.4  14.3 to 16.7  11.5 to 12.3
+   q to switch gate                4.3 to 6.0    4.6 to 6.2    4.2 to 5.1    3.2 to 3.6
+   first input to q                23.9 to 26.9  24.7 to 26.3  21.7 to 24.3  17.9 to 18.8
+   ==============================  ============  ============  ============  ============
+
+   The output stage sets the delay. At ss_hot with trims 16 and DFE code 4 a gap of
+   1.0 ps took 17.9 ps from the arbiter node to q, against 15.3 to 15.9 ps for gaps of 9
+   to 26 ps, so the small gap added only 2 to 3 ps, and its q crossed half supply 25.9 ps
+   after the later input edge. The slow settling of Regeneration at the slow corners
+   therefore does not set the loop slack. With a large gap, ah is below 0.1 V within 7 ps
+   of its half-supply crossing, and q then rises at about 25 mV/ps through the 4-fin
+   pull-up against the keeper and the select of the next slice. On a small gap the losing
+   node stays at 0.37 to 0.5 V for about 14 ps, so the pull-up that it drives is partly on
+   and fights the falling output. On the committed cell qb changes up to 0.4 ps after q
+   at ss_hot, so the figure read at q alone is up to 0.4 ps optimistic there.
+
+Outputs buffered off the arbiter nodes
+   Taking q and qb from 2-fin inverters off ah and al, with second inverters into 6-fin
+   pull-ups, left each arbiter node 5 fins lighter. The first input reached the arbiter
+   node only 0.6 ps sooner, but the extra stage added 5 to 7.5 ps between the arbiter
+   node and q, and at ss_hot with trims 16 the slack fell from -11.6 to -16.1 ps. The
+   outputs are therefore driven one stage from the arbiter nodes and made wider instead.
+   An 8-fin pull-up straight from ah cut the rising q from 16 to 17 ps to 10 to 11 ps
+   after the arbiter node, but the falling q still passed through the first inverter and
+   waited for the winning node's slow tail. The first inverters therefore went to 6 fins,
+   which switch sooner on that tail, and the pull-downs to 10 fins. The hold of each
+   output has its pull-up in series with a 1-fin PMOS that the far first inverter turns
+   off, so the hold no longer fights the falling output. With these changes the first
+   input reaches the arbiter node 0.6 to 0.9 ps later, because ah and al carry 7 more fins
+   of output gate, and the arbiter node reaches q 2.6 to 5.6 ps sooner. Wider
+   cross-coupled PMOS (5 fins against 3) slowed the first fall of the winning node and
+   cost 0.7 ps. The trials at ss_hot, in the order run:
+
+   =====  ============================================  ==============  ==============
+   Trial  Output stage                                  Slack, trims    Slack, trims
+                                                        16, code 4      18 17, code 6
+                                                        (ps)            (ps)
+   =====  ============================================  ==============  ==============
+   0      committed: 4-fin pull-ups from ah and al,     -11.6           -4.4
+          3-fin inverters into 5-fin pull-downs
+   1      2-fin inverters off ah and al, 3-fin second   -16.1           not run
+          inverters, 6-fin pull-ups, 5-fin pull-downs
+   2      8-fin pull-ups, 3-fin inverters, 8-fin        -11.5           not run
+          pull-downs
+   3      6-fin pull-ups, 5-fin inverters, 8-fin        -8.6            -1.3
+          pull-downs
+   4      8-fin pull-ups, 6-fin inverters, 10-fin       not run         -1.2
+          pull-downs, hold pull-ups off while the
+          output falls
+   5      trial 4 with 5-fin cross-coupled PMOS         not run         -1.9
+   =====  ============================================  ==============  ==============
 
 Deskew delay
 ~~~~~~~~~~~~
@@ -704,7 +1035,96 @@ Duty-cycle error under the draw
    coupling averages the two lines, so half the difference of their own rise and fall
    asymmetries remains, which grows with the square root of the stage count. Removing
    the internal couplers made it worse and 2-fin couplers gained 0.3 ps for 14 ps of
-   delay, so reaching 2 ps needs a duty-cycle corrector after the line. This is open.
+   delay, so reaching 2 ps needs a correction after the line. A self-biased corrector
+   removes the line's own error but does not settle within the code window (below), so a
+   static duty trim set in training is the next candidate. This is open.
+
+Duty-cycle corrector after the line
+   A trial cell (commit 511fc50, not in the product) ends each line in a self-biased
+   duty-cycle corrector ahead of its output driver. The line's last inverter drives an RC
+   filter (3 kohm and 8 fF, which slows the edges to about 30 ps), AC-coupled through
+   10 fF to a 3-fin NMOS and 4-fin PMOS inverter whose output feeds its own input through
+   a resistor, so the DC level at that input is the mean of the inverter's output. A
+   longer high time raises that mean, which moves both crossings of the slowed edge and
+   shortens the high time again. The cross-coupled output pair grows from 2 to 4 fins to
+   hold the two legs complementary. The inverter's trip point, from a DC sweep without the
+   draw, lies 1.8 mV below mid-rail at tt, 5.8 mV above at ss_hot, 3.1 mV below at
+   ss_cold, 7.6 mV below at ff_cold and 2.1 mV above at ff_hot. Design runs of the deskew
+   part (64 codes, 6 cycles a code, 2 ps step) gave:
+
+   ==========================  ===========  ===========  ===========  ===========
+   Figure                      Product,     40 kohm,     20 kohm,     20 kohm,
+                               tt           2-fin        4-fin        4-fin
+                                            coupling,    coupling,    coupling,
+                                            tt           tt           ss_hot
+   ==========================  ===========  ===========  ===========  ===========
+   deskew_duty_err_ps (code)   2.53 (47)    16.19 (0)    6.42 (0)     refused
+   worst over codes 1 to 63    2.53         1.79         1.28         2.40
+   (ps)
+   median, codes not a         -2.04        -1.44        -1.10        -1.21
+   multiple of 4 (ps)
+   range (ps)                  111.9        116.6        113.0        (140.0)
+   largest step (ps)           1.97         6.90         3.72         (19.34)
+   smallest step (ps)          0.70         0.80         0.79         -0.16
+   power at codes 0, 63 (uW)   538, 776     603, 838     620, 855     519, 706
+   ==========================  ===========  ===========  ===========  ===========
+
+   At ss_hot the deck printed all 64 codes but also its own error "code 0 delay by edge
+   count and by window disagree", so the blocks bench refused the part. Its figures are
+   read from the deck's log, and the two in parentheses include code 0, which has no whole
+   pulse in its window. Through the strobe path (design runs `python3 bench/devblock.py
+   strobe --corner C`, deskew code 0, 1 ps step, 20 kohm, 4-fin coupling) the phases'
+   duty-cycle error is 1.13 ps at tt, 1.58 at ss_hot, 1.49 at ss_cold, 1.02 at ff_cold and
+   1.28 at ff_hot (quadrature under phase_quadrature in Rows still open), after 13, 16,
+   14, 11 and 11 strobe cycles to settle, with an insertion delay of 384.3, 522.5, 466.1,
+   285.1 and 322.1 ps. The product at tt gave a duty-cycle error of 1.10 ps after 12
+   cycles and 356.6 ps of insertion delay, so the corrector adds about 27 ps. It adds 81 uW at
+   code 0 and 79 uW at code 63 in the deskew deck at tt and 75 uW in the strobe path deck
+   (945.7 against 870.7 uW), about 5 fJ a bit at 16 Gb/s. With the line stopped the cell
+   draws 67 uW at tt against 0.07 uW without the corrector, because both self-biased
+   inverters rest at their trip points, and the outputs still rest near the rails (0.654
+   and 0.024 V), held by the 4-fin coupling.
+
+Offset of the duty-cycle corrector
+   A self-biased corrector holds the mean of its inverter's output at that inverter's own
+   trip point, so an offset of the trip point moves the high time by the period times the
+   offset over vdd, about 0.18 ps per mV at tt. Under the 15 mV draw a trip point moves by
+   about 10.6 mV (one sigma), so the corrector replaces the line's error by an error of
+   its own. In 3.5 ns design runs at code 47 and tt (the deskew deck's drivers and loads,
+   1 ps step, the 40 kohm corrector with 2-fin coupling), the error before the corrector
+   was -2.83 ps and after it -1.29 ps with the draw on every device, -0.11 ps with the
+   corrector's draws set to zero and +0.17 ps with only the two self-biased inverters'
+   draws set to zero. The line's own error is removed, and the remainder is the
+   self-biased inverters' offset. 4-fin output coupling cancels the part that is common to
+   both legs, and at code 0 with 20 kohm it brought the error from -1.46 to -0.93 ps at tt
+   and from -2.27 to -0.97 ps at ss_hot. Sizing cannot lower the rest under a draw of equal sigma
+   on every device, and a duty trim set by a training step would remove it.
+
+Settling of the duty-cycle corrector
+   At rest the line's last inverter sits at a rail and the corrector's input at its trip
+   point. When the line starts, the filter's mean moves to mid-rail and the coupling
+   capacitor carries that step, about 0.3 V by the capacitive divider, to the corrector's
+   input, which then recovers through the feedback resistor. With 40 kohm, code 0 of the
+   deskew deck read 16.2 ps at tt, and with 20 kohm 6.4 ps at tt and no whole pulse at
+   ss_hot. In the strobe path the error at ss_cold is still 5.0 ps on the first bits and
+   falls below 1 ps about 0.8 ns later, and 1 ns into the burst it stays within 0.78 ps at
+   tt, 1.23 ps at ss_hot, 0.88 ps at ss_cold, 1.67 ps at ff_cold and 1.42 ps at ff_hot
+   (read from the deck's waveform with the bench's spacing rule). At the fast corners the
+   corrector has settled before the first bit. With 10 kohm a design run at tt settled
+   within the code window but left -1.91 ps at code 0 with 2-fin coupling, against
+   -1.46 ps with 20 kohm, for a reason not traced. A plate change also disturbs the line's
+   pulses for a few cycles, and the corrector spreads that over its own settling, so
+   every fourth code (where bit 2 or a higher bit changes) reads up to 1.2 ps off the
+   median of the others at tt and up to 3.6 ps at ss_hot, which made the ss_hot delays
+   non-monotonic from code 55 to 56.
+
+   The time available rules out any corrector that averages the output. At ss_hot the
+   line's delay at code 0 is about 395 ps, so the first output edge of the deskew deck
+   comes about 1.5 output cycles before the deck reads code 0 at 625 ps. In the strobe
+   path the line's output starts about 0.5 ns after the strobe toggles, 4 output cycles
+   before the first bit. A static duty trim, set by a training step like the converters'
+   offset trim, has no such settling and would also take out the offset of its own
+   devices.
 
 Strobe receiver
 ~~~~~~~~~~~~~~~
@@ -809,7 +1229,9 @@ RTL found on each corner's model). Figures at tt, ss_hot, ss_cold, ff_cold and f
 Rows still open
 ~~~~~~~~~~~~~~~
 
-Each row that the run above still misses, with its recorded attempts and best figure.
+Each row of signoff/pending that the run above still misses, and each cost row, with its
+recorded attempts and best figure. The fourth attempts are design runs outside CI on the
+cells of commit a4d97a1 (transistors, schematic, the lane's draw unless stated).
 
 timing_margin (at least 0.15 UI, model)
    1. First cells, DFE code by the summed error in ps (run 90f4274): 0 UI at every corner
@@ -819,10 +1241,30 @@ timing_margin (at least 0.15 UI, model)
    3. Redesigned converter with 3.5 mV trim steps and a narrower gain spread (run
       e84b3c7): 0.095 UI at tt and 0.138 UI at ff_hot, the best figure. At ss_hot and
       ss_cold the loop slack at 48 ps is negative, so the eye is taken without the DFE and
-      closes; at ff_cold the margin at the trained codes is 0 UI (trained deskew code 45).
-   Analysis (Timing margin against residual offset and h1): 0.15 UI needs both the
-   residual offset within about 0.5 mV and h1 within 2 mV on every converter, which one
-   DFE tap and a 3.5 mV trim step cannot give on this channel. Out of reach as specified.
+      closes. At ff_cold the margin at the trained codes is 0 UI (trained deskew code 45).
+   4. Margin terms per converter at the trained codes (`python3 scripts/margin_terms.py`
+      on blocks runs at tt and ff_cold that reproduce the CI run of commit ea17ccf, model,
+      estimated 1e-12 with 1 mV rms noise and 1.5 ps rms jitter, DFE tap fixed at code 6
+      while the instant jitters). The skew of the DFE midpoint, not the trim's residual,
+      sets each converter's effective offset (DFE midpoint against the trim). With the
+      effective offset removed every converter gives 0.172 to 0.173 UI at tt and 0.217 to
+      0.221 UI at ff_cold. Re-optimising the sampling instant per converter gains nothing,
+      because every trained instant but one lies inside its open region (converter 0 at
+      ff_cold falls outside its 0.075 UI region). Trims taken at the code whose midpoint
+      lies nearest zero, with the same DFE and deskew codes, give 0.111 UI at tt
+      (converter 2 moves from code 18 to 17 and is left 1.93 mV off) and 0.194 UI at
+      ff_cold (converters 0 and 2 move to code 18), which meets the limit at ff_cold on
+      the model. The rule would be kept as a software step after the DFE code that writes
+      each trim from the model's curves. It changes trained codes and rests on curves
+      that the model takes from trim 16, so it lands only after the lane has run at every
+      corner with the moved trims. At ss_hot (blocks run at ss_hot, loop slack -4.4 ps)
+      every width is 0, and with the DFE taken as in time the widths stay 0 even at zero
+      effective offset (an ideal tap gives 0.033 UI there), so the slow corners wait for
+      the loop and the calibrated termination, whatever the trim.
+   Analysis (Timing margin against residual offset and h1, DFE midpoint against the
+   trim): 0.15 UI needs every converter's effective offset within about 0.95 mV and h1
+   within 2 mV, which one DFE tap and a 3.5 mV trim step cannot give on this channel.
+   Out of reach as specified. Best figure of the product 0.138 UI at ff_hot.
 
 dfe_loop_slack (at least 0 ps at 48 ps spacing)
    1. First DFE cell and converter: -20.3 ps at tt, -5.0 at ss_hot (Loop slack with the
@@ -831,18 +1273,84 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       ss_cold.
    3. Redesigned DFE cell, converter and phase detector (run e84b3c7): +6.6, -4.4, -3.3,
       +15.1 and +17.6 ps. Best figure at the slow corners -3.3 ps at ss_cold.
-   The rest is the small, late decision: the phase detector takes 34 to 52 ps to resolve
-   a 1 ps gap (Regeneration at the slow corners). Open.
+   4. Phase detector outputs kept one stage from the arbiter nodes and widened (Outputs
+      buffered off the arbiter nodes): pull-ups of q and qb from 4 to 8 fins, first
+      inverters from 3 to 6 fins, pull-downs from 5 to 10 fins, and the pull-up of each
+      output's hold in series with a 1-fin PMOS that is off while that output is pulled
+      down. Design runs `python3 bench/devblock.py loop --corner C --trims T --dfe D` at
+      every corner with the codes of DQ 0 (trims 18 17 and code 6 at tt and ss_hot, 19 17
+      and 6 at ss_cold, 19 18 and 6 at ff_cold, 17 16 and 4 at ff_hot) gave the figures
+      below. The slack to qb, which selects the H path of the next slice, and to the later
+      of the two weight-4 switch gates of the next slice's dfe_delay is given beside the
+      row's figure at q. The committed cell's figures at ff_cold and ff_hot are those of
+      the sign-off run and were not rerun.
+
+      ========  =======================  =========================
+      Corner    Committed cell, slack    Trial cell, slack to q,
+                to q, qb, switch (ps)    qb, switch (ps)
+      ========  =======================  =========================
+      tt        +6.6, +6.5, +3.0         +8.7, +9.5, +5.9
+      ss_hot    -4.4, -4.8, -10.7        -1.2, -0.3, -5.4
+      ss_cold   -3.3, -1.8, -8.3         +0.2, +0.4, -4.2
+      ff_cold   +15.1                    +15.3, +15.8, +13.3
+      ff_hot    +17.6                    +19.2, +19.7, +17.0
+      ========  =======================  =========================
+
+      The change moves the row by 2.0 to 3.5 ps at tt and the slow corners and closes
+      ss_cold by 0.2 ps, but ss_hot still misses by 1.2 ps. Slice 0 at ss_hot
+      (`python3 bench/devblock.py slice0 --corner ss_hot`) gave the same figures with
+      either phase detector: latest edge 80.10 ps, DFE range 10.06 against 10.05 ps,
+      smallest DFE step 0.95 ps, gain 0.410 ps/mV, and largest trim step and reach as the
+      blocks bench reads them 4.17 and 49.9 mV. The cell is kept as the candidate phase
+      detector for the next whole-lane run and is not landed. The offset after a 1 and
+      after a 0 (Offset that follows the last decision) has not been measured with the
+      wider output devices on the arbiter nodes. Moving the loads nearer the arbiter was
+      not tried, because the row is read at q against the next slice's earlier converter
+      edge and would not move unless the deck's reference edge moved with the loads.
+   The loop deck's waveforms show that the phase detector's output stage, not its
+   regeneration, sets the slack: at ss_hot it takes 16.0 to 17.4 ps of the 24.7 to
+   26.3 ps from the first input to q (Delay to q at the slow corners). The figure is read
+   at q alone, although qb changes up to 0.4 ps later at ss_hot and the select reaches
+   the next slice's switch gates 4 to 6 ps after q. Open at ss_hot. Best figure of the
+   product -4.4 ps at ss_hot and -3.3 ps at ss_cold.
 
 model_agreement (at most 20 %)
    1. First cells (run 90f4274): 6.5 % at tt, 31.0 % at ff_hot, not measured elsewhere.
    2. Redesigned cells (run e84b3c7): 0.9, 68.9, 23.3, 20.2 and 7.7 %.
    3. DFE taken at the burst's own spacing (DFE in the burst comparison), recomputed from
-      run e84b3c7: 0.9, 18.3, 16.4, 20.2 and 7.7 %. Best figure 20.2 % at ff_cold. Over
-      every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
-      average at every corner, so the model is optimistic by a bias that is not yet
-      traced (the DFE shift with a late select and the curve at the trained trim, which
-      the model takes from trim 16, are the first suspects).
+      run e84b3c7: 0.9, 18.3, 16.4, 20.2 and 7.7 %. Best figure 20.2 % at ff_cold.
+   4. Pulse read at the lane's four switching track-and-holds (bench/pulse_lane.sp and
+      bench/pulse_lane.py, design runs at tt, ff_cold and ss_hot on blocks runs that
+      reproduce the CI run of commit ea17ccf, transistors, schematic, the lane's draw).
+      Each slice's track-and-hold and converter hang on the pad, clocked on its own phase
+      at its sampling instant for the trained deskew code, and each line is launched four
+      times one UI apart. Each held node is read 5 ps after its phase falls and referred to
+      the pad through its dc gain, and the model's gap over the burst takes each slice's
+      cursors from these samples (scripts/switched_pulse_gap.py). The transistor gaps are
+      those of the CI run, because no lane deck was rerun.
+
+      ========  ===================  ===================  =================  ===========  =============
+      Corner    h0, h1 of slice 0,   h0, h1 of slice 0,   Model worst gap,   Transistors  Agreement,
+                pulse deck (mV)      switched (mV)        pulse deck and     (ps)         pulse deck and
+                                                          switched (ps)                   switched (%)
+      ========  ===================  ===================  =================  ===========  =============
+      tt        42.79, 14.60         42.65, 14.89         4.66, 4.61         4.61         0.9, 0.0
+      ff_cold   38.21, 12.72         38.04, 13.06         3.33, 3.29         2.77         20.2, 18.8
+      ss_hot    46.13, 14.15         46.29, 14.46         6.36, 6.61         7.78         18.3, 15.1
+      ========  ===================  ===================  =================  ===========  =============
+
+      Over the compared bits the model's mean gap moves by -0.08 ps at tt, -0.09 ps at
+      ff_cold and +0.03 ps at ss_hot, so the switched pulse does not account for the 0.5
+      to 0.8 ps bias. Read 10 or 20 ps after the phase instead of 5, the worst gaps move by
+      at most 0.07 ps more. ss_cold and ff_hot were not measured, and the figures against
+      the CI run's transistors hold only while the tables match that run. The change would
+      be kept in its cheaper form (Sampling instant of a switched track-and-hold), but it
+      is not landed, because the row needs the blocks and lane benches rerun at every
+      corner with it.
+   Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
+   average at every corner. That bias is not yet traced. The curve at the trained trim,
+   which the model takes from trim 16, remains the first suspect. Best figure of the
+   product 20.2 % at ff_cold.
 
 vtc_gain (at least 0.4 ps/mV)
    1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).
@@ -850,9 +1358,34 @@ vtc_gain (at least 0.4 ps/mV)
       not limit the current).
    3. Tail-limited N pair with the sampled reference (run e84b3c7): 0.364, 0.399, 0.396,
       0.317 and 0.279 ps/mV. Best figure 0.399 at ss_hot.
-   The same pair sets the gain and the latest edge: about 40 ps of ramp at ss_cold and 27
-   ps at ff_hot give about 0.5 ps/mV near zero and 0.30 over +-60 mV (Figures of the
-   redesign). Open.
+   4. Slower N ramp with a later clamp: the tail N7 from 3 to 2 fins, and the timer load
+      N20 from 22 to 28, 34 and 38 fins (design runs `python3 bench/devblock.py slice0
+      --corner C` on changed netlists, slice 0). The clamp was moved later step by step at
+      ff_hot, where the gain is least, and each step was run at ss_hot, where the latest
+      edge is largest. Two changes of the P path, run at ff_hot first, were dropped: the
+      P pair on both outputs behind a lockout gave 0.288 ps/mV, and the same with a 4-fin
+      P tail 0.283 (Gain at ff_hot).
+
+      ======================  =============  =============  =============  =============
+      Slice 0, gain (ps/mV)   ff_hot         tt             ss_hot         ss_cold
+      and latest edge (ps)
+      ======================  =============  =============  =============  =============
+      Product (N7 3, N20 22)  0.296, 54.2    0.364, 63.4    0.410, 80.1    0.411, 77.4
+      N7 2 fins, N20 22       0.294, 55.7
+      N7 2 fins, N20 28       0.349, 60.7    0.402, 69.8    0.466, 87.8
+      N7 2 fins, N20 34       0.382, 65.2                   0.524, 93.0
+      N7 2 fins, N20 38       0.396, 68.0    0.520, 78.7    0.550, 96.2    0.586, 93.0
+      ======================  =============  =============  =============  =============
+
+      Slice 0 still misses 0.4 ps/mV at ff_hot, and on the product the least slice there
+      is 0.017 ps/mV below slice 0 (0.279 against 0.296), so the row needs about 0.42 on
+      slice 0, which on this trend takes the latest edge at ss_hot past 100 ps (Gain
+      against the latest edge). The slower ramp also moves slice 0's code-16 threshold at
+      ff_hot from +3.3 to +8.9 mV as the curve rule reads it, and its trim was not
+      measured directly. The change is not kept.
+   The pair's ramp sets the gain and the clamp sets the latest edge, so the row needs a
+   ramp that varies less over the corners than that of the tail-limited pair. Open. Best
+   figure of the product 0.399 ps/mV at ss_hot.
 
 vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
    1. First converter: steps of 1.5 to 22.6 mV a code at tt (run 90f4274).
@@ -861,24 +1394,157 @@ vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
    3. Switched-capacitor shift of the sampled reference (run e84b3c7): the blocks bench
       reads the largest step as 4.29, 4.40, 4.52, 3.67 and 3.66 mV and the reach as 41.8,
       49.7, 39.8, 26.5 and 31.8 mV. Its rule reads the thresholds off the code-16 curve
-      (Trim thresholds read from one curve); directly measured on one converter at tt the
-      steps are 3.5 mV a code and the reach +61.6 and -43.8 mV. The offset bench's 64
-      converters all trim at both slow corners.
-   Open: a direct threshold at each code would settle the figures.
+      (Trim thresholds read from one curve). Directly measured on one converter of the
+      offset bench at tt the steps are 3.5 mV a code and the reach +61.6 and -43.8 mV. The
+      offset bench's 64 converters all trim at both slow corners.
+   4. Each code's threshold measured directly (Trim thresholds measured directly), on the
+      product's slice 0 at every corner and on slices 1 to 3 at ss_cold (design runs
+      `python3 bench/devblock.py directN --corner C`), and on a changed converter with the
+      P path on both outputs behind a lockout and C2 of 16 units (0.4 fF), so that code 16
+      leaves the sampled reference where it was sampled, at tt, ss_hot, ff_cold and ff_hot
+      and on slice 3 at ss_cold.
+
+      ==============  =============  =============  ==============  ================
+      Slice, corner   Product step,  Product        Changed step,   Code-16
+                      rule, direct   reach, rule,   reach, direct   threshold,
+                      (mV)           direct (mV)    (mV)            product, changed
+                                                                    (mV)
+      ==============  =============  =============  ==============  ================
+      0, tt           4.29, 3.50     51.1, 36.3     3.68, 42.8      +6.9, +10.6
+      0, ss_hot       4.17, 3.55     49.9, 43.2     3.55, 41.3      +7.7, +11.3
+      0, ss_cold      3.78, 3.54     43.8, 39.0                     +10.3
+      0, ff_cold      3.04, 3.29     31.5, 22.0     3.51, 40.8      +7.2, +9.2
+      0, ff_hot       3.35, 3.34     33.5, 36.0     3.40, 44.3      +3.3, +6.0
+      1, ss_cold      4.52, 3.65     51.1, 41.6                     +5.1
+      2, ss_cold      3.69, 3.60     39.8, 42.7                     +8.4
+      3, ss_cold      4.31, 4.39     57.1, 58.4     4.32, 60.0      -6.4, -2.6
+      ==============  =============  =============  ==============  ================
+
+      Directly measured, the largest step within +-30 mV on the product's slice 0 is 3.29
+      to 3.55 mV at the five corners, and on slices 1 and 2 at ss_cold it is 3.65 and
+      3.60 mV. Slice 3 misses at ss_cold in both readings, with steps that grow from
+      3.6 mV at code 10 to 4.8 mV at code 24 (Trim steps at the negative end). The reach
+      read directly is shorter than the rule's at every corner but ff_hot, because the
+      product's steps shrink towards code 31, down to -22.0 mV at code 31 at ff_cold. With
+      the lockout every step of slice 0 lies between 3.0 and 3.7 mV, but on slice 3 the
+      steps still grow (4.32 mV at most within +-30 mV, and code 26 was found in neither
+      deck). The lockout and the zero at code 16 cost slice 0 0.005 to 0.010 ps/mV of
+      gain, and at ss_hot, where the product's steps hardly shrink, the zero at code 16
+      costs it 1.9 mV of reach. They would be kept for the trim's linearity and the
+      architecture's zero once the lane has been rerun with them at every corner. The
+      direct reading would land in the blocks bench (direct_thresholds after each slice's
+      deck, and worst_of_slices taking the step and reach from its thresholds) for about
+      400 to 1000 CPU s more a corner, but it does not close the step row, which slice 3
+      misses at ss_cold. Read directly over the slices and corners run, the largest step
+      is 4.39 mV (slice 3 at ss_cold) and the least reach 22.0 mV (slice 0 at ff_cold).
+   The reach row counts the converter's own offset, which 15 steps of at most 4 mV cannot
+   cover on this draw (Reach against the converter's own offset). Both rows are open, and
+   the product's figures stay those of the blocks bench.
 
 deskew_duty (at most 2 ps)
    1. First line: 6.2 ps at tt.
    2. 5-fin PMOS against 3-fin NMOS with 35-fin loads (Pulse width along the line).
    3. Switched-plate line, couplers kept (run e84b3c7): 2.53, 4.64, 2.82, 1.72 and
-      2.27 ps. Best figure 1.72 ps at ff_cold. Reaching 2 ps under the draw needs a
-      duty-cycle corrector after the line (Duty-cycle error under the draw). Open.
+      2.27 ps. Best figure 1.72 ps at ff_cold.
+   4. Self-biased duty-cycle corrector after each line, with 4-fin output coupling
+      (Duty-cycle corrector after the line, design runs `python3 bench/devblock.py deskew
+      --corner tt` and `--corner ss_hot`). At tt codes 1 to 63 stay within 1.28 ps,
+      against 2.53 ps without it, but code 0, which starts from rest, reads 6.42 ps. At
+      ss_hot the deck gives no whole pulse at code 0 and is refused, every fourth code
+      reads up to 2.40 ps (code 56), and the step from code 55 to 56 is -0.16 ps. The
+      corrector needs more than the 6-cycle code window to settle from rest and after a
+      plate change (Settling of the duty-cycle corrector), its own inverters' offsets
+      leave about 1.1 ps (Offset of the duty-cycle corrector), and it draws 67 uW with the
+      line stopped. Not kept.
+   The draw leaves half the difference of the two lines' rise and fall asymmetries
+   (Duty-cycle error under the draw). A static duty trim set in training is the next
+   candidate. Open.
 
 phase_quadrature (at most 2 ps)
    1. First divider: 4.0 ps at tt.
    2. Cross-coupled clock inputs: 0.5 ps on clean clocks (Phase divider redesign).
    3. With the redesigned deskew line (run e84b3c7): 2.06, 0.76, 1.44, 4.05 and 3.32 ps.
-      The divider passes on the duty-cycle error of the deskew output, so this row follows
-      deskew_duty. Open.
+   4. The same corrector in the deskew line (design runs `python3 bench/devblock.py strobe
+      --corner C` at all five corners, deskew code 0): 1.09 ps at tt, 1.90 at ff_cold and
+      1.65 at ff_hot, against 2.06, 4.05 and 3.32 ps, but 2.00 at ss_hot and 4.11 at
+      ss_cold, against 0.76 and 1.44 ps. At the slow corners the corrector is still
+      settling when the burst starts, and 1 ns into the burst the error is within 1.67 ps
+      at every corner (read from the deck's waveform). Not kept, because the same cell
+      fails its own deskew deck at ss_hot.
+   The divider passes on the duty-cycle error of the deskew output, which the fast
+   corners of attempt 4 confirm, so this row follows deskew_duty. Open.
+
+cost-block-characterisation (300 CPU s a corner)
+   1. Decks at 1 ps: about 1280 CPU s a corner at tt and ss_hot (Cost a corner).
+   2. Slice, loop and deskew decks at 2 ps: about 920 CPU s a corner (Cost a corner). The
+      CI run of commit ea17ccf took 930 to 1020 CPU s a corner.
+   3. Four slices in one deck (522 against 443 CPU s), each deserializer replaced by its
+      gate loads (gaps moved by up to 0.7 ps) and fewer strobe cycles a deskew code (delays
+      up to 16 ps off): each cost more or moved a figure (Four slices in one deck, The
+      deserializer in the slice deck, Deskew window per code).
+   4. The lane deck's solver settings (.options klu abstol=1e-10 vntol=1e-5) on a copy of
+      the slice deck, on slice 0 at tt and ss_cold, after every part had been timed at tt
+      (Cost per part at tt). Slice 0 took 76.6 CPU s against 89.8 at tt and 83.1 against
+      71.0 at ss_cold over the same 9463 time points, and its figures moved by up to
+      0.04 mV on a threshold, 0.002 ps on the curve and 0.0015 ps on a DFE shift. One
+      deck's CPU time varies as much between runs on the shared machine (slices 1 to 3
+      took 67.5 to 76.7 s at tt over the same count of points), so the settings give no
+      saving that can be told apart from it. Not kept.
+   The deskew deck alone takes about the 300 CPU s of the aim. Its 6-cycle window is set
+   by the longest delays, and 3 cycles gave wrong delays only above code 32 at tt, so a
+   window that grows with the code would cut it by about a quarter. That was not built.
+   Open. Best figure of the product 930 CPU s a corner.
+
+cost-lane-deck (1 CPU s a bit)
+   1. 1 ps step in place of 0.25 ps, with the same thresholds within 0.05 mV: 5.63 CPU s
+      a bit at tt (Time step, Lane deck time step).
+   2. Looser error tolerances changed nothing, and trapezoidal steps of 2.5 and 3 ps and
+      Gear at 2 ps stopped on a time step too small (Lane deck time step).
+   3. 2 ps trapezoidal step, repeated at 1 ps when it stops: 3.54 CPU s a bit at tt, and
+      7.0 at ff_cold, where the run repeats (Lane deck time step).
+   4. A shunt of 1 Tohm from every node to ground (rshunt=1e12 in a copy of
+      bench/lane.sp) against the stop at ff_cold (Lane deck stop at ff_cold), on a 60-bit
+      burst at ff_cold with DQ 0's codes of the CI run of commit ea17ccf, run through
+      lane.stimulus and the bench's own deck from a design script. At 1 ps without the
+      shunt the burst gave 0 errors in 32 compared bits, a worst gap of 3.96 ps and
+      0.1061 pJ a bit for 457.7 CPU s (7.15 a bit). At 2 ps with the shunt it gave 0 in
+      32, 4.16 ps and 0.1063 pJ for 216.7 CPU s (3.39 a bit). Every compared bit was
+      decided the same way with its gap of the same sign, and the gaps at 2 ps lie
+      0.12 ps above those at 1 ps on average and at most 0.55 ps away, about the spread
+      that the 2 ps step gave at tt on 300 bits. It is not committed, because the worst
+      gap moved by 0.20 ps on 32 compared bits, the shunt acts at every corner, and the
+      whole lane has to be rerun before the deck changes.
+   The shunt would bring ff_cold to about 3.4 CPU s a bit, the figure of the other
+   corners, and still leave the deck far from 1. Open. Best figure of the product
+   3.11 CPU s a bit (CI run of commit ea17ccf).
+
+cost-offset-bench (a few CPU minutes at each slow corner)
+   1. Every converter stepped through all 32 codes, then held over eleven levels: about
+      93 CPU s a converter at tt (Search in rounds).
+   2. The sequencer's own search, one deck a round: 63 against 186 CPU s for two
+      converters at tt (Search in rounds). About 2600 CPU s a corner for the 64 (Cost).
+   3. A 5 ps largest step in place of 2 ps: gaps moved by up to 1 ps (2.5 mV), so the
+      decks keep 2 ps (Cost).
+   4. Search decks that look two rounds ahead (Search decks that look ahead), with
+      converters 0 to 7 run with the bench of commit a4d97a1 and with the changed bench
+      (`python3 bench/offset.py --corner C --converters 8 --workers 1`, transistors, the
+      converters' own draws): 335.1 against 246.5 CPU s at ss_hot and 347.4 against
+      207.1 CPU s at ss_cold, with the same codes, the same worst residual (2.95 mV,
+      converter 0, at ss_hot and 3.96 mV, converter 2, at ss_cold) and the same rms (2.03
+      and 2.47 mV). The searches' time points fell by 22 % at both corners (3795 against
+      4875 a group). The whole 64 then ran once at ss_hot (`signoff sim
+      signoff/maywake.toml offset --corner ss_hot -j 1 --out build/signoff/offset_ss_hot`)
+      in 1603.6 CPU s against 2530 in the CI run of commit ea17ccf, every converter
+      trimmed, worst residual 3.45 mV (converter 21), 2.13 mV rms, offset_residual and
+      offset_runs met. Converters 40 to 47 ran again with the bench of commit a4d97a1 for
+      a direct comparison (308.8 CPU s). Converter 47 kept code 15 with a residual of
+      0.006 mV, against code 14 and 3.60 mV before, and the other 15 converters compared
+      at ss_hot kept their codes, with residuals within 0.002 mV. The 64 were not run at
+      ss_cold with the change. Not kept, because the code of one converter in 64 changed
+      and its residual moved by a whole trim step, where a change to this bench must keep
+      the codes or move the residuals by less than about a quarter of a trim step.
+   A search that runs in one deck would save most of the warm-up and tail (Cost). Open.
+   Best figure of the product 2530 CPU s at ss_hot (CI run of commit ea17ccf).
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -917,3 +1583,40 @@ No block stopped working at a crossing. The rows missed there (vtc_gain, vtc_tri
 ss_cold with vdd=0.735, vtc_trim_range and phase_quadrature) are the rows that already
 miss at the locked corners and stay on signoff/pending; no crossing is kept as a row of
 its own. The slice and strobe decks took 124 to 153 CPU s each.
+
+18 Gb/s lane
+------------
+
+The bench lane18 runs the lane at 18 Gb/s at tt with the same cells, channel, draw and
+training logic as at 16 Gb/s. In the run of commit 9a441d0 it gave 0 errors in 256
+compared bits (transistors).
+
+Clock sources written as expressions of the UI
+   The slice, DFE loop and deskew decks held their clock sources as literals in ps (110p,
+   250p, 485p, 1000p, 47.5p). A first version wrote them as expressions of a ui parameter
+   ({2*ui-15p}), and at 16 Gb/s and tt slice 0's waveforms then differed from those of
+   commit a4d97a1 by about 1e-11 V and its curve by up to 0.0003 ps, because ngspice reads
+   the substituted value and the literal 110p to doubles one unit apart in the last place.
+   The benches now write the clock sources themselves, rounded to 1e-6 ps, which at
+   16 Gb/s is the same text as before. The slice 0 and loop decks' waveform files at
+   16 Gb/s are then byte-identical to those of commit a4d97a1, and the deskew deck gives
+   the same 64 delays and high times.
+
+Model's eye closed at 18 Gb/s
+   In the lane18 run of commit 9a441d0 at tt the model's timing margin at DQ 0's trained
+   codes is 0 UI at an estimated 1e-12. The loop deck's slack at the 18 Gb/s worst-case
+   spacing of 41.0 ps is -0.43 ps (transistors), so the statistical eye goes without the
+   DFE, and with h1 at 13.2 mV each converter's estimated error rate is 1.8e-3 to 2.4e-3.
+   With the loop's slack set positive in the model alone, so that the eye takes the DFE,
+   the best deskew code still leaves 7.2e-9 on its worst converter, so one DFE tap does not
+   open the eye to 1e-12 at this rate either. Not fixed. The transistor burst has no noise
+   or jitter, and at its own phase spacing (53.2 ps) the decision reaches the DFE loads in
+   time, so the lane carries its 256 compared bits without error.
+
+Training flags on the 18 Gb/s model
+   On the same model the RTL's cold training finished in 1111.8 ns, but the sequencer
+   flagged DQ 1's word alignment as failed (its slip stayed 0) and the fast wake's frame
+   check as failed. Every DQ trains to codes at which the model gives an error rate of
+   1.7e-3 to 4.4e-3 a bit, so a 32-bit frame word holds an error a few times in a hundred.
+   DQ 0 aligned, and the lane runs on its codes. Not fixed, since the flags follow from the
+   eye and the RTL is not changed for the rate.
