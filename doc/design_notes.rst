@@ -781,9 +781,8 @@ Trim thresholds read from one curve
 Gain at ff_hot
    The edges of the product's slice 0 at ff_hot show what holds the gain at 0.296 ps/mV
    (design runs of `python3 bench/devblock.py slice0 --corner ff_hot`, transistors, the
-   lane's draw).
-   From 0 to +80 mV the earlier edge (dh) moves 11.6 ps earlier but the later edge (dl)
-   only 5.0 ps later, of which 1.0 ps above +40 mV. From 0 to -80 mV the later edge (dh)
+   lane's draw). From 0 to +80 mV the earlier edge (dh) moves 11.6 ps earlier but the
+   later edge (dl) only 5.0 ps later, of which 1.0 ps above +40 mV. From 0 to -80 mV the later edge (dh)
    moves 14.8 ps and flattens at 52.4 to 54.2 ps from -60 mV down, where the clamp ends
    it, while the earlier edge (dl) moves only 5.2 ps. With the timer load at 28, 34 and 38
    fins the later edge flattens at 60.7, 65.2 and 68.0 ps at -80 mV. The P path never set
