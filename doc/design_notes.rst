@@ -1260,10 +1260,11 @@ timing_margin (at least 0.15 UI, model)
       every width is 0, and with the DFE taken as in time the widths stay 0 even at zero
       effective offset (an ideal tap gives 0.033 UI there), so the slow corners wait for
       the loop and the calibrated termination, whatever the trim.
-   Analysis (Timing margin against residual offset and h1, DFE midpoint against the
-   trim): 0.15 UI needs every converter's effective offset within about 0.95 mV and h1
-   within 2 mV, which one DFE tap and a 3.5 mV trim step cannot give on this channel.
-   Out of reach as specified. Best figure of the product 0.138 UI at ff_hot.
+   Analysis (Timing margin against residual offset and h1): 0.15 UI needs both the
+   residual offset within about 0.5 mV and h1 within 2 mV on every converter, which one
+   DFE tap and a 3.5 mV trim step cannot give on this channel. With the DFE as trained,
+   the tt table needs every effective offset within about 0.95 mV (DFE midpoint against
+   the trim). Out of reach as specified. Best figure of the product 0.138 UI at ff_hot.
 
 dfe_loop_slack (at least 0 ps at 48 ps spacing)
    1. First DFE cell and converter: -20.3 ps at tt, -5.0 at ss_hot (Loop slack with the
@@ -1347,9 +1348,10 @@ model_agreement (at most 20 %)
       is not landed, because the row needs the blocks and lane benches rerun at every
       corner with it.
    Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
-   average at every corner. That bias is not yet traced. The curve at the trained trim,
-   which the model takes from trim 16, remains the first suspect. Best figure of the
-   product 20.2 % at ff_cold.
+   average at every corner. That bias is not yet traced. The switched pulse does not
+   explain it (attempt 4), and the DFE shift with a late select and the curve at the
+   trained trim, which the model takes from trim 16, remain the first suspects. Best
+   figure of the product 20.2 % at ff_cold.
 
 vtc_gain (at least 0.4 ps/mV)
    1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).
