@@ -1,16 +1,56 @@
-Maywake receive lane
-====================
+Maywake receiver
+================
 
-Maywake receives one single-ended DQ at 16 Gb/s beside a forwarded 8 GHz differential
-strobe on a V_TT-terminated line, and delivers 16 bits on a 1 GHz clock. The lane is a
-quarter-rate time-domain receiver. Four track-and-holds sample the line, and each held
-voltage is converted to the time gap between two rising edges by a voltage-to-time
-converter (VTC) with N- and P-type dynamic amplifiers and a 5-bit offset trim. A 1-tap DFE
-acts on that gap by loading one edge's path, selected by the previous slice's decision,
-and a phase detector with an SR latch turns the earlier edge into an NRZ bit. The
-technique follows the letter "A time-domain receiver for V_TT-terminated signalling with
-relaxed impedance matching" (Section II), with the track-and-hold ahead of the VTC as in
-its Section II.3.
+Maywake is the read-path receiver IP of an LPDDR-style DRAM interface on ASAP7 LVT
+FinFETs. One lane receives a single-ended DQ at 16 Gb/s beside a forwarded 8 GHz
+differential strobe on a V_TT-terminated line with relaxed impedance matching, and
+delivers 16 bits on its own 1 GHz clock (ck1g). The lane is a quarter-rate time-domain
+receiver. Four track-and-holds sample the line, and each held voltage is converted to the
+time gap between two rising edges by a voltage-to-time converter (VTC) with N- and P-type
+dynamic amplifiers and a 5-bit offset trim. A 1-tap DFE acts on that gap by loading one
+edge's path, selected by the previous slice's decision, and a phase detector turns the
+earlier edge into an NRZ bit. The technique follows the letter "A time-domain receiver
+for V_TT-terminated signalling with relaxed impedance matching" (Section II.1),
+with the track-and-hold ahead of the VTC as in its Section II.3.
+
+Synthesisable SystemVerilog trains a byte of eight such lanes (offset trim, DFE code,
+deskew and word alignment) and brings each DQ's words into a free-running 500 MHz clock.
+A Python link model, built from the blocks' own transistor measurements at each corner,
+stands in for the analog front end while the logic trains, and gives the statistical eye.
+
+Every figure in this manual names its run and its source. Transistor figures come from
+the cell schematics in ngspice 45 with junction areas, an estimated wire load of 0.15 fF
+on every local net (times cscale) and the lane's fixed mismatch draw. No block is drawn on
+this kit, so no figure comes from an extracted layout. Model figures come from the link
+model built from the same run's block measurements at the same corner.
+
+Operating conditions
+--------------------
+
+The supply is 0.70 V within 5 %, and the junction temperature runs from -40 to 105 C.
+Ideal resistors and capacitors carry rscale and cscale, which spread them by 20 %. Every
+result is given at the five corners below.
+
+.. csv-table::
+   :header-rows: 1
+
+   Corner, Process, vdd (V), Temperature (C), "rscale, cscale"
+   tt, tt, 0.700, 25, 1.0
+   ss_hot, ss, 0.665, 105, 1.2
+   ss_cold, ss, 0.665, -40, 1.2
+   ff_cold, ff, 0.735, -40, 0.8
+   ff_hot, ff, 0.735, 105, 0.8
+
+ASAP7 has no mismatch models. Every transistor of the lane carries a delvtrand of 15 mV
+sigma, drawn from the seed maywake-lane-draw-1 by its instance path, so the block decks
+and the lane deck see the same draw. The offset bench draws each of its converters from
+its own seed.
+
+The far end is a driver that swings 0 to 0.7 V with 20 ps edges through 150 ohm. The DQ
+line is a coupled three-conductor RLGC ladder with skin and dielectric branches, 10 dB of
+loss at 8 GHz and 150 fF of pad at each end, and its two outer conductors carry aggressor
+data. The strobe pair runs through a matched ladder of the same loss. VREF and V_TT are
+0.35 V. The channel and its sources do not move with the corner.
 
 Lane ports
 ----------
@@ -26,7 +66,8 @@ The lane top is ``rx_lane`` in lane/rx_lane.spice. Buses are separate pins, MSB 
      - Function
    * - dq
      - in
-     - received data, terminated inside by 50 ohm to vtt and loaded by the 150 fF pad
+     - received data, terminated inside by 50 ohm (times rscale) to vtt and loaded by the
+       150 fF pad (times cscale)
    * - dqs_p, dqs_n
      - in
      - forwarded strobe, 8 GHz, each leg terminated like dq
@@ -35,22 +76,22 @@ The lane top is ``rx_lane`` in lane/rx_lane.spice. Buses are separate pins, MSB 
      - 0.35 V reference of the converters, and the termination supply
    * - en
      - in
-     - strobe path enabled; low puts the strobe receiver to sleep
+     - strobe path enable, low to put the strobe receiver to sleep
    * - gate
      - in
-     - strobe gate; while low the clocks are held and the divider is in reset
+     - strobe gate, low to hold the clocks and reset the divider
    * - trim0_4 .. trim3_0
      - in
-     - offset trim of each slice's VTC, offset binary, 16 is zero
+     - offset trim of each slice's VTC, offset binary, 16 in the middle of the range
    * - dfe2 .. dfe0
      - in
      - DFE code, shared by the four slices
    * - deskew5 .. deskew0
      - in
-     - deskew code; change it only while gate is low
+     - deskew code, changed only while gate is low
    * - data15 .. data0
      - out
-     - 16 bits, data0 the oldest, valid from about 50 ps after the rising edge of ck1g
+     - 16 bits, data0 the oldest, updated on the rising edge of ck1g
    * - ck1g
      - out
      - 1 GHz word clock of this DQ
@@ -64,19 +105,44 @@ Clocking
 The strobe receiver converts the strobe to complementary CMOS clocks. The deskew delay
 adds 0 to 63 steps to both, and the phase divider makes four 4 GHz phases ph0 to ph3 in
 quadrature with their complements, and ck1g at 1 GHz. Slice k serves bits 4n+k. Its
-track-and-hold tracks while ph[k] is high and samples on the falling edge. Its VTC
-evaluates while phb[k] is high, its DFE loads follow the decision of slice k-1, and its
-deserializer captures the decision on the next rising edge of phb[k] and presents four
-bits on each rising edge of ck1g. ck1g rises about half a UI after ph1, so that at each
-of its edges the four deserializers hold bits of one group.
+track-and-hold tracks while ph[k] is high and holds from the falling edge. Its VTC
+evaluates while phb[k] is high, its DFE loads follow the decision of slice k-1 (slice 0
+takes slice 3's decision of the previous group), and its deserializer captures the
+decision on the next rising edge of phb[k] and presents four bits on each rising edge of
+ck1g. ck1g rises about half a UI after ph1, so at each of its edges the four deserializers
+hold bits of one group. The hold lasts 125 ps (2 UI), and both converter edges must reach
+the phase detector within 100 ps of the evaluation edge so that the DFE and its loop fit
+in it.
 
-The divider leaves reset on the second falling edge of the gated, deskewed clock after
-the gate opens. The gate must open while the strobe is static (a driven preamble, p low
-and n high), so that the word boundary is the same for every burst at a given deskew
-code. The strobe then toggles for eight cycles before the first bit.
+Gate rules
+~~~~~~~~~~
+
+The word boundary depends on which strobe edge releases the divider, so the strobe path
+is started the same way for every burst:
+
+1. en is asserted, and the gate opens after the settle count (SETTLE, 16 cycles of clk at
+   reset, 32 ns). The count must exceed the strobe receiver's start-up from sleep.
+2. The gate opens only while the strobe is static (a driven preamble, p low and n high).
+   The strobe then toggles a fixed number of cycles before the first bit (eight in the
+   benches).
+3. While the gate is low, the phases are held, the divider is in reset (ph2, ph3, phb0 and
+   phb1 high, the other phases low) and the logic holds the FIFOs in reset.
+4. The divider leaves reset on the second falling edge of the gated, deskewed clock after
+   the gate opens.
+5. The deskew code changes only while the gate is low, because a code that changes under a
+   running clock passes through other codes and can swallow an edge.
+
+With these rules the word boundary repeats for every burst at a given deskew code,
+whatever the phase of clk to the strobe, and a fast wake keeps the trained SLIP.
 
 Blocks
 ------
+
+Each leaf cell is one xschem schematic in cells/, with the reason for each size beside
+its device. The lane top, the channel and the benches are SPICE. The figures of every
+block at the five corners are in Results, grouped by block. The figures quoted in this
+section come from the design decks of each cell (bench/devblock.py, transistors,
+schematic, the lane's draw) or from the run named with them.
 
 .. list-table::
    :header-rows: 1
@@ -85,110 +151,137 @@ Blocks
    * - Cell
      - Circuit
    * - track_hold
-     - CMOS transmission gate of 12 + 12 fins and 3 fF, plus the VTC input gates
+     - A CMOS transmission gate of 12 + 12 fins and a 3 fF hold capacitor (times cscale),
+       loaded by the VTC's input gates.
    * - vtc
-     - an N pair in weak inversion whose 3-fin tail limits its current and sets the ramp,
+     - An N pair in weak inversion whose 3-fin tail limits its current and sets the ramp,
        a P pair that sets the earlier edge at large negative inputs, a clocked stacked
-       discharge that bounds the late edge, and a NAND aligner that makes both outputs rise
-       on the first arrival; the reference side takes VREF sampled onto about 5 fF, which
-       the 5-bit trim shifts by switched capacitors (about 3.5 mV a code)
+       discharge that bounds the late edge, and a NAND aligner that makes both outputs
+       rise on the first arrival. The reference side takes VREF sampled onto about 5 fF,
+       which the 5-bit trim shifts by switched capacitors.
    * - dfe_delay
-     - two inverters a path; the first node carries 1, 2 and 4 units of NMOS-gate load,
+     - Two inverters a path. The first node carries 1, 2 and 4 units of NMOS-gate load,
        each behind one PMOS switch whose gate takes prevb (H path) or prev (L path)
-       through a transmission gate while its code bit is on, so that the code adds no load
-       to the path that prev does not select
+       through a transmission gate while its code bit is on, so the code adds no load to
+       the path that prev does not select.
    * - phase_detector
-     - cross-coupled NAND arbiter whose nodes reset only when both inputs are low, driving
-       q and qb directly, with a weak keeper
+     - A cross-coupled NAND arbiter whose nodes reset only when both inputs are low, so it
+       holds its decision as an SR latch until the next evaluation. Its nodes drive q and
+       qb directly, with a weak keeper.
    * - deserializer
-     - four TSPC flops shifting on phb[k] and four TSPC flops loading on a buffered ck1g,
-       with keepers on the dynamic nodes
+     - Four TSPC flops shifting on phb[k] and four TSPC flops loading on a buffered ck1g,
+       with keepers on the dynamic nodes.
    * - strobe_receiver
-     - a passive input equaliser, five pseudo-differential inverter stages with
+     - A passive input equaliser, five pseudo-differential inverter stages with
        cross-coupling, per-leg sleep switches, and a gate latch transparent while the
-       strobe is low
+       strobe is low.
    * - deskew_delay
-     - two cross-coupled inverter lines whose NMOS loads have their gates on the line nodes
-       and their drains and sources on plates that the code drives (switched-plate loads),
-       binary for the low three bits and seven thermometer units of four nodes for the top
-       three
+     - Two cross-coupled inverter lines whose NMOS loads have their gates on the line nodes
+       and their drains and sources on plates that the code drives (switched-plate loads).
+       The low three bits are binary, and the top three drive seven thermometer units of
+       four nodes.
    * - phase_divider
-     - two-latch Johnson counter with cross-coupled clock inputs, a reset release on the
-       second falling clk_p edge, divide-by-four to ck1g, and one output inverter a phase;
-       in reset ph2, ph3, phb0 and phb1 are high and the other phases low
+     - A two-latch Johnson counter with cross-coupled clock inputs, a reset release on the
+       second falling clk_p edge, a divide-by-four to ck1g, and one output inverter a
+       phase.
 
-Offset trim over mismatch
--------------------------
+Track-and-hold
+~~~~~~~~~~~~~~
 
-The offset bench (bench/offset.py, rows offset_residual and offset_runs at ss_hot and
-ss_cold) builds 64 converters, each a track-and-hold, vtc, dfe_delay at code 0 and phase
-detector with the deserializer's clock load, each with its own draw of 15 mV sigma
-delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It trims each by
-the sequencer's own search (code 0, then five halvings of [low, high], low kept when the
-decision there is the first and the one at high is not) on the transistors' own
-decisions with the input at V_TT, then finds the input-referred threshold at the kept code
-on held levels. A converter that cannot be trimmed keeps code 16 and counts with its
-untrimmed offset.
+The track bandwidth is 1/(2 pi) over the Elmore time constant from the input pin to the
+held node for a 20 mV step, worst of three input levels, with a converter in reset as the
+load. It agreed with an AC sweep within 2.5 % at tt (43.0 against 42.1 GHz). The main
+cursor h0 is half the held node's response to one bit through driver, channel, pads and
+termination, at the pulse centre. Both are measured by the short benches track_hold and
+cursor, at 5 to 9 CPU s a corner.
 
-.. list-table:: Design runs of commit 204a184 (transistors, schematic)
+Converter
+~~~~~~~~~
+
+The converter's gain is the slope of a line fitted to the time gap over held inputs
+within +-60 mV at trim code 16, least of the four slices. Its latest edge is the later of
+the two edges at the phase detector's inputs after the evaluation edge, over held inputs
+within +-80 mV, every trim code and DFE code 7. The blocks bench measures each slice's
+curve at trim 16 and only the gap at 0 mV at the other codes, and reads each code's
+threshold off the code-16 curve as if the code moved the curve in time. That rule is
+exact near the threshold but distorts the steps of a trim that moves a voltage. In a
+design run at tt on one converter of the offset bench (seed maywake-offset-0, thresholds
+found directly on held levels 5 mV apart) the thresholds at codes 0 to 28 in fours and 31 are +61.6, +47.6,
++33.6, +19.7, +5.9, -8.1, -22.1, -35.4 and -43.8 mV, which is 3.5 mV a code within
++-30 mV. A converter draws about 49 uW at tt.
+
+DFE delay
+~~~~~~~~~
+
+The DFE range is the shift between codes 0 and 7 measured through the whole slice, worst
+of the four slices, and its smallest step is the least change between adjacent codes. An
+enabled code adds under 0.05 ps to the idle path at every corner. A select change couples
+20 to 25 mV into the first nodes, which recover within about 15 ps at ff_cold, so a late
+select gives slightly less than the settled shift.
+
+The loop slack is the time from the previous slice's decision, which selects this slice's
+loads, to this slice's earlier converter edge, at a phase spacing of 48 ps. That spacing
+is one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter. The loop deck
+runs small late decisions and large ones of either sign on either slice, and the worst
+case is reported.
+
+Phase detector
+~~~~~~~~~~~~~~
+
+Each reset pull-up is two 4-fin PMOS in series, the one next to each node gated by that
+node's own input, so the winner's inner node is not discharged during the evaluation.
+The delay to q and qb is 19.7 ps at tt and 27.7 ps at ss_hot, and the thresholds after a
+1 and after a 0 differ by at most 0.19 ps with late inputs at every corner. A 1 ps gap
+settles 34 ps after the later edge at tt and 52 ps at ss_hot. This regeneration time sets
+the loop slack at the slow corners.
+
+Deserializer
+~~~~~~~~~~~~
+
+The group boundary sits between 0 and +15 ps of ck1g offset at tt, inside the window of
+the five-offset design deck. The keepers hold the dynamic nodes through the 500 ps low
+phase of ck1g. With the divider in reset (phb held high) the deserializers draw 0.10 mW
+with the gate open and 0.13 mW with it closed, through the third TSPC stage whose gate
+floats while the clock is high.
+
+Strobe path
+~~~~~~~~~~~
+
+The equaliser ahead of the input stage (15 kohm with 20 fF on each leg and a 10 kohm
+bridge) passes 8 GHz at full swing and a quarter of the channel's slow content. The
+phases' duty-cycle and quadrature errors are taken at deskew code 0 after the phases
+settle, through channel, strobe receiver, deskew line and divider. The deskew line's own
+duty-cycle error is the largest over the 64 codes. A deskew code fails when its output
+loses an edge or a pulse shrinks below 0.8 of the half period while the code steps
+through all 64. The divider's ck1g buffer puts ck1g 36.7 ps after ph1 at tt and 48.7 ps at
+ss_hot, and the deskew line draws up to 0.78 mW at tt.
+
+Power
+~~~~~
+
+At tt the lane draws 1.34 mW from vdd over the compared burst, which is 0.084 pJ/bit at
+16 Gb/s with the clock buffers in and the termination and V_TT out. The other states
+below are from the same tt lane bench of the CI run of commit ea17ccf (transistors,
+schematic).
+
+.. csv-table::
    :header-rows: 1
 
-   * - Corner
-     - Converters trimmed
-     - Kept codes
-     - Worst residual (mV)
-     - RMS residual (mV)
-     - CPU s
-   * - ss_hot
-     - 64 of 64
-     - 2 to 28
-     - 3.60
-     - 2.18
-     - 2556
-   * - ss_cold
-     - 64 of 64
-     - 3 to 28
-     - 4.76
-     - 2.37
-     - 2664
-
-The search keeps the lower of the two codes that straddle the threshold, so every residual
-lies on one side of zero, within one trim step; the limit is 12 mV.
-
-Doubled wire loads
-------------------
-
-No analog block is drawn on this kit, so every local net carries an estimated 0.15 fF of
-wire (times cscale). `make wire-loads` runs the blocks, lane and short track-and-hold
-benches at tt, ss_hot and ss_cold with 0.3 fF and writes how each margin moves to
-doc/wire_loads.rst (Margins with doubled wire loads), generated by scripts/wire_loads.py.
-The nominal figures are those of the development sign-off run of commit e84b3c7, and the
-doubled ones come from `make wire-loads` on the same cells (commit 204a184 and its
-Makefile change; transistors, schematic, the lane's draw).
-
-- tt and ss_hot: the lane still carries the burst without error (0 in 272 and 0 in 256
-  bits). The converter's latest edge moves from 64.5 to 71.8 ps and from 80.7 to 92.0 ps,
-  its gain from 0.364 to 0.390 and from 0.399 to 0.449 ps/mV, the DFE range from 8.2 to
-  9.1 and from 9.7 to 10.1 ps, and the deskew range and step by under 0.3 ps. The loop
-  slack at 48 ps falls from +6.6 to -0.3 ps at tt and from -4.4 to -13.0 ps at ss_hot, so
-  at tt the model's eye goes without the DFE and its margin falls from 0.095 to 0 UI. The
-  track bandwidth falls by about 6 % and h0 by under 0.1 mV.
-- ss_cold: the run failed. Slice 0's transfer curve folds by 0.5 ps between -80 and
-  -70 mV and slice 1's is flat there, which the blocks bench refuses as not monotonic, so
-  there is no corner table, no training and no lane run. The deskew range (109.9 ps),
-  step (2.0 ps), track bandwidth (25.9 GHz) and h0 (46.3 mV) were measured.
-- The phases' quadrature error at tt is 2.09 ps and the deskew output's duty-cycle error
-  reaches 5.4 ps at ss_hot, against 2.06 and 4.64 ps with the nominal loads.
+   State, Power from vdd (mW)
+   "en high, gate closed, strobe not yet toggling", 0.11
+   "en high, gate open, strobe not yet toggling", 0.09
+   "strobe toggling, divider not yet running", 0.76
+   receiving the PRBS7 burst, 1.34
 
 Training logic
 --------------
 
 The logic (rtl/, top ``maywake_logic``) serves eight DQs from one strobe. The sequencer,
 the register block, en and gate run on clk, a free-running 500 MHz word clock, and never
-on a clock derived from ck1g. Each DQ's 16 bits cross from its own ck1g into clk through an
-eight-entry FIFO of 16-bit entries with synchronised Gray pointers, held in reset while
-the gate is closed. The eight DQs are read together, two entries at a time, once each holds
-a full 32-bit word. Reset (rst_n) is asynchronous and active low.
+on a clock derived from ck1g. Each DQ's 16 bits cross from its own ck1g into clk through
+an eight-entry FIFO of 16-bit entries with synchronised Gray pointers, held in reset while
+the gate is closed. The eight DQs are read together, two entries at a time, once each
+holds a full 32-bit word. Reset (rst_n) is asynchronous and active low.
 
 .. list-table:: maywake_logic ports
    :header-rows: 1
@@ -261,8 +354,8 @@ a full 32-bit word. Reset (rst_n) is asynchronous and active low.
      - Fields
    * - 0x00
      - CTRL
-     - 0 start_cold, 1 start_fast, 2 sleep (write 1 to act, read 0); 3 dfe_hold (the dfe
-       step waits for a write of DFE)
+     - 0 start_cold, 1 start_fast and 2 sleep act on a write of 1 and read 0. 3 dfe_hold
+       makes the dfe step wait for a write of DFE.
    * - 0x04
      - STATUS
      - read only: 0 busy, 1 done, 2 error, 3 fast_wake_failed, 7:4 step (0 idle, 1 wake,
@@ -290,10 +383,15 @@ a full 32-bit word. Reset (rst_n) is asynchronous and active low.
      - SLIP
      - 4:0, bit slip over the 32-bit word, reset 0
 
+Training sequence
+~~~~~~~~~~~~~~~~~
+
 A cold training is started by writing start_cold with dfe_hold set. Software reads the
 trained trims when STATUS shows the dfe step, computes the DFE code from the model's pulse
-response on those trims (the link model's rule below), and writes DFE, which releases the
-sequence. The steps run as follows.
+response on those trims (the rule under Link model), and writes DFE, which releases the
+sequence. The DFE is applied after the offset step, so the search is not pulled to +-h1,
+and before the deskew sweep, because the eye is closed without it. The steps run as
+follows.
 
 .. list-table:: Training sequence (clk cycles of 2 ns)
    :header-rows: 1
@@ -304,61 +402,60 @@ sequence. The steps run as follows.
      - Budget
      - At tt
    * - wake
-     - assert en, wait the settle count, open the gate
+     - en is asserted, and the gate opens after the settle count.
      - 16
      - 16
    * - offset
-     - every DFE code held at 0, DQ released to V_TT; per converter a binary search of the
-       5-bit trim on the decisions, then a tracking check over 32 decisions at each of the
-       two last codes, keeping the code whose count of ones is nearest half; a converter
-       that never toggles times out (128 cycles) and is flagged in CAL_TIMEOUT
+     - With every DFE code held at 0 and DQ released to V_TT, each converter's 5-bit trim
+       is found by a binary search on its decisions. A tracking check over 32 decisions at
+       each of the two last codes keeps the code whose count of ones is nearest half. A
+       converter that never toggles times out (128 cycles), keeps code 16 and is flagged
+       in CAL_TIMEOUT.
      - 80
      - 92
    * - dfe
-     - software writes the DFE code
+     - Software writes the DFE code.
      - 2
      - 5 (software read and write)
    * - deskew
-     - close the gate, write the code, reopen, for every code; coarse sweep of the 64
-       codes in steps of 2 on PRBS7 with a self-synchronising checker of 128 bits a code,
-       one fine test at each edge of the widest passing window, then its centre; a DQ
-       that delivers no word within 24 cycles fails that code, so a silent DQ cannot stall
-       the byte, and a DQ with no passing window is flagged in FLAGS
+     - Each code is written with the gate closed, and then the gate reopens. A coarse
+       sweep of the 64 codes in steps of 2 on PRBS7 runs a self-synchronising checker over
+       128 bits a code, then one fine test is made at each edge of the widest passing
+       window, and its centre is kept. A DQ that delivers no word within 24 cycles fails
+       that code, so a silent DQ cannot stall the byte. A DQ with no passing window is
+       flagged in FLAGS.
      - 770, time-out 1600
      - 508
    * - align
-     - find the bit slip that puts the first bit of the burst's frame word (0x000000FF)
-       at bit 0
+     - The bit slip is found that puts the first bit of the burst's frame word
+       (0x000000FF) at bit 0.
      - 32
      - 11
    * - fast wake
-     - wake with the retained codes, then one checked frame word; a failed check sets
-       fast_wake_failed
+     - A wake with the retained codes is followed by one checked frame word. A failed
+       check sets fast_wake_failed.
      - 40
      - 26
 
 The "At tt" column is DQ 0's trace of the cold training and fast wake on the tt model of
-the sign-off run of commit 90f4274 (doc/training_trace.png). A full training takes 634
-cycles (1268 ns) from the write of start_cold and a fast wake 26 cycles (52 ns), against
-4 us and 100 ns. The offset step takes 92 cycles against its budget of 80 because of the
-tracking check's 32 decisions at each of the two last codes, and stays inside its
-128-cycle time-out. The coarse step is 2 codes rather than 4, because with steps of 4 an open eye passed every
-coarse point on some DQs and the windows one UI apart merged. Every gate opening, a fast
-wake included, falls in a static strobe preamble (p low, n high), and the strobe toggles a
-fixed number of cycles before the first bit, so the divider's reset release and the word
-boundary repeat whatever the phase of clk to the strobe. The deskew code changes only
-while the gate is closed.
+the sign-off run of commit 90f4274. A full training there takes 634 cycles (1268 ns) from
+the write of start_cold and a fast wake 26 cycles (52 ns), against 4 us and 100 ns. The
+CI run of commit ea17ccf gives the same 1268 ns and 52 ns at tt (Results), and
+doc/training_trace.png shows DQ 0's codes and step from the tt lane bench of the
+development sign-off run of commit e84b3c7. The offset step takes 92 cycles against its
+budget of 80 because of the tracking check's 32 decisions at each of the two last codes,
+and stays inside its 128-cycle time-out.
 
 Logic bench
 ~~~~~~~~~~~
 
 tb/ closes the training around the link model in cocotb on Icarus. The model's ``Byte``
-is the analog front end of eight DQs: DQ 0 carries the lane's own draw, and DQs 1 to 7
+is the analog front end of eight DQs. DQ 0 carries the lane's own draw, and DQs 1 to 7
 carry seeded extra converter offsets (8 mV rms) and strobe skews (within 20 ps). Each DQ's
 ck1g runs only while en is high and the gate is open, after a strobe latency. The model
 is built from tb/blocks_tt.json, the corner table that the blocks bench wrote at tt (its
 ``run`` field names the run). The bench (``python3 tb/logic_bench.py``, the signoff bench
-logic) runs these cases and prints the failed ones as listed misses:
+logic) runs these cases and prints the failed ones as listed misses.
 
 .. list-table::
    :header-rows: 1
@@ -395,11 +492,11 @@ logic) runs these cases and prints the failed ones as listed misses:
      - every register reads back what was written
 
 The deskew reference is the window that the logic's own check can see, because at tt the
-model's eye is closed at 1e-12 on some converters (see Results), which is the margin's
-shortfall, not the logic's. A reset test in Icarus (tb/reset_tb.sv) drives every input,
-applies reset and counts the output bits that are X or Z. Yosys synthesises rtl/ with
-read_slang in ``make test``, which fails on a latch or on a warning that is not explained
-in rtl/synth_waivers.txt.
+model's eye is closed at 1e-12 on some converters, which is the margin's shortfall and
+not the logic's. A reset test in Icarus (tb/reset_tb.sv) drives every input, applies
+reset and counts the output bits that are X or Z. Yosys synthesises rtl/ with read_slang
+in ``make test``, which fails on a latch or on a warning that is not explained in
+rtl/synth_waivers.txt.
 
 Link model
 ----------
@@ -409,35 +506,381 @@ same corner (blocks.json). It holds the pulse responses at the track-and-hold ou
 the victim and both aggressors, each converter's transfer curve at trim 16 and its
 threshold at every trim code, the DFE shift of each converter at every code, the deskew
 table with its lost and shrunk codes, the strobe path's per-phase sampling instants,
-insertion delay, duty-cycle and quadrature errors, and the DFE loop slack. All of these
-are measured on the schematic with the lane's mismatch draw.
+insertion delay, duty-cycle and quadrature errors, and the DFE loop slack with the phase
+spacing at which it was measured. All of these are measured on the schematic with the
+lane's mismatch draw.
 
-The statistical eye of each converter is built at its sampling instant. The cursors are
-half the single-bit response at that instant plus whole UIs, for symbols of plus and minus
-one. The distribution of the held voltage for each sent bit is the convolution of the
-two-point distributions of every other victim cursor and every aggressor cursor, with
-1 mV rms Gaussian noise. The threshold is the converter's residual offset at its trim
-code. The DFE moves the threshold by its measured shift, taken back to the input through
-the converter's own curve, so a quantised code leaves a residual h1, and only where the
-loop slack at that corner is positive. The BER at each instant is the mean over both bits
-of the probability of crossing the threshold, and is convolved in time with 1.5 ps rms
-Gaussian jitter. The eye width at an estimated BER of 1e-12 is the width of the run of
-instants around the trained sampling instant where the BER is below 1e-12, and
-blocks.margin_ui is the least of the four converters. A rate from the model is an
-estimate, under these noise and jitter figures.
+Statistical eye
+~~~~~~~~~~~~~~~
+
+The eye of each converter is built at its sampling instant. The cursors are half the
+single-bit response at that instant plus whole UIs, for symbols of plus and minus one. The
+distribution of the held voltage for each sent bit is the convolution of the two-point
+distributions of every other victim cursor and every aggressor cursor. The threshold is
+the converter's residual offset at its trim code. The DFE moves the threshold by its
+measured shift, taken back to the input through the converter's own curve, so a quantised
+code leaves a residual h1. The BER at each instant is the mean over both bits of the
+probability of crossing the threshold. The eye width at an estimated BER of 1e-12 is the
+width of the run of instants around the trained sampling instant where the BER is below
+1e-12, and blocks.margin_ui is the least of the four converters. The model rests on these
+assumptions:
+
+- Noise is Gaussian, 1 mV rms at the held node, and is convolved into the voltage
+  distribution.
+- Jitter is Gaussian, 1.5 ps rms, and the BER is convolved with it in time. The DFE tap
+  does not follow the jittered instant, so its shift is held fixed while the instant is
+  swept.
+- The DFE cancels h1 only where the loop slack at that corner is positive at the 48 ps
+  spacing. Where it is negative (ss_hot and ss_cold) the eye is taken without the DFE.
+- Each converter's curve away from its threshold is the curve at trim 16.
+- A deskew code whose pulses were lost or shrunk (high time under 80 % of the half
+  period) in the block measurement fails with a BER of 0.5.
+
+A rate from the model is an estimate under these noise and jitter figures, and no low
+error rate is measured on transistors. The eye was checked against 2e6 Monte Carlo draws
+at one instant (8.14e-4 against 8.27e-4 with DFE code 0, 2.75e-5 against 3.21e-5 with code
+4) and against a hand-computed width for a single-cursor pulse (30.693 against 30.692 ps).
+
+DFE code
+~~~~~~~~
 
 The DFE code that software writes is found from each converter's measured curve. At each
 code, the converter's thresholds after a 0 and after a 1 are its trained threshold moved by
 the code's measured shift, taken back to the input through its own curve, and half their
-distance is the h1 that the code cancels on that converter. The four slices share one code,
-so the code chosen is the one that leaves the least residual h1 on the worst converter. A deskew code whose pulses were lost or
-shrunk (high time under 80 % of the half period) in the block measurement fails in the
-model with a BER of 0.5.
+distance is the h1 that the code cancels on that converter. The four slices share one
+code, so the code chosen is the one that leaves the least residual h1 on the worst
+converter.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The lane bench compares the model with the transistors over one burst. For every compared
 bit, the model's gap at the phase detector's inputs is the converter's curve at the held
 voltage from every bit of the victim and both aggressors, less the curve at its trimmed
-threshold, with the DFE shift by the previous bit. The transistor gap is taken from the
-rising edges at the phase detector's inputs in the evaluation that decided that bit, and a
-missing edge counts as a failure. lane.margin_error_pct is the difference of the two worst
-gaps over the transistor one.
+threshold, with the DFE shift by the previous bit. The comparison takes the DFE when the
+loop slack, moved by the difference between the 48 ps spacing and the burst's own phase
+spacing (one UI less the quadrature error, no jitter), is positive. The transistor gap is
+taken from the rising edges at the phase detector's inputs in the evaluation that decided
+that bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference
+of the two worst gaps over the transistor one.
+
+Results
+-------
+
+All figures below come from the sign-off run of ``.ci/run`` on commit ea17ccf
+(2026-12-21) in a fresh clone with an empty HOME, on the present cells. Each row names the
+figure as its bench prints it, and its source. Transistors means the schematics in ngspice
+with the lane's draw, model means the link model built from that run's block figures at
+the same corner, and RTL means the training logic in Icarus around that model. A blank
+cell is a corner at which the row is not held. The logic bench has no corner, and its
+figures stand in the tt column. The lane compares one burst of 256 to 272 bits, which
+proves no low error rate.
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 10 10
+
+   Figure, Source, tt, ss_hot, ss_cold, ff_cold, ff_hot, Limit
+   **Lane at 16 Gb/s**, , , , , , ,
+   PRBS7 errors (lane.errors), transistors, 0, 0, 0, 0, 0, 0
+   bits compared (lane.bits), transistors, 272, 256, 272, 272, 272, at least 256
+   "energy per bit, pJ (lane.energy_pj_per_bit)", transistors, 0.084, 0.073, 0.068, 0.106, 0.105, at most 0.6 at tt
+   "worst gap at the phase detector, ps (lane.worst_gap_ps)", transistors, 4.61, 7.78, 3.95, 2.77, 3.99,
+   "worst gap of the model, ps (lane.model_worst_gap_ps)", model, 4.66, 6.36, 4.60, 3.33, 4.30,
+   "model agreement, % (lane.margin_error_pct)", model and transistors, 0.9, 18.3, 16.4, 20.2, 7.7, at most 20
+   **Model at DQ 0's trained codes**, , , , , , ,
+   "timing margin at an estimated 1e-12, UI (blocks.margin_ui)", model, 0.095, 0, 0, 0, 0.138, at least 0.15
+   "residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3)", model, "-0.1, -0.5, -0.7, 0.3", "0.6, 0.1, -0.5, -0.2", "0.0, 1.5, 1.2, 1.3", "-0.4, -0.3, 1.2, 1.2", "0.2, 1.0, 1.7, 1.0",
+   "h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv)", model of the schematic's pulse, "42.8, 14.6", "46.1, 14.1", "46.4, 14.7", "38.2, 12.7", "38.4, 12.2",
+   **Training**, , , , , , ,
+   trims 0 to 3 (blocks.trim_0 to 3), RTL, 18 17 18 14, 18 17 18 14, 19 17 18 14, 19 18 19 14, 17 16 17 13,
+   DFE code (blocks.dfe_code), RTL and model, 6, 6, 6, 6, 4,
+   deskew code (blocks.deskew_code), RTL, 29, 31, 29, 45, 24,
+   "full training from cold, ns (blocks.training_ns)", RTL, 1268, 1256, 1254, 1268, 1268, at most 4000 (stretch 2000)
+   "fast wake, ns (blocks.wake_ns)", RTL, 52, 52, 52, 52, 52, at most 100
+   **Track-and-hold**, , , , , , ,
+   "track bandwidth, GHz (track_hold.bandwidth_ghz)", transistors, 41.4, 24.7, 27.6, 75.1, 69.8, at least 16
+   "main cursor h0 at the pulse centre, mV (cursor.h0_mv)", transistors, 43.07, 46.47, 46.43, 38.45, 38.43, at least 38
+   **Converter**, , , , , , ,
+   "latest edge, ps (blocks.vtc_latest_edge_ps)", transistors, 64.5, 80.7, 78.1, 52.9, 54.2, at most 100
+   undecided levels (blocks.vtc_undecided_levels), transistors, 0, 0, 0, 0, 0, 0
+   "least gain, ps/mV (blocks.vtc_gain_ps_per_mv)", transistors, 0.364, 0.399, 0.396, 0.317, 0.279, at least 0.4
+   "largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv)", transistors, 4.29, 4.40, 4.52, 3.67, 3.66, at most 4
+   trim reversals (blocks.vtc_trim_reversals), transistors, 0, 0, 0, 0, 0, 0
+   "trim reach, mV (blocks.vtc_trim_range_mv)", transistors, 41.8, 49.7, 39.8, 26.5, 31.8, at least 50
+   **DFE delay**, , , , , , ,
+   "range through the slice, ps (blocks.dfe_range_ps)", transistors, 8.19, 9.65, 9.17, 6.91, 7.28, at least 6
+   "smallest step, ps (blocks.dfe_min_step_ps)", transistors, 0.72, 0.67, 0.58, 0.75, 0.81, at least 0
+   "loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps)", transistors, 6.6, -4.4, -3.3, 15.1, 17.6, at least 0
+   **Deskew delay**, , , , , , ,
+   "range, ps (blocks.deskew_range_ps)", transistors, 111.9, 123.8, 110.0, 107.9, 117.8, "at least 62.5, and 100 for a whole window"
+   "largest step, ps (blocks.deskew_max_step_ps)", transistors, 1.97, 2.16, 2.03, 1.91, 2.42, at most 4
+   "smallest step, ps (blocks.deskew_min_step_ps)", transistors, 0.70, 0.61, 0.44, 0.83, 0.88, at least 0
+   failing codes (blocks.deskew_failing_codes), transistors, 0, 0, 0, 0, 0, 0
+   "output duty-cycle error, ps (blocks.deskew_duty_err_ps)", transistors, 2.53, 4.64, 2.82, 1.72, 2.27, at most 2
+   **Phases and strobe wake**, , , , , , ,
+   "duty-cycle error, ps (blocks.duty_err_ps)", transistors, 1.10, 1.20, 1.25, 1.02, 1.25, at most 2
+   "quadrature error, ps (blocks.quad_err_ps)", transistors, 2.06, 0.76, 1.44, 4.05, 3.32, at most 2
+   runt pulses (blocks.phase_runts), transistors, 0, 0, 0, 0, 0, 0
+   word boundary changes over four wakes (strobe_wake.boundary_changes), transistors, , , 0, , 0, 0
+   "settle count less the longest start-up, ns (strobe_wake.settle_margin_ns)", transistors, , , 31.9, , 31.9, at least 0
+   **Offset over mismatch**, , , , , , ,
+   converters trimmed (offset.converters), transistors, , 64, 64, , , at least 64
+   "worst residual offset, mV (offset.residual_mv)", transistors, , 3.60, 4.76, , , at most 12
+   **Logic**, , , , , , ,
+   failed cases of the logic bench (logic.failures), RTL, 0, , , , , 0
+   calibration time-out flagged (logic.timeout_flagged), RTL, 1, , , , , at least 1
+   outputs unknown after reset (logic.unknown_outputs), RTL, 0, , , , , 0
+   **CPU seconds**, , , , , , ,
+   blocks bench, , 994, 950, 1022, 939, 930,
+   lane bench, , 1936, 1907, 1980, 2985, 1978,
+   offset bench, , , 2530, 2542, , ,
+   logic bench, , 91, , , , ,
+
+signoff's verdict on this run was SIGNOFF OPEN, with every failed row on the pending list
+(Rows not met). The three planted faults were caught. With the PMOS switch of the
+track-and-hold left at 2 fins the track bandwidth fell to 17.2, 8.0, 5.8, 43.4 and
+45.2 GHz, and with the hold capacitor entered as 30 fF the main cursor fell to 37.1, 34.0,
+33.7, 36.4 and 36.0 mV (tt, ss_hot, ss_cold, ff_cold and ff_hot, on the first cells,
+whose track-and-hold is unchanged). The logic fault keeps the DFE code through a
+retraining and fails the retraining case. The lane deck took 3.11 to 3.29 CPU s a bit
+(6.53 at ff_cold, where the 2 ps step stopped on a time step too small and the run was
+repeated at 1 ps). ``make check`` took 4837 s on 8 cores, while the machine also ran
+``make wire-loads`` for its first 30 minutes.
+
+The development sign-off run of commit e84b3c7 (``signoff run`` whole, outside CI) on the
+same cells gave the same codes, errors and lane figures. Its model gaps at ss_hot and
+ss_cold (2.42 and 3.03 ps, 68.9 and 23.3 %) predate the rule that takes the DFE at the
+burst's own phase spacing.
+
+Each corner's eye and bathtubs at DQ 0's trained codes (model) are in doc/eye_tt.png,
+doc/eye_ss_hot.png, doc/eye_ss_cold.png, doc/eye_ff_cold.png and doc/eye_ff_hot.png, from
+each corner's lane bench of the development run. doc/pulse_response.png and
+doc/vtc_transfer.png come from its tt lane bench, and doc/channel_loss.png from the
+channel model.
+
+Offset trim over mismatch
+-------------------------
+
+The offset bench (bench/offset.py, rows offset_residual and offset_runs at ss_hot and
+ss_cold) builds 64 converters, each a track-and-hold, vtc, dfe_delay at code 0 and phase
+detector with the deserializer's clock load, each with its own draw of 15 mV sigma
+delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It trims each by
+the sequencer's own search (code 0, then five halvings of [low, high], low kept when the
+decision there is the first and the one at high is not) on the transistors' own
+decisions with the input at V_TT, then finds the input-referred threshold at the kept code
+on held levels. A converter that cannot be trimmed keeps code 16 and counts with its
+untrimmed offset.
+
+.. csv-table:: Design runs of commit 204a184 (transistors, schematic)
+   :header-rows: 1
+
+   Corner, Converters trimmed, Kept codes, Worst residual (mV), Worst converter, RMS residual (mV), CPU s
+   ss_hot, 64 of 64, 2 to 28, 3.60, 47, 2.18, 2556
+   ss_cold, 64 of 64, 3 to 28, 4.76, 23, 2.37, 2664
+
+The CI run of commit ea17ccf, on the same cells and seeds, gave the same worst residuals
+in 2530 and 2542 CPU s. The search keeps the lower of the two codes that straddle the
+threshold, so every residual lies on one side of zero, within one trim step. The limit
+is 12 mV.
+
+Doubled wire loads
+------------------
+
+No analog block is drawn on this kit, so every local net carries the estimated 0.15 fF of
+wire (times cscale). ``make wire-loads`` runs the blocks, lane and short track-and-hold
+benches at tt, ss_hot and ss_cold with 0.3 fF, and scripts/wire_loads.py writes the full
+table to doc/wire_loads.rst (Margins with doubled wire loads). The nominal figures are
+those of the development sign-off run of commit e84b3c7, and the doubled ones come from
+``make wire-loads`` on the same cells (commit 204a184 and its Makefile change). Both are
+transistors, schematic, with the lane's draw.
+
+.. csv-table:: Nominal and doubled wire loads (nominal, doubled)
+   :header-rows: 1
+
+   Figure, tt, ss_hot, ss_cold, Limit
+   PRBS7 errors in bits compared, "0 in 272, 0 in 272", "0 in 256, 0 in 256", "0 in 272, no run", "0, at least 256 bits"
+   VTC latest edge (ps), "64.5, 71.8", "80.7, 92.0", "78.1, no run", at most 100
+   VTC gain (ps/mV), "0.364, 0.390", "0.399, 0.449", "0.396, no run", at least 0.4
+   DFE range (ps), "8.19, 9.14", "9.65, 10.08", "9.17, no run", at least 6
+   DFE loop slack at 48 ps (ps), "6.6, -0.3", "-4.4, -13.0", "-3.3, no run", at least 0
+   timing margin of the model (UI), "0.095, 0", "0, 0", "0, no run", at least 0.15
+   deskew range (ps), "111.9, 112.0", "123.8, 123.6", "110.0, 109.9", at least 100
+   deskew largest step (ps), "1.97, 1.96", "2.16, 2.16", "2.027, 2.015", at most 4
+   track bandwidth (GHz), "41.4, 39.1", "24.7, 23.1", "27.6, 25.9", at least 16
+   main cursor h0 (mV), "43.07, 43.05", "46.47, 46.38", "46.43, 46.34", at least 38
+
+At tt and ss_hot the lane still carries the burst without error. The loop slack falls by
+7 to 9 ps, so at tt the model's eye goes without the DFE and its margin falls to 0 UI. At
+ss_cold the run gave no lane result. Slice 0's transfer curve folds by 0.5 ps between -80
+and -70 mV and slice 1's is flat there, which the blocks bench refuses as not monotonic,
+so there is no corner table, no training and no lane run. The fold sits 10 mV beyond the
++-60 mV over which the gain is held, and its cause is not traced. The phases' quadrature
+error at tt is 2.09 ps and the deskew output's duty-cycle error reaches 5.4 ps at ss_hot
+with the doubled loads, against 2.06 and 4.64 ps with the nominal ones.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at the four crossings that the supply and passive
+ranges also allow, on the cells of commit e84b3c7 (design runs outside CI, transistors,
+schematic, the lane's draw): ff_hot at vdd = 0.665 V, ss_hot with rscale and cscale at
+0.8, ff_cold with both at 1.2, and ss_cold at vdd = 0.735 V. No block stopped working at
+a crossing.
+
+.. csv-table::
+   :header-rows: 1
+
+   Figure, "ff_hot, 0.665 V", "ss_hot, passives 0.8", "ff_cold, passives 1.2", "ss_cold, 0.735 V"
+   VTC latest edge (ps), 57.6, 76.3, 53.7, 70.8
+   VTC gain (ps/mV), 0.295, 0.394, 0.334, 0.325
+   largest trim step as read (mV), 3.25, 3.59, 3.97, 4.12
+   trim reach as read (mV), 40.4, 42.3, 47.2, 41.0
+   DFE range (ps), 7.96, 9.66, 7.55, 9.25
+   phase duty-cycle error (ps), 1.24, 1.17, 1.08, 1.10
+   phase quadrature error (ps), 2.18, 2.14, 2.45, 2.28
+   track bandwidth (GHz), 53.7, 33.2, 54.6, 33.9
+   main cursor h0 (mV), 38.39, 38.22, 46.92, 46.75
+
+Every level was decided, no trim step reversed, the DFE's smallest step was 0.81 ps, no
+phase pulse was a runt, and the phases settled after 11 to 13 strobe cycles. The rows
+missed at a crossing are those that already miss at the locked corners.
+
+Departures from the specification and the plan
+----------------------------------------------
+
+Converter trim
+   The specification and the reference letter (Section II.1) trim the converter's offset
+   on inverter strength. Maywake shifts a reference, sampled from VREF onto about 5 fF, by
+   switched capacitors (binary units of 0.025, 0.05, 0.1, 0.2 and 0.4 fF, times cscale,
+   beside a 0.375 fF centring capacitor). The input-referred step is then a ratio of
+   capacitors times vdd, within about 6 % over the corners, and monotonic by
+   construction. Switched widths, loads or currents on weak-inversion nodes move the
+   threshold in proportion to nkT/q, 1.6 times more at 105 C than at -40 C, and binary
+   legs of weak-inversion devices lost monotonicity under the draw. The plates are reset
+   as soon as the evaluation ends and switched before the sampling window closes, because
+   plates switched on the evaluation edge moved the reference during the ramp and made
+   steps of 8 to 9 mV. The plan accepts this trim if its unit capacitor is at least
+   0.1 fF, the sampled reference's kickback is matched on the input side, and code 16 is
+   zero. The unit capacitor as built is 0.025 fF, under that condition, and no
+   measurement of the kickback's matching is recorded.
+
+P pair on one output
+   The plan has both amplifiers act on both outputs so that the transfer is symmetric. The
+   4-fin P pair drives only out_l, where it sets the earlier edge below about -60 mV,
+   because on both outputs it clamped the curve at ff_hot (0.30 to 0.24 ps/mV).
+
+Phase detector without a separate latch
+   The specification's phase detector restores NRZ with an SR latch, which the plan
+   places after the arbiter. In Maywake the arbiter's own NAND pair holds the decision, because its nodes reset only when both
+   inputs are low, and q and qb are taken straight from its nodes. A NAND latch with
+   output inverters settled 40 ps after the winning edge, and outputs buffered through
+   three or four stages cost 7 to 10 ps.
+
+Deskew loads on switched plates
+   The plan switches MOS-gate loads through series switches, with the top two bits
+   thermometer-coded. The line's loads have their gates on the line nodes and their
+   drains and sources on plates that the code drives, and the top three bits are
+   thermometer-coded. With series switches the range spread by 1.68 from ff_cold to
+   ss_hot and pulses collapsed above code 47 at ss_hot. On plates the spread is 1.15 and
+   every code keeps full-width pulses at every corner and crossing.
+
+Deskew sweep in steps of 2
+   The plan sweeps the 64 codes in steps of 4. The sequencer steps by 2 and checks 128
+   bits a code, because with steps of 4 and 64 bits a wide-open eye passed every coarse
+   point on some DQs, and the windows one UI apart merged. Deskew takes about 470 to 510
+   cycles, within its budget of 770.
+
+Tracking check by the count of ones
+   The plan's tracking check must see the decision toggle between adjacent codes. When a
+   converter's threshold lies within the noise of 0 mV at one of the two final codes, the
+   majority decisions at both codes often agree, and 2 of 32 converters timed out. The
+   check keeps the code whose count of ones over 32 decisions is nearest half, which is
+   why the offset step takes 92 cycles against the plan's 80.
+
+Rows not met
+------------
+
+Each row below is on signoff/pending with its figure from the CI run of commit ea17ccf and
+three recorded attempts in the design notes (Rows still open).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 28 42
+
+   * - Row
+     - Limit
+     - Figure (source)
+     - Reason
+   * - timing_margin
+     - at least 0.15 UI
+     - 0.095 at tt, 0.138 at ff_hot, 0 at the other corners (model)
+     - Out of reach as specified. On this channel 0.15 UI needs the residual offset within
+       about 0.5 mV and h1 within 2 mV on every converter, which one DFE tap and a 3.5 mV
+       trim step cannot give. At ss_hot and ss_cold the loop slack is negative, so the eye
+       goes without the DFE. Far-end pre-emphasis or a second tap would be needed.
+   * - dfe_loop_slack
+     - at least 0 ps
+     - -4.4 at ss_hot, -3.3 at ss_cold (transistors)
+     - The phase detector takes 34 to 52 ps to resolve a 1 ps gap at those corners.
+   * - model_agreement
+     - at most 20 %
+     - 20.2 % at ff_cold (model and transistors)
+     - Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' at
+       every corner. The bias is not traced. The DFE shift with a late select and the
+       curve at the trained trim, which the model takes from trim 16, are the first
+       suspects.
+   * - vtc_gain
+     - at least 0.4 ps/mV
+     - 0.279 to 0.399 (transistors)
+     - The same pair sets the gain and the latest edge. About 40 ps of ramp at ss_cold and
+       27 ps at ff_hot give about 0.5 ps/mV near zero and 0.30 over +-60 mV.
+   * - vtc_trim_step
+     - at most 4 mV
+     - 4.29 at tt, 4.40 at ss_hot, 4.52 at ss_cold (transistors)
+     - The blocks bench reads each threshold off the code-16 curve. A direct measurement
+       on one converter at tt gives 3.5 mV a code. A direct threshold at every code would
+       settle the row, at a cost of 32 more evaluations a slice.
+   * - vtc_trim_range
+     - at least 50 mV
+     - 41.8, 49.7, 39.8, 26.5 and 31.8 at tt, ss_hot, ss_cold, ff_cold and ff_hot
+       (transistors)
+     - The same reading rule. A direct measurement on one converter at tt reaches +61.6 and
+       -43.8 mV, and all 64 converters of the offset bench trim at both slow corners.
+   * - deskew_duty
+     - at most 2 ps
+     - 2.53, 4.64, 2.82 and 2.27 at tt, ss_hot, ss_cold and ff_hot (transistors)
+     - The output coupling averages the two lines, so half the difference of their rise
+       and fall asymmetries under the draw remains. A duty-cycle corrector after the line
+       is needed.
+   * - phase_quadrature
+     - at most 2 ps
+     - 2.06 at tt, 4.05 at ff_cold, 3.32 at ff_hot (transistors)
+     - The divider switches on both clock edges and passes on the deskew output's
+       duty-cycle error, so this row follows deskew_duty.
+
+Not built or not run
+--------------------
+
+- The OpenROAD flow of the logic is not built, so the rows flow_setup, flow_hold and
+  flow_route have no figure, and the layout fault, which is to be planted in the routed
+  logic, is not built either.
+- The 18 Gb/s lane bench is not built, so the stretch row prbs_18g has no figure.
+- Block characterisation takes 930 to 1020 CPU s a corner against the plan's 300. The
+  slice, deskew and strobe decks cannot be shortened further without moving a figure.
+- The lane deck takes 3.11 to 3.29 CPU s a bit against an aim of 1. A 2 ps step is the
+  longest that the channel's far end allows.
+- The offset bench takes about 2540 CPU s at each slow corner against an aim of a few CPU
+  minutes, because each converter's seven decks start unpowered and spend 19 of its 35
+  simulated periods on warm-up and tail.
+- CI took 4837 s on 8 cores against an aim of 30 minutes.
+- The crossed corners run outside CI, on each block's shortest bench only.
+- With doubled wire loads at ss_cold the blocks bench gave no corner table, so that corner
+  has no training or lane figure.
+- The strobe receiver's input legs differ by about 15 mV under the draw (one sigma), about
+  4.7 ps of duty-cycle error at the channel's 6.4 mV/ps. Holding 2 ps over draws needs an
+  offset trim with a training step or a duty-cycle correction loop, neither of which is
+  built.
+- The deserializers' static draw with the phases stopped (0.10 to 0.13 mW) is not
+  removed. A keeper on the third TSPC stage's gate node, or phb held low in reset, would
+  remove it.

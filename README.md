@@ -22,7 +22,8 @@ logic trains and gives the statistical eye.
  data[15:0], ck1g (x8 DQs) ─► maywake_logic: FIFO per DQ ─► 32-bit words on clk; sequencer ─► en, gate, trim, dfe, deskew
 ```
 
-The cells, their ports and the clocking are described in doc/datasheet.rst. The design
+doc/datasheet.rst is the reference manual of the IP, with its ports, clocking, blocks,
+training, link model, results at every corner and the rows still open. The design
 review of the plan, with each case and the run that covers it, is in
 doc/design_review.rst, and the failures met while closing the lane are in
 doc/design_notes.rst.
@@ -36,28 +37,67 @@ transistor schematics with the estimated wire loads and the lane's fixed mismatc
 rows marked model come from the link model built from that run's block measurements at
 the same corner; training figures come from the RTL in Icarus around that model. A burst
 of 256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
-noise and 1.5 ps rms jitter.
+noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A blank cell is
+a corner at which the row is not held, and the logic bench, which has no corner, stands in
+the tt column.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, bits compared (transistors) | 0 in 272 | 0 in 256 | 0 in 272 | 0 in 272 | 0 in 272 | 0, at least 256 bits |
-| Energy per bit, data and strobe path (transistors, pJ) | 0.084 | 0.073 | 0.068 | 0.106 | 0.105 | 0.6 at tt |
-| Worst gap at the phase detector over the burst, transistors and model (ps) | 4.61, 4.66 | 7.78, 6.36 | 3.95, 4.60 | 2.77, 3.33 | 3.99, 4.30 | |
-| Model agreement (%) | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
-| Timing margin at an estimated 1e-12 (model, UI) | 0.095 | 0 | 0 | 0 | 0.138 | at least 0.15 |
-| Residual offset of DQ 0's converters at the trained trims (model, mV) | -0.1, -0.5, -0.7, 0.3 | 0.6, 0.1, -0.5, -0.2 | 0.0, 1.5, 1.2, 1.3 | -0.4, -0.3, 1.2, 1.2 | 0.2, 1.0, 1.7, 1.0 | |
-| Worst residual offset of 64 converters with their own draws, trimmed by the sequencer's search (transistors, mV) | | 3.60 | 4.76 | | | at most 12, 64 converters |
-| Full training from cold, fast wake (RTL on the model, ns) | 1268, 52 | 1256, 52 | 1254, 52 | 1268, 52 | 1268, 52 | 4000 (2000 stretch), 100 |
-| Codes of DQ 0: trims, DFE, deskew | 18 17 18 14, 6, 29 | 18 17 18 14, 6, 31 | 19 17 18 14, 6, 29 | 19 18 19 14, 6, 45 | 17 16 17 13, 4, 24 | |
-| DFE range through the slice, smallest step (transistors, ps) | 8.19, 0.72 | 9.65, 0.67 | 9.17, 0.58 | 6.91, 0.75 | 7.28, 0.81 | at least 6, at least 0 |
-| Deskew range, largest and smallest step (transistors, ps) | 111.9, 1.97, 0.70 | 123.8, 2.16, 0.61 | 110.0, 2.03, 0.44 | 107.9, 1.91, 0.83 | 117.8, 2.42, 0.88 | at least 62.5 (100 whole window), at most 4, at least 0 |
-| DFE loop slack at 48 ps phase spacing (transistors, ps) | 6.6 | -4.4 | -3.3 | 15.1 | 17.6 | at least 0 |
-| h0 and h1 at DQ 0's trained sampling instant (model of the schematic's pulse, mV) | 42.8, 14.6 | 46.1, 14.1 | 46.4, 14.7 | 38.2, 12.7 | 38.4, 12.2 | |
-| Latest converter edge, least gain, largest trim step within +-30 mV (transistors) | 64.5 ps, 0.364 ps/mV, 4.29 mV | 80.7, 0.399, 4.40 | 78.1, 0.396, 4.52 | 52.9, 0.317, 3.67 | 54.2, 0.279, 3.66 | 100 ps, 0.4 ps/mV, 4 mV |
-| Phase duty-cycle and quadrature errors, deskew output's duty-cycle error (transistors, ps) | 1.10, 2.06, 2.53 | 1.20, 0.76, 4.64 | 1.25, 1.44, 2.82 | 1.02, 4.05, 1.72 | 1.25, 3.32, 2.27 | 2 each |
-| Strobe wake: boundary changes over four wakes, margin inside the settle count (transistors) | | | 0, 31.9 ns | | 0, 31.9 ns | 0, at least 0 |
-| CPU seconds of the blocks and lane benches | 994, 1936 | 950, 1907 | 1022, 1980 | 939, 2985 | 930, 1978 | |
-| CPU seconds of the offset bench | | 2530 | 2542 | | | |
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| **Lane at 16 Gb/s** | | | | | | | |
+| PRBS7 errors (lane.errors) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits compared (lane.bits) | transistors | 272 | 256 | 272 | 272 | 272 | at least 256 |
+| energy per bit, pJ (lane.energy_pj_per_bit) | transistors | 0.084 | 0.073 | 0.068 | 0.106 | 0.105 | at most 0.6 at tt |
+| worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 4.61 | 7.78 | 3.95 | 2.77 | 3.99 | |
+| worst gap of the model, ps (lane.model_worst_gap_ps) | model | 4.66 | 6.36 | 4.60 | 3.33 | 4.30 | |
+| model agreement, % (lane.margin_error_pct) | model and transistors | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
+| **Model at DQ 0's trained codes** | | | | | | | |
+| timing margin at an estimated 1e-12, UI (blocks.margin_ui) | model | 0.095 | 0 | 0 | 0 | 0.138 | at least 0.15 |
+| residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3) | model | -0.1, -0.5, -0.7, 0.3 | 0.6, 0.1, -0.5, -0.2 | 0.0, 1.5, 1.2, 1.3 | -0.4, -0.3, 1.2, 1.2 | 0.2, 1.0, 1.7, 1.0 | |
+| h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv) | model of the schematic's pulse | 42.8, 14.6 | 46.1, 14.1 | 46.4, 14.7 | 38.2, 12.7 | 38.4, 12.2 | |
+| **Training** | | | | | | | |
+| trims 0 to 3 (blocks.trim_0 to 3) | RTL | 18 17 18 14 | 18 17 18 14 | 19 17 18 14 | 19 18 19 14 | 17 16 17 13 | |
+| DFE code (blocks.dfe_code) | RTL and model | 6 | 6 | 6 | 6 | 4 | |
+| deskew code (blocks.deskew_code) | RTL | 29 | 31 | 29 | 45 | 24 | |
+| full training from cold, ns (blocks.training_ns) | RTL | 1268 | 1256 | 1254 | 1268 | 1268 | at most 4000 (stretch 2000) |
+| fast wake, ns (blocks.wake_ns) | RTL | 52 | 52 | 52 | 52 | 52 | at most 100 |
+| **Track-and-hold** | | | | | | | |
+| track bandwidth, GHz (track_hold.bandwidth_ghz) | transistors | 41.4 | 24.7 | 27.6 | 75.1 | 69.8 | at least 16 |
+| main cursor h0 at the pulse centre, mV (cursor.h0_mv) | transistors | 43.07 | 46.47 | 46.43 | 38.45 | 38.43 | at least 38 |
+| **Converter** | | | | | | | |
+| latest edge, ps (blocks.vtc_latest_edge_ps) | transistors | 64.5 | 80.7 | 78.1 | 52.9 | 54.2 | at most 100 |
+| undecided levels (blocks.vtc_undecided_levels) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| least gain, ps/mV (blocks.vtc_gain_ps_per_mv) | transistors | 0.364 | 0.399 | 0.396 | 0.317 | 0.279 | at least 0.4 |
+| largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv) | transistors | 4.29 | 4.40 | 4.52 | 3.67 | 3.66 | at most 4 |
+| trim reversals (blocks.vtc_trim_reversals) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim reach, mV (blocks.vtc_trim_range_mv) | transistors | 41.8 | 49.7 | 39.8 | 26.5 | 31.8 | at least 50 |
+| **DFE delay** | | | | | | | |
+| range through the slice, ps (blocks.dfe_range_ps) | transistors | 8.19 | 9.65 | 9.17 | 6.91 | 7.28 | at least 6 |
+| smallest step, ps (blocks.dfe_min_step_ps) | transistors | 0.72 | 0.67 | 0.58 | 0.75 | 0.81 | at least 0 |
+| loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps) | transistors | 6.6 | -4.4 | -3.3 | 15.1 | 17.6 | at least 0 |
+| **Deskew delay** | | | | | | | |
+| range, ps (blocks.deskew_range_ps) | transistors | 111.9 | 123.8 | 110.0 | 107.9 | 117.8 | at least 62.5, and 100 for a whole window |
+| largest step, ps (blocks.deskew_max_step_ps) | transistors | 1.97 | 2.16 | 2.03 | 1.91 | 2.42 | at most 4 |
+| smallest step, ps (blocks.deskew_min_step_ps) | transistors | 0.70 | 0.61 | 0.44 | 0.83 | 0.88 | at least 0 |
+| failing codes (blocks.deskew_failing_codes) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| output duty-cycle error, ps (blocks.deskew_duty_err_ps) | transistors | 2.53 | 4.64 | 2.82 | 1.72 | 2.27 | at most 2 |
+| **Phases and strobe wake** | | | | | | | |
+| duty-cycle error, ps (blocks.duty_err_ps) | transistors | 1.10 | 1.20 | 1.25 | 1.02 | 1.25 | at most 2 |
+| quadrature error, ps (blocks.quad_err_ps) | transistors | 2.06 | 0.76 | 1.44 | 4.05 | 3.32 | at most 2 |
+| runt pulses (blocks.phase_runts) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| word boundary changes over four wakes (strobe_wake.boundary_changes) | transistors | | | 0 | | 0 | 0 |
+| settle count less the longest start-up, ns (strobe_wake.settle_margin_ns) | transistors | | | 31.9 | | 31.9 | at least 0 |
+| **Offset over mismatch** | | | | | | | |
+| converters trimmed (offset.converters) | transistors | | 64 | 64 | | | at least 64 |
+| worst residual offset, mV (offset.residual_mv) | transistors | | 3.60 | 4.76 | | | at most 12 |
+| **Logic** | | | | | | | |
+| failed cases of the logic bench (logic.failures) | RTL | 0 | | | | | 0 |
+| calibration time-out flagged (logic.timeout_flagged) | RTL | 1 | | | | | at least 1 |
+| outputs unknown after reset (logic.unknown_outputs) | RTL | 0 | | | | | 0 |
+| **CPU seconds** | | | | | | | |
+| blocks bench | | 994 | 950 | 1022 | 939 | 930 | |
+| lane bench | | 1936 | 1907 | 1980 | 2985 | 1978 | |
+| offset bench | | | 2530 | 2542 | | | |
+| logic bench | | 91 | | | | | |
 
 The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
 DFE in the burst comparison); the development run, before that rule, gave 2.42 ps (68.9 %)
@@ -78,16 +118,15 @@ the DFE), the loop slack at the slow corners, model agreement at ff_cold (20.2 %
 converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench reads
 them, the deskew output's duty-cycle error and the phases' quadrature error.
 
-Two short benches on the track-and-hold run beside them (transistors, schematic, the lane's
-draw). Each takes 5 to 9 CPU s a corner, and the two circuit faults aim at them; the fault
-figures are those of the first cells, whose track-and-hold is unchanged.
+The two short benches on the track-and-hold (track bandwidth and main cursor above) take 5
+to 9 CPU s a corner, and the two circuit faults aim at them. The fault figures below are
+those of the first cells, whose track-and-hold is unchanged (transistors, schematic, the
+lane's draw).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| track bandwidth (GHz) | 41.4 | 24.7 | 27.6 | 75.1 | 69.8 | at least 16 |
-| the model's main cursor h0 at the pulse centre (mV) | 43.07 | 46.47 | 46.43 | 38.45 | 38.43 | at least 38 |
-| with the PMOS switch left at 2 fins (GHz) | 17.2 | 8.0 | 5.8 | 43.4 | 45.2 | fault caught |
-| with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
+| track bandwidth with the PMOS switch left at 2 fins (GHz) | 17.2 | 8.0 | 5.8 | 43.4 | 45.2 | fault caught |
+| main cursor h0 with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
 
 At tt the lane draws 1.34 mW from vdd over the compared burst (0.084 pJ/bit at 16 Gb/s,
 termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.11 mW
