@@ -4,7 +4,7 @@ Maywake receiver
 Maywake is the read-path receiver IP of an LPDDR-style DRAM interface on ASAP7 LVT
 FinFETs. One lane receives a single-ended DQ at 16 Gb/s beside a forwarded 8 GHz
 differential strobe on a V_TT-terminated line with relaxed impedance matching, and
-delivers 16 bits on its own 1 GHz clock (ck1g). The lane is a quarter-rate time-domain
+delivers 16 bits on its 1 GHz word clock (ck1g). The lane is a quarter-rate time-domain
 receiver. Four track-and-holds sample the line, and each held voltage is converted to the
 time gap between two rising edges by a voltage-to-time converter (VTC) with N- and P-type
 dynamic amplifiers and a 5-bit offset trim. A 1-tap DFE acts on that gap by loading one
@@ -15,7 +15,7 @@ with the track-and-hold ahead of the VTC as in its Section II.3.
 
 Synthesisable SystemVerilog trains a byte of eight such lanes (offset trim, DFE code,
 deskew and word alignment) and brings each DQ's words into a free-running 500 MHz clock.
-A Python link model, built from the blocks' own transistor measurements at each corner,
+A Python link model, built from the blocks' transistor measurements at each corner,
 stands in for the analog front end while the logic trains, and gives the statistical eye.
 
 Every figure in this manual names its run and its source. Transistor figures come from
@@ -206,9 +206,9 @@ curve at trim 16 and only the gap at 0 mV at the other codes, and reads each cod
 threshold off the code-16 curve as if the code moved the curve in time. That rule is
 exact near the threshold but distorts the steps of a trim that moves a voltage. In a
 design run at tt on one converter of the offset bench (seed maywake-offset-0, thresholds
-found directly on held levels 5 mV apart) the thresholds at codes 0 to 28 in fours and 31 are +61.6, +47.6,
-+33.6, +19.7, +5.9, -8.1, -22.1, -35.4 and -43.8 mV, which is 3.5 mV a code within
-+-30 mV. A converter draws about 49 uW at tt.
+found directly on held levels 5 mV apart) the thresholds at codes 0 to 28 in fours and
+31 are +61.6, +47.6, +33.6, +19.7, +5.9, -8.1, -22.1, -35.4 and -43.8 mV, which is 3.5 mV
+a code within +-30 mV. A converter draws about 49 uW at tt.
 
 DFE delay
 ~~~~~~~~~
@@ -491,7 +491,7 @@ logic) runs these cases and prints the failed ones as listed misses.
    * - registers
      - every register reads back what was written
 
-The deskew reference is the window that the logic's own check can see, because at tt the
+The deskew reference is the window that the logic's check can see, because at tt the
 model's eye is closed at 1e-12 on some converters, which is the margin's shortfall and
 not the logic's. A reset test in Icarus (tb/reset_tb.sv) drives every input, applies
 reset and counts the output bits that are X or Z. Yosys synthesises rtl/ with read_slang
@@ -518,7 +518,7 @@ single-bit response at that instant plus whole UIs, for symbols of plus and minu
 distribution of the held voltage for each sent bit is the convolution of the two-point
 distributions of every other victim cursor and every aggressor cursor. The threshold is
 the converter's residual offset at its trim code. The DFE moves the threshold by its
-measured shift, taken back to the input through the converter's own curve, so a quantised
+measured shift, taken back to the input through the converter's curve, so a quantised
 code leaves a residual h1. The BER at each instant is the mean over both bits of the
 probability of crossing the threshold. The eye width at an estimated BER of 1e-12 is the
 width of the run of instants around the trained sampling instant where the BER is below
@@ -528,7 +528,7 @@ assumptions:
 - Noise is Gaussian, 1 mV rms at the held node, and is convolved into the voltage
   distribution.
 - Jitter is Gaussian, 1.5 ps rms, and the BER is convolved with it in time. The DFE tap
-  does not follow the jittered instant, so its shift is held fixed while the instant is
+  does not follow the jittered instant, so its shift is held while the instant is
   swept.
 - The DFE cancels h1 only where the loop slack at that corner is positive at the 48 ps
   spacing. Where it is negative (ss_hot and ss_cold) the eye is taken without the DFE.
@@ -546,7 +546,7 @@ DFE code
 
 The DFE code that software writes is found from each converter's measured curve. At each
 code, the converter's thresholds after a 0 and after a 1 are its trained threshold moved by
-the code's measured shift, taken back to the input through its own curve, and half their
+the code's measured shift, taken back to the input through its curve, and half their
 distance is the h1 that the code cancels on that converter. The four slices share one
 code, so the code chosen is the one that leaves the least residual h1 on the worst
 converter.
@@ -666,8 +666,8 @@ The offset bench (bench/offset.py, rows offset_residual and offset_runs at ss_ho
 ss_cold) builds 64 converters, each a track-and-hold, vtc, dfe_delay at code 0 and phase
 detector with the deserializer's clock load, each with its own draw of 15 mV sigma
 delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It trims each by
-the sequencer's own search (code 0, then five halvings of [low, high], low kept when the
-decision there is the first and the one at high is not) on the transistors' own
+the sequencer's search (code 0, then five halvings of [low, high], low kept when the
+decision there is the first and the one at high is not) on the transistors'
 decisions with the input at V_TT, then finds the input-referred threshold at the kept code
 on held levels. A converter that cannot be trimmed keeps code 16 and counts with its
 untrimmed offset.
@@ -772,10 +772,10 @@ P pair on one output
 
 Phase detector without a separate latch
    The specification's phase detector restores NRZ with an SR latch, which the plan
-   places after the arbiter. In Maywake the arbiter's own NAND pair holds the decision, because its nodes reset only when both
-   inputs are low, and q and qb are taken straight from its nodes. A NAND latch with
-   output inverters settled 40 ps after the winning edge, and outputs buffered through
-   three or four stages cost 7 to 10 ps.
+   places after the arbiter. In Maywake the arbiter's NAND pair holds the decision,
+   because its nodes reset only when both inputs are low, and q and qb are taken straight
+   from its nodes. A NAND latch with output inverters settled 40 ps after the winning
+   edge, and outputs buffered through three or four stages cost 7 to 10 ps.
 
 Deskew loads on switched plates
    The plan switches MOS-gate loads through series switches, with the top two bits
