@@ -256,6 +256,11 @@ loses an edge or a pulse shrinks below 0.8 of the half period while the code ste
 through all 64. The divider's ck1g buffer puts ck1g 36.7 ps after ph1 at tt and 48.7 ps at
 ss_hot, and the deskew line draws up to 0.78 mW at tt.
 
+In the development sign-off run of commit e84b3c7 the phases reached full width 11 to 14
+strobe cycles after the gate opened, and the strobe receiver started from sleep within
+0.067 ns at ss_cold and 0.089 ns at ff_hot (strobe_wake bench), against the 32 ns of the
+reset settle count.
+
 Power
 ~~~~~
 
