@@ -579,7 +579,8 @@ with the lane's draw, model means the link model built from that run's block fig
 the same corner, and RTL means the training logic in Icarus around that model. A blank
 cell is a corner at which the row is not held. The logic bench has no corner, and its
 figures stand in the tt column. The lane compares one burst of 256 to 272 bits, which
-proves no low error rate.
+proves no low error rate. The CI run of commit ea17ccf had no 18 Gb/s bench, so the rows
+of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s.
 
 .. csv-table::
    :header-rows: 1
@@ -593,6 +594,18 @@ proves no low error rate.
    "worst gap at the phase detector, ps (lane.worst_gap_ps)", transistors, 4.61, 7.78, 3.95, 2.77, 3.99,
    "worst gap of the model, ps (lane.model_worst_gap_ps)", model, 4.66, 6.36, 4.60, 3.33, 4.30,
    "model agreement, % (lane.margin_error_pct)", model and transistors, 0.9, 18.3, 16.4, 20.2, 7.7, at most 20
+   **Lane at 18 Gb/s (lane18 run)**, , , , , , ,
+   PRBS7 errors (lane18.errors), transistors, 0, , , , , 0 (stretch)
+   bits compared (lane18.bits), transistors, 256, , , , ,
+   "energy per bit, pJ (lane18.energy_pj_per_bit)", transistors, 0.079, , , , ,
+   "worst gap at the phase detector, ps (lane18.worst_gap_ps)", transistors, 4.76, , , , ,
+   "worst gap of the model, ps (lane18.model_worst_gap_ps)", model, 4.06, , , , ,
+   "model agreement, % (lane18.margin_error_pct)", model and transistors, 14.7, , , , ,
+   "timing margin at an estimated 1e-12, UI (lane18.margin_ui)", model, 0, , , , ,
+   "loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps)", transistors, -0.43, , , , ,
+   "h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv)", model of the schematic's pulse, "40.0, 13.2", , , , ,
+   "full training from cold, ns (lane18.training_ns)", RTL, 1111.8, , , , ,
+   "fast wake, ns (lane18.wake_ns)", RTL, 46.2, , , , ,
    **Model at DQ 0's trained codes**, , , , , , ,
    "timing margin at an estimated 1e-12, UI (blocks.margin_ui)", model, 0.095, 0, 0, 0, 0.138, at least 0.15
    "residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3)", model, "-0.1, -0.5, -0.7, 0.3", "0.6, 0.1, -0.5, -0.2", "0.0, 1.5, 1.2, 1.3", "-0.4, -0.3, 1.2, 1.2", "0.2, 1.0, 1.7, 1.0",
@@ -641,6 +654,7 @@ proves no low error rate.
    lane bench, , 1936, 1907, 1980, 2985, 1978,
    offset bench, , , 2530, 2542, , ,
    logic bench, , 91, , , , ,
+   lane18 bench, , 1880, , , , ,
 
 signoff's verdict on this run was SIGNOFF OPEN, with every failed row on the pending list
 (Rows not met). The three planted faults were caught. With the PMOS switch of the
@@ -750,6 +764,45 @@ a crossing.
 Every level was decided, no trim step reversed, the DFE's smallest step was 0.81 ps, no
 phase pulse was a runt, and the phases settled after 11 to 13 strobe cycles. The rows
 missed at a crossing are those that already miss at the locked corners.
+
+Lane at 18 Gb/s
+---------------
+
+The lane also runs at 18 Gb/s on the same cells, channel, mismatch draw and training
+logic. The strobe toggles at 9 GHz, the divider gives four phases at 4.5 GHz and ck1g at
+1.125 GHz, and each slice has 222 ps a cycle, half of it to track and half to evaluate.
+The bench lane18 (``make lane18``, or ``python3 bench/run.py lane --rate 18``) holds the
+stretch row prbs_18g at tt, which gates nothing. It characterises every block again at
+this rate, each in a single transient as at 16 Gb/s: the four slice decks with 4.5 GHz
+phases and a 1.125 GHz ck1g, the deskew deck's 64 codes with a 9 GHz strobe, the strobe
+path, the pulse response to one 55.6 ps bit, and the DFE loop at a phase spacing of
+41.0 ps (one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter). The link
+model is built from that table, and the RTL trains the byte on it with clk at 563.1 MHz
+(1776 ps), twice the model's ck1g period, because 32-bit words at 500 MHz carry only
+16 Gb/s. The model's ck1g period is 888 ps, 0.1 % short of 16 UI, because the logic
+simulation steps in whole picoseconds. The burst is 305 bits, so that as many word
+periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
+
+Its figures are in Results, from one run of the bench at tt (``signoff sim
+signoff/maywake.toml lane18 --corner tt`` on commit 9a441d0, MAYWAKE_WORKERS=2,
+transistors and model as at 16 Gb/s). The lane carries the burst without error and draws
+1.41 mW from vdd over it. The bench took 1880 CPU s, of which 862 in the lane deck.
+
+The model's eye is closed at an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter).
+The loop slack at 41.0 ps is negative, so the statistical eye goes without the DFE, and
+each converter's estimated error rate at DQ 0's trained codes is 1.8e-3 to 2.4e-3. Read
+by the model alone with the DFE counted as in time, the best deskew code still gives
+1.9e-10 on slice 0, so one DFE tap does not open the eye to 1e-12 at this rate. The
+burst itself has no noise or jitter, and its own phase spacing (one UI less the
+quadrature error, 53.2 ps) leaves the decision in time for the DFE loads, so the burst
+comparison takes the DFE.
+
+On the same model the cold training finished in 1111.8 ns, but the sequencer flagged the
+word alignment of DQ 1 (its slip stayed 0) and the fast wake's frame check as failed. At
+the trained codes the model gives every DQ an error rate of 1.7e-3 to 4.4e-3 a bit, so a
+32-bit frame word holds an error a few times in a hundred. DQ 0 aligned, and the lane
+runs on its codes (trims 18 17 18 14, DFE code 6, deskew code 7). The RTL is not changed
+for the rate.
 
 Departures from the specification and the plan
 ----------------------------------------------
@@ -870,7 +923,9 @@ Not built or not run
 - The OpenROAD flow of the logic is not built, so the rows flow_setup, flow_hold and
   flow_route have no figure, and the layout fault, which is to be planted in the routed
   logic, is not built either.
-- The 18 Gb/s lane bench is not built, so the stretch row prbs_18g has no figure.
+- The lane18 bench was not part of the CI run of commit ea17ccf. Its figures come from one
+  run at tt, and at 18 Gb/s the model's eye is closed and the training flags DQ 1's word
+  alignment and the fast wake (Lane at 18 Gb/s).
 - Block characterisation takes 930 to 1020 CPU s a corner against the plan's 300. The
   slice, deskew and strobe decks cannot be shortened further without moving a figure.
 - The lane deck takes 3.11 to 3.29 CPU s a bit against an aim of 1. A 2 ps step is the

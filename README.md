@@ -39,7 +39,10 @@ the same corner; training figures come from the RTL in Icarus around that model.
 of 256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
 noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A blank cell is
 a corner at which the row is not held, and the logic bench, which has no corner, stands in
-the tt column.
+the tt column. The CI run had no 18 Gb/s bench, so the lane18 rows come from one run of
+that bench at tt (`signoff sim signoff/maywake.toml lane18 --corner tt` on commit 9a441d0),
+in which the model's eye at 18 Gb/s is closed and the training flagged DQ 1's word
+alignment and the fast wake (datasheet, Lane at 18 Gb/s).
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +53,18 @@ the tt column.
 | worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 4.61 | 7.78 | 3.95 | 2.77 | 3.99 | |
 | worst gap of the model, ps (lane.model_worst_gap_ps) | model | 4.66 | 6.36 | 4.60 | 3.33 | 4.30 | |
 | model agreement, % (lane.margin_error_pct) | model and transistors | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
+| **Lane at 18 Gb/s (lane18 run)** | | | | | | | |
+| PRBS7 errors (lane18.errors) | transistors | 0 | | | | | 0 (stretch) |
+| bits compared (lane18.bits) | transistors | 256 | | | | | |
+| energy per bit, pJ (lane18.energy_pj_per_bit) | transistors | 0.079 | | | | | |
+| worst gap at the phase detector, ps (lane18.worst_gap_ps) | transistors | 4.76 | | | | | |
+| worst gap of the model, ps (lane18.model_worst_gap_ps) | model | 4.06 | | | | | |
+| model agreement, % (lane18.margin_error_pct) | model and transistors | 14.7 | | | | | |
+| timing margin at an estimated 1e-12, UI (lane18.margin_ui) | model | 0 | | | | | |
+| loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps) | transistors | -0.43 | | | | | |
+| h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv) | model of the schematic's pulse | 40.0, 13.2 | | | | | |
+| full training from cold, ns (lane18.training_ns) | RTL | 1111.8 | | | | | |
+| fast wake, ns (lane18.wake_ns) | RTL | 46.2 | | | | | |
 | **Model at DQ 0's trained codes** | | | | | | | |
 | timing margin at an estimated 1e-12, UI (blocks.margin_ui) | model | 0.095 | 0 | 0 | 0 | 0.138 | at least 0.15 |
 | residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3) | model | -0.1, -0.5, -0.7, 0.3 | 0.6, 0.1, -0.5, -0.2 | 0.0, 1.5, 1.2, 1.3 | -0.4, -0.3, 1.2, 1.2 | 0.2, 1.0, 1.7, 1.0 | |
@@ -98,6 +113,7 @@ the tt column.
 | lane bench | | 1936 | 1907 | 1980 | 2985 | 1978 | |
 | offset bench | | | 2530 | 2542 | | | |
 | logic bench | | 91 | | | | | |
+| lane18 bench | | 1880 | | | | | |
 
 The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
 DFE in the burst comparison); the development run, before that rule, gave 2.42 ps (68.9 %)
