@@ -599,8 +599,8 @@ of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s.
    bits compared (lane18.bits), transistors, 256, , , , ,
    "energy per bit, pJ (lane18.energy_pj_per_bit)", transistors, 0.079, , , , ,
    "worst gap at the phase detector, ps (lane18.worst_gap_ps)", transistors, 4.76, , , , ,
-   "worst gap of the model, ps (lane18.model_worst_gap_ps)", model, 4.06, , , , ,
-   "model agreement, % (lane18.margin_error_pct)", model and transistors, 14.7, , , , ,
+   "worst gap of the model, ps (lane18.model_worst_gap_ps)", model, 4.05, , , , ,
+   "model agreement, % (lane18.margin_error_pct)", model and transistors, 14.8, , , , ,
    "timing margin at an estimated 1e-12, UI (lane18.margin_ui)", model, 0, , , , ,
    "loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps)", transistors, -0.43, , , , ,
    "h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv)", model of the schematic's pulse, "40.0, 13.2", , , , ,
@@ -654,7 +654,7 @@ of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s.
    lane bench, , 1936, 1907, 1980, 2985, 1978,
    offset bench, , , 2530, 2542, , ,
    logic bench, , 91, , , , ,
-   lane18 bench, , 1880, , , , ,
+   lane18 bench, , 1708, , , , ,
 
 signoff's verdict on this run was SIGNOFF OPEN, with every failed row on the pending list
 (Rows not met). The three planted faults were caught. With the PMOS switch of the
@@ -786,13 +786,14 @@ periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
 Its figures are in Results, from one run of the bench at tt (``signoff sim
 signoff/maywake.toml lane18 --corner tt`` on commit 9a441d0, MAYWAKE_WORKERS=2,
 transistors and model as at 16 Gb/s). The lane carries the burst without error and draws
-1.41 mW from vdd over it. The bench took 1880 CPU s, of which 862 in the lane deck.
+1.41 mW from vdd over it. The bench took 1708 CPU s, of which 815 in the lane deck.
 
 The model's eye is closed at an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter).
 The loop slack at 41.0 ps is negative, so the statistical eye goes without the DFE, and
-each converter's estimated error rate at DQ 0's trained codes is 1.8e-3 to 2.4e-3. Read
-by the model alone with the DFE counted as in time, the best deskew code still gives
-1.9e-10 on slice 0, so one DFE tap does not open the eye to 1e-12 at this rate. The
+each converter's estimated error rate at DQ 0's trained codes is 1.8e-3 to 2.4e-3. With
+the loop slack set positive in the model alone, so that the eye takes the DFE, the best
+deskew code still leaves 7.2e-9 on its worst converter, so one DFE tap does not open the
+eye to 1e-12 at this rate. The
 burst itself has no noise or jitter, and its own phase spacing (one UI less the
 quadrature error, 53.2 ps) leaves the decision in time for the DFE loads, so the burst
 comparison takes the DFE.

@@ -58,8 +58,8 @@ alignment and the fast wake (datasheet, Lane at 18 Gb/s).
 | bits compared (lane18.bits) | transistors | 256 | | | | | |
 | energy per bit, pJ (lane18.energy_pj_per_bit) | transistors | 0.079 | | | | | |
 | worst gap at the phase detector, ps (lane18.worst_gap_ps) | transistors | 4.76 | | | | | |
-| worst gap of the model, ps (lane18.model_worst_gap_ps) | model | 4.06 | | | | | |
-| model agreement, % (lane18.margin_error_pct) | model and transistors | 14.7 | | | | | |
+| worst gap of the model, ps (lane18.model_worst_gap_ps) | model | 4.05 | | | | | |
+| model agreement, % (lane18.margin_error_pct) | model and transistors | 14.8 | | | | | |
 | timing margin at an estimated 1e-12, UI (lane18.margin_ui) | model | 0 | | | | | |
 | loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps) | transistors | -0.43 | | | | | |
 | h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv) | model of the schematic's pulse | 40.0, 13.2 | | | | | |
@@ -113,7 +113,7 @@ alignment and the fast wake (datasheet, Lane at 18 Gb/s).
 | lane bench | | 1936 | 1907 | 1980 | 2985 | 1978 | |
 | offset bench | | | 2530 | 2542 | | | |
 | logic bench | | 91 | | | | | |
-| lane18 bench | | 1880 | | | | | |
+| lane18 bench | | 1708 | | | | | |
 
 The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
 DFE in the burst comparison); the development run, before that rule, gave 2.42 ps (68.9 %)
