@@ -786,17 +786,16 @@ periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
 Its figures are in Results, from one run of the bench at tt (``signoff sim
 signoff/maywake.toml lane18 --corner tt`` on commit 9a441d0, MAYWAKE_WORKERS=2,
 transistors and model as at 16 Gb/s). The lane carries the burst without error and draws
-1.41 mW from vdd over it. The bench took 1708 CPU s, of which 815 in the lane deck.
+1.41 mW from vdd over it. The lane deck took 815 of the bench's CPU seconds.
 
 The model's eye is closed at an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter).
 The loop slack at 41.0 ps is negative, so the statistical eye goes without the DFE, and
 each converter's estimated error rate at DQ 0's trained codes is 1.8e-3 to 2.4e-3. With
 the loop slack set positive in the model alone, so that the eye takes the DFE, the best
 deskew code still leaves 7.2e-9 on its worst converter, so one DFE tap does not open the
-eye to 1e-12 at this rate. The
-burst itself has no noise or jitter, and its own phase spacing (one UI less the
-quadrature error, 53.2 ps) leaves the decision in time for the DFE loads, so the burst
-comparison takes the DFE.
+eye to 1e-12 at this rate. The burst itself has no noise or jitter, and its own phase
+spacing (one UI less the quadrature error, 53.2 ps) leaves the decision in time for the
+DFE loads, so the burst comparison takes the DFE.
 
 On the same model the cold training finished in 1111.8 ns, but the sequencer flagged the
 word alignment of DQ 1 (its slip stayed 0) and the fast wake's frame check as failed. At
