@@ -580,7 +580,9 @@ the same corner, and RTL means the training logic in Icarus around that model. A
 cell is a corner at which the row is not held. The logic bench has no corner, and its
 figures stand in the tt column. The lane compares one burst of 256 to 272 bits, which
 proves no low error rate. The CI run of commit ea17ccf had no 18 Gb/s bench, so the rows
-of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s.
+of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s. The flow
+bench has no routed figure, and its rows give the placed layout's figures named under
+Logic layout.
 
 .. csv-table::
    :header-rows: 1
@@ -649,6 +651,10 @@ of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s.
    failed cases of the logic bench (logic.failures), RTL, 0, , , , , 0
    calibration time-out flagged (logic.timeout_flagged), RTL, 1, , , , , at least 1
    outputs unknown after reset (logic.unknown_outputs), RTL, 0, , , , , 0
+   "**Logic layout (placed after the clock tree, not routed)**", , , , , , ,
+   "worst setup slack of slow and fast, ns (flow.setup_slack_ns)", "layout, estimated parasitics", 0.1145, , , , , at least 0
+   "worst hold slack of slow and fast, ns (flow.hold_slack_ns)", "layout, estimated parasitics", 0.0224, , , , , at least 0
+   routing violations (flow.violations), layout, not routed, , , , , 0
    **CPU seconds**, , , , , , ,
    blocks bench, , 994, 950, 1022, 939, 930,
    lane bench, , 1936, 1907, 1980, 2985, 1978,
@@ -804,6 +810,100 @@ the trained codes the model gives every DQ an error rate of 1.7e-3 to 4.4e-3 a b
 runs on its codes (trims 18 17 18 14, DFE code 6, deskew code 7). The RTL is not changed
 for the rate.
 
+Logic layout
+------------
+
+The training logic (top ``maywake_logic``) is placed and routed with the stock OpenROAD
+flow scripts on the asap7 platform by ``python3 flow/run.py`` (``make flow``, and the
+signoff bench flow). Yosys reads the SystemVerilog with its built-in read_slang front end
+inside the flow's synthesis step, so no netlist is converted beforehand. After the flow,
+the routed database is timed once for each Liberty corner, with only that corner's
+Liberty loaded and the parasitics that OpenRCX extracts from the routed layout, and the
+bench prints the worst of the two corners. The flow writes into the run's folder
+(``WORK_HOME``), which is build/flow for ``make flow``.
+
+.. csv-table:: Flow settings (flow/config.mk)
+   :header-rows: 1
+   :widths: 25 75
+
+   Setting, Value
+   cells, "asap7sc7p5t RVT, NLDM"
+   synthesis, "``SYNTH_HDL_FRONTEND = slang``, ``CORNER = WC`` (slow Liberty)"
+   timing corners, "``CORNERS = slow fast``, slow from the WC lists (0.63 V, 100 C), fast from the BC lists (0.77 V, 0 C)"
+   derate, 0.95 early and 1.05 late on every delay
+   hold margin, ``HOLD_SLACK_MARGIN = 20`` (ps)
+   floorplan, "``CORE_UTILIZATION = 40``, aspect ratio 1, 2 um core margin, ``PLACE_DENSITY = 0.55``"
+   run time, "``SKIP_LAST_GASP = 1``, ``GPL_TIMING_DRIVEN = 0``, ``SKIP_REPORT_METRICS = 1``"
+
+Timing-driven global placement and the metric reports after each stage are off, because
+the bench and the layout fault each run the whole flow. With them on, global placement
+took 358 CPU s against 41 and left 300 ps of setup slack at placement.
+
+Constraints
+~~~~~~~~~~~
+
+The constraints are in flow/constraint.sdc, in ps as the asap7 Liberty is.
+
+.. csv-table:: Clocks and port delays
+   :header-rows: 1
+
+   Clock or ports, Clock port or reference, Period or delay (ps), Domain
+   clk, clk, 2000, "sequencer, registers, FIFO read side"
+   ck1g_0 to ck1g_7, ck1g[0] to ck1g[7], 1000, FIFO write side of one DQ each
+   "rst_n, addr, wdata, write", clk, 400 input,
+   data[16i+15:16i], ck1g_i, 200 input,
+   every output, clk, 400 output,
+
+Each ck1g is an asynchronous clock group of its own. The groups keep their paths
+(``-allow_paths``), because OpenSTA otherwise drops a maximum delay between asynchronous
+groups. The Gray write pointer bits into the first synchroniser stage are held to
+1000 ps of data path without clock latency, so that the bits cannot skew by more than one
+write. The FIFO entries, which the clk logic reads no earlier than two clk edges after
+their pointer is synchronised, are held to 2000 ps. Hold is not checked from a ck1g to
+clk. With hold checked there, clk's deeper tree put 608 crossing endpoints in violation
+and the flow's repair had inserted 1714 buffers after 350 iterations. No path from clk to
+a ck1g is timed, because the FIFO reset is released when the gate opens, before ck1g
+starts.
+
+Placed logic
+~~~~~~~~~~~~
+
+No routed figure exists yet. The first run of the bench under signoff, on commit 05e525a
+with one core (``NUM_CORES=1 signoff sim signoff/maywake.toml flow --out
+build/signoff/flow``), reached signoff's 60-minute time-out at 30 % of the first detailed
+routing pass, with 1743 violations still open and 6.8 GB in use. Pin access had taken
+930 CPU s in global routing, and the detailed router repeats it. The bench now allows
+150 minutes.
+
+The figures below come from that run's database after the clock tree was built (layout,
+placed and not routed, parasitics estimated from placement, 5 % derate), timed one
+Liberty corner at a time by a copy of flow/corner.tcl that reads 4_cts.odb, which is not
+kept in the repository. At global routing the flow's own repair found no setup or hold
+violation at either corner.
+
+.. csv-table:: Placed logic after the clock tree, per Liberty corner (layout, estimated parasitics)
+   :header-rows: 1
+
+   Corner, Setup slack (ps), Hold slack (ps), Power (mW)
+   "slow (0.63 V, 100 C)", 114.5, 54.1, 12.0
+   "fast (0.77 V, 0 C)", 723.7, 22.4, 20.0
+
+.. csv-table:: Placed logic after the clock tree (layout)
+   :header-rows: 1
+
+   Figure, Value
+   cells after synthesis, "28,905 (3,760 um2)"
+   "logic cells placed, with buffers and clock tree", "30,200 (4,140 um2)"
+   "instances, with taps", "33,898"
+   die, "100.9 um by 100.9 um (10,179 um2)"
+   core, "9,359 um2 (44 % used)"
+
+The power is OpenSTA's report_power with its default input activity (0.1), at 500 MHz on
+clk and 1 GHz on every ck1g. No workload was simulated. The layout picture
+(doc/layout.png, ``make layout-picture``) needs the routed GDS and has not been made. No
+LVS was run on the logic, because the flow's ``make lvs`` fails as installed, and the
+flow's KLayout DRC was not run either.
+
 Departures from the specification and the plan
 ----------------------------------------------
 
@@ -920,9 +1020,11 @@ three recorded attempts in the design notes (Rows still open).
 Not built or not run
 --------------------
 
-- The OpenROAD flow of the logic is not built, so the rows flow_setup, flow_hold and
-  flow_route have no figure, and the layout fault, which is to be planted in the routed
-  logic, is not built either.
+- The logic has no routed layout. The flow bench reached signoff's 60-minute time-out in
+  detailed routing, so the rows flow_setup, flow_hold and flow_route have no signoff
+  figure, and the slack above is that of the placed logic with estimated parasitics. The
+  layout fault, which runs the same flow, was stopped at the same point, and
+  doc/layout.png has not been made. No LVS or DRC was run on the logic.
 - The lane18 bench was not part of the CI run of commit ea17ccf. Its figures come from one
   run at tt, and at 18 Gb/s the model's eye is closed and the training flags DQ 1's word
   alignment and the fast wake (Lane at 18 Gb/s).

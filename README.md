@@ -42,7 +42,10 @@ a corner at which the row is not held, and the logic bench, which has no corner,
 the tt column. The CI run had no 18 Gb/s bench, so the lane18 rows come from one run of
 that bench at tt (`signoff sim signoff/maywake.toml lane18 --corner tt` on commit 9a441d0),
 in which the model's eye at 18 Gb/s is closed and the training flagged DQ 1's word
-alignment and the fast wake (datasheet, Lane at 18 Gb/s).
+alignment and the fast wake (datasheet, Lane at 18 Gb/s). The flow bench reached signoff's
+60-minute time-out in detailed routing on commit 05e525a, so the logic has no routed
+figure, and its rows give that run's placed database after the clock tree, timed at the
+slow and fast Liberty corners with estimated parasitics (datasheet, Logic layout).
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
@@ -108,6 +111,10 @@ alignment and the fast wake (datasheet, Lane at 18 Gb/s).
 | failed cases of the logic bench (logic.failures) | RTL | 0 | | | | | 0 |
 | calibration time-out flagged (logic.timeout_flagged) | RTL | 1 | | | | | at least 1 |
 | outputs unknown after reset (logic.unknown_outputs) | RTL | 0 | | | | | 0 |
+| **Logic layout (placed after the clock tree, not routed)** | | | | | | | |
+| worst setup slack of slow and fast, ns (flow.setup_slack_ns) | layout, estimated parasitics | 0.1145 | | | | | at least 0 |
+| worst hold slack of slow and fast, ns (flow.hold_slack_ns) | layout, estimated parasitics | 0.0224 | | | | | at least 0 |
+| routing violations (flow.violations) | layout | not routed | | | | | 0 |
 | **CPU seconds** | | | | | | | |
 | blocks bench | | 994 | 950 | 1022 | 939 | 930 | |
 | lane bench | | 1936 | 1907 | 1980 | 2985 | 1978 | |
