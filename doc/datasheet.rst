@@ -813,8 +813,8 @@ for the rate.
 Logic layout
 ------------
 
-The training logic (top ``maywake_logic``) is placed and routed with the stock OpenROAD
-flow scripts on the asap7 platform by ``python3 flow/run.py`` (``make flow``, and the
+The training logic (top ``maywake_logic``) is taken through the stock OpenROAD flow
+scripts on the asap7 platform by ``python3 flow/run.py`` (``make flow``, and the
 signoff bench flow). Yosys reads the SystemVerilog with its built-in read_slang front end
 inside the flow's synthesis step, so no netlist is converted beforehand. After the flow,
 the routed database is timed once for each Liberty corner, with only that corner's
@@ -1023,8 +1023,8 @@ Not built or not run
 - The logic has no routed layout. The flow bench reached signoff's 60-minute time-out in
   detailed routing, so the rows flow_setup, flow_hold and flow_route have no signoff
   figure, and the slack above is that of the placed logic with estimated parasitics. The
-  layout fault, which runs the same flow, was stopped at the same point, and
-  doc/layout.png has not been made. No LVS or DRC was run on the logic.
+  layout fault, which runs the same flow, was stopped at the same point to keep both
+  routers within the machine's memory, and doc/layout.png has not been made. No LVS or DRC was run on the logic.
 - The lane18 bench was not part of the CI run of commit ea17ccf. Its figures come from one
   run at tt, and at 18 Gb/s the model's eye is closed and the training flags DQ 1's word
   alignment and the fast wake (Lane at 18 Gb/s).
