@@ -34,18 +34,18 @@ Figures from the sign-off run of `.ci/run` on commit ea17ccf (2026-12-21) in a f
 with an empty HOME; the development sign-off run of commit e84b3c7, on the same cells,
 gave the same codes, errors and lane figures. Rows marked transistors come from the
 transistor schematics with the estimated wire loads and the lane's fixed mismatch draw;
-rows marked model come from the link model built from that run's block measurements at
-the same corner; training figures come from the RTL in Icarus around that model. A burst
-of 256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
-noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A blank cell is
-a corner at which the row is not held, and the logic bench, which has no corner, stands in
-the tt column. The CI run had no 18 Gb/s bench, so the lane18 rows come from one run of
-that bench at tt (`signoff sim signoff/maywake.toml lane18 --corner tt` on commit 9a441d0),
-in which the model's eye at 18 Gb/s is closed and the training flagged DQ 1's word
-alignment and the fast wake (datasheet, Lane at 18 Gb/s). The flow bench reached signoff's
-60-minute time-out in detailed routing on commit 05e525a, so the logic has no routed
-figure, and its rows give that run's placed database after the clock tree, timed at the
-slow and fast Liberty corners with estimated parasitics (datasheet, Logic layout).
+rows marked model come from the link model built from that run's block measurements at the
+same corner; training figures come from the RTL in Icarus around that model. A burst of
+256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
+noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A blank
+cell is a corner at which the row is not held, and the logic bench, which has no corner,
+stands in the tt column. The CI run had no 18 Gb/s bench, so the lane18 rows come from one
+run of that bench at tt (`signoff sim signoff/maywake.toml lane18 --corner tt` on commit
+9a441d0), in which the model's eye at 18 Gb/s is closed and the training flagged DQ 1's
+word alignment and the fast wake (datasheet, Lane at 18 Gb/s). The flow bench reached
+signoff's 60-minute time-out in detailed routing on commit 05e525a, so the logic has no
+routed figure, and its rows give that run's placed database after the clock tree, timed at
+the slow and fast Liberty corners with estimated parasitics (datasheet, Logic layout).
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
