@@ -664,9 +664,22 @@ Detailed routing on one core
    The first bench run under signoff, with one thread, spent 930 CPU s in the global
    router's pin access and as long again in the detailed router's, and reached signoff's
    60-minute time-out at 30 % of the first detailed-routing pass, with 1743 violations
-   open and 6.8 GB in use. The bench allows 150 minutes. A run of the layout fault in
-   parallel was stopped at the same point to keep the two routers' memory within the
-   machine.
+   open and 6.8 GB in use. A run of the layout fault in parallel was stopped at the same
+   point to keep the two routers' memory within the machine.
+
+Detailed routing at 40 % utilisation
+   On 7 threads, with the core 40 % full and a placement density of 0.55, global routing
+   took 4.1 minutes and 1315 CPU s, most of it pin access, and the detailed router's
+   first pass 9.5 minutes and 3742 CPU s, leaving 8199 violations at a peak of 10.4 GB.
+   The run was stopped there: the bench and the layout fault, which runs after every
+   other check, would each have taken well over an hour of CPU, and CI past its limit.
+   The core is now 25 % full with a placement density of 0.35 (flow/config.mk). In a
+   design run of ``make flow`` on 6 threads with these settings, global routing took
+   1.5 minutes and 391 CPU s, and the detailed router's passes left 6780, 739, 303, 10
+   and 0 violations in 13.1 minutes and 4380 CPU s, at a peak of 13.4 GB. The whole flow
+   took 21.1 minutes and 5584 CPU s, and the routed logic had 131 ps of setup slack (slow
+   corner) and 23.6 ps of hold slack (fast corner), with no routing violation (layout).
+   The bench allows 120 minutes.
 
 Open at the slow corners
 ------------------------

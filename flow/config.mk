@@ -14,10 +14,12 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
 # floorplan
-export CORE_UTILIZATION = 40
+# 25 % and 0.35: at 40 % and 0.55 the detailed router's first pass alone took 3742 CPU s
+# and left 8199 violations; spread this thin the whole route takes about 4400 CPU s
+export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.35
 
 # run time
 export SKIP_LAST_GASP   = 1
