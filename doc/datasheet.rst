@@ -832,12 +832,14 @@ bench prints the worst of the two corners. The flow writes into the run's folder
    timing corners, "``CORNERS = slow fast``, slow from the WC lists (0.63 V, 100 C), fast from the BC lists (0.77 V, 0 C)"
    derate, 0.95 early and 1.05 late on every delay
    hold margin, ``HOLD_SLACK_MARGIN = 20`` (ps)
-   floorplan, "``CORE_UTILIZATION = 40``, aspect ratio 1, 2 um core margin, ``PLACE_DENSITY = 0.55``"
+   floorplan, "``CORE_UTILIZATION = 25``, aspect ratio 1, 2 um core margin, ``PLACE_DENSITY = 0.35``"
    run time, "``SKIP_LAST_GASP = 1``, ``GPL_TIMING_DRIVEN = 0``, ``SKIP_REPORT_METRICS = 1``"
 
 Timing-driven global placement and the metric reports after each stage are off, because
 the bench and the layout fault each run the whole flow. With them on, global placement
-took 358 CPU s against 41 and left 300 ps of setup slack at placement.
+took 358 CPU s against 41 and left 300 ps of setup slack at placement. The core is a
+quarter full because at 40 % with a placement density of 0.55 the detailed router's first
+pass alone took 3742 CPU s and left 8199 violations (design notes, Logic layout).
 
 Constraints
 ~~~~~~~~~~~
@@ -865,44 +867,42 @@ and the flow's repair had inserted 1714 buffers after 350 iterations. No path fr
 a ck1g is timed, because the FIFO reset is released when the gate opens, before ck1g
 starts.
 
-Placed logic
+Routed logic
 ~~~~~~~~~~~~
 
-No routed figure exists yet. The first run of the bench under signoff, on commit 05e525a
-with one core (``NUM_CORES=1 signoff sim signoff/maywake.toml flow --out
-build/signoff/flow``), reached signoff's 60-minute time-out at 30 % of the first detailed
-routing pass, with 1743 violations still open and 6.8 GB in use. Pin access had taken
-930 CPU s in global routing, and the detailed router repeats it. The bench now allows
-150 minutes.
+The figures below come from a design run of ``make flow`` on 6 threads
+(``NUM_CORES=6``) with the present flow/, rtl/ and constraints (layout, parasitics
+extracted by OpenRCX from the routed database, 5 % derate). The CI run's figures are in
+Results.
 
-The figures below come from that run's database after the clock tree was built (layout,
-placed and not routed, parasitics estimated from placement, 5 % derate), timed one
-Liberty corner at a time by a copy of flow/corner.tcl that reads 4_cts.odb, which is not
-kept in the repository. At global routing the flow's own repair found no setup or hold
-violation at either corner.
-
-.. csv-table:: Placed logic after the clock tree, per Liberty corner (layout, estimated parasitics)
+.. csv-table:: Routed logic, per Liberty corner (layout)
    :header-rows: 1
 
    Corner, Setup slack (ps), Hold slack (ps), Power (mW)
-   "slow (0.63 V, 100 C)", 114.5, 54.1, 12.0
-   "fast (0.77 V, 0 C)", 723.7, 22.4, 20.0
+   "slow (0.63 V, 100 C)", 131.0, 54.5, 12.2
+   "fast (0.77 V, 0 C)", 717.0, 23.6, 20.3
 
-.. csv-table:: Placed logic after the clock tree (layout)
+.. csv-table:: Routed logic (layout)
    :header-rows: 1
 
    Figure, Value
    cells after synthesis, "28,905 (3,760 um2)"
-   "logic cells placed, with buffers and clock tree", "30,200 (4,140 um2)"
-   "instances, with taps", "33,898"
-   die, "100.9 um by 100.9 um (10,179 um2)"
-   core, "9,359 um2 (44 % used)"
+   "logic cells placed, with buffers and clock tree", "30,274 (4,174 um2)"
+   die, "126.6 um by 126.6 um (16,017 um2)"
+   core, "14,980 um2 (28 % used after buffering)"
+   routing violations, 0 (after five detailed-routing passes: 6780, 739, 303, 10 and 0)
+   "CPU time, wall time", "5584 CPU s, 21.1 minutes; detailed routing 4380 CPU s at a peak of 13.4 GB"
 
 The power is OpenSTA's report_power with its default input activity (0.1), at 500 MHz on
 clk and 1 GHz on every ck1g. No workload was simulated. The layout picture
-(doc/layout.png, ``make layout-picture``) needs the routed GDS and has not been made. No
-LVS was run on the logic, because the flow's ``make lvs`` fails as installed, and the
-flow's KLayout DRC was not run either.
+(doc/layout.png, ``make layout-picture``) is drawn by KLayout from that run's GDS. No LVS
+was run on the logic, because the flow's ``make lvs`` fails as installed, and the flow's
+KLayout DRC was not run either; the routing violations are the detailed router's own
+count.
+
+The layout fault (tests/faults/layout_gray_bound_ns.patch, a deliberate test bug applied
+to a copy) enters the Gray pointer bound as 1, one ck1g period in ns, where the
+constraints are in ps. flow_setup catches it.
 
 Departures from the specification and the plan
 ----------------------------------------------
@@ -1020,11 +1020,9 @@ three recorded attempts in the design notes (Rows still open).
 Not built or not run
 --------------------
 
-- The logic has no routed layout. The flow bench reached signoff's 60-minute time-out in
-  detailed routing, so the rows flow_setup, flow_hold and flow_route have no signoff
-  figure, and the slack above is that of the placed logic with estimated parasitics. The
-  layout fault, which runs the same flow, was stopped at the same point to keep both
-  routers within the machine's memory, and doc/layout.png has not been made. No LVS or DRC was run on the logic.
+- No LVS or DRC was run on the routed logic: the flow's ``make lvs`` fails as installed,
+  and its KLayout DRC was not run. The routing violations are the detailed router's own
+  count.
 - The lane18 bench was not part of the CI run of commit ea17ccf. Its figures come from one
   run at tt, and at 18 Gb/s the model's eye is closed and the training flags DQ 1's word
   alignment and the fast wake (Lane at 18 Gb/s).

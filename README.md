@@ -205,9 +205,10 @@ crossing, and `--rate 18` at 18 Gb/s.
 `make flow` takes rtl/ through the stock OpenROAD flow on asap7 (flow/config.mk and
 flow/constraint.sdc) into build/flow. It then times the routed logic at the slow and the
 fast Liberty corner, each with only its own Liberty loaded, and prints the worst setup and
-hold slack, the routing violations and the CPU seconds. The routed flow takes well over an
-hour of CPU on the present logic, so it is not yet a signoff bench and its rows stay on
-signoff/pending. `make layout-picture` draws doc/layout.png with KLayout from a run's GDS
+hold slack, the routing violations and the CPU seconds; it is signoff's bench flow, and its
+layout fault (a Gray pointer bound entered in ns) reruns it on a patched copy. The flow
+takes about 5600 CPU s (21 minutes on 6 threads), most of it in detailed routing, with up
+to 13.4 GB in use. `make layout-picture` draws doc/layout.png with KLayout from a run's GDS
 (GDS=FILE). The flow's own `make lvs` fails as installed, so no LVS of the logic is run.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
