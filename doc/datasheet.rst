@@ -960,7 +960,9 @@ Rows not met
 ------------
 
 Each row below is on signoff/pending with its figure from the CI run of commit ea17ccf and
-three recorded attempts in the design notes (Rows still open).
+four recorded attempts in the design notes (Rows still open). Figures of the fourth
+attempts come from design runs of bench/devblock.py and of the model scripts, on copies
+of the cells that are not the product's unless a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -973,49 +975,57 @@ three recorded attempts in the design notes (Rows still open).
    * - timing_margin
      - at least 0.15 UI
      - 0.095 at tt, 0.138 at ff_hot, 0 at the other corners (model)
-     - Out of reach as specified. On this channel 0.15 UI needs the residual offset within
-       about 0.5 mV and h1 within 2 mV on every converter, which one DFE tap and a 3.5 mV
-       trim step cannot give. At ss_hot and ss_cold the loop slack is negative, so the eye
-       goes without the DFE. Far-end pre-emphasis or a second tap would be needed.
+     - What decides the row is the effective offset: each converter's curve is steeper on
+       one side of its threshold, so at the trained DFE code the midpoint of the
+       thresholds after a 0 and after a 1 sits up to -2.48 mV (converter 2, tt) and
+       -3.60 mV (converter 0, ff_cold) off the trimmed one. With trims taken at that
+       midpoint the model gives 0.111 UI at tt and 0.194 at ff_cold. At ss_hot and ss_cold
+       the loop slack is negative, so the eye goes without the DFE.
    * - dfe_loop_slack
      - at least 0 ps
      - -4.4 at ss_hot, -3.3 at ss_cold (transistors)
-     - The phase detector takes 34 to 52 ps to resolve a 1 ps gap at those corners.
+     - The phase detector's output stage, not its regeneration, takes 16.0 to 17.4 of the
+       24.7 to 26.3 ps from its first input to q at ss_hot. Wider drivers straight from
+       the arbiter nodes gave -1.2 and +0.2 ps in design runs (transistors, schematic),
+       not yet through the lane.
    * - model_agreement
      - at most 20 %
      - 20.2 % at ff_cold (model and transistors)
-     - Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' at
-       every corner. The bias is not traced. The DFE shift with a late select and the
-       curve at the trained trim, which the model takes from trim 16, are the first
-       suspects.
+     - Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors'.
+       The pulse read at the lane's four switching track-and-holds gives 0.0 % at tt,
+       18.8 % at ff_cold and 15.1 % at ss_hot on the model, but moves the mean gap by
+       under 0.1 ps, so the bias is not yet traced.
    * - vtc_gain
      - at least 0.4 ps/mV
      - 0.279 to 0.399 (transistors)
-     - The same pair sets the gain and the latest edge. About 40 ps of ramp at ss_cold and
-       27 ps at ff_hot give about 0.5 ps/mV near zero and 0.30 over +-60 mV.
+     - The pair's ramp sets the gain and the clamp the latest edge. A slower ramp with a
+       later clamp gave slice 0 0.396 ps/mV at ff_hot for a latest edge of 96.2 ps at
+       ss_hot (design run).
    * - vtc_trim_step
      - at most 4 mV
      - 4.29 at tt, 4.40 at ss_hot, 4.52 at ss_cold (transistors)
-     - The blocks bench reads each threshold off the code-16 curve. A direct measurement
-       on one converter at tt gives 3.5 mV a code. A direct threshold at every code would
-       settle the row, at a cost of 32 more evaluations a slice.
+     - The blocks bench reads each threshold off the code-16 curve. Measured directly,
+       slice 0 meets the row at every corner (3.29 to 3.55 mV), but slice 3 gives 4.39 mV
+       at ss_cold, with steps that grow towards code 24.
    * - vtc_trim_range
      - at least 50 mV
      - 41.8, 49.7, 39.8, 26.5 and 31.8 at tt, ss_hot, ss_cold, ff_cold and ff_hot
        (transistors)
-     - The same reading rule. A direct measurement on one converter at tt reaches +61.6 and
-       -43.8 mV, and all 64 converters of the offset bench trim at both slow corners.
+     - Measured directly, slice 0 reaches 22.0 to 43.2 mV. The row counts the converter's
+       own offset, +10.6 mV on slice 0 at tt with the trim's zero at code 16, which 15
+       steps of at most 4 mV cannot cover.
    * - deskew_duty
      - at most 2 ps
      - 2.53, 4.64, 2.82 and 2.27 at tt, ss_hot, ss_cold and ff_hot (transistors)
      - The output coupling averages the two lines, so half the difference of their rise
-       and fall asymmetries under the draw remains. A duty-cycle corrector after the line
-       is needed.
+       and fall asymmetries under the draw remains. A self-biased corrector after the line
+       held codes 1 to 63 within 1.28 ps at tt, but does not settle from rest or after a
+       plate change within the 6-cycle code window.
    * - phase_quadrature
      - at most 2 ps
      - 2.06 at tt, 4.05 at ff_cold, 3.32 at ff_hot (transistors)
-     - The divider switches on both clock edges and passes on the deskew output's
-       duty-cycle error, so this row follows deskew_duty.
+     - The divider passes on the deskew output's duty-cycle error. The same corrector gave
+       1.09, 1.90 and 1.65 ps there but 4.11 ps at ss_cold while it settles.
 
 Not built or not run
 --------------------

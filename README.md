@@ -134,9 +134,9 @@ offset bench at ss_cold and ss_hot (2555 and 2549 s).
 
 The lane carries the burst without error at every corner with the codes that the RTL found
 on each corner's model. What is still missed is listed in signoff/pending, each row with
-three recorded attempts in the design notes (Rows still open): the model's timing margin
-(0.15 UI is out of reach with one DFE tap on this channel, and at ss_hot and ss_cold the
-loop slack at the worst-case 48 ps spacing is negative, so the model's eye goes without
+four recorded attempts in the design notes (Rows still open): the model's timing margin
+(the DFE midpoint's skew sets each converter's effective offset, and at ss_hot and ss_cold
+the loop slack at the worst-case 48 ps spacing is negative, so the model's eye goes without
 the DFE), the loop slack at the slow corners, model agreement at ff_cold (20.2 %), the
 converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench reads
 them, the deskew output's duty-cycle error and the phases' quadrature error.
