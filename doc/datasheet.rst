@@ -266,8 +266,8 @@ Power
 
 At tt the lane draws 1.34 mW from vdd over the compared burst, which is 0.084 pJ/bit at
 16 Gb/s with the clock buffers in and the termination and V_TT out. The other states
-below are from the same tt lane bench of the CI run of commit ea17ccf (transistors,
-schematic).
+below are from the same tt lane bench of the CI runs of commits ea17ccf and ff2e409,
+which agree (transistors, schematic).
 
 .. csv-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ follows.
 The "At tt" column is DQ 0's trace of the cold training and fast wake on the tt model of
 the sign-off run of commit 90f4274. A full training there takes 634 cycles (1268 ns) from
 the write of start_cold and a fast wake 26 cycles (52 ns), against 4 us and 100 ns. The
-CI run of commit ea17ccf gives the same 1268 ns and 52 ns at tt (Results), and
+CI runs of commits ea17ccf and ff2e409 give the same 1268 ns and 52 ns at tt (Results), and
 doc/training_trace.png shows DQ 0's codes and step from the tt lane bench of the
 development sign-off run of commit e84b3c7. The offset step takes 92 cycles against its
 budget of 80 because of the tracking check's 32 decisions at each of the two last codes,
@@ -572,17 +572,16 @@ of the two worst gaps over the transistor one.
 Results
 -------
 
-All figures below come from the sign-off run of ``.ci/run`` on commit ea17ccf
-(2026-12-21) in a fresh clone with an empty HOME, on the present cells. Each row names the
-figure as its bench prints it, and its source. Transistors means the schematics in ngspice
-with the lane's draw, model means the link model built from that run's block figures at
-the same corner, and RTL means the training logic in Icarus around that model. A blank
-cell is a corner at which the row is not held. The logic bench has no corner, and its
-figures stand in the tt column. The lane compares one burst of 256 to 272 bits, which
-proves no low error rate. The CI run of commit ea17ccf had no 18 Gb/s bench, so the rows
-of the lane at 18 Gb/s come from the run of lane18 named under Lane at 18 Gb/s. The flow
-bench has no routed figure, and its rows give the placed layout's figures named under
-Logic layout.
+All figures below come from the sign-off run of ``.ci/run`` on commit ff2e409
+(2026-12-21) in a fresh clone with an empty HOME, on the present cells. Every lane, block,
+training, offset and short-bench figure is the same as in the CI run of commit ea17ccf;
+only the CPU seconds differ. Each row names the figure as its bench prints it, and its
+source. Transistors means the schematics in ngspice with the lane's draw, model means the
+link model built from that run's block figures at the same corner, RTL means the training
+logic in Icarus around that model, and layout means the routed logic of the flow bench. A
+blank cell is a corner at which the row is not held. The logic and flow benches have no
+corner, and their figures stand in the tt column. The lane compares one burst of 256 to
+272 bits, which proves no low error rate.
 
 .. csv-table::
    :header-rows: 1
@@ -596,7 +595,7 @@ Logic layout.
    "worst gap at the phase detector, ps (lane.worst_gap_ps)", transistors, 4.61, 7.78, 3.95, 2.77, 3.99,
    "worst gap of the model, ps (lane.model_worst_gap_ps)", model, 4.66, 6.36, 4.60, 3.33, 4.30,
    "model agreement, % (lane.margin_error_pct)", model and transistors, 0.9, 18.3, 16.4, 20.2, 7.7, at most 20
-   **Lane at 18 Gb/s (lane18 run)**, , , , , , ,
+   **Lane at 18 Gb/s**, , , , , , ,
    PRBS7 errors (lane18.errors), transistors, 0, , , , , 0 (stretch)
    bits compared (lane18.bits), transistors, 256, , , , ,
    "energy per bit, pJ (lane18.energy_pj_per_bit)", transistors, 0.079, , , , ,
@@ -651,27 +650,31 @@ Logic layout.
    failed cases of the logic bench (logic.failures), RTL, 0, , , , , 0
    calibration time-out flagged (logic.timeout_flagged), RTL, 1, , , , , at least 1
    outputs unknown after reset (logic.unknown_outputs), RTL, 0, , , , , 0
-   "**Logic layout (placed after the clock tree, not routed)**", , , , , , ,
-   "worst setup slack of slow and fast, ns (flow.setup_slack_ns)", "layout, estimated parasitics", 0.1145, , , , , at least 0
-   "worst hold slack of slow and fast, ns (flow.hold_slack_ns)", "layout, estimated parasitics", 0.0224, , , , , at least 0
-   routing violations (flow.violations), layout, not routed, , , , , 0
+   **Logic layout (routed)**, , , , , , ,
+   "worst setup slack of slow and fast, ns (flow.setup_slack_ns)", layout, 0.1310, , , , , at least 0
+   "worst hold slack of slow and fast, ns (flow.hold_slack_ns)", layout, 0.0236, , , , , at least 0
+   routing violations (flow.violations), layout, 0, , , , , 0
    **CPU seconds**, , , , , , ,
-   blocks bench, , 994, 950, 1022, 939, 930,
-   lane bench, , 1936, 1907, 1980, 2985, 1978,
-   offset bench, , , 2530, 2542, , ,
-   logic bench, , 91, , , , ,
-   lane18 bench, , 1708, , , , ,
+   blocks bench, , 413, 401, 411, 394, 406,
+   lane bench, , 868, 828, 879, 1330, 876,
+   offset bench, , , 1063, 1108, , ,
+   logic bench, , 29, , , , ,
+   lane18 bench, , 823, , , , ,
+   flow bench, , 6271, , , , ,
 
 signoff's verdict on this run was SIGNOFF OPEN, with every failed row on the pending list
-(Rows not met). The three planted faults were caught. With the PMOS switch of the
-track-and-hold left at 2 fins the track bandwidth fell to 17.2, 8.0, 5.8, 43.4 and
-45.2 GHz, and with the hold capacitor entered as 30 fF the main cursor fell to 37.1, 34.0,
-33.7, 36.4 and 36.0 mV (tt, ss_hot, ss_cold, ff_cold and ff_hot, on the first cells,
-whose track-and-hold is unchanged). The logic fault keeps the DFE code through a
-retraining and fails the retraining case. The lane deck took 3.11 to 3.29 CPU s a bit
-(6.53 at ff_cold, where the 2 ps step stopped on a time step too small and the run was
-repeated at 1 ps). ``make check`` took 4837 s on 8 cores, while the machine also ran
-``make wire-loads`` for its first 30 minutes.
+(Rows not met). The four planted faults were caught. With the PMOS switch of the
+track-and-hold left at 2 fins the track bandwidth fell to 16.6, 7.7, 5.6, 41.6 and
+43.2 GHz, and with the hold capacitor entered as 30 fF the main cursor fell to 37.1, 34.0,
+33.7, 36.4 and 36.0 mV (tt, ss_hot, ss_cold, ff_cold and ff_hot). The logic fault keeps
+the DFE code through a retraining and fails the retraining case. The layout fault enters
+the Gray pointer bound in ns, and the flow's setup slack fell to -0.1523 ns (slow) and
+-0.0677 ns (fast). The lane deck took 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where the
+2 ps step stopped on a time step too small and the run was repeated at 1 ps). signoff's
+spec checks took 2286 s and its faults 1080 s, and ``make check`` took 3397 s
+(57 minutes) on 8 cores. The flow bench and the layout fault's rerun of it (5654 CPU s)
+were the longest. The CPU seconds of every bench are 52 to 68 % under those of the CI run
+of commit ea17ccf, for the same figures.
 
 The development sign-off run of commit e84b3c7 (``signoff run`` whole, outside CI) on the
 same cells gave the same codes, errors and lane figures. Its model gaps at ss_hot and
@@ -704,8 +707,8 @@ untrimmed offset.
    ss_hot, 64 of 64, 2 to 28, 3.60, 47, 2.18, 2556
    ss_cold, 64 of 64, 3 to 28, 4.76, 23, 2.37, 2664
 
-The CI run of commit ea17ccf, on the same cells and seeds, gave the same worst residuals
-in 2530 and 2542 CPU s. The search keeps the lower of the two codes that straddle the
+The CI runs of commits ea17ccf and ff2e409, on the same cells and seeds, gave the same
+worst residuals, in 2530 and 2542 CPU s and in 1063 and 1108 CPU s. The search keeps the lower of the two codes that straddle the
 threshold, so every residual lies on one side of zero, within one trim step. The limit
 is 12 mV.
 
@@ -789,10 +792,10 @@ model is built from that table, and the RTL trains the byte on it with clk at 56
 simulation steps in whole picoseconds. The burst is 305 bits, so that as many word
 periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
 
-Its figures are in Results, from one run of the bench at tt (``signoff sim
-signoff/maywake.toml lane18 --corner tt`` on commit 9a441d0, MAYWAKE_WORKERS=2,
-transistors and model as at 16 Gb/s). The lane carries the burst without error and draws
-1.41 mW from vdd over it. The lane deck took 815 of the bench's CPU seconds.
+Its figures are in Results, from the bench lane18 of the CI run of commit ff2e409
+(transistors and model as at 16 Gb/s); a development run of the same bench at tt on
+commit 9a441d0 gave the same figures. The lane carries the burst without error and draws
+1.41 mW from vdd over it. The lane deck took 418 of the bench's 823 CPU seconds.
 
 The model's eye is closed at an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter).
 The loop slack at 41.0 ps is negative, so the statistical eye goes without the DFE, and
@@ -870,10 +873,9 @@ starts.
 Routed logic
 ~~~~~~~~~~~~
 
-The figures below come from a design run of ``make flow`` on 6 threads
-(``NUM_CORES=6``) with the present flow/, rtl/ and constraints (layout, parasitics
-extracted by OpenRCX from the routed database, 5 % derate). The CI run's figures are in
-Results.
+The figures below come from the flow bench of the CI run of commit ff2e409 (layout,
+parasitics extracted by OpenRCX from the routed database, 5 % derate); a design run of
+``make flow`` on 6 threads (``NUM_CORES=6``) on the same sources gave the same figures.
 
 .. csv-table:: Routed logic, per Liberty corner (layout)
    :header-rows: 1
@@ -891,18 +893,19 @@ Results.
    die, "126.6 um by 126.6 um (16,017 um2)"
    core, "14,980 um2 (28 % used after buffering)"
    routing violations, 0 (after five detailed-routing passes: 6780, 739, 303, 10 and 0)
-   "CPU time, wall time", "5584 CPU s, 21.1 minutes; detailed routing 4380 CPU s at a peak of 13.4 GB"
+   CPU time, "6271 CPU s in the CI run on 8 threads; 5584 CPU s and 21.1 minutes in the design run, detailed routing 4380 CPU s of them at a peak of 13.4 GB"
 
 The power is OpenSTA's report_power with its default input activity (0.1), at 500 MHz on
 clk and 1 GHz on every ck1g. No workload was simulated. The layout picture
-(doc/layout.png, ``make layout-picture``) is drawn by KLayout from that run's GDS. No LVS
+(doc/layout.png, ``make layout-picture``) is drawn by KLayout from the design run's GDS. No LVS
 was run on the logic, because the flow's ``make lvs`` fails as installed, and the flow's
 KLayout DRC was not run either; the routing violations are the detailed router's own
 count.
 
 The layout fault (tests/faults/layout_gray_bound_ns.patch, a deliberate test bug applied
 to a copy) enters the Gray pointer bound as 1, one ck1g period in ns, where the
-constraints are in ps. flow_setup catches it.
+constraints are in ps. In the CI run the setup slack of the patched copy fell to
+-152.3 ps at the slow corner and -67.7 ps at the fast one, and flow_setup caught it.
 
 Departures from the specification and the plan
 ----------------------------------------------
@@ -959,7 +962,7 @@ Tracking check by the count of ones
 Rows not met
 ------------
 
-Each row below is on signoff/pending with its figure from the CI run of commit ea17ccf and
+Each row below is on signoff/pending with its figure from the CI run of commit ff2e409 and
 four recorded attempts in the design notes (Rows still open). Figures of the fourth
 attempts come from design runs of bench/devblock.py and of the model scripts, on copies
 of the cells that are not the product's unless a row says so.
@@ -1033,17 +1036,19 @@ Not built or not run
 - No LVS or DRC was run on the routed logic: the flow's ``make lvs`` fails as installed,
   and its KLayout DRC was not run. The routing violations are the detailed router's own
   count.
-- The lane18 bench was not part of the CI run of commit ea17ccf. Its figures come from one
-  run at tt, and at 18 Gb/s the model's eye is closed and the training flags DQ 1's word
-  alignment and the fast wake (Lane at 18 Gb/s).
-- Block characterisation takes 930 to 1020 CPU s a corner against the plan's 300. The
-  slice, deskew and strobe decks cannot be shortened further without moving a figure.
-- The lane deck takes 3.11 to 3.29 CPU s a bit against an aim of 1. A 2 ps step is the
-  longest that the channel's far end allows.
-- The offset bench takes about 2540 CPU s at each slow corner against an aim of a few CPU
-  minutes, because each converter's seven decks start unpowered and spend 19 of its 35
-  simulated periods on warm-up and tail.
-- CI took 4837 s on 8 cores against an aim of 30 minutes.
+- At 18 Gb/s the model's eye is closed, and on the 18 Gb/s model the training flags DQ 1's
+  word alignment and the fast wake (Lane at 18 Gb/s). Its row is a stretch row.
+- Block characterisation takes 394 to 413 CPU s a corner in the CI run of commit ff2e409
+  (930 to 1020 in that of commit ea17ccf) against the plan's 300. The slice, deskew and
+  strobe decks cannot be shortened further without moving a figure.
+- The lane deck takes 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where it runs at 1 ps)
+  against an aim of 1. A 2 ps step is the longest that the channel's far end allows.
+- The offset bench takes 1063 and 1108 CPU s at the slow corners against an aim of a few
+  CPU minutes, because each converter's seven decks start unpowered and spend most of
+  their periods on warm-up and tail.
+- The flow bench takes 6271 CPU s, and the layout fault reruns it, against 25 CPU minutes
+  planned for the lane18, logic and flow benches together.
+- CI's ``make check`` took 3397 s (57 minutes) on 8 cores against an aim of 30 minutes.
 - The crossed corners run outside CI, on each block's shortest bench only.
 - With doubled wire loads at ss_cold the blocks bench gave no corner table, so that corner
   has no training or lane figure.

@@ -679,7 +679,8 @@ Detailed routing at 40 % utilisation
    and 0 violations in 13.1 minutes and 4380 CPU s, at a peak of 13.4 GB. The whole flow
    took 21.1 minutes and 5584 CPU s, and the routed logic had 131 ps of setup slack (slow
    corner) and 23.6 ps of hold slack (fast corner), with no routing violation (layout).
-   The bench allows 120 minutes.
+   In the CI run of commit ff2e409 the bench gave the same figures in 6271 CPU s, and
+   the layout fault's rerun took 5654 CPU s. The bench allows 120 minutes.
 
 Open at the slow corners
 ------------------------
@@ -1273,6 +1274,7 @@ timing_margin (at least 0.15 UI, model)
       every width is 0, and with the DFE taken as in time the widths stay 0 even at zero
       effective offset (an ideal tap gives 0.033 UI there), so the slow corners wait for
       the loop and the calibrated termination, whatever the trim.
+
    Analysis (Timing margin against residual offset and h1): 0.15 UI needs both the
    residual offset within about 0.5 mV and h1 within 2 mV on every converter, which one
    DFE tap and a 3.5 mV trim step cannot give on this channel. With the DFE as trained,
@@ -1320,6 +1322,7 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       wider output devices on the arbiter nodes. Moving the loads nearer the arbiter was
       not tried, because the row is read at q against the next slice's earlier converter
       edge and would not move unless the deck's reference edge moved with the loads.
+
    The loop deck's waveforms show that the phase detector's output stage, not its
    regeneration, sets the slack: at ss_hot it takes 16.0 to 17.4 ps of the 24.7 to
    26.3 ps from the first input to q (Delay to q at the slow corners). The figure is read
@@ -1360,6 +1363,7 @@ model_agreement (at most 20 %)
       be kept in its cheaper form (Sampling instant of a switched track-and-hold), but it
       is not landed, because the row needs the blocks and lane benches rerun at every
       corner with it.
+
    Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
    average at every corner. That bias is not yet traced. The switched pulse does not
    explain it (attempt 4), and the DFE shift with a late select and the curve at the
@@ -1397,6 +1401,7 @@ vtc_gain (at least 0.4 ps/mV)
       against the latest edge). The slower ramp also moves slice 0's code-16 threshold at
       ff_hot from +3.3 to +8.9 mV as the curve rule reads it, and its trim was not
       measured directly. The change is not kept.
+
    The pair's ramp sets the gain and the clamp sets the latest edge, so the row needs a
    ramp that varies less over the corners than that of the tail-limited pair. Open. Best
    figure of the product 0.399 ps/mV at ss_hot.
@@ -1451,6 +1456,7 @@ vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
       400 to 1000 CPU s more a corner, but it does not close the step row, which slice 3
       misses at ss_cold. Read directly over the slices and corners run, the largest step
       is 4.39 mV (slice 3 at ss_cold) and the least reach 22.0 mV (slice 0 at ff_cold).
+
    The reach row counts the converter's own offset, which 15 steps of at most 4 mV cannot
    cover on this draw (Reach against the converter's own offset). Both rows are open, and
    the product's figures stay those of the blocks bench.
@@ -1470,6 +1476,7 @@ deskew_duty (at most 2 ps)
       plate change (Settling of the duty-cycle corrector), its own inverters' offsets
       leave about 1.1 ps (Offset of the duty-cycle corrector), and it draws 67 uW with the
       line stopped. Not kept.
+
    The draw leaves half the difference of the two lines' rise and fall asymmetries
    (Duty-cycle error under the draw). A static duty trim set in training is the next
    candidate. Open.
@@ -1485,6 +1492,7 @@ phase_quadrature (at most 2 ps)
       settling when the burst starts, and 1 ns into the burst the error is within 1.67 ps
       at every corner (read from the deck's waveform). Not kept, because the same cell
       fails its own deskew deck at ss_hot.
+
    The divider passes on the duty-cycle error of the deskew output, which the fast
    corners of attempt 4 confirm, so this row follows deskew_duty. Open.
 
@@ -1504,6 +1512,7 @@ cost-block-characterisation (300 CPU s a corner)
       deck's CPU time varies as much between runs on the shared machine (slices 1 to 3
       took 67.5 to 76.7 s at tt over the same count of points), so the settings give no
       saving that can be told apart from it. Not kept.
+
    The deskew deck alone takes about the 300 CPU s of the aim. Its 6-cycle window is set
    by the longest delays, and 3 cycles gave wrong delays only above code 32 at tt, so a
    window that grows with the code would cut it by about a quarter. That was not built.
@@ -1528,6 +1537,7 @@ cost-lane-deck (1 CPU s a bit)
       that the 2 ps step gave at tt on 300 bits. It is not committed, because the worst
       gap moved by 0.20 ps on 32 compared bits, the shunt acts at every corner, and the
       whole lane has to be rerun before the deck changes.
+
    The shunt would bring ff_cold to about 3.4 CPU s a bit, the figure of the other
    corners, and still leave the deck far from 1. Open. Best figure of the product
    3.11 CPU s a bit (CI run of commit ea17ccf).
@@ -1557,6 +1567,7 @@ cost-offset-bench (a few CPU minutes at each slow corner)
       ss_cold with the change. Not kept, because the code of one converter in 64 changed
       and its residual moved by a whole trim step, where a change to this bench must keep
       the codes or move the residuals by less than about a quarter of a trim step.
+
    A search that runs in one deck would save most of the warm-up and tail (Cost). Open.
    Best figure of the product 2530 CPU s at ss_hot (CI run of commit ea17ccf).
 

@@ -30,22 +30,19 @@ doc/design_notes.rst.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on commit ea17ccf (2026-12-21) in a fresh clone
-with an empty HOME; the development sign-off run of commit e84b3c7, on the same cells,
-gave the same codes, errors and lane figures. Rows marked transistors come from the
-transistor schematics with the estimated wire loads and the lane's fixed mismatch draw;
-rows marked model come from the link model built from that run's block measurements at the
-same corner; training figures come from the RTL in Icarus around that model. A burst of
-256 to 272 bits proves no low error rate, and a model rate is an estimate with 1 mV rms
-noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A blank
-cell is a corner at which the row is not held, and the logic bench, which has no corner,
-stands in the tt column. The CI run had no 18 Gb/s bench, so the lane18 rows come from one
-run of that bench at tt (`signoff sim signoff/maywake.toml lane18 --corner tt` on commit
-9a441d0), in which the model's eye at 18 Gb/s is closed and the training flagged DQ 1's
-word alignment and the fast wake (datasheet, Lane at 18 Gb/s). The flow bench reached
-signoff's 60-minute time-out in detailed routing on commit 05e525a, so the logic has no
-routed figure, and its rows give that run's placed database after the clock tree, timed at
-the slow and fast Liberty corners with estimated parasitics (datasheet, Logic layout).
+Figures from the sign-off run of `.ci/run` on commit ff2e409 (2026-12-21) in a fresh clone
+with an empty HOME. Every lane, block, training, offset and short-bench figure is the same
+as in the CI run of commit ea17ccf, on the same cells; only the CPU seconds differ. Rows
+marked transistors come from the transistor schematics with the estimated wire loads and
+the lane's fixed mismatch draw; rows marked model come from the link model built from that
+run's block measurements at the same corner; training figures come from the RTL in Icarus
+around that model; rows marked layout come from the routed logic of the flow bench. A
+burst of 256 to 272 bits proves no low error rate, and a model rate is an estimate with
+1 mV rms noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A
+blank cell is a corner at which the row is not held, and the logic and flow benches, which
+have no corner, stand in the tt column. At 18 Gb/s the model's eye is closed, and on the
+18 Gb/s model the training flagged DQ 1's word alignment and the fast wake (datasheet, Lane
+at 18 Gb/s).
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +53,7 @@ the slow and fast Liberty corners with estimated parasitics (datasheet, Logic la
 | worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 4.61 | 7.78 | 3.95 | 2.77 | 3.99 | |
 | worst gap of the model, ps (lane.model_worst_gap_ps) | model | 4.66 | 6.36 | 4.60 | 3.33 | 4.30 | |
 | model agreement, % (lane.margin_error_pct) | model and transistors | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
-| **Lane at 18 Gb/s (lane18 run)** | | | | | | | |
+| **Lane at 18 Gb/s** | | | | | | | |
 | PRBS7 errors (lane18.errors) | transistors | 0 | | | | | 0 (stretch) |
 | bits compared (lane18.bits) | transistors | 256 | | | | | |
 | energy per bit, pJ (lane18.energy_pj_per_bit) | transistors | 0.079 | | | | | |
@@ -111,26 +108,28 @@ the slow and fast Liberty corners with estimated parasitics (datasheet, Logic la
 | failed cases of the logic bench (logic.failures) | RTL | 0 | | | | | 0 |
 | calibration time-out flagged (logic.timeout_flagged) | RTL | 1 | | | | | at least 1 |
 | outputs unknown after reset (logic.unknown_outputs) | RTL | 0 | | | | | 0 |
-| **Logic layout (placed after the clock tree, not routed)** | | | | | | | |
-| worst setup slack of slow and fast, ns (flow.setup_slack_ns) | layout, estimated parasitics | 0.1145 | | | | | at least 0 |
-| worst hold slack of slow and fast, ns (flow.hold_slack_ns) | layout, estimated parasitics | 0.0224 | | | | | at least 0 |
-| routing violations (flow.violations) | layout | not routed | | | | | 0 |
+| **Logic layout (routed)** | | | | | | | |
+| worst setup slack of slow and fast, ns (flow.setup_slack_ns) | layout | 0.1310 | | | | | at least 0 |
+| worst hold slack of slow and fast, ns (flow.hold_slack_ns) | layout | 0.0236 | | | | | at least 0 |
+| routing violations (flow.violations) | layout | 0 | | | | | 0 |
 | **CPU seconds** | | | | | | | |
-| blocks bench | | 994 | 950 | 1022 | 939 | 930 | |
-| lane bench | | 1936 | 1907 | 1980 | 2985 | 1978 | |
-| offset bench | | | 2530 | 2542 | | | |
-| logic bench | | 91 | | | | | |
-| lane18 bench | | 1708 | | | | | |
+| blocks bench | | 413 | 401 | 411 | 394 | 406 | |
+| lane bench | | 868 | 828 | 879 | 1330 | 876 | |
+| offset bench | | | 1063 | 1108 | | | |
+| logic bench | | 29 | | | | | |
+| lane18 bench | | 823 | | | | | |
+| flow bench | | 6271 | | | | | |
 
 The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
-DFE in the burst comparison); the development run, before that rule, gave 2.42 ps (68.9 %)
-at ss_hot and 3.03 ps (23.3 %) at ss_cold. The logic bench (no corner) passed all ten cases
-and took 91 CPU s, and the three faults were caught. The lane deck took 3.11 to 3.29 CPU s a
-bit (6.53 at ff_cold, where the 2 ps step stopped on a time step too small and the run was
-repeated at 1 ps). signoff's verdict was SIGNOFF OPEN, and `make check` took 4837 s on 8
-cores, against the aim of 30 minutes, while the machine was also running `make wire-loads`
-for its first 30 minutes; the longest benches were the lane at ff_cold (3235 s) and the
-offset bench at ss_cold and ss_hot (2555 and 2549 s).
+DFE in the burst comparison). The logic bench (no corner) passed all ten cases, and the
+four faults were caught, the layout fault (the Gray pointer bound entered in ns) by
+flow_setup at -0.1523 ns. The lane deck took 1.35 to 1.51 CPU s a bit (3.00 at ff_cold,
+where the 2 ps step stopped on a time step too small and the run was repeated at 1 ps).
+signoff's verdict was SIGNOFF OPEN, open only on rows listed in signoff/pending; its spec
+checks took 2286 s and its faults 1080 s, and `make check` took 3397 s (57 minutes) on 8
+cores, against the aim of 30 minutes and the limit of 100. The flow bench (6271 CPU s) and
+the layout fault's rerun of it (5654 CPU s) are the longest; the CPU seconds of every bench
+are 52 to 68 % under those of the CI run of commit ea17ccf, for the same figures.
 
 The lane carries the burst without error at every corner with the codes that the RTL found
 on each corner's model. What is still missed is listed in signoff/pending, each row with
@@ -141,14 +140,13 @@ the DFE), the loop slack at the slow corners, model agreement at ff_cold (20.2 %
 converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench reads
 them, the deskew output's duty-cycle error and the phases' quadrature error.
 
-The two short benches on the track-and-hold (track bandwidth and main cursor above) take 5
-to 9 CPU s a corner, and the two circuit faults aim at them. The fault figures below are
-those of the first cells, whose track-and-hold is unchanged (transistors, schematic, the
-lane's draw).
+The two short benches on the track-and-hold (track bandwidth and main cursor above) take 2
+to 3 CPU s a corner, and the two circuit faults aim at them. The fault figures below come
+from the faults of the same CI run (transistors, schematic, the lane's draw).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| track bandwidth with the PMOS switch left at 2 fins (GHz) | 17.2 | 8.0 | 5.8 | 43.4 | 45.2 | fault caught |
+| track bandwidth with the PMOS switch left at 2 fins (GHz) | 16.6 | 7.7 | 5.6 | 41.6 | 43.2 | fault caught |
 | main cursor h0 with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
 
 At tt the lane draws 1.34 mW from vdd over the compared burst (0.084 pJ/bit at 16 Gb/s,
