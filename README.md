@@ -169,7 +169,9 @@ Plots (doc/): channel_loss.png (channel model); pulse_response.png, vtc_transfer
 training_trace.png (DQ 0's codes and the sequencer's step against clk cycles, RTL on the
 model) from the tt lane bench of the development run; eye_tt.png, eye_ss_hot.png,
 eye_ss_cold.png, eye_ff_cold.png and eye_ff_hot.png (statistical eye and bathtubs at DQ
-0's trained codes, model) from each corner's lane bench of that run.
+0's trained codes, model) from each corner's lane bench of that run; layout.png (the
+routed logic, layout, drawn by KLayout from the GDS of a design run of `make flow` on the
+flow/ and rtl/ of commit ff2e409).
 
 ## Commands
 
