@@ -212,15 +212,21 @@ def slice_tables(session, index):
     """Transfer curve, thresholds, DFE shifts and latest edge of slice index, with the
     lane's draw on that slice's cells."""
     schedule = slice_schedule()
+    gaps, latest = slice_deck(session, index, schedule, f"slice{index}")
+    return slice_figures(schedule, gaps, latest)
+
+
+def slice_deck(session, index, schedule, name):
+    """Gaps and latest edges (s) of slice index's evaluations of schedule, one slice deck
+    with the lane's draw on that slice's cells."""
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     files = {"stimulus.spice": slice_stimulus(schedule, session.ui), "phases.spice": phase_sources(session.ui),
              "word_clock.spice": word_clock_source(session.ui)}
-    _, folder = session.deck("slice.sp", name=f"slice{index}", files=files, placements=placements)
+    _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
     threshold = float(spicerun_vdd(folder)) / 2
-    gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold,
-                                    period=4 * session.ui)
-    return slice_figures(schedule, gaps, latest)
+    return evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold,
+                            period=4 * session.ui)
 
 
 def slice_figures(schedule, gaps, latest):
@@ -325,30 +331,18 @@ def direct_thresholds(session, index, estimates):
     its estimates crosses zero, with the lane's draw on that slice's cells. A code whose
     levels miss its threshold is held again about the crossing that its own gaps point to."""
     schedule = direct_schedule(estimates)
-    gaps = direct_deck(session, index, schedule, f"direct{index}")
+    gaps, _ = slice_deck(session, index, schedule, f"direct{index}")
     figures = direct_figures(schedule, gaps)
     missed = [code for code, value in enumerate(figures["threshold_mv"]) if not np.isfinite(value)]
     if not missed:
         return dict(figures, retried_codes=0)
     retry = direct_retry(schedule, gaps, missed)
-    retry_gaps = direct_deck(session, index, retry, f"direct{index}_retry")
+    retry_gaps, _ = slice_deck(session, index, retry, f"direct{index}_retry")
     kept = [(entry, gap) for entry, gap in zip(schedule, gaps) if entry[1] not in missed]
     kept += list(zip(retry, retry_gaps))
     figures = direct_figures([entry for entry, _ in kept], np.array([gap for _, gap in kept]))
     figures["retried_codes"] = len(missed)
     return figures
-
-
-def direct_deck(session, index, schedule, name):
-    placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
-    files = {"stimulus.spice": slice_stimulus(schedule, session.ui), "phases.spice": phase_sources(session.ui),
-             "word_clock.spice": word_clock_source(session.ui)}
-    _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
-    time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
-    threshold = float(spicerun_vdd(folder)) / 2
-    gaps, _ = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold,
-                               period=4 * session.ui)
-    return gaps
 
 
 # half the span of the levels about a missed code's new estimate
