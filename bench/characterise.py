@@ -140,10 +140,15 @@ SLICE_CELLS = (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"), ("pd"
                ("des", "deserializer"))
 
 
+# trim codes held at 0 mV in the slice deck; with the curve they set the line along which
+# the direct deck places each code's levels
+ANCHOR_CODES = (8, 24)
+
+
 def slice_schedule():
     """Evaluations of the slice deck: (dq level in mV, trim, dfe code, prev)."""
     schedule = [(level, 16, 0, 0) for level in CURVE_MV]
-    schedule += [(0, code, 0, 0) for code in range(32)]
+    schedule += [(0, code, 0, 0) for code in ANCHOR_CODES]
     schedule += [(0, 16, code, prev) for code in range(8) for prev in (0, 1)]
     return schedule
 
@@ -209,36 +214,48 @@ def evaluation_edges(time, phb, high, low, count, threshold, first_period=1, per
 
 
 def slice_tables(session, index):
-    """Transfer curve, thresholds, DFE shifts and latest edge of slice index, with the
-    lane's draw on that slice's cells."""
+    """Transfer curve, DFE shifts and latest edge of slice index, then each trim code's
+    threshold measured directly, with the lane's draw on that slice's cells."""
     schedule = slice_schedule()
     gaps, latest = slice_deck(session, index, schedule, f"slice{index}")
-    return slice_figures(schedule, gaps, latest)
+    figures = slice_figures(schedule, gaps, latest)
+    direct = direct_thresholds(session, index, direct_estimates(figures))
+    figures.update({key: value for key, value in direct.items() if key != "latest_edge_ps"})
+    figures["latest_edge_ps"] = float(max(figures["latest_edge_ps"], direct["latest_edge_ps"]))
+    return figures
+
+
+# The sampled reference settles over a few evaluations after the supply ramp, so each slice
+# deck repeats its first evaluation this many times ahead of the schedule and drops them.
+WARM_UP = 3
 
 
 def slice_deck(session, index, schedule, name):
     """Gaps and latest edges (s) of slice index's evaluations of schedule, one slice deck
     with the lane's draw on that slice's cells."""
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
-    files = {"stimulus.spice": slice_stimulus(schedule, session.ui), "phases.spice": phase_sources(session.ui),
+    held = [schedule[0]] * WARM_UP + list(schedule)
+    files = {"stimulus.spice": slice_stimulus(held, session.ui), "phases.spice": phase_sources(session.ui),
              "word_clock.spice": word_clock_source(session.ui)}
     _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
     threshold = float(spicerun_vdd(folder)) / 2
-    return evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(schedule), threshold,
-                            period=4 * session.ui)
+    gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(held), threshold,
+                                    period=4 * session.ui)
+    return gaps[WARM_UP:], latest[WARM_UP:]
 
 
 def slice_figures(schedule, gaps, latest):
-    """Gain, curve, thresholds, DFE shifts and latest edge from the gaps and latest edges (s)
-    of slice_schedule's evaluations."""
+    """Gain, curve and threshold at code 16, the anchor codes' thresholds, DFE shifts and
+    latest edge from the gaps and latest edges (s) of slice_schedule's evaluations."""
     curves = len(CURVE_MV)
-    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + 48:
+    anchors = len(ANCHOR_CODES)
+    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + anchors + 16:
         raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
     gaps = np.asarray(gaps, dtype=float)
     curve_gaps = gaps[:curves]
-    trim_gaps = gaps[curves:curves + 32]
-    shift_gaps = gaps[curves + 32:curves + 48].reshape(8, 2)
+    anchor_gaps = gaps[curves:curves + anchors]
+    shift_gaps = gaps[curves + anchors:].reshape(8, 2)
     levels = np.array(CURVE_MV, dtype=float)
     central = np.abs(levels) <= 30
     if not np.all(np.isfinite(curve_gaps[central])):
@@ -254,22 +271,20 @@ def slice_figures(schedule, gaps, latest):
         raise MeasurementError("a DFE code gave no decision")
     gain = np.polyfit(levels[inner], curve_gaps[inner], 1)[0]
 
-    # a trim code moves the whole curve: with the code's own gap at 0 mV, its threshold
-    # is where the shifted curve crosses zero
+    # an anchor code's threshold as if the code moved the whole curve in time, which is
+    # close enough to place the direct deck's levels
     at_zero = float(np.interp(0.0, levels, curve_gaps))
-    thresholds = [float(np.interp(at_zero - trim_gap, curve_gaps, levels, left=np.nan, right=np.nan))
-                  if np.isfinite(trim_gap) else float("nan") for trim_gap in trim_gaps]
+    anchor_mv = [float(np.interp(at_zero - gap, curve_gaps, levels, left=np.nan, right=np.nan))
+                 if np.isfinite(gap) else float("nan") for gap in anchor_gaps]
+    own = float(np.interp(0.0, curve_gaps, levels, left=np.nan, right=np.nan))
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
-    trim = trim_figures(thresholds)
     return {"gain_ps_per_mv": gain * 1e12,
-            "trim_max_step_mv": trim["max_step_mv"],
-            "trim_reversals": trim["reversals"],
-            "trim_range_mv": trim["range_mv"],
             "undecided_levels": undecided,
             "latest_edge_ps": float(np.nanmax(latest)) * 1e12,
             "curve_mv": levels.tolist(),
             "curve_ps": (curve_gaps * 1e12).tolist(),
-            "threshold_mv": thresholds,
+            "curve_threshold_mv": own,
+            "anchor_threshold_mv": dict(zip(ANCHOR_CODES, anchor_mv)),
             "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
 
 
@@ -295,106 +310,190 @@ def trim_figures(thresholds):
     return {"max_step_mv": largest, "reversals": reversals, "range_mv": reach}
 
 
-# Held levels of the direct deck reach this far beyond the two estimates of a code's
-# threshold. At ff_hot the straight line missed codes 29 to 31 by more than 5 mV, where the
-# steps shrink to about 2.3 mV, and the curve rule is 5 to 11.5 mV off at tt beyond +-35 mV.
-DIRECT_MARGIN_MV = 3.0
-# codes whose thresholds the curve rule reads within 0.6 mV, which set the line's step
-ESTIMATE_CODES = range(12, 21)
+# Held levels of the direct deck lie this far either side of a code's estimate. A capacitor
+# trim puts the thresholds close to a straight line in the code, and a code the line
+# misses is held again.
+DIRECT_SPAN_MV = 4.0
 
 
-def direct_estimates(thresholds):
-    """Two estimates of each code's threshold (mV): the curve rule's own, and a straight line
-    through the rule's thresholds at ESTIMATE_CODES, anchored at code 16."""
-    values = np.asarray(thresholds, dtype=float)
-    codes = np.array([code for code in ESTIMATE_CODES if np.isfinite(values[code])])
-    if len(codes) < 2 or not np.isfinite(values[16]):
-        raise MeasurementError("the curve rule gave too few thresholds near code 16 to place the levels")
-    step = np.polyfit(codes, values[codes], 1)[0]
-    line = values[16] + step * (np.arange(len(values)) - 16)
-    rule = np.where(np.isfinite(values), values, line)
-    return [(float(min(a, b)), float(max(a, b))) for a, b in zip(rule, line)]
+def direct_estimates(figures):
+    """Each code's estimated threshold (mV): a straight line through the code-16 curve's own
+    threshold and the anchor codes' thresholds."""
+    points = [(16, figures["curve_threshold_mv"])] + list(figures["anchor_threshold_mv"].items())
+    points = [(int(code), value) for code, value in points if np.isfinite(value)]
+    if len(points) < 2 or points[0][0] != 16:
+        raise MeasurementError("the slice deck gave too few thresholds to place the direct deck's levels")
+    codes, values = np.array(points, dtype=float).T
+    step = np.polyfit(codes, values, 1)[0]
+    return [float(points[0][1] + step * (code - 16)) for code in range(32)]
 
 
-def direct_schedule(estimates):
-    """Evaluations of the direct deck: each code at three levels from DIRECT_MARGIN_MV below
-    the lower of its estimates to as far above the higher."""
-    schedule = []
-    for code, (low, high) in enumerate(estimates):
-        low, high = low - DIRECT_MARGIN_MV, high + DIRECT_MARGIN_MV
-        schedule += [(level, code, 0, 0) for level in (low, (low + high) / 2, high)]
-    return schedule
+def direct_schedule(estimates, span_mv=DIRECT_SPAN_MV):
+    """Evaluations of the direct deck: each code at two levels, span_mv either side of its
+    estimate."""
+    return [(estimate + offset, code, 0, 0) for code, estimate in enumerate(estimates)
+            for offset in (-span_mv, span_mv)]
 
 
 def direct_thresholds(session, index, estimates):
     """Each trim code's threshold on slice index, found where the gap over held levels about
-    its estimates crosses zero, with the lane's draw on that slice's cells. A code whose
+    its estimate crosses zero, with the lane's draw on that slice's cells. A code whose
     levels miss its threshold is held again about the crossing that its own gaps point to."""
     schedule = direct_schedule(estimates)
-    gaps, _ = slice_deck(session, index, schedule, f"direct{index}")
+    schedule, gaps, latest, retried = bracketed_deck(session, index, schedule, f"direct{index}")
     figures = direct_figures(schedule, gaps)
-    missed = [code for code, value in enumerate(figures["threshold_mv"]) if not np.isfinite(value)]
-    if not missed:
-        return dict(figures, retried_codes=0)
-    retry = direct_retry(schedule, gaps, missed)
-    retry_gaps, _ = slice_deck(session, index, retry, f"direct{index}_retry")
-    kept = [(entry, gap) for entry, gap in zip(schedule, gaps) if entry[1] not in missed]
-    kept += list(zip(retry, retry_gaps))
-    figures = direct_figures([entry for entry, _ in kept], np.array([gap for _, gap in kept]))
-    figures["retried_codes"] = len(missed)
+    figures["retried_codes"] = retried
+    figures["latest_edge_ps"] = float(np.nanmax(latest)) * 1e12
     return figures
+
+
+def bracketed_deck(session, index, schedule, name):
+    """The slice deck of schedule, then a second deck for the cases (trim, dfe code, prev)
+    whose gaps do not cross zero; the schedule, gaps and latest edges (s) kept, and the
+    number of cases held again."""
+    gaps, latest = slice_deck(session, index, schedule, name)
+    found = case_thresholds(schedule, gaps)
+    missed = [case for case, value in found.items() if not np.isfinite(value)]
+    if not missed:
+        return schedule, gaps, latest, 0
+    retry = direct_retry(schedule, gaps, missed)
+    retry_gaps, retry_latest = slice_deck(session, index, retry, f"{name}_retry")
+    kept = [row for row in zip(schedule, gaps, latest) if row[0][1:] not in missed]
+    kept += list(zip(retry, retry_gaps, retry_latest))
+    return ([entry for entry, _, _ in kept], np.array([gap for _, gap, _ in kept]),
+            np.array([late for _, _, late in kept]), len(missed))
 
 
 # half the span of the levels about a missed code's new estimate
 RETRY_SPAN_MV = 4.0
 
 
-def direct_retry(schedule, gaps, codes):
-    """Three levels for each of codes about the level where a line through its two outermost
-    gaps on the threshold's side reaches zero."""
+def direct_retry(schedule, gaps, cases):
+    """Three levels for each of cases (trim, dfe code, prev) about the level where a line
+    through its two outermost gaps on the threshold's side reaches zero."""
     retry = []
-    for code in codes:
-        rows = sorted((level, gap) for (level, trim, _, _), gap in zip(schedule, gaps)
-                      if trim == code and np.isfinite(gap))
+    for key in cases:
+        rows = sorted((entry[0], gap) for entry, gap in zip(schedule, gaps)
+                      if tuple(entry[1:]) == key and np.isfinite(gap))
         if len(rows) < 2:
-            raise MeasurementError(f"code {code}: fewer than two decisions in the direct deck")
+            raise MeasurementError(f"case {key}: fewer than two decisions in the direct deck")
         (near, near_gap), (far, far_gap) = (rows[-2], rows[-1]) if rows[-1][1] < 0 else (rows[1], rows[0])
         slope = (far_gap - near_gap) / (far - near)
         if slope <= 0:
-            raise MeasurementError(f"code {code}: the gap does not rise with the input")
+            raise MeasurementError(f"case {key}: the gap does not rise with the input")
         centre = far - far_gap / slope
-        retry += [(centre + offset, code, 0, 0) for offset in (-RETRY_SPAN_MV, 0.0, RETRY_SPAN_MV)]
+        retry += [(centre + offset,) + tuple(key) for offset in (-RETRY_SPAN_MV, 0.0, RETRY_SPAN_MV)]
     return retry
 
 
-def direct_figures(schedule, gaps):
-    """Thresholds (mV) from the gaps (s) of direct_schedule's evaluations, nan for a code whose
-    gaps do not change sign over its levels, and the trim figures of those thresholds."""
+def case_thresholds(schedule, gaps):
+    """Threshold (mV) of each case (trim, dfe code, prev) of schedule, where its gaps (s) over
+    its levels cross zero, interpolated between the two levels that bracket it; nan for a
+    case whose gaps do not change sign."""
     if len(gaps) != len(schedule):
         raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
-    codes = sorted({code for _, code, _, _ in schedule})
-    thresholds = []
-    for code in codes:
-        rows = [(level, gap) for (level, trim, _, _), gap in zip(schedule, gaps) if trim == code]
-        levels = np.array([level for level, _ in rows])
-        values = np.array([gap for _, gap in rows])
-        order = np.argsort(levels)
-        levels, values = levels[order], values[order]
-        present = np.isfinite(values)
-        levels, values = levels[present], values[present]
-        found = float("nan")
+    found = {}
+    for case in sorted({tuple(entry[1:]) for entry in schedule}):
+        rows = sorted((entry[0], gap) for entry, gap in zip(schedule, gaps) if tuple(entry[1:]) == case)
+        levels = np.array([level for level, gap in rows if np.isfinite(gap)])
+        values = np.array([gap for _, gap in rows if np.isfinite(gap)])
+        found[case] = float("nan")
         if len(values) >= 2:
             if np.any(np.diff(values) <= 0):
-                raise MeasurementError(f"code {code}: the gap does not rise with the input")
+                raise MeasurementError(f"case {case}: the gap does not rise with the input")
             if values[0] <= 0 <= values[-1]:
-                found = float(np.interp(0.0, values, levels))
-        thresholds.append(found)
+                found[case] = float(np.interp(0.0, values, levels))
+    return found
+
+
+def direct_figures(schedule, gaps):
+    """Thresholds (mV) of every trim code from the gaps (s) of direct_schedule's evaluations,
+    nan for a code whose gaps do not change sign over its levels, and the trim figures of
+    those thresholds."""
+    found = case_thresholds(schedule, gaps)
+    if sorted(found) != [(code, 0, 0) for code in range(32)]:
+        raise MeasurementError(f"the direct deck holds {len(found)} cases, not the 32 trim codes")
+    thresholds = [found[(code, 0, 0)] for code in range(32)]
     trim = trim_figures(thresholds)
     return {"trim_max_step_mv": trim["max_step_mv"],
             "trim_reversals": trim["reversals"],
             "trim_range_mv": trim["range_mv"],
             "unbracketed_codes": int(np.count_nonzero(~np.isfinite(thresholds))),
             "threshold_mv": thresholds}
+
+
+# levels of the skew deck either side of each threshold's estimate
+SKEW_SPAN_MV = 2.0
+
+
+def skew_estimates(converter, trim, dfe_code):
+    """Estimated thresholds (mV) of a converter at trim with DFE code 0 and dfe_code, after
+    prev 0 and prev 1, from its table entry: the code's direct threshold, moved along the
+    code-16 curve by the DFE shift."""
+    base = converter["threshold_mv"][trim]
+    if base is None or not np.isfinite(base):
+        raise MeasurementError(f"trim code {trim} has no threshold to start from")
+    curve_mv, curve_ps = np.array(converter["curve_mv"]), np.array(converter["curve_ps"])
+    at_threshold = float(np.interp(0.0, curve_ps, curve_mv))
+    estimates = {}
+    for code in (0, dfe_code):
+        shift = converter["dfe_shift_ps"][code]
+        # after a 0 the gap grows by the shift, so the threshold falls
+        for prev, sign in ((0, -1.0), (1, 1.0)):
+            level = float(np.interp(sign * shift, curve_ps, curve_mv))
+            estimates[(trim, code, prev)] = base + level - at_threshold
+    return estimates
+
+
+def skew_schedule(estimates, span_mv=SKEW_SPAN_MV):
+    """Three levels about each case's estimate, for the skew deck."""
+    return [(estimate + offset,) + tuple(case) for case, estimate in estimates.items()
+            for offset in (-span_mv, 0.0, span_mv)]
+
+
+def skew_figures(thresholds, trim, dfe_code):
+    """Midpoints of the thresholds after prev 0 and prev 1 at DFE code 0 and at dfe_code,
+    and the skew, the second midpoint less the first (mV)."""
+    cases = [(trim, code, prev) for code in (0, dfe_code) for prev in (0, 1)]
+    missing = [case for case in cases if not np.isfinite(thresholds.get(case, float("nan")))]
+    if missing:
+        raise MeasurementError(f"no threshold for {missing}")
+    base = (thresholds[(trim, 0, 0)] + thresholds[(trim, 0, 1)]) / 2
+    midpoint = (thresholds[(trim, dfe_code, 0)] + thresholds[(trim, dfe_code, 1)]) / 2
+    return {"midpoint_0_mv": base, "midpoint_mv": midpoint, "skew_mv": midpoint - base,
+            "after_0_mv": thresholds[(trim, dfe_code, 0)], "after_1_mv": thresholds[(trim, dfe_code, 1)],
+            "after_0_code_0_mv": thresholds[(trim, 0, 0)], "after_1_code_0_mv": thresholds[(trim, 0, 1)]}
+
+
+def dfe_skew(session, index, converter, trim, dfe_code):
+    """Thresholds of slice index after prev 0 and prev 1 at DFE code 0 and at dfe_code, at
+    its trained trim, each found directly, and their midpoints' skew."""
+    schedule = skew_schedule(skew_estimates(converter, trim, dfe_code))
+    schedule, gaps, _, _ = bracketed_deck(session, index, schedule, f"skew{index}")
+    return skew_figures(case_thresholds(schedule, gaps), trim, dfe_code)
+
+
+def skew_worst(results):
+    """The skew of each slice, signed, and the thresholds behind it; the worst in magnitude
+    only when every slice gave one."""
+    figures = {}
+    for index, result in enumerate(results):
+        if result is None:
+            continue
+        figures[f"dfe_skew_mv_{index}"] = result["skew_mv"]
+        for key in ("after_0_mv", "after_1_mv", "after_0_code_0_mv", "after_1_code_0_mv"):
+            figures[f"dfe_skew_{key[:-3]}_mv_{index}"] = result[key]
+    if results and all(result is not None for result in results):
+        figures["dfe_skew_mv"] = float(max(abs(result["skew_mv"]) for result in results))
+    return figures
+
+
+def dfe_skew_figures(session, table, trims, dfe_code):
+    """The skew of the DFE midpoint on the four slices at the trained codes, one short deck a
+    slice, in parallel."""
+    jobs = [(measured, (dfe_skew, session, index, converter, trims[index], dfe_code))
+            for index, converter in enumerate(table["converters"])]
+    return skew_worst(session.parallel(jobs))
 
 
 def worst_of_slices(slices):

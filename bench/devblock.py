@@ -1,8 +1,10 @@
 """Run one part of the block characterisation at one corner while designing.
 
 python3 bench/devblock.py slice0 --corner ss_cold [--at vdd=0.735] [--rate 18] [--folder build/dev/x]
-Parts: slice0..slice3, direct0..direct3 (the slice, then each trim code's threshold
-found directly), deskew, strobe, pulse, loop (trims and code from --trims, --dfe)."""
+Parts: slice0..slice3 (curve, DFE shifts and each trim code's threshold found directly),
+skew0..skew3 (the DFE midpoint's skew at the trim of --trims, or the code whose threshold
+lies nearest 0 mV when --trims is left out, and DFE code --dfe), deskew, strobe, pulse,
+loop (trims and code from --trims, --dfe)."""
 
 import argparse
 import json
@@ -10,6 +12,8 @@ import os
 import pathlib
 import sys
 import time
+
+import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -26,11 +30,11 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--at", action="append", default=[], help="name=value, as vdd=0.665")
     parser.add_argument("--folder")
-    parser.add_argument("--trims", default="16,16,16,16")
+    parser.add_argument("--trims")
     parser.add_argument("--dfe", type=int, default=4)
     parser.add_argument("--deskew", type=int, default=0)
     parser.add_argument("--rate", type=float, default=run.BIT_RATE / 1e9, help="bit rate in Gb/s")
-    parser.add_argument("--slice-result", help="result.json of the same slice and corner, for direct parts")
+    parser.add_argument("--slice-result", help="result.json of the same slice and corner, for skew parts")
     args = parser.parse_args()
 
     overrides = dict(item.split("=", 1) for item in args.at)
@@ -44,14 +48,19 @@ def main():
     start = time.monotonic()
     if args.part.startswith("slice"):
         result = characterise.slice_tables(session, int(args.part[5:]))
-    elif args.part.startswith("direct"):
-        index = int(args.part[6:])
+    elif args.part.startswith("skew"):
+        index = int(args.part[4:])
         if args.slice_result:
-            result = json.loads(pathlib.Path(args.slice_result).read_text())
+            converter = json.loads(pathlib.Path(args.slice_result).read_text())
         else:
-            result = characterise.slice_tables(session, index)
-        direct = characterise.direct_thresholds(session, index, characterise.direct_estimates(result["threshold_mv"]))
-        result.update({f"direct_{key}": value for key, value in direct.items()})
+            converter = characterise.slice_tables(session, index)
+        thresholds = np.array(converter["threshold_mv"], dtype=float)
+        if args.trims:
+            trim = int(args.trims.split(",")[index])
+        else:
+            trim = int(np.nanargmin(np.abs(thresholds)))
+        result = characterise.dfe_skew(session, index, converter, trim, args.dfe)
+        result.update({"trim": trim, "dfe_code": args.dfe, "slice": converter})
     elif args.part == "deskew":
         result = characterise.deskew_table(session)
     elif args.part == "strobe":
@@ -60,7 +69,7 @@ def main():
         result = characterise.pulse_response(session)
         result = {key: max(value) if isinstance(value, list) else value for key, value in result.items()}
     elif args.part == "loop":
-        trims = [int(word) for word in args.trims.split(",")]
+        trims = [int(word) for word in (args.trims or "16,16,16,16").split(",")]
         result = characterise.dfe_loop(session, trims, args.dfe)
     else:
         sys.exit(f"unknown part {args.part}")

@@ -127,8 +127,8 @@ def model_figures(link, codes):
 
 
 def blocks(session):
-    """Block figures, the corner table, the loop slack, the training on the model and the
-    model's margin at the trained codes. A part that gives nothing to measure leaves its
+    """Block figures, the corner table, the loop slack, the training on the model, the DFE
+    midpoint's skew and the model's margin at the trained codes. A part that gives nothing to measure leaves its
     figures out, so that their rows fail as not measured."""
     figures, table = characterise.measure(session, session.ui)
     if table is None:
@@ -153,6 +153,7 @@ def blocks(session):
                     "deskew_timeouts": sum(map(bool, training["deskew_timeout"]))})
     for index in range(4):
         figures[f"trim_{index}"] = codes["trim"][index]
+    figures.update(characterise.dfe_skew_figures(session, table, codes["trim"], codes["dfe"]))
 
     link = links.Link(measurements.load(table_path))
     figures.update(model_figures(link, codes))

@@ -155,10 +155,12 @@ schematic, the lane's draw) or from the run named with them.
        loaded by the VTC's input gates.
    * - vtc
      - An N pair in weak inversion whose 3-fin tail limits its current and sets the ramp,
-       a P pair that sets the earlier edge at large negative inputs, a clocked stacked
-       discharge that bounds the late edge, and a NAND aligner that makes both outputs
-       rise on the first arrival. The reference side takes VREF sampled onto about 5 fF,
-       which the 5-bit trim shifts by switched capacitors.
+       a P pair that sets the earlier edge at large inputs of either sign on both outputs,
+       a clocked stacked discharge that bounds the late edge, and a NAND aligner that
+       makes both outputs rise on the first arrival. A lockout keeps the P path from
+       raising an output once the other has risen. The reference side takes VREF sampled
+       onto about 20 fF, which the 5-bit trim shifts by switched capacitors of 0.1 fF
+       units, with code 16 as the trim's zero.
    * - dfe_delay
      - Two inverters a path. The first node carries 1, 2 and 4 units of NMOS-gate load,
        each behind one PMOS switch whose gate takes prevb (H path) or prev (L path)

@@ -103,11 +103,12 @@ def test_evaluation_edges_double_edge_fails():
         characterise.evaluation_edges(time, phb, high, low, 3, 0.35)
 
 
-def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12):
+def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12,
+                   schedule=None):
     """Gaps and latest edges of an ideal slice: linear gain, a trim that moves the threshold
     by trim_step_mv a code about code 16, and a DFE shift of dfe_step_s a code."""
     gaps, latest = [], []
-    for level, trim, dfe, prev in characterise.slice_schedule():
+    for level, trim, dfe, prev in schedule or characterise.slice_schedule():
         threshold = offset_mv + (trim - 16) * trim_step_mv
         gap = gain_s_per_mv * (level - threshold)
         gap += -dfe * dfe_step_s if prev else dfe * dfe_step_s
@@ -122,28 +123,25 @@ def index_of(entry):
 
 def test_slice_schedule_order():
     schedule = characterise.slice_schedule()
-    assert len(schedule) == 65
+    assert len(schedule) == 35
     assert schedule[0] == (-80, 16, 0, 0) and schedule[16] == (80, 16, 0, 0)
-    assert schedule[17] == (0, 0, 0, 0) and schedule[48] == (0, 31, 0, 0)
-    assert schedule[49] == (0, 16, 0, 0) and schedule[64] == (0, 16, 7, 1)
+    assert schedule[17] == (0, 8, 0, 0) and schedule[18] == (0, 24, 0, 0)
+    assert schedule[19] == (0, 16, 0, 0) and schedule[34] == (0, 16, 7, 1)
 
 
 def test_slice_figures_known_answer():
     gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12)
     figures = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
     assert figures["gain_ps_per_mv"] == pytest.approx(0.5, rel=1e-6)
-    assert figures["threshold_mv"][16] == pytest.approx(7.0, abs=1e-6)
-    assert figures["threshold_mv"][18] == pytest.approx(-1.0, abs=1e-6)
-    assert figures["threshold_mv"][0] == pytest.approx(71.0, abs=1e-6)
+    assert figures["curve_threshold_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["anchor_threshold_mv"][8] == pytest.approx(39.0, abs=1e-6)
+    assert figures["anchor_threshold_mv"][24] == pytest.approx(-25.0, abs=1e-6)
     assert figures["dfe_shift_ps"][7] == pytest.approx(8.75, abs=1e-6)
     assert figures["dfe_shift_ps"][0] == pytest.approx(0.0, abs=1e-9)
     assert figures["curve_ps"][0] == pytest.approx(0.5 * (-80 - 7.0), abs=1e-6)
     assert figures["latest_edge_ps"] == pytest.approx(68.0, abs=1e-6)
     assert figures["undecided_levels"] == 0
-    assert figures["trim_max_step_mv"] == pytest.approx(4.0, abs=1e-6)
-    assert figures["trim_reversals"] == 0
-    # code 0 at +71 mV, code 31 at -53 mV
-    assert figures["trim_range_mv"] == pytest.approx(53.0, abs=1e-6)
+    assert "threshold_mv" not in figures
 
 
 def test_trim_figures_known_steps():
@@ -193,13 +191,13 @@ def test_slice_wrong_count_fails():
         characterise.slice_figures(characterise.slice_schedule(), gaps[:-1], latest[:-1])
 
 
-def test_trim_code_without_decision_has_no_threshold():
+def test_anchor_without_decision_and_undecided_levels():
     schedule = characterise.slice_schedule()
     gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1e-12)
-    gaps[index_of((0, 0, 0, 0))] = np.nan
+    gaps[index_of((0, 8, 0, 0))] = np.nan
     figures = characterise.slice_figures(schedule, gaps, latest)
-    assert np.isnan(figures["threshold_mv"][0])
-    assert figures["threshold_mv"][16] == pytest.approx(0.0, abs=1e-6)
+    assert np.isnan(figures["anchor_threshold_mv"][8])
+    assert figures["anchor_threshold_mv"][24] == pytest.approx(-32.0, abs=1e-6)
     gaps[index_of((-80, 16, 0, 0))] = np.nan
     figures = characterise.slice_figures(schedule, gaps, latest)
     assert figures["curve_mv"][0] == -70
@@ -505,8 +503,11 @@ class FakeSession:
 
 def fake_parts(monkeypatch, slice_ok=True):
     gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12)
-    gaps[index_of((0, 0, 0, 0))] = np.nan
     converter = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    schedule = characterise.direct_schedule(characterise.direct_estimates(converter))
+    direct_gaps_s, _ = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12, schedule=schedule)
+    direct_gaps_s[[0, 1]] = np.nan
+    converter.update(characterise.direct_figures(schedule, direct_gaps_s))
     time, held = synthetic_held(80.0, 4.0, -2.0)
     delays = [100.0 + 2.0 * code for code in range(64)]
     strobe = {"sample_phase_ps": [10.0, 12.0, 11.0, 9.0], "insertion_ps": 220.0, "duty_err_ps": 1.0,
@@ -553,74 +554,81 @@ def test_measure_without_a_part_gives_no_table(monkeypatch):
 
 
 def direct_gaps(schedule, thresholds_mv, gain_ps_per_mv, bend=0.0):
-    """Gaps (s) of a converter whose code c has its threshold at thresholds_mv[c], with a
-    gain that grows by bend per mV of distance from the threshold."""
+    """Gaps (s) of a converter whose case (trim, dfe code, prev), or trim code, has its
+    threshold at thresholds_mv[case], with a gain that grows by bend per mV of distance from
+    the threshold."""
     gaps = []
-    for level, code, _, _ in schedule:
-        distance = level - thresholds_mv[code]
+    for level, code, dfe, prev in schedule:
+        threshold = thresholds_mv[(code, dfe, prev)] if isinstance(thresholds_mv, dict) else thresholds_mv[code]
+        distance = level - threshold
         gaps.append(distance * (gain_ps_per_mv + bend * abs(distance)) * 1e-12)
     return np.array(gaps)
 
 
-def line_estimates():
-    return characterise.direct_estimates([56.0 - 3.5 * code for code in range(32)])
+def slice_result(curve_threshold_mv=2.0, anchors=(30.0, -24.0)):
+    return {"curve_threshold_mv": curve_threshold_mv, "anchor_threshold_mv": dict(zip((8, 24), anchors))}
 
 
-def test_direct_estimates_span_the_rule_and_the_line():
-    rule = [56.0 - 3.5 * code for code in range(32)]
-    rule[0], rule[31] = 50.0, -60.0
-    estimates = characterise.direct_estimates(rule)
-    assert estimates[16] == pytest.approx((0.0, 0.0))
-    assert estimates[0] == pytest.approx((50.0, 56.0))
-    assert estimates[31] == pytest.approx((-60.0, -52.5))
-    rule[2] = float("nan")
-    assert characterise.direct_estimates(rule)[2] == pytest.approx((49.0, 49.0))
+def test_direct_estimates_follow_the_line_through_the_anchors():
+    estimates = characterise.direct_estimates(slice_result())
+    # slope of the fit through (8, 30), (16, 2), (24, -24) is -3.375 mV a code, kept at code 16
+    assert len(estimates) == 32
+    assert estimates[16] == pytest.approx(2.0)
+    assert estimates[0] == pytest.approx(56.0)
+    assert estimates[31] == pytest.approx(2.0 - 15 * 3.375)
+    rising = characterise.direct_estimates(slice_result(anchors=(-30.0, 34.0)))
+    assert rising[0] == pytest.approx(2.0 - 16 * 4.0) and rising[31] == pytest.approx(62.0)
+    assert characterise.direct_estimates(slice_result(anchors=(float("nan"), -26.0)))[0] == pytest.approx(58.0)
 
 
-def test_direct_estimates_need_code_16():
-    rule = [56.0 - 3.5 * code for code in range(32)]
-    rule[16] = float("nan")
+def test_direct_estimates_need_code_16_and_an_anchor():
     with pytest.raises(characterise.MeasurementError):
-        characterise.direct_estimates(rule)
+        characterise.direct_estimates(slice_result(curve_threshold_mv=float("nan")))
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_estimates(slice_result(anchors=(float("nan"), float("nan"))))
 
 
 def test_direct_schedule_levels():
-    schedule = characterise.direct_schedule([(50.0, 56.0), (-1.0, -1.0)])
-    assert [entry[0] for entry in schedule] == pytest.approx([47.0, 53.0, 59.0, -4.0, -1.0, 2.0])
-    assert [entry[1] for entry in schedule] == [0, 0, 0, 1, 1, 1]
+    schedule = characterise.direct_schedule([50.0, -1.0])
+    assert [entry[0] for entry in schedule] == pytest.approx([46.0, 54.0, -5.0, 3.0])
+    assert [entry[1:] for entry in schedule] == [(0, 0, 0), (0, 0, 0), (1, 0, 0), (1, 0, 0)]
+
+
+def line_estimates():
+    return [56.0 - 3.5 * code for code in range(32)]
 
 
 def test_direct_figures_known_answer():
     estimates = line_estimates()
-    thresholds = [high + 2.0 for _, high in estimates]
-    thresholds[31] = estimates[31][0] - 2.5
+    thresholds = [estimate + 2.0 for estimate in estimates]
+    thresholds[31] = estimates[31] - 3.0
     schedule = characterise.direct_schedule(estimates)
-    assert len(schedule) == 96
+    assert len(schedule) == 64
     figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4))
     assert figures["threshold_mv"][16] == pytest.approx(2.0, abs=1e-9)
-    assert figures["threshold_mv"][31] == pytest.approx(-55.0, abs=1e-9)
+    assert figures["threshold_mv"][31] == pytest.approx(-55.5, abs=1e-9)
     assert figures["trim_max_step_mv"] == pytest.approx(3.5, abs=1e-9)
-    assert figures["trim_range_mv"] == pytest.approx(55.0, abs=1e-9)
+    assert figures["trim_range_mv"] == pytest.approx(55.5, abs=1e-9)
     assert figures["trim_reversals"] == 0
     assert figures["unbracketed_codes"] == 0
 
 
 def test_direct_figures_interpolate_between_the_bracketing_levels():
     estimates = line_estimates()
-    thresholds = [high - 1.0 for _, high in estimates]
+    thresholds = [estimate - 1.0 for estimate in estimates]
     schedule = characterise.direct_schedule(estimates)
     figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4, bend=0.02))
-    # gaps of -0.88 and +0.42 ps at 3 mV below the estimate and at it put the crossing at
-    # -0.969 mV, against the true -1 mV
-    assert figures["threshold_mv"][16] == pytest.approx(-3.0 + 3.0 * 0.88 / 1.30, abs=1e-9)
-    assert figures["threshold_mv"][0] == pytest.approx(56.0 - 3.0 + 3.0 * 0.88 / 1.30, abs=1e-9)
+    # gaps of -1.38 and +2.50 ps at 4 mV either side of the estimate put the crossing at
+    # -1.155 mV, against the true -1 mV
+    assert figures["threshold_mv"][16] == pytest.approx(-4.0 + 8.0 * 1.38 / 3.88, abs=1e-9)
+    assert figures["threshold_mv"][0] == pytest.approx(56.0 - 4.0 + 8.0 * 1.38 / 3.88, abs=1e-9)
 
 
 def test_direct_figures_leave_an_unbracketed_code_out():
     estimates = line_estimates()
-    thresholds = [high for _, high in estimates]
-    thresholds[0] += 4.0
-    thresholds[5] -= 3.5
+    thresholds = list(estimates)
+    thresholds[0] += 5.0
+    thresholds[5] -= 4.5
     schedule = characterise.direct_schedule(estimates)
     figures = characterise.direct_figures(schedule, direct_gaps(schedule, thresholds, 0.4))
     assert np.isnan(figures["threshold_mv"][0]) and np.isnan(figures["threshold_mv"][5])
@@ -628,28 +636,149 @@ def test_direct_figures_leave_an_unbracketed_code_out():
     assert figures["trim_range_mv"] == pytest.approx(52.5, abs=1e-9)
 
 
-def test_direct_figures_refuse_a_falling_gap_and_a_short_list():
+def test_direct_figures_refuse_a_falling_gap_a_short_list_and_missing_codes():
     estimates = line_estimates()
     schedule = characterise.direct_schedule(estimates)
-    gaps = direct_gaps(schedule, [high for _, high in estimates], 0.4)
+    gaps = direct_gaps(schedule, estimates, 0.4)
     with pytest.raises(characterise.MeasurementError):
         characterise.direct_figures(schedule, -gaps)
     with pytest.raises(characterise.MeasurementError):
         characterise.direct_figures(schedule, gaps[:-1])
+    with pytest.raises(characterise.MeasurementError):
+        characterise.direct_figures(schedule[:-2], gaps[:-2])
 
 
 def test_direct_retry_aims_at_the_crossing_beyond_the_levels():
     estimates = line_estimates()
-    thresholds = [high for _, high in estimates]
+    thresholds = list(estimates)
     thresholds[28] += 6.0
     thresholds[2] -= 5.0
     schedule = characterise.direct_schedule(estimates)
     gaps = direct_gaps(schedule, thresholds, 0.4)
-    retry = characterise.direct_retry(schedule, gaps, [2, 28])
-    assert [entry[1] for entry in retry] == [2, 2, 2, 28, 28, 28]
+    retry = characterise.direct_retry(schedule, gaps, [(2, 0, 0), (28, 0, 0)])
+    assert [entry[1:] for entry in retry] == [(2, 0, 0)] * 3 + [(28, 0, 0)] * 3
     assert [entry[0] for entry in retry] == pytest.approx(
         [thresholds[2] - 4.0, thresholds[2], thresholds[2] + 4.0,
          thresholds[28] - 4.0, thresholds[28], thresholds[28] + 4.0])
-    gaps[[3 * 28, 3 * 28 + 1]] = np.nan
+    gaps[2 * 28] = np.nan
     with pytest.raises(characterise.MeasurementError):
-        characterise.direct_retry(schedule, gaps, [28])
+        characterise.direct_retry(schedule, gaps, [(28, 0, 0)])
+
+
+class DeckSession(FakeSession):
+    """A session whose slice decks answer from thresholds per case, logging each deck."""
+
+    def __init__(self, thresholds, gain_ps_per_mv=0.4):
+        self.thresholds = thresholds
+        self.gain = gain_ps_per_mv
+        self.decks = []
+
+
+def fake_decks(monkeypatch):
+    def slice_deck(session, index, schedule, name):
+        session.decks.append((index, name, len(schedule)))
+        truth = session.thresholds[index] if isinstance(session.thresholds, list) else session.thresholds
+        gaps = direct_gaps(schedule, truth, session.gain)
+        return gaps, np.full(len(schedule), 70e-12)
+
+    monkeypatch.setattr(characterise, "slice_deck", slice_deck)
+
+
+def test_bracketed_deck_holds_a_missed_case_again(monkeypatch):
+    fake_decks(monkeypatch)
+    truth = {(code, 0, 0): 56.0 - 3.5 * code for code in range(32)}
+    truth[(3, 0, 0)] += 9.0
+    session = DeckSession(truth)
+    schedule = characterise.direct_schedule(line_estimates())
+    kept, gaps, latest, retried = characterise.bracketed_deck(session, 1, schedule, "direct1")
+    assert retried == 1
+    assert session.decks == [(1, "direct1", 64), (1, "direct1_retry", 3)]
+    assert len(kept) == 65 and len(gaps) == 65 and len(latest) == 65
+    found = characterise.case_thresholds(kept, gaps)
+    assert found[(3, 0, 0)] == pytest.approx(56.0 - 10.5 + 9.0, abs=1e-9)
+
+
+def test_direct_thresholds_known_answer(monkeypatch):
+    fake_decks(monkeypatch)
+    truth = {(code, 0, 0): 50.0 - 3.2 * code for code in range(32)}
+    session = DeckSession(truth)
+    figures = characterise.direct_thresholds(session, 0, [50.0 - 3.5 * code for code in range(32)])
+    assert figures["threshold_mv"][31] == pytest.approx(50.0 - 99.2, abs=1e-9)
+    assert figures["trim_max_step_mv"] == pytest.approx(3.2, abs=1e-9)
+    # the estimates drift 0.3 mV a code, so codes 14 to 31 miss their 4 mV levels and are held again
+    assert figures["retried_codes"] == 18 and figures["latest_edge_ps"] == pytest.approx(70.0)
+
+
+def skew_converter(gain=0.5, crossing_mv=3.0, shift_ps=7.0):
+    curve_mv = list(range(-80, 81, 10))
+    return {"curve_mv": curve_mv, "curve_ps": [gain * (level - crossing_mv) for level in curve_mv],
+            "threshold_mv": [20.0 - 2.0 * code for code in range(32)],
+            "dfe_shift_ps": [shift_ps * code / 6 for code in range(8)]}
+
+
+def test_skew_estimates_move_along_the_curve():
+    estimates = characterise.skew_estimates(skew_converter(), 11, 6)
+    # code 11 sits at -2 mV; 7 ps at 0.5 ps/mV is 14 mV, lower after a 0
+    assert estimates == pytest.approx({(11, 0, 0): -2.0, (11, 0, 1): -2.0, (11, 6, 0): -16.0, (11, 6, 1): 12.0})
+    converter = skew_converter()
+    converter["threshold_mv"][11] = None
+    with pytest.raises(characterise.MeasurementError):
+        characterise.skew_estimates(converter, 11, 6)
+
+
+def test_skew_schedule_levels():
+    schedule = characterise.skew_schedule({(11, 0, 0): -2.0, (11, 6, 1): 12.0})
+    assert schedule == [(-4.0, 11, 0, 0), (-2.0, 11, 0, 0), (0.0, 11, 0, 0),
+                        (10.0, 11, 6, 1), (12.0, 11, 6, 1), (14.0, 11, 6, 1)]
+
+
+def test_skew_figures_known_answer():
+    thresholds = {(18, 0, 0): -0.4, (18, 0, 1): 0.6, (18, 6, 0): -15.5, (18, 6, 1): 12.9}
+    figures = characterise.skew_figures(thresholds, 18, 6)
+    assert figures["midpoint_0_mv"] == pytest.approx(0.1)
+    assert figures["midpoint_mv"] == pytest.approx(-1.3)
+    assert figures["skew_mv"] == pytest.approx(-1.4)
+    swapped = dict(thresholds)
+    swapped[(18, 6, 0)], swapped[(18, 6, 1)] = -12.9, 15.5
+    assert characterise.skew_figures(swapped, 18, 6)["skew_mv"] == pytest.approx(1.2)
+    del thresholds[(18, 6, 1)]
+    with pytest.raises(characterise.MeasurementError):
+        characterise.skew_figures(thresholds, 18, 6)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.skew_figures(dict(swapped, **{}) | {(18, 0, 0): float("nan")}, 18, 6)
+
+
+def test_skew_worst_in_either_order():
+    small = {"skew_mv": -1.3, "after_0_mv": -15.5, "after_1_mv": 12.9, "after_0_code_0_mv": 0.0,
+             "after_1_code_0_mv": 0.2}
+    large = {"skew_mv": 2.5, "after_0_mv": -11.0, "after_1_mv": 16.0, "after_0_code_0_mv": -0.1,
+             "after_1_code_0_mv": 0.1}
+    for order, signed in (([small, large], (-1.3, 2.5)), ([large, small], (2.5, -1.3))):
+        figures = characterise.skew_worst(order)
+        assert figures["dfe_skew_mv"] == pytest.approx(2.5)
+        assert (figures["dfe_skew_mv_0"], figures["dfe_skew_mv_1"]) == pytest.approx(signed)
+    figures = characterise.skew_worst([dict(small, skew_mv=-3.0), large])
+    assert figures["dfe_skew_mv"] == pytest.approx(3.0)
+    assert figures["dfe_skew_after_0_mv_0"] == pytest.approx(-15.5)
+    missing = characterise.skew_worst([large, None])
+    assert "dfe_skew_mv" not in missing and missing["dfe_skew_mv_0"] == pytest.approx(2.5)
+    assert "dfe_skew_mv" not in characterise.skew_worst([])
+
+
+def test_dfe_skew_figures_known_answer(monkeypatch):
+    fake_decks(monkeypatch)
+    converter = skew_converter()
+    truths = []
+    for skew in (0.3, -0.8, 0.0, 1.1):
+        truths.append({(11, 0, 0): -2.5, (11, 0, 1): -1.5, (11, 5, 0): -13.5 + skew, (11, 5, 1): 9.5 + skew})
+    session = DeckSession(truths)
+    table = {"converters": [converter] * 4}
+    figures = characterise.dfe_skew_figures(session, table, [11] * 4, 5)
+    assert figures["dfe_skew_mv"] == pytest.approx(1.1, abs=1e-9)
+    assert figures["dfe_skew_mv_1"] == pytest.approx(-0.8, abs=1e-9)
+    assert figures["dfe_skew_after_0_mv_3"] == pytest.approx(-12.4, abs=1e-9)
+    # a slice whose trained trim has no threshold gives no skew, so the worst is left out
+    broken = dict(converter, threshold_mv=[None] * 32)
+    figures = characterise.dfe_skew_figures(DeckSession(truths), {"converters": [converter, broken] * 2}, [11] * 4, 5)
+    assert "dfe_skew_mv" not in figures and "dfe_skew_mv_1" not in figures
+    assert figures["dfe_skew_mv_2"] == pytest.approx(0.0, abs=1e-9)
