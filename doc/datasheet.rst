@@ -204,13 +204,23 @@ The converter's gain is the slope of a line fitted to the time gap over held inp
 within +-60 mV at trim code 16, least of the four slices. Its latest edge is the later of
 the two edges at the phase detector's inputs after the evaluation edge, over held inputs
 within +-80 mV, every trim code and DFE code 7. The blocks bench measures each slice's
-curve at trim 16 and only the gap at 0 mV at the other codes, and reads each code's
-threshold off the code-16 curve as if the code moved the curve in time. That rule is
-exact near the threshold but distorts the steps of a trim that moves a voltage. In a
-design run at tt on one converter of the offset bench (seed maywake-offset-0, thresholds
-found directly on held levels 5 mV apart) the thresholds at codes 0 to 28 in fours and
-31 are +61.6, +47.6, +33.6, +19.7, +5.9, -8.1, -22.1, -35.4 and -43.8 mV, which is 3.5 mV
-a code within +-30 mV. A converter draws about 49 uW at tt.
+curve at trim 16 and the gaps at 0 mV at codes 8 and 24, which place a straight line of
+estimates, and then finds every code's threshold directly, where the gap over two held
+levels 8 mV apart about its estimate crosses zero. A code whose levels miss its
+threshold is held again about the crossing that its own gaps point to. Each slice deck
+repeats its first evaluation three times before the schedule, while the sampled
+reference settles after the supply ramp.
+
+After the training the bench measures, on each slice at its trained trim, the thresholds
+after a 0 and after a 1 with DFE code 0 and with the trained DFE code, each found
+directly on three held levels 2 mV apart. The DFE midpoint's skew (blocks.dfe_skew_mv) is
+the move of their midpoint from code 0 to the trained code, worst of the four slices.
+
+In design runs on the cells of commit 28e8f30 (`python3 bench/devblock.py skewN --corner
+C --dfe 6`, transistors, schematic, the lane's draw) the largest step within +-30 mV is
+3.31 to 4.20 mV over the five corners and the kickback on the held node and on the
+sampled reference agree within about 1 mV near the threshold. A converter draws about
+85 uW at tt, against 49 uW with the former 5 fF reference.
 
 DFE delay
 ~~~~~~~~~
@@ -909,29 +919,24 @@ to a copy) enters the Gray pointer bound as 1, one ck1g period in ns, where the
 constraints are in ps. In the CI run the setup slack of the patched copy fell to
 -152.3 ps at the slow corner and -67.7 ps at the fast one, and flow_setup caught it.
 
+Departures from the specification's description
+-----------------------------------------------
+
+The specification and the reference letter (Section II.1) trim the converter's offset on
+inverter strength. Maywake trims it by switched capacitors on a sampled reference
+instead. VREF is sampled onto about 20 fF, and binary plates of 0.1, 0.2, 0.4, 0.8 and
+1.6 fF (times cscale) beside a 1.6 fF centring plate shift it after the sampling window
+closes, so that code 16 leaves it where it was sampled. The input-referred step is then a
+ratio of capacitors times vdd, about 3.5 mV a code at tt, and the trim is monotonic by
+construction. A trim of switched widths, loads or currents on the converter's
+weak-inversion nodes moved the threshold in proportion to nkT/q, 1.6 times more at 105 C
+than at -40 C, and its binary legs lost monotonicity under the lane's draw. The plan
+accepts this trim with a unit of at least 0.1 fF, code 16 as its zero and the sampled
+reference's kickback matched on the input side, which the cell as built meets (Converter
+under Redesign for the slow corners in the design notes).
+
 Departures from the specification and the plan
 ----------------------------------------------
-
-Converter trim
-   The specification and the reference letter (Section II.1) trim the converter's offset
-   on inverter strength. Maywake shifts a reference, sampled from VREF onto about 5 fF, by
-   switched capacitors (binary units of 0.025, 0.05, 0.1, 0.2 and 0.4 fF, times cscale,
-   beside a 0.375 fF centring capacitor). The input-referred step is then a ratio of
-   capacitors times vdd, within about 6 % over the corners, and monotonic by
-   construction. Switched widths, loads or currents on weak-inversion nodes move the
-   threshold in proportion to nkT/q, 1.6 times more at 105 C than at -40 C, and binary
-   legs of weak-inversion devices lost monotonicity under the draw. The plates are reset
-   as soon as the evaluation ends and switched before the sampling window closes, because
-   plates switched on the evaluation edge moved the reference during the ramp and made
-   steps of 8 to 9 mV. The plan accepts this trim if its unit capacitor is at least
-   0.1 fF, the sampled reference's kickback is matched on the input side, and code 16 is
-   zero. The unit capacitor as built is 0.025 fF, under that condition, and no
-   measurement of the kickback's matching is recorded.
-
-P pair on one output
-   The plan has both amplifiers act on both outputs so that the transfer is symmetric. The
-   4-fin P pair drives only out_l, where it sets the earlier edge below about -60 mV,
-   because on both outputs it clamped the curve at ff_hot (0.30 to 0.24 ps/mV).
 
 Phase detector without a separate latch
    The specification's phase detector restores NRZ with an SR latch, which the plan

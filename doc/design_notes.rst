@@ -386,6 +386,19 @@ Trim thresholds measured directly
    again. The two take about 100 to 240 CPU s a slice and corner, so a direct reading of
    all four slices would add about 400 to 1000 CPU s a corner to the blocks bench.
 
+Direct thresholds in the blocks bench
+   The blocks bench now reads every code's threshold directly, after each slice's deck.
+   The slice deck keeps the curve at code 16 and the DFE shifts, and holds only codes 8
+   and 24 at 0 mV instead of all 32 codes. The curve's own threshold and those two codes,
+   read by the curve rule, set a straight line of estimates, and the direct deck holds
+   each code at two levels 4 mV either side of its estimate (64 evaluations), with the
+   second deck for a missed code as before. With the capacitor trim the line misses
+   0 to 6 codes a slice (design runs on the cells of commit 28e8f30). The part sliceN of
+   bench/devblock.py now runs both decks, and the part directN is gone. The four slices'
+   decks take 83.8, 85.3, 85.2 and 96.2 CPU s at tt (`python3 bench/devblock.py sliceN
+   --corner tt`), against 40.5, 39.3, 40.4 and 39.8 CPU s for the former slice deck on
+   the cells of commit da641c1.
+
 Offset bench
 ------------
 
@@ -860,7 +873,103 @@ Unit capacitor of the trim
    least 0.1 fF for a trim by switched capacitors. Keeping a step of about 3.5 mV with a
    0.1 fF unit needs about 20 fF on sref instead of about 5 fF, and the held node's
    kickback would then have to be matched to the sampled reference again. It has not been
-   changed.
+   changed. The converter with the 20 fF reference below takes 0.1 fF units.
+
+Plates of the 20 fF reference
+   With 0.1 fF units (0.1 to 1.6 fF), a 1.6 fF centring plate C2 of 16 units and about
+   12.5 fF of sampling capacitor, the first netlist kept the plate drivers and the shift
+   gate of the 5 fF reference. At ss_hot the shift rose from 35 to 15 ps before the
+   evaluation and plate 4 fell until 20 ps into it, so sref fell from 0.385 to 0.349 V in
+   the first 30 ps of the evaluation (slice 0, code 16). The plate drivers were scaled
+   with their plates (2 to 8 fins), the shift gate to 16 fins and its drivers to 4 and 8
+   fins, and the MOS-gate loads of the window's delay line were removed.
+
+Sampling window of the 20 fF reference
+   The shorter delay line then left a window of about 20 ps at ss_cold, in which the
+   10 + 14 fin switch took only about 70 % of sref's error away, and sref sat 69 mV above
+   VREF before the evaluation (slice 0, code 16). The window now opens from clkb as the
+   evaluation ends instead of two stages later, the switch is 56 + 40 fins and its gates
+   are driven through a 10-fin NAND and a 10/14-fin inverter. About 92 % of sref's error
+   is taken away in one window at ss_cold and 96 % at ss_hot, and the slice decks repeat
+   their first evaluation three times ahead of the schedule, because the sampled
+   reference takes a few evaluations to settle after the supply ramp. A 4-fin MOS-gate
+   load on delay7 holds the shift until the window has closed, since the shift edge over
+   the window's end leaked part of the centring plate's step onto VREF, so code 16 was not
+   the trim's zero there. Plate 4 settles by about 15 ps before the evaluation at ss_hot.
+
+Pedestal of the sampled reference
+   With the switch at 40 n and 56 p fins the p half's feedthrough left sref about 3 mV
+   above VREF after the window, while the held node falls about 5 mV as the track-and-hold
+   opens. With a quarter of the old kickback on sref, the code-16 threshold of slice 0
+   moved from +7.0 to +19.8 mV at tt and to +20.4 mV at ss_hot, which leaves code 31 about
+   32 mV below zero. The switch is now 56 n and 40 p fins, so sref's pedestal is negative
+   like that of the held node. Sref then sits 12.4 mV lower at tt and 10 mV lower at
+   ss_hot, and slice 0's code-16 threshold is +8.1 and +11.0 mV (probe decks of the slice
+   deck on copies of the cell at tt and ss_hot, transistors, the lane's draw).
+
+Kickback on the input side
+   With about 20 fF on sref the reference side's kickback in the first 30 ps of the
+   evaluation is that of the held node. On slice 0 at its code-16 threshold the held node
+   moves -1.9 mV and sref -2.5 mV at ss_hot, against -1.6 and -12.2 mV on the 5 fF
+   reference, and at ff_cold -3.9 and -3.3 mV, against -7.4 and -15.3 mV. The held node's move still follows the input, from +7.5 mV at -80 mV to -11.5 mV at
+   +80 mV at ss_hot, while sref moves -3.6 to -1.9 mV over the same inputs (probe decks of
+   the slice deck at code 16, cells of this change).
+
+Skew of the DFE midpoint
+   The blocks bench measures the skew directly (dfe_midpoint_skew). On the converter of
+   this change the P path acts on both outputs behind a lockout and the kickback is
+   matched, but the row is met only on some slices (table under dfe_midpoint_skew in Rows
+   still open). Slice 2 is worst at tt, ss_cold and ff_cold. Its code-16 curve at ff_cold
+   crosses zero at +4.4 mV but is steepest between +10 and +20 mV (0.52 ps/mV there, 0.46
+   from 0 to +10 mV and 0.34 from -10 to 0 mV), so the trained threshold sits on the
+   curve's shoulder and
+   the DFE's thresholds after a 0 and after a 1 move by 19.3 and 12.4 mV. The trim
+   balances the two edges' times at the phase detector, not the pair, so any time offset
+   behind the pair (the converter's output stage, dfe_delay and the phase detector under
+   the draw) moves the trained threshold off the curve's steepest point. Without the draw
+   on dfe_delay and the phase detector, slice 2's skew at ff_cold falls from -3.48 to
+   -2.17 mV, without it on the converter's pairs, tails and precharge devices to
+   -1.56 mV, on its clamp and timer to -2.58 mV and on its output stage to -3.12 mV. With
+   no draw on any cell the converter gives -0.05 mV at tt but -2.21 mV at ss_cold, where
+   its curve is steeper above the threshold than below (6.74 against 5.28 ps at 10 mV
+   either side), so part of the skew at the cold corners is the design's own.
+   The steep part of the curve is narrowest at the cold corners, where the pair's
+   weak-inversion slope is steepest, which is where the skew is largest.
+
+Figures of the converter with the 20 fF reference
+   Design runs `python3 bench/devblock.py skewN --corner C --dfe 6` on the cells of commit
+   28e8f30 (transistors, schematic, the lane's draw, each code's threshold found directly,
+   trained trim taken as the code whose threshold lies nearest 0 mV, DFE code 6), worst
+   or least of the four slices:
+
+   =================================  ======  ======  =======  =======  ======
+   Figure                             tt      ss_hot  ss_cold  ff_cold  ff_hot
+   =================================  ======  ======  =======  =======  ======
+   least gain (ps/mV)                 0.371   0.401   0.410    0.315    0.283
+   latest edge (ps)                   65.4    81.9    79.2     53.6     54.9
+   largest trim step, +-30 mV (mV)    3.58    3.86    4.20     3.70     3.31
+   trim reach (mV)                    38.3    34.4    30.7     40.1     36.7
+   least DFE range (ps)               8.26    9.72    9.21     7.08     7.52
+   DFE midpoint skew, worst (mV)      -1.29   +1.07   -5.45    -3.48    +1.05
+   =================================  ======  ======  =======  =======  ======
+
+   No level within +-60 mV was undecided and no trim step reversed at any corner. The
+   code-16 thresholds of slices 0 to 3 at tt are +8.1, +4.2, +7.2 and -6.7 mV. A
+   converter draws 84.8 uW at tt against 49.5 uW with the 5 fF reference, mostly in the
+   window's and the plates' drivers (probe of the slice deck with the converter on a
+   supply of its own, slice 0). The earlier edge at +-80 mV leaves no earlier at the slow
+   corners. On slice 0 it comes 36.3 and 31.0 ps after the evaluation edge at ss_hot for
+   -80 and +80 mV (36.2 and 29.9 ps before), and 37.7 and 28.9 ps at ss_cold (37.6 and
+   28.1 ps before). The loop deck at ss_hot (`python3 bench/devblock.py loop --corner
+   ss_hot --dfe 6`, trims 20, 18, 19 and 14, the codes nearest 0 mV) gives -5.30 ps
+   against -4.42 ps on the former cells at their trained trims 18, 17, 18 and 14. The
+   next slice's earlier edge comes 0.9 to 1.1 ps later in every case, and the worst case
+   (6 mV then -60 mV) loses 1.9 ps in the first slice's decision, whose time depends on
+   how far 6 mV lies from that slice's trimmed threshold (+7.0 mV from it here). The
+   sign-off tool's blocks bench at tt on these cells (`signoff sim
+   signoff/maywake.toml blocks --corner tt`, 652 CPU s) gave the same converter figures,
+   trims 18, 17, 18 and 14, DFE code 6, a skew of 1.29 mV (slice 2), a loop slack of
+   5.87 ps and 0.116 UI of timing margin (model).
 
 DFE delay
 ~~~~~~~~~
@@ -1402,6 +1511,13 @@ vtc_gain (at least 0.4 ps/mV)
       ff_hot from +3.3 to +8.9 mV as the curve rule reads it, and its trim was not
       measured directly. The change is not kept.
 
+   5. Converter with the 20 fF reference, the P path on both outputs behind a lockout
+      and the 56 + 40 fin switch (Figures of the converter with the 20 fF reference,
+      design runs on the cells of commit 28e8f30): least gain of the four slices 0.371 at
+      tt, 0.401 at ss_hot, 0.410 at ss_cold, 0.315 at ff_cold and 0.283 ps/mV at ff_hot.
+      The slow corners now meet 0.4 ps/mV. The fast corners do not, because the pair's
+      ramp and the clamp are unchanged.
+
    The pair's ramp sets the gain and the clamp sets the latest edge, so the row needs a
    ramp that varies less over the corners than that of the tail-limited pair. Open. Best
    figure of the product 0.399 ps/mV at ss_hot.
@@ -1457,9 +1573,57 @@ vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
       misses at ss_cold. Read directly over the slices and corners run, the largest step
       is 4.39 mV (slice 3 at ss_cold) and the least reach 22.0 mV (slice 0 at ff_cold).
 
+   5. 0.1 fF units on a 20 fF sampled reference with code 16 as the zero, every code's
+      threshold measured directly in the blocks bench (Figures of the converter with the
+      20 fF reference, design runs on the cells of commit 28e8f30). The largest step
+      within +-30 mV is 3.58, 3.86, 4.20, 3.70 and 3.31 mV (tt, ss_hot, ss_cold, ff_cold,
+      ff_hot), and the least reach 38.3, 34.4, 30.7, 40.1 and 36.7 mV. Slice 3 misses the
+      step at ss_cold again (4.20 mV). Against the rule's reading of the CI run the reach
+      is shorter at tt and the slow corners and longer at the fast ones. The larger
+      sampled capacitor takes less kickback on sref, which moves the code-16 thresholds up
+      (slice 0 +8.1 mV at tt and +13.1 mV at ss_cold), so code 31 of slice 0 stops at
+      about -31 mV at ss_cold.
+
    The reach row counts the converter's own offset, which 15 steps of at most 4 mV cannot
    cover on this draw (Reach against the converter's own offset). Both rows are open, and
    the product's figures stay those of the blocks bench.
+
+dfe_midpoint_skew (at most 0.5 mV)
+   1. Converter of commit e84b3c7 (5 fF reference, P path on out_l alone), thresholds
+      found directly by the skew deck (design runs `python3 bench/devblock.py skewN
+      --corner C --dfe 6` on those cells): +0.03, +0.48, -1.57 and +0.27 mV on slices 0 to
+      3 at tt, -3.35 and -5.31 mV on slices 0 and 2 at ss_cold and -1.41 mV on slice 0 at
+      ff_cold.
+   2. Converter of commit 28e8f30, with the P path on both outputs behind a lockout and
+      the kickback matched on a 20 fF reference (same design runs):
+
+      ========  ======  ======  =======  =======  ======
+      Slice     tt      ss_hot  ss_cold  ff_cold  ff_hot
+      ========  ======  ======  =======  =======  ======
+      0         -0.18   +1.07   -2.63    -0.49    +1.03
+      1         +0.41   +0.64   -0.59    -0.34    +0.60
+      2         -1.29   -0.34   -5.45    -3.48    -0.11
+      3         +0.22   +0.81   -1.29    -0.89    +1.05
+      ========  ======  ======  =======  =======  ======
+
+      The blocks bench of the sign-off tool at tt on these cells gave 1.29 mV (slice 2).
+      Slice 0 improves at ss_cold and ff_cold, slice 2 stays where it was.
+   3. Variants of that converter, each run on slice 2 at ff_cold with the lane's draw or
+      with no draw on any cell at ss_cold (Skew of the DFE midpoint): without the P pair
+      slice 2 gives -6.77 mV at ff_cold. With cascodes over the N pair the skew with no
+      draw at ss_cold is -5.03 mV, and over both pairs -4.77 mV, against -2.21 mV without.
+      A P tail of 4 fins gives -2.24 mV, and with 8-fin P pair devices -1.73 mV. VARIANT_E
+      Cross-coupled capacitors of 0.6 fF from nl to the held node and from nh to sref
+      took the differential part of the held node's kickback away but added a
+      common-mode part of -26 mV and took the latest edge at ss_hot to 88 ps, so they were
+      dropped.
+
+   The skew is the trim's balance of times behind the pair against the shape of the
+   curve. Closing the row needs a curve that stays straight over the DFE's shift of
+   about +-15 mV at the cold corners, or a trim that balances the pair rather than the
+   edges, and the draw of dfe_delay and the phase detector takes up to 1.3 mV of it on
+   slice 2. Open. Best figure per corner: 1.29 mV at tt, 1.07 at ss_hot, 5.45 at ss_cold,
+   3.48 at ff_cold and 1.05 at ff_hot.
 
 deskew_duty (at most 2 ps)
    1. First line: 6.2 ps at tt.

@@ -782,3 +782,39 @@ def test_dfe_skew_figures_known_answer(monkeypatch):
     figures = characterise.dfe_skew_figures(DeckSession(truths), {"converters": [converter, broken] * 2}, [11] * 4, 5)
     assert "dfe_skew_mv" not in figures and "dfe_skew_mv_1" not in figures
     assert figures["dfe_skew_mv_2"] == pytest.approx(0.0, abs=1e-9)
+
+
+class WaveformSession:
+    """A session whose slice deck writes edges of a known gap, 1 ps more each evaluation,
+    into a folder under tmp_path."""
+
+    ui = UI
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, deck, name=None, files=None, placements=()):
+        folder = self.folder / name
+        folder.mkdir()
+        (folder / "header.spice").write_text(".param vdd=0.7\n")
+        stop = float(files["stimulus.spice"].split("tstop=")[1].split()[0])
+        time = np.arange(0.0, stop, 0.5e-12)
+        phb = square(time, PERIOD, PERIOD / 2)
+        high = np.zeros_like(time)
+        low = np.zeros_like(time)
+        starts = np.arange(PERIOD / 2, stop, PERIOD)
+        for count, start in enumerate(starts[starts > characterise.SUPPLY_RAMP][1:]):
+            high[(time >= start + 30e-12) & (time < start + PERIOD / 2)] = 0.7
+            low[(time >= start + 30e-12 + count * 1e-12) & (time < start + PERIOD / 2)] = 0.7
+        columns = [time, phb, time, high, time, low, time, np.zeros_like(time)]
+        np.savetxt(folder / "slice.txt", np.column_stack(columns))
+        return {}, folder
+
+
+def test_slice_deck_drops_the_warm_up_evaluations(tmp_path):
+    schedule = [(level, 16, 0, 0) for level in (-10, 0, 10, 20)]
+    gaps, latest = characterise.slice_deck(WaveformSession(tmp_path), 0, schedule, "slice0")
+    assert len(gaps) == 4 and len(latest) == 4
+    # the deck's fourth evaluation is the schedule's first
+    assert gaps * 1e12 == pytest.approx([3.0, 4.0, 5.0, 6.0], abs=0.05)
+    assert latest[0] * 1e12 == pytest.approx(33.0, abs=0.05)
