@@ -911,9 +911,10 @@ Kickback on the input side
    With about 20 fF on sref the reference side's kickback in the first 30 ps of the
    evaluation is that of the held node. On slice 0 at its code-16 threshold the held node
    moves -1.9 mV and sref -2.5 mV at ss_hot, against -1.6 and -12.2 mV on the 5 fF
-   reference, and at ff_cold -3.9 and -3.3 mV, against -7.4 and -15.3 mV. The held node's move still follows the input, from +7.5 mV at -80 mV to -11.5 mV at
-   +80 mV at ss_hot, while sref moves -3.6 to -1.9 mV over the same inputs (probe decks of
-   the slice deck at code 16, cells of this change).
+   reference, and at ff_cold -3.9 and -3.3 mV, against -7.4 and -15.3 mV. The held node's
+   move still follows the input, from +7.5 mV at -80 mV to -11.5 mV at +80 mV at ss_hot,
+   while sref moves -3.6 to -1.9 mV over the same inputs (probe decks of the slice deck at
+   code 16, cells of this change).
 
 Skew of the DFE midpoint
    The blocks bench measures the skew directly (dfe_midpoint_skew). On the converter of
@@ -922,19 +923,21 @@ Skew of the DFE midpoint
    still open). Slice 2 is worst at tt, ss_cold and ff_cold. Its code-16 curve at ff_cold
    crosses zero at +4.4 mV but is steepest between +10 and +20 mV (0.52 ps/mV there, 0.46
    from 0 to +10 mV and 0.34 from -10 to 0 mV), so the trained threshold sits on the
-   curve's shoulder and
-   the DFE's thresholds after a 0 and after a 1 move by 19.3 and 12.4 mV. The trim
-   balances the two edges' times at the phase detector, not the pair, so any time offset
-   behind the pair (the converter's output stage, dfe_delay and the phase detector under
-   the draw) moves the trained threshold off the curve's steepest point. Without the draw
-   on dfe_delay and the phase detector, slice 2's skew at ff_cold falls from -3.48 to
-   -2.17 mV, without it on the converter's pairs, tails and precharge devices to
-   -1.56 mV, on its clamp and timer to -2.58 mV and on its output stage to -3.12 mV. With
-   no draw on any cell the converter gives -0.05 mV at tt but -2.21 mV at ss_cold, where
-   its curve is steeper above the threshold than below (6.74 against 5.28 ps at 10 mV
-   either side), so part of the skew at the cold corners is the design's own.
-   The steep part of the curve is narrowest at the cold corners, where the pair's
-   weak-inversion slope is steepest, which is where the skew is largest.
+   curve's shoulder and the DFE's thresholds after a 0 and after a 1 move by 19.3 and 12.4
+   mV. The trim balances the two edges' times at the phase detector, not the pair, so any
+   time offset behind the pair (the converter's output stage, dfe_delay and the phase
+   detector under the draw) moves the trained threshold off the curve's steepest point.
+   Without the draw on dfe_delay and the phase detector, slice 2's skew at ff_cold falls
+   from -3.48 to -2.17 mV, without it on the converter's pairs, tails and precharge
+   devices to -1.56 mV, on its clamp and timer to -2.58 mV and on its output stage to
+   -3.12 mV. With no draw on any cell the converter gives -0.05 mV at tt but -2.21 mV at
+   ss_cold, where its curve is steeper above the threshold than below (6.74 against 5.28
+   ps at 10 mV either side), so part of the skew at the cold corners is the design's own.
+   With the track-and-hold's capacitor raised from 3 to 18 fF in a copy, so that both
+   inputs of the pairs carry about 20 fF, the skew with no draw at ss_cold falls to
+   -1.02 mV. About half of the design's own skew there comes from the unequal
+   capacitance of the two inputs, which the track-and-hold's bandwidth does not allow
+   to be closed on the held node.
 
 Figures of the converter with the 20 fF reference
    Design runs `python3 bench/devblock.py skewN --corner C --dfe 6` on the cells of commit
@@ -954,22 +957,27 @@ Figures of the converter with the 20 fF reference
    =================================  ======  ======  =======  =======  ======
 
    No level within +-60 mV was undecided and no trim step reversed at any corner. The
-   code-16 thresholds of slices 0 to 3 at tt are +8.1, +4.2, +7.2 and -6.7 mV. A
-   converter draws 84.8 uW at tt against 49.5 uW with the 5 fF reference, mostly in the
-   window's and the plates' drivers (probe of the slice deck with the converter on a
-   supply of its own, slice 0). The earlier edge at +-80 mV leaves no earlier at the slow
-   corners. On slice 0 it comes 36.3 and 31.0 ps after the evaluation edge at ss_hot for
-   -80 and +80 mV (36.2 and 29.9 ps before), and 37.7 and 28.9 ps at ss_cold (37.6 and
-   28.1 ps before). The loop deck at ss_hot (`python3 bench/devblock.py loop --corner
-   ss_hot --dfe 6`, trims 20, 18, 19 and 14, the codes nearest 0 mV) gives -5.30 ps
-   against -4.42 ps on the former cells at their trained trims 18, 17, 18 and 14. The
-   next slice's earlier edge comes 0.9 to 1.1 ps later in every case, and the worst case
-   (6 mV then -60 mV) loses 1.9 ps in the first slice's decision, whose time depends on
-   how far 6 mV lies from that slice's trimmed threshold (+7.0 mV from it here). The
-   sign-off tool's blocks bench at tt on these cells (`signoff sim
-   signoff/maywake.toml blocks --corner tt`, 652 CPU s) gave the same converter figures,
-   trims 18, 17, 18 and 14, DFE code 6, a skew of 1.29 mV (slice 2), a loop slack of
-   5.87 ps and 0.116 UI of timing margin (model).
+   code-16 thresholds of slices 0 to 3 at tt are +8.1, +4.2, +7.2 and -6.7 mV. A converter
+   draws 84.8 uW at tt against 49.5 uW with the 5 fF reference, because its window, shift
+   and plate drivers now switch a 96-fin switch and plates four times as large (probe of
+   the slice deck with the converter on a supply of its own, slice 0). The earlier edge at
+   +-80 mV leaves no earlier at the slow corners. On slice 0 it comes 36.3 and 31.0 ps
+   after the evaluation edge at ss_hot for -80 and +80 mV (36.2 and 29.9 ps before), and
+   37.7 and 28.9 ps at ss_cold (37.6 and 28.1 ps before). The loop deck at ss_hot
+   (`python3 bench/devblock.py loop --corner ss_hot --dfe 6`, trims 20, 18, 19 and 14, the
+   codes nearest 0 mV) gives -5.30 ps against -4.42 ps on the former cells at their
+   trained trims 18, 17, 18 and 14. The next slice's earlier edge comes 0.9 to 1.1 ps
+   later in every case, and the worst case (6 mV then -60 mV) loses 1.9 ps in the first
+   slice's decision, whose time depends on how far 6 mV lies from that slice's trimmed
+   threshold (+7.0 mV from it here). At ss_cold the same deck gives -7.07 ps with
+   trims 20, 19, 20 and 15, where 6 mV lies only 4.5 mV above slice 0's threshold, and
+   -0.96 ps with slice 0 at code 21, against -3.28 ps on the former cells at trims 19,
+   17, 18 and 14. In the case -4 mV then +80 mV, which both runs share, the next slice's
+   edge comes 1.5 ps later and the first slice's decision 0.7 ps later. The sign-off
+   tool's blocks bench at tt on these cells
+   (`signoff sim signoff/maywake.toml blocks --corner tt`, 652 CPU s) gave the same
+   converter figures, trims 18, 17, 18 and 14, DFE code 6, a skew of 1.29 mV (slice 2), a
+   loop slack of 5.87 ps and 0.116 UI of timing margin (model).
 
 DFE delay
 ~~~~~~~~~
@@ -1612,11 +1620,16 @@ dfe_midpoint_skew (at most 0.5 mV)
       with no draw on any cell at ss_cold (Skew of the DFE midpoint): without the P pair
       slice 2 gives -6.77 mV at ff_cold. With cascodes over the N pair the skew with no
       draw at ss_cold is -5.03 mV, and over both pairs -4.77 mV, against -2.21 mV without.
-      A P tail of 4 fins gives -2.24 mV, and with 8-fin P pair devices -1.73 mV. VARIANT_E
-      Cross-coupled capacitors of 0.6 fF from nl to the held node and from nh to sref
-      took the differential part of the held node's kickback away but added a
-      common-mode part of -26 mV and took the latest edge at ss_hot to 88 ps, so they were
-      dropped.
+      A P tail of 4 fins gives -2.24 mV, with 8-fin P pair devices -1.73 mV and with a
+      6-fin tail and 12-fin pair devices -1.74 mV, but the stronger P path moves tt the
+      other way (+0.35 and +0.59 mV with no draw, against -0.05 mV). Capacitors from nl and
+      pl to sref (0.3 and 0.1 fF) give -3.63 mV, and cross-coupled capacitors of 0.15 fF
+      from nl to the held node and from nh to sref -4.76 mV (-1.05 mV at tt). At 0.6 fF
+      the cross-coupled capacitors added -26 mV of common-mode kickback on the held node
+      and took the latest edge at ss_hot (slice 0, the lane's draw) to 88 ps. None was
+      kept. A track-and-hold capacitor of 18 fF instead of 3 fF, so that both inputs of
+      the pairs carry about 20 fF, gives -1.02 mV, but that is the track-and-hold's
+      bandwidth.
 
    The skew is the trim's balance of times behind the pair against the shape of the
    curve. Closing the row needs a curve that stays straight over the DFE's shift of
