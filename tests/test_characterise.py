@@ -818,3 +818,17 @@ def test_slice_deck_drops_the_warm_up_evaluations(tmp_path):
     # the deck's fourth evaluation is the schedule's first
     assert gaps * 1e12 == pytest.approx([3.0, 4.0, 5.0, 6.0], abs=0.05)
     assert latest[0] * 1e12 == pytest.approx(33.0, abs=0.05)
+
+
+def test_case_thresholds_known_answer_and_garbled_input():
+    schedule = [(-3.0, 18, 6, 0), (1.0, 18, 6, 0), (9.0, 18, 6, 1), (11.0, 18, 6, 1), (20.0, 18, 0, 0)]
+    gaps = np.array([-0.6e-12, 1.4e-12, 0.2e-12, 1.0e-12, 0.5e-12])
+    found = characterise.case_thresholds(schedule, gaps)
+    # -0.6 and +1.4 ps over 4 mV cross at 1.2 mV above -3 mV; the prev-1 case never crosses
+    assert found[(18, 6, 0)] == pytest.approx(-1.8, abs=1e-9)
+    assert np.isnan(found[(18, 6, 1)]) and np.isnan(found[(18, 0, 0)])
+    assert list(found) == [(18, 0, 0), (18, 6, 0), (18, 6, 1)]
+    with pytest.raises(characterise.MeasurementError):
+        characterise.case_thresholds(schedule, gaps[:-1])
+    with pytest.raises(characterise.MeasurementError):
+        characterise.case_thresholds(schedule, gaps[[1, 0, 2, 3, 4]])
