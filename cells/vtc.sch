@@ -351,7 +351,7 @@ C {lab_pin.sym} 2820 1170 0 0 {name=l221 lab=sref}
 C {lab_pin.sym} 2820 1230 0 0 {name=l222 lab=ref}
 C {lab_pin.sym} 2820 1200 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 2780 1200 0 0 {name=l224 lab=win}
-T {56 fins: samples ref onto about 20 fF within the window at ss_cold; wider than the p half so that the pedestal on sref is negative like that of the held node} 2840 1140 0 0 0.15 0.15 {}
+T {56 fins: samples ref onto about 20 fF within the window at ss_cold, wider than the p half so that sref's pedestal is negative like the held node's} 2840 1140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 1400 0 0 {name=N57 nfin=40 l=20n}
 C {lab_pin.sym} 20 1370 0 0 {name=l225 lab=ref}
 C {lab_pin.sym} 20 1430 0 0 {name=l226 lab=sref}
@@ -505,7 +505,7 @@ T {8 fins: selects plate 4} 40 1940 0 0 0.15 0.15 {}
 C {capa.sym} 0 2200 0 0 {name=C1 value=\{12.5f*cscale\} m=1}
 C {lab_pin.sym} 0 2170 0 0 {name=l325 lab=sref}
 C {lab_pin.sym} 0 2230 0 0 {name=l326 lab=vss}
-T {12.5 fF: sampling capacitor: with the plates, switch and gates about 20 fF on sref, as on the held node's kickback scale, 0.45 mV kT/C noise} 20 2190 0 0 0.15 0.15 {}
+T {12.5 fF: sampling capacitor: with the plates, switch and gates about 20 fF on sref, so 0.1 fF units step 3.5 mV and sref's kickback is the held node's, 0.45 mV kT/C noise} 20 2190 0 0 0.15 0.15 {}
 C {capa.sym} 400 2200 0 0 {name=C2 value=\{1.6f*cscale\} m=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l327 lab=sref}
 C {lab_pin.sym} 400 2230 0 0 {name=l328 lab=shift}
