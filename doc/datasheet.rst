@@ -216,11 +216,11 @@ after a 0 and after a 1 with DFE code 0 and with the trained DFE code, each foun
 directly on three held levels 2 mV apart. The DFE midpoint's skew (blocks.dfe_skew_mv) is
 the move of their midpoint from code 0 to the trained code, worst of the four slices.
 
-In design runs on the cells of commit 28e8f30 (`python3 bench/devblock.py skewN --corner
-C --dfe 6`, transistors, schematic, the lane's draw) the largest step within +-30 mV is
-3.31 to 4.20 mV over the five corners and the kickback on the held node and on the
-sampled reference agree within about 1 mV near the threshold. A converter draws about
-85 uW at tt, against 49 uW with the former 5 fF reference.
+In design runs on the cells of commit 28e8f30 (`python3 bench/devblock.py skewN --corner C
+--dfe 6`, transistors, schematic, the lane's draw) the largest step within +-30 mV is 3.31
+to 4.20 mV over the five corners, and in the first 30 ps of the evaluation the held node
+and the sampled reference move within 1.2 mV of each other near the threshold. A converter
+draws about 85 uW at tt, against 49 uW with the former 5 fF reference.
 
 DFE delay
 ~~~~~~~~~

@@ -909,12 +909,24 @@ Pedestal of the sampled reference
 
 Kickback on the input side
    With about 20 fF on sref the reference side's kickback in the first 30 ps of the
-   evaluation is that of the held node. On slice 0 at its code-16 threshold the held node
-   moves -1.9 mV and sref -2.5 mV at ss_hot, against -1.6 and -12.2 mV on the 5 fF
-   reference, and at ff_cold -3.9 and -3.3 mV, against -7.4 and -15.3 mV. The held node's
-   move still follows the input, from +7.5 mV at -80 mV to -11.5 mV at +80 mV at ss_hot,
-   while sref moves -3.6 to -1.9 mV over the same inputs (probe decks of the slice deck at
-   code 16, cells of this change).
+   evaluation is that of the held node. The moves below are those of slice 0 at its
+   code-16 threshold (probe decks of the slice deck at code 16, transistors, the lane's
+   draw, cells of this change and of commit da641c1):
+
+   ========  =========  ==============  ==============  ==============  ==============
+   Corner    Threshold  Held node (mV)  sref (mV)       Held node (mV)  sref (mV)
+             (mV)       20 fF           20 fF           5 fF            5 fF
+   ========  =========  ==============  ==============  ==============  ==============
+   tt        +8.1       -2.5            -3.1            -2.9            -14.3
+   ss_hot    +10.9      -1.9            -2.5            -1.6            -12.2
+   ss_cold   +13.1      -1.0            -2.2            -1.1            -10.4
+   ff_cold   +3.3       -3.9            -3.3            -7.4            -15.3
+   ff_hot    +1.6       -3.1            -4.1            -4.8            -18.3
+   ========  =========  ==============  ==============  ==============  ==============
+
+   The two agree within 1.2 mV at every corner, against 8 to 14 mV before. The held
+   node's move still follows the input, from +7.5 mV at -80 mV to -11.5 mV at +80 mV at
+   ss_hot, while sref moves -3.6 to -1.9 mV over the same inputs.
 
 Skew of the DFE midpoint
    The blocks bench measures the skew directly (dfe_midpoint_skew). On the converter of
