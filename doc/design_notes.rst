@@ -1640,7 +1640,7 @@ dfe_midpoint_skew (at most 0.5 mV)
       the cross-coupled capacitors added -26 mV of common-mode kickback on the held node
       and took the latest edge at ss_hot (slice 0, the lane's draw) to 88 ps. None was
       kept. A track-and-hold capacitor of 18 fF instead of 3 fF, so that both inputs of
-      the pairs carry about 20 fF, gives -1.02 mV, but that is the track-and-hold's
+      the pairs carry about 20 fF, gives -1.02 mV, but would cost the track-and-hold its
       bandwidth.
 
    The skew is the trim's balance of times behind the pair against the shape of the
