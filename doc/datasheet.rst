@@ -515,6 +515,13 @@ insertion delay, duty-cycle and quadrature errors, and the DFE loop slack with t
 spacing at which it was measured. All of these are measured on the schematic with the
 lane's mismatch draw.
 
+The pulse is the node of a track-and-hold held in track, read earlier by the aperture of
+the lane's four track-and-holds. These switch on their own phases on a second copy of the
+pad, each loaded by its converter, and each one's samples are fitted to the tracked node
+for a shift and a gain. The shift is 1.0 to 1.7 ps on average over the four, and about
+1 ps more on slice 2 (design runs on the cells of the CI run of commit ff2e409, every
+corner); the table keeps each slice's figures.
+
 Statistical eye
 ~~~~~~~~~~~~~~~
 
@@ -537,7 +544,10 @@ assumptions:
   swept.
 - The DFE cancels h1 only where the loop slack at that corner is positive at the 48 ps
   spacing. Where it is negative (ss_hot and ss_cold) the eye is taken without the DFE.
-- Each converter's curve away from its threshold is the curve at trim 16.
+- Each converter's curve away from its threshold is the curve at trim 16, moved along
+  the gap axis to the trained threshold. The trim moves the curve along the input axis
+  instead, so the DFE midpoints of the model differ from those measured at the trained
+  codes by up to 1.3 mV (Link model in the design notes).
 - A deskew code whose pulses were lost or shrunk (high time under 80 % of the half
   period) in the block measurement fails with a BER of 0.5.
 
@@ -568,6 +578,12 @@ spacing (one UI less the quadrature error, no jitter), is positive. The transist
 taken from the rising edges at the phase detector's inputs in the evaluation that decided
 that bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference
 of the two worst gaps over the transistor one.
+
+Over all compared bits of the CI run of commit ff2e409 the model's gap lies 0.5 to 0.8 ps
+above the transistors' on average (1.5 ps at ss_cold). The lane gives 0.92 to 0.95 of
+the gap that the converter's static curves give for the held sample, and the model does
+not hold that shortfall, so its worst gap is optimistic by about that much wherever the
+trim-16 curve's own error does not cancel it.
 
 Results
 -------

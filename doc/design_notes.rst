@@ -327,6 +327,57 @@ Cost per part at tt
    the CI run of commit ea17ccf, and the rest of that figure (the training on the model
    and the link model) was not timed.
 
+Pulse from the switching track-and-holds
+   The pulse deck drives two copies of drivers, channel and receive ends from the same
+   sources. On the first, one track-and-hold held in track gives the pulse's shape. On the
+   second, the lane's four track-and-holds hang on the pad, each loaded by its converter at
+   trim 16 and clocked on its own phase, one UI apart. Each switched node is read 5 ps
+   after its phase crosses half the supply, and a shift, gain and pedestal are fitted per
+   slice between these samples and the tracked node (characterise.aperture_fit). Two more
+   victim bits, a quarter and three quarters of a UI off the first bit's grid, put samples
+   on both edges of the pulse. The table's pulse is the tracked node read the mean shift
+   earlier, and the pulse section keeps each slice's shift, gain and fit residual.
+
+   Design runs on the cells of the CI run of commit ff2e409 (schematic, the lane's draw, a
+   design script calling characterise.pulse_response with that run's header and netlists)
+   gave the figures below. The mean shift agrees with the 1.0 to 1.65 ps read from the
+   earlier four-slice deck (Sampling instant of a switched track-and-hold), and the gains
+   with its dc gains of 1.05 to 1.09. Slice 2's shift is about 1 ps more than the others'
+   at every corner but ff_hot.
+
+   ========  ========================  ===========  ==============  =====
+   Corner    Shift by slice (ps)       Mean shift   Gain, fit rms   CPU s
+                                       (ps)         (mV)
+   ========  ========================  ===========  ==============  =====
+   tt        1.10, 1.25, 2.30, 1.30    1.49         1.047 to        88.8
+                                                    1.076, 0.05
+   ss_hot    1.35, 1.40, 2.25, 1.60    1.65         1.049 to        97.1
+                                                    1.057, 0.01
+   ss_cold   1.20, 1.15, 2.45, 1.35    1.54         1.039 to        111.7
+                                                    1.052, 0.03
+   ff_cold   0.75, 1.15, 2.90, 1.30    1.53         1.030 to        95.6
+                                                    1.094, 0.15
+   ff_hot    1.10, 1.05, 1.00, 1.00    1.04         1.089 to        96.9
+                                                    1.102, 0.06
+   ========  ========================  ===========  ==============  =====
+
+   The deck takes 89 to 112 CPU s a corner (two decks at a time on the shared machine),
+   against 33 for the tracked deck alone, because the converters run, the channel is
+   simulated twice and the deck is 1.2 ns longer. That is 55 to 80 CPU s more a corner,
+   about 15 % of the blocks bench, and the lane bench repeats it.
+
+Kickback ripple in the tracked pulse
+   The first version of the deck hung the tracked track-and-hold on the same pad as the
+   four switching ones. Their kickback put a ripple of 0.22 to 0.35 mV peak to peak, with
+   the phases' period, on the tracked node, against 0.01 to 0.03 mV in the tracked deck
+   alone, and the ripple entered every cursor of the table's pulse with the same sign. On
+   the CI run's ff_hot table the model's margin at the trained codes fell from 0.138 to
+   0.033 UI. In the lane the ripple is an offset of each slice, which the trim calibrates.
+   The tracked track-and-hold now has its own copy of the channel, and the margin at
+   ff_hot is 0.138 UI again. Without the two extra victim bits the victim was sampled at
+   one point of the bit, gain and shift traded against each other, and the four slices'
+   shifts at tt spread from -3.6 to +2.75 ps.
+
 Four slices in one deck
    One deck with all four slices cost more than four decks: 522 against 443 CPU s at
    2 ps. With the lane's draw each slice's edges fall at different times, and every slice
@@ -573,6 +624,53 @@ DFE midpoint against the trim
    forced each way and the two codes averaged, because the trim steps are unequal over the
    8 to 14 codes between the two crossings, and that average left converters 0 and 2 at
    ff_cold 6.6 and 7.0 mV off.
+
+Trim taken as a shift of the gap
+   The model reads a converter at its trained trim as the trim-16 curve moved along the
+   gap axis, so that the gap of a held level is c16(v) less c16 at the trimmed threshold.
+   The trim moves the sampled reference, which shifts the curve along the input axis
+   instead, and the two differ wherever the curve bends. Slice decks on the cells of the CI
+   run of commit ff2e409 at tt and ff_cold, with every converter's curve taken again at its
+   trained trim and at the trained DFE code after a 0 and after a 1 (design script on
+   characterise.slice_deck, 68 evaluations, 40 to 43 CPU s a slice), show the error. At tt
+   the model's gap at -40 mV is 1.6 ps too large on converter 0, and its DFE midpoints are
+   -1.30, +0.34, -2.48 and +1.12 mV where the curves at the trained codes give -0.01,
+   -0.02, -2.20 and +0.50 mV. At ff_cold the model gives -3.60, +0.15, -2.04 and +1.05 mV
+   against -2.34, +0.05, -2.08 and +0.38 mV. The trimmed thresholds themselves agree within
+   0.13 mV, and the static DFE shift within 0.1 ps. The curve at the trained trim removes
+   much of the scatter of the burst comparison (per-bit rms 1.54 to 0.87 ps at tt, 1.24 to
+   0.79 ps at ff_cold) but not its mean, and its worst gap then lies 28.2 % and 59.9 %
+   from the transistors' at tt and ff_cold, against 0.9 % and 20.2 % (Bias of the burst
+   comparison). The model keeps the trim-16 curve until the
+   blocks bench measures the curves at the trained codes, so the midpoint skews of the
+   margin analysis are the model's and overstate converter 0 at both corners by up to
+   1.3 mV.
+
+Bias of the burst comparison
+   The per-bit gaps of the CI run of commit ff2e409 (lane.txt at every corner, gaps read
+   as the lane bench reads them) were set against the model's at the same codes and fitted
+   per slice. The transistors' gap before the DFE is 0.90 to 0.98 of the model's, and the
+   DFE shift in the burst 0.85 to 0.95 of the slice deck's. Against the curves at the
+   trained codes (Trim taken as a shift of the gap) the transistors' gap refers to an input
+   of 0.92 to 0.95 times the model's held level plus 0.04 to 0.06 times the previous bit's,
+   with no term from the slice's own sample four bits back. The mean bias (+0.5 to +0.8 ps,
+   +1.5 ps at ss_cold) is this shortfall of gain.
+
+   Three causes were ruled out. The switched samples follow the tracked pulse within 0.01
+   to 0.15 mV rms once read 1.0 to 2.9 ps earlier (Pulse from the switching
+   track-and-holds), which takes 0.1 ps off the bias. Sampling instants moved earlier by up
+   to 6 ps do not remove it. The DFE loop deck run at the burst's spacing of 60.4 ps at tt
+   (slices 0 and 1 at their trained trims and code 6, design script on a copy of
+   bench/dfe_loop.sp, 53.5 CPU s) gives the second slice the static shift within 0.1 ps
+   after a decisive first bit (first slice 60 mV from its threshold), and a decision 4.5 to
+   9.5 mV from the threshold moves the second slice's gap by +0.26 to +0.37 ps of either
+   sign of the previous bit. The shortfall therefore arises between the held sample and
+   the converter's edges while the pad carries the following bits, and is not traced
+   further.
+
+   The model's good agreement at tt came from two errors that cancel on the worst bits,
+   which are all a 0 after 1100: the trim-16 curve is too steep on the negative side at
+   the trained trim, and the lane gives less gap than the static curves.
 
 Model checks
    The statistical eye was checked against 2e6 Monte Carlo draws at one instant
@@ -1275,11 +1373,67 @@ timing_margin (at least 0.15 UI, model)
       effective offset (an ideal tap gives 0.033 UI there), so the slow corners wait for
       the loop and the calibrated termination, whatever the trim.
 
-   Analysis (Timing margin against residual offset and h1): 0.15 UI needs both the
-   residual offset within about 0.5 mV and h1 within 2 mV on every converter, which one
-   DFE tap and a 3.5 mV trim step cannot give on this channel. With the DFE as trained,
-   the tt table needs every effective offset within about 0.95 mV (DFE midpoint against
-   the trim). Out of reach as specified. Best figure of the product 0.138 UI at ff_hot.
+   Analysis per corner. `python3 scripts/margin_terms.py RUN --tap-in-time` on each
+   corner's blocks.json and codes.json of the CI run of commit ff2e409 (model of the
+   schematic's measurements, estimated 1e-12 with 1 mV rms noise and 1.5 ps rms jitter,
+   both aggressors). The DFE tap stays at its trained code while the instant is swept, and
+   it is taken at every corner, also where the loop slack at 48 ps is negative. The
+   effective offset is the trimmed residual plus the skew of the DFE midpoint, the mean of
+   the thresholds after a 0 and after a 1 at the trained code, read from the converter's
+   trim-16 curve moved to its trained trim. "Width" is read around the trained instant,
+   "no offset" around the same instant with the effective offset removed, and "ideal" at
+   the best instant with no offset and the tap set to h1 there.
+
+   =================  ====  ========  ===============  ======  =========  =====  =========  =====
+   Corner, converter  Trim  Residual  After a 0,       Skew    Effective  Width  No offset  Ideal
+                            (mV)      after a 1 (mV)   (mV)    (mV)       (UI)   (UI)       (UI)
+   =================  ====  ========  ===============  ======  =========  =====  =========  =====
+   tt, 0              18    -0.06     -15.51, +12.91   -1.24   -1.30      0.139  0.173      0.174
+   tt, 1              17    -0.49     -13.41, +14.09   +0.83   +0.34      0.167  0.172      0.174
+   tt, 2              18    -0.67     -16.42, +11.46   -1.81   -2.48      0.095  0.172      0.174
+   tt, 3              14    +0.27     -12.85, +15.10   +0.85   +1.12      0.144  0.172      0.174
+   ss_hot, 0          18    +0.64     -15.06, +17.07   +0.37   +1.01      0      0          0.033
+   ss_hot, 1          17    +0.12     -16.19, +18.76   +1.17   +1.29      0      0          0.033
+   ss_hot, 2          18    -0.48     -15.00, +14.09   +0.03   -0.46      0      0          0.033
+   ss_hot, 3          14    -0.20     -15.69, +18.34   +1.53   +1.33      0      0          0.033
+   ss_cold, 0         19    +0.03     -21.10, +13.57   -3.79   -3.76      0      0          0.029
+   ss_cold, 1         17    +1.51     -9.26, +11.31    -0.48   +1.02      0      0          0.029
+   ss_cold, 2         18    +1.23     -19.41, +15.08   -3.40   -2.17      0      0          0.029
+   ss_cold, 3         14    +1.33     -13.04, +13.51   -1.09   +0.24      0      0          0.029
+   ff_cold, 0         19    -0.36     -18.62, +11.43   -3.23   -3.60      0      0.221      0.222
+   ff_cold, 1         18    -0.26     -11.20, +11.50   +0.41   +0.15      0.216  0.217      0.222
+   ff_cold, 2         19    +1.17     -17.19, +13.10   -3.21   -2.04      0.153  0.220      0.222
+   ff_cold, 3         14    +1.21     -11.12, +13.21   -0.16   +1.05      0.194  0.220      0.222
+   ff_hot, 0          17    +0.20     -10.26, +11.99   +0.66   +0.86      0.195  0.215      0.222
+   ff_hot, 1          16    +1.00     -10.85, +14.05   +0.60   +1.60      0.176  0.220      0.222
+   ff_hot, 2          17    +1.69     -8.05, +12.33    +0.45   +2.14      0.138  0.209      0.222
+   ff_hot, 3          13    +0.98     -10.68, +13.72   +0.54   +1.52      0.178  0.220      0.222
+   =================  ====  ========  ===============  ======  =========  =====  =========  =====
+
+   At tt and at the fast corners the effective offset sets the margin. With no offset every
+   converter gives 0.172 to 0.173 UI at tt and 0.209 to 0.221 UI at the fast corners, close
+   to an independent statistical eye of the same channel with an ideal receiver (about
+   0.18 UI at tt, 0.15 with 1 mV and 0.12 with 2 mV of offset, about 0.22 UI at the fast
+   corners). The effective offsets reach -2.48 mV at tt (converter 2, 0.095 UI), -3.60 mV
+   at ff_cold (converter 0, whose trained instant falls outside its eye) and +2.14 mV at
+   ff_hot (converter 2, 0.138 UI). At the fast corners and at tt the skew of the midpoint
+   is the larger term on the worst converter. The skews are the model's, and the curves
+   measured at the trained codes give smaller ones on converters 0 and 3 (Trim taken as a
+   shift of the gap), so on the schematic the offsets at tt are probably nearer the trim's
+   own residuals of up to 0.67 mV. Both terms together must stay within about 1 mV at tt
+   for 0.15 UI.
+
+   The slow corners are limited by their termination, whatever the trim. At rscale 1.2
+   the pad is terminated in 60 ohm on a line driven from 150 ohm, and even an ideal tap at
+   the best instant with no offset leaves 0.033 UI at ss_hot and 0.029 UI at ss_cold, where
+   the independent statistical eye gives about 0.08 UI. The same pulse deck at ss_hot with
+   rscale 1.0, 50 ohm (design run on the cells of the CI run of commit ff2e409, 97.4 CPU
+   s), gives h0 and h1 of 42.4 and 13.1 mV against 46.4 and 14.6 mV, and an ideal-tap eye
+   of 0.152 UI (independent eye about 0.18 UI), and 0.143 to 0.152 UI on the four
+   converters at their best instants with the DFE at its code and no offset. The model's
+   eye at the slow corners reads narrower than the independent eye by about 0.05 UI at
+   60 ohm. The slow corners need the calibrated termination. Out of reach as specified.
+   Best figure of the product 0.138 UI at ff_hot.
 
 dfe_loop_slack (at least 0 ps at 48 ps spacing)
    1. First DFE cell and converter: -20.3 ps at tt, -5.0 at ss_hot (Loop slack with the
@@ -1364,11 +1518,37 @@ model_agreement (at most 20 %)
       is not landed, because the row needs the blocks and lane benches rerun at every
       corner with it.
 
-   Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors' on
-   average at every corner. That bias is not yet traced. The switched pulse does not
-   explain it (attempt 4), and the DFE shift with a late select and the curve at the
-   trained trim, which the model takes from trim 16, remain the first suspects. Best
-   figure of the product 20.2 % at ff_cold.
+   5. Pulse from the lane's four switching track-and-holds in the blocks bench's pulse
+      deck (Pulse from the switching track-and-holds), recomputed on the CI run of commit
+      ff2e409: each corner's table with its pulse taken from a design run of the new deck
+      on that run's cells, the transistor gaps of that run's lane deck, the same codes.
+      The per-bit comparison was read as well (Trim taken as a shift of the gap, Bias of
+      the burst comparison).
+
+      ========  ============  ============  ===========  ==============  ===============
+      Corner    Model worst   Model worst   Transistors  Agreement,      Mean bias over
+                gap, CI       gap, new      (ps)         CI and new (%)  compared bits,
+                pulse (ps)    pulse (ps)                                 CI and new (ps)
+      ========  ============  ============  ===========  ==============  ===============
+      tt        4.66          4.59          4.61         0.9, 0.6        +0.80, +0.68
+      ss_hot    6.36          6.76          7.78         18.3, 13.1      +0.50, +0.54
+      ss_cold   4.60          4.78          3.95         16.4, 21.0      +1.54, +1.54
+      ff_cold   3.33          3.29          2.77         20.2, 18.6      +0.82, +0.71
+      ff_hot    4.30          4.34          3.99         7.7, 8.6        +0.52, +0.47
+      ========  ============  ============  ===========  ==============  ===============
+
+      The new pulse brings ff_cold within the limit and takes ss_cold out of it. With each
+      slice's own shift in place of the mean, ss_cold reads 20.1 %. The pulse moves the
+      eye by about 1.5 ps against the trained instants, so at tt the CI run's deskew code
+      29 leaves converter 2 outside its open region (0 UI), while code 31, the model's
+      best, gives 0.095 UI as before. The change lands with the blocks bench, so the
+      training of the next run takes it.
+
+   The bias (+0.5 to +0.7 ps, +1.5 ps at ss_cold) is a shortfall of the lane's gain
+   against the static curves that arises after the sample (Bias of the burst comparison).
+   The model's worst-gap agreement rests in part on the trim-16 curve's error cancelling
+   it. Open. Best figure of the product 20.2 % at ff_cold (CI run of commit ff2e409);
+   with the switched pulse on that run's data, 21.0 % at ss_cold.
 
 vtc_gain (at least 0.4 ps/mV)
    1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).

@@ -1,7 +1,9 @@
 """Terms of the model's timing margin at the trained codes, per converter.
 
-python3 scripts/margin_terms.py RUN_FOLDER [--json OUT]
-RUN_FOLDER holds a corner's blocks.json and codes.json. For each converter the width at
+python3 scripts/margin_terms.py RUN_FOLDER [--json OUT] [--tap-in-time]
+RUN_FOLDER holds a corner's blocks.json and codes.json. With --tap-in-time the DFE shift is
+taken at every corner, as for a loop with slack; without it, only where the table's loop
+slack is positive. For each converter the width at
 an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter) is read around the trained
 sampling instant as the blocks bench reads it and at the widest open region of the grid
 (the instant re-optimised for that converter alone), both again with the converter's
@@ -54,6 +56,7 @@ def terms(link, codes, in_time=None):
         cursors = link.cursors(k, instant)
         row = {"slice": k, "trim": trims[k], "instant_ps": instant, "h0_mv": cursors.h(0), "h1_mv": cursors.h(1),
                "trimmed_mv": trimmed, "after_0_mv": low, "after_1_mv": high, "effective_mv": effective,
+               "skew_mv": effective - trimmed,
                "cancelled_mv": 0.5 * (high - low)}
         for label, shift in (("", 0.0), ("_zero", effective)):
             ber = eyes.jitter_convolved(link.eye.ber(low - shift, high - shift), link.eye.time_step_ps)
@@ -100,16 +103,19 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run")
     parser.add_argument("--json")
+    parser.add_argument("--tap-in-time", action="store_true")
     args = parser.parse_args()
     folder = pathlib.Path(args.run)
     link = links.Link(measurements.load(folder / "blocks.json"))
     codes = json.loads((folder / "codes.json").read_text())
-    rows = terms(link, codes)
+    rows = terms(link, codes, in_time=True if args.tap_in_time else None)
     margin = link.margin(codes["trims"], codes["dfe"], codes["deskew"])
     summary = {"corner": link.corner.name, "codes": codes, "dfe_active": link.dfe_active,
+               "tap_in_time": args.tap_in_time or link.dfe_active,
                "margin_ui": margin["margin_ui"], "converters": rows}
-    print(f"{link.corner.name}: margin {margin['margin_ui']:.3f} UI, DFE in the eye {link.dfe_active}")
-    keys = ("trimmed_mv", "after_0_mv", "after_1_mv", "effective_mv", "cancelled_mv", "h1_mv",
+    print(f"{link.corner.name}: margin {margin['margin_ui']:.3f} UI, DFE in the eye {link.dfe_active}, "
+          f"tap taken {summary['tap_in_time']}")
+    keys = ("trimmed_mv", "after_0_mv", "after_1_mv", "skew_mv", "effective_mv", "cancelled_mv", "h1_mv",
             "trained_ui", "best_ui", "trained_ui_zero", "best_ui_zero", "ideal_ui", "ideal_best_ui",
             "ideal_best_shift_ps", "midpoint_trim", "midpoint_effective_mv", "midpoint_ui")
     print("slice " + " ".join(f"{key[:12]:>12}" for key in keys))

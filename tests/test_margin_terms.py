@@ -49,6 +49,17 @@ def test_bent_curve_pulls_the_midpoint_to_its_flat_side(steep_above):
     assert row["after_1_mv"] - row["after_0_mv"] == pytest.approx(30.0, abs=1e-9)
 
 
+def test_skew_and_tap_in_time_without_loop_slack():
+    gains = (0.25, 0.5)
+    lane = build(table(WITH_H1, converters=[bent(*gains) for _ in range(4)], slack=-3.0))
+    late = margin_terms.terms(lane, CODES)[0]
+    assert late["after_0_mv"] == late["after_1_mv"] == late["trimmed_mv"]
+    assert late["skew_mv"] == pytest.approx(0.0, abs=1e-9)
+    fixed = margin_terms.terms(lane, CODES, in_time=True)[0]
+    assert fixed["skew_mv"] == pytest.approx(-5.0, abs=1e-9)
+    assert fixed["effective_mv"] == pytest.approx(fixed["trimmed_mv"] - 5.0, abs=1e-9)
+
+
 def test_midpoint_trim_takes_the_code_nearest_zero():
     # thresholds 3 mV a code, 7 mV at code 16: code 18 leaves 1 mV, code 19 leaves -2 mV
     lane = build(table(WITH_H1, converters=[converter(offset_mv=7.0) for _ in range(4)]))
