@@ -216,12 +216,50 @@ SLICE_CELLS = (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"), ("pd"
                ("des", "deserializer"))
 
 
+# Times before the buffered phase's fall at which dq steps between -MOTION_MV and
+# +MOTION_MV inside an evaluation's own track phase. The held node has settled 5 ps after the
+# fall, but the converter's gap still shifts by up to about 2 % of a step made 30 to 90 ps
+# before it.
+MOTION_BEFORE = (30e-12, 50e-12, 70e-12, 90e-12)
+MOTION_MV = 30
+# the phase drivers' delay, which places the steps against the buffered phase
+DRIVER_DELAY = 6.5e-12
+
+
 def slice_schedule():
     """Evaluations of the slice deck: (dq level in mV, trim, dfe code, prev)."""
     schedule = [(level, 16, 0, 0) for level in CURVE_MV]
     schedule += [(0, code, 0, 0) for code in range(32)]
     schedule += [(0, 16, code, prev) for code in range(8) for prev in (0, 1)]
+    # the same steps settled in the hold before, as references that follow the same levels
+    schedule += [(-MOTION_MV, 16, 0, 0), (MOTION_MV, 16, 0, 0), (-MOTION_MV, 16, 0, 0)]
+    schedule += [(sign * MOTION_MV, 16, 0, 0) for _ in MOTION_BEFORE for sign in (1, -1)]
     return schedule
+
+
+def slice_moves():
+    """For each evaluation of slice_schedule, the time before the phase's fall at which dq
+    steps to its level, or None where it settles in the hold before."""
+    moves = [None] * (len(CURVE_MV) + 51)
+    return moves + [before for before in MOTION_BEFORE for _ in (1, -1)]
+
+
+def dq_points(levels, moves, ui=UI, edge=EDGE):
+    """PWL points of dq: each level from 150 ps into the period before its evaluation, or,
+    where moves names a time, that long before its own phase's fall (half-supply points)."""
+    period = 4 * ui
+    fall = 2 * ui + 7.5e-12 + DRIVER_DELAY
+    points = [(0.0, levels[0])]
+    level = levels[0]
+    for index, (value, before) in enumerate(zip(levels, moves)):
+        if value == level:
+            continue
+        start = index * period + 150e-12 if before is None else (1 + index) * period + fall - before - edge / 2
+        if start <= points[-1][0]:
+            raise MeasurementError(f"evaluation {index}: dq would step before its last change")
+        points += [(start, level), (start + edge, value)]
+        level = value
+    return points
 
 
 def staircase(values, change_at, edge, first_period=1, period=PERIOD):
@@ -236,13 +274,13 @@ def staircase(values, change_at, edge, first_period=1, period=PERIOD):
     return points
 
 
-def slice_stimulus(schedule, ui=UI):
+def slice_stimulus(schedule, ui=UI, moves=None):
     period = 4 * ui
     lines = []
     levels = [0.35 + level * 1e-3 for level, _, _, _ in schedule]
     # dq moves 150 ps into the period, inside the hold (from 2 UI, 111 ps at 18 Gb/s) and
-    # before the evaluation's own track phase
-    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(staircase(levels, 150e-12, EDGE, period=period))}")
+    # before the evaluation's own track phase, unless moves places the step in the track
+    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(dq_points(levels, moves or [None] * len(schedule), ui))}")
     for width, name, column in ((5, "trim", 1), (3, "dfe", 2)):
         for bit in range(width):
             values = [(entry[column] >> bit) & 1 for entry in schedule]
@@ -288,15 +326,15 @@ def slice_tables(session, index):
     """Transfer curve, thresholds, DFE shifts and latest edge of slice index, with the
     lane's draw on that slice's cells."""
     schedule = slice_schedule()
-    gaps, latest = slice_deck(session, index, schedule, f"slice{index}")
+    gaps, latest = slice_deck(session, index, schedule, f"slice{index}", slice_moves())
     return slice_figures(schedule, gaps, latest)
 
 
-def slice_deck(session, index, schedule, name):
+def slice_deck(session, index, schedule, name, moves=None):
     """Gaps and latest edges (s) of slice index's evaluations of schedule, one slice deck
     with the lane's draw on that slice's cells."""
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
-    files = {"stimulus.spice": slice_stimulus(schedule, session.ui), "phases.spice": phase_sources(session.ui),
+    files = {"stimulus.spice": slice_stimulus(schedule, session.ui, moves), "phases.spice": phase_sources(session.ui),
              "word_clock.spice": word_clock_source(session.ui)}
     _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
@@ -309,12 +347,15 @@ def slice_figures(schedule, gaps, latest):
     """Gain, curve, thresholds, DFE shifts and latest edge from the gaps and latest edges (s)
     of slice_schedule's evaluations."""
     curves = len(CURVE_MV)
-    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + 48:
+    moving = 2 * len(MOTION_BEFORE)
+    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + 51 + moving:
         raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
     gaps = np.asarray(gaps, dtype=float)
     curve_gaps = gaps[:curves]
     trim_gaps = gaps[curves:curves + 32]
     shift_gaps = gaps[curves + 32:curves + 48].reshape(8, 2)
+    settled_gaps = gaps[curves + 49:curves + 51]
+    moving_gaps = gaps[curves + 51:].reshape(len(MOTION_BEFORE), 2)
     levels = np.array(CURVE_MV, dtype=float)
     central = np.abs(levels) <= 30
     if not np.all(np.isfinite(curve_gaps[central])):
@@ -336,6 +377,7 @@ def slice_figures(schedule, gaps, latest):
     thresholds = [float(np.interp(at_zero - trim_gap, curve_gaps, levels, left=np.nan, right=np.nan))
                   if np.isfinite(trim_gap) else float("nan") for trim_gap in trim_gaps]
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
+    motion = motion_fractions(settled_gaps, moving_gaps, levels, curve_gaps)
     trim = trim_figures(thresholds)
     return {"gain_ps_per_mv": gain * 1e12,
             "trim_max_step_mv": trim["max_step_mv"],
@@ -346,7 +388,23 @@ def slice_figures(schedule, gaps, latest):
             "curve_mv": levels.tolist(),
             "curve_ps": (curve_gaps * 1e12).tolist(),
             "threshold_mv": thresholds,
-            "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
+            "dfe_shift_ps": (dfe_shift * 1e12).tolist(),
+            "motion_before_ps": [before * 1e12 for before in MOTION_BEFORE],
+            "motion_fraction": motion}
+
+
+def motion_fractions(settled_gaps, moving_gaps, levels, curve_gaps):
+    """For each step time, the fraction of a step in the track phase that the converter
+    misses: the input that the curve gives for the gap after the step, against the input
+    that it gives for the same step settled in the hold before, for a step up to
+    +MOTION_MV and one down to -MOTION_MV, mean of the two."""
+    if not np.all(np.isfinite(moving_gaps)) or not np.all(np.isfinite(settled_gaps)):
+        raise MeasurementError("an evaluation of a step in the track or its reference gave no decision")
+    def seen(gap):
+        return float(np.interp(gap, curve_gaps, levels))
+    settled_up, settled_down = (seen(gap) for gap in settled_gaps)
+    step = 2 * MOTION_MV
+    return [((settled_up - seen(up)) + (seen(down) - settled_down)) / (2 * step) for up, down in moving_gaps]
 
 
 # trim steps are held within this band about zero, where most converters train
@@ -797,7 +855,8 @@ def measure(session, ui=UI):
     if not (pulse and slices and deskew and strobe):
         return figures, None
 
-    keys = ("curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps", "latest_edge_ps", "undecided_levels")
+    keys = ("curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps", "latest_edge_ps", "undecided_levels",
+            "motion_before_ps", "motion_fraction")
     converters = [{key: table[key] for key in keys} for table in slices]
     for converter in converters:
         converter["threshold_mv"] = [value if np.isfinite(value) else None for value in converter["threshold_mv"]]

@@ -520,7 +520,11 @@ the lane's four track-and-holds. These switch on their own phases on a second co
 pad, each loaded by its converter, and each one's samples are fitted to the tracked node
 for a shift and a gain. The shift is 1.0 to 1.7 ps on average over the four, and about
 1 ps more on slice 2 (design runs on the cells of the CI run of commit ff2e409, every
-corner); the table keeps each slice's figures.
+corner); the table keeps each slice's figures. The slice deck also measures, for each
+converter, the fraction of a step in its track phase that the converter misses, at four
+times from 30 to 90 ps before the sample (about 2 to 3 % at every corner). The model
+weights each response by those fractions, as the mean over the four converters, so that
+its pulse is the one that the converters see.
 
 Statistical eye
 ~~~~~~~~~~~~~~~
@@ -548,6 +552,9 @@ assumptions:
   the gap axis to the trained threshold. The trim moves the curve along the input axis
   instead, so the DFE midpoints of the model differ from those measured at the trained
   codes by up to 1.3 mV (Link model in the design notes).
+- The fraction of the input's motion that a converter misses is linear in the input,
+  the same for all four converters (their mean), and nothing beyond 90 ps before the
+  sample.
 - A deskew code whose pulses were lost or shrunk (high time under 80 % of the half
   period) in the block measurement fails with a BER of 0.5.
 
@@ -579,11 +586,11 @@ taken from the rising edges at the phase detector's inputs in the evaluation tha
 that bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference
 of the two worst gaps over the transistor one.
 
-Over all compared bits of the CI run of commit ff2e409 the model's gap lies 0.5 to 0.8 ps
-above the transistors' on average (1.5 ps at ss_cold). The lane gives 0.92 to 0.95 of
-the gap that the converter's static curves give for the held sample, and the model does
-not hold that shortfall, so its worst gap is optimistic by about that much wherever the
-trim-16 curve's own error does not cancel it.
+Over all compared bits of the CI run of commit ff2e409 the model's gap lay 0.5 to 0.8 ps
+above the transistors' on average (1.5 ps at ss_cold). The switched track-and-hold's
+aperture and the converter's missed fraction of the input's motion, now both in the
+table, take that to +0.2 to +0.5 ps (+1.2 ps at ss_cold), recomputed on that run's data
+with design runs of the new decks. The rest is not traced.
 
 Results
 -------

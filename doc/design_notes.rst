@@ -366,6 +366,41 @@ Pulse from the switching track-and-holds
    simulated twice and the deck is 1.2 ns longer. That is 55 to 80 CPU s more a corner,
    about 15 % of the blocks bench, and the lane bench repeats it.
 
+Steps in the track phase
+   Each slice deck ends with eleven evaluations at trim 16 and DFE code 0: -30 mV, then
+   +30 and -30 mV settled in the hold before (150 ps into the period before), then +30 and
+   -30 mV reached by a step of 60 mV made 30, 50, 70 and 90 ps before the buffered phase's
+   fall, inside the track phase. The held node is the same 5 ps after the fall either way
+   (within 0.06 % of the step at tt), but the converter's gap is not. Each gap is taken back
+   to the input through the slice's curve and set against its settled reference, which
+   follows the same levels, so the converter's memory of the previous level cancels. The
+   table keeps, per converter, the fraction of the step that it misses at each step time
+   (motion_before_ps, motion_fraction). The eleven evaluations add about 17 % to each
+   slice deck, about 12 CPU s a slice at tt.
+
+   Design runs of these evaluations alone on the cells of the CI run of commit ff2e409
+   (schematic, the lane's draw, a design script calling characterise.slice_deck with that
+   run's header and netlists, 9 to 24 CPU s a slice) gave the fractions below, as the mean
+   over the four converters, with the least and largest.
+
+   ========  =====================  =====================  =====================  =====================
+   Corner    30 ps (%)              50 ps (%)              70 ps (%)              90 ps (%)
+   ========  =====================  =====================  =====================  =====================
+   tt        2.47 (2.03 to 2.85)    2.57 (2.19 to 2.89)    2.14 (1.83 to 2.51)    0.65 (0.32 to 0.94)
+   ss_hot    3.05 (2.73 to 3.44)    1.85 (1.64 to 2.10)    0.87 (0.57 to 1.13)    0.08 (-0.18 to 0.23)
+   ss_cold   2.77 (1.44 to 3.89)    1.73 (0.50 to 2.29)    0.98 (-0.10 to 1.51)   -0.02 (-0.89 to 0.47)
+   ff_cold   1.95 (1.57 to 2.54)    2.47 (2.10 to 3.00)    2.77 (2.40 to 3.21)    1.79 (1.60 to 2.06)
+   ff_hot    1.84 (1.44 to 2.03)    2.22 (1.93 to 2.38)    2.42 (2.20 to 2.53)    1.07 (0.90 to 1.20)
+   ========  =====================  =====================  =====================  =====================
+
+   The whole slice deck for slice 0 at tt (`python3 bench/devblock.py slice0 --corner tt`
+   on the cells of this change, which are those of the CI run, 62.9 CPU s) gives 2.71,
+   2.80, 2.25 and 0.80 %, and its curve and thresholds equal the CI run's, with the DFE
+   shifts within 0.0015 ps. A first reading with random levels and the curve's own
+   evaluations as references gave the same figures at tt on slice 0, but scattered from 0
+   to 5 % at ss_cold on slice 2, because there the gap depends on the previous level as
+   well.
+
 Kickback ripple in the tracked pulse
    The first version of the deck hung the tracked track-and-hold on the same pad as the
    four switching ones. Their kickback put a ripple of 0.22 to 0.35 mV peak to peak, with
@@ -646,6 +681,21 @@ Trim taken as a shift of the gap
    margin analysis are the model's and overstate converter 0 at both corners by up to
    1.3 mV.
 
+Converter that misses part of a step in its track
+   The model read each bit's gap from the static curve at the held level. The converter's
+   gap also depends on how the input moved during its track phase: it misses 2 to 3 % of a
+   step made 30 to 70 ps before the sample, and less of an earlier one (Steps in the track
+   phase). In the burst the pad moves through the whole track phase, so the lane gave
+   0.92 to 0.95 of the static curve's gap for the held sample (Bias of the burst
+   comparison). The model now reads the pulse as the converters see it: where the table
+   holds the missed fractions, the mean over the four converters weights the responses
+   earlier by the differences of the fractions (maywake.pulse.moving_input), and the eye
+   and the burst comparison both take that pulse. A table without them keeps its pulse.
+   On the CI run's tables with the new pulse deck's pulse, h0 of slice 0 falls by about
+   1 mV at every corner (41.5 against 42.5 mV at tt), and the independent-eye check of the
+   ideal tap with no offset reads 0.135 UI at tt and 0.190 and 0.194 UI at ff_cold and
+   ff_hot, against 0.174, 0.222 and 0.222 UI.
+
 Bias of the burst comparison
    The per-bit gaps of the CI run of commit ff2e409 (lane.txt at every corner, gaps read
    as the lane bench reads them) were set against the model's at the same codes and fitted
@@ -656,17 +706,18 @@ Bias of the burst comparison
    with no term from the slice's own sample four bits back. The mean bias (+0.5 to +0.8 ps,
    +1.5 ps at ss_cold) is this shortfall of gain.
 
-   Three causes were ruled out. The switched samples follow the tracked pulse within 0.01
-   to 0.15 mV rms once read 1.0 to 2.9 ps earlier (Pulse from the switching
-   track-and-holds), which takes 0.1 ps off the bias. Sampling instants moved earlier by up
-   to 6 ps do not remove it. The DFE loop deck run at the burst's spacing of 60.4 ps at tt
-   (slices 0 and 1 at their trained trims and code 6, design script on a copy of
-   bench/dfe_loop.sp, 53.5 CPU s) gives the second slice the static shift within 0.1 ps
-   after a decisive first bit (first slice 60 mV from its threshold), and a decision 4.5 to
-   9.5 mV from the threshold moves the second slice's gap by +0.26 to +0.37 ps of either
-   sign of the previous bit. The shortfall therefore arises between the held sample and
-   the converter's edges while the pad carries the following bits, and is not traced
-   further.
+   Two parts of it are traced. The switched track-and-hold samples 1.0 to 2.9 ps before
+   its phase crosses half the supply (Pulse from the switching track-and-holds), and the
+   converter misses 2 to 3 % of the input's motion in its track phase (Converter that
+   misses part of a step in its track). With both in the model the mean bias is +0.37,
+   +0.17, +1.17, +0.49 and +0.27 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot. Two causes
+   were ruled out. Sampling instants moved earlier by up to 6 ps do not remove the bias.
+   The DFE loop deck run at the burst's spacing of 60.4 ps at tt (slices 0 and 1 at their
+   trained trims and code 6, design script on a copy of bench/dfe_loop.sp, 53.5 CPU s)
+   gives the second slice the static shift within 0.1 ps after a decisive first bit (first
+   slice 60 mV from its threshold), and a decision 4.5 to 9.5 mV from the threshold moves
+   the second slice's gap by +0.26 to +0.37 ps of either sign of the previous bit. The
+   rest, largest at ss_cold, is not traced.
 
    The model's good agreement at tt came from two errors that cancel on the worst bits,
    which are all a 0 after 1100: the trim-16 curve is too steep on the negative side at
@@ -1423,6 +1474,13 @@ timing_margin (at least 0.15 UI, model)
    own residuals of up to 0.67 mV. Both terms together must stay within about 1 mV at tt
    for 0.15 UI.
 
+   These figures take the CI run's pulse. With the switched track-and-holds' pulse and the
+   converters' missed fraction of the input's motion (Converter that misses part of a step
+   in its track), the ideal-tap eye with no offset narrows to 0.135 UI at tt and 0.190 and
+   0.194 UI at ff_cold and ff_hot, and every converter with no offset reads 0.130 to 0.132
+   UI at tt at its best instant. On those tables the row is out of reach at tt even with
+   no offset, and the fast corners need every effective offset within about 1 mV.
+
    The slow corners are limited by their termination, whatever the trim. At rscale 1.2
    the pad is terminated in 60 ohm on a line driven from 150 ohm, and even an ideal tap at
    the best instant with no offset leaves 0.033 UI at ss_hot and 0.029 UI at ss_cold, where
@@ -1518,37 +1576,36 @@ model_agreement (at most 20 %)
       is not landed, because the row needs the blocks and lane benches rerun at every
       corner with it.
 
-   5. Pulse from the lane's four switching track-and-holds in the blocks bench's pulse
-      deck (Pulse from the switching track-and-holds), recomputed on the CI run of commit
-      ff2e409: each corner's table with its pulse taken from a design run of the new deck
-      on that run's cells, the transistor gaps of that run's lane deck, the same codes.
-      The per-bit comparison was read as well (Trim taken as a shift of the gap, Bias of
-      the burst comparison).
+   5. Pulse from the lane's four switching track-and-holds (Pulse from the switching
+      track-and-holds) and the converter's missed fraction of a step in its track
+      (Converter that misses part of a step in its track), both measured in the blocks
+      bench, recomputed on the CI run of commit ff2e409. Each corner's table took its
+      pulse from a design run of the new pulse deck and the missed fractions from design
+      runs of the new slice evaluations, all on that run's cells, against the transistor
+      gaps of that run's lane deck at the same codes. The per-bit comparison was read as
+      well (Trim taken as a shift of the gap, Bias of the burst comparison).
 
-      ========  ============  ============  ===========  ==============  ===============
-      Corner    Model worst   Model worst   Transistors  Agreement,      Mean bias over
-                gap, CI       gap, new      (ps)         CI and new (%)  compared bits,
-                pulse (ps)    pulse (ps)                                 CI and new (ps)
-      ========  ============  ============  ===========  ==============  ===============
-      tt        4.66          4.59          4.61         0.9, 0.6        +0.80, +0.68
-      ss_hot    6.36          6.76          7.78         18.3, 13.1      +0.50, +0.54
-      ss_cold   4.60          4.78          3.95         16.4, 21.0      +1.54, +1.54
-      ff_cold   3.33          3.29          2.77         20.2, 18.6      +0.82, +0.71
-      ff_hot    4.30          4.34          3.99         7.7, 8.6        +0.52, +0.47
-      ========  ============  ============  ===========  ==============  ===============
+      ========  ==========  ==========  ==========  ===========  =================  ====================
+      Corner    Model, CI   Model, new  Model,      Transistors  Agreement (%),     Mean bias (ps),
+                pulse (ps)  pulse (ps)  both (ps)   (ps)         CI, pulse, both    CI, pulse, both
+      ========  ==========  ==========  ==========  ===========  =================  ====================
+      tt        4.66        4.59        4.33        4.61         0.9, 0.6, 6.3      +0.80, +0.68, +0.37
+      ss_hot    6.36        6.76        6.66        7.78         18.3, 13.1, 14.4   +0.50, +0.54, +0.17
+      ss_cold   4.60        4.78        4.71        3.95         16.4, 21.0, 19.2   +1.54, +1.54, +1.17
+      ff_cold   3.33        3.29        3.03        2.77         20.2, 18.6, 9.5    +0.82, +0.71, +0.49
+      ff_hot    4.30        4.34        4.11        3.99         7.7, 8.6, 2.9      +0.52, +0.47, +0.27
+      ========  ==========  ==========  ==========  ===========  =================  ====================
 
-      The new pulse brings ff_cold within the limit and takes ss_cold out of it. With each
-      slice's own shift in place of the mean, ss_cold reads 20.1 %. The pulse moves the
-      eye by about 1.5 ps against the trained instants, so at tt the CI run's deskew code
-      29 leaves converter 2 outside its open region (0 UI), while code 31, the model's
-      best, gives 0.095 UI as before. The change lands with the blocks bench, so the
-      training of the next run takes it.
+      With both changes every corner is within 20 %, the worst 19.2 % at ss_cold. The
+      pulse alone takes ss_cold out of the limit (20.1 % with each slice's own shift in
+      place of the mean). Both changes narrow the model's eye: at the CI run's codes the
+      margin at tt falls from 0.095 to 0 UI and at ff_hot from 0.138 to 0 UI, and at the
+      model's best deskew codes (32 and 25) to 0.025 and 0.046 UI, so the training of the
+      next run will move its codes. They land in the blocks bench and the model together.
 
-   The bias (+0.5 to +0.7 ps, +1.5 ps at ss_cold) is a shortfall of the lane's gain
-   against the static curves that arises after the sample (Bias of the burst comparison).
-   The model's worst-gap agreement rests in part on the trim-16 curve's error cancelling
-   it. Open. Best figure of the product 20.2 % at ff_cold (CI run of commit ff2e409);
-   with the switched pulse on that run's data, 21.0 % at ss_cold.
+   The bias left with both changes is +0.2 to +0.5 ps, and +1.2 ps at ss_cold (Bias of the
+   burst comparison). Best figure of the product 20.2 % at ff_cold (CI run of commit
+   ff2e409); on that run's data with both changes, 19.2 % at ss_cold.
 
 vtc_gain (at least 0.4 ps/mV)
    1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).

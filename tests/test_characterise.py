@@ -191,13 +191,21 @@ def test_evaluation_edges_double_edge_fails():
         characterise.evaluation_edges(time, phb, high, low, 3, 0.35)
 
 
-def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12):
+def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12, missed=(0.0, 0.0, 0.0, 0.0),
+                   memory=0.0):
     """Gaps and latest edges of an ideal slice: linear gain, a trim that moves the threshold
-    by trim_step_mv a code about code 16, and a DFE shift of dfe_step_s a code."""
+    by trim_step_mv a code about code 16, a DFE shift of dfe_step_s a code, a converter
+    that misses the given fraction of a step in its track at each of MOTION_BEFORE, and
+    memory times the previous evaluation's level added to its input."""
     gaps, latest = [], []
-    for level, trim, dfe, prev in characterise.slice_schedule():
+    moves = characterise.slice_moves()
+    schedule = characterise.slice_schedule()
+    for index, (level, trim, dfe, prev) in enumerate(schedule):
         threshold = offset_mv + (trim - 16) * trim_step_mv
-        gap = gain_s_per_mv * (level - threshold)
+        seen = level + memory * schedule[index - 1][0] if index else level
+        if moves[index] is not None:
+            seen -= missed[characterise.MOTION_BEFORE.index(moves[index])] * 2 * level
+        gap = gain_s_per_mv * (seen - threshold)
         gap += -dfe * dfe_step_s if prev else dfe * dfe_step_s
         gaps.append(gap)
         latest.append(late_s + 1e-12 * abs(level) / 10)
@@ -210,10 +218,29 @@ def index_of(entry):
 
 def test_slice_schedule_order():
     schedule = characterise.slice_schedule()
-    assert len(schedule) == 65
+    assert len(schedule) == 76
     assert schedule[0] == (-80, 16, 0, 0) and schedule[16] == (80, 16, 0, 0)
     assert schedule[17] == (0, 0, 0, 0) and schedule[48] == (0, 31, 0, 0)
     assert schedule[49] == (0, 16, 0, 0) and schedule[64] == (0, 16, 7, 1)
+    assert schedule[65:68] == [(-30, 16, 0, 0), (30, 16, 0, 0), (-30, 16, 0, 0)]
+    assert schedule[68] == (30, 16, 0, 0) and schedule[75] == (-30, 16, 0, 0)
+    moves = characterise.slice_moves()
+    assert len(moves) == 76 and moves[65] is None and moves[67] is None
+    assert moves[68] == moves[69] == 30e-12 and moves[74] == moves[75] == 90e-12
+
+
+def test_moving_steps_fall_before_their_own_phase():
+    levels = [0.35, 0.32, 0.38, 0.32]
+    points = characterise.dq_points(levels, [None, None, 30e-12, 90e-12])
+    # a settled step 150 ps into the period before; moving steps that long before the
+    # buffered fall at 2 UI + 7.5 ps + 6.5 ps of their own period, at half the edge
+    fall = 2 * UI + 14e-12
+    assert points[1] == (pytest.approx(PERIOD + 150e-12), 0.35)
+    assert points[3][0] == pytest.approx(3 * PERIOD + fall - 30e-12 - 10e-12)
+    assert points[5][0] == pytest.approx(4 * PERIOD + fall - 90e-12 - 10e-12)
+    assert points[4][1] == 0.38 and points[6][1] == 0.32
+    with pytest.raises(characterise.MeasurementError):
+        characterise.dq_points([0.35, 0.32, 0.38], [None, None, 500e-12])
 
 
 def test_slice_figures_known_answer():
@@ -232,6 +259,27 @@ def test_slice_figures_known_answer():
     assert figures["trim_reversals"] == 0
     # code 0 at +71 mV, code 31 at -53 mV
     assert figures["trim_range_mv"] == pytest.approx(53.0, abs=1e-6)
+
+
+def test_motion_fractions_known_answer():
+    gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12, missed=(0.02, 0.015, 0.01, 0.0))
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    assert figures["motion_before_ps"] == pytest.approx([30.0, 50.0, 70.0, 90.0])
+    assert figures["motion_fraction"] == pytest.approx([0.02, 0.015, 0.01, 0.0], abs=1e-9)
+    assert figures["gain_ps_per_mv"] == pytest.approx(0.5, rel=1e-6)
+    # a converter that overshoots the step reads negative, not its magnitude. Memory of the
+    # previous level, which the settled references share, adds no fraction of its own; the
+    # staircase curve that refers the fraction to the input has 1.05 times the gain
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1.25e-12, missed=(-0.01, 0.0, 0.0, 0.0), memory=0.05)
+    assert characterise.slice_figures(characterise.slice_schedule(), gaps, latest)["motion_fraction"] == \
+        pytest.approx([-0.01 / 1.05, 0.0, 0.0, 0.0], abs=1e-9)
+    gaps[-1] = np.nan
+    with pytest.raises(characterise.MeasurementError, match="step in the track"):
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1.25e-12)
+    gaps[66] = np.nan
+    with pytest.raises(characterise.MeasurementError, match="reference"):
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
 
 
 def test_trim_figures_known_steps():
@@ -623,7 +671,9 @@ def test_measure_builds_the_corner_table(monkeypatch):
     assert table["converters"][0]["threshold_mv"][0] is None
     assert table["converters"][0]["threshold_mv"][16] == pytest.approx(7.0)
     assert set(table["converters"][0]) == {"curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps",
-                                           "latest_edge_ps", "undecided_levels"}
+                                           "latest_edge_ps", "undecided_levels", "motion_before_ps",
+                                           "motion_fraction"}
+    assert table["converters"][0]["motion_before_ps"] == [30.0, 50.0, 70.0, 90.0]
     assert table["strobe"]["sample_phase_ps"] == [10.0, 12.0, 11.0, 9.0]
     assert table["deskew"]["delay_ps"][1] == pytest.approx(102.0)
     assert figures["dfe_range_ps"] == pytest.approx(8.75)

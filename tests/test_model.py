@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from maywake import link, measurements, prbs, pulse
+from maywake import eye, link, measurements, prbs, pulse
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -396,3 +396,55 @@ def test_centre_code_skips_lost_codes():
     other = lost.centre_code()
     assert other != code
     assert abs(lost.sampling_ps(0, other) - lost.centre_ps) <= 3.0
+
+
+# converter that misses part of a step in its track
+
+def step_response(at_ps=100.0, height=1.0):
+    time = -50.0 + STEP * np.arange(SAMPLES)
+    return np.where(time >= at_ps, height, 0.0).tolist()
+
+
+def test_moving_input_known_answer():
+    corner = measurements.from_dict(table(TRIANGLE))
+    seen = pulse.moving_input(corner.pulse, [30.0], [0.1])
+    time = corner.pulse.time_ps
+    # 0.9 of the response plus 0.1 of it 45 ps earlier
+    assert np.interp(80.0, time, seen.victim_mv) == pytest.approx(81.0, abs=1e-9)
+    assert np.interp(110.0, time, seen.victim_mv) == pytest.approx(4.5, abs=1e-9)
+    data = table(TRIANGLE)
+    data["pulse"]["victim_mv"] = step_response()
+    steps = pulse.moving_input(measurements.from_dict(data).pulse, [30.0, 50.0, 70.0], [0.03, 0.02, 0.005])
+    for after, missed in ((30.0, 0.03), (50.0, 0.02), (70.0, 0.005), (200.0, 0.0), (20.0, 0.03)):
+        assert np.interp(100.0 + after, time, steps.victim_mv) == pytest.approx(1.0 - missed, abs=1e-9)
+    with pytest.raises(pulse.PulseError):
+        pulse.moving_input(corner.pulse, [30.0, 50.0], [0.1])
+
+
+def test_link_takes_the_mean_missed_fraction_or_the_plain_pulse():
+    plain = build(table(TRIANGLE))
+    assert plain.pulse is plain.corner.pulse
+    converters = []
+    for fraction in (0.04, 0.0, 0.02, 0.02):
+        item = converter()
+        item.update(motion_before_ps=[30.0], motion_fraction=[fraction])
+        converters.append(item)
+    moving = build(table(TRIANGLE, converters=converters))
+    # mean 0.02 of a step: h0 of 45 mV less 0.02 of its value, the response 45 ps earlier being 0
+    assert moving.cursors(0, PEAK_PS).h(0) == pytest.approx(0.98 * 45.0, abs=1e-9)
+    with_h1 = build(table(WITH_H1, converters=converters))
+    assert np.allclose(with_h1.eye.h1, eye.Eye(with_h1.pulse, UI).h1)
+    assert not np.allclose(with_h1.eye.h1, eye.Eye(with_h1.corner.pulse, UI).h1)
+    converters[3] = converter()
+    assert build(table(TRIANGLE, converters=converters)).pulse.victim_mv is not moving.pulse.victim_mv
+
+
+@pytest.mark.parametrize("before, fraction", [([30.0, 30.0], [0.01, 0.0]), ([30.0], [0.01, 0.0]),
+                                              ([-30.0], [0.01]), ([30.0], ["x"]), (None, [0.01])])
+def test_garbled_motion_fields_fail(before, fraction):
+    item = converter()
+    item["motion_fraction"] = fraction
+    if before is not None:
+        item["motion_before_ps"] = before
+    with pytest.raises(measurements.TableError):
+        build(table(TRIANGLE, converters=[item] + [converter() for _ in range(3)]))

@@ -32,6 +32,20 @@ def filled_thresholds(thresholds):
     return thresholds
 
 
+def seen_pulse(corner):
+    """The pulse as the converters see it, with the mean over the four of the fraction of a
+    step in the track phase that each misses; the table's pulse where it holds none."""
+    converters = corner.converters
+    if any(converter.motion_fraction is None for converter in converters):
+        return corner.pulse
+    before = converters[0].motion_before_ps
+    if any(len(converter.motion_before_ps) != len(before) or np.any(converter.motion_before_ps != before)
+           for converter in converters):
+        raise LinkError("the converters' step times differ")
+    fraction = np.mean([converter.motion_fraction for converter in converters], axis=0)
+    return pulses.moving_input(corner.pulse, before, fraction)
+
+
 class Link:
     """One DQ's link at a corner. offsets_mv adds an input-referred offset to each
     converter and skew_ps delays the strobe, for the other DQs of a byte; the eye is
@@ -40,7 +54,8 @@ class Link:
     def __init__(self, corner, offsets_mv=(0.0, 0.0, 0.0, 0.0), skew_ps=0.0, eye=None):
         self.corner = corner
         self.ui_ps = corner.ui_ps
-        self.eye = eye or eyes.Eye(corner.pulse, corner.ui_ps)
+        self.pulse = seen_pulse(corner)
+        self.eye = eye or eyes.Eye(self.pulse, corner.ui_ps)
         self.centre_ps = self.eye.centre_ps
         self.offsets_mv = np.array(offsets_mv, dtype=float)
         self.skew_ps = float(skew_ps)
@@ -111,7 +126,7 @@ class Link:
         return int(np.argmin(misses))
 
     def cursors(self, slice_index, sample_ps):
-        return pulses.cursors(self.corner.pulse, sample_ps, self.ui_ps)
+        return pulses.cursors(self.pulse, sample_ps, self.ui_ps)
 
     # converters
 
@@ -234,7 +249,7 @@ class Link:
         """Held voltage of bit index at its slice's instant from every bit of the victim
         and both aggressors, with the line at V_TT outside the lists."""
         instant = self.sampling_ps(slice_index, deskew_code)
-        pulse = self.corner.pulse
+        pulse = self.pulse
         time = pulse.time_ps
         offsets = index - np.arange(len(victim_bits))
         instants = instant + offsets * self.ui_ps

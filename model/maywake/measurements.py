@@ -42,6 +42,10 @@ class Converter:
     dfe_shift_ps: np.ndarray
     latest_edge_ps: float
     undecided_levels: int
+    # fraction of a step in the track phase that the converter misses, by the time of the
+    # step before the phase's fall; None in tables written before it was measured
+    motion_before_ps: np.ndarray | None = None
+    motion_fraction: np.ndarray | None = None
 
     def gap_ps(self, input_mv):
         """Transfer curve, extended past its ends along the end segments."""
@@ -184,11 +188,18 @@ def converter_from(fields):
     for key, values in (("curve_mv", curve_mv), ("curve_ps", curve_ps)):
         if np.any(np.diff(values) <= 0):
             raise TableError(f"{fields.name(key)}: not increasing")
+    before, fraction = None, None
+    if "motion_before_ps" in fields.data or "motion_fraction" in fields.data:
+        before = fields.numbers("motion_before_ps", minimum_length=1)
+        fraction = fields.numbers("motion_fraction", length=len(before), minimum_length=1)
+        if before[0] <= 0 or np.any(np.diff(before) <= 0):
+            raise TableError(f"{fields.name('motion_before_ps')}: not positive and increasing")
     return Converter(curve_mv, curve_ps,
                      fields.numbers("threshold_mv", length=TRIM_CODES, nullable=True),
                      fields.numbers("dfe_shift_ps", length=DFE_CODES),
                      fields.number("latest_edge_ps"),
-                     fields.integer("undecided_levels", low=0))
+                     fields.integer("undecided_levels", low=0),
+                     before, fraction)
 
 
 def deskew_from(fields):

@@ -4,6 +4,8 @@ import dataclasses
 
 import numpy as np
 
+from . import measurements
+
 
 class PulseError(ValueError):
     pass
@@ -70,3 +72,29 @@ def cursors(pulse, instant_ps, ui_ps):
                    pre=int(-offsets[0]),
                    aggressor1=0.5 * sample(time, pulse.aggressor1_mv, instants),
                    aggressor2=0.5 * sample(time, pulse.aggressor2_mv, instants))
+
+
+def moving_input(pulse, before_ps, fraction):
+    """The responses as a converter sees them that misses fraction[j] of a step made
+    before_ps[j] before its sample: a missed step counts from the latest time that sees
+    it, so weight u[j] - u[j + 1] is taken from the response half way to the next time
+    (after the last, half the last spacing on) in place of the response at the sample."""
+    before_ps = np.asarray(before_ps, dtype=float)
+    fraction = np.asarray(fraction, dtype=float)
+    if len(before_ps) != len(fraction) or not len(before_ps):
+        raise PulseError("one missed fraction for each step time is needed")
+    spacing = np.diff(before_ps)
+    last = spacing[-1] if len(spacing) else before_ps[0]
+    delays = np.append(before_ps[:-1] + spacing / 2, before_ps[-1] + last / 2)
+    weights = fraction - np.append(fraction[1:], 0.0)
+    time = pulse.time_ps
+
+    def seen(response):
+        response = np.asarray(response, dtype=float)
+        result = (1.0 - weights.sum()) * response
+        for delay, weight in zip(delays, weights):
+            result += weight * np.interp(time - delay, time, response, left=response[0])
+        return result
+
+    return measurements.Pulse(pulse.start_ps, pulse.step_ps, seen(pulse.victim_mv), seen(pulse.aggressor1_mv),
+                              seen(pulse.aggressor2_mv))
