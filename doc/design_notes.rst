@@ -676,7 +676,11 @@ Trim taken as a shift of the gap
    much of the scatter of the burst comparison (per-bit rms 1.54 to 0.87 ps at tt, 1.24 to
    0.79 ps at ff_cold) but not its mean, and its worst gap then lies 28.2 % and 59.9 %
    from the transistors' at tt and ff_cold, against 0.9 % and 20.2 % (Bias of the burst
-   comparison). The model keeps the trim-16 curve until the
+   comparison). With the switched pulse and the missed fraction of the input's motion in
+   the model as well, the curves at the trained codes leave a per-bit rms of 0.43 to
+   0.60 ps at tt and 0.77 to 0.82 ps at ff_cold, but the worst gap still lies 12.2 to
+   20.3 % and 42.0 to 47.3 % off, because the worst bit at ff_cold (a 0 after 1100 on
+   slice 2) is 1.2 ps below every model. The model keeps the trim-16 curve until the
    blocks bench measures the curves at the trained codes, so the midpoint skews of the
    margin analysis are the model's and overstate converter 0 at both corners by up to
    1.3 mV.
@@ -692,15 +696,16 @@ Converter that misses part of a step in its track
    earlier by the differences of the fractions (maywake.pulse.moving_input), and the eye
    and the burst comparison both take that pulse. A table without them keeps its pulse.
    On the CI run's tables with the new pulse deck's pulse, h0 of slice 0 falls by about
-   1 mV at every corner (41.5 against 42.5 mV at tt), and the independent-eye check of the
-   ideal tap with no offset reads 0.135 UI at tt and 0.190 and 0.194 UI at ff_cold and
-   ff_hot, against 0.174, 0.222 and 0.222 UI.
+   1 mV at every corner (41.5 against 42.5 mV at tt), and the model's eye with an ideal
+   tap and no offset reads 0.135 UI at tt and 0.190 and 0.194 UI at ff_cold and ff_hot,
+   against 0.174, 0.222 and 0.222 UI.
 
 Bias of the burst comparison
    The per-bit gaps of the CI run of commit ff2e409 (lane.txt at every corner, gaps read
    as the lane bench reads them) were set against the model's at the same codes and fitted
    per slice. The transistors' gap before the DFE is 0.90 to 0.98 of the model's, and the
-   DFE shift in the burst 0.85 to 0.95 of the slice deck's. Against the curves at the
+   fit's DFE term 0.85 to 0.95 of the slice deck's shift, which the loop deck below does
+   not confirm. Against the curves at the
    trained codes (Trim taken as a shift of the gap) the transistors' gap refers to an input
    of 0.92 to 0.95 times the model's held level plus 0.04 to 0.06 times the previous bit's,
    with no term from the slice's own sample four bits back. The mean bias (+0.5 to +0.8 ps,
@@ -1753,7 +1758,11 @@ cost-block-characterisation (300 CPU s a corner)
    The deskew deck alone takes about the 300 CPU s of the aim. Its 6-cycle window is set
    by the longest delays, and 3 cycles gave wrong delays only above code 32 at tt, so a
    window that grows with the code would cut it by about a quarter. That was not built.
-   Open. Best figure of the product 930 CPU s a corner.
+   The pulse from the switching track-and-holds (56 to 79 CPU s more a corner) and the
+   steps in the track phase (about 12 CPU s more a slice at tt) add roughly 100 to 130
+   CPU s a corner, for the model's agreement with the transistors (Pulse from the
+   switching track-and-holds, Steps in the track phase). Open. Best figure of the product
+   930 CPU s a corner.
 
 cost-lane-deck (1 CPU s a bit)
    1. 1 ps step in place of 0.25 ps, with the same thresholds within 0.05 mV: 5.63 CPU s
