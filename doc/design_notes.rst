@@ -701,15 +701,15 @@ Converter that misses part of a step in its track
    against 0.174, 0.222 and 0.222 UI.
 
 Bias of the burst comparison
-   The per-bit gaps of the CI run of commit ff2e409 (lane.txt at every corner, gaps read
-   as the lane bench reads them) were set against the model's at the same codes and fitted
-   per slice. The transistors' gap before the DFE is 0.90 to 0.98 of the model's, and the
-   fit's DFE term 0.85 to 0.95 of the slice deck's shift, which the loop deck below does
-   not confirm. Against the curves at the
-   trained codes (Trim taken as a shift of the gap) the transistors' gap refers to an input
-   of 0.92 to 0.95 times the model's held level plus 0.04 to 0.06 times the previous bit's,
-   with no term from the slice's own sample four bits back. The mean bias (+0.5 to +0.8 ps,
-   +1.5 ps at ss_cold) is this shortfall of gain.
+   The per-bit gaps of the CI run of commit ff2e409 (lane.txt at every corner, gaps read as
+   the lane bench reads them) were set against the model's at the same codes and fitted per
+   slice. The transistors' gap before the DFE is 0.90 to 0.98 of the model's, and the fit's
+   DFE term 0.85 to 0.95 of the slice deck's shift, which the loop deck below does not
+   confirm. Against the curves at the trained codes (Trim taken as a shift of the gap) the
+   transistors' gap refers to an input of 0.92 to 0.95 times the model's held level plus
+   0.04 to 0.06 times the previous bit's, with no term from the slice's own sample four
+   bits back. The mean bias (+0.5 to +0.8 ps, +1.5 ps at ss_cold) is this shortfall of
+   gain.
 
    Two parts of it are traced. The switched track-and-hold samples 1.0 to 2.9 ps before
    its phase crosses half the supply (Pulse from the switching track-and-holds), and the
@@ -1484,7 +1484,12 @@ timing_margin (at least 0.15 UI, model)
    in its track), the ideal-tap eye with no offset narrows to 0.135 UI at tt and 0.190 and
    0.194 UI at ff_cold and ff_hot, and every converter with no offset reads 0.130 to 0.132
    UI at tt at its best instant. On those tables the row is out of reach at tt even with
-   no offset, and the fast corners need every effective offset within about 1 mV.
+   no offset, and the fast corners need every effective offset within about 1 mV. The
+   blocks bench at tt on the cells of this change (`python3 bench/run.py blocks --corner
+   tt --workers 2`, model of the schematic's measurements, 621.5 CPU s) trains deskew code
+   31 with the same trims and DFE code, and reads widths of 0.091, 0.124, 0 and 0.096 UI,
+   so blocks.margin_ui is 0 UI at tt (converter 2), against 0.095 UI in the CI run. The
+   model's best deskew code there is 32.
 
    The slow corners are limited by their termination, whatever the trim. At rscale 1.2
    the pad is terminated in 60 ohm on a line driven from 150 ohm, and even an ideal tap at
@@ -1607,6 +1612,14 @@ model_agreement (at most 20 %)
       margin at tt falls from 0.095 to 0 UI and at ff_hot from 0.138 to 0 UI, and at the
       model's best deskew codes (32 and 25) to 0.025 and 0.046 UI, so the training of the
       next run will move its codes. They land in the blocks bench and the model together.
+
+      A design run of the lane bench at tt on the cells of this change, which are those of
+      the CI run (`python3 bench/run.py lane --corner tt --workers 2`, transistors and
+      model, 1091.7 CPU s with the blocks bench before it, lane deck 495.8 CPU s), trained
+      trims 18, 17, 18 and 14, DFE code 6 and deskew code 31. The burst gave 0 errors in
+      272 bits and a worst gap of 4.846 ps on the transistors against 4.518 ps on the model,
+      6.8 %. Over the compared bits the model's mean bias is +0.29 ps, against +0.60 ps
+      without the missed fraction and +0.66 ps without the aperture as well.
 
    The bias left with both changes is +0.2 to +0.5 ps, and +1.2 ps at ss_cold (Bias of the
    burst comparison). Best figure of the product 20.2 % at ff_cold (CI run of commit
