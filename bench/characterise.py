@@ -22,6 +22,17 @@ PULSE_STEP = 0.25e-12
 PULSE_BEFORE = 50e-12
 PULSE_AFTER = 2.4e-9
 PULSE_COLUMNS = {"v": "victim_mv", "a1": "aggressor1_mv", "a2": "aggressor2_mv"}
+# Two more victim bits, a quarter and three quarters of a UI off the grid of the first,
+# put switched samples on both edges of the pulse, so that the aperture and the hold gain
+# do not trade against each other. Only the aperture fit reads them.
+PULSE_FIT_LAUNCHES = ((PULSE_STOP, 0.25), (PULSE_STOP + 0.6e-9, 0.75))
+PULSE_FIT_STOP = PULSE_STOP + 1.2e-9
+PULSE_PHASES_FROM = 200e-12
+# switched samples are fitted from here on, once the phases and the supply have settled
+PULSE_FIT_FROM = 0.8e-9
+# a switched track-and-hold's node is read this long after its phase crosses half the supply
+HELD_READ = 5e-12
+APERTURE_SEARCH_PS = np.arange(-6.0, 6.0001, 0.05)
 
 # Largest internal step of the slice and loop decks, which time edges of the same converters
 # against each other and hold within 0.25 ps at 2 ps. The decks through the channel and the
@@ -29,33 +40,98 @@ PULSE_COLUMNS = {"v": "victim_mv", "a1": "aggressor1_mv", "a2": "aggressor2_mv"}
 MAX_STEP = {"slice": 2e-12, "dfe_loop": 2e-12}
 
 
-def pulse_response(session):
-    """Held node of the track-and-hold for one bit on the victim and on each aggressor."""
+def pulse_phase_sources(ui=UI):
+    """The lane's four phases, one UI apart, each tracking for 2 UI of every 4."""
+    return "".join(clock_source(f"vph{k}", f"phsrc{k}", PULSE_PHASES_FROM + k * ui, 2 * ui - 15e-12, 4 * ui)
+                   + clock_source(f"vphb{k}", f"phbsrc{k}", PULSE_PHASES_FROM + k * ui, 2 * ui - 15e-12, 4 * ui,
+                                  inverted=True)
+                   for k in range(4))
+
+
+def pulse_stimulus(ui=UI):
+    """One bit on each line, and the victim's two fit bits from a source in series."""
     sources = []
     for line, start in PULSE_STARTS.items():
-        points = prbs.pwl([1, 0], session.ui, EDGE, 0.0, SWING, start=start)
-        sources.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
-    stimulus = "\n".join(sources) + f"\n.csparam tstop={PULSE_STOP:.6e}\n"
-    _, folder = session.deck("pulse.sp", files={"stimulus.spice": stimulus},
-                             placements=[("xth", "track_hold", "xlane.xth0"),
-                                         ("xvtc", "vtc", "xlane.xvtc0")])
-    time, columns = waveform.read_wrdata(folder / "pulse.txt", ["held", "far_v"])
-    return pulse_table(time, columns["held"], PULSE_STARTS)
+        points = prbs.pwl([1, 0], ui, EDGE, 0.0, SWING, start=start)
+        tail = "fit_v" if line == "v" else "0"
+        sources.append(f"vsrc_{line} src_{line} {tail} {prbs.pwl_text(points)}")
+    points = [(0.0, 0.0)]
+    for at, fraction in PULSE_FIT_LAUNCHES:
+        bit = prbs.pwl([1, 0], ui, EDGE, 0.0, SWING, start=at + fraction * ui)
+        points += [point for point in bit if point[0] > points[-1][0]]
+    sources.append(f"vfit fit_v 0 {prbs.pwl_text(points)}")
+    return "\n".join(sources) + f"\n.csparam tstop={PULSE_FIT_STOP:.6e}\n"
 
 
-def pulse_table(time, held, starts):
-    """The held node after each launch on a 0.25 ps grid, less its value 50 ps before."""
+def pulse_response(session):
+    """Held node for one bit on the victim and on each aggressor: the shape from a
+    track-and-hold held in track, moved by the aperture that the lane's four switching
+    track-and-holds show against it on a copy of the same pad."""
+    placements = [("xth", "track_hold", "xlane.xth0"), ("xvtc", "vtc", "xlane.xvtc0")]
+    placements += [(f"xth{k}", "track_hold", f"xlane.xth{k}") for k in range(4)]
+    placements += [(f"xvtc{k}", "vtc", f"xlane.xvtc{k}") for k in range(4)]
+    _, folder = session.deck("pulse.sp", files={"stimulus.spice": pulse_stimulus(session.ui),
+                                                "phases.spice": pulse_phase_sources(session.ui)},
+                             placements=placements)
+    names = ["held", "tfar_v"] + [f"held{k}" for k in range(4)] + [f"ph{k}" for k in range(4)]
+    time, columns = waveform.read_wrdata(folder / "pulse.txt", names)
+    threshold = spicerun_vdd(folder) / 2
+    fits = [aperture_fit(time, columns["held"], switched_samples(time, columns[f"ph{k}"], columns[f"held{k}"],
+                                                                 threshold))
+            for k in range(4)]
+    aperture = float(np.mean([fit["aperture_ps"] for fit in fits])) * 1e-12
+    table = pulse_table(time, columns["held"], PULSE_STARTS, aperture)
+    table["aperture_ps"] = [fit["aperture_ps"] for fit in fits]
+    table["hold_gain"] = [fit["gain"] for fit in fits]
+    table["fit_rms_mv"] = [fit["rms_mv"] for fit in fits]
+    return table
+
+
+def switched_samples(time, phase, held, threshold):
+    """(time of the phase's falling edge, held node HELD_READ later) for every sample of
+    one switched track-and-hold from PULSE_FIT_FROM on."""
+    falls = waveform.crossings(time, phase, threshold, rising=False)
+    falls = falls[(falls > PULSE_FIT_FROM) & (falls + HELD_READ < time[-1])]
+    return falls, np.interp(falls + HELD_READ, time, held)
+
+
+def aperture_fit(time, held, samples):
+    """Time shift a, gain g and pedestal c that best fit the switched samples to the tracked
+    node, sample = c + g * tracked(t - a); a is positive where the switch stops tracking
+    before its phase crosses half the supply."""
+    falls, values = (np.asarray(item, dtype=float) for item in samples)
+    if len(falls) < 12:
+        raise MeasurementError(f"{len(falls)} switched samples to fit the aperture")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(falls)):
+        raise MeasurementError("a switched sample is not a number")
+    best = None
+    for shift in APERTURE_SEARCH_PS:
+        tracked = np.interp(falls - shift * 1e-12, time, held)
+        basis = np.column_stack([np.ones(len(falls)), tracked])
+        (pedestal, gain), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = float(np.sqrt(np.mean((values - basis @ [pedestal, gain]) ** 2)))
+        if best is None or residual < best[2]:
+            best = (float(shift), float(gain), residual)
+    if best[0] in (APERTURE_SEARCH_PS[0], APERTURE_SEARCH_PS[-1]) or not 0.5 < best[1] < 2.0:
+        raise MeasurementError("the switched samples do not follow the tracked pulse")
+    return {"aperture_ps": best[0], "gain": best[1], "rms_mv": best[2] * 1e3}
+
+
+def pulse_table(time, held, starts, aperture=0.0):
+    """The held node after each launch on a 0.25 ps grid, less its value 50 ps before,
+    read aperture earlier, where a switched track-and-hold takes its sample."""
     count = int(round((PULSE_AFTER + PULSE_BEFORE) / PULSE_STEP)) + 1
     offsets = -PULSE_BEFORE + PULSE_STEP * np.arange(count)
     table = {"start_ps": -PULSE_BEFORE * 1e12, "step_ps": PULSE_STEP * 1e12}
     for line, column in PULSE_COLUMNS.items():
-        grid = starts[line] + offsets
+        grid = starts[line] + offsets - aperture
         if grid[0] < time[0] or grid[-1] > time[-1]:
             raise MeasurementError(f"the waveform does not cover the response to {line}")
         values = np.interp(grid, time, held)
         table[column] = ((values - values[0]) * 1e3).tolist()
     if max(table["victim_mv"]) <= 10.0:
         raise MeasurementError(f"victim pulse of {max(table['victim_mv']):.1f} mV: nothing came through")
+    table["aperture_shift_ps"] = aperture * 1e12
     return table
 
 
@@ -144,13 +220,50 @@ SLICE_CELLS = (("th", "track_hold"), ("vtc", "vtc"), ("dfe", "dfe_delay"), ("pd"
 # the direct deck places each code's levels
 ANCHOR_CODES = (8, 24)
 
+# Times before the buffered phase's fall at which dq steps between -MOTION_MV and
+# +MOTION_MV inside an evaluation's own track phase. The held node has settled 5 ps after the
+# fall, but the converter's gap still shifts by up to about 2 % of a step made 30 to 90 ps
+# before it.
+MOTION_BEFORE = (30e-12, 50e-12, 70e-12, 90e-12)
+MOTION_MV = 30
+# the phase drivers' delay, which places the steps against the buffered phase
+DRIVER_DELAY = 6.5e-12
+
 
 def slice_schedule():
     """Evaluations of the slice deck: (dq level in mV, trim, dfe code, prev)."""
     schedule = [(level, 16, 0, 0) for level in CURVE_MV]
     schedule += [(0, code, 0, 0) for code in ANCHOR_CODES]
     schedule += [(0, 16, code, prev) for code in range(8) for prev in (0, 1)]
+    # the same steps settled in the hold before, as references that follow the same levels
+    schedule += [(-MOTION_MV, 16, 0, 0), (MOTION_MV, 16, 0, 0), (-MOTION_MV, 16, 0, 0)]
+    schedule += [(sign * MOTION_MV, 16, 0, 0) for _ in MOTION_BEFORE for sign in (1, -1)]
     return schedule
+
+
+def slice_moves():
+    """For each evaluation of slice_schedule, the time before the phase's fall at which dq
+    steps to its level, or None where it settles in the hold before."""
+    moving = [before for before in MOTION_BEFORE for _ in (1, -1)]
+    return [None] * (len(slice_schedule()) - len(moving)) + moving
+
+
+def dq_points(levels, moves, ui=UI, edge=EDGE):
+    """PWL points of dq: each level from 150 ps into the period before its evaluation, or,
+    where moves names a time, that long before its own phase's fall (half-supply points)."""
+    period = 4 * ui
+    fall = 2 * ui + 7.5e-12 + DRIVER_DELAY
+    points = [(0.0, levels[0])]
+    level = levels[0]
+    for index, (value, before) in enumerate(zip(levels, moves)):
+        if value == level:
+            continue
+        start = index * period + 150e-12 if before is None else (1 + index) * period + fall - before - edge / 2
+        if start <= points[-1][0]:
+            raise MeasurementError(f"evaluation {index}: dq would step before its last change")
+        points += [(start, level), (start + edge, value)]
+        level = value
+    return points
 
 
 def staircase(values, change_at, edge, first_period=1, period=PERIOD):
@@ -165,13 +278,13 @@ def staircase(values, change_at, edge, first_period=1, period=PERIOD):
     return points
 
 
-def slice_stimulus(schedule, ui=UI):
+def slice_stimulus(schedule, ui=UI, moves=None):
     period = 4 * ui
     lines = []
     levels = [0.35 + level * 1e-3 for level, _, _, _ in schedule]
     # dq moves 150 ps into the period, inside the hold (from 2 UI, 111 ps at 18 Gb/s) and
-    # before the evaluation's own track phase
-    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(staircase(levels, 150e-12, EDGE, period=period))}")
+    # before the evaluation's own track phase, unless moves places the step in the track
+    lines.append(f"vdq dqsrc 0 {prbs.pwl_text(dq_points(levels, moves or [None] * len(schedule), ui))}")
     for width, name, column in ((5, "trim", 1), (3, "dfe", 2)):
         for bit in range(width):
             values = [(entry[column] >> bit) & 1 for entry in schedule]
@@ -217,7 +330,7 @@ def slice_tables(session, index):
     """Transfer curve, DFE shifts and latest edge of slice index, then each trim code's
     threshold measured directly, with the lane's draw on that slice's cells."""
     schedule = slice_schedule()
-    gaps, latest = slice_deck(session, index, schedule, f"slice{index}")
+    gaps, latest = slice_deck(session, index, schedule, f"slice{index}", slice_moves())
     figures = slice_figures(schedule, gaps, latest)
     direct = direct_thresholds(session, index, direct_estimates(figures))
     figures.update({key: value for key, value in direct.items() if key != "latest_edge_ps"})
@@ -230,12 +343,13 @@ def slice_tables(session, index):
 WARM_UP = 3
 
 
-def slice_deck(session, index, schedule, name):
+def slice_deck(session, index, schedule, name, moves=None):
     """Gaps and latest edges (s) of slice index's evaluations of schedule, one slice deck
     with the lane's draw on that slice's cells."""
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     held = [schedule[0]] * WARM_UP + list(schedule)
-    files = {"stimulus.spice": slice_stimulus(held, session.ui), "phases.spice": phase_sources(session.ui),
+    moves = None if moves is None else [None] * WARM_UP + list(moves)
+    files = {"stimulus.spice": slice_stimulus(held, session.ui, moves), "phases.spice": phase_sources(session.ui),
              "word_clock.spice": word_clock_source(session.ui)}
     _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
@@ -250,12 +364,15 @@ def slice_figures(schedule, gaps, latest):
     latest edge from the gaps and latest edges (s) of slice_schedule's evaluations."""
     curves = len(CURVE_MV)
     anchors = len(ANCHOR_CODES)
-    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + anchors + 16:
+    moving = 2 * len(MOTION_BEFORE)
+    if len(gaps) != len(schedule) or len(latest) != len(schedule) or len(schedule) != curves + anchors + 19 + moving:
         raise MeasurementError(f"{len(gaps)} gaps for {len(schedule)} evaluations")
     gaps = np.asarray(gaps, dtype=float)
     curve_gaps = gaps[:curves]
     anchor_gaps = gaps[curves:curves + anchors]
-    shift_gaps = gaps[curves + anchors:].reshape(8, 2)
+    shift_gaps = gaps[curves + anchors:curves + anchors + 16].reshape(8, 2)
+    settled_gaps = gaps[curves + anchors + 17:curves + anchors + 19]
+    moving_gaps = gaps[curves + anchors + 19:].reshape(len(MOTION_BEFORE), 2)
     levels = np.array(CURVE_MV, dtype=float)
     central = np.abs(levels) <= 30
     if not np.all(np.isfinite(curve_gaps[central])):
@@ -278,6 +395,7 @@ def slice_figures(schedule, gaps, latest):
                  if np.isfinite(gap) else float("nan") for gap in anchor_gaps]
     own = float(np.interp(0.0, curve_gaps, levels, left=np.nan, right=np.nan))
     dfe_shift = (shift_gaps[:, 0] - shift_gaps[:, 1]) / 2
+    motion = motion_fractions(settled_gaps, moving_gaps, levels, curve_gaps)
     return {"gain_ps_per_mv": gain * 1e12,
             "undecided_levels": undecided,
             "latest_edge_ps": float(np.nanmax(latest)) * 1e12,
@@ -285,7 +403,23 @@ def slice_figures(schedule, gaps, latest):
             "curve_ps": (curve_gaps * 1e12).tolist(),
             "curve_threshold_mv": own,
             "anchor_threshold_mv": dict(zip(ANCHOR_CODES, anchor_mv)),
-            "dfe_shift_ps": (dfe_shift * 1e12).tolist()}
+            "dfe_shift_ps": (dfe_shift * 1e12).tolist(),
+            "motion_before_ps": [before * 1e12 for before in MOTION_BEFORE],
+            "motion_fraction": motion}
+
+
+def motion_fractions(settled_gaps, moving_gaps, levels, curve_gaps):
+    """For each step time, the fraction of a step in the track phase that the converter
+    misses: the input that the curve gives for the gap after the step, against the input
+    that it gives for the same step settled in the hold before, for a step up to
+    +MOTION_MV and one down to -MOTION_MV, mean of the two."""
+    if not np.all(np.isfinite(moving_gaps)) or not np.all(np.isfinite(settled_gaps)):
+        raise MeasurementError("an evaluation of a step in the track or its reference gave no decision")
+    def seen(gap):
+        return float(np.interp(gap, curve_gaps, levels))
+    settled_up, settled_down = (seen(gap) for gap in settled_gaps)
+    step = 2 * MOTION_MV
+    return [((settled_up - seen(up)) + (seen(down) - settled_down)) / (2 * step) for up, down in moving_gaps]
 
 
 # trim steps are held within this band about zero, where most converters train
@@ -820,7 +954,8 @@ def measure(session, ui=UI):
     if not (pulse and slices and deskew and strobe):
         return figures, None
 
-    keys = ("curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps", "latest_edge_ps", "undecided_levels")
+    keys = ("curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps", "latest_edge_ps", "undecided_levels",
+            "motion_before_ps", "motion_fraction")
     converters = [{key: table[key] for key in keys} for table in slices]
     for converter in converters:
         converter["threshold_mv"] = [value if np.isfinite(value) else None for value in converter["threshold_mv"]]

@@ -65,6 +65,94 @@ def test_pulse_table_without_pulse_or_short_waveform_fails():
         characterise.pulse_table(time[short], held[short], STARTS)
 
 
+def test_pulse_table_read_earlier_by_the_aperture():
+    time, held = synthetic_held(80.0, 4.0, -2.0)
+    table = characterise.pulse_table(time, held, STARTS, aperture=10e-12)
+    # the switch stops tracking 10 ps early, so the table's 310 ps holds the tracked 300 ps
+    assert at_offset(table, "victim_mv", 310.0) == pytest.approx(80.0, abs=1e-6)
+    assert at_offset(table, "victim_mv", 300.0) == pytest.approx(72.0, abs=1e-6)
+    assert table["aperture_shift_ps"] == pytest.approx(10.0)
+
+
+def switched_deck(aperture, gain, ui=UI):
+    """Tracked node with smooth pulses at the deck's launches, and four phases whose held
+    nodes keep a pedestal plus gain times the tracked node aperture before each falling edge."""
+    time = np.arange(0.0, characterise.PULSE_FIT_STOP, 0.5e-12)
+    tracked = np.full_like(time, 0.35)
+    launches = [(start, {"v": 60.0, "a1": 8.0, "a2": -5.0}[line]) for line, start in STARTS.items()]
+    launches += [(at + fraction * ui, 60.0) for at, fraction in characterise.PULSE_FIT_LAUNCHES]
+    for start, height in launches:
+        tracked += height * 1e-3 * np.exp(-(((time - start - 300e-12) / 40e-12) ** 2))
+    phases, helds = [], []
+    for k in range(4):
+        start = characterise.PULSE_PHASES_FROM + k * ui
+        position = np.mod(time - start, 4 * ui)
+        # 10 ps linear edges, which cross half the supply at the period's start and 2 UI on
+        rising = np.clip(np.where(position < 3 * ui, position, position - 4 * ui) / 10e-12 + 0.5, 0.0, 1.0)
+        falling = np.clip((2 * ui - position) / 10e-12 + 0.5, 0.0, 1.0)
+        phases.append(np.where(time > start - 5e-12, 0.7 * np.minimum(rising, falling), 0.0))
+        falls = start + 2 * ui + 4 * ui * np.arange(int(time[-1] / (4 * ui)) + 1)
+        held = np.zeros_like(time)
+        for fall in falls:
+            held = np.where(time >= fall, 0.1 + gain * np.interp(fall - aperture, time, tracked), held)
+        helds.append(held)
+    return time, tracked, phases, helds
+
+
+@pytest.mark.parametrize("aperture, gain", [(1.3e-12, 1.07), (-2.0e-12, 0.9)])
+def test_aperture_fit_known_answer(aperture, gain):
+    time, tracked, phases, helds = switched_deck(aperture, gain)
+    for k in (0, 3):
+        fit = characterise.aperture_fit(time, tracked, characterise.switched_samples(time, phases[k], helds[k], 0.35))
+        assert fit["aperture_ps"] == pytest.approx(aperture * 1e12, abs=0.06)
+        assert fit["gain"] == pytest.approx(gain, rel=0.005)
+        assert fit["rms_mv"] < 0.1
+
+
+def test_switched_samples_are_read_after_each_falling_edge():
+    time, tracked, phases, helds = switched_deck(0.0, 1.0)
+    falls, values = characterise.switched_samples(time, phases[1], helds[1], 0.35)
+    assert falls[0] > characterise.PULSE_FIT_FROM
+    assert np.diff(falls) == pytest.approx(4 * UI, abs=1e-15)
+    periods = (falls[0] - characterise.PULSE_PHASES_FROM - UI - 2 * UI) / (4 * UI)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert values == pytest.approx(0.1 + np.interp(falls, time, tracked), abs=1e-9)
+
+
+def test_aperture_fit_without_samples_or_pulse_fails():
+    time, tracked, phases, helds = switched_deck(1.3e-12, 1.07)
+    falls, values = characterise.switched_samples(time, phases[0], helds[0], 0.35)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.aperture_fit(time, tracked, (falls[:5], values[:5]))
+    with pytest.raises(characterise.MeasurementError):
+        characterise.aperture_fit(time, tracked, (falls, values * np.nan))
+    # beyond the search's 6 ps
+    late = characterise.switched_samples(time, phases[0], switched_deck(9e-12, 1.07)[3][0], 0.35)
+    with pytest.raises(characterise.MeasurementError, match="do not follow"):
+        characterise.aperture_fit(time, tracked, late)
+
+
+def test_fit_bits_ride_on_the_victim_source():
+    text = characterise.pulse_stimulus()
+    assert "vsrc_v src_v fit_v pwl(" in text
+    assert "vsrc_a1 src_a1 0 pwl(" in text
+    assert "vfit fit_v 0 pwl(" in text
+    assert f".csparam tstop={characterise.PULSE_FIT_STOP:.6e}" in text
+    fit = text[text.index("vfit"):].split(".csparam")[0]
+    words = fit.replace("\n+ ", " ").replace("pwl(", " ").replace(")", " ").split()[3:]
+    times = [float(word) for word in words[::2]]
+    assert times == sorted(times)
+    assert f"{8.5e-9 + 0.25 * UI:.6e}" in fit
+
+
+def test_pulse_phases_are_one_ui_apart():
+    text = characterise.pulse_phase_sources()
+    assert text.count("pulse(") == 8
+    assert "vph0 phsrc0 0 pulse(0 {vdd} 200p" in text
+    assert f"vph1 phsrc1 0 pulse(0 {{vdd}} {characterise.picoseconds(200e-12 + UI)}" in text
+    assert "vphb3 phbsrc3 0 pulse({vdd} 0" in text
+
+
 def evaluation_waveforms(leads, count=None):
     """phb and two outputs whose rising edges come lead_h and lead_l after each evaluation edge."""
     count = count or len(leads) + 1
@@ -104,13 +192,22 @@ def test_evaluation_edges_double_edge_fails():
 
 
 def synthetic_gaps(gain_s_per_mv, offset_mv, trim_step_mv, dfe_step_s, late_s=60e-12,
-                   schedule=None):
+                   schedule=None, missed=(0.0, 0.0, 0.0, 0.0), memory=0.0):
     """Gaps and latest edges of an ideal slice: linear gain, a trim that moves the threshold
-    by trim_step_mv a code about code 16, and a DFE shift of dfe_step_s a code."""
+    by trim_step_mv a code about code 16, a DFE shift of dfe_step_s a code, a converter
+    that misses the given fraction of a step in its track at each of MOTION_BEFORE, and
+    memory times the previous evaluation's level added to its input."""
     gaps, latest = [], []
-    for level, trim, dfe, prev in schedule or characterise.slice_schedule():
+    if schedule is None:
+        schedule, moves = characterise.slice_schedule(), characterise.slice_moves()
+    else:
+        moves = [None] * len(schedule)
+    for index, (level, trim, dfe, prev) in enumerate(schedule):
         threshold = offset_mv + (trim - 16) * trim_step_mv
-        gap = gain_s_per_mv * (level - threshold)
+        seen = level + memory * schedule[index - 1][0] if index else level
+        if moves[index] is not None:
+            seen -= missed[characterise.MOTION_BEFORE.index(moves[index])] * 2 * level
+        gap = gain_s_per_mv * (seen - threshold)
         gap += -dfe * dfe_step_s if prev else dfe * dfe_step_s
         gaps.append(gap)
         latest.append(late_s + 1e-12 * abs(level) / 10)
@@ -123,10 +220,29 @@ def index_of(entry):
 
 def test_slice_schedule_order():
     schedule = characterise.slice_schedule()
-    assert len(schedule) == 35
+    assert len(schedule) == 46
     assert schedule[0] == (-80, 16, 0, 0) and schedule[16] == (80, 16, 0, 0)
     assert schedule[17] == (0, 8, 0, 0) and schedule[18] == (0, 24, 0, 0)
     assert schedule[19] == (0, 16, 0, 0) and schedule[34] == (0, 16, 7, 1)
+    assert schedule[35:38] == [(-30, 16, 0, 0), (30, 16, 0, 0), (-30, 16, 0, 0)]
+    assert schedule[38] == (30, 16, 0, 0) and schedule[45] == (-30, 16, 0, 0)
+    moves = characterise.slice_moves()
+    assert len(moves) == 46 and moves[35] is None and moves[37] is None
+    assert moves[38] == moves[39] == 30e-12 and moves[44] == moves[45] == 90e-12
+
+
+def test_moving_steps_fall_before_their_own_phase():
+    levels = [0.35, 0.32, 0.38, 0.32]
+    points = characterise.dq_points(levels, [None, None, 30e-12, 90e-12])
+    # a settled step 150 ps into the period before; moving steps that long before the
+    # buffered fall at 2 UI + 7.5 ps + 6.5 ps of their own period, at half the edge
+    fall = 2 * UI + 14e-12
+    assert points[1] == (pytest.approx(PERIOD + 150e-12), 0.35)
+    assert points[3][0] == pytest.approx(3 * PERIOD + fall - 30e-12 - 10e-12)
+    assert points[5][0] == pytest.approx(4 * PERIOD + fall - 90e-12 - 10e-12)
+    assert points[4][1] == 0.38 and points[6][1] == 0.32
+    with pytest.raises(characterise.MeasurementError):
+        characterise.dq_points([0.35, 0.32, 0.38], [None, None, 500e-12])
 
 
 def test_slice_figures_known_answer():
@@ -142,6 +258,27 @@ def test_slice_figures_known_answer():
     assert figures["latest_edge_ps"] == pytest.approx(68.0, abs=1e-6)
     assert figures["undecided_levels"] == 0
     assert "threshold_mv" not in figures
+
+
+def test_motion_fractions_known_answer():
+    gaps, latest = synthetic_gaps(0.5e-12, 7.0, -4.0, 1.25e-12, missed=(0.02, 0.015, 0.01, 0.0))
+    figures = characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    assert figures["motion_before_ps"] == pytest.approx([30.0, 50.0, 70.0, 90.0])
+    assert figures["motion_fraction"] == pytest.approx([0.02, 0.015, 0.01, 0.0], abs=1e-9)
+    assert figures["gain_ps_per_mv"] == pytest.approx(0.5, rel=1e-6)
+    # a converter that overshoots the step reads negative, not its magnitude. Memory of the
+    # previous level, which the settled references share, adds no fraction of its own; the
+    # staircase curve that refers the fraction to the input has 1.05 times the gain
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1.25e-12, missed=(-0.01, 0.0, 0.0, 0.0), memory=0.05)
+    assert characterise.slice_figures(characterise.slice_schedule(), gaps, latest)["motion_fraction"] == \
+        pytest.approx([-0.01 / 1.05, 0.0, 0.0, 0.0], abs=1e-9)
+    gaps[-1] = np.nan
+    with pytest.raises(characterise.MeasurementError, match="step in the track"):
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
+    gaps, latest = synthetic_gaps(0.5e-12, 0.0, -4.0, 1.25e-12)
+    gaps[36] = np.nan
+    with pytest.raises(characterise.MeasurementError, match="reference"):
+        characterise.slice_figures(characterise.slice_schedule(), gaps, latest)
 
 
 def test_trim_figures_known_steps():
@@ -536,7 +673,9 @@ def test_measure_builds_the_corner_table(monkeypatch):
     assert table["converters"][0]["threshold_mv"][0] is None
     assert table["converters"][0]["threshold_mv"][16] == pytest.approx(7.0)
     assert set(table["converters"][0]) == {"curve_mv", "curve_ps", "threshold_mv", "dfe_shift_ps",
-                                           "latest_edge_ps", "undecided_levels"}
+                                           "latest_edge_ps", "undecided_levels", "motion_before_ps",
+                                           "motion_fraction"}
+    assert table["converters"][0]["motion_before_ps"] == [30.0, 50.0, 70.0, 90.0]
     assert table["strobe"]["sample_phase_ps"] == [10.0, 12.0, 11.0, 9.0]
     assert table["deskew"]["delay_ps"][1] == pytest.approx(102.0)
     assert figures["dfe_range_ps"] == pytest.approx(8.75)
