@@ -592,15 +592,20 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
     files = {"stimulus.spice": "\n".join(lines) + "\n", "phases.spice": phase_sources(session.ui, LOOP_PHASES),
              "word_clock.spice": word_clock_source(session.ui)}
     _, folder = session.deck("dfe_loop.sp", files=files, placements=placements)
-    time, columns = waveform.read_wrdata(folder / "loop.txt", ["phba", "phbb", "qa", "thb", "tlb", "qb"])
+    time, columns = waveform.read_wrdata(folder / "loop.txt", LOOP_COLUMNS + SELECT_GATES)
     supply = float(spicerun_vdd(folder))
-    return loop_slack(time, columns, supply / 2, len(schedule), period)
+    result = loop_slack(time, columns, supply / 2, len(schedule), period)
+    if dfe_code:
+        result.update(select_slack(time, columns, supply / 2, len(schedule), period))
+    return result
 
 
-def loop_slack(time, columns, threshold, count, period=PERIOD):
-    """Smallest time from a change of the first slice's decision to the second slice's
-    earlier converter edge (rising) in the same evaluation. A select that changes after
-    that edge switches its loads onto a moving node, which shifts far more than the code."""
+LOOP_COLUMNS = ["phba", "phbb", "qa", "qba", "thb", "tlb", "qb"]
+SELECT_GATES = [f"gate_{path}{bit}" for path in "hl" for bit in range(3)]
+
+
+def loop_pairs(time, columns, threshold, count, period):
+    """Evaluation starts of the first slice and the second slice's start that follows each."""
     start_a = waveform.crossings(time, columns["phba"], threshold, rising=True)
     start_b = waveform.crossings(time, columns["phbb"], threshold, rising=True)
     start_a = start_a[start_a > SUPPLY_RAMP]
@@ -609,19 +614,62 @@ def loop_slack(time, columns, threshold, count, period=PERIOD):
         later = start_b[(start_b > edge) & (start_b < edge + period / 2)]
         if len(later):
             pairs.append((edge, later[0]))
-    changes = np.sort(np.concatenate([waveform.crossings(time, columns["qa"], threshold, rising=True),
-                                      waveform.crossings(time, columns["qa"], threshold, rising=False)]))
+    return pairs[:count]
+
+
+def both_ways(time, value, threshold):
+    return np.sort(np.concatenate([waveform.crossings(time, value, threshold, rising=True),
+                                   waveform.crossings(time, value, threshold, rising=False)]))
+
+
+def within(crossings, start, period):
+    return crossings[(crossings > start) & (crossings < start + period / 2)]
+
+
+def loop_times(time, columns, threshold, count, period, names):
+    """For each evaluation in which q or qb of the first slice crossed half supply, the last
+    crossing among the named columns and the second slice's earlier converter edge (rising).
+    A runt on q or qb alone counts, because the select moves with it."""
+    missing = [name for name in ["phba", "phbb", "qa", "qba", "thb", "tlb"] + names if name not in columns]
+    if missing:
+        raise MeasurementError(f"the loop waveform lacks {', '.join(missing)}")
+    decision = both_ways(time, columns["qa"], threshold)
+    complement = both_ways(time, columns["qba"], threshold)
+    changes = [both_ways(time, columns[name], threshold) for name in names]
     edges = np.sort(np.concatenate([waveform.crossings(time, columns["thb"], threshold, rising=True),
                                     waveform.crossings(time, columns["tlb"], threshold, rising=True)]))
-    slacks = []
-    for begin_a, begin_b in pairs[:count]:
-        window_a = changes[(changes > begin_a) & (changes < begin_a + period / 2)]
-        window_b = edges[(edges > begin_b) & (edges < begin_b + period / 2)]
-        if len(window_a) and len(window_b):
-            slacks.append(window_b[0] - window_a[-1])
-    if not slacks:
-        raise MeasurementError("the first slice's decision never changed")
-    return {"dfe_loop_slack_ps": float(min(slacks)) * 1e12, "dfe_loop_cases": len(slacks)}
+    times = []
+    for begin_a, begin_b in loop_pairs(time, columns, threshold, count, period):
+        if not (len(within(decision, begin_a, period)) or len(within(complement, begin_a, period))):
+            continue
+        window_b = within(edges, begin_b, period)
+        if not len(window_b):
+            continue
+        moved = [within(crossings, begin_a, period) for crossings in changes]
+        if not any(len(crossings) for crossings in moved):
+            continue
+        times.append((max(crossings[-1] for crossings in moved if len(crossings)), window_b[0]))
+    if not times:
+        raise MeasurementError(f"none of {', '.join(names)} moved with the first slice's decision")
+    return times
+
+
+def loop_slack(time, columns, threshold, count, period=PERIOD):
+    """Smallest time from a change of the first slice's decision, at the later of q and qb,
+    to the second slice's earlier converter edge (rising) in the same evaluation. A select
+    that changes after that edge switches its loads onto a moving node, which shifts far
+    more than the code."""
+    times = loop_times(time, columns, threshold, count, period, ["qa", "qba"])
+    return {"dfe_loop_slack_ps": float(min(edge - change for change, edge in times)) * 1e12,
+            "dfe_loop_cases": len(times)}
+
+
+def select_slack(time, columns, threshold, count, period=PERIOD):
+    """Smallest time from the later crossing of the second slice's DFE switch gates to that
+    slice's earlier converter edge, where the select actually lands. Gates of code bits
+    that are off stay at vdd and never cross."""
+    times = loop_times(time, columns, threshold, count, period, SELECT_GATES)
+    return {"dfe_loop_select_slack_ps": float(min(edge - change for change, edge in times)) * 1e12}
 
 
 # a code whose output high time falls below this fraction of the half period is shrunk

@@ -50,8 +50,8 @@ n2 y a vdd vdd pmos_lvt l=20n nfin=6
 
 .control
 source mismatch.ngs
-save v(phba) v(phbb) v(qa) v(thb) v(tlb) v(qb)
+save v(phba) v(phbb) v(qa) v(qba) v(thb) v(tlb) v(qb) v(xdfeb.gate_h0) v(xdfeb.gate_h1) v(xdfeb.gate_h2) v(xdfeb.gate_l0) v(xdfeb.gate_l1) v(xdfeb.gate_l2)
 tran 1p $&tstop 0 $&tmax
-wrdata loop.txt v(phba) v(phbb) v(qa) v(thb) v(tlb) v(qb)
+wrdata loop.txt v(phba) v(phbb) v(qa) v(qba) v(thb) v(tlb) v(qb) v(xdfeb.gate_h0) v(xdfeb.gate_h1) v(xdfeb.gate_h2) v(xdfeb.gate_l0) v(xdfeb.gate_l1) v(xdfeb.gate_l2)
 .endc
 .end

@@ -390,37 +390,129 @@ def test_settling_without_full_width_fails():
         characterise.settling(time, columns, 0.35, gate_open=0.1e-9)
 
 
-def test_loop_slack_takes_the_smallest():
+def loop_columns(q_settle, qb_lag, gate_lags=None, spacing=54e-12, decisions=(0, 1, 0, 1, 1, 0)):
+    """Loop waveforms in which the decision of evaluation n settles q_settle[n] into it on q
+    and qb_lag[n] later on qb, the second slice's earlier edge comes 20 ps after its own
+    start, and each switch gate of gate_lags crosses its lag[n] after q."""
     time = np.arange(0.0, 3e-9, 0.1e-12)
-    spacing = 54e-12
     columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + spacing)}
     qa = np.zeros_like(time)
+    qba = np.full_like(time, 0.7)
     thb = np.zeros_like(time)
     tlb = np.zeros_like(time)
-    decisions = [0, 1, 0, 1, 1, 0]
-    # the decision of evaluation n settles 40 ps (30 ps in evaluation 3) into it
-    for n in range(1, 6):
+    gates = {name: np.full_like(time, 0.7) for name in characterise.SELECT_GATES}
+    for name in gate_lags or {}:
+        gates[name][:] = (1 - decisions[0] if name.startswith("gate_h") else decisions[0]) * 0.7
+    for n in range(1, len(decisions)):
         start = n * PERIOD + PERIOD / 2
-        settle = start + (30e-12 if n == 3 else 40e-12)
+        settle = start + q_settle[n]
         qa[time >= settle] = decisions[n] * 0.7
+        qba[time >= settle + qb_lag[n]] = (1 - decisions[n]) * 0.7
+        for name, lags in (gate_lags or {}).items():
+            # the h gates follow qb and the l gates q, while their code bit is on
+            level = 1 - decisions[n] if name.startswith("gate_h") else decisions[n]
+            gates[name][time >= settle + lags[n]] = level * 0.7
         edge = start + spacing + 20e-12
-        window = (time >= edge) & (time < start + PERIOD / 2 + spacing)
-        thb[window] = 0.7
+        thb[(time >= edge) & (time < start + PERIOD / 2 + spacing)] = 0.7
         tlb[(time >= edge + 5e-12) & (time < start + PERIOD / 2 + spacing)] = 0.7
-    columns.update({"qa": qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
+    columns.update({"qa": qa, "qba": qba, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
+    columns.update(gates)
+    return time, columns
+
+
+def test_loop_slack_takes_the_smallest():
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6)
     result = characterise.loop_slack(time, columns, 0.35, 6)
     # 54 + 20 - 40 = 34 ps; evaluation 3 gives 44 ps; evaluation 4 has no change
     assert result["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
     assert result["dfe_loop_cases"] == 4
 
 
+def test_loop_slack_reads_the_later_of_q_and_qb():
+    # qb lags q by 3 ps in evaluation 2, which is then the worst: 54 + 20 - 43 = 31 ps
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0, 0, 3e-12, 0, 0, 0])
+    assert characterise.loop_slack(time, columns, 0.35, 6)["dfe_loop_slack_ps"] == pytest.approx(31.0, abs=0.3)
+
+
+def test_loop_slack_takes_the_worst_in_either_order():
+    # q late in evaluation 1 (33 ps) against qb late in evaluation 5 (32 ps), then swapped
+    early_q = [0, 41e-12, 35e-12, 30e-12, 40e-12, 38e-12]
+    lags = [0, 0, 0, 0, 0, 4e-12]
+    time, columns = loop_columns(early_q, lags)
+    assert characterise.loop_slack(time, columns, 0.35, 6)["dfe_loop_slack_ps"] == pytest.approx(32.0, abs=0.3)
+    early_q = [0, 38e-12, 35e-12, 30e-12, 40e-12, 41e-12]
+    lags = [0, 4e-12, 0, 0, 0, 0]
+    time, columns = loop_columns(early_q, lags)
+    assert characterise.loop_slack(time, columns, 0.35, 6)["dfe_loop_slack_ps"] == pytest.approx(32.0, abs=0.3)
+
+
+def test_loop_slack_measures_to_the_earlier_converter_edge():
+    # tlb moved ahead of thb: the reference is now tlb, 3 ps before the thb edge
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6)
+    columns["tlb"] = np.roll(columns["thb"], -80)
+    assert characterise.loop_slack(time, columns, 0.35, 6)["dfe_loop_slack_ps"] == pytest.approx(26.0, abs=0.3)
+
+
 def test_loop_slack_without_a_change_fails():
-    time = np.arange(0.0, 3e-9, 0.1e-12)
-    columns = {"phba": square(time, PERIOD, PERIOD / 2), "phbb": square(time, PERIOD, PERIOD / 2 + 54e-12),
-               "qa": np.zeros_like(time), "thb": np.zeros_like(time), "tlb": np.zeros_like(time),
-               "qb": np.zeros_like(time)}
+    time, columns = loop_columns([0] * 6, [0] * 6, decisions=(0,) * 6)
     with pytest.raises(characterise.MeasurementError):
         characterise.loop_slack(time, columns, 0.35, 6)
+
+
+def test_loop_slack_without_qb_fails():
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6)
+    del columns["qba"]
+    with pytest.raises(characterise.MeasurementError):
+        characterise.loop_slack(time, columns, 0.35, 6)
+
+
+def test_loop_slack_counts_a_runt_on_one_output():
+    # evaluation 4 keeps its decision, but qb pulses above half supply from 45 to 47 ps
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6)
+    start = 4 * PERIOD + PERIOD / 2
+    columns["qba"][(time >= start + 45e-12) & (time < start + 47e-12)] = 0.7
+    result = characterise.loop_slack(time, columns, 0.35, 6)
+    assert result["dfe_loop_slack_ps"] == pytest.approx(27.0, abs=0.3)
+    assert result["dfe_loop_cases"] == 5
+
+
+def select_lags(h2, l2):
+    lags = {"gate_h2": h2, "gate_l2": l2, "gate_h1": [2e-12] * 6, "gate_l1": [2e-12] * 6}
+    return lags
+
+
+def test_select_slack_reads_the_later_gate():
+    # code 6: weight-2 gates 2 ps after q, weight-4 gates 5 ps (h) and 6 ps (l) after q in
+    # evaluation 1, so 54 + 20 - 40 - 6 = 28 ps; gates of bit 0 stay at vdd
+    lags = select_lags([0, 5e-12, 5e-12, 5e-12, 5e-12, 5e-12], [0, 6e-12, 5e-12, 5e-12, 5e-12, 5e-12])
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6, lags)
+    result = characterise.select_slack(time, columns, 0.35, 6)
+    assert result["dfe_loop_select_slack_ps"] == pytest.approx(28.0, abs=0.3)
+    assert characterise.loop_slack(time, columns, 0.35, 6)["dfe_loop_slack_ps"] == pytest.approx(34.0, abs=0.3)
+
+
+def test_select_slack_takes_the_worst_in_either_order():
+    settle = [0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12]
+    lags = select_lags([0, 7e-12, 4e-12, 4e-12, 4e-12, 4e-12], [0, 4e-12, 4e-12, 4e-12, 4e-12, 9e-12])
+    time, columns = loop_columns(settle, [0] * 6, lags)
+    assert characterise.select_slack(time, columns, 0.35, 6)["dfe_loop_select_slack_ps"] == pytest.approx(25.0, abs=0.3)
+    lags = select_lags([0, 9e-12, 4e-12, 4e-12, 4e-12, 4e-12], [0, 4e-12, 4e-12, 4e-12, 4e-12, 7e-12])
+    time, columns = loop_columns(settle, [0] * 6, lags)
+    assert characterise.select_slack(time, columns, 0.35, 6)["dfe_loop_select_slack_ps"] == pytest.approx(25.0, abs=0.3)
+
+
+def test_select_slack_without_a_moving_gate_fails():
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.select_slack(time, columns, 0.35, 6)
+
+
+def test_select_slack_without_a_gate_column_fails():
+    lags = select_lags([0] + [5e-12] * 5, [0] + [5e-12] * 5)
+    time, columns = loop_columns([0, 40e-12, 40e-12, 30e-12, 40e-12, 40e-12], [0] * 6, lags)
+    del columns["gate_l0"]
+    with pytest.raises(characterise.MeasurementError):
+        characterise.select_slack(time, columns, 0.35, 6)
 
 
 def deskew_log(delays, highs=None, lost=()):
