@@ -71,12 +71,12 @@ C {lab_pin.sym} 220 480 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 180 450 0 0 {name=l46 lab=first_h}
 C {lab_pin.sym} 220 450 0 0 {name=l47 lab=vss}
 T {2 fins: reset of the output only, its edge is not timed} 240 430 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 550 0 0 {name=N10 nfin=6 l=20n}
+C {pmos_lvt.sym} 200 550 0 0 {name=N10 nfin=12 l=20n}
 C {lab_pin.sym} 220 520 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 220 580 0 0 {name=l49 lab=out_h}
 C {lab_pin.sym} 180 550 0 0 {name=l50 lab=first_h}
 C {lab_pin.sym} 220 550 0 0 {name=l51 lab=vdd}
-T {6 fins: rising edge into the arbiter's 6 fins of gate, short delay at code 0} 240 530 0 0 0.15 0.15 {}
+T {12 fins: rising edge into the phase detector's 24 fins of gate, 2.6 ps sooner than 6 fins at ss_hot} 240 530 0 0 0.15 0.15 {}
 T {weight 1} 1000 120 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1000 200 0 0 {name=N11 nfin=2 l=20n}
 C {lab_pin.sym} 1020 170 0 0 {name=l52 lab=first_h}
@@ -225,12 +225,12 @@ C {lab_pin.sym} 220 1880 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 180 1850 0 0 {name=l146 lab=first_l}
 C {lab_pin.sym} 220 1850 0 0 {name=l147 lab=vss}
 T {2 fins: reset of the output only, its edge is not timed} 240 1830 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 200 1950 0 0 {name=N35 nfin=6 l=20n}
+C {pmos_lvt.sym} 200 1950 0 0 {name=N35 nfin=12 l=20n}
 C {lab_pin.sym} 220 1920 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} 220 1980 0 0 {name=l149 lab=out_l}
 C {lab_pin.sym} 180 1950 0 0 {name=l150 lab=first_l}
 C {lab_pin.sym} 220 1950 0 0 {name=l151 lab=vdd}
-T {6 fins: rising edge into the arbiter's 6 fins of gate, short delay at code 0} 240 1930 0 0 0.15 0.15 {}
+T {12 fins: rising edge into the phase detector's 24 fins of gate, 2.6 ps sooner than 6 fins at ss_hot} 240 1930 0 0 0.15 0.15 {}
 T {weight 1} 1000 1520 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} 1000 1600 0 0 {name=N36 nfin=2 l=20n}
 C {lab_pin.sym} 1020 1570 0 0 {name=l152 lab=first_l}
