@@ -166,8 +166,10 @@ schematic, the lane's draw) or from the run named with them.
        the path that prev does not select.
    * - phase_detector
      - A cross-coupled NAND arbiter whose nodes reset only when both inputs are low, so it
-       holds its decision as an SR latch until the next evaluation. Its nodes drive q and
-       qb directly, with a weak keeper.
+       holds its decision as an SR latch until the next evaluation. Each node drives the
+       pull-up of one output directly and the other output's pull-down through one
+       inverter, and a weak keeper holds q and qb, its pull-ups off while their output
+       falls.
    * - deserializer
      - Four TSPC flops shifting on phb[k] and four TSPC flops loading on a buffered ck1g,
        with keepers on the dynamic nodes.
@@ -221,19 +223,37 @@ select gives slightly less than the settled shift.
 
 The loop slack is the time from the previous slice's decision, which selects this slice's
 loads, to this slice's earlier converter edge, at a phase spacing of 48 ps. That spacing
-is one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter. The loop deck
-runs small late decisions and large ones of either sign on either slice, and the worst
-case is reported.
+is one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter. The decision is
+read at the later of q and qb, since the select takes both, and a crossing of either
+alone counts. The loop deck runs small late decisions and large ones of either sign on
+either slice, and the worst case is reported. Beside it the bench prints the select's
+slack (dfe_loop_select_slack_ps), taken from the later crossing of the next slice's switch
+gates, which the transmission gates put 4 to 6 ps after q and qb at the slow corners. At
+code 0 no gate moves and that figure is left out.
+
+The output PMOS of each path has 12 fins, so that the loaded path of the deciding slice
+reaches the phase detector sooner. In design runs on slice 0 (transistors, schematic,
+`python3 bench/devblock.py slice0`, cells of commit 59e715f) the range is 8.20 ps at tt,
+9.29 at ss_hot, 9.57 at ss_cold, 6.94 at ff_cold and 6.89 at ff_hot, and slices 1 to 3
+give 6.79 to 7.02 ps at the fast corners. The shift after a 0 less the shift after a 1
+grows with the code to -0.25 ps at tt and -0.61 and -0.68 ps at ss_hot and ss_cold at
+code 7, no more than with the 6-fin output device.
 
 Phase detector
 ~~~~~~~~~~~~~~
 
-Each reset pull-up is two 4-fin PMOS in series, the one next to each node gated by that
-node's own input, so the winner's inner node is not discharged during the evaluation.
-The delay to q and qb is 19.7 ps at tt and 27.7 ps at ss_hot, and the thresholds after a
-1 and after a 0 differ by at most 0.19 ps with late inputs at every corner. A 1 ps gap
-settles 34 ps after the later edge at tt and 52 ps at ss_hot. This regeneration time sets
-the loop slack at the slow corners.
+The arbiter's inputs have 8 fins in series with 10-fin cross-coupled NMOS. Each reset
+pull-up is two PMOS in series, a 10-fin device away from the node and a 6-fin device next
+to it, gated by that node's own input, so the winner's inner node is not discharged
+during the evaluation. The outputs rise through 8-fin PMOS straight from the arbiter
+nodes and fall through 10-fin NMOS behind 6-fin inverters. In the loop deck at ss_hot
+(design runs, transistors, schematic) the later of q and qb comes 18.7 to 19.4 ps after
+the first input for gaps of 3.8 ps and more, and 13.8 to 14.1 ps at tt for gaps of 2.8 ps
+and more (cells of commit 59e715f). Near-metastable decisions take far longer: a 0.07 ps
+gap at ss_cold takes 34.6 ps, which sets the loop slack there. After a strong decision,
+gaps of the opposite sign from 0.28 ps at tt, 0.20 ps at ff_hot, 0.08 ps at ff_cold and
+0.54 ps at ss_cold are decided right in a design deck whose phase detector inputs return
+low about 30 ps into the next evaluation.
 
 Deserializer
 ~~~~~~~~~~~~
@@ -987,10 +1007,12 @@ of the cells that are not the product's unless a row says so.
    * - dfe_loop_slack
      - at least 0 ps
      - -4.4 at ss_hot, -3.3 at ss_cold (transistors)
-     - The phase detector's output stage, not its regeneration, takes 16.0 to 17.4 of the
-       24.7 to 26.3 ps from its first input to q at ss_hot. Wider drivers straight from
-       the arbiter nodes gave -1.2 and +0.2 ps in design runs (transistors, schematic),
-       not yet through the lane.
+     - Design runs of `python3 bench/devblock.py loop` on the cells of commit 59e715f
+       (transistors, schematic), read at the later of q and qb, give +2.2 ps at ss_hot
+       and +1.5 ps at ss_cold with trims 18 17 and code 6, but -17.0 ps at ss_cold with
+       the trained trims 19 17, where the loop deck's +6 mV bit lands 0.07 ps from the
+       threshold and the phase detector takes 34.6 ps to decide. Not yet through the
+       lane.
    * - model_agreement
      - at most 20 %
      - 20.2 % at ff_cold (model and transistors)

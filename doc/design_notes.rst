@@ -916,6 +916,48 @@ Loop slack with the first converter
    input 94 to 124 ps after its evaluation edge, while slice 1's +80 mV edge arrives at 92
    to 115 ps, so the rest is the converter's latency.
 
+Output inverter for the loop
+   The loop deck at ss_hot (trims 18 17, code 6) showed that the first slice's own
+   dfe_delay takes about 22 ps from its converter edge to the phase detector's input on
+   the loaded path, and every picosecond of it is loop time. With the phase detector's
+   inputs at 8 fins, the output PMOS of each path went from 6 to 12 fins, which moves the
+   decision 2.6 ps sooner at ss_hot. A 5-fin first pull-down gave 3.4 ps as well but
+   shrinks every load's shift by the same ratio, and the range at ff_cold was already 7.2
+   ps, so it was not taken. The wider output device loads the first node and takes 0.3 to
+   0.8 ps of range. Through slice 0 (`python3 bench/devblock.py slice0 --corner C`, design
+   runs on the cells of commit 59e715f) the range is 8.20, 9.29, 9.57, 6.94 and 6.89 ps at
+   tt, ss_hot, ss_cold, ff_cold and ff_hot, against 10.06, 9.80, 7.21 and 7.48 ps with the
+   committed cells at ss_hot, ss_cold, ff_cold and ff_hot, every step at least 0.82 ps.
+   Slices 1 to 3 give 6.79 to 7.00 ps at ff_cold and 6.84 to 7.02 ps at ff_hot. The latest
+   edge is 63.5, 80.0, 77.2, 51.8 and 54.3 ps (80.1, 77.4, 51.9 and 54.2 ps with the
+   committed cells).
+
+Shift after a 0 against a 1
+   The slice deck's DFE pairs give the shift after a 0 less the shift after a 1 (at 0 mV
+   and trim 16, through the whole slice). On slice 0 with the cells of commit 59e715f it
+   is, for codes 1 to 7, +0.04, +0.04, -0.03, -0.10, -0.17, -0.21 and -0.25 ps at tt,
+   -0.16, -0.18, -0.27, -0.32, -0.42, -0.48 and -0.61 ps at ss_hot, -0.03, -0.13, -0.27,
+   -0.29, -0.47, -0.59 and -0.68 ps at ss_cold, +0.09, +0.06, -0.02, -0.09, -0.18, -0.30
+   and -0.26 ps at ff_cold, and -0.01, -0.05, -0.13, -0.14, -0.13, -0.18 and -0.13 ps at
+   ff_hot. The committed cells give -0.67, -0.67, -0.28 and -0.24 ps at code 7 at ss_hot,
+   ss_cold, ff_cold and ff_hot, so the wider output device adds no asymmetry. The part
+   that grows with the code is the converter's curve, which is steeper on one side of the
+   0 mV point that the deck uses.
+
+Loads switched straight from the latch
+   Two cells that drive the switch gates from prev and prevb directly, without the
+   transmission gate, were tried on netlists in design runs at ss_hot and ff_hot, with the
+   phase detector of trial 18 (Faster inputs into the arbiter). With each load an NMOS
+   whose source and drain the inverted code bit ties to vss or vdd (a MOS varactor), the
+   select reaches the switches with q and the select slack at ss_hot rose from -2.4 to
+   +3.8 ps, but an off varactor still loads the selected node: code 0 shifts by 6.34 ps at
+   ss_hot and 3.89 ps at ff_hot, and the range falls to 1.4 and 1.6 ps. With a static code
+   PMOS in series behind the select switch, code 0 shifts by 5.18 and 3.29 ps through the
+   junction node, and the range is 4.2 and 4.3 ps. Both leave the DFE with a large tap at
+   code 0, so the transmission gate stays. Transmission gates of twice the width moved the
+   select slack at ss_hot from -2.4 to -1.1 ps but the slack at q and qb from 3.7 to 3.0
+   ps, through their diffusion on q, and were not taken either.
+
 Phase detector
 ~~~~~~~~~~~~~~
 
@@ -1017,6 +1059,90 @@ Outputs buffered off the arbiter nodes
           output falls
    5      trial 4 with 5-fin cross-coupled PMOS         not run         -1.9
    =====  ============================================  ==============  ==============
+
+Faster inputs into the arbiter
+   With the decision read at the later of q and qb, trial 4 gives -1.2 ps at ss_hot with
+   trims 18 17 and code 6, and its select reaches the next slice's switch gates 7.4 ps
+   after the next slice's earlier converter edge. The loop deck's waveforms put about 22
+   ps of the loop in the first slice's dfe_delay on its loaded path, 9.4 ps from the phase
+   detector's first input to its arbiter node and 12.6 ps from there to q and qb. The
+   trials below start from trial 4 and were run as design runs of the loop deck at ss_hot
+   with trims 18 17 and code 6 (`python3 bench/devblock.py loop`, transistors, schematic),
+   read at the later of q and qb. Trials 7 to 17 edit the netlists of a run of trial 4's
+   cells and keep that run's draw of the lane's mismatch; trials 18 and 19 are the cells
+   of commit 59e715f with their own draw.
+
+   =====  ============================================  ==============  ==============
+   Trial  Change from trial 4                           Slack (ps)      Select slack
+                                                                        (ps)
+   =====  ============================================  ==============  ==============
+   6      none (trial 4 at the later of q and qb)       -1.2            -7.4
+   7      dfe_delay output PMOS 10 fins                 +1.4            -4.8
+   8      dfe_delay output PMOS 14 fins                 +2.4            -3.7
+   9      dfe_delay first pull-down 5 fins              +2.2            -4.2
+   10     arbiter inputs 7 fins                         0.0             -6.2
+   11     cross-coupled NMOS 8 fins                     -0.7            -6.9
+   12     pull-ups 12 fins                              -2.0            -8.1
+   13     first inverters 4 fins                        -3.0            -9.0
+   14     7, 10 and 11 together                         +3.2            -3.0
+   15     output PMOS 12, inputs 8, cross NMOS 8        +4.2            -2.0
+   16     15 with 14-fin pull-downs, 8-fin inverters    +5.4            -1.2
+   17     output PMOS 12, inputs 8, cross NMOS 10       +4.5            -1.7
+   18     17 on its own draw                            +3.7            -2.4
+   19     18 with a 10-fin far and 6-fin near reset     +2.2            -4.0
+   =====  ============================================  ==============  ==============
+
+   From trial 18, cross-coupled PMOS of 5 and 7 fins gave +3.5 and +3.2 ps, cross-coupled
+   NMOS of 14 fins +3.9 ps, and 6-fin pull-ups with 4-fin inverters +2.3 ps. Trial 16 puts
+   a runt on q at ff_hot (Runt on q with wider pull-downs), and trial 18 holds the last
+   decision more strongly (Memory of the last decision with wider arbiter devices), which
+   trial 19 repairs at a cost of 1.5 ps. Trial 19 is the cell of commit 59e715f. The
+   waveforms of trial 19 at ss_hot put 15 to 22 ps in the first slice's dfe_delay and 18.7
+   to 19.4 ps from the phase detector's first input to the later of q and qb, against 24.7
+   to 26.3 ps from the first input to q alone in the committed cell.
+
+Runt on q with wider pull-downs
+   With 14-fin pull-downs and 8-fin first inverters (trial 16), at ff_hot with trims 17 16
+   and code 4, one evaluation that kept its decision pulled q from 0.73 V down to 0.36 V,
+   below half supply, and back, while qb stayed low. The losing node dipped far enough for
+   its first inverter to drive the wide pull-down. The bench counts a crossing of q or qb
+   alone as a change, because the select moves with it, and gave 4.9 ps there. The
+   pull-downs and first inverters were kept at trial 4's 10 and 6 fins, which give no runt
+   in any of the loop runs of commit 59e715f.
+
+Memory of the last decision with wider arbiter devices
+   A design deck drove dfe_delay at code 0 with converter-like edges (12 ps, inputs
+   returning low 20 ps into the next evaluation, the next edges 60 ps into it) into the
+   phase detector, loaded by a second dfe_delay and a deserializer, and ran a strong
+   decision of each sign (20 ps) followed by gaps of the opposite sign from 0.1 to 1.0 ps.
+   The gap is read at the phase detector's inputs. With trial 18 the gaps decided wrongly
+   after a strong opposite decision reach 0.88 ps at tt, 0.72 ps at ff_hot and 0.15 ps at
+   ff_cold, against 0.32, 0.16 and none of 0.08 ps and above with the committed cell. The
+   wider input and cross-coupled devices load ah and al, and the 4-fin series reset no
+   longer restores the node that fell before the next edges. Reset devices of 8 fins each
+   cut this to 0.25, 0.09 and none but cost 2.0 ps of loop slack at ss_hot. A 10-fin far
+   device with a 6-fin device next to the node (trial 19) leaves 0.15 ps at tt (0.28 ps
+   decided right), 0.11 ps at ff_hot (0.20 right), none of 0.08 ps and above at ff_cold,
+   and 0.33 ps at ss_cold (0.54 right, against 0.86 and 1.10 ps for the committed cell).
+   At ss_hot both cells keep the last decision for every gap up to 1.6 to 1.8 ps in this
+   deck, whose 35 ps of low input is too short for the reset there, so ss_hot is not
+   judged by it. In slice 0 the only decisions against the sign of the gap are one on
+   0.12 ps at ff_cold, which the committed cells also decide so, and one on 0.02 ps at tt.
+
+Near-metastable decisions at ss_cold
+   At ss_cold with trims 19 17 and code 6 the loop deck's +6 mV bit lands 0.07 to 0.3 ps
+   from the first slice's threshold, shifted by the DFE since that slice's prev is held at
+   0. With trial 4 the gap there happened to leave the decision as it was, so the case did
+   not count and the slack was +0.2 ps. With trials 15 to 19 the decision changes on a gap
+   of 0.07 to 0.3 ps, ah and al hover at 0.28 to 0.33 V for about 15 ps, and the later of
+   q and qb comes 27 to 35 ps after the first input, which gives -6.7 to -17.0 ps. On gaps
+   of 1.4 ps and more the same cells take 16.5 to 17.6 ps at ss_cold. From trial 18 (-12.5
+   ps there), cross-coupled PMOS of 5 and 7 fins, cross-coupled NMOS of 14 fins and a
+   lighter output stage gave -8.8 to -14.1 ps, within the spread that the size of the gap
+   alone gives. A timed enable of the loads in dfe_delay would have to come 53 to 57 ps
+   after the next slice's evaluation edge to cover this case, later than the earlier edges
+   of the 4 to 8 mV bits that the DFE is there for (48 to 52 ps at ss_cold in the same
+   runs), so it was not built.
 
 Deskew delay
 ~~~~~~~~~~~~
@@ -1323,12 +1449,55 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       not tried, because the row is read at q against the next slice's earlier converter
       edge and would not move unless the deck's reference edge moved with the loads.
 
+   5. Decision read at the later of q and qb, and the select's slack to the later of the
+      next slice's switch-gate crossings printed beside it (dfe_loop_select_slack_ps).
+      Trial 4's output stage with 8-fin arbiter inputs, 10-fin cross-coupled NMOS, a
+      10-fin far and 6-fin near reset device, and dfe_delay output PMOS of 12 fins (Faster
+      inputs into the arbiter, Output inverter for the loop). Design runs
+      `python3 bench/devblock.py loop --corner C --trims T --dfe D` on the cells of commit
+      59e715f (transistors, schematic, the lane's draw, 22 to 36 CPU s each):
+
+      ========  ==========  ============  =============  =============
+      Corner    Trims,      Slack at the  Select slack   Trial 4, the
+                code        later of q                   same reading
+                            and qb (ps)   (ps)           (ps)
+      ========  ==========  ============  =============  =============
+      tt        18 17, 6    +10.8         +6.6           +8.7
+      ss_hot    18 17, 6    +2.2          -4.0           -1.2
+      ss_cold   19 17, 6    -17.0         -22.6          +0.2
+      ss_cold   18 17, 6    +1.5          -4.0           -1.8
+      ff_cold   19 18, 6    +16.7         +13.9          +15.3
+      ff_cold   18 17, 6    +17.9         +15.1          +16.7
+      ff_hot    17 16, 4    +20.6         +18.4          +19.2
+      ff_hot    18 17, 6    +16.7         +13.5          +13.6
+      ss_hot    16 16, 4    -4.6          -8.6           -8.7
+      ss_cold   16 16, 4    -6.7          -10.2          -9.4
+      ========  ==========  ============  =============  =============
+
+      The row is met at every corner with trims 18 17 and code 6, and with the trained
+      codes everywhere but ss_cold, where trims 19 17 put the loop deck's +6 mV bit 0.07
+      ps from the first slice's threshold. That decision takes 34.6 ps from the first
+      input to the later of q and qb (Near-metastable decisions at ss_cold); on gaps of
+      1.4 ps and more the phase detector takes 16.5 to 17.6 ps there. With trims 16 the
+      next slice's untrimmed offset brings its large-input edge to 27.6 to 30.0 ps after
+      its evaluation edge, which sets -4.6 and -6.7 ps. Loads switched without the
+      transmission gate took the select slack at ss_hot to +3.8 ps but left 3.3 to 6.3 ps
+      of shift at code 0 (Loads switched straight from the latch). Through the
+      transmission gates the select's worst slack lies 5.5 to 6.2 ps below the row's at
+      ss_hot and ss_cold, 4.2 ps at tt and 2.3 to 3.3 ps at the fast corners. DFE range,
+      latest edge and the shift after a 0 against a 1 are under Output inverter for the
+      loop and Shift after a 0 against a 1.
+
    The loop deck's waveforms show that the phase detector's output stage, not its
-   regeneration, sets the slack: at ss_hot it takes 16.0 to 17.4 ps of the 24.7 to
-   26.3 ps from the first input to q (Delay to q at the slow corners). The figure is read
-   at q alone, although qb changes up to 0.4 ps later at ss_hot and the select reaches
-   the next slice's switch gates 4 to 6 ps after q. Open at ss_hot. Best figure of the
-   product -4.4 ps at ss_hot and -3.3 ps at ss_cold.
+   regeneration, set the slack of the committed cell at ss_hot: it took 16.0 to 17.4 ps of
+   the 24.7 to 26.3 ps from the first input to q (Delay to q at the slow corners). With
+   the cells of commit 59e715f the phase detector takes 18.7 to 19.4 ps from its first
+   input to the later of q and qb at ss_hot for gaps of 3.8 ps and more, and
+   near-metastable decisions, which no sizing moved by more than a few picoseconds, set
+   the slack at ss_cold. Open at ss_cold with the trained codes. Best figure of the
+   product -4.4 ps at ss_hot and -3.3 ps at ss_cold (CI); in design runs of commit 59e715f
+   +2.2 ps at ss_hot and +1.5 ps at ss_cold with trims 18 17, and -17.0 ps at ss_cold with
+   trims 19 17.
 
 model_agreement (at most 20 %)
    1. First cells (run 90f4274): 6.5 % at tt, 31.0 % at ff_hot, not measured elsewhere.
