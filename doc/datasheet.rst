@@ -1010,9 +1010,9 @@ of the cells that are not the product's unless a row says so.
      - Design runs of `python3 bench/devblock.py loop` on the cells of commit 59e715f
        (transistors, schematic), read at the later of q and qb, give +2.2 ps at ss_hot
        and +1.5 ps at ss_cold with trims 18 17 and code 6, but -17.0 ps at ss_cold with
-       the trained trims 19 17, where the loop deck's +6 mV bit lands 0.07 ps from the
-       threshold and the phase detector takes 34.6 ps to decide. Not yet through the
-       lane.
+       trims 19 17, which the bench's loop codes are there, where the loop deck's +6 mV
+       bit lands 0.07 ps from the threshold and the phase detector takes 34.6 ps to
+       decide. Not yet through the lane.
    * - model_agreement
      - at most 20 %
      - 20.2 % at ff_cold (model and transistors)

@@ -1474,8 +1474,18 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       ss_cold   16 16, 4    -6.7          -10.2          -9.4
       ========  ==========  ============  =============  =============
 
-      The row is met at every corner with trims 18 17 and code 6, and with the trained
-      codes everywhere but ss_cold, where trims 19 17 put the loop deck's +6 mV bit 0.07
+      The block characterisation's parts at each corner on the cells of commit 59e715f
+      (deskew, the four slices, strobe path and pulse, as bench/run.py runs them, 368 to
+      405 CPU s a corner), with bench/run.py's loop_codes on their table, give the loop
+      deck trims 18 17 and code 6 at tt and ss_hot, 19 17 and 6 at ss_cold, 19 18 and 5 at
+      ff_cold and 17 16 and 4 at ff_hot, the codes of the table above except at ff_cold,
+      where trims 19 18 with code 5 give +17.7 ps (select +15.3 ps). The same runs give,
+      worst of the four slices at tt, ss_hot, ss_cold, ff_cold and ff_hot, a DFE range of
+      7.89, 8.98, 9.00, 6.79 and 6.84 ps, smallest steps of 0.71, 0.63, 0.57, 0.75 and
+      0.76 ps, a latest edge of 64.7, 80.7, 78.1, 53.1 and 54.4 ps and no undecided level.
+
+      The row is met at every corner with trims 18 17 and code 6, and with the codes of
+      loop_codes everywhere but ss_cold, where trims 19 17 put the loop deck's +6 mV bit 0.07
       ps from the first slice's threshold. That decision takes 34.6 ps from the first
       input to the later of q and qb (Near-metastable decisions at ss_cold); on gaps of
       1.4 ps and more the phase detector takes 16.5 to 17.6 ps there. With trims 16 the
@@ -1494,7 +1504,7 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
    the cells of commit 59e715f the phase detector takes 18.7 to 19.4 ps from its first
    input to the later of q and qb at ss_hot for gaps of 3.8 ps and more, and
    near-metastable decisions, which no sizing moved by more than a few picoseconds, set
-   the slack at ss_cold. Open at ss_cold with the trained codes. Best figure of the
+   the slack at ss_cold. Open at ss_cold with the codes of loop_codes. Best figure of the
    product -4.4 ps at ss_hot and -3.3 ps at ss_cold (CI); in design runs of commit 59e715f
    +2.2 ps at ss_hot and +1.5 ps at ss_cold with trims 18 17, and -17.0 ps at ss_cold with
    trims 19 17.
