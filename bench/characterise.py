@@ -626,11 +626,12 @@ def within(crossings, start, period):
     return crossings[(crossings > start) & (crossings < start + period / 2)]
 
 
-def loop_times(time, columns, threshold, count, period, names):
+def loop_times(time, columns, threshold, count, period, names, none_moved):
     """For each evaluation in which q or qb of the first slice crossed half supply, the last
     crossing among the named columns and the second slice's earlier converter edge (rising).
     A runt on q or qb alone counts, because the select moves with it."""
-    missing = [name for name in ["phba", "phbb", "qa", "qba", "thb", "tlb"] + names if name not in columns]
+    needed = dict.fromkeys(["phba", "phbb", "qa", "qba", "thb", "tlb"] + names)
+    missing = [name for name in needed if name not in columns]
     if missing:
         raise MeasurementError(f"the loop waveform lacks {', '.join(missing)}")
     decision = both_ways(time, columns["qa"], threshold)
@@ -650,7 +651,7 @@ def loop_times(time, columns, threshold, count, period, names):
             continue
         times.append((max(crossings[-1] for crossings in moved if len(crossings)), window_b[0]))
     if not times:
-        raise MeasurementError(f"none of {', '.join(names)} moved with the first slice's decision")
+        raise MeasurementError(none_moved)
     return times
 
 
@@ -659,7 +660,8 @@ def loop_slack(time, columns, threshold, count, period=PERIOD):
     to the second slice's earlier converter edge (rising) in the same evaluation. A select
     that changes after that edge switches its loads onto a moving node, which shifts far
     more than the code."""
-    times = loop_times(time, columns, threshold, count, period, ["qa", "qba"])
+    times = loop_times(time, columns, threshold, count, period, ["qa", "qba"],
+                       "the first slice's decision never changed")
     return {"dfe_loop_slack_ps": float(min(edge - change for change, edge in times)) * 1e12,
             "dfe_loop_cases": len(times)}
 
@@ -668,7 +670,8 @@ def select_slack(time, columns, threshold, count, period=PERIOD):
     """Smallest time from the later crossing of the second slice's DFE switch gates to that
     slice's earlier converter edge, where the select actually lands. Gates of code bits
     that are off stay at vdd and never cross."""
-    times = loop_times(time, columns, threshold, count, period, SELECT_GATES)
+    times = loop_times(time, columns, threshold, count, period, SELECT_GATES,
+                       "no switch gate of the second slice moved with the first slice's decision")
     return {"dfe_loop_select_slack_ps": float(min(edge - change for change, edge in times)) * 1e12}
 
 

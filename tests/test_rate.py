@@ -195,7 +195,7 @@ def test_loop_spacing_and_slack_at_18g():
         edge = start + spacing + 20e-12
         thb[(time >= edge) & (time < start + PERIOD18 / 2 + spacing)] = HIGH
         tlb[(time >= edge + 5e-12) & (time < start + PERIOD18 / 2 + spacing)] = HIGH
-    columns.update({"qa": qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
+    columns.update({"qa": qa, "qba": HIGH - qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
     result = characterise.loop_slack(time, columns, 0.35, 4, PERIOD18)
     assert result["dfe_loop_slack_ps"] == pytest.approx(spacing * 1e12 + 20.0 - 30.0, abs=0.3)
     assert result["dfe_loop_cases"] == 3
