@@ -17,9 +17,8 @@ DATA_START = 2.0e-9
 PERIOD = 4 * UI
 
 # internal steps tried in turn. Against 1 ps, 2 ps moves the worst gap by 0.09 ps and no
-# gap by more than 0.51 ps for 0.72 times the CPU time, but 2.5 ps and 3 ps stop on a time
-# step too small at a channel node 1.1 ns into the burst, so a run that stops so at 2 ps is
-# repeated at 1 ps
+# gap by more than 0.51 ps for 0.72 times the CPU time. A run that still stops on a time
+# step too small at 2 ps is repeated at 1 ps
 STEPS = (2e-12, 1e-12)
 
 # the first word compared: past the channel, the strobe path and the deserializer's pipeline

@@ -51,6 +51,9 @@ xlane far_v far_p far_n vref vtt en gate
 n1 y a 0 0 nmos_lvt l=20n nfin=2
 n2 y a vdd vdd pmos_lvt l=20n nfin=2
 c1 a 0 1f
+* y carries a next gate's input. Left unloaded, the output of the load on ck1g stopped the
+* 2 ps step at ff_cold on the first falling ck1g edge
+c2 y 0 1f
 .ends
 xl0 data0 vdd logic_input
 xl1 data1 vdd logic_input

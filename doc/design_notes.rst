@@ -234,24 +234,27 @@ Lane deck time step
    CI (3220 CPU s).
 
 Lane deck stop at ff_cold
-   At ff_cold the 2 ps step stops at 2.549 ns on a time step too small, with ngspice
-   naming xch.v_114, a plain LC node of the victim line six sections from the far end
-   (design runs of the lane deck on a 60-bit burst at ff_cold, cost-lane-deck under Rows
-   still open). Every accepted point before it lies at 2 ps or on a source's breakpoint,
-   and the step then falls to 2.5e-24 s without another accepted point. The channel's
-   last 15 sections are smooth there (v_114 at 0.415 V, rising by 1 mV a ps), so the step
-   was not cut for truncation error, and Newton iteration failed at every smaller step
-   instead. The point is the first falling edge of ck1g (0.55 to 0.22 V between 2547 and
-   2549 ps), 500 ps after the divider released it, while slice 1 tracks. The run stops at
-   the same point with 40 Newton iterations a point (itl4=40) and with SPARSE 1.3 in place
-   of KLU. A conductance of 1e-12 S from every node to ground (rshunt=1e12) lets the 2 ps
-   step pass, with the decisions of the 1 ps run and gaps within 0.55 ps of it. The
-   failure therefore most likely starts at a node that the ck1g edge leaves with no
-   conducting path, such as the node between two series devices that are both off, and
-   the channel node is probably named only because its inductors and capacitors leave the
-   matrix too badly scaled to solve at steps of 1e-20 s and below. The node was not
-   traced. Whether the CI run stopped at the same edge is not known, because its log is
-   not kept.
+   At ff_cold the 2 ps step stopped at 2.549 ns on a time step too small, and the run was
+   repeated at 1 ps. Ngspice named xch.v_114, a plain LC node of the victim line six
+   sections from the far end, but the step fell to 2.5e-24 s without another accepted
+   point, with 40 Newton iterations a point (itl4=40) and with SPARSE 1.3 in place of KLU
+   alike. The point is the first falling edge of ck1g (0.55 to 0.21 V between 2547 and
+   2549 ps), 500 ps after the divider released it. With every node saved from 2.40 ns, the
+   largest move into that point was not in the lane but at the output of the deck's own
+   load on ck1g (xlck.y in bench/lane.sp), which rose from -0.04 to 0.44 V in the one
+   step. That output had no capacitor, and the load's two devices carry no junction areas,
+   so only the devices' own charge held the node and no smaller step steadied it. The
+   channel node is named only because ngspice reports the first node in its order that
+   has not converged, and the channel's nodes come first.
+
+   Every logic input's output in the lane deck now carries 1 fF, like its input. With
+   1 fF on xlck.y alone the 2 ps step passed the 60-bit burst that had stopped (0 errors
+   in 32 compared bits, worst gap 4.16 ps, 0.1063 pJ a bit), and 1 fF on all 17 outputs
+   gave the same 3489 time points and gaps within 1e-5 ps (design runs of the lane deck on
+   a 60-bit burst at ff_cold on the cells of commit da641c1, cost-lane-deck under Rows
+   still open). On the whole burst it gives the decisions of the 1 ps run. A conductance
+   of 1e-12 S from every node to ground (rshunt=1e12) had also let the 2 ps step pass, and
+   is not needed.
 
 Empty measure windows
    In ngspice 45 ``meas ... avg`` over a window that ends before it starts returns 0 with
@@ -439,6 +442,22 @@ Search decks that look ahead
    V_TT at some code keeps one of two codes by numerical detail, so no change to the decks
    can promise the same codes on all 64. The change is not committed (cost-offset-bench
    under Rows still open).
+
+History of the counted evaluation
+   A deck's counted evaluation has not settled. Over the 64 converters at ss_hot the gap
+   at the first level of the level decks moved by a median of 0.05 ps, and by up to
+   0.60 ps, from the second evaluation after the supply ramp to the third (design run on
+   the cells of commit da641c1, the fifth attempt under cost-offset-bench in Rows still
+   open). In the same run converter 47's gap at code 15 is +0.004 ps, so a shorter
+   warm-up, a state carried from a deck at another code, or search rounds grouped in one
+   run can each turn its code over. Only a change that leaves each deck's own arithmetic
+   alone keeps the codes of all 64. KLU in place of SPARSE 1.3 is one. It gave the same
+   codes, residuals within 0.0001 mV and level gaps within 0.0003 ps, but no saving that
+   stands out of the spread of repeated runs on this machine, so the decks keep the
+   default solver. Stopping a search deck once every converter in it has decided is
+   another, and keeps every decision. At ss_hot the last converter's first edge came 48 to
+   70 ps after the counted evaluation began, against a stop 167 ps after it, so that would
+   save about 10 % of the search decks' time points and 7 % of the bench. It is not built.
 
 Figures
    Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,
@@ -1537,10 +1556,29 @@ cost-lane-deck (1 CPU s a bit)
       that the 2 ps step gave at tt on 300 bits. It is not committed, because the worst
       gap moved by 0.20 ps on 32 compared bits, the shunt acts at every corner, and the
       whole lane has to be rerun before the deck changes.
+   5. A 1 fF load on the output of every logic input in the deck, the one on ck1g being
+      the cause of the stop (Lane deck stop at ff_cold). Design runs on the cells of
+      commit da641c1 with DQ 0's codes of the CI run of commit ff2e409 (at ff_cold trims
+      19, 18, 19 and 14, DFE code 6, deskew code 45), through lane.run from a design
+      script, transistors, the lane's draw. On the whole burst at ff_cold the deck as it
+      was, at 1 ps, gave 0 errors in 272 bits, a worst gap of 2.77 ps and 0.1057 pJ a bit
+      for 910.9 CPU s (3.00 a bit). With the load, at 2 ps, it gave 0 errors in 272 bits,
+      2.99 ps on the same bit and 0.1061 pJ for 549.0 CPU s (1.81 a bit). Every bit was
+      decided the same way with its gap of the same sign, and the gaps at 2 ps lie 0.09 ps
+      above those at 1 ps on average (0.16 ps rms, none more than 0.63 ps away), about
+      what the 2 ps step gives at tt (Lane deck time step). On a 60-bit burst at tt, both
+      at 2 ps, the load itself moved no gap by more than 0.0001 ps and the energy by
+      0.12 % (0.0840 pJ a bit, 128.4 CPU s without it and 127.0 with it). Kept, although
+      the worst gap at ff_cold moves by 0.23 ps.
 
-   The shunt would bring ff_cold to about 3.4 CPU s a bit, the figure of the other
-   corners, and still leave the deck far from 1. Open. Best figure of the product
-   3.11 CPU s a bit (CI run of commit ea17ccf).
+   With the load a 3 ps step also ran the 60-bit burst, where 2.5 and 3 ps had stopped
+   before (Lane deck time step). Against 2 ps it took 100.2 against 127.0 CPU s at tt, and
+   114.1 against 139.4 and 160.3 at ff_cold (two runs of the same 3489 time points), with
+   the same decisions. The gaps lay 0.18 and 0.23 ps higher on average and up to 0.83 ps
+   away, and the worst gap at ff_cold moved by 0.44 ps, so the deck keeps 2 ps. The load
+   brings ff_cold to 1.81 CPU s a bit, near the other corners, and leaves the deck short
+   of 1. Open. Best figure of the product 3.00 CPU s a bit at ff_cold (CI run of commit
+   ff2e409), 1.81 in the design run of the fifth attempt.
 
 cost-offset-bench (a few CPU minutes at each slow corner)
    1. Every converter stepped through all 32 codes, then held over eleven levels: about
@@ -1568,8 +1606,20 @@ cost-offset-bench (a few CPU minutes at each slow corner)
       and its residual moved by a whole trim step, where a change to this bench must keep
       the codes or move the residuals by less than about a quarter of a trim step.
 
-   A search that runs in one deck would save most of the warm-up and tail (Cost). Open.
-   Best figure of the product 2530 CPU s at ss_hot (CI run of commit ea17ccf).
+   5. KLU in place of SPARSE 1.3 (History of the counted evaluation), with the 64
+      converters run on the cells of commit da641c1 with the bench as it is and with
+      ``.options klu`` added to bench/offset.sp (`python3 bench/offset.py --corner ss_hot
+      --workers 1`, transistors, the converters' own draws): 985.2 CPU s as it is and
+      1212.4 with KLU, every converter on the same code in both, worst residual 3.60 mV
+      (converter 47), 2.18 mV rms, and no residual moved by more than 0.0001 mV. One
+      search deck of eight converters took 14.4, 15.0 and 15.1 CPU s with KLU against
+      15.1, 16.7 and 17.5 without, so the CPU time of a run on this shared machine varies
+      by more than the solver saves. Not kept.
+
+   A search that runs in one deck would save most of the warm-up and tail (Cost), but like
+   a shorter warm-up it changes what precedes each counted evaluation, which can turn a
+   marginal converter's code over (History of the counted evaluation). Open. Best figure
+   of the product 1063 CPU s at ss_hot (CI run of commit ff2e409).
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
