@@ -457,7 +457,11 @@ History of the counted evaluation
    default solver. Stopping a search deck once every converter in it has decided is
    another, and keeps every decision. At ss_hot the last converter's first edge came 48 to
    70 ps after the counted evaluation began, against a stop 167 ps after it, so that would
-   save about 10 % of the search decks' time points and 7 % of the bench. It is not built.
+   save about 10 % of the search decks' time points and 7 % of the bench. One search deck
+   of eight converters at ss_hot, halted by ngspice's stop command and resumed from the
+   control script until every converter had an edge, ended at 949 ps instead of 1062 ps
+   with the same decisions and first edges within 1e-7 ps, but took 18.3 and 18.8 CPU s
+   against 14.7 to 17.5 for the whole deck, so it is not used.
 
 Figures
    Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,
@@ -1615,6 +1619,11 @@ cost-offset-bench (a few CPU minutes at each slow corner)
       search deck of eight converters took 14.4, 15.0 and 15.1 CPU s with KLU against
       15.1, 16.7 and 17.5 without, so the CPU time of a run on this shared machine varies
       by more than the solver saves. Not kept.
+   6. A search deck halted once every converter in it has decided (History of the counted
+      evaluation), on one deck of eight converters at ss_hot (the first search round of
+      converters 0 to 7 of the run above, run by hand with ngspice's stop and resume in
+      its control script): the same decisions for 532 time points instead of 595, but
+      18.3 and 18.8 CPU s against 14.7 to 17.5 for the whole deck. Not kept.
 
    A search that runs in one deck would save most of the warm-up and tail (Cost), but like
    a shorter warm-up it changes what precedes each counted evaluation, which can turn a
