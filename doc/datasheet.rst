@@ -1041,8 +1041,10 @@ Not built or not run
 - Block characterisation takes 394 to 413 CPU s a corner in the CI run of commit ff2e409
   (930 to 1020 in that of commit ea17ccf) against the plan's 300. The slice, deskew and
   strobe decks cannot be shortened further without moving a figure.
-- The lane deck takes 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where it runs at 1 ps)
-  against an aim of 1. A 2 ps step is the longest that the channel's far end allows.
+- The lane deck takes 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where it ran at 1 ps)
+  against an aim of 1. With its logic inputs' outputs loaded the deck runs ff_cold at 2 ps
+  too, at 1.81 CPU s a bit (design run on the cells of commit da641c1, design notes, Lane
+  deck stop at ff_cold). A 3 ps step also runs, but moves the gaps by up to 0.8 ps.
 - The offset bench takes 1063 and 1108 CPU s at the slow corners against an aim of a few
   CPU minutes, because each converter's seven decks start unpowered and spend most of
   their periods on warm-up and tail.
