@@ -459,9 +459,10 @@ History of the counted evaluation
    70 ps after the counted evaluation began, against a stop 167 ps after it, so that would
    save about 10 % of the search decks' time points and 7 % of the bench. One search deck
    of eight converters at ss_hot, halted by ngspice's stop command and resumed from the
-   control script until every converter had an edge, ended at 949 ps instead of 1062 ps
-   with the same decisions and first edges within 1e-7 ps, but took 18.3 and 18.8 CPU s
-   against 14.7 to 17.5 for the whole deck, so it is not used.
+   control script until every converter had an edge, ended at 948 ps instead of 1062 ps
+   with the same decisions and first edges within 1e-7 ps. A halted run must end with
+   quit, because ngspice otherwise finishes the analysis on leaving the script. The saving
+   did not stand out of the spread of repeated runs either, so it is not used.
 
 Figures
    Design runs of commit 204a184 (`python3 bench/offset.py --corner C --workers 2`,
@@ -1622,8 +1623,9 @@ cost-offset-bench (a few CPU minutes at each slow corner)
    6. A search deck halted once every converter in it has decided (History of the counted
       evaluation), on one deck of eight converters at ss_hot (the first search round of
       converters 0 to 7 of the run above, run by hand with ngspice's stop and resume in
-      its control script): the same decisions for 532 time points instead of 595, but
-      18.3 and 18.8 CPU s against 14.7 to 17.5 for the whole deck. Not kept.
+      its control script, ending with quit): the same decisions for 532 time points
+      instead of 595, in 15.1, 15.8 and 15.9 CPU s against 14.7, 16.3 and 16.8 for the
+      whole deck run between them. Not kept.
 
    A search that runs in one deck would save most of the warm-up and tail (Cost), but like
    a shorter warm-up it changes what precedes each counted evaluation, which can turn a
