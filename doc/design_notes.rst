@@ -1623,7 +1623,7 @@ cost-offset-bench (a few CPU minutes at each slow corner)
    6. A search deck halted once every converter in it has decided (History of the counted
       evaluation), on one deck of eight converters at ss_hot (the first search round of
       converters 0 to 7 of the run above, run by hand with ngspice's stop and resume in
-      its control script, ending with quit): the same decisions for 532 time points
+      its control script, ending with quit): the same decisions for 537 time points
       instead of 595, in 15.1, 15.8 and 15.9 CPU s against 14.7, 16.3 and 16.8 for the
       whole deck run between them. Not kept.
 
