@@ -1145,6 +1145,91 @@ Figures of the converter with the 20 fF reference
    converter figures, trims 18, 17, 18 and 14, DFE code 6, a skew of 1.29 mV (slice 2), a
    loop slack of 5.87 ps and 0.116 UI of timing margin (model).
 
+Worst case of the loop at ss_cold
+   With the loop deck's codes at ss_cold (trims 20 and 19, DFE code 6) the case that sets
+   the row is -20 mV on the first slice after +20 mV, with +20 mV on the next slice, and
+   not a large input. After the DFE the first slice's two edges reach its phase detector
+   only 1.1 ps apart (70.8 and 71.9 ps after its evaluation edge), so its decision at the
+   later of q and qb comes 89.2 ps after its evaluation edge, 41.3 ps after the next
+   slice's. The next slice's earlier edge for +20 mV comes 40.4 ps after its own
+   evaluation edge, which gives -0.83 ps. The large inputs' edges of the counted cases
+   come 38.3 to 39.5 ps after the evaluation edge, but against decisions that come 33.3
+   to 34.2 ps after it. Design run `python3 bench/devblock.py loop --corner ss_cold
+   --trims 20,19,20,15 --dfe 6` on the cells of commit 3210ace (transistors, schematic,
+   the lane's draw, 22 CPU s), with the deck's converter outputs and the first slice's
+   phase detector inputs saved as well.
+
+Limit on the earliest edge
+   A timed hold on both outputs was tried on copies of the cell. A 1-fin PMOS on clk
+   precharges a timer node, and a single 1-fin NMOS on clk, in saturation like the pair's
+   tail, discharges it into a 14-fin MOS-gate load (2 gate fins added on clk). Inverters
+   of 2 and 8 fins sharpen the ramp into a hold signal, and a 3-fin NMOS on each output
+   keeps it low until the hold falls, 37.0 ps after the evaluation edge at ss_cold. The
+   +80 mV edge then leaves at 36.8 ps instead of 28.1 ps. Each figure below is a design
+   run of the loop deck as above on the cells of commit 3210ace with the trial devices
+   (transistors, schematic, the lane's draw, 20 to 41 CPU s each).
+
+   The hold alone gave -0.34 ps at ss_cold (-0.31 ps released at 38.4 ps). Its drain on each output made the first
+   slice's own earlier edge, which a slow ramp sets, 1.2 ps later and its later edge
+   0.7 ps later, so the first slice's gap at the phase detector fell from 1.1 to 0.8 ps
+   and its decision came 2.2 ps later. In a probe of the loop deck with the hold on the
+   next slice's converter only, the slack was +2.5 ps. Other holds of 3 to 12 fins
+   released at 32.5 to 41.6 ps, PMOS of 8 to 40 fins in series with the pull-ups, and
+   1-fin NMOS source followers that keep nh and nl up until the limit gave -0.6 to -25.6
+   ps. A 40-fin series device stored enough
+   charge on its inner node to raise the output ahead of the limit. Limits later than
+   about 42 ps gave +8.3 to +9.8 ps, but only because the first slice's decision in the
+   worst case no longer changed, so that case dropped out of the count.
+
+   With the output stage's reset devices at 1 fin (next paragraph) the 3-fin hold gave
+   +2.62, +8.46, +12.53 and +18.91 ps at ss_cold, ss_hot, tt and ff_cold. The single-device
+   timer does not track the ramp, however. It releases at 37.0 ps at ss_cold, 41.9 ps at
+   ss_hot, 31.6 ps at tt and 24.9 ps at ff_cold, while the small inputs' edges come
+   later at ss_cold than at ss_hot. The limit flattens the curve above about +20 mV at
+   ss_cold and reaches the small inputs at ss_hot. Slice 0's gain fell to 0.362, 0.241
+   and 0.258 ps/mV at ss_cold, ss_hot and tt, against 0.423, 0.411 and 0.371 ps/mV
+   (design runs `python3 bench/devblock.py slice0 --corner C`, 77 to 103 CPU s). The
+   limit was not kept. A limit that leaves inputs within +-25 mV untouched cannot move
+   the +20 mV edge that sets the row at ss_cold, and the gain row is fitted over +-60 mV,
+   so any limit within that range lowers it.
+
+Output stage's reset devices at 1 fin
+   N27 and N31, the upper devices of the output stage's reset stacks, were taken from 3
+   to 1 fin. This takes 2 fins of drain off each output and 2 gate fins off nh and nl. The
+   loop deck then gives the figures below. Each is a design run of `python3
+   bench/devblock.py loop --corner C --trims T --dfe D` on the trial cell and on the cells
+   of commit 3210ace (transistors, schematic, the lane's draw, 20 to 32 CPU s). At ff_cold
+   and ff_hot the codes are those of the last loop_codes run that covered them.
+
+   ========  ===========  ============  ============  =============  =============
+   Corner    Trims, code  Slack,        Slack,        Select slack,  Select slack,
+                          3210ace (ps)  1-fin (ps)    3210ace (ps)   1-fin (ps)
+   ========  ===========  ============  ============  =============  =============
+   ss_cold   20 19, 6     -0.83         +1.20         -6.30          -4.33
+   ss_hot    20 18, 6     +1.41         +2.96         -4.76          -3.23
+   tt        19 17, 6     +10.10        +11.14        +5.90          +6.94
+   ff_cold   19 18, 5     +15.51        +16.51        +13.02         +14.14
+   ff_hot    17 16, 4     +20.09        +20.79        +17.90         +18.51
+   ========  ===========  ============  ============  =============  =============
+
+   The lighter nh and nl make the ramps shorter, which costs gain at ss_hot. Slice 0's
+   gain goes from 0.423 to 0.444 ps/mV at ss_cold, from 0.411 to 0.401 at ss_hot and from
+   0.371 to 0.374 at tt, but slice 1's goes from 0.400 to 0.381 ps/mV at ss_hot. That
+   slice sets the gain row there, which the cells of commit 3210ace meet by 0.0004
+   ps/mV. The DFE range of slice 0 falls from 9.37 to 8.45 ps at ss_hot and from 8.30 to
+   8.25 ps at tt, and that of slice 1 from 9.30 to 8.22 ps at ss_hot. The latest edge is 1 to 2 ps earlier. The
+   thresholds of the 32 codes of slice 0 at ss_cold moved down by 0.1 to 0.7 mV, and the
+   DFE midpoint's skew of slice 0 at its trained trim was -1.26 mV at ss_cold and +1.25 mV
+   at ss_hot, against -2.52 and +0.95 mV in the blocks bench. These are design runs of
+   `python3 bench/devblock.py sliceN --corner C` and `skew0 --corner C --trims T --dfe 6
+   --slice-result R` on the trial cell (transistors, schematic, the lane's draw, 11 to
+   100 CPU s), against the blocks bench of commit 3210ace at ss_cold and ss_hot and
+   `slice0` on its cells at ss_hot and tt. The reset devices at 2 fins gave +0.50 ps at
+   ss_cold. With 1-fin reset devices and a 2-fin gate load on nh and nl, which restores
+   their capacitance, the slack was -0.15 ps at ss_cold and slice 1's gain 0.399 ps/mV at
+   ss_hot. The slack bought at ss_cold therefore comes from the shorter ramp, and it costs
+   gain. The change was not kept, because it would fail the gain row at ss_hot.
+
 DFE delay
 ~~~~~~~~~
 
@@ -1849,6 +1934,21 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       latest edge and the shift after a 0 against a 1 are under Output inverter for the
       loop and Shift after a 0 against a 1.
 
+   6. Limit on the converter's earliest edge, and the output stage's reset devices at 1
+      fin (Worst case of the loop at ss_cold, Limit on the earliest edge, Output stage's
+      reset devices at 1 fin). On the cells of commit 3210ace the loop deck gives -0.83
+      ps at ss_cold and +1.41 ps at ss_hot with the codes of loop_codes, in design runs
+      that reproduce the blocks bench. The worst case at ss_cold is -20 mV on the first
+      slice after +20 mV, against the next slice's +20 mV edge. A 3-fin hold on each
+      output, released 37.0 ps after the evaluation edge at ss_cold, gave -0.34 ps. With
+      the reset devices at 1 fin it gave +2.62 ps at ss_cold but cut slice 0's gain to
+      0.241 ps/mV at ss_hot. The reset devices at 1 fin alone gave +1.20, +2.96, +11.14,
+      +16.51 and +20.79 ps at ss_cold, ss_hot, tt, ff_cold and ff_hot, with select slacks
+      of -4.33, -3.23, +6.94, +14.14 and +18.51 ps, but slice 1's gain fell from 0.400 to
+      0.381 ps/mV at ss_hot, below the gain row. Neither change was landed. The best
+      figure that keeps the other rows is still -0.83 ps at ss_cold on the cells of
+      commit 3210ace. The hold alone gave -0.34 ps, with its gain not measured.
+
    The loop deck's waveforms show that the phase detector's output stage, not its
    regeneration, set the slack of the committed cell at ss_hot: it took 16.0 to 17.4 ps of
    the 24.7 to 26.3 ps from the first input to q (Delay to q at the slow corners). With
@@ -1858,7 +1958,8 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
    the slack at ss_cold. Open at ss_cold with the codes of loop_codes. Best figure of the
    product -4.4 ps at ss_hot and -3.3 ps at ss_cold (CI); in design runs of commit 59e715f
    +2.2 ps at ss_hot and +1.5 ps at ss_cold with trims 18 17, and -17.0 ps at ss_cold with
-   trims 19 17.
+   trims 19 17. On the cells of commit 3210ace the row at ss_cold is set by a near-metastable
+   decision of the first slice against the next slice's +20 mV edge (attempt 6).
 
 model_agreement (at most 20 %)
    1. First cells (run 90f4274): 6.5 % at tt, 31.0 % at ff_hot, not measured elsewhere.
