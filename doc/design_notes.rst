@@ -1973,6 +1973,16 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       figure that keeps the other rows is still -0.83 ps at ss_cold on the cells of
       commit 3210ace. The hold alone gave -0.34 ps, with its gain not measured.
 
+   7. The reset devices at 1 fin through the blocks bench (design runs of `python3
+      bench/run.py blocks` at ss_hot and ss_cold on the cells of commit 917c726 with N27 and
+      N31 at 1 fin, 666 and 716 CPU s). At ss_hot the bench gave +2.96 ps (select -3.23 ps)
+      with a least gain of 0.381 ps/mV. At ss_cold the changed thresholds moved the
+      training's DFE code from 6 to 7 and the loop deck's trims with it, and the row gave
+      -1.91 ps (select -7.72 ps). The slack at ss_cold follows where the deck's fixed levels
+      fall against the first slice's DFE-shifted threshold, not the cell's speed, so the
+      change was not landed. The deck's small bits need a defined distance from that
+      threshold before a sizing can be judged on this row at ss_cold.
+
    The loop deck's waveforms show that the phase detector's output stage, not its
    regeneration, set the slack of the committed cell at ss_hot: it took 16.0 to 17.4 ps of
    the 24.7 to 26.3 ps from the first input to q (Delay to q at the slow corners). With
