@@ -102,9 +102,9 @@ def cursor(session):
                           "vsrc_a1 src_a1 0 0",
                           "vsrc_a2 src_a2 0 0",
                           f".csparam tstop={CURSOR_LAUNCH + CURSOR_AFTER:.6e}"]) + "\n"
-    _, folder = session.deck("pulse.sp", name="cursor", files={"stimulus.spice": stimulus},
+    _, folder = session.deck("cursor.sp", files={"stimulus.spice": stimulus},
                              placements=[("xth", "track_hold", "xlane.xth0"), ("xvtc", "vtc", "xlane.xvtc0")])
-    return pulse_file_figures(folder / "pulse.txt")
+    return pulse_file_figures(folder / "cursor.txt")
 
 
 def pulse_file_figures(path):
