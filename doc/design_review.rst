@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases through it by reading and arithmetic. A second reading of the plan against the
-specification added cases C1 to C4. Each row gives the failing case, its severity, the fix
-and the test or run that covers it. A row marked pending has no covering test yet.
+specification added cases C1 to C4. The plan was reviewed again with the first lane's
+figures (R10 to R14), and a third time with the lane trained at every corner (R15 to R24):
+the figures of that lane moved the plan first (R15 to R19), and a reviewer who had no part
+in it then read the changed plan (R20 to R24). Each row gives the failing case, its
+severity, the fix and the test or run that covers it. A row marked pending has no covering
+test yet, and one marked for the calibrated termination waits for that part of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +169,87 @@ and the test or run that covers it. A row marked pending has no covering test ye
        cycles per deskew code), a leaner lane deck, and every bench prints its CPU seconds.
      - blocks.cpu_s, lane.cpu_s, offset.cpu_s and logic.cpu_s in the README's results table;
        cost-block-characterisation, cost-lane-deck and cost-offset-bench pending
+   * - R15
+     - Each converter is trimmed within 0.7 mV at tt, but its curve is steeper on one side of
+       its threshold, so at DFE code 6 the thresholds after a 0 and after a 1 sit askew about
+       it: midpoints of -1.30 to +1.12 mV at tt, -3.60 mV at ff_cold and -3.76 mV at ss_cold.
+       The worst converter's eye is 0.095 UI at tt against 0.150 UI with a symmetric curve,
+       and 0 at ff_cold.
+     - breaks timing_margin at every corner
+     - N and P amplifiers act on both outputs, the sampled reference's kickback is matched
+       on the input side, and the trim's unit capacitor is at least 0.1 fF with its zero at
+       code 16. The blocks bench measures each trim code's threshold directly, and the
+       thresholds at the trained DFE code after a 0 and after a 1.
+     - FIGURES_R15
+   * - R16
+     - At the slow corners the phase detector takes 21 to 26 ps from its first input to q,
+       14 to 16 ps of them from its first nodes to q against its keeper and fan-out, and the
+       select 3 to 6 ps more, while the next slice's first converter edge leaves 6.5 to
+       12.6 ps. The loop slack at 48 ps spacing is -4.4 and -3.3 ps, so the model's eye at
+       ss goes without the DFE and closes.
+     - breaks dfe_loop_slack and timing_margin at ss
+     - A faster arbiter output stage and loads nearer the arbiter. The loop-unrolled DFE is
+       kept in the plan only for the case where these do not close the slow corners.
+     - FIGURES_R16
+   * - R17
+     - At the slow corners the termination is 60 ohm on a line driven from 150 ohm, and its
+       reflections leave an ideal receiver with a fixed tap only about 0.08 UI at 1e-12
+       (0.18 UI at tt, 0.22 UI at ff), so no receiver design meets the margin row there.
+     - margin row out of reach at ss as built
+     - A termination of switched legs, calibrated against an external reference at wake
+       (ZQ step).
+     - pending: the calibrated termination and its row are not built yet; timing_margin
+       stays pending at ss_hot and ss_cold with this reason
+   * - R18
+     - Planted in a copy of the RTL, a one-flop synchroniser, a binary pointer crossing to
+       clk and a FIFO ready flag off by one all passed the logic bench. The FIFO has no
+       overflow detection and peaked at 8 of 8 entries, rst_n reaches the clk flops
+       unsynchronised, and the deskew step's time-out marks finished DQs dead too.
+     - unsafe clock crossing and reset in silicon, silent overrun
+     - Structural check of every synchroniser on the synthesised netlist, an overflow flag,
+       a reset synchroniser, and a time-out that flags only unfinished DQs.
+     - pending (logic-crossings in signoff/pending)
+   * - R19
+     - The logic bench trained on a tt table of the first cells, on which the trained tt
+       codes put converter 0 at -40 mV, and the pulse bench held one track-and-hold in track
+       while the lane hangs four switching ones on the pad.
+     - the logic bench tests cells that no longer exist; model_agreement at ff_cold
+     - The committed table names the netlists it was made from, and a test fails when they
+       change. The pulse is read at the lane's four switching track-and-holds.
+     - FIGURES_R19
+   * - R20
+     - The ZQ comparator cannot trim itself: with the replica off the zq pin sits at vdd,
+       350 mV beyond the trim's reach, and with it on the trim cancels the very error that
+       the search must find. Untrimmed, 16 to 21 mV of offset is 9 to 12 % of the resistance.
+     - zq_timeout on every cold wake, or a 60 ohm termination kept
+     - The comparator's input is switched onto the half-vdd node for its own offset trim.
+     - pending: part of the calibrated termination, not built yet
+   * - R21
+     - In a loop-unrolled DFE each branch's dfe_delay and arbiter has its own mismatch (about
+       2.5 to 5 mV at 0.4 ps/mV, est.) under one trim, so the offset step can lock between
+       the two thresholds and each branch keeps half the skew.
+     - breaks the midpoint row and the margin, false cal_timeout
+     - A trim for each branch, searched with the select forced to it, if the unrolled form
+       is built.
+     - FIGURES_R21
+   * - R22
+     - Four selects in a ring are combinational: when slice k-1 decides again, slice k's
+       output is recomputed from its old arbiter outputs before the deserializer reads it.
+     - errors after two disagreeing bits in a row
+     - A latch after each select, if the unrolled form is built.
+     - FIGURES_R22
+   * - R23
+     - A fifth converter on a sampling phase adds 50 to 80 % load to that phase (est.),
+       several ps of quadrature error at ss, and shortens the 48 ps loop.
+     - breaks phase_quadrature and dfe_loop_slack
+     - The ZQ comparator is clocked from clk and gated off outside the zq step.
+     - pending: part of the calibrated termination, not built yet
+   * - R24
+     - With eight FIFO entries and words reaching clk 2 to 4 ns after their write, the byte
+       waits for the latest DQ at 4 to 8 entries (est.), a stall time-out that allows for
+       normal skew lets the healthy FIFOs overflow first, and an overflow flag can set at an
+       unlucky clk phase with no fault.
+     - lost words, false errors in RUN
+     - Sixteen entries, a stall as a write pointer that does not move over two clk samples,
+       and the overflow bit synchronised to a sticky bit on clk.
+     - pending (logic-crossings in signoff/pending)
