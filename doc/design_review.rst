@@ -180,7 +180,9 @@ test yet, and one marked for the calibrated termination waits for that part of t
        on the input side, and the trim's unit capacitor is at least 0.1 fF with its zero at
        code 16. The blocks bench measures each trim code's threshold directly, and the
        thresholds at the trained DFE code after a 0 and after a 1.
-     - FIGURES_R15
+     - row dfe_midpoint_skew (blocks.dfe_skew_mv), CI_R15; the
+       kickback of the held node and the sampled reference agree within 1.2 mV at every
+       corner in design runs; row timing_margin (pending)
    * - R16
      - At the slow corners the phase detector takes 21 to 26 ps from its first input to q,
        14 to 16 ps of them from its first nodes to q against its keeper and fan-out, and the
@@ -190,7 +192,9 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - breaks dfe_loop_slack and timing_margin at ss
      - A faster arbiter output stage and loads nearer the arbiter. The loop-unrolled DFE is
        kept in the plan only for the case where these do not close the slow corners.
-     - FIGURES_R16
+     - row dfe_loop_slack, read at the later of q and qb, with the
+       select's slack at the switch gates printed beside it (dfe_loop_select_slack_ps):
+       CI_R16
    * - R17
      - At the slow corners the termination is 60 ohm on a line driven from 150 ohm, and its
        reflections leave an ideal receiver with a fixed tap only about 0.08 UI at 1e-12
@@ -216,7 +220,9 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - the logic bench tests cells that no longer exist; model_agreement at ff_cold
      - The committed table names the netlists it was made from, and a test fails when they
        change. The pulse is read at the lane's four switching track-and-holds.
-     - FIGURES_R19
+     - test_committed_table_matches_todays_netlists (tests/test_blocks_table.py)
+       on the table made by scripts/blocks_table.py; the blocks bench's pulse deck; row
+       model_agreement, CI_R19
    * - R20
      - The ZQ comparator cannot trim itself: with the replica off the zq pin sits at vdd,
        350 mV beyond the trim's reach, and with it on the trim cancels the very error that
@@ -231,13 +237,15 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - breaks the midpoint row and the margin, false cal_timeout
      - A trim for each branch, searched with the select forced to it, if the unrolled form
        is built.
-     - FIGURES_R21
+     - not built: the DFE is not loop-unrolled, so one trim serves one
+       arbiter. The unrolled form stays the plan's answer if the loop cannot close at
+       ss_cold (dfe_loop_slack pending there)
    * - R22
      - Four selects in a ring are combinational: when slice k-1 decides again, slice k's
        output is recomputed from its old arbiter outputs before the deserializer reads it.
      - errors after two disagreeing bits in a row
      - A latch after each select, if the unrolled form is built.
-     - FIGURES_R22
+     - not built, as for R21
    * - R23
      - A fifth converter on a sampling phase adds 50 to 80 % load to that phase (est.),
        several ps of quadrature error at ss, and shortens the 48 ps loop.
