@@ -962,24 +962,24 @@ to a copy) enters the Gray pointer bound as 1, one ck1g period in ns, where the
 constraints are in ps. In the CI run the setup slack of the patched copy fell to
 -152.3 ps at the slow corner and -67.7 ps at the fast one, and flow_setup caught it.
 
-Departures from the specification's description
------------------------------------------------
-
-The specification and the reference letter (Section II.1) trim the converter's offset on
-inverter strength. Maywake trims it by switched capacitors on a sampled reference
-instead. VREF is sampled onto about 20 fF, and binary plates of 0.1, 0.2, 0.4, 0.8 and
-1.6 fF (times cscale) beside a 1.6 fF centring plate shift it after the sampling window
-closes, so that code 16 leaves it where it was sampled. The input-referred step is then a
-ratio of capacitors times vdd, about 3.5 mV a code at tt, and the trim is monotonic by
-construction. A trim of switched widths, loads or currents on the converter's
-weak-inversion nodes moved the threshold in proportion to nkT/q, 1.6 times more at 105 C
-than at -40 C, and its binary legs lost monotonicity under the lane's draw. The plan
-accepts this trim with a unit of at least 0.1 fF, code 16 as its zero and the sampled
-reference's kickback matched on the input side, which the cell as built meets (Converter
-under Redesign for the slow corners in the design notes).
-
 Departures from the specification and the plan
 ----------------------------------------------
+
+Converter trim by switched capacitors
+   The specification and "A time-domain receiver for V_TT-terminated signalling with
+   relaxed impedance matching" (Section II.1) trim the converter's offset on inverter
+   strength. Maywake trims it by switched capacitors on a sampled reference instead.
+   VREF is sampled onto about 20 fF, and binary plates of 0.1, 0.2, 0.4, 0.8 and 1.6 fF
+   (times cscale) beside a 1.6 fF centring plate shift it after the sampling window
+   closes, so that code 16 leaves it where it was sampled. The input-referred step is
+   then a ratio of capacitors times vdd, about 3.5 mV a code at tt, and the trim is
+   monotonic by construction. A trim of switched widths, loads or currents on the
+   converter's weak-inversion nodes moved the threshold in proportion to nkT/q, 1.6
+   times more at 105 C than at -40 C, and its binary legs lost monotonicity under the
+   lane's draw. The plan accepts this trim with a unit of at least 0.1 fF, code 16 as
+   its zero and the sampled reference's kickback matched on the input side, which the
+   cell as built meets (Converter under Redesign for the slow corners in the design
+   notes).
 
 Phase detector without a separate latch
    The specification's phase detector restores NRZ with an SR latch, which the plan

@@ -488,6 +488,14 @@ Direct thresholds in the blocks bench
    --corner tt`), against 40.5, 39.3, 40.4 and 39.8 CPU s for the former slice deck on
    the cells of commit da641c1.
 
+Cursor bench on the pulse deck
+   Once the pulse deck carried a second link with the lane's four switching
+   track-and-holds on their own phases, the cursor bench, which reused it, stopped with
+   ngspice unable to include phases.spice, so cursor_h0 was not measured at any corner.
+   The cursor bench now runs its own deck (bench/cursor.sp) with one link and the
+   track-and-hold held in track, which is all its row needs, and gave 38.45 mV at ff_cold
+   and 38.43 mV at ff_hot in design runs on the cells of commit 917c726, as before.
+
 Offset bench
 ------------
 
@@ -818,6 +826,16 @@ Deskew reference of the logic bench
    the analog margin, and hid the logic fault. The bench now takes as reference the
    window that the logic's own 128-bit check can see (a model BER at which the check
    passes at least half the time), which the trained codes match on every DQ.
+
+Logic bench on a table of the first cells
+   The committed tt table was the first cells' (run 90f4274), and on it the trained tt
+   codes put converter 0 at -40 mV, so the logic bench trained a front end that no longer
+   existed. scripts/blocks_table.py now writes tb/blocks_tt.json from a blocks run at tt
+   and records the run's commit and command and the sha256 of each cell netlist it used
+   and of lane/rx_lane.spice, and tests/test_blocks_table.py fails when those differ from
+   the netlists built from today's cells. The table was made from `python3 bench/run.py
+   blocks --corner tt --workers 4` on the cells of commit 917c726 (trims 18 17 18 14, DFE
+   code 6, deskew code 31), and the logic bench passes its ten cases on it.
 
 Logic layout
 ------------
