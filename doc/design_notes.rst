@@ -1272,6 +1272,19 @@ Output stage's reset devices at 1 fin
    ss_hot. The slack bought at ss_cold therefore comes from the shorter ramp, and it costs
    gain. The change was not kept, because it would fail the gain row at ss_hot.
 
+Trim reach against the offset bench's draw
+   In the CI run of commit 1b5ffce the offset bench at ss_hot left converter 42 untrimmed
+   at 45.1 mV (offset.residual_mv), against 12 mV. Its decisions at V_TT were 0 at every
+   code from 0 to 31, so its threshold at code 16 (+45 mV) lay beyond the reach of the 15
+   codes above 16, whose 0.1 fF units gave about 40 mV there. The same seeds had all been
+   trimmed within 3.6 mV with the 5 fF reference. The P path on both outputs and its
+   lockout add devices whose draw moves the threshold, and the other 63 converters kept
+   codes from 0 to 25. The unit is now 0.14 fF with the sampling capacitor taken from 12.5
+   to 10.6 fF, so that sref carries about the same 20 fF and its kickback still matches the
+   held node's, and a code moves the threshold about 1.4 times as far (about 4.9 mV at
+   tt). The step then exceeds 4 mV within +-30 mV (vtc_trim_step, listed), and the trained
+   residuals grow to half of it.
+
 DFE delay
 ~~~~~~~~~
 
@@ -1810,6 +1823,31 @@ timing_margin (at least 0.15 UI, model)
       every width is 0, and with the DFE taken as in time the widths stay 0 even at zero
       effective offset (an ideal tap gives 0.033 UI there), so the slow corners wait for
       the loop and the calibrated termination, whatever the trim.
+
+   5. Symmetric converter (P path on both outputs, 20 fF sampled reference, 0.1 fF trim
+      units), faster phase detector, and the model with the switched track-and-holds'
+      pulse and the converters' missed fraction of the input's motion, in the CI run of
+      commit 1b5ffce. The model gives 0.102 UI at tt, 0.169 at ff_cold (met) and 0.137 at
+      ff_hot, and 0 at ss_hot and ss_cold. `python3 scripts/margin_terms.py --tap-in-time`
+      on that run's lane folders (model of the schematic's measurements, estimated 1e-12
+      with 1 mV rms noise and 1.5 ps rms jitter, tap fixed at its code) splits it by
+      converter:
+
+      ========  =========  ==============  ===========  ============  ===============
+      Corner    Worst      Effective       Width (UI)   No offset     Trim at the
+                converter  offset (mV)                  (UI)          midpoint (UI)
+      ========  =========  ==============  ===========  ============  ===============
+      tt        1          +1.81           0.102        0.159         0.102 (code 18)
+      ff_cold   1          -1.42           0.169        0.210         0.169 (code 17)
+      ff_hot    0          +2.31           0.137        0.211         0.190 (code 16)
+      ========  =========  ==============  ===========  ============  ===============
+
+      With no offset every converter reads 0.158 to 0.159 UI at tt, so the row at tt needs
+      each effective offset within about 0.5 mV, less than half of the trim's 3.2 to
+      3.6 mV step. At ff_hot the trim whose midpoint lies nearest zero would give 0.173 UI
+      on the worst converter, which a software step after the DFE code could write from
+      the model's curves (attempt 4); it is not built. At ss_hot and ss_cold even an ideal
+      tap with no offset reads 0 UI on this model at 60 ohm.
 
    Analysis per corner. `python3 scripts/margin_terms.py RUN --tap-in-time` on each
    corner's blocks.json and codes.json of the CI run of commit ff2e409 (model of the
