@@ -498,6 +498,10 @@ def bracketed_deck(session, index, schedule, name):
             np.array([late for _, _, late in kept]), len(missed))
 
 
+# Gaps of one deck at a 2 ps step hold within this, so a smaller dip between adjacent levels
+# is taken as flat, not as a fold of the transfer.
+GAP_RESOLUTION = 0.25e-12
+
 # half the span of the levels about a missed code's new estimate
 RETRY_SPAN_MV = 4.0
 
@@ -513,8 +517,10 @@ def direct_retry(schedule, gaps, cases):
             raise MeasurementError(f"case {key}: fewer than two decisions in the direct deck")
         (near, near_gap), (far, far_gap) = (rows[-2], rows[-1]) if rows[-1][1] < 0 else (rows[1], rows[0])
         slope = (far_gap - near_gap) / (far - near)
+        # where the transfer folds (far codes at ss_cold) no line points to a crossing, and
+        # the case stays without a threshold
         if slope <= 0:
-            raise MeasurementError(f"case {key}: the gap does not rise with the input")
+            continue
         centre = far - far_gap / slope
         retry += [(centre + offset,) + tuple(key) for offset in (-RETRY_SPAN_MV, 0.0, RETRY_SPAN_MV)]
     return retry
@@ -532,11 +538,16 @@ def case_thresholds(schedule, gaps):
         levels = np.array([level for level, gap in rows if np.isfinite(gap)])
         values = np.array([gap for _, gap in rows if np.isfinite(gap)])
         found[case] = float("nan")
-        if len(values) >= 2:
-            if np.any(np.diff(values) <= 0):
+        if len(values) >= 2 and np.min(values) <= 0 <= np.max(values):
+            if np.any(np.diff(values) <= -GAP_RESOLUTION) or values[-1] <= values[0]:
                 raise MeasurementError(f"case {case}: the gap does not rise with the input")
-            if values[0] <= 0 <= values[-1]:
-                found[case] = float(np.interp(0.0, values, levels))
+            crossing = int(np.nonzero(values >= 0)[0][0])
+            if crossing == 0:
+                found[case] = float(levels[0]) if values[0] == 0 else float("nan")
+            else:
+                low, high = crossing - 1, crossing
+                found[case] = float(levels[low] + (levels[high] - levels[low]) * -values[low]
+                                    / (values[high] - values[low]))
     return found
 
 
@@ -641,6 +652,7 @@ def worst_of_slices(slices):
              "vtc_trim_max_step_mv": float(np.max([table["trim_max_step_mv"] for table in slices])),
              "vtc_trim_reversals": float(np.sum([table["trim_reversals"] for table in slices])),
              "vtc_trim_range_mv": float(np.min([table["trim_range_mv"] for table in slices])),
+             "vtc_unbracketed_codes": int(sum(table.get("unbracketed_codes", 0) for table in slices)),
              "dfe_range_ps": float(np.min(shifts[:, 7] - shifts[:, 0])),
              "dfe_min_step_ps": float(np.min(np.diff(shifts, axis=1)))}
     for code in range(8):

@@ -369,7 +369,7 @@ C {lab_pin.sym} 820 1370 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 820 1430 0 0 {name=l234 lab=shift}
 C {lab_pin.sym} 820 1400 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 780 1400 0 0 {name=l236 lab=delay8}
-T {16 fins: raises shift and the 2.24 fF centring plate after the window, ahead of the evaluation} 840 1340 0 0 0.15 0.15 {}
+T {16 fins: raises shift and the 1.92 fF centring plate after the window, ahead of the evaluation} 840 1340 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1200 1400 0 0 {name=N60 nfin=16 l=20n}
 C {lab_pin.sym} 1220 1370 0 0 {name=l237 lab=shift}
 C {lab_pin.sym} 1220 1430 0 0 {name=l238 lab=sstack}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l269 lab=dac1}
 C {lab_pin.sym} 1220 1630 0 0 {name=l270 lab=dstack1}
 C {lab_pin.sym} 1220 1600 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l272 lab=shift}
-T {2 fins: pulls the 0.28 fF plate 1 low after the window} 1240 1540 0 0 0.15 0.15 {}
+T {2 fins: pulls the 0.24 fF plate 1 low after the window} 1240 1540 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1600 1600 0 0 {name=N69 nfin=2 l=20n}
 C {lab_pin.sym} 1620 1570 0 0 {name=l273 lab=dstack1}
 C {lab_pin.sym} 1620 1630 0 0 {name=l274 lab=vss}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 2820 1570 0 0 {name=l285 lab=dac2}
 C {lab_pin.sym} 2820 1630 0 0 {name=l286 lab=dstack2}
 C {lab_pin.sym} 2820 1600 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 2780 1600 0 0 {name=l288 lab=shift}
-T {3 fins: pulls the 0.56 fF plate 2 low after the window} 2840 1540 0 0 0.15 0.15 {}
+T {3 fins: pulls the 0.48 fF plate 2 low after the window} 2840 1540 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 0 1800 0 0 {name=N73 nfin=3 l=20n}
 C {lab_pin.sym} 20 1770 0 0 {name=l289 lab=dstack2}
 C {lab_pin.sym} 20 1830 0 0 {name=l290 lab=vss}
@@ -471,7 +471,7 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l301 lab=dac3}
 C {lab_pin.sym} 1220 1830 0 0 {name=l302 lab=dstack3}
 C {lab_pin.sym} 1220 1800 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 1180 1800 0 0 {name=l304 lab=shift}
-T {4 fins: pulls the 1.12 fF plate 3 low after the window} 1240 1740 0 0 0.15 0.15 {}
+T {4 fins: pulls the 0.96 fF plate 3 low after the window} 1240 1740 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 1600 1800 0 0 {name=N77 nfin=4 l=20n}
 C {lab_pin.sym} 1620 1770 0 0 {name=l305 lab=dstack3}
 C {lab_pin.sym} 1620 1830 0 0 {name=l306 lab=vss}
@@ -495,38 +495,38 @@ C {lab_pin.sym} 2820 1770 0 0 {name=l317 lab=dac4}
 C {lab_pin.sym} 2820 1830 0 0 {name=l318 lab=dstack4}
 C {lab_pin.sym} 2820 1800 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 2780 1800 0 0 {name=l320 lab=shift}
-T {8 fins: pulls the 2.24 fF plate 4 low after the window} 2840 1740 0 0 0.15 0.15 {}
+T {8 fins: pulls the 1.92 fF plate 4 low after the window} 2840 1740 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 0 2000 0 0 {name=N81 nfin=8 l=20n}
 C {lab_pin.sym} 20 1970 0 0 {name=l321 lab=dstack4}
 C {lab_pin.sym} 20 2030 0 0 {name=l322 lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l324 lab=trim4}
 T {8 fins: selects plate 4} 40 1940 0 0 0.15 0.15 {}
-C {capa.sym} 0 2200 0 0 {name=C1 value=\{10.6f*cscale\} m=1}
+C {capa.sym} 0 2200 0 0 {name=C1 value=\{11.6f*cscale\} m=1}
 C {lab_pin.sym} 0 2170 0 0 {name=l325 lab=sref}
 C {lab_pin.sym} 0 2230 0 0 {name=l326 lab=vss}
-T {10.6 fF: sampling capacitor: with the plates, switch and gates about 20 fF on sref, so sref's kickback is the held node's, 0.45 mV kT/C noise} 20 2190 0 0 0.15 0.15 {}
-C {capa.sym} 400 2200 0 0 {name=C2 value=\{2.24f*cscale\} m=1}
+T {11.6 fF: sampling capacitor: with the plates, switch and gates about 20 fF on sref, so sref's kickback is the held node's, 0.45 mV kT/C noise} 20 2190 0 0 0.15 0.15 {}
+C {capa.sym} 400 2200 0 0 {name=C2 value=\{1.92f*cscale\} m=1}
 C {lab_pin.sym} 400 2170 0 0 {name=l327 lab=sref}
 C {lab_pin.sym} 400 2230 0 0 {name=l328 lab=shift}
-T {2.24 fF: centring plate of 16 units, raised with shift: code 16 is the trim's zero} 420 2190 0 0 0.15 0.15 {}
-C {capa.sym} 800 2200 0 0 {name=C3 value=\{0.14f*cscale\} m=1}
+T {1.92 fF: centring plate of 16 units, raised with shift: code 16 is the trim's zero} 420 2190 0 0 0.15 0.15 {}
+C {capa.sym} 800 2200 0 0 {name=C3 value=\{0.12f*cscale\} m=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l329 lab=sref}
 C {lab_pin.sym} 800 2230 0 0 {name=l330 lab=dac0}
-T {0.14 fF: bit 0: 1 unit of 0.14 fF, about 4.9 mV on sref, so that 15 codes reach a converter's own offset of 45 mV at ss_hot} 820 2190 0 0 0.15 0.15 {}
-C {capa.sym} 1200 2200 0 0 {name=C4 value=\{0.28f*cscale\} m=1}
+T {0.12 fF: bit 0: 1 unit of 0.12 fF, about 4.2 mV on sref, so that 15 codes reach a converter's own offset of 45 mV at ss_hot} 820 2190 0 0 0.15 0.15 {}
+C {capa.sym} 1200 2200 0 0 {name=C4 value=\{0.24f*cscale\} m=1}
 C {lab_pin.sym} 1200 2170 0 0 {name=l331 lab=sref}
 C {lab_pin.sym} 1200 2230 0 0 {name=l332 lab=dac1}
-T {0.28 fF: bit 1: 2 units} 1220 2190 0 0 0.15 0.15 {}
-C {capa.sym} 1600 2200 0 0 {name=C5 value=\{0.56f*cscale\} m=1}
+T {0.24 fF: bit 1: 2 units} 1220 2190 0 0 0.15 0.15 {}
+C {capa.sym} 1600 2200 0 0 {name=C5 value=\{0.48f*cscale\} m=1}
 C {lab_pin.sym} 1600 2170 0 0 {name=l333 lab=sref}
 C {lab_pin.sym} 1600 2230 0 0 {name=l334 lab=dac2}
-T {0.56 fF: bit 2: 4 units} 1620 2190 0 0 0.15 0.15 {}
-C {capa.sym} 2000 2200 0 0 {name=C6 value=\{1.12f*cscale\} m=1}
+T {0.48 fF: bit 2: 4 units} 1620 2190 0 0 0.15 0.15 {}
+C {capa.sym} 2000 2200 0 0 {name=C6 value=\{0.96f*cscale\} m=1}
 C {lab_pin.sym} 2000 2170 0 0 {name=l335 lab=sref}
 C {lab_pin.sym} 2000 2230 0 0 {name=l336 lab=dac3}
-T {1.12 fF: bit 3: 8 units} 2020 2190 0 0 0.15 0.15 {}
-C {capa.sym} 2400 2200 0 0 {name=C7 value=\{2.24f*cscale\} m=1}
+T {0.96 fF: bit 3: 8 units} 2020 2190 0 0 0.15 0.15 {}
+C {capa.sym} 2400 2200 0 0 {name=C7 value=\{1.92f*cscale\} m=1}
 C {lab_pin.sym} 2400 2170 0 0 {name=l337 lab=sref}
 C {lab_pin.sym} 2400 2230 0 0 {name=l338 lab=dac4}
-T {2.24 fF: bit 4: 16 units} 2420 2190 0 0 0.15 0.15 {}
+T {1.92 fF: bit 4: 16 units} 2420 2190 0 0 0.15 0.15 {}

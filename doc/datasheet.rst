@@ -159,7 +159,7 @@ schematic, the lane's draw) or from the run named with them.
        a clocked stacked discharge that bounds the late edge, and a NAND aligner that
        makes both outputs rise on the first arrival. A lockout keeps the P path from
        raising an output once the other has risen. The reference side takes VREF sampled
-       onto about 20 fF, which the 5-bit trim shifts by switched capacitors of 0.14 fF
+       onto about 20 fF, which the 5-bit trim shifts by switched capacitors of 0.12 fF
        units, with code 16 as the trim's zero.
    * - dfe_delay
      - Two inverters a path. The first node carries 1, 2 and 4 units of NMOS-gate load,
@@ -969,10 +969,10 @@ Converter trim by switched capacitors
    The specification and "A time-domain receiver for V_TT-terminated signalling with
    relaxed impedance matching" (Section II.1) trim the converter's offset on inverter
    strength. Maywake trims it by switched capacitors on a sampled reference instead.
-   VREF is sampled onto about 20 fF, and binary plates of 0.14, 0.28, 0.56, 1.12 and 2.24 fF
-   (times cscale) beside a 2.24 fF centring plate shift it after the sampling window
+   VREF is sampled onto about 20 fF, and binary plates of 0.12, 0.24, 0.48, 0.96 and 1.92 fF
+   (times cscale) beside a 1.92 fF centring plate shift it after the sampling window
    closes, so that code 16 leaves it where it was sampled. The input-referred step is
-   then a ratio of capacitors times vdd, about 4.9 mV a code at tt, and the trim is
+   then a ratio of capacitors times vdd, about 4.2 mV a code at tt, and the trim is
    monotonic by construction. A trim of switched widths, loads or currents on the
    converter's weak-inversion nodes moved the threshold in proportion to nkT/q, 1.6
    times more at 105 C than at -40 C, and its binary legs lost monotonicity under the

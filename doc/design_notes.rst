@@ -1279,11 +1279,19 @@ Trim reach against the offset bench's draw
    codes above 16, whose 0.1 fF units gave about 40 mV there. The same seeds had all been
    trimmed within 3.6 mV with the 5 fF reference. The P path on both outputs and its
    lockout add devices whose draw moves the threshold, and the other 63 converters kept
-   codes from 0 to 25. The unit is now 0.14 fF with the sampling capacitor taken from 12.5
-   to 10.6 fF, so that sref carries about the same 20 fF and its kickback still matches the
-   held node's, and a code moves the threshold about 1.4 times as far (about 4.9 mV at
-   tt). The step then exceeds 4 mV within +-30 mV (vtc_trim_step, listed), and the trained
-   residuals grow to half of it.
+   codes from 0 to 25. With 0.14 fF units on the same 20 fF (sampling capacitor 10.6 fF)
+   the offset bench trimmed all 64 within 4.20 mV at ss_hot and 4.32 mV at ss_cold (design
+   runs of `python3 bench/offset.py` on the cells of commit d4f923b, 1327 and 1385 CPU s),
+   but in the CI run of commit 728b6da the blocks bench at ss_cold stopped: at the far
+   codes, whose thresholds now lay 45 to 85 mV from V_TT, the gain fell to about 0.1 ps/mV
+   and the gaps over the direct deck's levels did not rise with the input (a dip of 0.57 ps
+   on slice 0 at code 30), so no threshold could be read there and no table was built. The
+   unit is now 0.12 fF with the sampling capacitor at 11.6 fF, so that sref still carries
+   about 20 fF and its kickback still matches the held node's, and a code moves the
+   threshold about 1.2 times as far as with 0.1 fF (about 4.2 mV at tt). The offset bench
+   then trims all 64 within 3.68 mV at ss_hot (design run on the cells of this change,
+   1465 CPU s). The step exceeds 4 mV within +-30 mV (vtc_trim_step, listed), and the
+   trained residuals grow to half of it.
 
 DFE delay
 ~~~~~~~~~

@@ -1063,3 +1063,29 @@ def test_case_thresholds_known_answer_and_garbled_input():
         characterise.case_thresholds(schedule, gaps[:-1])
     with pytest.raises(characterise.MeasurementError):
         characterise.case_thresholds(schedule, gaps[[1, 0, 2, 3, 4]])
+
+
+def test_case_thresholds_fold_and_small_dip():
+    # a case whose gaps never cross zero has no threshold, even where they dip
+    schedule = [(-4.0, 30, 0, 0), (0.0, 30, 0, 0), (4.0, 30, 0, 0)]
+    found = characterise.case_thresholds(schedule, np.array([0.58e-12, 0.01e-12, 0.65e-12]))
+    assert np.isnan(found[(30, 0, 0)])
+    # a dip under the deck's resolution is flat: the crossing lies between the last two
+    gaps = np.array([-0.53e-12, -0.59e-12, 0.30e-12])
+    found = characterise.case_thresholds(schedule, gaps)
+    assert found[(30, 0, 0)] == pytest.approx(0.0 + 4.0 * 0.59 / 0.89, abs=1e-9)
+    # in the other order the gaps fall, which fails
+    with pytest.raises(characterise.MeasurementError, match="does not rise"):
+        characterise.case_thresholds(schedule, gaps[::-1].copy())
+    # a dip of a whole picosecond across the crossing is a fold, which fails
+    with pytest.raises(characterise.MeasurementError, match="does not rise"):
+        characterise.case_thresholds(schedule, np.array([-0.2e-12, -1.4e-12, 0.5e-12]))
+
+
+def test_direct_retry_skips_a_folded_case():
+    schedule = [(-4.0, 31, 0, 0), (4.0, 31, 0, 0), (-4.0, 20, 0, 0), (4.0, 20, 0, 0)]
+    gaps = np.array([0.9e-12, 0.6e-12, 1.0e-12, 3.0e-12])
+    retry = characterise.direct_retry(schedule, gaps, [(31, 0, 0), (20, 0, 0)])
+    # code 31's gaps fall with the input, so only code 20 is held again, below -4 mV
+    assert {entry[1] for entry in retry} == {20}
+    assert retry[1][0] == pytest.approx(-4.0 - 1.0 / 0.25, abs=1e-9)
