@@ -1291,7 +1291,14 @@ Trim reach against the offset bench's draw
    threshold about 1.2 times as far as with 0.1 fF (about 4.2 mV at tt). The offset bench
    then trims all 64 within 3.68 mV at ss_hot (design run on the cells of this change,
    1465 CPU s). The step exceeds 4 mV within +-30 mV (vtc_trim_step, listed), and the
-   trained residuals grow to half of it.
+   trained residuals grow to half of it. At ss_cold code 31 still folds on one slice
+   (design run of `python3 bench/run.py lane --corner ss_cold` on the cells of commit
+   b159432 with the former direct deck), so the direct deck now leaves a code without a threshold where its
+   gaps never cross zero, and the blocks bench prints the count of such codes
+   (blocks.vtc_unbracketed_codes). A code whose gaps do cross zero must still rise with
+   the input, except for a dip smaller than the 0.25 ps within which one deck's gaps hold
+   at a 2 ps step. The model places a far code without a threshold beyond the measured
+   curve on its own side, as before.
 
 DFE delay
 ~~~~~~~~~

@@ -31,8 +31,10 @@ doc/design_notes.rst.
 ## Results
 
 Figures from the sign-off run of `.ci/run` on commit ff2e409 (2026-12-21) in a fresh clone
-with an empty HOME. Every lane, block, training, offset and short-bench figure is the same
-as in the CI run of commit ea17ccf, on the same cells; only the CPU seconds differ. Rows
+with an empty HOME, on the cells before the present converter and phase detector (Present
+cells below gives what has been run on those). Every lane, block, training, offset and
+short-bench figure is the same as in the CI run of commit ea17ccf, on the same cells; only
+the CPU seconds differ. Rows
 marked transistors come from the transistor schematics with the estimated wire loads and
 the lane's fixed mismatch draw; rows marked model come from the link model built from that
 run's block measurements at the same corner; training figures come from the RTL in Icarus
@@ -172,6 +174,33 @@ eye_ss_cold.png, eye_ff_cold.png and eye_ff_hot.png (statistical eye and bathtub
 0's trained codes, model) from each corner's lane bench of that run; layout.png (the
 routed logic, layout, drawn by KLayout from the GDS of a design run of `make flow` on the
 flow/ and rtl/ of commit ff2e409).
+
+### Present cells
+
+The converter now acts on both outputs with its N and P amplifiers, samples VREF onto about
+20 fF whose kickback matches the held node's, and trims it with 0.12 fF units whose zero
+is code 16. The phase detector drives its outputs straight from its arbiter nodes, the
+loop slack is read at the later of q and qb, the blocks bench measures every trim code's
+threshold directly and the DFE midpoint's skew at the trained codes, and the model takes
+its pulse from the lane's four switching track-and-holds. No whole CI run has passed on
+these cells yet. The CI run of commit 1b5ffce (0.1 fF trim units, otherwise the same
+cells) ran every lane bench and was stopped when its offset bench left one converter at
+ss_hot untrimmed (45.1 mV, beyond the trim's reach), and with 0.14 fF units (CI run of
+commit 728b6da, stopped) the blocks bench at ss_cold found no threshold at the far codes,
+where the converter's transfer folds. Its lane figures, transistors and model as above:
+
+| Figure (CI run of commit 1b5ffce) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors in 272 bits (256 at ss_hot) | 0 | 0 | 0 | 0 | 0 | 0 |
+| energy per bit, pJ | 0.095 | 0.082 | 0.078 | 0.119 | 0.118 | at most 0.6 at tt |
+| model agreement, % | 3.6 | 0.5 | 17.9 | 44.3 | 16.0 | at most 20 |
+| timing margin, UI (model) | 0.102 | 0 | 0 | 0.169 | 0.137 | at least 0.15 |
+| DFE midpoint skew, mV | 1.29 | 0.95 | 5.35 | 2.72 | 0.44 | at most 0.5 |
+| loop slack at 48 ps, ps | 10.10 | 1.41 | -0.83 | 18.48 | 20.09 | at least 0 |
+| select's slack at the switch gates, ps | 5.90 | -4.76 | -6.30 | 16.08 | 17.90 | |
+| lane deck, CPU s a bit (2 ps step at every corner) | 2.20 | 2.15 | 2.06 | 2.23 | 2.22 | |
+
+PRESENT_CELLS_RUNS
 
 ## Commands
 
