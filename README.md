@@ -200,7 +200,10 @@ where the converter's transfer folds. Its lane figures, transistors and model as
 | select's slack at the switch gates, ps | 5.90 | -4.76 | -6.30 | 16.08 | 17.90 | |
 | lane deck, CPU s a bit (2 ps step at every corner) | 2.20 | 2.15 | 2.06 | 2.23 | 2.22 | |
 
-PRESENT_CELLS_RUNS
+With 0.12 fF units (commit b159432) the offset bench trims all 64 converters within 3.68 mV
+at ss_hot and 4.05 mV at ss_cold, and the blocks bench at tt gives a margin of 0.085 UI, a
+DFE midpoint skew of 1.40 mV and a loop slack of +10.9 ps (design runs, transistors and
+model), but on that tt table the logic bench's calibration time-out case counts one miss.
 
 ## Commands
 
