@@ -1706,3 +1706,70 @@ Training flags on the 18 Gb/s model
    1.7e-3 to 4.4e-3 a bit, so a 32-bit frame word holds an error a few times in a hundred.
    DQ 0 aligned, and the lane runs on its codes. Not fixed, since the flags follow from the
    eye and the RTL is not changed for the rate.
+
+Symmetric converter and faster phase detector, not landed
+---------------------------------------------------------
+
+A second redesign of the converter and the phase detector was carried through the lane at
+every corner and is not landed, because no version of its trim passed the whole sign-off.
+Its figures count as attempts on the rows below (transistors, schematic, the lane's draw,
+model where marked).
+
+Design
+   The converter's N and P amplifiers act on both outputs, the P path behind a lockout, and
+   VREF is sampled onto about 20 fF, whose kickback in the first 30 ps of evaluation agrees
+   with the held node's within 1.2 mV at every corner (8 to 14 mV apart before). The trim
+   has its zero at code 16 and binary units of at least 0.1 fF, and the blocks bench
+   measures every code's threshold directly and, after the training, the thresholds after
+   a 0 and after a 1 at the trained codes. The phase detector drives its outputs straight
+   from its arbiter nodes (8-fin pull-ups, 6-fin first inverters, 10-fin pull-downs, 8-fin
+   inputs, 10-fin cross-coupled NMOS), dfe_delay's output PMOS has 12 fins, and the loop
+   slack is read at the later of q and qb, with the select's slack at the switch gates
+   printed beside it. The model takes its pulse from the lane's four switching
+   track-and-holds and the fraction of the input's motion that each converter misses, and
+   the logic bench's table is written by a generator that records its netlists' digests.
+
+CI run of commit 1b5ffce, 0.1 fF trim units
+   Every lane carried its burst without error (272 bits, 256 at ss_hot). Per corner (tt,
+   ss_hot, ss_cold, ff_cold, ff_hot): DFE midpoint skew 1.29, 0.95, 5.35, 2.72 and 0.44 mV;
+   loop slack +10.10, +1.41, -0.83, +18.48 and +20.09 ps (select's slack +5.90, -4.76,
+   -6.30, +16.08, +17.90 ps); timing margin 0.102, 0, 0, 0.169 and 0.137 UI (model); model
+   agreement 3.6, 0.5, 17.9, 44.3 and 16.0 %; energy 0.095, 0.082, 0.078, 0.119 and
+   0.118 pJ/bit; the lane deck ran at 2 ps at every corner. The offset bench at ss_hot left
+   converter 42 untrimmed at 45.1 mV: its decisions at V_TT were 0 at every code, because
+   its threshold at code 16 lay beyond the 15 codes above 16. The run was stopped there.
+
+Trim units of 0.14 and 0.12 fF
+   With 0.14 fF units on the same 20 fF the offset bench trimmed all 64 converters within
+   4.20 mV at ss_hot and 4.32 mV at ss_cold (design runs), but in the CI run of commit
+   728b6da the blocks bench at ss_cold found no threshold at the far codes, where the gain
+   falls to about 0.1 ps/mV and the gaps over the held levels fold (a 0.57 ps dip on slice
+   0 at code 30), so it built no table. With 0.12 fF units the offset bench trims all 64
+   within 3.68 mV at ss_hot and 4.05 mV at ss_cold (design runs of `python3
+   bench/offset.py`, 1465 and 1492 CPU s), and the blocks bench at tt gives a largest step
+   of 4.22 mV within +-30 mV and a reach of 46.6 mV, but on its tt table the logic bench's
+   calibration time-out case trains DQ 4 to the centre of the window cut by code 0 (codes
+   0 to 17) instead of the wider whole one (31 to 52), which the case counts as a miss.
+
+Why the skew stays
+   The trim balances the edges' times behind the pairs, not the pairs themselves, so the
+   draw of the converter, dfe_delay and the phase detector leaves the trained threshold on
+   the shoulder of the curve. With no draw the converter alone gives -0.05 mV at tt and
+   -2.21 mV at ss_cold. Removing the draw on dfe_delay and the phase detector moves slice
+   2 at ff_cold from -3.48 to -2.17 mV.
+
+Why the loop stays open at ss_cold
+   The case that sets the row there is a near-metastable decision of the loop deck's first
+   slice, whose fixed levels fall within a fraction of a picosecond of its DFE-shifted
+   threshold, against the next slice's +20 mV edge. A timed hold on the converter's
+   earliest edge moved it by at most 0.5 ps, and 1-fin output reset devices gave +2.96 ps
+   at ss_hot but -1.91 ps at ss_cold once the training moved the codes, at a cost in gain.
+   The deck's small bits need a defined distance from that threshold before a sizing can
+   be judged on this row at ss_cold.
+
+Model against the burst at ff_cold
+   The worst bit at ff_cold is the same on both sides (a 0 after 0110 on slice 2). A slice
+   deck held at the model's level for it gives the model's gap within 0.13 ps, while the
+   lane gives 1.1 to 1.3 ps less, so the shortfall lies in the lane alone. Memory of the
+   previous level, the pad's level under the switching track-and-holds, the real latch's
+   select and the sampling instant were each ruled out in short decks.

@@ -8,7 +8,7 @@ figures (R10 to R14), and a third time with the lane trained at every corner (R1
 the figures of that lane moved the plan first (R15 to R19), and a reviewer who had no part
 in it then read the changed plan (R20 to R24). Each row gives the failing case, its
 severity, the fix and the test or run that covers it. A row marked pending has no covering
-test yet, and one marked for the calibrated termination waits for that part of the plan.
+test yet.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,12 @@ test yet, and one marked for the calibrated termination waits for that part of t
        on the input side, and the trim's unit capacitor is at least 0.1 fF with its zero at
        code 16. The blocks bench measures each trim code's threshold directly, and the
        thresholds at the trained DFE code after a 0 and after a 1.
-     - FIGURES_R15
+     - pending: a converter with both amplifiers on both outputs, a 20 fF
+       sampled reference and 0.1 to 0.14 fF trim units, with a blocks-bench row on the
+       DFE midpoint's skew, was run through the lane at every corner but is not landed
+       (skew 0.44 to 5.35 mV, and its trim either missed the offset bench's worst
+       converter at ss_hot or folded at the far codes at ss_cold); design notes, Rows
+       still open, timing_margin
    * - R16
      - At the slow corners the phase detector takes 21 to 26 ps from its first input to q,
        14 to 16 ps of them from its first nodes to q against its keeper and fan-out, and the
@@ -190,7 +195,10 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - breaks dfe_loop_slack and timing_margin at ss
      - A faster arbiter output stage and loads nearer the arbiter. The loop-unrolled DFE is
        kept in the plan only for the case where these do not close the slow corners.
-     - FIGURES_R16
+     - row dfe_loop_slack (pending at ss_hot and ss_cold). A phase
+       detector with its outputs driven straight from the arbiter nodes, read at the later
+       of q and qb, gave +1.4 ps at ss_hot and -0.8 ps at ss_cold with the converter of R15
+       and is not landed; design notes, Rows still open, dfe_loop_slack
    * - R17
      - At the slow corners the termination is 60 ohm on a line driven from 150 ohm, and its
        reflections leave an ideal receiver with a fixed tap only about 0.08 UI at 1e-12
@@ -216,7 +224,9 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - the logic bench tests cells that no longer exist; model_agreement at ff_cold
      - The committed table names the netlists it was made from, and a test fails when they
        change. The pulse is read at the lane's four switching track-and-holds.
-     - FIGURES_R19
+     - pending: a table generator with netlist digests and a pulse deck
+       with the lane's four switching track-and-holds were built with the converter of
+       R15 and are not landed; row model_agreement (pending at ff_cold)
    * - R20
      - The ZQ comparator cannot trim itself: with the replica off the zq pin sits at vdd,
        350 mV beyond the trim's reach, and with it on the trim cancels the very error that
@@ -231,13 +241,14 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - breaks the midpoint row and the margin, false cal_timeout
      - A trim for each branch, searched with the select forced to it, if the unrolled form
        is built.
-     - FIGURES_R21
+     - not built: the DFE is not loop-unrolled, so one trim serves one
+       arbiter
    * - R22
      - Four selects in a ring are combinational: when slice k-1 decides again, slice k's
        output is recomputed from its old arbiter outputs before the deserializer reads it.
      - errors after two disagreeing bits in a row
      - A latch after each select, if the unrolled form is built.
-     - FIGURES_R22
+     - not built, as for R21
    * - R23
      - A fifth converter on a sampling phase adds 50 to 80 % load to that phase (est.),
        several ps of quadrature error at ss, and shortens the 48 ps loop.
