@@ -991,13 +991,6 @@ of the cells that are not the product's unless a row says so.
        24.7 to 26.3 ps from its first input to q at ss_hot. Wider drivers straight from
        the arbiter nodes gave -1.2 and +0.2 ps in design runs (transistors, schematic),
        not yet through the lane.
-   * - model_agreement
-     - at most 20 %
-     - 20.2 % at ff_cold (model and transistors)
-     - Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors'.
-       The pulse read at the lane's four switching track-and-holds gives 0.0 % at tt,
-       18.8 % at ff_cold and 15.1 % at ss_hot on the model, but moves the mean gap by
-       under 0.1 ps, so the bias is not yet traced.
    * - vtc_gain
      - at least 0.4 ps/mV
      - 0.279 to 0.399 (transistors)

@@ -1394,6 +1394,13 @@ model_agreement (at most 20 %)
    trained trim, which the model takes from trim 16, remain the first suspects. Best
    figure of the product 20.2 % at ff_cold.
 
+   Met with the lane deck at 2 ps at ff_cold (Lane deck stop at ff_cold): a design run of
+   `python3 bench/run.py lane --corner ff_cold --workers 6` on commit 77655ef (transistors
+   and model, 997.5 CPU s) gives 0 errors in 272 bits, a worst gap of 2.99 ps on the
+   transistors against 3.33 ps on the model, 11.2 %. The other corners ran at 2 ps
+   before, and the deck's change moves their gaps by under 0.0001 ps (tt), so the row
+   left signoff/pending.
+
 vtc_gain (at least 0.4 ps/mV)
    1. First converter: 0.26 ps/mV at tt and 0.22 at ff_hot (run 90f4274).
    2. N and P pairs merged through pull-downs: 0.10 ps/mV at ff_hot (Pairs whose tails do
