@@ -569,6 +569,12 @@ taken from the rising edges at the phase detector's inputs in the evaluation tha
 that bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference
 of the two worst gaps over the transistor one.
 
+In the CI run of commit ff2e409 the lane at ff_cold ran at 1 ps after the 2 ps step
+stopped, and the agreement there was 20.2 %. With the deck's ck1g load loaded it runs at
+2 ps like the other corners, and a design run of `python3 bench/run.py lane --corner
+ff_cold` on commit 77655ef gives 11.2 % (2.99 ps on the transistors, 3.33 ps on the model,
+0 errors in 272 bits).
+
 Results
 -------
 
@@ -1039,8 +1045,10 @@ Not built or not run
   too, at 1.81 CPU s a bit (design run on the cells of commit da641c1, design notes, Lane
   deck stop at ff_cold). A 3 ps step also runs, but moves the gaps by up to 0.8 ps.
 - The offset bench takes 1063 and 1108 CPU s at the slow corners against an aim of a few
-  CPU minutes, because each converter's seven decks start unpowered and spend most of
-  their periods on warm-up and tail.
+  CPU minutes. Each converter's seven decks start unpowered and spend most of their
+  periods on warm-up and tail, but the counted evaluation still moves by up to 0.6 ps at
+  ss_hot, so a shorter warm-up turns a marginal converter's code over (design notes,
+  History of the counted evaluation).
 - The flow bench takes 6271 CPU s, and the layout fault reruns it, against 25 CPU minutes
   planned for the lane18, logic and flow benches together.
 - CI's ``make check`` took 3397 s (57 minutes) on 8 cores against an aim of 30 minutes.

@@ -135,13 +135,13 @@ The lane carries the burst without error at every corner with the codes that the
 on each corner's model. Since that run the lane deck's own ck1g load carries 1 fF, so
 ff_cold runs at the 2 ps step as the other corners do, and a design run there gives a
 model agreement of 11.2 % (2.99 ps on the transistors, 3.33 ps on the model), which meets
-the row; the row has left signoff/pending. What is still missed is listed in signoff/pending, each row with
-four recorded attempts in the design notes (Rows still open): the model's timing margin
-(the DFE midpoint's skew sets each converter's effective offset, and at ss_hot and ss_cold
-the loop slack at the worst-case 48 ps spacing is negative, so the model's eye goes without
-the DFE), the loop slack at the slow corners, the
-converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench reads
-them, the deskew output's duty-cycle error and the phases' quadrature error.
+the row; the row has left signoff/pending. What is still missed is listed in
+signoff/pending, each row with four recorded attempts in the design notes (Rows still
+open): the model's timing margin (the DFE midpoint's skew sets each converter's effective
+offset, and at ss_hot and ss_cold the loop slack at the worst-case 48 ps spacing is
+negative, so the model's eye goes without the DFE), the loop slack at the slow corners,
+the converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench
+reads them, the deskew output's duty-cycle error and the phases' quadrature error.
 
 The two short benches on the track-and-hold (track bandwidth and main cursor above) take 2
 to 3 CPU s a corner, and the two circuit faults aim at them. The fault figures below come
