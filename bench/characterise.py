@@ -285,10 +285,10 @@ def slice_stimulus(schedule, ui=UI, moves=None):
     # dq moves 150 ps into the period, inside the hold (from 2 UI, 111 ps at 18 Gb/s) and
     # before the evaluation's own track phase, unless moves places the step in the track
     lines.append(f"vdq dqsrc 0 {prbs.pwl_text(dq_points(levels, moves or [None] * len(schedule), ui))}")
-    for width, name, column in ((5, "trim", 1), (3, "dfe", 2)):
+    for width, name, column, change_at in ((5, "trim", 1, TRIM_CHANGE), (3, "dfe", 2, LOGIC_CHANGE)):
         for bit in range(width):
             values = [(entry[column] >> bit) & 1 for entry in schedule]
-            lines.append(f"vset_{name}{bit} {name}{bit} 0 {logic_pwl(values, period)}")
+            lines.append(f"vset_{name}{bit} {name}{bit} 0 {logic_pwl(values, period, change_at)}")
     lines.append(f"vprev prevsrc 0 {logic_pwl([entry[3] for entry in schedule], period)}")
     stop = (len(schedule) + 2) * period
     lines.append(f".csparam tstop={stop:.6e}")
@@ -296,9 +296,19 @@ def slice_stimulus(schedule, ui=UI, moves=None):
     return "\n".join(lines) + "\n"
 
 
-def logic_pwl(values, period=PERIOD):
-    """A control level per evaluation, changed early in the reset phase before it."""
-    points = staircase([float(value) for value in values], period + 20e-12, EDGE, period=period)
+# Control levels change this long into the period before their evaluation, early in the
+# converter's reset phase.
+LOGIC_CHANGE = 20e-12
+# The trim changes later, once the converter has sampled its reference (the window opens as
+# the phase falls and closes five inverters later): a trim that moves while the reference is
+# being sampled leaves part of the old code on it, and the first evaluation at a new code
+# then read up to 1.5 ps of gap away from the next at ss_cold.
+TRIM_CHANGE = 80e-12
+
+
+def logic_pwl(values, period=PERIOD, change_at=LOGIC_CHANGE):
+    """A control level per evaluation, changed change_at into the period before it."""
+    points = staircase([float(value) for value in values], period + change_at, EDGE, period=period)
     return prbs.pwl_text([(time, "{vdd}" if value else "0") for time, value in points])
 
 
@@ -481,21 +491,35 @@ def direct_thresholds(session, index, estimates):
     return figures
 
 
-def bracketed_deck(session, index, schedule, name):
-    """The slice deck of schedule, then a second deck for the cases (trim, dfe code, prev)
-    whose gaps do not cross zero; the schedule, gaps and latest edges (s) kept, and the
-    number of cases held again."""
+def bracketed_deck(session, index, schedule, name, rounds=None):
+    """The slice deck of schedule, then up to rounds more decks for the cases (trim, dfe
+    code, prev) whose gaps do not yet cross zero, each aimed by every gap of the case so far;
+    the schedule, gaps and latest edges (s) kept (a held case keeps its latest deck's
+    levels only), and the number of cases held again."""
+    rounds = RETRY_ROUNDS if rounds is None else rounds
     gaps, latest = slice_deck(session, index, schedule, name)
-    found = case_thresholds(schedule, gaps)
-    missed = [case for case, value in found.items() if not np.isfinite(value)]
-    if not missed:
-        return schedule, gaps, latest, 0
-    retry = direct_retry(schedule, gaps, missed)
-    retry_gaps, retry_latest = slice_deck(session, index, retry, f"{name}_retry")
-    kept = [row for row in zip(schedule, gaps, latest) if row[0][1:] not in missed]
-    kept += list(zip(retry, retry_gaps, retry_latest))
+    kept = list(zip(schedule, gaps, latest))
+    seen = list(kept)
+    held = set()
+    for round_index in range(rounds):
+        found = case_thresholds([row[0] for row in kept], np.array([row[1] for row in kept]))
+        missed = [case for case, value in found.items() if not np.isfinite(value)]
+        retry = direct_retry([row[0] for row in seen], np.array([row[1] for row in seen]), missed) if missed else []
+        if not retry:
+            break
+        suffix = "_retry" if round_index == 0 else f"_retry{round_index + 1}"
+        retry_gaps, retry_latest = slice_deck(session, index, retry, f"{name}{suffix}")
+        again = {tuple(entry[1:]) for entry in retry}
+        held |= again
+        kept = [row for row in kept if tuple(row[0][1:]) not in again] + list(zip(retry, retry_gaps, retry_latest))
+        seen += list(zip(retry, retry_gaps, retry_latest))
     return ([entry for entry, _, _ in kept], np.array([gap for _, gap, _ in kept]),
-            np.array([late for _, _, late in kept]), len(missed))
+            np.array([late for _, _, late in kept]), len(held))
+
+
+# A case held again whose levels still miss its crossing (a gain of a fraction of a
+# picosecond a millivolt at the far trim codes at ss_cold) is held once more.
+RETRY_ROUNDS = 2
 
 
 # Gaps of one deck at a 2 ps step hold within this, so a smaller dip between adjacent levels
@@ -516,6 +540,8 @@ def direct_retry(schedule, gaps, cases):
         if len(rows) < 2:
             raise MeasurementError(f"case {key}: fewer than two decisions in the direct deck")
         (near, near_gap), (far, far_gap) = (rows[-2], rows[-1]) if rows[-1][1] < 0 else (rows[1], rows[0])
+        if far == near:
+            raise MeasurementError(f"case {key}: two decisions at one level")
         slope = (far_gap - near_gap) / (far - near)
         # where the transfer folds (far codes at ss_cold) no line points to a crossing, and
         # the case stays without a threshold
@@ -812,15 +838,24 @@ LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20,
                 (6, -60), (-6, 60)]
 
 
-def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
+def loop_centre_mv(converter, trim, dfe_code):
+    """The first slice's estimated threshold (mV) in the loop deck, where its prev is held
+    at 0: its trim code's threshold moved along the code-16 curve by the DFE shift."""
+    return skew_estimates(converter, trim, dfe_code)[(trim, dfe_code, 0)]
+
+
+def dfe_loop(session, trims, dfe_code, slices=(0, 1), centre_mv=0.0):
     """Slack of the DFE loop: from the first slice's decision to the second slice's earlier
     converter edge, at the shortest phase spacing, over large and small bits of either sign;
-    dfe_loop_cases counts the evaluations in which the first slice's decision changed."""
+    dfe_loop_cases counts the evaluations in which the first slice's decision changed. The
+    first slice's levels lie about centre_mv, its threshold, so that its smallest bits are
+    4 mV from it at every corner: a fixed level can fall on the threshold, where the decision
+    takes as long as the metastability lets it."""
     first, second = slices
     period = 4 * session.ui
     spacing = loop_spacing(session.ui)
     schedule = [(0, 0)] + LOOP_PATTERN
-    levels_a = [0.35 + a * 1e-3 for a, _ in schedule]
+    levels_a = [0.35 + (a + centre_mv) * 1e-3 for a, _ in schedule]
     levels_b = [0.35 + b * 1e-3 for _, b in schedule]
     lines = [f"vdqa dqa_src 0 {prbs.pwl_text(staircase(levels_a, 150e-12, EDGE, period=period))}",
              f"vdqb dqb_src 0 {prbs.pwl_text(staircase(levels_b, 150e-12 + spacing, EDGE, period=period))}",
@@ -840,6 +875,7 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1)):
     time, columns = waveform.read_wrdata(folder / "loop.txt", LOOP_COLUMNS + SELECT_GATES)
     supply = float(spicerun_vdd(folder))
     result = loop_slack(time, columns, supply / 2, len(schedule), period)
+    result["dfe_loop_centre_mv"] = float(centre_mv)
     if dfe_code:
         result.update(select_slack(time, columns, supply / 2, len(schedule), period))
     return result

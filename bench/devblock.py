@@ -33,6 +33,7 @@ def main():
     parser.add_argument("--trims")
     parser.add_argument("--dfe", type=int, default=4)
     parser.add_argument("--deskew", type=int, default=0)
+    parser.add_argument("--centre", type=float, default=0.0, help="loop: the first slice's threshold in mV")
     parser.add_argument("--rate", type=float, default=run.BIT_RATE / 1e9, help="bit rate in Gb/s")
     parser.add_argument("--slice-result", help="result.json of the same slice and corner, for skew parts")
     args = parser.parse_args()
@@ -70,7 +71,7 @@ def main():
         result = {key: max(value) if isinstance(value, list) else value for key, value in result.items()}
     elif args.part == "loop":
         trims = [int(word) for word in (args.trims or "16,16,16,16").split(",")]
-        result = characterise.dfe_loop(session, trims, args.dfe)
+        result = characterise.dfe_loop(session, trims, args.dfe, (0, 1), args.centre)
     else:
         sys.exit(f"unknown part {args.part}")
     (folder / "result.json").write_text(json.dumps(result, indent=1, default=str) + "\n")

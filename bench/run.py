@@ -134,7 +134,8 @@ def blocks(session):
     if table is None:
         return figures, None
     trims, dfe_code = loop_codes(table)
-    loop = characterise.measured(characterise.dfe_loop, session, trims, dfe_code)
+    centre = characterise.loop_centre_mv(table["converters"][0], trims[0], dfe_code)
+    loop = characterise.measured(characterise.dfe_loop, session, trims, dfe_code, (0, 1), centre)
     if loop:
         figures.update(loop)
     table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code,

@@ -434,7 +434,11 @@ module maywake_sequencer #(
                                     if (coarse_pass[i][index]) begin
                                         run_length[i] <= run_length[i] + 6'd1;
                                         if (run_length[i] == 6'd0) run_start[i] <= index;
-                                        if (run_length[i] + 6'd1 > best_length[i]) begin
+                                        // a run as long as the best one replaces it when the best one
+                                        // starts at code 0, where the line cuts the eye and its
+                                        // middle lies off the eye's
+                                        if (run_length[i] + 6'd1 > best_length[i] ||
+                                            (run_length[i] + 6'd1 == best_length[i] && best_start[i] == 5'd0)) begin
                                             best_length[i] <= run_length[i] + 6'd1;
                                             best_start[i] <= run_length[i] == 6'd0 ? index : run_start[i];
                                         end

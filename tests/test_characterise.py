@@ -929,6 +929,41 @@ def test_bracketed_deck_holds_a_missed_case_again(monkeypatch):
     assert found[(3, 0, 0)] == pytest.approx(56.0 - 10.5 + 9.0, abs=1e-9)
 
 
+def test_bracketed_deck_holds_a_case_twice_where_its_first_retry_misses(monkeypatch):
+    fake_decks(monkeypatch)
+    truth = {(code, 0, 0): 56.0 - 3.5 * code for code in range(32)}
+    session = DeckSession(truth)
+    # the first deck reads code 30's gaps 2 ps high, so the first retry aims 5 mV low
+    offsets = iter([2e-12, 0.0, 0.0])
+
+    def slice_deck(session, index, schedule, name):
+        session.decks.append((index, name, len(schedule)))
+        offset = next(offsets)
+        levels = np.array([entry[0] for entry in schedule])
+        centres = np.array([truth[tuple(entry[1:])] for entry in schedule])
+        extra = np.where([entry[1] == 30 for entry in schedule], offset, 0.0)
+        return (levels - centres) * 0.4e-12 + extra, np.full(len(schedule), 70e-12)
+
+    monkeypatch.setattr(characterise, "slice_deck", slice_deck)
+    schedule = [entry for entry in characterise.direct_schedule(line_estimates()) if entry[1] in (29, 30)]
+    kept, gaps, _, retried = characterise.bracketed_deck(session, 2, schedule, "direct2")
+    assert [name for _, name, _ in session.decks] == ["direct2", "direct2_retry", "direct2_retry2"]
+    assert retried == 1
+    found = characterise.case_thresholds(kept, gaps)
+    assert found[(30, 0, 0)] == pytest.approx(56.0 - 105.0, abs=1e-6)
+    assert found[(29, 0, 0)] == pytest.approx(56.0 - 101.5, abs=1e-6)
+
+
+def test_bracketed_deck_stops_after_its_rounds(monkeypatch):
+    fake_decks(monkeypatch)
+    truth = {(code, 0, 0): 56.0 - 3.5 * code for code in range(32)}
+    session = DeckSession(truth)
+    schedule = [(level, 5, 0, 0) for level in (30.0, 34.0)]
+    kept, gaps, _, retried = characterise.bracketed_deck(session, 0, schedule, "direct0", rounds=0)
+    assert session.decks == [(0, "direct0", 2)] and retried == 0
+    assert not np.isfinite(characterise.case_thresholds(kept, gaps)[(5, 0, 0)])
+
+
 def test_direct_thresholds_known_answer(monkeypatch):
     fake_decks(monkeypatch)
     truth = {(code, 0, 0): 50.0 - 3.2 * code for code in range(32)}
@@ -955,6 +990,13 @@ def test_skew_estimates_move_along_the_curve():
     converter["threshold_mv"][11] = None
     with pytest.raises(characterise.MeasurementError):
         characterise.skew_estimates(converter, 11, 6)
+
+
+def test_loop_centre_is_the_threshold_after_a_0():
+    # code 11 at -2 mV, and 7 ps at 0.5 ps/mV lowers it by 14 mV after a 0, not raises it
+    assert characterise.loop_centre_mv(skew_converter(), 11, 6) == pytest.approx(-16.0)
+    assert characterise.loop_centre_mv(skew_converter(shift_ps=14.0), 11, 6) == pytest.approx(-30.0)
+    assert characterise.loop_centre_mv(skew_converter(), 12, 0) == pytest.approx(-4.0)
 
 
 def test_skew_schedule_levels():
