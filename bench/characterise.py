@@ -834,14 +834,29 @@ def loop_spacing(ui=UI):
 
 
 LOOP_SPACING = loop_spacing()
-LOOP_PATTERN = [(8, -80), (-8, 80), (80, -8), (-80, 8), (4, -80), (-4, 80), (20, -20), (-20, 20),
-                (6, -60), (-6, 60)]
+# The first slice's smallest bit lies 7.03 sigma of the 1 mV rms noise from its threshold,
+# as the spacing takes 7.03 sigma of the jitter: the eye at 1e-12 already counts a bit whose
+# noiseless level lies nearer as an error, and a bit on the threshold itself decides as late
+# as metastability lets it, which no loop budget holds.
+LOOP_SMALL_MV = 7.03 * 1.0
+# (first slice's level from its threshold, second slice's level), mV
+LOOP_PATTERN = [(LOOP_SMALL_MV, -80), (-LOOP_SMALL_MV, 80), (80, -8), (-80, 8), (LOOP_SMALL_MV, -60),
+                (-LOOP_SMALL_MV, 60), (20, -20), (-20, 20), (10, -80), (-10, 80)]
 
 
-def loop_centre_mv(converter, trim, dfe_code):
-    """The first slice's estimated threshold (mV) in the loop deck, where its prev is held
-    at 0: its trim code's threshold moved along the code-16 curve by the DFE shift."""
-    return skew_estimates(converter, trim, dfe_code)[(trim, dfe_code, 0)]
+def loop_centre_mv(session, index, converter, trim, dfe_code):
+    """Slice index's threshold (mV) after a 0 at trim and dfe_code, found directly on a short
+    slice deck about its estimate from the table; the loop deck's first slice decides about
+    it. The estimate alone, from the code-16 curve and the DFE shift, lay 6 mV off at
+    ss_cold."""
+    case = (trim, dfe_code, 0)
+    estimate = skew_estimates(converter, trim, dfe_code)[case]
+    schedule = skew_schedule({case: estimate})
+    schedule, gaps, _, _ = bracketed_deck(session, index, schedule, f"loop_centre{index}")
+    value = case_thresholds(schedule, gaps)[case]
+    if not np.isfinite(value):
+        raise MeasurementError(f"slice {index} gave no threshold after a 0 at trim {trim} and DFE code {dfe_code}")
+    return value
 
 
 def dfe_loop(session, trims, dfe_code, slices=(0, 1), centre_mv=0.0):
@@ -849,8 +864,7 @@ def dfe_loop(session, trims, dfe_code, slices=(0, 1), centre_mv=0.0):
     converter edge, at the shortest phase spacing, over large and small bits of either sign;
     dfe_loop_cases counts the evaluations in which the first slice's decision changed. The
     first slice's levels lie about centre_mv, its threshold, so that its smallest bits are
-    4 mV from it at every corner: a fixed level can fall on the threshold, where the decision
-    takes as long as the metastability lets it."""
+    LOOP_SMALL_MV from it at every corner: a fixed level can fall on the threshold."""
     first, second = slices
     period = 4 * session.ui
     spacing = loop_spacing(session.ui)

@@ -134,8 +134,10 @@ def blocks(session):
     if table is None:
         return figures, None
     trims, dfe_code = loop_codes(table)
-    centre = characterise.loop_centre_mv(table["converters"][0], trims[0], dfe_code)
-    loop = characterise.measured(characterise.dfe_loop, session, trims, dfe_code, (0, 1), centre)
+    centre = characterise.measured(characterise.loop_centre_mv, session, 0, table["converters"][0], trims[0],
+                                   dfe_code)
+    loop = None if centre is None else characterise.measured(characterise.dfe_loop, session, trims, dfe_code,
+                                                             (0, 1), centre)
     if loop:
         figures.update(loop)
     table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code,

@@ -992,11 +992,22 @@ def test_skew_estimates_move_along_the_curve():
         characterise.skew_estimates(converter, 11, 6)
 
 
-def test_loop_centre_is_the_threshold_after_a_0():
-    # code 11 at -2 mV, and 7 ps at 0.5 ps/mV lowers it by 14 mV after a 0, not raises it
-    assert characterise.loop_centre_mv(skew_converter(), 11, 6) == pytest.approx(-16.0)
-    assert characterise.loop_centre_mv(skew_converter(shift_ps=14.0), 11, 6) == pytest.approx(-30.0)
-    assert characterise.loop_centre_mv(skew_converter(), 12, 0) == pytest.approx(-4.0)
+def test_loop_centre_is_the_threshold_after_a_0_found_directly(monkeypatch):
+    fake_decks(monkeypatch)
+    # the table puts code 11 after a 0 at -16 mV; the deck finds it at -22 mV, lower, not higher
+    session = DeckSession({(11, 6, 0): -22.0, (11, 6, 1): 12.0})
+    assert characterise.loop_centre_mv(session, 2, skew_converter(), 11, 6) == pytest.approx(-22.0, abs=1e-9)
+    assert session.decks[0] == (2, "loop_centre2", 3)
+    assert all(name.startswith("loop_centre2") for _, name, _ in session.decks)
+
+
+def test_loop_centre_fails_without_a_threshold(monkeypatch):
+    def slice_deck(session, index, schedule, name):
+        return np.full(len(schedule), np.nan), np.full(len(schedule), np.nan)
+
+    monkeypatch.setattr(characterise, "slice_deck", slice_deck)
+    with pytest.raises(characterise.MeasurementError):
+        characterise.loop_centre_mv(DeckSession({}), 0, skew_converter(), 11, 6)
 
 
 def test_skew_schedule_levels():
