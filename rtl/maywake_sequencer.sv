@@ -3,7 +3,9 @@ module maywake_sequencer #(
     parameter int DESKEW_TIMEOUT  = 1600,
     // up to four chunks decided at the old trim are still in the FIFO or its synchroniser
     parameter int MEASURE_SKIP    = 5,
-    parameter int TRACK_CHUNKS    = 4,
+    // decisions at each of the last two codes: 8 a slice a chunk, 64 in all; with 32, all
+    // alike at a code 1.29 mV off tied with a code 2.36 mV off and the tie took the worse
+    parameter int TRACK_CHUNKS    = 8,
     parameter int MEASURE_TIMEOUT = 20,
     parameter int CHECKED_CHUNKS  = 4,
     parameter int WORD_TIMEOUT    = 24,
@@ -95,12 +97,12 @@ module maywake_sequencer #(
     logic [3:0]  seen [8];
     logic [7:0]  got;
     logic [7:0]  quiet;
-    logic [5:0]  ones [32];
+    logic [6:0]  ones [32];
     logic [4:0]  low [32];
     logic [4:0]  high [32];
     logic [31:0] decision_low;
     logic [31:0] track_ok;
-    logic [5:0]  track_ones [32];
+    logic [6:0]  track_ones [32];
     logic [31:0] converged;
 
     // deskew search
@@ -185,8 +187,8 @@ module maywake_sequencer #(
         return position;
     endfunction
 
-    function automatic logic [5:0] from_half(input logic [5:0] count);
-        return count >= 6'(4 * TRACK_CHUNKS) ? count - 6'(4 * TRACK_CHUNKS) : 6'(4 * TRACK_CHUNKS) - count;
+    function automatic logic [6:0] from_half(input logic [6:0] count);
+        return count >= 7'(4 * TRACK_CHUNKS) ? count - 7'(4 * TRACK_CHUNKS) : 7'(4 * TRACK_CHUNKS) - count;
     endfunction
 
     always_comb
@@ -339,10 +341,10 @@ module maywake_sequencer #(
                                     seen[i] <= seen[i] + 4'd1;
                                     if (seen[i] == 4'(MEASURE_SKIP))
                                         for (int k = 0; k < 4; k++)
-                                            ones[4 * i + k] <= {2'd0, slice_ones(chunk[32 * i +: 32], k)};
+                                            ones[4 * i + k] <= {3'd0, slice_ones(chunk[32 * i +: 32], k)};
                                     else if (seen[i] > 4'(MEASURE_SKIP))
                                         for (int k = 0; k < 4; k++)
-                                            ones[4 * i + k] <= ones[4 * i + k] + {2'd0, slice_ones(chunk[32 * i +: 32], k)};
+                                            ones[4 * i + k] <= ones[4 * i + k] + {3'd0, slice_ones(chunk[32 * i +: 32], k)};
                                     if (seen[i] == 4'(MEASURE_SKIP) + (round >= 4'd7 ? 4'(TRACK_CHUNKS - 1) : 4'd0))
                                         got[i] <= 1'b1;
                                 end
@@ -354,10 +356,10 @@ module maywake_sequencer #(
                             if (round == 4'd0) quiet <= ~got;
                             for (int c = 0; c < 32; c++) begin
                                 if (round == 4'd0) begin
-                                    if (got[c / 4]) decision_low[c] <= ones[c] >= 6'd4;
+                                    if (got[c / 4]) decision_low[c] <= ones[c] >= 7'd4;
                                 end else if (round <= 4'd6) begin
                                     if (got[c / 4] && high[c] - low[c] > 5'd1) begin
-                                        if ((ones[c] >= 6'd4) == decision_low[c])
+                                        if ((ones[c] >= 7'd4) == decision_low[c])
                                             low[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
                                         else
                                             high[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
