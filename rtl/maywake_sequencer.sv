@@ -3,8 +3,8 @@ module maywake_sequencer #(
     parameter int DESKEW_TIMEOUT  = 1600,
     // up to four chunks decided at the old trim are still in the FIFO or its synchroniser
     parameter int MEASURE_SKIP    = 5,
-    // decisions at each of the last two codes: 8 a slice a chunk, 64 in all; with 32, all
-    // alike at a code 1.29 mV off tied with a code 2.36 mV off and the tie took the worse
+    // chunks of decisions at each of the last two codes, 8 a slice a chunk: with 4 (32
+    // decisions), slice 2 at ff_hot kept a code 2.36 mV off beside one 1.29 mV off
     parameter int TRACK_CHUNKS    = 8,
     parameter int MEASURE_TIMEOUT = 20,
     parameter int CHECKED_CHUNKS  = 4,
@@ -436,11 +436,7 @@ module maywake_sequencer #(
                                     if (coarse_pass[i][index]) begin
                                         run_length[i] <= run_length[i] + 6'd1;
                                         if (run_length[i] == 6'd0) run_start[i] <= index;
-                                        // a run as long as the best one replaces it when the best one
-                                        // starts at code 0, where the line cuts the eye and its
-                                        // middle lies off the eye's
-                                        if (run_length[i] + 6'd1 > best_length[i] ||
-                                            (run_length[i] + 6'd1 == best_length[i] && best_start[i] == 5'd0)) begin
+                                        if (run_length[i] + 6'd1 > best_length[i]) begin
                                             best_length[i] <= run_length[i] + 6'd1;
                                             best_start[i] <= run_length[i] == 6'd0 ? index : run_start[i];
                                         end
