@@ -38,6 +38,9 @@ APERTURE_SEARCH_PS = np.arange(-6.0, 6.0001, 0.05)
 # against each other and hold within 0.25 ps at 2 ps. The decks through the channel and the
 # clock path keep tran 1p, because at 3 ps their sampling phases moved by 2.5 ps.
 MAX_STEP = {"slice": 2e-12, "dfe_loop": 2e-12}
+# a slice deck whose step falls too small at 2 ps is repeated at 1 ps, as the lane deck is
+# (the skew deck of slice 0 at 18 Gb/s and tt stopped 15 ps after a phase edge at 2 ps)
+SLICE_STEPS = (MAX_STEP["slice"], 1e-12)
 
 
 def pulse_phase_sources(ui=UI):
@@ -278,7 +281,7 @@ def staircase(values, change_at, edge, first_period=1, period=PERIOD):
     return points
 
 
-def slice_stimulus(schedule, ui=UI, moves=None):
+def slice_stimulus(schedule, ui=UI, moves=None, step=MAX_STEP["slice"]):
     period = 4 * ui
     lines = []
     levels = [0.35 + level * 1e-3 for level, _, _, _ in schedule]
@@ -292,7 +295,7 @@ def slice_stimulus(schedule, ui=UI, moves=None):
     lines.append(f"vprev prevsrc 0 {logic_pwl([entry[3] for entry in schedule], period)}")
     stop = (len(schedule) + 2) * period
     lines.append(f".csparam tstop={stop:.6e}")
-    lines.append(f".csparam tmax={MAX_STEP['slice']:.6e}")
+    lines.append(f".csparam tmax={step:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -359,9 +362,15 @@ def slice_deck(session, index, schedule, name, moves=None):
     placements = [(f"x{cell}", subckt, f"xlane.x{cell}{index}") for cell, subckt in SLICE_CELLS]
     held = [schedule[0]] * WARM_UP + list(schedule)
     moves = None if moves is None else [None] * WARM_UP + list(moves)
-    files = {"stimulus.spice": slice_stimulus(held, session.ui, moves), "phases.spice": phase_sources(session.ui),
-             "word_clock.spice": word_clock_source(session.ui)}
-    _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
+    for step in SLICE_STEPS:
+        files = {"stimulus.spice": slice_stimulus(held, session.ui, moves, step),
+                 "phases.spice": phase_sources(session.ui), "word_clock.spice": word_clock_source(session.ui)}
+        try:
+            _, folder = session.deck("slice.sp", name=name, files=files, placements=placements)
+            break
+        except spicerun.SimulationError as error:
+            if step == SLICE_STEPS[-1] or "timestep too small" not in str(error).lower():
+                raise
     time, columns = waveform.read_wrdata(folder / "slice.txt", ["phb", "dh", "dl", "q"])
     threshold = float(spicerun_vdd(folder)) / 2
     gaps, latest = evaluation_edges(time, columns["phb"], columns["dh"], columns["dl"], len(held), threshold,

@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import numpy as np
 import pytest
@@ -1102,6 +1103,46 @@ def test_slice_deck_drops_the_warm_up_evaluations(tmp_path):
     # the deck's fourth evaluation is the schedule's first
     assert gaps * 1e12 == pytest.approx([3.0, 4.0, 5.0, 6.0], abs=0.05)
     assert latest[0] * 1e12 == pytest.approx(33.0, abs=0.05)
+
+
+class StoppingSession(WaveformSession):
+    """A WaveformSession whose decks stop with an error until the step reaches step_ok."""
+
+    def __init__(self, folder, step_ok, message="doAnalyses: TRAN:  Timestep too small"):
+        super().__init__(folder)
+        self.step_ok = step_ok
+        self.message = message
+        self.steps = []
+
+    def deck(self, deck, name=None, files=None, placements=()):
+        step = float(files["stimulus.spice"].split("tmax=")[1].split()[0])
+        self.steps.append(step)
+        if step > self.step_ok:
+            raise characterise.spicerun.SimulationError(f"slice.sp: ngspice failed (exit 1); {self.message}")
+        shutil.rmtree(self.folder / name, ignore_errors=True)
+        return super().deck(deck, name, files, placements)
+
+
+def test_slice_deck_repeats_a_stopped_deck_at_1_ps(tmp_path):
+    schedule = [(level, 16, 0, 0) for level in (-10, 0, 10, 20)]
+    session = StoppingSession(tmp_path, step_ok=1.5e-12)
+    gaps, _ = characterise.slice_deck(session, 0, schedule, "skew0")
+    assert session.steps == pytest.approx([2e-12, 1e-12])
+    assert gaps * 1e12 == pytest.approx([3.0, 4.0, 5.0, 6.0], abs=0.05)
+
+
+def test_slice_deck_raises_other_errors_and_a_stop_at_1_ps(tmp_path):
+    schedule = [(level, 16, 0, 0) for level in (-10, 0, 10)]
+    session = StoppingSession(tmp_path / "a", step_ok=0.5e-12)
+    (tmp_path / "a").mkdir()
+    with pytest.raises(characterise.spicerun.SimulationError):
+        characterise.slice_deck(session, 0, schedule, "skew0")
+    assert session.steps == pytest.approx([2e-12, 1e-12])
+    other = StoppingSession(tmp_path / "b", step_ok=1.5e-12, message="singular matrix")
+    (tmp_path / "b").mkdir()
+    with pytest.raises(characterise.spicerun.SimulationError):
+        characterise.slice_deck(other, 0, schedule, "skew0")
+    assert other.steps == pytest.approx([2e-12])
 
 
 def test_case_thresholds_known_answer_and_garbled_input():
