@@ -237,8 +237,11 @@ The loop slack is the time from the previous slice's decision, which selects thi
 loads, to this slice's earlier converter edge, at a phase spacing of 48 ps. That spacing
 is one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter. The decision is
 read at the later of q and qb, since the select takes both, and a crossing of either
-alone counts. The loop deck runs small late decisions and large ones of either sign on
-either slice, and the worst case is reported. Beside it the bench prints the select's
+alone counts. The loop deck first finds the deciding slice's threshold after a 0 at the
+loop's codes directly, on a short slice deck, and then holds that slice 7.03, 10, 20 and
+80 mV either side of it, with large and small bits of either sign on the next slice.
+7.03 mV is 7.03 sigma of the 1 mV rms noise of the statistical eye, so the smallest bit is
+the nearest one that the eye at 1e-12 counts as decided. The worst case is reported. Beside it the bench prints the select's
 slack (dfe_loop_select_slack_ps), taken from the later crossing of the next slice's switch
 gates, which the transmission gates put 4 to 6 ps after q and qb at the slow corners. At
 code 0 no gate moves and that figure is left out.
@@ -444,12 +447,12 @@ follows.
      - 16
    * - offset
      - With every DFE code held at 0 and DQ released to V_TT, each converter's 5-bit trim
-       is found by a binary search on its decisions. A tracking check over 32 decisions at
+       is found by a binary search on its decisions. A tracking check over 64 decisions at
        each of the two last codes keeps the code whose count of ones is nearest half. A
        converter that never toggles times out (128 cycles), keeps code 16 and is flagged
        in CAL_TIMEOUT.
      - 80
-     - 92
+     - 100
    * - dfe
      - Software writes the DFE code.
      - 2
@@ -475,13 +478,11 @@ follows.
      - 26
 
 The "At tt" column is DQ 0's trace of the cold training and fast wake on the tt model of
-the sign-off run of commit 90f4274. A full training there takes 634 cycles (1268 ns) from
-the write of start_cold and a fast wake 26 cycles (52 ns), against 4 us and 100 ns. The
-CI runs of commits ea17ccf and ff2e409 give the same 1268 ns and 52 ns at tt (Results), and
-doc/training_trace.png shows DQ 0's codes and step from the tt lane bench of the
-development sign-off run of commit e84b3c7. The offset step takes 92 cycles against its
-budget of 80 because of the tracking check's 32 decisions at each of the two last codes,
-and stays inside its 128-cycle time-out.
+the CI run of commit d1f6dfd. A full training there takes 642 cycles (1284 ns) from the
+write of start_cold and a fast wake 26 cycles (52 ns), against 4 us and 100 ns, and
+doc/training_trace.png shows DQ 0's codes and step from the same run. The offset step
+takes 100 cycles against its budget of 80 because of the tracking check's 64 decisions at
+each of the two last codes, and stays inside its 128-cycle time-out.
 
 Logic bench
 ~~~~~~~~~~~
@@ -627,120 +628,114 @@ with design runs of the new decks. The rest is not traced.
 Results
 -------
 
-All figures below come from the sign-off run of ``.ci/run`` on commit ff2e409
-(2026-12-21) in a fresh clone with an empty HOME, on the present cells. Every lane, block,
-training, offset and short-bench figure is the same as in the CI run of commit ea17ccf;
-only the CPU seconds differ. Each row names the figure as its bench prints it, and its
-source. Transistors means the schematics in ngspice with the lane's draw, model means the
-link model built from that run's block figures at the same corner, RTL means the training
-logic in Icarus around that model, and layout means the routed logic of the flow bench. A
-blank cell is a corner at which the row is not held. The logic and flow benches have no
-corner, and their figures stand in the tt column. The lane compares one burst of 256 to
-272 bits, which proves no low error rate.
+All figures below come from the sign-off run of ``.ci/run`` on commit d1f6dfd
+(2026-12-22) in a fresh clone with an empty HOME, on the present cells. Each row names the
+figure as its bench prints it, and its source. Transistors means the schematics in ngspice
+with the lane's draw, model means the link model built from that run's block figures at
+the same corner, RTL means the training logic in Icarus around that model, and layout
+means the routed logic of the flow bench. A blank cell is a corner at which the row is not
+held. The logic and flow benches have no corner, and their figures stand in the tt column.
+The lane compares one burst of 256 to 272 bits, which proves no low error rate.
 
 .. csv-table::
    :header-rows: 1
    :widths: 28 12 10 10 10 10 10 10
 
    Figure, Source, tt, ss_hot, ss_cold, ff_cold, ff_hot, Limit
-   **Lane at 16 Gb/s**, , , , , , ,
+   **Lane at 16 Gb/s**, , , , , , , 
    PRBS7 errors (lane.errors), transistors, 0, 0, 0, 0, 0, 0
-   bits compared (lane.bits), transistors, 272, 256, 272, 272, 272, at least 256
-   "energy per bit, pJ (lane.energy_pj_per_bit)", transistors, 0.084, 0.073, 0.068, 0.106, 0.105, at most 0.6 at tt
-   "worst gap at the phase detector, ps (lane.worst_gap_ps)", transistors, 4.61, 7.78, 3.95, 2.77, 3.99,
-   "worst gap of the model, ps (lane.model_worst_gap_ps)", model, 4.66, 6.36, 4.60, 3.33, 4.30,
-   "model agreement, % (lane.margin_error_pct)", model and transistors, 0.9, 18.3, 16.4, 20.2, 7.7, at most 20
-   **Lane at 18 Gb/s**, , , , , , ,
-   PRBS7 errors (lane18.errors), transistors, 0, , , , , 0 (stretch)
-   bits compared (lane18.bits), transistors, 256, , , , ,
-   "energy per bit, pJ (lane18.energy_pj_per_bit)", transistors, 0.079, , , , ,
-   "worst gap at the phase detector, ps (lane18.worst_gap_ps)", transistors, 4.76, , , , ,
-   "worst gap of the model, ps (lane18.model_worst_gap_ps)", model, 4.05, , , , ,
-   "model agreement, % (lane18.margin_error_pct)", model and transistors, 14.8, , , , ,
-   "timing margin at an estimated 1e-12, UI (lane18.margin_ui)", model, 0, , , , ,
-   "loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps)", transistors, -0.43, , , , ,
-   "h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv)", model of the schematic's pulse, "40.0, 13.2", , , , ,
-   "full training from cold, ns (lane18.training_ns)", RTL, 1111.8, , , , ,
-   "fast wake, ns (lane18.wake_ns)", RTL, 46.2, , , , ,
-   **Model at DQ 0's trained codes**, , , , , , ,
-   "timing margin at an estimated 1e-12, UI (blocks.margin_ui)", model, 0.095, 0, 0, 0, 0.138, at least 0.15
-   "residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3)", model, "-0.1, -0.5, -0.7, 0.3", "0.6, 0.1, -0.5, -0.2", "0.0, 1.5, 1.2, 1.3", "-0.4, -0.3, 1.2, 1.2", "0.2, 1.0, 1.7, 1.0",
-   "h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv)", model of the schematic's pulse, "42.8, 14.6", "46.1, 14.1", "46.4, 14.7", "38.2, 12.7", "38.4, 12.2",
-   **Training**, , , , , , ,
-   trims 0 to 3 (blocks.trim_0 to 3), RTL, 18 17 18 14, 18 17 18 14, 19 17 18 14, 19 18 19 14, 17 16 17 13,
-   DFE code (blocks.dfe_code), RTL and model, 6, 6, 6, 6, 4,
-   deskew code (blocks.deskew_code), RTL, 29, 31, 29, 45, 24,
-   "full training from cold, ns (blocks.training_ns)", RTL, 1268, 1256, 1254, 1268, 1268, at most 4000 (stretch 2000)
+   bits compared (lane.bits), transistors, 272, 272, 272, 272, 272, at least 256
+   "energy per bit, pJ (lane.energy_pj_per_bit)", transistors, 0.096, 0.079, 0.078, 0.120, 0.119, at most 0.6 at tt
+   "worst gap at the phase detector, ps (lane.worst_gap_ps)", transistors, 5.51, 6.06, 4.82, 2.73, 5.21, 
+   "worst gap of the model, ps (lane.model_worst_gap_ps)", model, 5.06, 5.25, 4.20, 4.16, 4.85, 
+   "model agreement, % (lane.margin_error_pct)", model and transistors, 8.0, 13.3, 12.9, 52.2, 7.0, at most 20
+   **Lane at 18 Gb/s**, , , , , , , 
+   PRBS7 errors (lane18.errors), transistors, , , , , , 0 (stretch)
+   bits compared (lane18.bits), transistors, , , , , , 
+   "energy per bit, pJ (lane18.energy_pj_per_bit)", transistors, , , , , , 
+   "worst gap at the phase detector, ps (lane18.worst_gap_ps)", transistors, , , , , , 
+   "worst gap of the model, ps (lane18.model_worst_gap_ps)", model, , , , , , 
+   "model agreement, % (lane18.margin_error_pct)", model and transistors, , , , , , 
+   "timing margin at an estimated 1e-12, UI (lane18.margin_ui)", model, , , , , , 
+   "loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps)", transistors, , , , , , 
+   "DFE midpoint skew, mV (lane18.dfe_skew_mv)", transistors, , , , , , 
+   "full training from cold, ns (lane18.training_ns)", RTL, , , , , , 
+   "fast wake, ns (lane18.wake_ns)", RTL, , , , , , 
+   **Model at DQ 0's trained codes**, , , , , , , 
+   "timing margin at an estimated 1e-12, UI (blocks.margin_ui)", model, 0.085, 0.000, 0.000, 0.000, 0.136, at least 0.15
+   "residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3)", model, "0.8, 0.7, -0.1, 1.3", "1.2, 0.2, -0.2, -0.3", "0.1, -1.9, 1.7, 2.1", "-0.6, -1.4, 1.2, -1.9", "1.8, -0.9, -1.3, -0.7", 
+   "h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv)", model of the schematic's pulse, "42.8, 13.9", "45.5, 14.4", "45.9, 15.5", "38.2, 12.5", "38.3, 12.3", 
+   **Training**, , , , , , , 
+   trims 0 to 3 (blocks.trim_0 to 3), RTL, 18 17 18 14, 19 18 19 15, 20 19 19 15, 17 17 17 14, 16 16 17 13, 
+   DFE code (blocks.dfe_code), RTL and model, 6, 6, 6, 6, 4, 
+   deskew code (blocks.deskew_code), RTL, 32, 1, 29, 46, 24, 
+   "full training from cold, ns (blocks.training_ns)", RTL, 1284, 1268, 1254, 1284, 1284, at most 4000 (stretch 2000)
    "fast wake, ns (blocks.wake_ns)", RTL, 52, 52, 52, 52, 52, at most 100
-   **Track-and-hold**, , , , , , ,
-   "track bandwidth, GHz (track_hold.bandwidth_ghz)", transistors, 41.4, 24.7, 27.6, 75.1, 69.8, at least 16
+   **Track-and-hold**, , , , , , , 
+   "track bandwidth, GHz (track_hold.bandwidth_ghz)", transistors, 41.5, 24.7, 27.7, 75.1, 69.9, at least 16
    "main cursor h0 at the pulse centre, mV (cursor.h0_mv)", transistors, 43.07, 46.47, 46.43, 38.45, 38.43, at least 38
-   **Converter**, , , , , , ,
-   "latest edge, ps (blocks.vtc_latest_edge_ps)", transistors, 64.5, 80.7, 78.1, 52.9, 54.2, at most 100
+   **Converter**, , , , , , , 
+   "latest edge, ps (blocks.vtc_latest_edge_ps)", transistors, 65.5, 81.8, 79.3, 53.9, 55.1, at most 100
    undecided levels (blocks.vtc_undecided_levels), transistors, 0, 0, 0, 0, 0, 0
-   "least gain, ps/mV (blocks.vtc_gain_ps_per_mv)", transistors, 0.364, 0.399, 0.396, 0.317, 0.279, at least 0.4
-   "largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv)", transistors, 4.29, 4.40, 4.52, 3.67, 3.66, at most 4
+   "least gain, ps/mV (blocks.vtc_gain_ps_per_mv)", transistors, 0.370, 0.399, 0.409, 0.314, 0.283, at least 0.4
+   "largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv)", transistors, 4.19, 3.96, 4.49, 4.39, 4.04, at most 4
    trim reversals (blocks.vtc_trim_reversals), transistors, 0, 0, 0, 0, 0, 0
-   "trim reach, mV (blocks.vtc_trim_range_mv)", transistors, 41.8, 49.7, 39.8, 26.5, 31.8, at least 50
-   **DFE delay**, , , , , , ,
-   "range through the slice, ps (blocks.dfe_range_ps)", transistors, 8.19, 9.65, 9.17, 6.91, 7.28, at least 6
-   "smallest step, ps (blocks.dfe_min_step_ps)", transistors, 0.72, 0.67, 0.58, 0.75, 0.81, at least 0
-   "loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps)", transistors, 6.6, -4.4, -3.3, 15.1, 17.6, at least 0
-   **Deskew delay**, , , , , , ,
+   "trim reach, mV (blocks.vtc_trim_range_mv)", transistors, 46.7, 41.7, 38.1, 49.0, 46.0, at least 50
+   "DFE midpoint skew, worst converter, mV (blocks.dfe_skew_mv)", transistors, 1.40, 0.93, 4.82, 2.76, 0.44, at most 0.5
+   "DFE midpoint skew of converters 0 to 3, mV (blocks.dfe_skew_mv_0 to 3)", transistors, "-0.07, 0.29, -1.40, 0.22", "0.93, 0.40, -0.42, 0.49", "-2.84, -0.73, -4.82, -1.22", "-0.55, -0.41, -2.76, -0.96", "0.35, 0.08, -0.11, 0.44", 
+   **DFE delay**, , , , , , , 
+   "range through the slice, ps (blocks.dfe_range_ps)", transistors, 8.07, 9.40, 9.54, 6.86, 7.06, at least 6
+   "smallest step, ps (blocks.dfe_min_step_ps)", transistors, 0.71, 0.63, 0.58, 0.76, 0.78, at least 0
+   "loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps)", transistors, 1.90, -6.90, -11.58, 8.88, 14.16, at least 0
+   "select's slack at the switch gates, ps (blocks.dfe_loop_select_slack_ps)", transistors, -2.29, -13.07, -17.07, 6.06, 11.97, 
+   **Deskew delay**, , , , , , , 
    "range, ps (blocks.deskew_range_ps)", transistors, 111.9, 123.8, 110.0, 107.9, 117.8, "at least 62.5, and 100 for a whole window"
    "largest step, ps (blocks.deskew_max_step_ps)", transistors, 1.97, 2.16, 2.03, 1.91, 2.42, at most 4
    "smallest step, ps (blocks.deskew_min_step_ps)", transistors, 0.70, 0.61, 0.44, 0.83, 0.88, at least 0
    failing codes (blocks.deskew_failing_codes), transistors, 0, 0, 0, 0, 0, 0
    "output duty-cycle error, ps (blocks.deskew_duty_err_ps)", transistors, 2.53, 4.64, 2.82, 1.72, 2.27, at most 2
-   **Phases and strobe wake**, , , , , , ,
+   **Phases and strobe wake**, , , , , , , 
    "duty-cycle error, ps (blocks.duty_err_ps)", transistors, 1.10, 1.20, 1.25, 1.02, 1.25, at most 2
    "quadrature error, ps (blocks.quad_err_ps)", transistors, 2.06, 0.76, 1.44, 4.05, 3.32, at most 2
    runt pulses (blocks.phase_runts), transistors, 0, 0, 0, 0, 0, 0
    word boundary changes over four wakes (strobe_wake.boundary_changes), transistors, , , 0, , 0, 0
    "settle count less the longest start-up, ns (strobe_wake.settle_margin_ns)", transistors, , , 31.9, , 31.9, at least 0
-   **Offset over mismatch**, , , , , , ,
+   **Offset over mismatch**, , , , , , , 
    converters trimmed (offset.converters), transistors, , 64, 64, , , at least 64
-   "worst residual offset, mV (offset.residual_mv)", transistors, , 3.60, 4.76, , , at most 12
-   **Logic**, , , , , , ,
+   "worst residual offset, mV (offset.residual_mv)", transistors, , 3.68, 4.05, , , at most 12
+   **Logic**, , , , , , , 
    failed cases of the logic bench (logic.failures), RTL, 0, , , , , 0
    calibration time-out flagged (logic.timeout_flagged), RTL, 1, , , , , at least 1
    outputs unknown after reset (logic.unknown_outputs), RTL, 0, , , , , 0
-   **Logic layout (routed)**, , , , , , ,
-   "worst setup slack of slow and fast, ns (flow.setup_slack_ns)", layout, 0.1310, , , , , at least 0
-   "worst hold slack of slow and fast, ns (flow.hold_slack_ns)", layout, 0.0236, , , , , at least 0
+   **Logic layout (routed)**, , , , , , , 
+   "worst setup slack of slow and fast, ns (flow.setup_slack_ns)", layout, 0.0948, , , , , at least 0
+   "worst hold slack of slow and fast, ns (flow.hold_slack_ns)", layout, 0.0228, , , , , at least 0
    routing violations (flow.violations), layout, 0, , , , , 0
-   **CPU seconds**, , , , , , ,
-   blocks bench, , 413, 401, 411, 394, 406,
-   lane bench, , 868, 828, 879, 1330, 876,
-   offset bench, , , 1063, 1108, , ,
-   logic bench, , 29, , , , ,
-   lane18 bench, , 823, , , , ,
-   flow bench, , 6271, , , , ,
+   **CPU seconds**, , , , , , , 
+   blocks bench, , 767, 750, 867, 775, 749, 
+   lane bench, , 1269, 1195, 1373, 1309, 1269, 
+   offset bench, , , 1285, 1336, , , 
+   logic bench, , 36, , , , , 
+   lane18 bench, , 750, , , , , 
+   flow bench, , 6929, , , , , 
+   strobe_wake bench, , , , 168, , 183, 
 
 signoff's verdict on this run was SIGNOFF OPEN, with every failed row on the pending list
 (Rows not met). The four planted faults were caught. With the PMOS switch of the
-track-and-hold left at 2 fins the track bandwidth fell to 16.6, 7.7, 5.6, 41.6 and
-43.2 GHz, and with the hold capacitor entered as 30 fF the main cursor fell to 37.1, 34.0,
-33.7, 36.4 and 36.0 mV (tt, ss_hot, ss_cold, ff_cold and ff_hot). The logic fault keeps
-the DFE code through a retraining and fails the retraining case. The layout fault enters
-the Gray pointer bound in ns, and the flow's setup slack fell to -0.1523 ns (slow) and
--0.0677 ns (fast). The lane deck took 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where the
-2 ps step stopped on a time step too small and the run was repeated at 1 ps). signoff's
-spec checks took 2286 s and its faults 1080 s, and ``make check`` took 3397 s
-(57 minutes) on 8 cores. The flow bench and the layout fault's rerun of it (5654 CPU s)
-were the longest. The CPU seconds of every bench are 52 to 68 % under those of the CI run
-of commit ea17ccf, for the same figures.
-
-The development sign-off run of commit e84b3c7 (``signoff run`` whole, outside CI) on the
-same cells gave the same codes, errors and lane figures. Its model gaps at ss_hot and
-ss_cold (2.42 and 3.03 ps, 68.9 and 23.3 %) predate the rule that takes the DFE at the
-burst's own phase spacing.
+track-and-hold left at 2 fins the track bandwidth fell to 16.6, 7.7, 5.6, 41.6 and 43.2 GHz, and with the hold
+capacitor entered as 30 fF the main cursor fell to 37.1, 34.0, 33.7, 36.4 and 36.0 mV (tt, ss_hot, ss_cold,
+ff_cold and ff_hot). The logic fault keeps the DFE code through a retraining and fails the
+retraining case. The layout fault enters the Gray pointer bound in ns, and the flow's
+setup slack fell to -0.153 ns. The lane deck took 1.49 to 1.73 CPU s a bit at 2 ps at every
+corner. signoff's spec checks took 3167 s and its faults 1364 s, and ``make check``
+took 4572 s (76 minutes) on 8 cores.
 
 Each corner's eye and bathtubs at DQ 0's trained codes (model) are in doc/eye_tt.png,
 doc/eye_ss_hot.png, doc/eye_ss_cold.png, doc/eye_ff_cold.png and doc/eye_ff_hot.png, from
-each corner's lane bench of the development run. doc/pulse_response.png and
-doc/vtc_transfer.png come from its tt lane bench, and doc/channel_loss.png from the
-channel model.
+each corner's lane bench of the same run. doc/pulse_response.png, doc/vtc_transfer.png and
+doc/training_trace.png come from its tt lane bench, and doc/channel_loss.png from the
+channel model. The doubled wire loads and the crossed corners below were run on the cells
+of commit e84b3c7 and were not run again on the present converter and phase detector.
 
 Offset trim over mismatch
 -------------------------
@@ -762,8 +757,10 @@ untrimmed offset.
    ss_hot, 64 of 64, 2 to 28, 3.60, 47, 2.18, 2556
    ss_cold, 64 of 64, 3 to 28, 4.76, 23, 2.37, 2664
 
-The CI runs of commits ea17ccf and ff2e409, on the same cells and seeds, gave the same
-worst residuals, in 2530 and 2542 CPU s and in 1063 and 1108 CPU s. The search keeps the lower of the two codes that straddle the
+On the present converter (0.12 fF trim units) the CI run of commit d1f6dfd trims all 64
+converters at both corners, within 3.68 mV at ss_hot and 4.05 mV at ss_cold, in 1285 and
+1337 CPU s. On the earlier converter the CI runs of commits ea17ccf and ff2e409 gave the
+same worst residuals as the table, in 2530 and 2542 CPU s and in 1063 and 1108 CPU s. The search keeps the lower of the two codes that straddle the
 threshold, so every residual lies on one side of zero, within one trim step. The limit
 is 12 mV.
 
@@ -847,8 +844,11 @@ model is built from that table, and the RTL trains the byte on it with clk at 56
 simulation steps in whole picoseconds. The burst is 305 bits, so that as many word
 periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
 
-Its figures are in Results, from the bench lane18 of the CI run of commit ff2e409
-(transistors and model as at 16 Gb/s); a development run of the same bench at tt on
+In the CI run of commit d1f6dfd the bench lane18 stopped in the skew deck of slice 0,
+whose step fell too small at 2 ps; the next commit repeats such a slice deck at 1 ps, as
+the lane deck does, and that deck then runs (design run of the stopped deck at 1 ps). The
+figures that follow come from the bench lane18 of the CI run of commit ff2e409, on the
+earlier converter and phase detector (transistors and model as at 16 Gb/s); a development run of the same bench at tt on
 commit 9a441d0 gave the same figures. The lane carries the burst without error and draws
 1.41 mW from vdd over it. The lane deck took 418 of the bench's 823 CPU seconds.
 
@@ -931,6 +931,9 @@ Routed logic
 The figures below come from the flow bench of the CI run of commit ff2e409 (layout,
 parasitics extracted by OpenRCX from the routed database, 5 % derate); a design run of
 ``make flow`` on 6 threads (``NUM_CORES=6``) on the same sources gave the same figures.
+With the offset search's wider counters the flow bench of the CI run of commit d1f6dfd
+gives a worst setup slack of 0.095 ns, a worst hold slack of 0.023 ns and no routing
+violation, in 6929 CPU s.
 
 .. csv-table:: Routed logic, per Liberty corner (layout)
    :header-rows: 1
@@ -1006,16 +1009,14 @@ Tracking check by the count of ones
    The plan's tracking check must see the decision toggle between adjacent codes. When a
    converter's threshold lies within the noise of 0 mV at one of the two final codes, the
    majority decisions at both codes often agree, and 2 of 32 converters timed out. The
-   check keeps the code whose count of ones over 32 decisions is nearest half, which is
-   why the offset step takes 92 cycles against the plan's 80.
+   check keeps the code whose count of ones over 64 decisions is nearest half, which is
+   why the offset step takes 100 cycles against the plan's 80.
 
 Rows not met
 ------------
 
-Each row below is on signoff/pending with its figure from the CI run of commit ff2e409 and
-four recorded attempts in the design notes (Rows still open). Figures of the fourth
-attempts come from design runs of bench/devblock.py and of the model scripts, on copies
-of the cells that are not the product's unless a row says so.
+Each row below is on signoff/pending with its figure from the CI run of commit d1f6dfd and
+at least three recorded attempts in the design notes (Rows still open).
 
 .. list-table::
    :header-rows: 1
@@ -1027,48 +1028,48 @@ of the cells that are not the product's unless a row says so.
      - Reason
    * - timing_margin
      - at least 0.15 UI
-     - 0.095 at tt, 0.138 at ff_hot, 0 at the other corners (model)
-     - What decides the row is the effective offset: each converter's curve is steeper on
-       one side of its threshold, so at the trained DFE code the midpoint of the
-       thresholds after a 0 and after a 1 sits up to -2.48 mV (converter 2, tt) and
-       -3.60 mV (converter 0, ff_cold) off the trimmed one. With trims taken at that
-       midpoint the model gives 0.111 UI at tt and 0.194 at ff_cold. At ss_hot and ss_cold
-       the loop slack is negative, so the eye goes without the DFE.
+     - 0.085 at tt, 0.136 at ff_hot, 0 at the other corners (model)
+     - At tt and ff_hot the effective offset decides (trimmed residual and the DFE
+       midpoint's skew, up to 1.8 mV), against about 0.16 UI at tt and 0.21 UI at the fast
+       corners with no offset. At ff_cold the four converters' eyes overlap only at deskew
+       codes 10, 11, 47 and 48 (0.143 UI), and the training kept code 46. At ss_hot and
+       ss_cold the loop slack is negative and the 60 ohm termination closes the eye even
+       with an ideal tap.
    * - dfe_loop_slack
      - at least 0 ps
-     - -4.4 at ss_hot, -3.3 at ss_cold (transistors)
-     - Design runs of `python3 bench/devblock.py loop` on the cells of commit 59e715f
-       (transistors, schematic), read at the later of q and qb, give +2.2 ps at ss_hot
-       and +1.5 ps at ss_cold with trims 18 17 and code 6, but -17.0 ps at ss_cold with
-       trims 19 17, which the bench's loop codes are there, where the loop deck's +6 mV
-       bit lands 0.07 ps from the threshold and the phase detector takes 34.6 ps to
-       decide. Not yet through the lane.
+     - -6.9 at ss_hot, -11.6 at ss_cold (transistors)
+     - With the first slice's bits 7.03 mV from its threshold, a small bit is decided
+       87.8 ps after its phase at ss_cold, against the next slice's earliest edge 28.2 ps
+       after its own. The loop-unrolled form is not built.
+   * - dfe_midpoint_skew
+     - at most 0.5 mV
+     - 1.40 at tt, 0.93 at ss_hot, 4.82 at ss_cold, 2.76 at ff_cold (transistors)
+     - The trim balances the edges' times behind the pairs, so the draw on the converter,
+       dfe_delay and the phase detector leaves the trained threshold on the shoulder of a
+       curve that is narrowest at the cold corners.
    * - model_agreement
      - at most 20 %
-     - 20.2 % at ff_cold (model and transistors)
-     - Over every compared bit the model's gap is 0.5 to 0.8 ps above the transistors'.
-       The pulse read at the lane's four switching track-and-holds gives 0.0 % at tt,
-       18.8 % at ff_cold and 15.1 % at ss_hot on the model, but moves the mean gap by
-       under 0.1 ps, so the bias is not yet traced.
+     - 52.2 % at ff_cold (model and transistors)
+     - On the run of commit 1b5ffce the worst bit was the same on both sides, and a slice
+       deck held at the model's level gave the model's gap within 0.13 ps while the lane
+       gave 1.1 to 1.3 ps less. The shortfall lies in the lane alone and is not traced.
    * - vtc_gain
      - at least 0.4 ps/mV
-     - 0.279 to 0.399 (transistors)
+     - 0.283 to 0.399 (transistors)
      - The pair's ramp sets the gain and the clamp the latest edge. A slower ramp with a
        later clamp gave slice 0 0.396 ps/mV at ff_hot for a latest edge of 96.2 ps at
        ss_hot (design run).
    * - vtc_trim_step
      - at most 4 mV
-     - 4.29 at tt, 4.40 at ss_hot, 4.52 at ss_cold (transistors)
-     - The blocks bench reads each threshold off the code-16 curve. Measured directly,
-       slice 0 meets the row at every corner (3.29 to 3.55 mV), but slice 3 gives 4.39 mV
-       at ss_cold, with steps that grow towards code 24.
+     - 4.19 at tt, 4.49 at ss_cold, 4.39 at ff_cold, 4.04 at ff_hot (transistors)
+     - Every code is measured directly. The steps are largest where the threshold lies
+       below 0 mV and the gain falls, and 3.5 to 4.2 mV next to the zero.
    * - vtc_trim_range
      - at least 50 mV
-     - 41.8, 49.7, 39.8, 26.5 and 31.8 at tt, ss_hot, ss_cold, ff_cold and ff_hot
+     - 46.7, 41.7, 38.1, 49.0 and 46.0 at tt, ss_hot, ss_cold, ff_cold and ff_hot
        (transistors)
-     - Measured directly, slice 0 reaches 22.0 to 43.2 mV. The row counts the converter's
-       own offset, +10.6 mV on slice 0 at tt with the trim's zero at code 16, which 15
-       steps of at most 4 mV cannot cover.
+     - The row counts the converter's own offset, and larger units fold the transfer at
+       the far codes at ss_cold.
    * - deskew_duty
      - at most 2 ps
      - 2.53, 4.64, 2.82 and 2.27 at tt, ss_hot, ss_cold and ff_hot (transistors)
@@ -1090,13 +1091,12 @@ Not built or not run
   count.
 - At 18 Gb/s the model's eye is closed, and on the 18 Gb/s model the training flags DQ 1's
   word alignment and the fast wake (Lane at 18 Gb/s). Its row is a stretch row.
-- Block characterisation takes 394 to 413 CPU s a corner in the CI run of commit ff2e409
-  (930 to 1020 in that of commit ea17ccf) against the plan's 300. The slice, deskew and
+- Block characterisation takes 749 to 867 CPU s a corner in the CI run of commit d1f6dfd
+  (394 to 413 in that of commit ff2e409, before every trim code was measured directly)
+  against the plan's 300. The slice, deskew and
   strobe decks cannot be shortened further without moving a figure.
-- The lane deck takes 1.35 to 1.51 CPU s a bit (3.00 at ff_cold, where it ran at 1 ps)
-  against an aim of 1. With its logic inputs' outputs loaded the deck runs ff_cold at 2 ps
-  too, at 1.81 CPU s a bit (design run on the cells of commit da641c1, design notes, Lane
-  deck stop at ff_cold). A 3 ps step also runs, but moves the gaps by up to 0.8 ps.
+- The lane deck takes 1.49 to 1.73 CPU s a bit at 2 ps at every corner in the CI run of
+  commit d1f6dfd against an aim of 1. A 3 ps step also runs, but moves the gaps by up to 0.8 ps.
 - The offset bench takes 1063 and 1108 CPU s at the slow corners against an aim of a few
   CPU minutes, because each converter's seven decks start unpowered and spend most of
   their periods on warm-up and tail.

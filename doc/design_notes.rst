@@ -1864,6 +1864,17 @@ timing_margin (at least 0.15 UI, model)
       the model's curves (attempt 4); it is not built. At ss_hot and ss_cold even an ideal
       tap with no offset reads 0 UI on this model at 60 ohm.
 
+   6. Every trim code's threshold read with the trim changed after the reference is
+      sampled, and the offset search's last two codes compared over 64 decisions a slice
+      (First evaluation after a trim change, Offset search between the last two codes), in
+      the CI run of commit d1f6dfd: 0.085 UI at tt and 0.136 at ff_hot, and 0 at ss_hot,
+      ss_cold and ff_cold (model). The effective offsets of converters 0 to 3 are 0.79,
+      0.70, -0.14 and 1.35 mV at tt and 1.77, -0.88, -1.29 and -0.71 mV at ff_hot. At
+      ff_cold the four converters' eyes at 1e-12 overlap only at deskew codes 10, 11, 47
+      and 48 (0.143 UI there), and the training kept code 46, where converter 1's instant
+      lies outside its eye. At the slow corners the loop slack is now negative as well
+      (dfe_loop_slack, attempt 8).
+
    Analysis per corner. `python3 scripts/margin_terms.py RUN --tap-in-time` on each
    corner's blocks.json and codes.json of the CI run of commit ff2e409 (model of the
    schematic's measurements, estimated 1e-12 with 1 mV rms noise and 1.5 ps rms jitter,
@@ -2053,6 +2064,17 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       fall against the first slice's DFE-shifted threshold, not the cell's speed, so the
       change was not landed. The deck's small bits need a defined distance from that
       threshold before a sizing can be judged on this row at ss_cold.
+
+   8. The loop deck held about the first slice's own threshold after a 0, found directly,
+      with its smallest bits 7.03 mV from it (Loop deck held about its own threshold), in
+      the CI run of commit d1f6dfd: +1.90, -6.90, -11.58, +8.88 and +14.16 ps at tt,
+      ss_hot, ss_cold, ff_cold and ff_hot, with select slacks of -2.29, -13.07, -17.07,
+      +6.07 and +11.97 ps. The row no longer depends on where fixed levels fall, and it
+      shows the slow corners short by 7 and 12 ps for the smallest bit that the eye counts:
+      at ss_cold a 7.03 mV bit is decided 87.8 ps after its phase, 27 ps later than an
+      80 mV one, while the next slice's earliest edge leaves 28.2 ps after its own phase.
+      No sizing of attempts 4 to 7 moved a decision by that much, so the loop-unrolled
+      form of the plan is the next step. It is not built.
 
    The loop deck's waveforms show that the phase detector's output stage, not its
    regeneration, set the slack of the committed cell at ss_hot: it took 16.0 to 17.4 ps of
@@ -2250,6 +2272,15 @@ vtc_trim_step (at most 4 mV within +-30 mV) and vtc_trim_range (at least 50 mV)
       sampled capacitor takes less kickback on sref, which moves the code-16 thresholds up
       (slice 0 +8.1 mV at tt and +13.1 mV at ss_cold), so code 31 of slice 0 stops at
       about -31 mV at ss_cold.
+
+   6. 0.12 fF units on an 11.6 fF sampling capacitor, chosen so that the offset bench's
+      worst converter at ss_hot is trimmed (Trim units of 0.14 and 0.12 fF), with the
+      trim changed after the reference is sampled and far codes held a second time, in
+      the CI run of commit d1f6dfd. The largest step within +-30 mV is 4.19, 3.96, 4.49,
+      4.39 and 4.04 mV (tt, ss_hot, ss_cold, ff_cold, ff_hot), largest where the threshold
+      lies below 0 mV (slice 3, codes 21 to 22 at ss_cold) and 3.5 to 4.2 mV next to the
+      zero. The least reach is 46.7, 41.7, 38.1, 49.0 and 46.0 mV. Every code of every
+      converter has a threshold at every corner.
 
    The reach row counts the converter's own offset, which 15 steps of at most 4 mV cannot
    cover on this draw (Reach against the converter's own offset). Both rows are open, and
@@ -2566,6 +2597,51 @@ Trim units of 0.14 and 0.12 fF
    of 4.22 mV within +-30 mV and a reach of 46.6 mV, but on its tt table the logic bench's
    calibration time-out case trains DQ 4 to the centre of the window cut by code 0 (codes
    0 to 17) instead of the wider whole one (31 to 52), which the case counts as a miss.
+
+First evaluation after a trim change
+   The slice deck changed the trim 20 ps into the period, inside the converter's window
+   that samples VREF (it opens as the phase falls and closes five inverters later), so
+   part of the old code stayed on the sampled reference for the first evaluation at a new
+   code. At ss_cold the first evaluation at codes 8, 16 and 24 read 0.3 to 1.5 ps of gap
+   away from its neighbours' trend (slice 0's direct deck in a design run of the lane
+   bench on commit b159432; code 16's lower level -1.38 ps between -3.17 and -2.32 ps),
+   which moved those codes' thresholds and the anchors that place the direct deck's
+   levels. The trim now changes 80 ps into the period, once the window has closed. The
+   same deck with only the trim's edges moved gives -2.84 ps there, in line with its
+   neighbours (design run, transistors, schematic). The offset bench holds one code a deck
+   and is not affected.
+
+Far codes held a second time
+   At ss_cold the converter's gain falls towards the far codes: slice 0's gaps span 1.5 ps
+   over the direct deck's 8 mV at code 31 against 4.0 to 5.5 ps at codes 0 to 20 (the
+   same design run). The line of estimates misses those codes, and a retry aimed from two gaps
+   that differ by under a picosecond missed again (slice 3, code 28: 0.02, 0.04 and
+   0.71 ps over its three levels). A code was then left without a threshold between two
+   measured ones, and the model refused the table. A case whose retry still misses is now
+   held once more, aimed by every gap of the case so far.
+
+Loop deck held about its own threshold
+   The loop deck held its first slice at fixed levels (4 to 80 mV either side of V_TT)
+   while the slice decides about its threshold after a 0, which the DFE moves by 12 to
+   18 mV and which differs by corner. At ss_cold a fixed level fell within a fraction of a
+   picosecond of it, and the row there was set by how long a near-metastable decision
+   took. The deck now finds that threshold directly on a short slice deck (the estimate
+   from the code-16 curve and the DFE shift lay 5.7 mV off at ss_cold: -12.76 against
+   -18.47 mV) and holds the first slice at 7.03, 10, 20 and 80 mV either side of it: 7.03
+   is 7.03 sigma of the 1 mV rms noise of the statistical eye, as the phase spacing takes
+   7.03 sigma of the jitter, and the eye at 1e-12 already counts a bit whose noiseless
+   level lies nearer as an error. At ss_cold the worst case is now a bit 7.03 mV below that
+   threshold after the slice's own decision of a 1, whose q and qb cross 87.8 ps after its
+   phase (60.7 ps for an 80 mV bit), against the next slice's earliest edge 28.2 ps after
+   its own phase (design runs of the loop deck on commit 4ecd38c, transistors, schematic).
+
+Offset search between the last two codes
+   The offset search compared the last two codes by how far each one's decisions at V_TT
+   lay from half, over 32 decisions a slice. On the ff_hot table of the lane bench on
+   commit af7ad0a it kept code 16 on slice 2, 2.36 mV off, beside code 17 at -1.29 mV,
+   and the model's eye closed there at DQ 0's codes. The search now takes 64 decisions a
+   slice at each of the two codes (8 chunks), which keeps code 17 on that table (training
+   on the model) for 16 ns more training.
 
 Why the skew stays
    The trim balances the edges' times behind the pairs, not the pairs themselves, so the

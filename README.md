@@ -30,67 +30,64 @@ doc/design_notes.rst.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on commit ff2e409 (2026-12-21) in a fresh clone
-with an empty HOME, on the cells before the present converter and phase detector (Present
-cells below gives what has been run on those). Every lane, block, training, offset and
-short-bench figure is the same as in the CI run of commit ea17ccf, on the same cells; only
-the CPU seconds differ. Rows
-marked transistors come from the transistor schematics with the estimated wire loads and
-the lane's fixed mismatch draw; rows marked model come from the link model built from that
-run's block measurements at the same corner; training figures come from the RTL in Icarus
-around that model; rows marked layout come from the routed logic of the flow bench. A
-burst of 256 to 272 bits proves no low error rate, and a model rate is an estimate with
-1 mV rms noise and 1.5 ps rms jitter. Each row names the figure as its bench prints it. A
-blank cell is a corner at which the row is not held, and the logic and flow benches, which
-have no corner, stand in the tt column. At 18 Gb/s the model's eye is closed, and on the
-18 Gb/s model the training flagged DQ 1's word alignment and the fast wake (datasheet, Lane
-at 18 Gb/s).
+Figures from the sign-off run of `.ci/run` on commit d1f6dfd (2026-12-22) in a fresh clone
+with an empty HOME. Rows marked transistors come from the transistor schematics with the
+estimated wire loads and the lane's fixed mismatch draw; rows marked model come from the
+link model built from that run's block measurements at the same corner; training figures
+come from the RTL in Icarus around that model; rows marked layout come from the routed
+logic of the flow bench. A burst of 256 to 272 bits proves no low error rate, and a model
+rate is an estimate with 1 mV rms noise and 1.5 ps rms jitter. Each row names the figure as
+its bench prints it. A blank cell is a corner at which the row is not held, and the logic
+and flow benches, which have no corner, stand in the tt column.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
 | **Lane at 16 Gb/s** | | | | | | | |
 | PRBS7 errors (lane.errors) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared (lane.bits) | transistors | 272 | 256 | 272 | 272 | 272 | at least 256 |
-| energy per bit, pJ (lane.energy_pj_per_bit) | transistors | 0.084 | 0.073 | 0.068 | 0.106 | 0.105 | at most 0.6 at tt |
-| worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 4.61 | 7.78 | 3.95 | 2.77 | 3.99 | |
-| worst gap of the model, ps (lane.model_worst_gap_ps) | model | 4.66 | 6.36 | 4.60 | 3.33 | 4.30 | |
-| model agreement, % (lane.margin_error_pct) | model and transistors | 0.9 | 18.3 | 16.4 | 20.2 | 7.7 | at most 20 |
+| bits compared (lane.bits) | transistors | 272 | 272 | 272 | 272 | 272 | at least 256 |
+| energy per bit, pJ (lane.energy_pj_per_bit) | transistors | 0.096 | 0.079 | 0.078 | 0.120 | 0.119 | at most 0.6 at tt |
+| worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 5.51 | 6.06 | 4.82 | 2.73 | 5.21 |  |
+| worst gap of the model, ps (lane.model_worst_gap_ps) | model | 5.06 | 5.25 | 4.20 | 4.16 | 4.85 |  |
+| model agreement, % (lane.margin_error_pct) | model and transistors | 8.0 | 13.3 | 12.9 | 52.2 | 7.0 | at most 20 |
 | **Lane at 18 Gb/s** | | | | | | | |
-| PRBS7 errors (lane18.errors) | transistors | 0 | | | | | 0 (stretch) |
-| bits compared (lane18.bits) | transistors | 256 | | | | | |
-| energy per bit, pJ (lane18.energy_pj_per_bit) | transistors | 0.079 | | | | | |
-| worst gap at the phase detector, ps (lane18.worst_gap_ps) | transistors | 4.76 | | | | | |
-| worst gap of the model, ps (lane18.model_worst_gap_ps) | model | 4.05 | | | | | |
-| model agreement, % (lane18.margin_error_pct) | model and transistors | 14.8 | | | | | |
-| timing margin at an estimated 1e-12, UI (lane18.margin_ui) | model | 0 | | | | | |
-| loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps) | transistors | -0.43 | | | | | |
-| h0 and h1 at the sampling instant, mV (lane18.h0_mv, lane18.h1_mv) | model of the schematic's pulse | 40.0, 13.2 | | | | | |
-| full training from cold, ns (lane18.training_ns) | RTL | 1111.8 | | | | | |
-| fast wake, ns (lane18.wake_ns) | RTL | 46.2 | | | | | |
+| PRBS7 errors (lane18.errors) | transistors |  |  |  |  |  | 0 (stretch) |
+| bits compared (lane18.bits) | transistors |  |  |  |  |  |  |
+| energy per bit, pJ (lane18.energy_pj_per_bit) | transistors |  |  |  |  |  |  |
+| worst gap at the phase detector, ps (lane18.worst_gap_ps) | transistors |  |  |  |  |  |  |
+| worst gap of the model, ps (lane18.model_worst_gap_ps) | model |  |  |  |  |  |  |
+| model agreement, % (lane18.margin_error_pct) | model and transistors |  |  |  |  |  |  |
+| timing margin at an estimated 1e-12, UI (lane18.margin_ui) | model |  |  |  |  |  |  |
+| loop slack at 41.0 ps spacing, ps (lane18.dfe_loop_slack_ps) | transistors |  |  |  |  |  |  |
+| DFE midpoint skew, mV (lane18.dfe_skew_mv) | transistors |  |  |  |  |  |  |
+| full training from cold, ns (lane18.training_ns) | RTL |  |  |  |  |  |  |
+| fast wake, ns (lane18.wake_ns) | RTL |  |  |  |  |  |  |
 | **Model at DQ 0's trained codes** | | | | | | | |
-| timing margin at an estimated 1e-12, UI (blocks.margin_ui) | model | 0.095 | 0 | 0 | 0 | 0.138 | at least 0.15 |
-| residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3) | model | -0.1, -0.5, -0.7, 0.3 | 0.6, 0.1, -0.5, -0.2 | 0.0, 1.5, 1.2, 1.3 | -0.4, -0.3, 1.2, 1.2 | 0.2, 1.0, 1.7, 1.0 | |
-| h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv) | model of the schematic's pulse | 42.8, 14.6 | 46.1, 14.1 | 46.4, 14.7 | 38.2, 12.7 | 38.4, 12.2 | |
+| timing margin at an estimated 1e-12, UI (blocks.margin_ui) | model | 0.085 | 0.000 | 0.000 | 0.000 | 0.136 | at least 0.15 |
+| residual offset of converters 0 to 3, mV (blocks.offset_mv_0 to 3) | model | 0.8, 0.7, -0.1, 1.3 | 1.2, 0.2, -0.2, -0.3 | 0.1, -1.9, 1.7, 2.1 | -0.6, -1.4, 1.2, -1.9 | 1.8, -0.9, -1.3, -0.7 |  |
+| h0 and h1 at the sampling instant, mV (blocks.h0_mv, blocks.h1_mv) | model of the schematic's pulse | 42.8, 13.9 | 45.5, 14.4 | 45.9, 15.5 | 38.2, 12.5 | 38.3, 12.3 |  |
 | **Training** | | | | | | | |
-| trims 0 to 3 (blocks.trim_0 to 3) | RTL | 18 17 18 14 | 18 17 18 14 | 19 17 18 14 | 19 18 19 14 | 17 16 17 13 | |
-| DFE code (blocks.dfe_code) | RTL and model | 6 | 6 | 6 | 6 | 4 | |
-| deskew code (blocks.deskew_code) | RTL | 29 | 31 | 29 | 45 | 24 | |
-| full training from cold, ns (blocks.training_ns) | RTL | 1268 | 1256 | 1254 | 1268 | 1268 | at most 4000 (stretch 2000) |
+| trims 0 to 3 (blocks.trim_0 to 3) | RTL | 18 17 18 14 | 19 18 19 15 | 20 19 19 15 | 17 17 17 14 | 16 16 17 13 |  |
+| DFE code (blocks.dfe_code) | RTL and model | 6 | 6 | 6 | 6 | 4 |  |
+| deskew code (blocks.deskew_code) | RTL | 32 | 1 | 29 | 46 | 24 |  |
+| full training from cold, ns (blocks.training_ns) | RTL | 1284 | 1268 | 1254 | 1284 | 1284 | at most 4000 (stretch 2000) |
 | fast wake, ns (blocks.wake_ns) | RTL | 52 | 52 | 52 | 52 | 52 | at most 100 |
 | **Track-and-hold** | | | | | | | |
-| track bandwidth, GHz (track_hold.bandwidth_ghz) | transistors | 41.4 | 24.7 | 27.6 | 75.1 | 69.8 | at least 16 |
+| track bandwidth, GHz (track_hold.bandwidth_ghz) | transistors | 41.5 | 24.7 | 27.7 | 75.1 | 69.9 | at least 16 |
 | main cursor h0 at the pulse centre, mV (cursor.h0_mv) | transistors | 43.07 | 46.47 | 46.43 | 38.45 | 38.43 | at least 38 |
 | **Converter** | | | | | | | |
-| latest edge, ps (blocks.vtc_latest_edge_ps) | transistors | 64.5 | 80.7 | 78.1 | 52.9 | 54.2 | at most 100 |
+| latest edge, ps (blocks.vtc_latest_edge_ps) | transistors | 65.5 | 81.8 | 79.3 | 53.9 | 55.1 | at most 100 |
 | undecided levels (blocks.vtc_undecided_levels) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| least gain, ps/mV (blocks.vtc_gain_ps_per_mv) | transistors | 0.364 | 0.399 | 0.396 | 0.317 | 0.279 | at least 0.4 |
-| largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv) | transistors | 4.29 | 4.40 | 4.52 | 3.67 | 3.66 | at most 4 |
+| least gain, ps/mV (blocks.vtc_gain_ps_per_mv) | transistors | 0.370 | 0.399 | 0.409 | 0.314 | 0.283 | at least 0.4 |
+| largest trim step within +-30 mV, mV (blocks.vtc_trim_max_step_mv) | transistors | 4.19 | 3.96 | 4.49 | 4.39 | 4.04 | at most 4 |
 | trim reversals (blocks.vtc_trim_reversals) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| trim reach, mV (blocks.vtc_trim_range_mv) | transistors | 41.8 | 49.7 | 39.8 | 26.5 | 31.8 | at least 50 |
+| trim reach, mV (blocks.vtc_trim_range_mv) | transistors | 46.7 | 41.7 | 38.1 | 49.0 | 46.0 | at least 50 |
+| DFE midpoint skew, worst converter, mV (blocks.dfe_skew_mv) | transistors | 1.40 | 0.93 | 4.82 | 2.76 | 0.44 | at most 0.5 |
+| DFE midpoint skew of converters 0 to 3, mV (blocks.dfe_skew_mv_0 to 3) | transistors | -0.07, 0.29, -1.40, 0.22 | 0.93, 0.40, -0.42, 0.49 | -2.84, -0.73, -4.82, -1.22 | -0.55, -0.41, -2.76, -0.96 | 0.35, 0.08, -0.11, 0.44 |  |
 | **DFE delay** | | | | | | | |
-| range through the slice, ps (blocks.dfe_range_ps) | transistors | 8.19 | 9.65 | 9.17 | 6.91 | 7.28 | at least 6 |
-| smallest step, ps (blocks.dfe_min_step_ps) | transistors | 0.72 | 0.67 | 0.58 | 0.75 | 0.81 | at least 0 |
-| loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps) | transistors | 6.6 | -4.4 | -3.3 | 15.1 | 17.6 | at least 0 |
+| range through the slice, ps (blocks.dfe_range_ps) | transistors | 8.07 | 9.40 | 9.54 | 6.86 | 7.06 | at least 6 |
+| smallest step, ps (blocks.dfe_min_step_ps) | transistors | 0.71 | 0.63 | 0.58 | 0.76 | 0.78 | at least 0 |
+| loop slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps) | transistors | 1.90 | -6.90 | -11.58 | 8.88 | 14.16 | at least 0 |
+| select's slack at the switch gates, ps (blocks.dfe_loop_select_slack_ps) | transistors | -2.29 | -13.07 | -17.07 | 6.06 | 11.97 |  |
 | **Deskew delay** | | | | | | | |
 | range, ps (blocks.deskew_range_ps) | transistors | 111.9 | 123.8 | 110.0 | 107.9 | 117.8 | at least 62.5, and 100 for a whole window |
 | largest step, ps (blocks.deskew_max_step_ps) | transistors | 1.97 | 2.16 | 2.03 | 1.91 | 2.42 | at most 4 |
@@ -101,49 +98,53 @@ at 18 Gb/s).
 | duty-cycle error, ps (blocks.duty_err_ps) | transistors | 1.10 | 1.20 | 1.25 | 1.02 | 1.25 | at most 2 |
 | quadrature error, ps (blocks.quad_err_ps) | transistors | 2.06 | 0.76 | 1.44 | 4.05 | 3.32 | at most 2 |
 | runt pulses (blocks.phase_runts) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| word boundary changes over four wakes (strobe_wake.boundary_changes) | transistors | | | 0 | | 0 | 0 |
-| settle count less the longest start-up, ns (strobe_wake.settle_margin_ns) | transistors | | | 31.9 | | 31.9 | at least 0 |
+| word boundary changes over four wakes (strobe_wake.boundary_changes) | transistors |  |  | 0 |  | 0 | 0 |
+| settle count less the longest start-up, ns (strobe_wake.settle_margin_ns) | transistors |  |  | 31.9 |  | 31.9 | at least 0 |
 | **Offset over mismatch** | | | | | | | |
-| converters trimmed (offset.converters) | transistors | | 64 | 64 | | | at least 64 |
-| worst residual offset, mV (offset.residual_mv) | transistors | | 3.60 | 4.76 | | | at most 12 |
+| converters trimmed (offset.converters) | transistors |  | 64 | 64 |  |  | at least 64 |
+| worst residual offset, mV (offset.residual_mv) | transistors |  | 3.68 | 4.05 |  |  | at most 12 |
 | **Logic** | | | | | | | |
-| failed cases of the logic bench (logic.failures) | RTL | 0 | | | | | 0 |
-| calibration time-out flagged (logic.timeout_flagged) | RTL | 1 | | | | | at least 1 |
-| outputs unknown after reset (logic.unknown_outputs) | RTL | 0 | | | | | 0 |
+| failed cases of the logic bench (logic.failures) | RTL | 0 |  |  |  |  | 0 |
+| calibration time-out flagged (logic.timeout_flagged) | RTL | 1 |  |  |  |  | at least 1 |
+| outputs unknown after reset (logic.unknown_outputs) | RTL | 0 |  |  |  |  | 0 |
 | **Logic layout (routed)** | | | | | | | |
-| worst setup slack of slow and fast, ns (flow.setup_slack_ns) | layout | 0.1310 | | | | | at least 0 |
-| worst hold slack of slow and fast, ns (flow.hold_slack_ns) | layout | 0.0236 | | | | | at least 0 |
-| routing violations (flow.violations) | layout | 0 | | | | | 0 |
+| worst setup slack of slow and fast, ns (flow.setup_slack_ns) | layout | 0.0948 |  |  |  |  | at least 0 |
+| worst hold slack of slow and fast, ns (flow.hold_slack_ns) | layout | 0.0228 |  |  |  |  | at least 0 |
+| routing violations (flow.violations) | layout | 0 |  |  |  |  | 0 |
 | **CPU seconds** | | | | | | | |
-| blocks bench | | 413 | 401 | 411 | 394 | 406 | |
-| lane bench | | 868 | 828 | 879 | 1330 | 876 | |
-| offset bench | | | 1063 | 1108 | | | |
-| logic bench | | 29 | | | | | |
-| lane18 bench | | 823 | | | | | |
-| flow bench | | 6271 | | | | | |
+| blocks bench |  | 767 | 750 | 867 | 775 | 749 |  |
+| lane bench |  | 1269 | 1195 | 1373 | 1309 | 1269 |  |
+| offset bench |  |  | 1285 | 1336 |  |  |  |
+| logic bench |  | 36 |  |  |  |  |  |
+| lane18 bench |  | 750 |  |  |  |  |  |
+| flow bench |  | 6929 |  |  |  |  |  |
+| strobe_wake bench |  |  |  | 168 |  | 183 |  |
 
-The CI run's burst comparison takes the DFE at the burst's own phase spacing (design notes,
-DFE in the burst comparison). The logic bench (no corner) passed all ten cases, and the
-four faults were caught, the layout fault (the Gray pointer bound entered in ns) by
-flow_setup at -0.1523 ns. The lane deck took 1.35 to 1.51 CPU s a bit (3.00 at ff_cold,
-where the 2 ps step stopped on a time step too small and the run was repeated at 1 ps).
-signoff's verdict was SIGNOFF OPEN, open only on rows listed in signoff/pending; its spec
-checks took 2286 s and its faults 1080 s, and `make check` took 3397 s (57 minutes) on 8
-cores, against the aim of 30 minutes and the limit of 100. The flow bench (6271 CPU s) and
-the layout fault's rerun of it (5654 CPU s) are the longest; the CPU seconds of every bench
-are 52 to 68 % under those of the CI run of commit ea17ccf, for the same figures.
+signoff's verdict was SIGNOFF OPEN, open only on rows listed in signoff/pending, and the
+four planted faults were caught. Its spec checks took 3167 s and its faults 1364 s, and
+`make check` took 4572 s (76 minutes) on 8 cores, against the aim of 30 minutes and the
+limit of 100; a block-level design study shared one core with it for most of the run. The
+lane deck took 1.49 to 1.73 CPU s a bit at the 2 ps step at every corner. The flow bench
+(6929 CPU s) and the layout fault's rerun of it (6295 CPU s) are the longest benches. The
+18 Gb/s lane bench of this run stopped in the skew deck of slice 0, whose step fell too
+small at 2 ps; its row is a stretch row, and the commit after this run repeats such a
+slice deck at 1 ps.
 
 The lane carries the burst without error at every corner with the codes that the RTL found
-on each corner's model. Since that run the lane deck's own ck1g load carries 1 fF, so
-ff_cold runs at the 2 ps step as the other corners do, and a design run there gives a
-model agreement of 11.2 % (2.99 ps on the transistors, 3.33 ps on the model), which meets
-the row; the row has left signoff/pending. What is still missed is listed in
-signoff/pending, each row with four recorded attempts in the design notes (Rows still
-open): the model's timing margin (the DFE midpoint's skew sets each converter's effective
-offset, and at ss_hot and ss_cold the loop slack at the worst-case 48 ps spacing is
-negative, so the model's eye goes without the DFE), the loop slack at the slow corners,
-the converter's gain (0.28 to 0.40 ps/mV), its trim step and reach as the blocks bench
-reads them, the deskew output's duty-cycle error and the phases' quadrature error.
+on each corner's model. The converter acts on both outputs with its N and P amplifiers,
+samples VREF onto about 20 fF whose kickback matches the held node's, and trims it with
+0.12 fF units whose zero is code 16; the blocks bench measures every trim code's threshold
+directly and, after the training, the thresholds after a 0 and after a 1 at the trained
+codes. The phase detector's outputs are driven straight from its arbiter nodes, and the
+loop slack is read at the later of q and qb. What is still missed is listed in
+signoff/pending, each row with its recorded attempts in the design notes (Rows still
+open): the DFE midpoint's skew (dfe_midpoint_skew, 0.44 to 4.82 mV), the loop slack at ss_hot and ss_cold (-6.9 and
+-11.6 ps for the first slice's bits 7.03 mV from its threshold), the model's timing
+margin (0.085 UI at tt and 0.136 at ff_hot), model agreement at ff_cold (52.2 %), the converter's gain, its trim step and reach,
+the deskew output's duty-cycle error and the phases' quadrature error. At ss_hot and
+ss_cold the termination is 60 ohm on a line driven from 150 ohm, and even an ideal tap
+with no offset leaves the model's eye closed there; the calibrated termination of the
+plan's next step is what those corners wait for.
 
 The two short benches on the track-and-hold (track bandwidth and main cursor above) take 2
 to 3 CPU s a corner, and the two circuit faults aim at them. The fault figures below come
@@ -154,59 +155,27 @@ from the faults of the same CI run (transistors, schematic, the lane's draw).
 | track bandwidth with the PMOS switch left at 2 fins (GHz) | 16.6 | 7.7 | 5.6 | 41.6 | 43.2 | fault caught |
 | main cursor h0 with the hold capacitor entered as 30 fF (mV) | 37.1 | 34.0 | 33.7 | 36.4 | 36.0 | fault caught |
 
-At tt the lane draws 1.34 mW from vdd over the compared burst (0.084 pJ/bit at 16 Gb/s,
-termination and V_TT left out). Before the strobe toggles, with en high, it draws 0.11 mW
-with the gate closed and 0.09 mW with it open, and 0.76 mW with the strobe toggling and
-the divider not yet running (figures of the same tt lane bench). A separate 20-bit
-analysis run at tt on the first cells (trims 10, 12, 18 and 12, DFE code 4, deskew code 19, from a copy of
-the lane deck that reads each device's channel current, not kept in the repository) put
-about 0.07 mW of the static draw in the strobe receiver's first stages, biased between the
-rails on a static strobe, and 0.10 to 0.13 mW in the deserializers' third TSPC stages
-while phb is held high. Over the first nanosecond of data the same run gave 0.18 mW in the
-strobe receiver, 0.31 in the deskew line, 0.16 in the divider and phase buffers, 0.51 in
-the four converters and 0.19 in the DFE, phase detectors and deserializers together, each
-2.5 to 10 times under its line in the plan's energy budget, which is where the earlier
-estimates of 0.13 to 0.19 pJ/bit came from. tests/test_energy.py checks the measurement
-with the same ngspice lines on an inverter chain switching 200 fF at 500 MHz, which gives
-C V^2 f within 5 %.
+At tt the lane draws 1.53 mW from vdd over the compared burst (0.096 pJ/bit at 16 Gb/s,
+termination and V_TT left out). A separate 20-bit analysis run at tt on the first cells
+(trims 10, 12, 18 and 12, DFE code 4, deskew code 19, from a copy of the lane deck that
+reads each device's channel current, not kept in the repository) put about 0.07 mW of the
+static draw in the strobe receiver's first stages, biased between the rails on a static
+strobe, and 0.10 to 0.13 mW in the deserializers' third TSPC stages while phb is held
+high. Over the first nanosecond of data the same run gave 0.18 mW in the strobe receiver,
+0.31 in the deskew line, 0.16 in the divider and phase buffers, 0.51 in the four
+converters and 0.19 in the DFE, phase detectors and deserializers together, each 2.5 to 10
+times under its line in the plan's energy budget. The converters of the present cells
+draw about 85 uW each at tt against 49 uW in that run. tests/test_energy.py checks the
+measurement with the same ngspice lines on an inverter chain switching 200 fF at 500 MHz,
+which gives C V^2 f within 5 %.
 
 Plots (doc/): channel_loss.png (channel model); pulse_response.png, vtc_transfer.png and
 training_trace.png (DQ 0's codes and the sequencer's step against clk cycles, RTL on the
-model) from the tt lane bench of the development run; eye_tt.png, eye_ss_hot.png,
+model) from the tt lane bench of the same CI run; eye_tt.png, eye_ss_hot.png,
 eye_ss_cold.png, eye_ff_cold.png and eye_ff_hot.png (statistical eye and bathtubs at DQ
 0's trained codes, model) from each corner's lane bench of that run; layout.png (the
 routed logic, layout, drawn by KLayout from the GDS of a design run of `make flow` on the
-flow/ and rtl/ of commit ff2e409).
-
-### Present cells
-
-The converter now acts on both outputs with its N and P amplifiers, samples VREF onto about
-20 fF whose kickback matches the held node's, and trims it with 0.12 fF units whose zero
-is code 16. The phase detector drives its outputs straight from its arbiter nodes, the
-loop slack is read at the later of q and qb, the blocks bench measures every trim code's
-threshold directly and the DFE midpoint's skew at the trained codes, and the model takes
-its pulse from the lane's four switching track-and-holds. No whole CI run has passed on
-these cells yet. The CI run of commit 1b5ffce (0.1 fF trim units, otherwise the same
-cells) ran every lane bench and was stopped when its offset bench left one converter at
-ss_hot untrimmed (45.1 mV, beyond the trim's reach), and with 0.14 fF units (CI run of
-commit 728b6da, stopped) the blocks bench at ss_cold found no threshold at the far codes,
-where the converter's transfer folds. Its lane figures, transistors and model as above:
-
-| Figure (CI run of commit 1b5ffce) | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| PRBS7 errors in 272 bits (256 at ss_hot) | 0 | 0 | 0 | 0 | 0 | 0 |
-| energy per bit, pJ | 0.095 | 0.082 | 0.078 | 0.119 | 0.118 | at most 0.6 at tt |
-| model agreement, % | 3.6 | 0.5 | 17.9 | 44.3 | 16.0 | at most 20 |
-| timing margin, UI (model) | 0.102 | 0 | 0 | 0.169 | 0.137 | at least 0.15 |
-| DFE midpoint skew, mV | 1.29 | 0.95 | 5.35 | 2.72 | 0.44 | at most 0.5 |
-| loop slack at 48 ps, ps | 10.10 | 1.41 | -0.83 | 18.48 | 20.09 | at least 0 |
-| select's slack at the switch gates, ps | 5.90 | -4.76 | -6.30 | 16.08 | 17.90 | |
-| lane deck, CPU s a bit (2 ps step at every corner) | 2.20 | 2.15 | 2.06 | 2.23 | 2.22 | |
-
-With 0.12 fF units (commit b159432) the offset bench trims all 64 converters within 3.68 mV
-at ss_hot and 4.05 mV at ss_cold, and the blocks bench at tt gives a margin of 0.085 UI, a
-DFE midpoint skew of 1.40 mV and a loop slack of +10.9 ps (design runs, transistors and
-model), but on that tt table the logic bench's calibration time-out case counts one miss.
+flow/ and rtl/ of commit ff2e409; the offset search's wider counters came after it).
 
 ## Commands
 
