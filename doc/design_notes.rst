@@ -2554,13 +2554,15 @@ Training flags on the 18 Gb/s model
    DQ 0 aligned, and the lane runs on its codes. Not fixed, since the flags follow from the
    eye and the RTL is not changed for the rate.
 
-Symmetric converter and faster phase detector, not landed
----------------------------------------------------------
+Symmetric converter and faster phase detector
+---------------------------------------------
 
 A second redesign of the converter and the phase detector was carried through the lane at
-every corner and is not landed, because no version of its trim passed the whole sign-off.
-Its figures count as attempts on the rows below (transistors, schematic, the lane's draw,
-model where marked).
+every corner. The versions with 0.1 and 0.14 fF trim units failed the sign-off as told
+below, and the one with 0.12 fF units passed it in the CI run of commit d1f6dfd, open only
+on the rows of signoff/pending: every lane carried its burst without error at every corner
+(272 bits), and the offset bench trimmed all 64 converters at both slow corners (transistors,
+schematic, the lane's draw, model where marked).
 
 Design
    The converter's N and P amplifiers act on both outputs, the P path behind a lockout, and

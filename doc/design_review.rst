@@ -180,9 +180,9 @@ test yet, and one marked for the calibrated termination waits for that part of t
        on the input side, and the trim's unit capacitor is at least 0.1 fF with its zero at
        code 16. The blocks bench measures each trim code's threshold directly, and the
        thresholds at the trained DFE code after a 0 and after a 1.
-     - row dfe_midpoint_skew (blocks.dfe_skew_mv), pending: 1.29 mV at tt in a design run
-       of the blocks bench on the cells of commit 917c726; the
-       kickback of the held node and the sampled reference agree within 1.2 mV at every
+     - row dfe_midpoint_skew (blocks.dfe_skew_mv), pending: 1.40, 0.93, 4.82, 2.76 and
+       0.44 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot in the CI run of commit d1f6dfd;
+       the kickback of the held node and the sampled reference agree within 1.2 mV at every
        corner in design runs; row timing_margin (pending)
    * - R16
      - At the slow corners the phase detector takes 21 to 26 ps from its first input to q,
@@ -193,10 +193,10 @@ test yet, and one marked for the calibrated termination waits for that part of t
      - breaks dfe_loop_slack and timing_margin at ss
      - A faster arbiter output stage and loads nearer the arbiter. The loop-unrolled DFE is
        kept in the plan only for the case where these do not close the slow corners.
-     - row dfe_loop_slack, read at the later of q and qb, with the
-       select's slack at the switch gates printed beside it (dfe_loop_select_slack_ps):
-       +10.1, +1.4, -0.8, +15.5 and +20.1 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot in
-       design runs on the cells of commit 3210ace, pending at ss_cold
+     - row dfe_loop_slack, read at the later of q and qb with the first slice's bits
+       7.03 mV from its own threshold, and the select's slack printed beside it: +1.9,
+       -6.9, -11.6, +8.9 and +14.2 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot in the CI
+       run of commit d1f6dfd, pending at ss_hot and ss_cold
    * - R17
      - At the slow corners the termination is 60 ohm on a line driven from 150 ohm, and its
        reflections leave an ideal receiver with a fixed tap only about 0.08 UI at 1e-12
@@ -224,8 +224,8 @@ test yet, and one marked for the calibrated termination waits for that part of t
        change. The pulse is read at the lane's four switching track-and-holds.
      - test_committed_table_matches_todays_netlists (tests/test_blocks_table.py)
        on the table made by scripts/blocks_table.py; the blocks bench's pulse deck; row
-       model_agreement, 5.5 % at tt and 44.3 % at ff_cold in design runs
-       of the lane bench on the cells of commit 9c0e3b2 (pending)
+       model_agreement, 8.0, 13.3, 12.9, 52.2 and 7.0 % at tt, ss_hot, ss_cold, ff_cold
+       and ff_hot in the CI run of commit d1f6dfd (pending at ff_cold)
    * - R20
      - The ZQ comparator cannot trim itself: with the replica off the zq pin sits at vdd,
        350 mV beyond the trim's reach, and with it on the trim cancels the very error that
