@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import os
 import pathlib
@@ -12,6 +13,9 @@ ROOT = FLOW.parent
 DESIGN = "maywake_logic"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
+# the routed flow, or the short one that stops after clock-tree synthesis and times the
+# placement with estimated parasitics
+STAGES = {"route": ("6_final.odb", None), "cts": ("4_cts.odb", "cts")}
 STAGE_FOLDERS = ("logs", "objects", "reports", "results")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -43,6 +47,7 @@ def parse_corner(text):
         raise ReportError(f"time unit: {unit!r}")
     setup = number(one_match(r"^worst slack max (\S+)\s*$", text, "setup slack"), "setup slack")
     hold = number(one_match(r"^worst slack min (\S+)\s*$", text, "hold slack"), "hold slack")
+    crossing = number(one_match(r"^worst crossing slack max (\S+)\s*$", text, "crossing slack"), "crossing slack")
     cells = one_match(r"^logic cells (\S+)\s*$", text, "logic cells")
     if not cells.isdigit():
         raise ReportError(f"logic cells: {cells!r}")
@@ -53,6 +58,7 @@ def parse_corner(text):
         "corner": corner,
         "setup_slack_ns": setup * scale,
         "hold_slack_ns": hold * scale,
+        "crossing_slack_ns": crossing * scale,
         "cells": int(cells),
         "die_area_um2": die,
         "core_area_um2": core,
@@ -78,6 +84,7 @@ def worst(corners):
     return {
         "setup_slack_ns": min(entry["setup_slack_ns"] for entry in corners),
         "hold_slack_ns": min(entry["hold_slack_ns"] for entry in corners),
+        "crossing_slack_ns": min(entry["crossing_slack_ns"] for entry in corners),
     }
 
 
@@ -104,6 +111,9 @@ def make(work, log, *targets, extra=None):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop", choices=sorted(STAGES), default="route")
+    stage = parser.parse_args().stop
     if not os.environ.get("FLOW_HOME") or not (pathlib.Path(os.environ["FLOW_HOME"]) / "Makefile").is_file():
         sys.exit("error: FLOW_HOME does not hold the OpenROAD flow's Makefile")
     for tool in ("make", "yosys", "openroad"):
@@ -111,23 +121,25 @@ def main():
             sys.exit(f"error: missing tool: {tool}")
     os.environ.setdefault("NUM_CORES", str(os.cpu_count()))
 
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    default_work = ROOT / "build" / ("flow" if stage == "route" else f"flow_{stage}")
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or default_work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
+    database, target = STAGES[stage]
     began = children_cpu()
 
     try:
-        make(work, work / "flow.log")
+        make(work, work / "flow.log", *([target] if target else []))
         corners = []
         for corner in CORNERS:
             make(work, work / f"timing_{corner}.log", "run",
                  extra={"RUN_SCRIPT": str(FLOW / "corner.tcl"), "RUN_LOG_NAME_STEM": f"timing_{corner}",
-                        "TIMING_CORNER": corner})
+                        "TIMING_CORNER": corner, "TIMING_DATABASE": database})
             corners.append(parse_corner(read(reports / f"timing_{corner}.rpt")))
-        violations = parse_route(read(logs / "5_2_route.json"))
+        violations = parse_route(read(logs / "5_2_route.json")) if stage == "route" else None
         result = worst(corners)
     except ReportError as error:
         print(f"error: {error}")
@@ -138,13 +150,16 @@ def main():
         corner = entry["corner"]
         print(f"setup_slack_ns_{corner} = {entry['setup_slack_ns']:.4f}")
         print(f"hold_slack_ns_{corner} = {entry['hold_slack_ns']:.4f}")
+        print(f"crossing_slack_ns_{corner} = {entry['crossing_slack_ns']:.4f}")
         print(f"power_mw_{corner} = {entry['power_mw']:.3f}")
     print(f"cells = {corners[0]['cells']}")
     print(f"core_area_um2 = {corners[0]['core_area_um2']:.1f}")
     print(f"die_area_um2 = {corners[0]['die_area_um2']:.1f}")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
-    print(f"violations = {violations}")
+    print(f"crossing_slack_ns = {result['crossing_slack_ns']:.4f}")
+    if violations is not None:
+        print(f"violations = {violations}")
     print(f"cpu_s = {children_cpu() - began:.1f}")
 
 

@@ -23,6 +23,7 @@ def test_corner_report_known_answer():
     assert slow["corner"] == "slow"
     assert slow["setup_slack_ns"] == pytest.approx(0.12345)
     assert slow["hold_slack_ns"] == pytest.approx(0.0678)
+    assert slow["crossing_slack_ns"] == pytest.approx(0.6123)
     assert slow["cells"] == 30512
     assert slow["die_area_um2"] == pytest.approx(11025.0)
     assert slow["core_area_um2"] == pytest.approx(10609.0)
@@ -33,6 +34,7 @@ def test_negative_slack_keeps_its_sign():
     negative = corner("negative")
     assert negative["setup_slack_ns"] == pytest.approx(-0.0234)
     assert negative["hold_slack_ns"] == pytest.approx(-0.0051)
+    assert negative["crossing_slack_ns"] == pytest.approx(-0.0015)
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -51,6 +53,17 @@ def test_worst_follows_the_corner_that_is_worse(order):
     result = flow.worst([entries[name] for name in order])
     assert result["setup_slack_ns"] == pytest.approx(0.12345)
     assert result["hold_slack_ns"] == pytest.approx(0.0123)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_crossing_of_unequal_corners_in_either_order(order):
+    assert flow.worst([corner(name) for name in order])["crossing_slack_ns"] == pytest.approx(0.6123)
+
+
+def test_report_without_crossing_slack_fails():
+    text = (CASES / "timing_slow.rpt").read_text().replace("worst crossing slack max 612.30\n", "")
+    with pytest.raises(flow.ReportError):
+        flow.parse_corner(text)
 
 
 def test_one_corner_alone_fails():
