@@ -2,7 +2,7 @@ module maywake_logic (
     input  logic         clk,
     input  logic         rst_n,
 
-    input  logic [7:0]   addr,
+    input  logic [8:0]   addr,
     input  logic [31:0]  wdata,
     input  logic         write,
     output logic [31:0]  rdata,
@@ -12,7 +12,10 @@ module maywake_logic (
     output logic [1:0]   pattern,
     output logic [159:0] trim,
     output logic [47:0]  deskew,
-    output logic [2:0]   dfe,
+    output logic [5:0]   dfe,
+    output logic [319:0] fine,
+    // a Verilog keyword, so the port's name is escaped
+    output logic [1:0]   \force ,
 
     input  logic [7:0]   ck1g,
     input  logic [127:0] data,
@@ -24,9 +27,13 @@ module maywake_logic (
     logic         sleep;
     logic         dfe_hold;
     logic         dfe_written;
-    logic [2:0]   dfe_code;
+    logic         force_written;
+    logic [5:0]   dfe_code;
+    logic [1:0]   force_code;
     logic [7:0]   settle;
     logic [7:0]   trim_write;
+    logic [15:0]  fine_write;
+    logic [15:0]  move_write;
     logic [7:0]   deskew_write;
     logic [7:0]   slip_write;
     logic [31:0]  write_data;
@@ -36,6 +43,10 @@ module maywake_logic (
     logic [3:0]   step;
     logic [15:0]  cycles;
     logic [31:0]  cal_timeout;
+    logic [63:0]  fine_timeout;
+    logic [63:0]  fine_saturated;
+    logic [383:0] move;
+    logic [1:0]   select_force;
     logic [7:0]   deskew_timeout;
     logic [7:0]   align_failed;
     logic [39:0]  slip;
@@ -54,21 +65,25 @@ module maywake_logic (
 
     maywake_regs regs (
         .clk, .rst_n, .addr, .wdata, .write, .rdata,
-        .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .dfe_code, .settle,
-        .trim_write, .deskew_write, .slip_write, .write_data,
-        .busy, .done, .fast_wake_failed, .step, .cycles, .cal_timeout, .deskew_timeout,
-        .align_failed, .trim, .deskew, .slip
+        .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .force_written, .settle,
+        .trim_write, .fine_write, .move_write, .deskew_write, .slip_write, .write_data,
+        .busy, .done, .fast_wake_failed, .step, .cycles, .cal_timeout, .fine_timeout,
+        .fine_saturated, .deskew_timeout, .align_failed, .dfe_code, .force_code,
+        .trim, .fine, .move, .deskew, .slip
     );
 
     maywake_sequencer sequencer (
         .clk, .rst_n,
-        .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .dfe_code, .settle,
-        .trim_write, .deskew_write, .slip_write, .write_data,
+        .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .force_written, .settle,
+        .trim_write, .fine_write, .move_write, .deskew_write, .slip_write, .write_data,
         .take, .chunk, .last_chunk, .valid, .word,
-        .en, .gate, .byte_mode, .word_mode, .pattern, .trim, .deskew, .slip, .dfe, .dead,
-        .cal_timeout, .deskew_timeout, .align_failed, .fast_wake_failed,
+        .en, .gate, .byte_mode, .word_mode, .pattern, .trim, .fine, .select_force, .deskew, .slip,
+        .dfe, .dfe_code, .force_code, .move, .dead,
+        .cal_timeout, .fine_timeout, .fine_saturated, .deskew_timeout, .align_failed, .fast_wake_failed,
         .busy, .done, .step, .cycles
     );
+
+    assign \force = select_force;
 
     function automatic logic [31:0] slipped(input logic [31:0] now, input logic [31:0] previous,
                                             input logic [4:0] amount);

@@ -1,11 +1,16 @@
 module maywake_sequencer #(
     parameter int OFFSET_TIMEOUT  = 128,
-    parameter int DESKEW_TIMEOUT  = 1600,
+    // branch 0 of the fine step stops at half of this, branch 1 at all of it
+    parameter int FINE_TIMEOUT    = 256,
+    parameter int DESKEW_TIMEOUT  = 1400,
     // up to four chunks decided at the old trim are still in the FIFO or its synchroniser
     parameter int MEASURE_SKIP    = 5,
     // chunks of decisions at each of the last two codes, 8 a slice a chunk: with 4 (32
     // decisions), slice 2 at ff_hot kept a code 2.36 mV off beside one 1.29 mV off
     parameter int TRACK_CHUNKS    = 8,
+    // the fine step's codes lie closer than the noise, so its tracking check walks the pair
+    // more often, and 32 decisions a code keep both branches within their time-out
+    parameter int FINE_TRACK_CHUNKS = 4,
     parameter int MEASURE_TIMEOUT = 20,
     parameter int CHECKED_CHUNKS  = 4,
     parameter int WORD_TIMEOUT    = 24,
@@ -19,9 +24,11 @@ module maywake_sequencer #(
     input  logic         sleep,
     input  logic         dfe_hold,
     input  logic         dfe_written,
-    input  logic [2:0]   dfe_code,
+    input  logic         force_written,
     input  logic [7:0]   settle,
     input  logic [7:0]   trim_write,
+    input  logic [15:0]  fine_write,
+    input  logic [15:0]  move_write,
     input  logic [7:0]   deskew_write,
     input  logic [7:0]   slip_write,
     input  logic [31:0]  write_data,
@@ -38,11 +45,18 @@ module maywake_sequencer #(
     output logic         word_mode,
     output logic [1:0]   pattern,
     output logic [159:0] trim,
+    output logic [319:0] fine,
+    output logic [1:0]   select_force,
     output logic [47:0]  deskew,
     output logic [39:0]  slip,
-    output logic [2:0]   dfe,
+    output logic [5:0]   dfe,
+    output logic [5:0]   dfe_code,
+    output logic [1:0]   force_code,
+    output logic [383:0] move,
     output logic [7:0]   dead,
     output logic [31:0]  cal_timeout,
+    output logic [63:0]  fine_timeout,
+    output logic [63:0]  fine_saturated,
     output logic [7:0]   deskew_timeout,
     output logic [7:0]   align_failed,
     output logic         fast_wake_failed,
@@ -61,6 +75,7 @@ module maywake_sequencer #(
     localparam logic [3:0] ALIGN  = 4'd5;
     localparam logic [3:0] FAST   = 4'd6;
     localparam logic [3:0] RUN    = 4'd7;
+    localparam logic [3:0] FINE   = 4'd8;
 
     localparam logic [1:0] APPLY   = 2'd0;
     localparam logic [1:0] COLLECT = 2'd1;
@@ -80,6 +95,11 @@ module maywake_sequencer #(
     localparam logic [1:0] VTT   = 2'd1;
     localparam logic [1:0] PRBS  = 2'd2;
 
+    // the fine search runs over index 0..30, fine value = index - 15
+    localparam logic [4:0] TRIM_TOP = 5'd31;
+    localparam logic [4:0] FINE_TOP = 5'd30;
+    localparam logic [4:0] FINE_MID = 5'd15;
+
     logic [3:0]  state;
     logic        cold;
     logic [10:0] step_count;
@@ -87,12 +107,28 @@ module maywake_sequencer #(
     logic        dfe_fresh;
 
     logic [4:0]  trim_code [32];
+    logic [4:0]  fine_value [64];
+    logic [5:0]  move_value [64];
     logic [5:0]  deskew_code [8];
     logic [4:0]  slip_code [8];
 
-    // offset search
+    // offset and fine search
+    logic        branch;
     logic [1:0]  measure;
     logic [3:0]  round;
+    logic [3:0]  probe_round;
+    logic [4:0]  probe [32];
+    logic [10:0] search_limit;
+    logic [3:0]  track_chunks;
+    logic [6:0]  half;
+    logic [4:0]  top;
+    logic [31:0] probe_high;
+    logic [6:0]  low_count [32];
+    logic [6:0]  high_count [32];
+    logic [31:0] straddles;
+    logic [31:0] nearer_low;
+    logic [31:0] walk_up;
+    logic [31:0] walk_down;
     logic [7:0]  measure_count;
     logic [3:0]  seen [8];
     logic [7:0]  got;
@@ -126,12 +162,80 @@ module maywake_sequencer #(
     logic [7:0]  align_seen;
     logic [5:0]  frame_at [8];
 
+    // fine values are held in two's complement, the port and FINE carry sign and magnitude
+    function automatic logic [4:0] sign_magnitude(input logic [4:0] value);
+        return value[4] ? {1'b1, 4'(5'd0 - value)} : value;
+    endfunction
+
+    function automatic logic [4:0] from_sign_magnitude(input logic [4:0] code);
+        return code[4] ? 5'd0 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
+    endfunction
+
+    function automatic logic [6:0] fine_sum(input logic [4:0] value, input logic [5:0] amount);
+        return {{2{value[4]}}, value} + {amount[5], amount};
+    endfunction
+
+    function automatic logic beyond_fine(input logic [6:0] sum);
+        return $signed(sum) > 7'sd15 || $signed(sum) < -7'sd15;
+    endfunction
+
+    function automatic logic [4:0] clamped_fine(input logic [6:0] sum);
+        if ($signed(sum) > 7'sd15) return 5'd15;
+        if ($signed(sum) < -7'sd15) return 5'b10001;
+        return sum[4:0];
+    endfunction
+
     // code outputs
     always_comb begin
         for (int c = 0; c < 32; c++) trim[5 * c +: 5] = trim_code[c];
+        for (int n = 0; n < 64; n++) begin
+            fine[5 * n +: 5] = sign_magnitude(fine_value[n]);
+            move[6 * n +: 6] = move_value[n];
+        end
         for (int i = 0; i < 8; i++) begin
             deskew[6 * i +: 6] = deskew_code[i];
             slip[5 * i +: 5] = slip_code[i];
+        end
+    end
+
+    // codes of the next measurement: the halvings stop once every bracket is closed
+    always_comb begin
+        logic open_bracket;
+        open_bracket = 1'b0;
+        for (int c = 0; c < 32; c++)
+            if (!converged[c] && high[c] - low[c] > 5'd1) open_bracket = 1'b1;
+        probe_round = round >= 4'd1 && round <= 4'd6 && !open_bracket ? 4'd7 : round;
+        for (int c = 0; c < 32; c++) begin
+            if (probe_round == 4'd0) probe[c] = 5'd0;
+            else if (probe_round <= 4'd6) probe[c] = 5'((6'(low[c]) + 6'(high[c])) >> 1);
+            else probe[c] = probe_high[c] ? high[c] : low[c];
+        end
+        if (state == OFFSET) begin
+            search_limit = 11'(OFFSET_TIMEOUT);
+            track_chunks = 4'(TRACK_CHUNKS);
+            top = TRIM_TOP;
+        end else begin
+            search_limit = branch ? 11'(FINE_TIMEOUT) : 11'(FINE_TIMEOUT / 2);
+            track_chunks = 4'(FINE_TRACK_CHUNKS);
+            top = FINE_TOP;
+        end
+        half = {1'b0, track_chunks, 2'b00};
+    end
+
+    // the tracked pair must straddle half, within an eighth of its decisions, else it walks
+    // one code towards half
+    always_comb begin
+        for (int c = 0; c < 32; c++) begin
+            logic [6:0] low_side;
+            logic [6:0] high_side;
+            low_count[c] = probe_high[c] ? track_ones[c] : ones[c];
+            high_count[c] = probe_high[c] ? ones[c] : track_ones[c];
+            low_side = decision_low[c] ? low_count[c] : (half << 1) - low_count[c];
+            high_side = decision_low[c] ? high_count[c] : (half << 1) - high_count[c];
+            straddles[c] = low_side + (half >> 2) >= half && high_side <= half + (half >> 2);
+            nearer_low[c] = from_half(low_side, half) <= from_half(high_side, half);
+            walk_up[c] = high_side > half && high[c] != top;
+            walk_down[c] = low_side < half && low[c] != 5'd0;
         end
     end
 
@@ -187,8 +291,8 @@ module maywake_sequencer #(
         return position;
     endfunction
 
-    function automatic logic [6:0] from_half(input logic [6:0] count);
-        return count >= 7'(4 * TRACK_CHUNKS) ? count - 7'(4 * TRACK_CHUNKS) : 7'(4 * TRACK_CHUNKS) - count;
+    function automatic logic [6:0] from_half(input logic [6:0] count, input logic [6:0] half);
+        return count >= half ? count - half : half - count;
     endfunction
 
     always_comb
@@ -201,9 +305,17 @@ module maywake_sequencer #(
 
     always_comb begin
         if (state == ALIGN || state == FAST || state == RUN || (state == WAKE && !cold)) pattern = BURST;
-        else if (state == WAKE || state == OFFSET) pattern = VTT;
+        else if (state == WAKE || state == OFFSET || state == FINE) pattern = VTT;
         else if (state == DFE || state == DESKEW) pattern = PRBS;
         else pattern = BURST;
+    end
+
+    // the offset step searches branch 0, the fine step each branch in turn
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) select_force <= 2'b00;
+        else if (state == OFFSET || (state == FINE && !branch)) select_force <= 2'b01;
+        else if (state == FINE) select_force <= 2'b10;
+        else select_force <= force_code;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -212,17 +324,22 @@ module maywake_sequencer #(
             cold <= 1'b0;
             en <= 1'b0;
             gate <= 1'b0;
-            dfe <= 3'd0;
+            dfe <= 6'd0;
+            dfe_code <= 6'd0;
             dfe_fresh <= 1'b0;
+            force_code <= 2'b00;
             step_count <= '0;
             run_count <= '0;
             cycles <= '0;
             done <= 1'b0;
             dead <= '0;
             cal_timeout <= '0;
+            fine_timeout <= '0;
+            fine_saturated <= '0;
             deskew_timeout <= '0;
             align_failed <= '0;
             fast_wake_failed <= 1'b0;
+            branch <= 1'b0;
             measure <= APPLY;
             round <= '0;
             measure_count <= '0;
@@ -230,6 +347,7 @@ module maywake_sequencer #(
             quiet <= '0;
             decision_low <= '0;
             track_ok <= '0;
+            probe_high <= '0;
             converged <= '0;
             gate_step <= CLOSE;
             search <= COARSE;
@@ -247,6 +365,10 @@ module maywake_sequencer #(
                 high[c] <= '0;
                 track_ones[c] <= '0;
             end
+            for (int n = 0; n < 64; n++) begin
+                fine_value[n] <= 5'd0;
+                move_value[n] <= 6'd0;
+            end
             for (int i = 0; i < 8; i++) begin
                 deskew_code[i] <= '0;
                 slip_code[i] <= '0;
@@ -260,13 +382,28 @@ module maywake_sequencer #(
             end
         end else begin
             if (busy) run_count <= run_count + 16'd1;
-            if (dfe_written) dfe_fresh <= 1'b1;
+
+            // DFE codes, moves and the force are taken at any time
+            if (dfe_written) begin
+                dfe_code <= {write_data[10:8], write_data[2:0]};
+                dfe_fresh <= 1'b1;
+            end
+            // both branches forced at once is not a mode of the select
+            if (force_written) force_code <= write_data[1:0] == 2'b11 ? 2'b00 : write_data[1:0];
+            for (int i = 0; i < 8; i++)
+                for (int b = 0; b < 2; b++)
+                    if (move_write[2 * i + b])
+                        for (int k = 0; k < 4; k++) move_value[8 * i + 2 * k + b] <= write_data[8 * k +: 6];
 
             // software writes the codes only while idle, when the gate is closed
             if (state == IDLE) begin
                 for (int i = 0; i < 8; i++) begin
                     if (trim_write[i])
                         for (int k = 0; k < 4; k++) trim_code[4 * i + k] <= write_data[8 * k +: 5];
+                    for (int b = 0; b < 2; b++)
+                        if (fine_write[2 * i + b])
+                            for (int k = 0; k < 4; k++)
+                                fine_value[8 * i + 2 * k + b] <= from_sign_magnitude(write_data[8 * k +: 5]);
                     if (deskew_write[i]) deskew_code[i] <= write_data[5:0];
                     if (slip_write[i]) slip_code[i] <= write_data[4:0];
                 end
@@ -283,13 +420,22 @@ module maywake_sequencer #(
                         run_count <= '0;
                         done <= 1'b0;
                         fast_wake_failed <= 1'b0;
+                        // the offset search runs with no DFE code, no move and every fine value at 0
                         if (start_cold) begin
-                            dfe <= 3'd0;
+                            dfe <= 6'd0;
+                            dfe_code <= 6'd0;
                             dfe_fresh <= 1'b0;
+                            force_code <= 2'b00;
                             dead <= '0;
                             cal_timeout <= '0;
+                            fine_timeout <= '0;
+                            fine_saturated <= '0;
                             deskew_timeout <= '0;
                             align_failed <= '0;
+                            for (int n = 0; n < 64; n++) begin
+                                fine_value[n] <= 5'd0;
+                                move_value[n] <= 6'd0;
+                            end
                         end
                     end
                 end
@@ -306,9 +452,10 @@ module maywake_sequencer #(
                             quiet <= '0;
                             converged <= '0;
                             track_ok <= '0;
+                            probe_high <= '0;
                             for (int c = 0; c < 32; c++) begin
                                 low[c] <= 5'd0;
-                                high[c] <= 5'd31;
+                                high[c] <= TRIM_TOP;
                             end
                         end else begin
                             state <= FAST;
@@ -316,17 +463,16 @@ module maywake_sequencer #(
                     end
                 end
 
-                // trim search on the decisions at VTT, DFE held at 0
-                OFFSET: begin
+                // trim search, then each branch's fine search, on the decisions at VTT with no DFE code
+                OFFSET, FINE: begin
                     step_count <= step_count + 11'd1;
                     case (measure)
                         APPLY: begin
+                            round <= probe_round;
                             for (int c = 0; c < 32; c++) begin
                                 if (!converged[c]) begin
-                                    if (round == 4'd0) trim_code[c] <= 5'd0;
-                                    else if (round <= 4'd6) trim_code[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
-                                    else if (round == 4'd7) trim_code[c] <= low[c];
-                                    else trim_code[c] <= high[c];
+                                    if (state == OFFSET) trim_code[c] <= probe[c];
+                                    else fine_value[2 * c + 32'(branch)] <= probe[c] - FINE_MID;
                                 end
                             end
                             for (int i = 0; i < 8; i++) seen[i] <= '0;
@@ -345,7 +491,7 @@ module maywake_sequencer #(
                                     else if (seen[i] > 4'(MEASURE_SKIP))
                                         for (int k = 0; k < 4; k++)
                                             ones[4 * i + k] <= ones[4 * i + k] + {3'd0, slice_ones(chunk[32 * i +: 32], k)};
-                                    if (seen[i] == 4'(MEASURE_SKIP) + (round >= 4'd7 ? 4'(TRACK_CHUNKS - 1) : 4'd0))
+                                    if (seen[i] == 4'(MEASURE_SKIP) + (round >= 4'd7 ? track_chunks - 4'd1 : 4'd0))
                                         got[i] <= 1'b1;
                                 end
                             end
@@ -364,36 +510,86 @@ module maywake_sequencer #(
                                         else
                                             high[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
                                     end
-                                end else if (round == 4'd7) begin
-                                    track_ok[c] <= got[c / 4];
-                                    track_ones[c] <= ones[c];
-                                end else if (got[c / 4] && track_ok[c] && !converged[c] &&
-                                             (decision_low[c] ? track_ones[c] > ones[c] : track_ones[c] < ones[c])) begin
-                                    converged[c] <= 1'b1;
-                                    trim_code[c] <= (from_half(track_ones[c]) <= from_half(ones[c])) ? low[c] : high[c];
+                                end else if (got[c / 4] && !converged[c]) begin
+                                    if (!track_ok[c]) begin
+                                        track_ones[c] <= ones[c];
+                                        track_ok[c] <= 1'b1;
+                                        probe_high[c] <= !probe_high[c];
+                                    end else if (straddles[c]) begin
+                                        converged[c] <= 1'b1;
+                                        if (state == OFFSET) trim_code[c] <= nearer_low[c] ? low[c] : high[c];
+                                        else fine_value[2 * c + 32'(branch)] <= (nearer_low[c] ? low[c] : high[c]) - FINE_MID;
+                                    end else if (walk_up[c]) begin
+                                        low[c] <= high[c];
+                                        high[c] <= high[c] + 5'd1;
+                                        track_ones[c] <= high_count[c];
+                                        probe_high[c] <= 1'b1;
+                                    end else if (walk_down[c]) begin
+                                        high[c] <= low[c];
+                                        low[c] <= low[c] - 5'd1;
+                                        track_ones[c] <= low_count[c];
+                                        probe_high[c] <= 1'b0;
+                                    end else begin
+                                        track_ok[c] <= 1'b0;
+                                        probe_high[c] <= 1'b0;
+                                    end
                                 end
                             end
-                            round <= round == 4'd8 ? 4'd7 : round + 4'd1;
+                            round <= round == 4'd7 ? 4'd7 : round + 4'd1;
                             measure <= APPLY;
                         end
                     endcase
 
-                    if ((measure == APPLY && round == 4'd7 && &converged) ||
-                        step_count + 11'd1 >= 11'(OFFSET_TIMEOUT)) begin
+                    if ((measure == APPLY && &converged) || step_count + 11'd1 >= search_limit) begin
+                        // positive fine values raise the threshold, so the direction is known
+                        // and the fine search starts with its first halving
+                        measure <= APPLY;
+                        round <= 4'd1;
+                        decision_low <= '1;
+                        track_ok <= '0;
+                        probe_high <= '0;
                         for (int c = 0; c < 32; c++) begin
-                            if (!converged[c]) begin
-                                cal_timeout[c] <= 1'b1;
-                                trim_code[c] <= 5'd16;
+                            low[c] <= 5'd0;
+                            high[c] <= FINE_TOP;
+                        end
+                        if (state == OFFSET) begin
+                            // a converter that timed out keeps code 16 and has no fine search
+                            for (int c = 0; c < 32; c++) begin
+                                cal_timeout[c] <= !converged[c];
+                                converged[c] <= !converged[c];
+                                if (!converged[c]) trim_code[c] <= 5'd16;
+                            end
+                            state <= FINE;
+                            branch <= 1'b0;
+                            step_count <= '0;
+                        end else begin
+                            for (int c = 0; c < 32; c++) begin
+                                if (!converged[c] || cal_timeout[c]) begin
+                                    fine_timeout[2 * c + 32'(branch)] <= 1'b1;
+                                    fine_value[2 * c + 32'(branch)] <= 5'd0;
+                                end
+                            end
+                            converged <= cal_timeout;
+                            if (!branch) begin
+                                branch <= 1'b1;
+                            end else begin
+                                state <= DFE;
+                                step_count <= '0;
                             end
                         end
-                        state <= DFE;
-                        step_count <= '0;
                     end
                 end
 
+                // software's DFE codes, and its fine moves added with saturation
                 DFE: begin
                     if (!dfe_hold || dfe_fresh) begin
                         dfe <= dfe_code;
+                        for (int n = 0; n < 64; n++) begin
+                            if (!fine_timeout[n]) begin
+                                fine_value[n] <= clamped_fine(fine_sum(fine_value[n], move_value[n]));
+                                fine_saturated[n] <= beyond_fine(fine_sum(fine_value[n], move_value[n]));
+                            end
+                        end
                         state <= DESKEW;
                         gate_step <= CLOSE;
                         search <= COARSE;

@@ -3,8 +3,9 @@
 python3 scripts/blocks_table.py RUN_FOLDER --commit SHA [--command TEXT] [--out FILE]
 RUN_FOLDER holds the run's blocks.json, codes.json and cells.spice, as a signoff run's
 work folder or build/lane/tt does. The table keeps the corner table as the run wrote it
-and adds the run's commit and command, its trained codes and the sha256 of each cell
-netlist that the run included and of lane/rx_lane.spice."""
+and adds the run's commit and command, its trained codes (trims, the two branch DFE codes,
+the fine values [4][2] after software's moves, deskew) and the sha256 of each cell netlist
+that the run included and of lane/rx_lane.spice."""
 
 import argparse
 import hashlib
@@ -16,10 +17,12 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
 
 GENERATOR = "scripts/blocks_table.py"
 LANE_NETLIST = "lane/rx_lane.spice"
+CODE_KEYS = ("trims", "dfe", "fine", "deskew")
 
 
 class TableSourceError(RuntimeError):
@@ -90,13 +93,18 @@ def build(run_folder, commit, command, lane_netlist=ROOT / LANE_NETLIST):
         raise TableSourceError(f"commit {commit!r} is not a git hash")
     if not command:
         raise TableSourceError("the run's command is needed")
-    for key in ("trims", "dfe", "deskew"):
+    for key in CODE_KEYS:
         if key not in codes:
             raise TableSourceError(f"{run_folder / 'codes.json'}: no {key}")
+    try:
+        links.dfe_pair(codes["dfe"])
+        links.slice_fines(codes["fine"])
+    except links.LinkError as error:
+        raise TableSourceError(f"{run_folder / 'codes.json'}: {error}") from error
     result = dict(table)
     result["generator"] = GENERATOR
     result["run"] = {"commit": commit, "command": command, "table_generator": table["generator"],
-                     "codes": {key: codes[key] for key in ("trims", "dfe", "deskew")}}
+                     "codes": {key: codes[key] for key in CODE_KEYS}}
     result["netlists"] = netlist_digests(run_folder / "cells.spice", lane_netlist)
     return result
 

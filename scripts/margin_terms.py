@@ -1,17 +1,17 @@
-"""Terms of the model's timing margin at the trained codes, per converter.
+"""Terms of the model's timing margin at the trained codes, per slice.
 
 python3 scripts/margin_terms.py RUN_FOLDER [--json OUT] [--tap-in-time]
-RUN_FOLDER holds a corner's blocks.json and codes.json. With --tap-in-time the DFE shift is
-taken at every corner, as for a loop with slack; without it, only where the table's loop
-slack is positive. For each converter the width at
-an estimated 1e-12 (1 mV rms noise, 1.5 ps rms jitter) is read around the trained
-sampling instant as the blocks bench reads it and at the widest open region of the grid
-(the instant re-optimised for that converter alone), both again with the converter's
-effective offset removed, at the trim whose effective offset lies nearest zero, and with
-an ideal tap (h1 of the instant, no offset). The DFE tap stays at its code, so its
-thresholds do not follow the jittered instant. The effective offset is the midpoint of the
-thresholds after a 0 and after a 1, which the converter's own curve pulls off the trimmed
-threshold when the DFE shift is taken back to the input."""
+RUN_FOLDER holds a corner's blocks.json and codes.json (trims, dfe as the two branch
+codes, fine as [4][2] signed values, deskew). With --tap-in-time the DFE codes are taken
+at every corner, as for a select with slack; without it, only where the table's loop
+slack is positive. For each slice the width at an estimated 1e-12 (1 mV rms noise, 1.5 ps
+rms jitter) is read around the trained sampling instant as the blocks bench reads it and
+at the widest open region of the grid (the instant re-optimised for that slice alone),
+both again with the slice's effective offset removed, with an ideal tap (thresholds at
+-h1 and +h1 of the instant), and after software's fine moves at the trained DFE codes.
+The tap stays at its code, so its thresholds do not follow the jittered instant. The
+effective offset is the midpoint of the thresholds of branch 0 (after a 0) and branch 1
+(after a 1), each from that branch's own curve and codes."""
 
 import argparse
 import json
@@ -23,6 +23,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+from eye_plot import read_codes  # noqa: E402
 from maywake import eye as eyes  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
@@ -44,46 +45,36 @@ def widest_ps(time_ps, ber, target=eyes.TARGET_BER):
     return best
 
 
+def width_ui(link, instant, after_0, after_1):
+    ber = eyes.jitter_convolved(link.eye.ber(after_0, after_1), link.eye.time_step_ps)
+    return eyes.eye_width(link.eye.time_ps, ber, instant) / link.ui_ps
+
+
 def terms(link, codes, in_time=None):
-    trims, dfe, deskew = codes["trims"], codes["dfe"], codes["deskew"]
+    trims, dfe, deskew, fines = codes["trims"], tuple(codes["dfe"]), codes["deskew"], codes["fine"]
     in_time = link.dfe_active if in_time is None else in_time
+    placement = link.branch_codes(trims, fines, deskew, dfe=dfe)
     rows = []
     for k in range(SLICES):
         instant = link.sampling_ps(k, deskew)
-        trimmed = link.threshold_mv(k, trims[k])
-        low, high = link.dfe_thresholds(k, trims[k], dfe, in_time=in_time)
-        effective = 0.5 * (low + high)
+        after_0, after_1 = link.dfe_thresholds(k, trims[k], dfe, fines[k], in_time=in_time)
+        effective = 0.5 * (after_0 + after_1)
         cursors = link.cursors(k, instant)
-        row = {"slice": k, "trim": trims[k], "instant_ps": instant, "h0_mv": cursors.h(0), "h1_mv": cursors.h(1),
-               "trimmed_mv": trimmed, "after_0_mv": low, "after_1_mv": high, "effective_mv": effective,
-               "skew_mv": effective - trimmed,
-               "cancelled_mv": 0.5 * (high - low)}
+        h1 = cursors.h(1)
+        row = {"slice": k, "trim": trims[k], "fine_0": fines[k][0], "fine_1": fines[k][1], "instant_ps": instant,
+               "h0_mv": cursors.h(0), "h1_mv": h1, "after_0_mv": after_0, "after_1_mv": after_1,
+               "miss_0_mv": after_0 + h1, "miss_1_mv": after_1 - h1, "effective_mv": effective,
+               "cancelled_mv": 0.5 * (after_1 - after_0)}
         for label, shift in (("", 0.0), ("_zero", effective)):
-            ber = eyes.jitter_convolved(link.eye.ber(low - shift, high - shift), link.eye.time_step_ps)
+            ber = eyes.jitter_convolved(link.eye.ber(after_0 - shift, after_1 - shift), link.eye.time_step_ps)
             row[f"trained_ui{label}"] = eyes.eye_width(link.eye.time_ps, ber, instant) / link.ui_ps
             row[f"best_ui{label}"] = widest_ps(link.eye.time_ps, ber)[0] / link.ui_ps
         row["ideal_ui"], row["ideal_best_ui"], row["ideal_best_shift_ps"] = ideal_tap(link, instant)
-        row.update(midpoint_trim(link, k, dfe, instant, in_time))
+        moved = link.dfe_thresholds(k, trims[k], dfe, placement["fine"][k], in_time=in_time)
+        row.update({"move_0": placement["move"][k][0], "move_1": placement["move"][k][1],
+                    "moved_ui": width_ui(link, instant, *moved)})
         rows.append(row)
     return rows
-
-
-def midpoint_trim(link, k, dfe, instant, in_time):
-    """The trim whose DFE midpoint at the trained code lies nearest zero, and its width."""
-    best = None
-    for trim in range(measurements.TRIM_CODES):
-        low, high = link.dfe_thresholds(k, trim, dfe, in_time=in_time)
-        if abs(low) >= links.BEYOND_MV or abs(high) >= links.BEYOND_MV:
-            continue
-        effective = 0.5 * (low + high)
-        if best is None or abs(effective) < abs(best[1]):
-            best = (trim, effective, low, high)
-    if best is None:
-        raise links.LinkError(f"converter {k}: no trim code has both DFE thresholds on the curve")
-    trim, effective, low, high = best
-    ber = eyes.jitter_convolved(link.eye.ber(low, high), link.eye.time_step_ps)
-    return {"midpoint_trim": trim, "midpoint_effective_mv": effective,
-            "midpoint_ui": eyes.eye_width(link.eye.time_ps, ber, instant) / link.ui_ps}
 
 
 def ideal_tap(link, instant, step_ps=0.5):
@@ -107,17 +98,21 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.run)
     link = links.Link(measurements.load(folder / "blocks.json"))
-    codes = json.loads((folder / "codes.json").read_text())
+    try:
+        trims, dfe, fines, deskew = read_codes(folder / "codes.json")
+    except ValueError as error:
+        sys.exit(f"error: {error}")
+    codes = {"trims": trims, "dfe": list(dfe), "fine": fines, "deskew": deskew}
     rows = terms(link, codes, in_time=True if args.tap_in_time else None)
-    margin = link.margin(codes["trims"], codes["dfe"], codes["deskew"])
+    margin = link.margin(codes["trims"], codes["dfe"], codes["deskew"], codes["fine"])
     summary = {"corner": link.corner.name, "codes": codes, "dfe_active": link.dfe_active,
                "tap_in_time": args.tap_in_time or link.dfe_active,
                "margin_ui": margin["margin_ui"], "converters": rows}
     print(f"{link.corner.name}: margin {margin['margin_ui']:.3f} UI, DFE in the eye {link.dfe_active}, "
           f"tap taken {summary['tap_in_time']}")
-    keys = ("trimmed_mv", "after_0_mv", "after_1_mv", "skew_mv", "effective_mv", "cancelled_mv", "h1_mv",
-            "trained_ui", "best_ui", "trained_ui_zero", "best_ui_zero", "ideal_ui", "ideal_best_ui",
-            "ideal_best_shift_ps", "midpoint_trim", "midpoint_effective_mv", "midpoint_ui")
+    keys = ("fine_0", "fine_1", "after_0_mv", "after_1_mv", "miss_0_mv", "miss_1_mv", "effective_mv",
+            "cancelled_mv", "h1_mv", "trained_ui", "best_ui", "trained_ui_zero", "best_ui_zero", "ideal_ui",
+            "ideal_best_ui", "ideal_best_shift_ps", "move_0", "move_1", "moved_ui")
     print("slice " + " ".join(f"{key[:12]:>12}" for key in keys))
     for row in rows:
         print(f"{row['slice']:5d} " + " ".join(f"{row[key]:12.3f}" for key in keys))

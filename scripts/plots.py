@@ -42,11 +42,12 @@ def pulse_plot(corner, label, out):
 def vtc_plot(corner, label, out):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for index, converter in enumerate(corner.converters):
-        inner = np.abs(converter.curve_mv) <= 60
-        gain = np.polyfit(converter.curve_mv[inner], converter.curve_ps[inner], 1)[0]
-        axis.plot(converter.curve_mv, converter.curve_ps, marker="o", markersize=3,
-                  label=f"slice {index}, {gain:.2f} ps/mV")
-    finish(figure, axis, "input above VREF at the pad (mV), trim code 16",
+        for number, branch in enumerate(converter.branches):
+            inner = np.abs(branch.curve_mv) <= 60
+            gain = np.polyfit(branch.curve_mv[inner], branch.curve_ps[inner], 1)[0]
+            axis.plot(branch.curve_mv, branch.curve_ps, f"C{index}", linestyle=("-", "--")[number], marker="o",
+                      markersize=3, label=f"slice {index} branch {number}, {gain:.2f} ps/mV")
+    finish(figure, axis, "input above VREF at the pad (mV), trim code 16, DFE code 0, fine 0",
            "gap t(out_l) - t(out_h) at the phase detector (ps)",
            f"converter transfer with the lane's draw, schematic, {label}", out)
 

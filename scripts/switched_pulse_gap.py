@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import pulse_lane  # noqa: E402
+from eye_plot import read_codes  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
 from maywake import pulse as pulses  # noqa: E402
@@ -61,21 +62,21 @@ def cursor_sets(link, instants, switched=None, read=0, dropped=()):
 
 
 def gaps(link, codes, cursors, victim, aggressors, compared):
-    """Signed model gap of every compared bit, as Link.worst_gap_ps takes it."""
+    """Signed model gap of every compared bit, as Link.worst_gap_ps takes it: on the
+    branch that the previous sent bit selects, at that branch's codes."""
     in_time = link.dfe_in_time(link.ui_ps - link.corner.strobe.quad_err_ps)
+    dfe = tuple(codes["dfe"]) if in_time else (0, 0)
     bits = {"v": np.asarray(victim), "a1": np.asarray(aggressors[0]), "a2": np.asarray(aggressors[1])}
     result = []
     for index, k in compared:
-        converter = link.corner.converters[k]
         held = 0.0
         for line in LINES:
             symbols = 2.0 * bits[line] - 1.0
             for n, value in cursors[k][line].items():
                 if 0 <= index - n < len(symbols):
                     held += symbols[index - n] * value
-        gap = float(converter.gap_ps(held) - converter.gap_ps(link.base_threshold_mv(k, codes["trims"][k])))
-        if in_time:
-            gap -= (1 if victim[index - 1] else -1) * converter.dfe_shift_ps[codes["dfe"]]
+        branch = 1 if victim[index - 1] else 0
+        gap = link.branch_gap_ps(k, branch, held, codes["trims"][k], dfe[branch], codes["fine"][k][branch])
         result.append(gap if victim[index] else -gap)
     return np.array(result)
 
@@ -91,7 +92,11 @@ def main():
 
     folder = pathlib.Path(args.run)
     link = links.Link(measurements.load(folder / "blocks.json"))
-    codes = json.loads((folder / "codes.json").read_text())
+    try:
+        trims, dfe, fines, deskew = read_codes(folder / "codes.json")
+    except ValueError as error:
+        sys.exit(f"error: {error}")
+    codes = {"trims": trims, "dfe": list(dfe), "fine": fines, "deskew": deskew}
     measured = json.loads(pathlib.Path(args.pulse_lane).read_text())
     instants = [link.sampling_ps(k, codes["deskew"]) for k in range(SLICES)]
 
@@ -110,7 +115,8 @@ def main():
                     np.array(lane["gaps_ps"]))]
     else:
         from lane import stimulus
-        _, record = stimulus({"trim": codes["trims"], "dfe": codes["dfe"], "deskew": codes["deskew"]})
+        _, record = stimulus({"trim": codes["trims"], "dfe": codes["dfe"], "fine": codes["fine"],
+                              "deskew": codes["deskew"]})
         victim = record["victim_bits"]
         aggressors = [record["aggressor_bits"]["a1"], record["aggressor_bits"]["a2"]]
         records = [(f"rotation {rotation}", victim, aggressors,

@@ -4,7 +4,7 @@ import numpy as np
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-from maywake import prbs
+from maywake import measurements, prbs
 
 DQS = 8
 SLICES = 4
@@ -49,6 +49,24 @@ def field(value, index, width):
     return (value >> (index * width)) & ((1 << width) - 1)
 
 
+def dfe_codes(value):
+    """dfe[5:0] as (branch 0 code, branch 1 code)."""
+    return field(value, 0, 3), field(value, 1, 3)
+
+
+def fine_values(value, dq):
+    """Signed fine values [slice][branch] of one DQ from fine[319:0]."""
+    return tuple(tuple(measurements.fine_value(field(value, 8 * dq + 2 * k + branch, 5)) for branch in range(2))
+                 for k in range(SLICES))
+
+
+def forced_branch(value):
+    """force[1:0] as the branch that every select takes, or None when free."""
+    if value == 3:
+        raise ValueError("force[1:0] = 3 forces both branches at once")
+    return {0: None, 1: 0, 2: 1}[value]
+
+
 class Lane:
     """One DQ: its ck1g, its words, and the error draws of its present codes."""
 
@@ -69,28 +87,28 @@ class Lane:
         return (self.latency_ps + strobe.insertion_ps + added + self.link.skew_ps
                 + strobe.settle_cycles * strobe_period_ps(self.link.ui_ps))
 
-    def draw_flips(self, code, dfe, trims):
-        key = (code, dfe, tuple(trims))
+    def draw_flips(self, code, dfe, trims, fines):
+        key = (code, dfe, tuple(trims), fines)
         position = self.position.get(key, FLIP_BLOCK)
         if position + WORD_BITS > FLIP_BLOCK:
-            flips = self.dq.receive([0] * FLIP_BLOCK, code, dfe, list(trims), self.rng)
+            flips = self.dq.receive([0] * FLIP_BLOCK, code, dfe, list(trims), self.rng, fines)
             self.flips[key] = np.array(flips, dtype=np.uint8)
             position = 0
         self.position[key] = position + WORD_BITS
         return self.flips[key][position:position + WORD_BITS]
 
-    def entry(self, pattern, code, dfe, trims):
+    def entry(self, pattern, code, dfe, trims, fines=None, force=None):
         """The 16 bits of the present ck1g cycle, data0 the oldest."""
         if pattern == VTT:
             bits = []
             for _ in range(WORD_BITS // SLICES):
-                bits += self.dq.decide_at_vtt(list(trims), self.rng, dfe)
+                bits += self.dq.decide_at_vtt(list(trims), self.rng, dfe, fines, force)
             bits = np.array(bits, dtype=np.uint8)
             self.sent.append(None)
         else:
             start = WORD_BITS * self.cycle - PREAMBLE_BITS + self.dq.boundary_bits(code)
             ideal = burst_bits(start, WORD_BITS) if pattern == BURST else prbs_bits(start, WORD_BITS)
-            bits = ideal ^ self.draw_flips(code, dfe, trims)
+            bits = ideal ^ self.draw_flips(code, dfe, trims, fines)
             self.sent.append((start, ideal))
         self.cycle += 1
         return int(np.dot(bits.astype(np.int64), 1 << np.arange(WORD_BITS)))
@@ -146,8 +164,10 @@ class ByteFrontEnd:
         while self.open() and self.openings == opening:
             pattern = int(self.dut.pattern.value)
             trims = [field(int(self.dut.trim.value), 4 * lane.index + k, 5) for k in range(SLICES)]
-            dfe = int(self.dut.dfe.value)
-            word = lane.entry(pattern, code, dfe, trims)
+            dfe = dfe_codes(int(self.dut.dfe.value))
+            fines = fine_values(int(self.dut.fine.value), lane.index)
+            force = forced_branch(int(self.dut.force.value))
+            word = lane.entry(pattern, code, dfe, trims, fines, force)
             self.data = (self.data & ~(0xFFFF << (16 * lane.index))) | (word << (16 * lane.index))
             self.dut.data.value = self.data
             self.words[lane.index] += 1

@@ -22,6 +22,12 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
+def count(entries, case, key):
+    """Length of a case's recorded list of flagged branches, None when the case recorded none."""
+    value = entries.get(case, {}).get(key)
+    return None if value is None else len(value)
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -40,12 +46,14 @@ def main():
     runner = simulate.build(folder)
     cases = simulate.run(runner, folder, MODULE, {"MAYWAKE_TABLE": str(table), "LOGIC_RECORDS": str(folder)})
 
-    flagged = 0
+    entries = {}
     if records.exists():
         for line in records.read_text().splitlines():
             entry = json.loads(line)
-            if entry["case"] == "calibration_timeout":
-                flagged = int(entry.get("timeout_flagged", 0))
+            entries[entry["case"]] = entry
+    flagged = int(entries.get("calibration_timeout", {}).get("timeout_flagged", 0))
+    cold = entries.get("cold_training", {})
+    steps = cold.get("steps", {})
 
     print(f"model table: {table}")
     for name, good, message in cases:
@@ -55,6 +63,14 @@ def main():
             print(f"listed miss: {name}: {message.splitlines()[0] if message else 'failed'}")
     print(f"failures = {sum(1 for _, good, _ in cases if not good)}")
     print(f"timeout_flagged = {flagged}")
+    print(f"training_ns = {cold.get('training_ns')}")
+    print(f"wake_ns = {entries.get('fast_wake', {}).get('wake_ns')}")
+    for name in ("wake", "offset", "fine", "dfe", "deskew", "align"):
+        print(f"{name}_step_cycles = {steps.get(name)}")
+    for branch, cycles in enumerate(cold.get("fine_branch_cycles", [None, None])):
+        print(f"fine_branch{branch}_cycles = {cycles}")
+    print(f"fine_timeout_flagged = {count(entries, 'fine_beyond_range', 'fine_flagged')}")
+    print(f"fine_saturated_flagged = {count(entries, 'fine_saturated', 'saturated')}")
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(cases)}")
     print(f"cpu_s = {children_cpu() - began:.1f}")

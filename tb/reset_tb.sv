@@ -3,7 +3,7 @@
 module reset_tb;
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
-    logic [7:0]   addr = '0;
+    logic [8:0]   addr = '0;
     logic [31:0]  wdata = '0;
     logic         write = 1'b0;
     logic [7:0]   ck1g = '0;
@@ -14,19 +14,21 @@ module reset_tb;
     wire  [1:0]   pattern;
     wire  [159:0] trim;
     wire  [47:0]  deskew;
-    wire  [2:0]   dfe;
+    wire  [5:0]   dfe;
+    wire  [319:0] fine;
+    wire  [1:0]   \force ;
     wire  [255:0] word;
     wire          valid;
 
     maywake_logic dut (.*);
 
-    wire [511:0] outputs = {rdata, en, gate, pattern, trim, deskew, dfe, word, valid};
-    localparam int WIDTH = 32 + 1 + 1 + 2 + 160 + 48 + 3 + 256 + 1;
+    wire [1023:0] outputs = {rdata, en, gate, pattern, trim, deskew, dfe, fine, \force , word, valid};
+    localparam int WIDTH = 32 + 1 + 1 + 2 + 160 + 48 + 6 + 320 + 2 + 256 + 1;
 
     always #1000 clk = ~clk;
 
     // sampled at the end of reset and again after its release
-    logic [511:0] unknown;
+    logic [1023:0] unknown;
     initial begin
         repeat (4) @(posedge clk);
         #500;

@@ -1,5 +1,6 @@
 """Register access and the training sequence as software runs them, for the cocotb tests."""
 
+import dataclasses
 import os
 import pathlib
 
@@ -13,10 +14,14 @@ import frontend
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-CTRL, STATUS, CAL_TIMEOUT, FLAGS, DFE, SETTLE = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+CTRL, STATUS, CAL_TIMEOUT, FLAGS, DFE, SETTLE, FORCE = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 TRIM, DESKEW, SLIP = 0x20, 0x40, 0x60
+FINE = (0x80, 0xA0)
+MOVE = (0xC0, 0xE0)
+FINE_TIMEOUT, FINE_SATURATED = 0x100, 0x108
 START_COLD, START_FAST, SLEEP, DFE_HOLD = 1, 2, 4, 8
-IDLE, WAKE, OFFSET, DFE_STEP, DESKEW_STEP, ALIGN, FAST, RUN = range(8)
+IDLE, WAKE, OFFSET, DFE_STEP, DESKEW_STEP, ALIGN, FAST, RUN, FINE_STEP = range(9)
+DQS, SLICES, BRANCHES = 8, 4, 2
 
 _links = {}
 
@@ -40,21 +45,45 @@ def clock_ps():
     return 4 * frontend.ck1g_half_ps(lane_link().ui_ps)
 
 
+def move_field(move):
+    if not -32 <= move <= 31:
+        raise ValueError(f"fine move {move} outside -32..31")
+    return move & 0x3F
+
+
+def signed_move(field):
+    return field - 64 if field & 32 else field
+
+
 async def write(dut, address, value):
-    await FallingEdge(dut.clk)
-    dut.addr.value = address
-    dut.wdata.value = value
-    dut.write.value = 1
+    await write_block(dut, [(address, value)])
+
+
+async def write_block(dut, pairs):
+    """Back-to-back writes, one a clk cycle."""
+    for address, value in pairs:
+        await FallingEdge(dut.clk)
+        dut.addr.value = address
+        dut.wdata.value = value
+        dut.write.value = 1
     await FallingEdge(dut.clk)
     dut.write.value = 0
 
 
 async def read(dut, address):
+    return (await read_block(dut, [address]))[0]
+
+
+async def read_block(dut, addresses):
+    """Back-to-back reads: rdata holds the register of the address set one cycle earlier."""
+    values = []
     await FallingEdge(dut.clk)
-    dut.addr.value = address
-    await RisingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    return int(dut.rdata.value)
+    for address in addresses:
+        dut.addr.value = address
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        values.append(int(dut.rdata.value))
+    return values
 
 
 async def reset(dut):
@@ -81,47 +110,113 @@ async def wait_state(dut, wanted, limit):
     return None
 
 
+def bytes_of(value, width=5):
+    return [(value >> (8 * k)) & ((1 << width) - 1) for k in range(SLICES)]
+
+
+async def trims(dut):
+    return [bytes_of(value) for value in await read_block(dut, [TRIM + 4 * dq for dq in range(DQS)])]
+
+
+async def fines(dut):
+    """Signed fine values [dq][slice][branch] from FINE."""
+    values = await read_block(dut, [FINE[branch] + 4 * dq for dq in range(DQS) for branch in range(BRANCHES)])
+    return [[[measurements.fine_value(bytes_of(values[BRANCHES * dq + branch])[k]) for branch in range(BRANCHES)]
+             for k in range(SLICES)] for dq in range(DQS)]
+
+
+async def moves(dut):
+    values = await read_block(dut, [MOVE[branch] + 4 * dq for dq in range(DQS) for branch in range(BRANCHES)])
+    return [[[signed_move(bytes_of(values[BRANCHES * dq + branch], 6)[k]) for branch in range(BRANCHES)]
+             for k in range(SLICES)] for dq in range(DQS)]
+
+
 async def codes(dut):
-    trims, deskew, slip = [], [], []
-    for dq in range(8):
-        value = await read(dut, TRIM + 4 * dq)
-        trims.append([(value >> (8 * k)) & 31 for k in range(4)])
-        deskew.append(await read(dut, DESKEW + 4 * dq))
-        slip.append(await read(dut, SLIP + 4 * dq))
-    return trims, deskew, slip
+    trim = await trims(dut)
+    deskew = await read_block(dut, [DESKEW + 4 * dq for dq in range(DQS)])
+    slip = await read_block(dut, [SLIP + 4 * dq for dq in range(DQS)])
+    return trim, deskew, slip
+
+
+def branch_flags(low, high):
+    bits = low | high << 32
+    return [[[(bits >> (8 * dq + 2 * k + branch)) & 1 for branch in range(BRANCHES)] for k in range(SLICES)]
+            for dq in range(DQS)]
 
 
 async def flags(dut):
-    status = await read(dut, STATUS)
-    cal = await read(dut, CAL_TIMEOUT)
-    other = await read(dut, FLAGS)
+    status, cal, other, timeout_low, timeout_high, saturated_low, saturated_high = await read_block(
+        dut, [STATUS, CAL_TIMEOUT, FLAGS, FINE_TIMEOUT, FINE_TIMEOUT + 4, FINE_SATURATED, FINE_SATURATED + 4])
     return {"busy": status & 1, "done": (status >> 1) & 1, "error": (status >> 2) & 1,
-            "fast_wake_failed": (status >> 3) & 1, "step": (status >> 4) & 15, "cycles": status >> 16,
-            "cal_timeout": [[(cal >> (4 * dq + k)) & 1 for k in range(4)] for dq in range(8)],
-            "deskew_timeout": [(other >> dq) & 1 for dq in range(8)],
-            "align_failed": [(other >> (8 + dq)) & 1 for dq in range(8)]}
+            "fast_wake_failed": (status >> 3) & 1, "step": (status >> 4) & 15,
+            "any_fine_timeout": (status >> 8) & 1, "any_fine_saturated": (status >> 9) & 1,
+            "cycles": status >> 16,
+            "cal_timeout": [[(cal >> (4 * dq + k)) & 1 for k in range(SLICES)] for dq in range(DQS)],
+            "fine_timeout": branch_flags(timeout_low, timeout_high),
+            "fine_saturated": branch_flags(saturated_low, saturated_high),
+            "deskew_timeout": [(other >> dq) & 1 for dq in range(DQS)],
+            "align_failed": [(other >> (8 + dq)) & 1 for dq in range(DQS)]}
 
 
-def model_dfe(trims):
-    link = lane_link()
-    return link.dfe_code(trims, link.centre_code())
+def flagged(table):
+    """(dq, slice, branch) of every set flag in a [8][4][2] table."""
+    return [(dq, k, branch) for dq in range(DQS) for k in range(SLICES) for branch in range(BRANCHES)
+            if table[dq][k][branch]]
 
 
-async def cold_train(dut, limit=4000, dfe=None):
-    """Cold training with the DFE written from the model on DQ 0's trained trims.
-    Returns (cycles from the start write to done or None, dfe written)."""
+@dataclasses.dataclass
+class Training:
+    cycles: int | None = None
+    dfe: tuple | None = None
+    trims: list | None = None
+    fine_trained: list | None = None
+    moves: list | None = None
+    placements: list | None = None
+    cycles_to_hold: int | None = None
+
+
+def placements(byte, trims, fine_trained, dfe=None):
+    """The model's branch placement of every DQ at its own centre code: DQ 0 chooses the
+    byte's two DFE codes (unless given), and each other DQ finds its moves at them."""
+    results = []
+    for dq in range(DQS):
+        link = byte.dq(dq).link
+        result = link.branch_codes(trims[dq], fine_trained[dq], link.centre_code(), dfe)
+        dfe = result["dfe"]
+        results.append(result)
+    return results
+
+
+async def cold_train(dut, byte, limit=4000, dfe=None, adjust=None, at_hold=None):
+    """Cold training with the DFE codes and fine moves written from the model on the trained
+    trims and fine values. at_hold() is awaited first at the dfe step, and adjust(moves,
+    fine_trained) may change the [8][4][2] moves before they are written. Returns a
+    Training; its cycles (start write to done) are None when the sequence did not finish."""
+    training = Training()
     began = get_sim_time(unit="ps")
     await write(dut, CTRL, START_COLD | DFE_HOLD)
-    start = await wait_state(dut, (DFE_STEP, RUN, IDLE), limit)
-    if start is None or state(dut) != DFE_STEP:
-        return None, None
-    value = await read(dut, TRIM)
-    trims = [(value >> (8 * k)) & 31 for k in range(4)]
-    code = model_dfe(trims) if dfe is None else dfe
-    await write(dut, DFE, code)
+    if await wait_state(dut, (DFE_STEP, RUN, IDLE), limit) is None or state(dut) != DFE_STEP:
+        return training
+    held = get_sim_time(unit="ps")
+    if at_hold is not None:
+        await at_hold()
+    training.trims = await trims(dut)
+    training.fine_trained = await fines(dut)
+    training.placements = placements(byte, training.trims, training.fine_trained, dfe)
+    training.dfe = tuple(training.placements[0]["dfe"])
+    training.moves = [result["move"] for result in training.placements]
+    if adjust is not None:
+        training.moves = adjust([[list(pair) for pair in dq] for dq in training.moves], training.fine_trained)
+    pairs = [(MOVE[branch] + 4 * dq,
+              sum(move_field(training.moves[dq][k][branch]) << (8 * k) for k in range(SLICES)))
+             for dq in range(DQS) for branch in range(BRANCHES)]
+    pairs.append((DFE, training.dfe[0] | training.dfe[1] << 8))
+    await write_block(dut, pairs)
+    training.cycles_to_hold = round((held - began) / clock_ps())
     if await wait_state(dut, (RUN,), limit) is None:
-        return None, code
-    return round((get_sim_time(unit="ps") - began) / clock_ps()), code
+        return training
+    training.cycles = round((get_sim_time(unit="ps") - began) / clock_ps())
+    return training
 
 
 async def fast_wake(dut, limit=200):

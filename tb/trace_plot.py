@@ -10,8 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-STEPS = ["idle", "wake", "offset", "dfe", "deskew", "align", "fast", "run"]
-COLUMNS = ["cycle", "state", "trim0", "trim1", "trim2", "trim3", "deskew", "slip"]
+# sequencer state numbers, drawn in the order that training takes them
+STEPS = {0: "idle", 1: "wake", 2: "offset", 8: "fine", 3: "dfe", 4: "deskew", 5: "align", 6: "fast", 7: "run"}
+FINES = [f"fine{k}_{branch}" for k in range(4) for branch in range(2)]
+COLUMNS = ["cycle", "state", "trim0", "trim1", "trim2", "trim3", *FINES, "deskew", "slip"]
 
 
 def read(path):
@@ -22,13 +24,16 @@ def read(path):
         rows = [{key: int(value) for key, value in row.items()} for row in reader]
     if not rows:
         raise ValueError(f"{path}: no rows")
+    unknown = {row["state"] for row in rows} - set(STEPS)
+    if unknown:
+        raise ValueError(f"{path}: unknown states {sorted(unknown)}")
     return rows
 
 
 def plot(rows, out):
     cycles = [row["cycle"] for row in rows]
-    figure, (codes, steps) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=90, sharex=True,
-                                          gridspec_kw={"height_ratios": [3, 1]})
+    figure, (codes, fines, steps) = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=90, sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 2, 1]})
     for key, label in (("trim0", "trim, slice 0"), ("trim1", "trim, slice 1"), ("trim2", "trim, slice 2"),
                        ("trim3", "trim, slice 3"), ("deskew", "deskew"), ("slip", "slip")):
         codes.step(cycles, [row[key] for row in rows], where="post", label=label, linewidth=1)
@@ -36,8 +41,16 @@ def plot(rows, out):
     codes.set_title("cold training of DQ 0 on the model (RTL, Icarus)", fontsize=9)
     codes.grid(True, alpha=0.3)
     codes.legend(fontsize=7, ncol=3)
-    steps.step(cycles, [row["state"] for row in rows], where="post", color="k", linewidth=1)
-    steps.set_yticks(range(len(STEPS)), STEPS, fontsize=7)
+    for key in FINES:
+        k, branch = key[4], key[6]
+        fines.step(cycles, [row[key] for row in rows], where="post", label=f"slice {k}, branch {branch}",
+                   linewidth=1, linestyle="-" if branch == "0" else "--")
+    fines.set_ylabel("fine value")
+    fines.grid(True, alpha=0.3)
+    fines.legend(fontsize=6, ncol=4)
+    order = list(STEPS)
+    steps.step(cycles, [order.index(row["state"]) for row in rows], where="post", color="k", linewidth=1)
+    steps.set_yticks(range(len(order)), [STEPS[state] for state in order], fontsize=6)
     steps.set_xlabel("clk cycle (2 ns)")
     steps.grid(True, alpha=0.3)
     figure.tight_layout()

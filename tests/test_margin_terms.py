@@ -3,7 +3,7 @@ import sys
 import numpy as np
 import pytest
 
-from test_model import PEAK_PS, TRIANGLE, WITH_H1, UI, build, converter, table
+from test_model import PEAK_PS, TRIANGLE, WITH_H1, UI, bent, build, converter, table
 
 from conftest import ROOT
 
@@ -14,16 +14,7 @@ import pulse_lane  # noqa: E402
 import switched_pulse_gap  # noqa: E402
 from characterise import MeasurementError  # noqa: E402
 
-
-def bent(low_gain, high_gain, offset_mv=0.0):
-    """A converter whose curve is low_gain below its threshold and high_gain above it."""
-    item = converter(offset_mv=offset_mv)
-    levels = np.array(item["curve_mv"])
-    item["curve_ps"] = np.where(levels < 0, low_gain * levels, high_gain * levels).tolist()
-    return item
-
-
-CODES = {"trims": [16] * 4, "dfe": 4, "deskew": 0}
+CODES = {"trims": [16] * 4, "dfe": [4, 4], "fine": [[0, 0]] * 4, "deskew": 0}
 
 
 # effective offset
@@ -31,10 +22,11 @@ CODES = {"trims": [16] * 4, "dfe": 4, "deskew": 0}
 def test_symmetric_curve_keeps_the_trimmed_threshold():
     lane = build(table(WITH_H1, converters=[converter(offset_mv=2.0) for _ in range(4)]))
     row = margin_terms.terms(lane, CODES)[0]
-    assert row["trimmed_mv"] == pytest.approx(2.0)
+    assert row["after_0_mv"] == pytest.approx(-8.0)
     assert row["effective_mv"] == pytest.approx(2.0, abs=1e-9)
     # 4 codes of 1.25 ps at 0.5 ps/mV cancel 10 mV each way
     assert row["cancelled_mv"] == pytest.approx(10.0, abs=1e-9)
+    assert row["miss_0_mv"] == pytest.approx(2.0) and row["miss_1_mv"] == pytest.approx(2.0)
     assert row["trained_ui_zero"] > row["trained_ui"]
 
 
@@ -49,23 +41,21 @@ def test_bent_curve_pulls_the_midpoint_to_its_flat_side(steep_above):
     assert row["after_1_mv"] - row["after_0_mv"] == pytest.approx(30.0, abs=1e-9)
 
 
-def test_skew_and_tap_in_time_without_loop_slack():
-    gains = (0.25, 0.5)
-    lane = build(table(WITH_H1, converters=[bent(*gains) for _ in range(4)], slack=-3.0))
+def test_tap_in_time_without_loop_slack():
+    lane = build(table(WITH_H1, converters=[bent(0.25, 0.5) for _ in range(4)], slack=-3.0))
     late = margin_terms.terms(lane, CODES)[0]
-    assert late["after_0_mv"] == late["after_1_mv"] == late["trimmed_mv"]
-    assert late["skew_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert late["after_0_mv"] == late["after_1_mv"] == pytest.approx(0.0, abs=1e-9)
     fixed = margin_terms.terms(lane, CODES, in_time=True)[0]
-    assert fixed["skew_mv"] == pytest.approx(-5.0, abs=1e-9)
-    assert fixed["effective_mv"] == pytest.approx(fixed["trimmed_mv"] - 5.0, abs=1e-9)
+    assert fixed["effective_mv"] == pytest.approx(-5.0, abs=1e-9)
 
 
-def test_midpoint_trim_takes_the_code_nearest_zero():
-    # thresholds 3 mV a code, 7 mV at code 16: code 18 leaves 1 mV, code 19 leaves -2 mV
-    lane = build(table(WITH_H1, converters=[converter(offset_mv=7.0) for _ in range(4)]))
-    result = margin_terms.midpoint_trim(lane, 0, 4, lane.sampling_ps(0, 0), True)
-    assert result["midpoint_trim"] == 18
-    assert result["midpoint_effective_mv"] == pytest.approx(1.0, abs=1e-9)
+def test_moves_undo_each_branch_offset():
+    lane = build(table(WITH_H1, converters=[converter(offsets=(1.7, -0.9)) for _ in range(4)]))
+    row = margin_terms.terms(lane, CODES)[0]
+    assert row["miss_0_mv"] == pytest.approx(1.7) and row["miss_1_mv"] == pytest.approx(-0.9)
+    # steps of 0.8 mV: 2.1 steps down on branch 0 and 1.1 steps up on branch 1
+    assert (row["move_0"], row["move_1"]) == (-2, 1)
+    assert row["moved_ui"] > row["trained_ui"]
 
 
 def test_widest_region_and_none():
@@ -92,7 +82,11 @@ def test_tracked_cursors_give_the_model_gap():
     assert placement is None
     bits, quiet, compared = burst()
     gaps = switched_pulse_gap.gaps(lane, CODES, cursors, bits, quiet, compared)
-    assert gaps.min() == pytest.approx(lane.worst_gap_ps([16] * 4, 4, 0, bits, quiet, compared), abs=1e-9)
+    assert gaps.min() == pytest.approx(lane.worst_gap_ps([16] * 4, (4, 4), 0, bits, quiet, compared), abs=1e-9)
+    codes = dict(CODES, fine=[[3, -2]] * 4)
+    gaps = switched_pulse_gap.gaps(lane, codes, cursors, bits, quiet, compared)
+    assert gaps.min() == pytest.approx(lane.worst_gap_ps([16] * 4, (4, 4), 0, bits, quiet, compared, codes["fine"]),
+                                       abs=1e-9)
 
 
 def test_switched_sample_moves_its_cursor_by_half_the_difference():

@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 import frontend  # noqa: E402
+import software  # noqa: E402
 import trace_plot  # noqa: E402
 
 
@@ -48,3 +49,39 @@ def test_trace_without_its_columns_is_refused(tmp_path):
     path.write_text(",".join(trace_plot.COLUMNS) + "\n")
     with pytest.raises(ValueError):
         trace_plot.read(path)
+
+
+def test_trace_with_an_unknown_state_is_refused(tmp_path):
+    path = tmp_path / "trace.csv"
+    row = ["0"] * len(trace_plot.COLUMNS)
+    path.write_text(",".join(trace_plot.COLUMNS) + "\n" + ",".join(row) + "\n")
+    assert trace_plot.read(path)[0]["state"] == 0
+    row[1] = "9"
+    path.write_text(",".join(trace_plot.COLUMNS) + "\n" + ",".join(row) + "\n")
+    with pytest.raises(ValueError):
+        trace_plot.read(path)
+
+
+def test_branch_flags_follow_the_fine_port_order():
+    # bit 8 dq + 2 phase + branch, DQs 4 to 7 in the second word
+    flags = software.branch_flags(1 << (8 * 3 + 2 * 2 + 1), 1 << (8 * 2 + 2 * 1))
+    assert software.flagged(flags) == [(3, 2, 1), (6, 1, 0)]
+    assert software.flagged(software.branch_flags(0, 0)) == []
+
+
+@pytest.mark.parametrize("move, field", [(0, 0), (1, 1), (-1, 63), (31, 31), (-32, 32), (-5, 59)])
+def test_move_fields_are_six_bit_twos_complement(move, field):
+    assert software.move_field(move) == field
+    assert software.signed_move(field) == move
+
+
+@pytest.mark.parametrize("move", [32, -33])
+def test_move_outside_the_field_is_refused(move):
+    with pytest.raises(ValueError):
+        software.move_field(move)
+
+
+def test_fine_fields_are_sign_and_magnitude():
+    import test_logic
+    value = (0b10011 << 5 * 3) | (0b00111 << 5 * 4) | (0b10000 << 5 * 63)
+    assert [test_logic.fine_field(value, index) for index in (3, 4, 63, 0)] == [-3, 7, 0, 0]

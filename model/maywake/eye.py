@@ -8,8 +8,9 @@ The eye is worked in voltage at the sampling instant, on a grid of sampling inst
   reaches;
 - Gaussian noise of 1 mV rms at the converter's input, and Gaussian jitter of 1.5 ps rms
   on the sampling instant, independent of the noise and the data;
-- a decision against a threshold in mV at the input, which the 1-tap DFE moves by the
-  previous bit, with the previous bit always decided right.
+- a decision against one of two thresholds in mV at the input, that of the branch which
+  the previous bit selects (the loop-unrolled DFE), with the previous bit always decided
+  right.
 
 The ISI distribution excludes h0 and h1, which are applied exactly for each of the four
 pairs of current and previous symbol. The grid of instants spans half a UI and 16 ps each
@@ -179,11 +180,11 @@ class Eye:
         value = np.exp((1.0 - weight) * self.log_cdf[rows, low] + weight * self.log_cdf[rows, high])
         return np.where(position < 0, 0.0, np.where(position > 2 * self.half_bins, 1.0, value))
 
-    def error_split(self, threshold_low_mv, threshold_high_mv):
+    def error_split(self, after_0_mv, after_1_mv):
         """BER from the CDF, for ones and for zeros apart, at every instant of the grid.
-        threshold_low_mv applies after a previous -1 and threshold_high_mv after a +1."""
+        after_0_mv applies after a previous -1 and after_1_mv after a +1."""
         h0, h1 = self.h0, self.h1
-        thresholds = np.broadcast_to(np.array([threshold_high_mv, threshold_low_mv], dtype=float),
+        thresholds = np.broadcast_to(np.array([after_1_mv, after_0_mv], dtype=float),
                                      (len(h0), 2))
         previous = np.array([1.0, -1.0])
         signal = h0[:, None] + previous[None, :] * h1[:, None]
@@ -192,7 +193,7 @@ class Eye:
         zeros = np.mean(self.cdf(-(thresholds + h0[:, None] - previous[None, :] * h1[:, None])), axis=1)
         return ones, zeros
 
-    def ber(self, threshold_low_mv, threshold_high_mv):
+    def ber(self, after_0_mv, after_1_mv):
         """BER(t) before jitter: the mean over both bits of the probability of crossing."""
-        ones, zeros = self.error_split(threshold_low_mv, threshold_high_mv)
+        ones, zeros = self.error_split(after_0_mv, after_1_mv)
         return 0.5 * (ones + zeros)
