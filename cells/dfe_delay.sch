@@ -11,10 +11,15 @@ C {ipin.sym} -400 -80 0 0 {name=p4 lab=prevb}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=code2}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=code1}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=code0}
-C {opin.sym} -200 -200 0 0 {name=p8 lab=out_h}
-C {opin.sym} -200 -160 0 0 {name=p9 lab=out_l}
-C {iopin.sym} -200 -120 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -200 -80 0 0 {name=p11 lab=vss}
+C {ipin.sym} -600 -200 0 0 {name=p8 lab=fine4}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=fine3}
+C {ipin.sym} -600 -120 0 0 {name=p10 lab=fine2}
+C {ipin.sym} -600 -80 0 0 {name=p11 lab=fine1}
+C {ipin.sym} -600 -40 0 0 {name=p12 lab=fine0}
+C {opin.sym} -200 -200 0 0 {name=p13 lab=out_h}
+C {opin.sym} -200 -160 0 0 {name=p14 lab=out_l}
+C {iopin.sym} -200 -120 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -200 -80 0 0 {name=p16 lab=vss}
 T {code inverses} -400 120 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} -400 200 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} -380 170 0 0 {name=l12 lab=codeb2}
@@ -360,3 +365,415 @@ C {lab_pin.sym} 2820 2280 0 0 {name=l233 lab=gate_l2}
 C {lab_pin.sym} 2780 2250 0 0 {name=l234 lab=code2}
 C {lab_pin.sym} 2820 2250 0 0 {name=l235 lab=vdd}
 T {1 fin: keeps the switch off while the bit is off} 2840 2230 0 0 0.15 0.15 {}
+T {fine trim, sign fine4 and magnitude fine3..0: fine4 low loads the H path (threshold raised), high loads the L path} -400 2540 0 0 0.2 0.2 {}
+T {each load is a gate on the first node whose source and drain are its control. tied low, it inverts while the node falls and adds its channel;
+tied high, it never inverts and only its overlap stays, the same on both paths at every code. the weights are counts of fins, so they stay binary at every corner.} -400 2590 0 0 0.15 0.15 {}
+T {every control is driven by an inverter: with a nand, the idle controls were held by one or two pmos depending on the sign,
+and code 16 read 0.21 ps away from code 0 at tt (schematic, slice deck).} -400 2660 0 0 0.15 0.15 {}
+T {fine inverses} -400 2740 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} -400 2850 0 0 {name=N57 l=20n nfin=1}
+C {lab_pin.sym} -420 2850 0 0 {name=l1001 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} -380 2820 2 0 {name=l1002 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} -380 2880 2 0 {name=l1003 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 2850 2 0 {name=l1004 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} -460 2895 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} -300 2850 0 0 {name=N58 l=20n nfin=1}
+C {lab_pin.sym} -320 2850 0 0 {name=l1005 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} -280 2820 2 0 {name=l1006 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 2880 2 0 {name=l1007 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} -280 2850 2 0 {name=l1008 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} -360 2895 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} -400 3050 0 0 {name=N59 l=20n nfin=1}
+C {lab_pin.sym} -420 3050 0 0 {name=l1009 sig_type=std_logic lab=fine3}
+C {lab_pin.sym} -380 3020 2 0 {name=l1010 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} -380 3080 2 0 {name=l1011 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 3050 2 0 {name=l1012 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} -460 3095 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} -300 3050 0 0 {name=N60 l=20n nfin=1}
+C {lab_pin.sym} -320 3050 0 0 {name=l1013 sig_type=std_logic lab=fine3}
+C {lab_pin.sym} -280 3020 2 0 {name=l1014 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3080 2 0 {name=l1015 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} -280 3050 2 0 {name=l1016 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} -360 3095 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} -400 3250 0 0 {name=N61 l=20n nfin=1}
+C {lab_pin.sym} -420 3250 0 0 {name=l1017 sig_type=std_logic lab=fine2}
+C {lab_pin.sym} -380 3220 2 0 {name=l1018 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} -380 3280 2 0 {name=l1019 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 3250 2 0 {name=l1020 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} -460 3295 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} -300 3250 0 0 {name=N62 l=20n nfin=1}
+C {lab_pin.sym} -320 3250 0 0 {name=l1021 sig_type=std_logic lab=fine2}
+C {lab_pin.sym} -280 3220 2 0 {name=l1022 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3280 2 0 {name=l1023 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} -280 3250 2 0 {name=l1024 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} -360 3295 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} -400 3450 0 0 {name=N63 l=20n nfin=1}
+C {lab_pin.sym} -420 3450 0 0 {name=l1025 sig_type=std_logic lab=fine1}
+C {lab_pin.sym} -380 3420 2 0 {name=l1026 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} -380 3480 2 0 {name=l1027 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 3450 2 0 {name=l1028 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} -460 3495 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} -300 3450 0 0 {name=N64 l=20n nfin=1}
+C {lab_pin.sym} -320 3450 0 0 {name=l1029 sig_type=std_logic lab=fine1}
+C {lab_pin.sym} -280 3420 2 0 {name=l1030 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3480 2 0 {name=l1031 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} -280 3450 2 0 {name=l1032 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} -360 3495 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} -400 3650 0 0 {name=N65 l=20n nfin=1}
+C {lab_pin.sym} -420 3650 0 0 {name=l1033 sig_type=std_logic lab=fine0}
+C {lab_pin.sym} -380 3620 2 0 {name=l1034 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} -380 3680 2 0 {name=l1035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 3650 2 0 {name=l1036 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} -460 3695 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} -300 3650 0 0 {name=N66 l=20n nfin=1}
+C {lab_pin.sym} -320 3650 0 0 {name=l1037 sig_type=std_logic lab=fine0}
+C {lab_pin.sym} -280 3620 2 0 {name=l1038 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 3680 2 0 {name=l1039 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} -280 3650 2 0 {name=l1040 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} -360 3695 0 0 0.15 0.15 {}
+T {H path, loaded while fine4 is low} 200 2740 0 0 0.2 0.2 {}
+T {weight 1} 200 2780 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 200 2900 0 0 {name=N67 l=20n nfin=4}
+C {lab_pin.sym} 180 2900 0 0 {name=l1041 sig_type=std_logic lab=first_h}
+C {lab_pin.sym} 220 2870 2 0 {name=l1042 sig_type=std_logic lab=tie_h0}
+C {lab_pin.sym} 220 2930 2 0 {name=l1043 sig_type=std_logic lab=tie_h0}
+C {lab_pin.sym} 220 2900 2 0 {name=l1044 sig_type=std_logic lab=vss}
+T {4 fins of gate: one step, 0.34 to 0.38 ps over the corners, at most 1 mV at ff_hot where the converter's gain is lowest (slice deck, transistors, schematic)} 140 2945 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 3050 0 0 {name=N68 l=20n nfin=1}
+C {lab_pin.sym} 180 3050 0 0 {name=l1045 sig_type=std_logic lab=use_h0}
+C {lab_pin.sym} 220 3020 2 0 {name=l1046 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 3080 2 0 {name=l1047 sig_type=std_logic lab=tie_h0}
+C {lab_pin.sym} 220 3050 2 0 {name=l1048 sig_type=std_logic lab=vdd}
+T {1 fin: holds the load off, one device in either sign} 140 3095 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 3150 0 0 {name=N69 l=20n nfin=1}
+C {lab_pin.sym} 180 3150 0 0 {name=l1049 sig_type=std_logic lab=use_h0}
+C {lab_pin.sym} 220 3120 2 0 {name=l1050 sig_type=std_logic lab=tie_h0}
+C {lab_pin.sym} 220 3180 2 0 {name=l1051 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 3150 2 0 {name=l1052 sig_type=std_logic lab=vss}
+T {1 fin: holds the load's channel at vss while it is on} 140 3195 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 3300 0 0 {name=N70 l=20n nfin=1}
+C {lab_pin.sym} 180 3300 0 0 {name=l1053 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} 220 3270 2 0 {name=l1054 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 3330 2 0 {name=l1055 sig_type=std_logic lab=nor_h0}
+C {lab_pin.sym} 220 3300 2 0 {name=l1056 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 140 3345 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 3400 0 0 {name=N71 l=20n nfin=1}
+C {lab_pin.sym} 180 3400 0 0 {name=l1057 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 220 3370 2 0 {name=l1058 sig_type=std_logic lab=nor_h0}
+C {lab_pin.sym} 220 3430 2 0 {name=l1059 sig_type=std_logic lab=use_h0}
+C {lab_pin.sym} 220 3400 2 0 {name=l1060 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 140 3445 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 3500 0 0 {name=N72 l=20n nfin=1}
+C {lab_pin.sym} 180 3500 0 0 {name=l1061 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} 220 3470 2 0 {name=l1062 sig_type=std_logic lab=use_h0}
+C {lab_pin.sym} 220 3530 2 0 {name=l1063 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 3500 2 0 {name=l1064 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 140 3545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 3600 0 0 {name=N73 l=20n nfin=1}
+C {lab_pin.sym} 180 3600 0 0 {name=l1065 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 220 3570 2 0 {name=l1066 sig_type=std_logic lab=use_h0}
+C {lab_pin.sym} 220 3630 2 0 {name=l1067 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 3600 2 0 {name=l1068 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 140 3645 0 0 0.15 0.15 {}
+T {weight 2} 1000 2780 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1000 2900 0 0 {name=N74 l=20n nfin=8}
+C {lab_pin.sym} 980 2900 0 0 {name=l1069 sig_type=std_logic lab=first_h}
+C {lab_pin.sym} 1020 2870 2 0 {name=l1070 sig_type=std_logic lab=tie_h1}
+C {lab_pin.sym} 1020 2930 2 0 {name=l1071 sig_type=std_logic lab=tie_h1}
+C {lab_pin.sym} 1020 2900 2 0 {name=l1072 sig_type=std_logic lab=vss}
+T {8 fins of gate: 2 x 4} 940 2945 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 3050 0 0 {name=N75 l=20n nfin=2}
+C {lab_pin.sym} 980 3050 0 0 {name=l1073 sig_type=std_logic lab=use_h1}
+C {lab_pin.sym} 1020 3020 2 0 {name=l1074 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 3080 2 0 {name=l1075 sig_type=std_logic lab=tie_h1}
+C {lab_pin.sym} 1020 3050 2 0 {name=l1076 sig_type=std_logic lab=vdd}
+T {2 fins: holds the load off, one device in either sign} 940 3095 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 3150 0 0 {name=N76 l=20n nfin=2}
+C {lab_pin.sym} 980 3150 0 0 {name=l1077 sig_type=std_logic lab=use_h1}
+C {lab_pin.sym} 1020 3120 2 0 {name=l1078 sig_type=std_logic lab=tie_h1}
+C {lab_pin.sym} 1020 3180 2 0 {name=l1079 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3150 2 0 {name=l1080 sig_type=std_logic lab=vss}
+T {2 fins: holds the load's channel at vss while it is on} 940 3195 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 3300 0 0 {name=N77 l=20n nfin=1}
+C {lab_pin.sym} 980 3300 0 0 {name=l1081 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} 1020 3270 2 0 {name=l1082 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 3330 2 0 {name=l1083 sig_type=std_logic lab=nor_h1}
+C {lab_pin.sym} 1020 3300 2 0 {name=l1084 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 940 3345 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 3400 0 0 {name=N78 l=20n nfin=1}
+C {lab_pin.sym} 980 3400 0 0 {name=l1085 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 1020 3370 2 0 {name=l1086 sig_type=std_logic lab=nor_h1}
+C {lab_pin.sym} 1020 3430 2 0 {name=l1087 sig_type=std_logic lab=use_h1}
+C {lab_pin.sym} 1020 3400 2 0 {name=l1088 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 940 3445 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 3500 0 0 {name=N79 l=20n nfin=1}
+C {lab_pin.sym} 980 3500 0 0 {name=l1089 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} 1020 3470 2 0 {name=l1090 sig_type=std_logic lab=use_h1}
+C {lab_pin.sym} 1020 3530 2 0 {name=l1091 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3500 2 0 {name=l1092 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 940 3545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 3600 0 0 {name=N80 l=20n nfin=1}
+C {lab_pin.sym} 980 3600 0 0 {name=l1093 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 1020 3570 2 0 {name=l1094 sig_type=std_logic lab=use_h1}
+C {lab_pin.sym} 1020 3630 2 0 {name=l1095 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3600 2 0 {name=l1096 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 940 3645 0 0 0.15 0.15 {}
+T {weight 4} 1800 2780 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1800 2900 0 0 {name=N81 l=20n nfin=16}
+C {lab_pin.sym} 1780 2900 0 0 {name=l1097 sig_type=std_logic lab=first_h}
+C {lab_pin.sym} 1820 2870 2 0 {name=l1098 sig_type=std_logic lab=tie_h2}
+C {lab_pin.sym} 1820 2930 2 0 {name=l1099 sig_type=std_logic lab=tie_h2}
+C {lab_pin.sym} 1820 2900 2 0 {name=l1100 sig_type=std_logic lab=vss}
+T {16 fins of gate: 4 x 4} 1740 2945 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 3050 0 0 {name=N82 l=20n nfin=4}
+C {lab_pin.sym} 1780 3050 0 0 {name=l1101 sig_type=std_logic lab=use_h2}
+C {lab_pin.sym} 1820 3020 2 0 {name=l1102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 3080 2 0 {name=l1103 sig_type=std_logic lab=tie_h2}
+C {lab_pin.sym} 1820 3050 2 0 {name=l1104 sig_type=std_logic lab=vdd}
+T {4 fins: holds the load off, one device in either sign} 1740 3095 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 3150 0 0 {name=N83 l=20n nfin=4}
+C {lab_pin.sym} 1780 3150 0 0 {name=l1105 sig_type=std_logic lab=use_h2}
+C {lab_pin.sym} 1820 3120 2 0 {name=l1106 sig_type=std_logic lab=tie_h2}
+C {lab_pin.sym} 1820 3180 2 0 {name=l1107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3150 2 0 {name=l1108 sig_type=std_logic lab=vss}
+T {4 fins: holds the load's channel at vss while it is on} 1740 3195 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 3300 0 0 {name=N84 l=20n nfin=1}
+C {lab_pin.sym} 1780 3300 0 0 {name=l1109 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} 1820 3270 2 0 {name=l1110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 3330 2 0 {name=l1111 sig_type=std_logic lab=nor_h2}
+C {lab_pin.sym} 1820 3300 2 0 {name=l1112 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 1740 3345 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 3400 0 0 {name=N85 l=20n nfin=1}
+C {lab_pin.sym} 1780 3400 0 0 {name=l1113 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 1820 3370 2 0 {name=l1114 sig_type=std_logic lab=nor_h2}
+C {lab_pin.sym} 1820 3430 2 0 {name=l1115 sig_type=std_logic lab=use_h2}
+C {lab_pin.sym} 1820 3400 2 0 {name=l1116 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 1740 3445 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 3500 0 0 {name=N86 l=20n nfin=1}
+C {lab_pin.sym} 1780 3500 0 0 {name=l1117 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} 1820 3470 2 0 {name=l1118 sig_type=std_logic lab=use_h2}
+C {lab_pin.sym} 1820 3530 2 0 {name=l1119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3500 2 0 {name=l1120 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 1740 3545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 3600 0 0 {name=N87 l=20n nfin=1}
+C {lab_pin.sym} 1780 3600 0 0 {name=l1121 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 1820 3570 2 0 {name=l1122 sig_type=std_logic lab=use_h2}
+C {lab_pin.sym} 1820 3630 2 0 {name=l1123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3600 2 0 {name=l1124 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 1740 3645 0 0 0.15 0.15 {}
+T {weight 8} 2600 2780 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2600 2900 0 0 {name=N88 l=20n nfin=32}
+C {lab_pin.sym} 2580 2900 0 0 {name=l1125 sig_type=std_logic lab=first_h}
+C {lab_pin.sym} 2620 2870 2 0 {name=l1126 sig_type=std_logic lab=tie_h3}
+C {lab_pin.sym} 2620 2930 2 0 {name=l1127 sig_type=std_logic lab=tie_h3}
+C {lab_pin.sym} 2620 2900 2 0 {name=l1128 sig_type=std_logic lab=vss}
+T {32 fins of gate: 8 x 4} 2540 2945 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 3050 0 0 {name=N89 l=20n nfin=8}
+C {lab_pin.sym} 2580 3050 0 0 {name=l1129 sig_type=std_logic lab=use_h3}
+C {lab_pin.sym} 2620 3020 2 0 {name=l1130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 3080 2 0 {name=l1131 sig_type=std_logic lab=tie_h3}
+C {lab_pin.sym} 2620 3050 2 0 {name=l1132 sig_type=std_logic lab=vdd}
+T {8 fins: holds the load off, one device in either sign} 2540 3095 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 3150 0 0 {name=N90 l=20n nfin=8}
+C {lab_pin.sym} 2580 3150 0 0 {name=l1133 sig_type=std_logic lab=use_h3}
+C {lab_pin.sym} 2620 3120 2 0 {name=l1134 sig_type=std_logic lab=tie_h3}
+C {lab_pin.sym} 2620 3180 2 0 {name=l1135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 3150 2 0 {name=l1136 sig_type=std_logic lab=vss}
+T {8 fins: holds the load's channel at vss while it is on} 2540 3195 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 3300 0 0 {name=N91 l=20n nfin=1}
+C {lab_pin.sym} 2580 3300 0 0 {name=l1137 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} 2620 3270 2 0 {name=l1138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 3330 2 0 {name=l1139 sig_type=std_logic lab=nor_h3}
+C {lab_pin.sym} 2620 3300 2 0 {name=l1140 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 2540 3345 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 3400 0 0 {name=N92 l=20n nfin=1}
+C {lab_pin.sym} 2580 3400 0 0 {name=l1141 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 2620 3370 2 0 {name=l1142 sig_type=std_logic lab=nor_h3}
+C {lab_pin.sym} 2620 3430 2 0 {name=l1143 sig_type=std_logic lab=use_h3}
+C {lab_pin.sym} 2620 3400 2 0 {name=l1144 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 2540 3445 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 3500 0 0 {name=N93 l=20n nfin=1}
+C {lab_pin.sym} 2580 3500 0 0 {name=l1145 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} 2620 3470 2 0 {name=l1146 sig_type=std_logic lab=use_h3}
+C {lab_pin.sym} 2620 3530 2 0 {name=l1147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 3500 2 0 {name=l1148 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 2540 3545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 3600 0 0 {name=N94 l=20n nfin=1}
+C {lab_pin.sym} 2580 3600 0 0 {name=l1149 sig_type=std_logic lab=fine4}
+C {lab_pin.sym} 2620 3570 2 0 {name=l1150 sig_type=std_logic lab=use_h3}
+C {lab_pin.sym} 2620 3630 2 0 {name=l1151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 3600 2 0 {name=l1152 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 2540 3645 0 0 0.15 0.15 {}
+T {L path, loaded while fine4 is high} 200 3840 0 0 0.2 0.2 {}
+T {weight 1} 200 3880 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 200 4000 0 0 {name=N95 l=20n nfin=4}
+C {lab_pin.sym} 180 4000 0 0 {name=l1153 sig_type=std_logic lab=first_l}
+C {lab_pin.sym} 220 3970 2 0 {name=l1154 sig_type=std_logic lab=tie_l0}
+C {lab_pin.sym} 220 4030 2 0 {name=l1155 sig_type=std_logic lab=tie_l0}
+C {lab_pin.sym} 220 4000 2 0 {name=l1156 sig_type=std_logic lab=vss}
+T {4 fins of gate: one step, 0.34 to 0.38 ps over the corners, at most 1 mV at ff_hot where the converter's gain is lowest (slice deck, transistors, schematic)} 140 4045 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 4150 0 0 {name=N96 l=20n nfin=1}
+C {lab_pin.sym} 180 4150 0 0 {name=l1157 sig_type=std_logic lab=use_l0}
+C {lab_pin.sym} 220 4120 2 0 {name=l1158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 4180 2 0 {name=l1159 sig_type=std_logic lab=tie_l0}
+C {lab_pin.sym} 220 4150 2 0 {name=l1160 sig_type=std_logic lab=vdd}
+T {1 fin: holds the load off, one device in either sign} 140 4195 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 4250 0 0 {name=N97 l=20n nfin=1}
+C {lab_pin.sym} 180 4250 0 0 {name=l1161 sig_type=std_logic lab=use_l0}
+C {lab_pin.sym} 220 4220 2 0 {name=l1162 sig_type=std_logic lab=tie_l0}
+C {lab_pin.sym} 220 4280 2 0 {name=l1163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 4250 2 0 {name=l1164 sig_type=std_logic lab=vss}
+T {1 fin: holds the load's channel at vss while it is on} 140 4295 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 4400 0 0 {name=N98 l=20n nfin=1}
+C {lab_pin.sym} 180 4400 0 0 {name=l1165 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} 220 4370 2 0 {name=l1166 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 4430 2 0 {name=l1167 sig_type=std_logic lab=nor_l0}
+C {lab_pin.sym} 220 4400 2 0 {name=l1168 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 140 4445 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 200 4500 0 0 {name=N99 l=20n nfin=1}
+C {lab_pin.sym} 180 4500 0 0 {name=l1169 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 220 4470 2 0 {name=l1170 sig_type=std_logic lab=nor_l0}
+C {lab_pin.sym} 220 4530 2 0 {name=l1171 sig_type=std_logic lab=use_l0}
+C {lab_pin.sym} 220 4500 2 0 {name=l1172 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 140 4545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 4600 0 0 {name=N100 l=20n nfin=1}
+C {lab_pin.sym} 180 4600 0 0 {name=l1173 sig_type=std_logic lab=fineb0}
+C {lab_pin.sym} 220 4570 2 0 {name=l1174 sig_type=std_logic lab=use_l0}
+C {lab_pin.sym} 220 4630 2 0 {name=l1175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 4600 2 0 {name=l1176 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 140 4645 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 200 4700 0 0 {name=N101 l=20n nfin=1}
+C {lab_pin.sym} 180 4700 0 0 {name=l1177 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 220 4670 2 0 {name=l1178 sig_type=std_logic lab=use_l0}
+C {lab_pin.sym} 220 4730 2 0 {name=l1179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 4700 2 0 {name=l1180 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 140 4745 0 0 0.15 0.15 {}
+T {weight 2} 1000 3880 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1000 4000 0 0 {name=N102 l=20n nfin=8}
+C {lab_pin.sym} 980 4000 0 0 {name=l1181 sig_type=std_logic lab=first_l}
+C {lab_pin.sym} 1020 3970 2 0 {name=l1182 sig_type=std_logic lab=tie_l1}
+C {lab_pin.sym} 1020 4030 2 0 {name=l1183 sig_type=std_logic lab=tie_l1}
+C {lab_pin.sym} 1020 4000 2 0 {name=l1184 sig_type=std_logic lab=vss}
+T {8 fins of gate: 2 x 4} 940 4045 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 4150 0 0 {name=N103 l=20n nfin=2}
+C {lab_pin.sym} 980 4150 0 0 {name=l1185 sig_type=std_logic lab=use_l1}
+C {lab_pin.sym} 1020 4120 2 0 {name=l1186 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 4180 2 0 {name=l1187 sig_type=std_logic lab=tie_l1}
+C {lab_pin.sym} 1020 4150 2 0 {name=l1188 sig_type=std_logic lab=vdd}
+T {2 fins: holds the load off, one device in either sign} 940 4195 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 4250 0 0 {name=N104 l=20n nfin=2}
+C {lab_pin.sym} 980 4250 0 0 {name=l1189 sig_type=std_logic lab=use_l1}
+C {lab_pin.sym} 1020 4220 2 0 {name=l1190 sig_type=std_logic lab=tie_l1}
+C {lab_pin.sym} 1020 4280 2 0 {name=l1191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 4250 2 0 {name=l1192 sig_type=std_logic lab=vss}
+T {2 fins: holds the load's channel at vss while it is on} 940 4295 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 4400 0 0 {name=N105 l=20n nfin=1}
+C {lab_pin.sym} 980 4400 0 0 {name=l1193 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} 1020 4370 2 0 {name=l1194 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 4430 2 0 {name=l1195 sig_type=std_logic lab=nor_l1}
+C {lab_pin.sym} 1020 4400 2 0 {name=l1196 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 940 4445 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1000 4500 0 0 {name=N106 l=20n nfin=1}
+C {lab_pin.sym} 980 4500 0 0 {name=l1197 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 1020 4470 2 0 {name=l1198 sig_type=std_logic lab=nor_l1}
+C {lab_pin.sym} 1020 4530 2 0 {name=l1199 sig_type=std_logic lab=use_l1}
+C {lab_pin.sym} 1020 4500 2 0 {name=l1200 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 940 4545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 4600 0 0 {name=N107 l=20n nfin=1}
+C {lab_pin.sym} 980 4600 0 0 {name=l1201 sig_type=std_logic lab=fineb1}
+C {lab_pin.sym} 1020 4570 2 0 {name=l1202 sig_type=std_logic lab=use_l1}
+C {lab_pin.sym} 1020 4630 2 0 {name=l1203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 4600 2 0 {name=l1204 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 940 4645 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1000 4700 0 0 {name=N108 l=20n nfin=1}
+C {lab_pin.sym} 980 4700 0 0 {name=l1205 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 1020 4670 2 0 {name=l1206 sig_type=std_logic lab=use_l1}
+C {lab_pin.sym} 1020 4730 2 0 {name=l1207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 4700 2 0 {name=l1208 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 940 4745 0 0 0.15 0.15 {}
+T {weight 4} 1800 3880 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 1800 4000 0 0 {name=N109 l=20n nfin=16}
+C {lab_pin.sym} 1780 4000 0 0 {name=l1209 sig_type=std_logic lab=first_l}
+C {lab_pin.sym} 1820 3970 2 0 {name=l1210 sig_type=std_logic lab=tie_l2}
+C {lab_pin.sym} 1820 4030 2 0 {name=l1211 sig_type=std_logic lab=tie_l2}
+C {lab_pin.sym} 1820 4000 2 0 {name=l1212 sig_type=std_logic lab=vss}
+T {16 fins of gate: 4 x 4} 1740 4045 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 4150 0 0 {name=N110 l=20n nfin=4}
+C {lab_pin.sym} 1780 4150 0 0 {name=l1213 sig_type=std_logic lab=use_l2}
+C {lab_pin.sym} 1820 4120 2 0 {name=l1214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 4180 2 0 {name=l1215 sig_type=std_logic lab=tie_l2}
+C {lab_pin.sym} 1820 4150 2 0 {name=l1216 sig_type=std_logic lab=vdd}
+T {4 fins: holds the load off, one device in either sign} 1740 4195 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 4250 0 0 {name=N111 l=20n nfin=4}
+C {lab_pin.sym} 1780 4250 0 0 {name=l1217 sig_type=std_logic lab=use_l2}
+C {lab_pin.sym} 1820 4220 2 0 {name=l1218 sig_type=std_logic lab=tie_l2}
+C {lab_pin.sym} 1820 4280 2 0 {name=l1219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 4250 2 0 {name=l1220 sig_type=std_logic lab=vss}
+T {4 fins: holds the load's channel at vss while it is on} 1740 4295 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 4400 0 0 {name=N112 l=20n nfin=1}
+C {lab_pin.sym} 1780 4400 0 0 {name=l1221 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} 1820 4370 2 0 {name=l1222 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 4430 2 0 {name=l1223 sig_type=std_logic lab=nor_l2}
+C {lab_pin.sym} 1820 4400 2 0 {name=l1224 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 1740 4445 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1800 4500 0 0 {name=N113 l=20n nfin=1}
+C {lab_pin.sym} 1780 4500 0 0 {name=l1225 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 1820 4470 2 0 {name=l1226 sig_type=std_logic lab=nor_l2}
+C {lab_pin.sym} 1820 4530 2 0 {name=l1227 sig_type=std_logic lab=use_l2}
+C {lab_pin.sym} 1820 4500 2 0 {name=l1228 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 1740 4545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 4600 0 0 {name=N114 l=20n nfin=1}
+C {lab_pin.sym} 1780 4600 0 0 {name=l1229 sig_type=std_logic lab=fineb2}
+C {lab_pin.sym} 1820 4570 2 0 {name=l1230 sig_type=std_logic lab=use_l2}
+C {lab_pin.sym} 1820 4630 2 0 {name=l1231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 4600 2 0 {name=l1232 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 1740 4645 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1800 4700 0 0 {name=N115 l=20n nfin=1}
+C {lab_pin.sym} 1780 4700 0 0 {name=l1233 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 1820 4670 2 0 {name=l1234 sig_type=std_logic lab=use_l2}
+C {lab_pin.sym} 1820 4730 2 0 {name=l1235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 4700 2 0 {name=l1236 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 1740 4745 0 0 0.15 0.15 {}
+T {weight 8} 2600 3880 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2600 4000 0 0 {name=N116 l=20n nfin=32}
+C {lab_pin.sym} 2580 4000 0 0 {name=l1237 sig_type=std_logic lab=first_l}
+C {lab_pin.sym} 2620 3970 2 0 {name=l1238 sig_type=std_logic lab=tie_l3}
+C {lab_pin.sym} 2620 4030 2 0 {name=l1239 sig_type=std_logic lab=tie_l3}
+C {lab_pin.sym} 2620 4000 2 0 {name=l1240 sig_type=std_logic lab=vss}
+T {32 fins of gate: 8 x 4} 2540 4045 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 4150 0 0 {name=N117 l=20n nfin=8}
+C {lab_pin.sym} 2580 4150 0 0 {name=l1241 sig_type=std_logic lab=use_l3}
+C {lab_pin.sym} 2620 4120 2 0 {name=l1242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 4180 2 0 {name=l1243 sig_type=std_logic lab=tie_l3}
+C {lab_pin.sym} 2620 4150 2 0 {name=l1244 sig_type=std_logic lab=vdd}
+T {8 fins: holds the load off, one device in either sign} 2540 4195 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 4250 0 0 {name=N118 l=20n nfin=8}
+C {lab_pin.sym} 2580 4250 0 0 {name=l1245 sig_type=std_logic lab=use_l3}
+C {lab_pin.sym} 2620 4220 2 0 {name=l1246 sig_type=std_logic lab=tie_l3}
+C {lab_pin.sym} 2620 4280 2 0 {name=l1247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 4250 2 0 {name=l1248 sig_type=std_logic lab=vss}
+T {8 fins: holds the load's channel at vss while it is on} 2540 4295 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 4400 0 0 {name=N119 l=20n nfin=1}
+C {lab_pin.sym} 2580 4400 0 0 {name=l1249 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} 2620 4370 2 0 {name=l1250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 4430 2 0 {name=l1251 sig_type=std_logic lab=nor_l3}
+C {lab_pin.sym} 2620 4400 2 0 {name=l1252 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 2540 4445 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2600 4500 0 0 {name=N120 l=20n nfin=1}
+C {lab_pin.sym} 2580 4500 0 0 {name=l1253 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 2620 4470 2 0 {name=l1254 sig_type=std_logic lab=nor_l3}
+C {lab_pin.sym} 2620 4530 2 0 {name=l1255 sig_type=std_logic lab=use_l3}
+C {lab_pin.sym} 2620 4500 2 0 {name=l1256 sig_type=std_logic lab=vdd}
+T {1 fin: static code, speed does not matter} 2540 4545 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 4600 0 0 {name=N121 l=20n nfin=1}
+C {lab_pin.sym} 2580 4600 0 0 {name=l1257 sig_type=std_logic lab=fineb3}
+C {lab_pin.sym} 2620 4570 2 0 {name=l1258 sig_type=std_logic lab=use_l3}
+C {lab_pin.sym} 2620 4630 2 0 {name=l1259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 4600 2 0 {name=l1260 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 2540 4645 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2600 4700 0 0 {name=N122 l=20n nfin=1}
+C {lab_pin.sym} 2580 4700 0 0 {name=l1261 sig_type=std_logic lab=fineb4}
+C {lab_pin.sym} 2620 4670 2 0 {name=l1262 sig_type=std_logic lab=use_l3}
+C {lab_pin.sym} 2620 4730 2 0 {name=l1263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 4700 2 0 {name=l1264 sig_type=std_logic lab=vss}
+T {1 fin: static code, speed does not matter} 2540 4745 0 0 0.15 0.15 {}
