@@ -1,10 +1,10 @@
 """Run one part of the block characterisation at one corner while designing.
 
 python3 bench/devblock.py slice0 --corner ss_cold [--at vdd=0.735] [--rate 18] [--folder build/dev/x]
-Parts: slice0..slice3 (curve, DFE shifts and each trim code's threshold found directly),
-skew0..skew3 (the DFE midpoint's skew at the trim of --trims, or the code whose threshold
-lies nearest 0 mV when --trims is left out, and DFE code --dfe), deskew, strobe, pulse,
-loop (trims and code from --trims, --dfe)."""
+Parts: slice0..slice3 (both branches' curves, DFE and fine shifts and every trim code's
+threshold found directly), branch0..branch3 (the branch deck at --trim, --dfe and --fine,
+from --slice-result or a slice part run first; --trim left out takes the code whose branch 0
+threshold lies nearest 0 mV), deskew, strobe, pulse."""
 
 import argparse
 import json
@@ -19,9 +19,34 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 
-import characterise  # noqa: E402
+import deskew  # noqa: E402
+import pulse  # noqa: E402
 import run  # noqa: E402
+import slice as slices  # noqa: E402
 import spicerun  # noqa: E402
+import strobe_path  # noqa: E402
+
+
+def pair(text):
+    first, second = (int(word) for word in text.split(","))
+    return first, second
+
+
+def branch_part(session, index, args):
+    if args.slice_result:
+        converter = json.loads(pathlib.Path(args.slice_result).read_text())
+        converter = converter.get("converter", converter)
+    else:
+        converter = slices.table_entry(slices.slice_tables(session, index))
+    if args.trim is None:
+        thresholds = np.array([np.nan if value is None else value
+                               for value in converter["branches"][0]["threshold_mv"]], dtype=float)
+        trim = int(np.nanargmin(np.abs(thresholds)))
+    else:
+        trim = args.trim
+    result = slices.branch_deck(session, index, converter, trim, pair(args.dfe), pair(args.fine))
+    result["converter"] = converter
+    return result
 
 
 def main():
@@ -30,12 +55,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--at", action="append", default=[], help="name=value, as vdd=0.665")
     parser.add_argument("--folder")
-    parser.add_argument("--trims")
-    parser.add_argument("--dfe", type=int, default=4)
+    parser.add_argument("--trim", type=int)
+    parser.add_argument("--dfe", default="4,4", help="branch 0 and branch 1 DFE codes")
+    parser.add_argument("--fine", default="0,0", help="branch 0 and branch 1 signed fine values")
     parser.add_argument("--deskew", type=int, default=0)
-    parser.add_argument("--centre", type=float, default=0.0, help="loop: the first slice's threshold in mV")
     parser.add_argument("--rate", type=float, default=run.BIT_RATE / 1e9, help="bit rate in Gb/s")
-    parser.add_argument("--slice-result", help="result.json of the same slice and corner, for skew parts")
+    parser.add_argument("--slice-result", help="result.json of a slice or branch part of the same slice and corner")
     args = parser.parse_args()
 
     overrides = dict(item.split("=", 1) for item in args.at)
@@ -48,30 +73,17 @@ def main():
 
     start = time.monotonic()
     if args.part.startswith("slice"):
-        result = characterise.slice_tables(session, int(args.part[5:]))
-    elif args.part.startswith("skew"):
-        index = int(args.part[4:])
-        if args.slice_result:
-            converter = json.loads(pathlib.Path(args.slice_result).read_text())
-        else:
-            converter = characterise.slice_tables(session, index)
-        thresholds = np.array(converter["threshold_mv"], dtype=float)
-        if args.trims:
-            trim = int(args.trims.split(",")[index])
-        else:
-            trim = int(np.nanargmin(np.abs(thresholds)))
-        result = characterise.dfe_skew(session, index, converter, trim, args.dfe)
-        result.update({"trim": trim, "dfe_code": args.dfe, "slice": converter})
+        figures = slices.slice_tables(session, int(args.part[5:]))
+        result = dict(figures, converter=slices.table_entry(figures))
+    elif args.part.startswith("branch"):
+        result = branch_part(session, int(args.part[6:]), args)
     elif args.part == "deskew":
-        result = characterise.deskew_table(session)
+        result = deskew.deskew_table(session)
     elif args.part == "strobe":
-        result = characterise.strobe_path(session, args.deskew)
+        result = strobe_path.strobe_path(session, args.deskew)
     elif args.part == "pulse":
-        result = characterise.pulse_response(session)
+        result = pulse.pulse_response(session)
         result = {key: max(value) if isinstance(value, list) else value for key, value in result.items()}
-    elif args.part == "loop":
-        trims = [int(word) for word in (args.trims or "16,16,16,16").split(",")]
-        result = characterise.dfe_loop(session, trims, args.dfe, (0, 1), args.centre)
     else:
         sys.exit(f"unknown part {args.part}")
     (folder / "result.json").write_text(json.dumps(result, indent=1, default=str) + "\n")

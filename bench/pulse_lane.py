@@ -20,11 +20,11 @@ sys.path.insert(0, str(HERE.parent / "model"))
 
 import run  # noqa: E402
 import spicerun  # noqa: E402
-from characterise import (EDGE, PULSE_AFTER, PULSE_BEFORE, SWING, MeasurementError, code_bits,  # noqa: E402
-                          spicerun_vdd)
+from characterise import EDGE, SWING, MeasurementError, code_bits, spicerun_vdd  # noqa: E402
 from maywake import UI, prbs, waveform  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
+from pulse import PULSE_AFTER, PULSE_BEFORE  # noqa: E402
 
 SLICES = 4
 PERIOD = 4 * UI

@@ -2,7 +2,8 @@
 
 python3 bench/run.py blocks|lane [--rate 18], from the project root. Under signoff the
 corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST; outside it (make
-lane) the locked corner named by --corner is used with the netlists in build/netlists."""
+lane) the locked corner named by --corner is used with the netlists in build/netlists (or
+$MAYWAKE_NETLISTS) and the run folder of --folder."""
 
 import argparse
 import concurrent.futures
@@ -20,9 +21,14 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 
 import characterise  # noqa: E402
+import deskew  # noqa: E402
 import lane  # noqa: E402
+import loop  # noqa: E402
 import mismatch  # noqa: E402
+import pulse  # noqa: E402
+import slice as slices  # noqa: E402
 import spicerun  # noqa: E402
+import strobe_path  # noqa: E402
 from maywake import BIT_RATE  # noqa: E402
 from maywake import link as links  # noqa: E402
 from maywake import measurements  # noqa: E402
@@ -80,7 +86,7 @@ class Session:
             return [future.result() for future in futures]
 
 
-def session_from_environment(corner, workers, bit_rate=BIT_RATE):
+def session_from_environment(corner, workers, bit_rate=BIT_RATE, folder=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header or netlist:
@@ -90,16 +96,50 @@ def session_from_environment(corner, workers, bit_rate=BIT_RATE):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "work"
         return Session(corner, folder, header, netlist, workers or 1, bit_rate)
     name = corner if bit_rate == BIT_RATE else f"{corner}_{bit_rate / 1e9:g}g"
-    return Session(corner, ROOT / "build" / "lane" / name, workers=workers or os.cpu_count(), bit_rate=bit_rate)
+    folder = pathlib.Path(folder) if folder else ROOT / "build" / "lane" / name
+    return Session(corner, folder, workers=workers or os.cpu_count(), bit_rate=bit_rate)
 
 
-def loop_codes(table):
-    """Trims nearest zero and the DFE code by the model's rule at the pulse centre, for the
-    loop deck, which runs before the training."""
-    link = links.Link(measurements.from_dict(dict(table, loop={"slack_ps": None, "trims": [16] * 4,
-                                                               "dfe_code": 0})))
-    trims = [link.best_trim(index) for index in range(4)]
-    return trims, link.dfe_code(trims, link.centre_code())
+def measure_blocks(session):
+    """Every block figure that the corner's circuits give, and the corner table without its
+    loop. A part that gives nothing to measure leaves its figures out, so that their rows
+    fail as not measured, and then there is no table."""
+    jobs = [(characterise.measured, (deskew.deskew_table, session))]
+    jobs += [(characterise.measured, (slices.slice_tables, session, index)) for index in range(4)]
+    jobs += [(characterise.measured, (strobe_path.strobe_path, session, 0)),
+             (characterise.measured, (pulse.pulse_response, session))]
+    outcome = session.parallel(jobs)
+    deskew_result, converters, strobe, pulse_table = outcome[0], outcome[1:5], outcome[5], outcome[6]
+    converters = converters if all(converters) else None
+
+    figures = {}
+    if converters:
+        figures.update(slices.worst_of_slices(converters))
+        figures["direct_retried_cases"] = sum(converter["retried_cases"] for converter in converters)
+    if deskew_result:
+        figures.update(deskew_result[0])
+    if strobe:
+        figures.update({name: strobe[name] for name in strobe_path.STROBE_FIGURES})
+    if not (pulse_table and converters and deskew_result and strobe):
+        return figures, None
+    table = {"format": "maywake-blocks-2",
+             "generator": "bench/run.py blocks",
+             "corner": session.corner,
+             "source": "schematic",
+             "ui_ps": round(session.ui * 1e12, 9),
+             "pulse": pulse_table,
+             "converters": [slices.table_entry(converter) for converter in converters],
+             "deskew": deskew_result[1],
+             "strobe": {name: strobe[name] for name in strobe_path.STROBE_TABLE}}
+    return figures, table
+
+
+def select_slack(session, table):
+    """The select's slack from the loop deck, and the table's loop block; a deck that gives
+    nothing leaves the slack out, so that its row fails as not measured."""
+    figures = characterise.measured(loop.select_slack, session, table) or {}
+    spacing = figures.get("dfe_loop_spacing_ps", characterise.loop_spacing(session.ui) * 1e12)
+    return figures, {"slack_ps": figures.get("dfe_loop_slack_ps"), "spacing_ps": spacing}
 
 
 def train(session, table_path):
@@ -113,9 +153,34 @@ def train(session, table_path):
     return json.loads((folder / "training.json").read_text())
 
 
+def trained_codes(training):
+    """DQ 0's codes from the training: trims [4], the branch DFE codes [2], the signed fine
+    values [4][2] after the DFE step's moves, deskew and slip."""
+    return {"trim": list(training["trims"][0]), "dfe": list(training["dfe"]),
+            "fine": [list(pair) for pair in training["fine"][0]],
+            "deskew": training["deskew"][0], "slip": training["slip"][0]}
+
+
+def training_figures(training, codes):
+    flags = {name: sum(bool(flag) for dq_flags in training[name] for pair in dq_flags for flag in pair)
+             for name in ("fine_timeout", "fine_saturated")}
+    figures = {"training_ns": training["training_ns"], "wake_ns": training["wake_ns"],
+               "dfe_code_0": codes["dfe"][0], "dfe_code_1": codes["dfe"][1], "deskew_code": codes["deskew"],
+               "cal_timeouts": sum(map(bool, sum(training["cal_timeout"], []))),
+               "deskew_timeouts": sum(map(bool, training["deskew_timeout"])),
+               "fine_timeouts": flags["fine_timeout"], "fine_saturations": flags["fine_saturated"]}
+    for index in range(4):
+        figures[f"trim_{index}"] = codes["trim"][index]
+        for branch in range(2):
+            figures[f"fine_{index}_{branch}"] = codes["fine"][index][branch]
+            figures[f"fine_trained_{index}_{branch}"] = training["fine_trained"][0][index][branch]
+    return figures
+
+
 def model_figures(link, codes):
-    """Eye width at the trained codes, and each converter's residual offset."""
-    margin = link.margin(codes["trim"], codes["dfe"], codes["deskew"])
+    """Eye width at the trained codes, each slice's offset (the midpoint of its two branch
+    thresholds), h0 and h1 at slice 0's instant, and the model's best deskew code."""
+    margin = link.margin(codes["trim"], codes["dfe"], codes["deskew"], codes["fine"])
     figures = {"margin_ui": margin["margin_ui"], "margin_worst_slice": margin["worst_slice"]}
     for index in range(4):
         figures[f"width_ui_{index}"] = margin["width_ui"][index]
@@ -123,56 +188,73 @@ def model_figures(link, codes):
     sample = link.sampling_ps(0, codes["deskew"])
     cursors = link.cursors(0, sample)
     figures.update({"h0_mv": cursors.h(0), "h1_mv": cursors.h(1)})
+    best = link.best_deskew(codes["dfe"], codes["trim"], codes["fine"])
+    if best is not None:
+        figures["model_deskew_code"] = best
     return figures
 
 
-def blocks(session):
-    """Block figures, the corner table, the loop slack, the training on the model, the DFE
-    midpoint's skew and the model's margin at the trained codes. A part that gives nothing to measure leaves its
-    figures out, so that their rows fail as not measured."""
-    figures, table = characterise.measure(session, session.ui)
+class Costs:
+    """CPU seconds of the bench, part by part."""
+
+    def __init__(self):
+        self.last = bench_cpu()
+        self.parts = {}
+
+    def mark(self, name):
+        now = bench_cpu()
+        self.parts[f"cpu_s_{name}"] = now - self.last
+        self.last = now
+
+
+def blocks(session, costs=None, figures=None):
+    """Block figures and the corner table, the select's slack, the training on the model,
+    the branch decks at the trained codes and the model's margin with their thresholds,
+    gathered into figures as they come, so that a later failure keeps the earlier ones. A
+    part that gives nothing to measure leaves its figures out, so that their rows fail as
+    not measured."""
+    costs = costs or Costs()
+    figures = {} if figures is None else figures
+    measured, table = measure_blocks(session)
+    figures.update(measured)
+    costs.mark("characterise")
     if table is None:
         return figures, None
-    trims, dfe_code = loop_codes(table)
-    centre = characterise.measured(characterise.loop_centre_mv, session, 0, table["converters"][0], trims[0],
-                                   dfe_code)
-    loop = None if centre is None else characterise.measured(characterise.dfe_loop, session, trims, dfe_code,
-                                                             (0, 1), centre)
-    if loop:
-        figures.update(loop)
-    table["loop"] = {"slack_ps": loop["dfe_loop_slack_ps"] if loop else None, "trims": trims, "dfe_code": dfe_code,
-                     "spacing_ps": characterise.loop_spacing(session.ui) * 1e12}
+    loop_result, table["loop"] = select_slack(session, table)
+    figures.update(loop_result)
+    costs.mark("loop")
     table_path = session.folder / "blocks.json"
     table_path.write_text(json.dumps(table, indent=1) + "\n")
 
     training = train(session, table_path)
-    codes = {"trim": training["trims"][0], "dfe": training["dfe"], "deskew": training["deskew"][0],
-             "slip": training["slip"][0]}
-    (session.folder / "codes.json").write_text(json.dumps(
-        {"trims": codes["trim"], "dfe": codes["dfe"], "deskew": codes["deskew"], "slip": codes["slip"]}) + "\n")
-    figures.update({"training_ns": training["training_ns"], "wake_ns": training["wake_ns"],
-                    "dfe_code": codes["dfe"], "deskew_code": codes["deskew"],
-                    "cal_timeouts": sum(map(bool, sum(training["cal_timeout"], []))),
-                    "deskew_timeouts": sum(map(bool, training["deskew_timeout"]))})
-    for index in range(4):
-        figures[f"trim_{index}"] = codes["trim"][index]
-    figures.update(characterise.dfe_skew_figures(session, table, codes["trim"], codes["dfe"]))
+    codes = trained_codes(training)
+    figures.update(training_figures(training, codes))
+    costs.mark("training")
+
+    branch, placed = slices.branch_figures(session, table, codes["trim"], codes["dfe"], codes["fine"])
+    figures.update(branch)
+    if placed is not None:
+        table["placed"] = placed
+        table_path.write_text(json.dumps(table, indent=1) + "\n")
+    costs.mark("branch")
 
     link = links.Link(measurements.load(table_path))
     figures.update(model_figures(link, codes))
-    best = link.best_deskew(codes["dfe"], codes["trim"])
-    if best is not None:
-        figures["model_deskew_code"] = best
+    (session.folder / "codes.json").write_text(json.dumps(
+        {"trims": codes["trim"], "dfe": codes["dfe"], "fine": codes["fine"], "deskew": codes["deskew"],
+         "slip": codes["slip"]}) + "\n")
+    costs.mark("model")
     return figures, (link, codes)
 
 
 def lane_bench(session, link, codes):
     """The transistor lane on a PRBS7 burst with the codes that the RTL found for DQ 0, and
     the model's worst time gap over the same bits and codes against the transistor one."""
-    figures, burst = lane.run(session, codes, ui=session.ui)
+    figures, burst = lane.run(session, {key: codes[key] for key in ("trim", "dfe", "fine", "deskew")},
+                              ui=session.ui)
     aggressors = [burst["aggressor_bits"]["a1"], burst["aggressor_bits"]["a2"]]
     model_gap = link.worst_gap_ps(codes["trim"], codes["dfe"], codes["deskew"], burst["victim_bits"],
-                                  aggressors, burst["compared"])
+                                  aggressors, burst["compared"], codes["fine"])
     result = {key: value for key, value in figures.items() if key != "gaps_ps"}
     result["model_worst_gap_ps"] = model_gap
     transistor = figures["worst_gap_ps"]
@@ -189,6 +271,12 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
+def bench_cpu():
+    """CPU seconds of the bench so far: its simulators, the training and its own Python."""
+    times = os.times()
+    return children_cpu() + times.user + times.system
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
@@ -196,26 +284,33 @@ def main():
     parser.add_argument("--rate", type=float, default=BIT_RATE / 1e9, help="bit rate in Gb/s")
     # under signoff every bench and corner runs at once, so each keeps to one worker
     parser.add_argument("--workers", type=int, default=int(os.environ.get("MAYWAKE_WORKERS", "0")))
+    parser.add_argument("--folder", help="run folder outside signoff (build/lane/CORNER by default)")
     args = parser.parse_args()
 
     start = time.monotonic()
+    costs = Costs()
+    results = {}
+    failed = None
     try:
-        session = session_from_environment(args.corner, args.workers, args.rate * 1e9)
-        results, trained = blocks(session)
+        session = session_from_environment(args.corner, args.workers, args.rate * 1e9, args.folder)
+        _, trained = blocks(session, costs, results)
         if args.bench == "lane":
             if trained is None:
                 raise characterise.MeasurementError("the block measurements gave no model, so no codes and no lane run")
             results.update(lane_bench(session, *trained))
+            costs.mark("lane")
     except (spicerun.SimulationError, characterise.MeasurementError, links.LinkError,
             measurements.TableError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        print(f"cpu_s = {children_cpu():.1f}")
-        return 1
+        failed = error
 
-    for name, value in results.items():
-        if isinstance(value, (int, float)) and math.isfinite(value):
+    for name, value in list(results.items()) + list(costs.parts.items()):
+        if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
             print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    if failed is not None:
+        print(f"error: {failed}", file=sys.stderr)
+        print(f"cpu_s = {bench_cpu():.1f}")
+        return 1
+    print(f"cpu_s = {bench_cpu():.1f}")
     print(f"wall_time_s = {time.monotonic() - start:.0f}")
     return 0
 

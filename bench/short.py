@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 
 import characterise  # noqa: E402
+import pulse  # noqa: E402
 import run  # noqa: E402
 import spicerun  # noqa: E402
 from maywake import UI, prbs, waveform  # noqa: E402
@@ -115,9 +116,9 @@ def pulse_file_figures(path):
 def cursor_figures(time, held, launch, after=CURSOR_AFTER):
     """h0 as the model takes it at the pulse centre: half the held node's response to one bit
     (less its value 50 ps before the launch) at the midpoint of its half-height crossings."""
-    step = characterise.PULSE_STEP
-    count = int(round((after + characterise.PULSE_BEFORE) / step))
-    offsets = -characterise.PULSE_BEFORE + step * np.arange(count)
+    step = pulse.PULSE_STEP
+    count = int(round((after + pulse.PULSE_BEFORE) / step))
+    offsets = -pulse.PULSE_BEFORE + step * np.arange(count)
     grid = launch + offsets
     if len(time) < 2 or grid[0] < time[0] or grid[-1] > time[-1]:
         raise characterise.MeasurementError("the waveform does not cover the response to the bit")

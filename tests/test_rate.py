@@ -5,7 +5,11 @@ import numpy as np
 import pytest
 
 import characterise
+import deskew
 import lane
+import loop
+import slice as slices
+import strobe_path
 from characterise import MeasurementError
 from maywake import UI
 
@@ -52,13 +56,16 @@ def test_burst_bits_keep_the_words_after_the_pipeline():
         assert words == pytest.approx(16.5, abs=0.05)
 
 
+CODES = {"trim": [16] * 4, "dfe": [0, 0], "fine": [[0, 0]] * 4, "deskew": 0}
+
+
 def test_stimulus_at_18g():
-    text, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60, ui=UI18)
+    text, record = lane.stimulus(CODES, bits=60, ui=UI18)
     lines = text.splitlines()
     assert f".csparam tstop={2.0e-9 + 64 * UI18:.6e}" in lines
     assert ".csparam bit_rate=1.800000e+10" in lines
     assert record["ui"] == UI18
-    text16, record16 = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    text16, record16 = lane.stimulus(CODES, bits=60)
     assert ".csparam bit_rate=1.600000e+10" in text16.splitlines()
     assert record16["ui"] == UI
 
@@ -135,12 +142,12 @@ def test_phase_timing_at_18g():
     for late_1, late_3 in ((3e-12, -5e-12), (-5e-12, 3e-12)):
         delays = [10e-12, 10e-12 + UI18 + late_1, 10e-12 + 2 * UI18, 10e-12 + 3 * UI18 + late_3]
         columns = {f"ph{k}": square(time, PERIOD18, delays[k]) for k in range(4)}
-        result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9, ui=UI18)
+        result = strobe_path.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9, ui=UI18)
         assert result["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
         assert result["duty_err_ps"] == pytest.approx(0.0, abs=0.1)
     widths = [PERIOD18 / 2 + 2.5e-12] + [PERIOD18 / 2] * 3
     columns = {f"ph{k}": square(time, PERIOD18, 10e-12 + k * UI18, widths[k]) for k in range(4)}
-    result = characterise.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9, ui=UI18)
+    result = strobe_path.phase_timing(time, columns, 0.35, grid_start=0.0, settle=1e-9, ui=UI18)
     assert result["duty_err_ps"] == pytest.approx(2.5, abs=0.2)
     # falling edges modulo one UI: 10 ps, and 12.5 ps for the wide ph0
     assert result["sample_phase_ps"] == pytest.approx([12.5, 10.0, 10.0, 10.0], abs=0.1)
@@ -158,7 +165,7 @@ def test_settling_counts_strobe_cycles_at_18g():
                 rise = first + pulse * PERIOD18
                 value[(time >= rise + 30e-12) & (time < rise + PERIOD18)] = 0.0
         columns[f"ph{k}"] = value
-    cycles, settled_at, runts = characterise.settling(time, columns, 0.35, gate_open=0.1e-9, ui=UI18)
+    cycles, settled_at, runts = strobe_path.settling(time, columns, 0.35, gate_open=0.1e-9, ui=UI18)
     assert settled_at == pytest.approx(1e-9 + 2 * UI18 + 2 * PERIOD18, abs=0.2e-12)
     assert cycles == int(np.ceil((settled_at - 0.1e-9) / (2 * UI18)))
     assert runts == 2
@@ -171,41 +178,33 @@ def test_deskew_duty_against_the_rate():
     highs[5] = half - 3.0
     highs[9] = half + 1.0
     log = "\n".join(f"code {code} delay_ps {delays[code]} high_ps {highs[code]}" for code in range(64)) + "\n"
-    figures, table = characterise.deskew_figures(log, failed=False, ui=UI18)
+    figures, table = deskew.deskew_figures(log, failed=False, ui=UI18)
     assert figures["deskew_duty_err_ps"] == pytest.approx(3.0)
     assert figures["deskew_shrunk_codes"] == 0
     # the same pulses read against the 16 Gb/s half period are 7 to 10 ps short
-    assert characterise.deskew_figures(log, failed=False)[0]["deskew_duty_err_ps"] == pytest.approx(62.5 - half + 3.0)
+    assert deskew.deskew_figures(log, failed=False)[0]["deskew_duty_err_ps"] == pytest.approx(62.5 - half + 3.0)
     with pytest.raises(MeasurementError):
-        characterise.deskew_figures(log.replace("code 7 ", "cod 7 "), failed=False, ui=UI18)
+        deskew.deskew_figures(log.replace("code 7 ", "cod 7 "), failed=False, ui=UI18)
 
 
-def test_loop_spacing_and_slack_at_18g():
+def test_loop_spacing_and_evaluations_at_18g():
     assert characterise.loop_spacing() * 1e12 == pytest.approx(47.95, abs=0.01)
     assert characterise.loop_spacing(UI18) * 1e12 == pytest.approx(41.01, abs=0.01)
     spacing = characterise.loop_spacing(UI18)
-    time = np.arange(0.0, 3e-9, 0.1e-12)
-    columns = {"phba": square(time, PERIOD18, PERIOD18 / 2), "phbb": square(time, PERIOD18, PERIOD18 / 2 + spacing)}
-    qa = np.zeros_like(time)
-    thb = np.zeros_like(time)
-    tlb = np.zeros_like(time)
-    for n, (decision, settle) in enumerate([(1, 30e-12), (0, 25e-12), (1, 30e-12)], start=1):
-        start = n * PERIOD18 + PERIOD18 / 2
-        qa[time >= start + settle] = decision * HIGH
-        edge = start + spacing + 20e-12
-        thb[(time >= edge) & (time < start + PERIOD18 / 2 + spacing)] = HIGH
-        tlb[(time >= edge + 5e-12) & (time < start + PERIOD18 / 2 + spacing)] = HIGH
-    columns.update({"qa": qa, "qba": HIGH - qa, "thb": thb, "tlb": tlb, "qb": np.zeros_like(time)})
-    result = characterise.loop_slack(time, columns, 0.35, 4, PERIOD18)
-    assert result["dfe_loop_slack_ps"] == pytest.approx(spacing * 1e12 + 20.0 - 30.0, abs=0.3)
-    assert result["dfe_loop_cases"] == 3
+    # the next cycle of a slice starts four UIs later, the next slice one spacing later
+    first = loop.evaluation_start(0, 0, spacing, UI18)
+    assert loop.evaluation_start(0, 1, spacing, UI18) - first == pytest.approx(4 * UI18)
+    assert loop.evaluation_start(1, 0, spacing, UI18) - first == pytest.approx(spacing)
+    assert first == pytest.approx(loop.RELEASE + 2 * UI18)
+    assert loop.evaluation_start(0, 0, spacing) - loop.evaluation_start(0, 0, spacing, UI18) == pytest.approx(
+        2 * (UI - UI18))
 
 
 def test_slice_stimulus_at_18g():
-    schedule = characterise.slice_schedule()
-    lines = characterise.slice_stimulus(schedule, UI18).splitlines()
+    schedule = slices.slice_schedule()
+    lines = slices.slice_stimulus(schedule, UI18).splitlines()
     assert f".csparam tstop={(len(schedule) + 2) * PERIOD18:.6e}" in lines
-    assert characterise.slice_stimulus(schedule) == characterise.slice_stimulus(schedule, UI)
+    assert slices.slice_stimulus(schedule) == slices.slice_stimulus(schedule, UI)
     points = characterise.staircase([0.0, 1.0, 1.0, 0.0], 150e-12, 20e-12, period=PERIOD18)
     # evaluation e is held from period e + 1 on, so its level moves 150 ps into period e
     expected = [PERIOD18 + 150e-12, PERIOD18 + 170e-12, 3 * PERIOD18 + 150e-12, 3 * PERIOD18 + 170e-12]
