@@ -1,12 +1,13 @@
 """The whole transistor lane on a PRBS7 burst: bits, sampling gaps and supply power."""
 
 import os
+import sys
 
 import numpy as np
 
 import spicerun
 from characterise import MeasurementError, code_bits, spicerun_vdd, strobe_sources
-from maywake import UI, prbs, waveform
+from maywake import UI, measurements, prbs, waveform
 
 LANE_BITS = 300
 EDGE = 20e-12
@@ -34,6 +35,7 @@ WINDOWS = {"static_closed": (0.30e-9, 0.70e-9),
            "toggling": (1.50e-9, 2.00e-9)}
 
 SLICES = 4
+BRANCHES = 2
 WORD = 16
 
 
@@ -61,7 +63,13 @@ def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0], ui=UI)
     settings = []
     for slice_index in range(SLICES):
         settings += code_bits(f"trim{slice_index}_", codes["trim"][slice_index], 5)
-    settings += code_bits("dfe", codes["dfe"], 3)
+    for branch in range(BRANCHES):
+        settings += code_bits(f"dfe{branch}_", codes["dfe"][branch], 3)
+    for slice_index in range(SLICES):
+        for branch in range(BRANCHES):
+            value = codes["fine"][slice_index][branch]
+            settings += code_bits(f"fine{slice_index}_{branch}_", measurements.fine_code(value), 5)
+    settings += [("force1", 0), ("force0", 0)]
     settings += code_bits("deskew", codes["deskew"], 6)
     for net, bit in settings:
         lines.append(f"vset_{net} {net} 0 {'pwl(0 0 100p {vdd})' if bit else '0'}")
@@ -146,24 +154,42 @@ def decided_gaps(time, high, low, starts, threshold, period=PERIOD):
     return gaps
 
 
+def previous_branches(time, columns, threshold, starts, slices, period=PERIOD):
+    """The branch that each evaluation's select took: the previous slice's final bit, read
+    from its latch's q after that latch has closed (three quarters of a period after this
+    evaluation starts) and before this slice's own latch closes (one period after)."""
+    branches = np.zeros(len(starts), dtype=int)
+    for k in range(SLICES):
+        chosen = slices == k
+        q = columns[f"q{(k - 1) % SLICES}"]
+        branches[chosen] = waveform.sample(time, q, starts[chosen] + 0.875 * period) > threshold
+    return branches
+
+
 def sampling_margin(time, columns, threshold, capture_edges, offset, victim, data_start, ui=UI):
-    """Signed gap at each compared bit's phase detector, positive for a correct decision,
-    its worst, the count of evaluations without both edges, and (sent index, slice) pairs."""
+    """Signed gap at each compared bit's selected branch, positive for a correct decision,
+    its worst, the count of evaluations without both edges on that branch, and (sent
+    index, slice) pairs with the branch taken for each."""
     phb_edges = [waveform.crossings(time, columns[f"phb{k}"], threshold, rising=True) for k in range(SLICES)]
     starts = evaluation_starts(capture_edges, phb_edges)
     indices = sent_indices(offset, starts, data_start, len(victim), ui=ui)
     slices = np.arange(len(starts)) % SLICES
+    branches = previous_branches(time, columns, threshold, starts, slices, 4 * ui)
     raw = np.full(len(starts), np.nan)
     for k in range(SLICES):
-        chosen = slices == k
-        raw[chosen] = decided_gaps(time, columns[f"dh{k}"], columns[f"dl{k}"], starts[chosen], threshold, 4 * ui)
+        for branch in range(BRANCHES):
+            chosen = (slices == k) & (branches == branch)
+            if np.any(chosen):
+                raw[chosen] = decided_gaps(time, columns[f"dh{k}_{branch}"], columns[f"dl{k}_{branch}"],
+                                           starts[chosen], threshold, 4 * ui)
     sign = np.where(np.asarray(victim)[indices] == 1, 1.0, -1.0)
     signed = raw * sign
     decided = signed[np.isfinite(signed)]
     return {"worst_gap_ps": float(np.min(decided)) * 1e12 if len(decided) else float("nan"),
             "gap_failures": int(np.count_nonzero(~np.isfinite(signed))),
             "gaps_ps": (signed * 1e12).tolist(),
-            "compared": [[int(index), int(k)] for index, k in zip(indices, slices)]}
+            "compared": [[int(index), int(k)] for index, k in zip(indices, slices)],
+            "branches": branches.tolist()}
 
 
 def window_power(figures):
@@ -178,8 +204,9 @@ def window_power(figures):
     return {name: figures[name] for name in names}
 
 
-SAVED = (["ck1g"] + [f"data{index}" for index in range(WORD)]
-         + [f"xlane.{node}{k}" for node in ("phb", "dh", "dl") for k in range(SLICES)])
+SAVED = (["ck1g"] + [f"data{index}" for index in range(WORD)] + [f"xlane.phb{k}" for k in range(SLICES)]
+         + [f"xlane.{node}{k}_{branch}" for node in ("dh", "dl") for k in range(SLICES) for branch in range(BRANCHES)]
+         + [f"xlane.q{k}" for k in range(SLICES)])
 
 
 def column_name(vector):
@@ -188,7 +215,8 @@ def column_name(vector):
 
 def run(session, codes, bits=None, deck="lane.sp", name=None, ui=UI):
     """The lane deck at a UI of ui on a burst of bits (burst_bits by default) with codes
-    {"trim": [4], "dfe": n, "deskew": n}; returns the figures and the burst record."""
+    {"trim": [4], "dfe": [branch 0, branch 1], "fine": [4][2] signed, "deskew": n} and
+    every select free; returns the figures and the burst record."""
     bits = bits or burst_bits(ui)
     before = os.times()
     for step in STEPS:
@@ -202,6 +230,7 @@ def run(session, codes, bits=None, deck="lane.sp", name=None, ui=UI):
                 raise
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"lane deck: {cpu:.0f} CPU s, {cpu / (bits + 4):.2f} CPU s a bit", file=sys.stderr)
     result, burst = measure(folder, figures, record)
     result["lane_step_ps"] = step * 1e12
     result["lane_cpu_s"] = cpu
@@ -232,5 +261,5 @@ def measure(folder, figures, record):
     result.update(power)
     result["gaps_ps"] = margin["gaps_ps"]
     burst = {"victim_bits": record["victim_bits"], "aggressor_bits": record["aggressor_bits"],
-             "compared": margin["compared"]}
+             "compared": margin["compared"], "branches": margin["branches"]}
     return result, burst

@@ -42,7 +42,12 @@ rgate gate_src gate 1k
 xlane far_v far_p far_n vref vtt en gate
 + trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
-+ dfe2 dfe1 dfe0 deskew5 deskew4 deskew3 deskew2 deskew1 deskew0
++ dfe0_2 dfe0_1 dfe0_0 dfe1_2 dfe1_1 dfe1_0
++ fine0_0_4 fine0_0_3 fine0_0_2 fine0_0_1 fine0_0_0 fine0_1_4 fine0_1_3 fine0_1_2 fine0_1_1 fine0_1_0
++ fine1_0_4 fine1_0_3 fine1_0_2 fine1_0_1 fine1_0_0 fine1_1_4 fine1_1_3 fine1_1_2 fine1_1_1 fine1_1_0
++ fine2_0_4 fine2_0_3 fine2_0_2 fine2_0_1 fine2_0_0 fine2_1_4 fine2_1_3 fine2_1_2 fine2_1_1 fine2_1_0
++ fine3_0_4 fine3_0_3 fine3_0_2 fine3_0_1 fine3_0_0 fine3_1_4 fine3_1_3 fine3_1_2 fine3_1_1 fine3_1_0
++ force1 force0 deskew5 deskew4 deskew3 deskew2 deskew1 deskew0
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + ck1g vdd 0 rx_lane
 
@@ -75,7 +80,12 @@ xlck ck1g vdd logic_input
 
 .control
 source mismatch.ngs
-save v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.dh0) v(xlane.dh1) v(xlane.dh2) v(xlane.dh3) v(xlane.dl0) v(xlane.dl1) v(xlane.dl2) v(xlane.dl3) vdd#branch
+save v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8)
++ v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0) v(xlane.phb1)
++ v(xlane.phb2) v(xlane.phb3) v(xlane.dh0_0) v(xlane.dh0_1) v(xlane.dh1_0) v(xlane.dh1_1)
++ v(xlane.dh2_0) v(xlane.dh2_1) v(xlane.dh3_0) v(xlane.dh3_1) v(xlane.dl0_0) v(xlane.dl0_1)
++ v(xlane.dl1_0) v(xlane.dl1_1) v(xlane.dl2_0) v(xlane.dl2_1) v(xlane.dl3_0) v(xlane.dl3_1)
++ v(xlane.q0) v(xlane.q1) v(xlane.q2) v(xlane.q3) vdd#branch
 tran $&tstep $&tstop
 source bench/energy.ngs
 let burst_uw = supply_uw
@@ -92,6 +102,11 @@ let toggling_uw = abs(itoggling) * $&supply * 1e6
 echo "toggling_uw = $&toggling_uw"
 echo "burst_uw = $&burst_uw"
 
-wrdata lane.txt v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.dh0) v(xlane.dh1) v(xlane.dh2) v(xlane.dh3) v(xlane.dl0) v(xlane.dl1) v(xlane.dl2) v(xlane.dl3)
+wrdata lane.txt v(ck1g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7)
++ v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(xlane.phb0)
++ v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.dh0_0) v(xlane.dh0_1) v(xlane.dh1_0)
++ v(xlane.dh1_1) v(xlane.dh2_0) v(xlane.dh2_1) v(xlane.dh3_0) v(xlane.dh3_1) v(xlane.dl0_0)
++ v(xlane.dl0_1) v(xlane.dl1_0) v(xlane.dl1_1) v(xlane.dl2_0) v(xlane.dl2_1) v(xlane.dl3_0)
++ v(xlane.dl3_1) v(xlane.q0) v(xlane.q1) v(xlane.q2) v(xlane.q3)
 .endc
 .end

@@ -1,4 +1,4 @@
-offset: trim codes of mismatched converters at V_TT
+offset: trim codes and both branches' fine values of mismatched converters at V_TT
 .include header.spice
 .include cells.spice
 .include stimulus.spice
@@ -7,12 +7,16 @@ offset: trim codes of mismatched converters at V_TT
 * supply ramped from zero, so that the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 100p {vdd})
 vref vref 0 0.35
+* KLU with abstol and vntol raised: on two converters at tt over twelve evaluations no gap
+* moved by 0.001 ps, for 0.78 times the CPU time
+.options klu abstol=1e-10 vntol=1e-5
 
 * 4 GHz phase and its complement, buffered inside each converter
 vph phsrc 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
 vphb phbsrc 0 pulse({vdd} 0 0 15p 15p 110p 250p)
 
-.subckt converter dqsrc vref phsrc phbsrc trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt converter dqsrc vref phsrc phbsrc trim4 trim3 trim2 trim1 trim0
++ fa4 fa3 fa2 fa1 fa0 fb4 fb3 fb2 fb1 fb0 vdd vss
 * dq level at the pad, 25 ohm Thevenin of termination and channel
 rdq dqsrc dq {25*rscale}
 
@@ -29,9 +33,14 @@ nclkp clkload phb vdd vdd pmos_lvt l=20n nfin=12 asej={12*1.08e-15} adej={12*1.0
 xth dq ph phb held vdd vss track_hold
 xvtc held vref phb trim4 trim3 trim2 trim1 trim0 th tl vdd vss vtc
 
-* dfe code 0, previous decision held at 0
-xdfe th tl vss vdd vss vss vss dh dl vdd vss dfe_delay
-xpd dh dl q qb vdd vss phase_detector
+* both branches at DFE code 0 with their prev tied as in the lane, each on its own fine code
+xdfe0 th tl vss vdd vss vss vss fa4 fa3 fa2 fa1 fa0 dh0 dl0 vdd vss dfe_delay
+xdfe1 th tl vdd vss vss vss vss fb4 fb3 fb2 fb1 fb0 dh1 dl1 vdd vss dfe_delay
+
+* Select forced to branch 0, as in the sequencer's offset step. The bench reads each
+* branch's decision at its own dfe_delay outputs, which the select and latch after the
+* arbiters do not load, so the fine searches keep this force.
+xpd dh0 dl0 dh1 dl1 vss vss vdd ph q qb vdd vss phase_detector
 .ends
 
 .subckt driver a y vdd vss

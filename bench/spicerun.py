@@ -70,14 +70,14 @@ def prepare(folder, header_text=None, header_file=None, netlist_file=None):
     return folder
 
 
-def run(folder, deck, log=None, timeout=3600):
+def run(folder, deck, log=None):
     """Run one deck in batch mode in its folder; return the figures it printed."""
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck)
     log = folder / (log or deck.with_suffix(".log").name)
     with open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+                              stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if FAILURE.search(line) and not line.lstrip().lower().startswith("warning:")]

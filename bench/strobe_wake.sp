@@ -31,7 +31,8 @@ nrst_n rst gate 0 0 nmos_lvt l=20n nfin=2
 nrst_p rst gate vdd vdd pmos_lvt l=20n nfin=2
 xdiv dclk_p dclk_n rst ph3 ph2 ph1 ph0 phb3 phb2 phb1 phb0 ck1g vdd 0 phase_divider
 
-* phase loads: the track-and-holds themselves, and the vtc and deserializer clock inputs
+* phase loads: the track-and-holds themselves, the vtc and deserializer clock inputs, and
+* the phase detector's latch enable on the track phase
 xth0 vtt ph0 phb0 held0 vdd 0 track_hold
 xth1 vtt ph1 phb1 held1 vdd 0 track_hold
 xth2 vtt ph2 phb2 held2 vdd 0 track_hold
@@ -44,6 +45,10 @@ xld0 phb0 vdd deserializer_clock
 xld1 phb1 vdd deserializer_clock
 xld2 phb2 vdd deserializer_clock
 xld3 phb3 vdd deserializer_clock
+xle0 ph0 vdd latch_clock
+xle1 ph1 vdd latch_clock
+xle2 ph2 vdd latch_clock
+xle3 ph3 vdd latch_clock
 xlc ck1g vdd word_clock
 
 * gate loads of the same fins as the real clock inputs
@@ -55,6 +60,13 @@ c1 y 0 0.5f
 .subckt deserializer_clock a vdd
 n1 y a 0 0 nmos_lvt l=20n nfin=20
 n2 y a vdd vdd pmos_lvt l=20n nfin=12
+c1 y 0 0.5f
+.ends
+.subckt latch_clock a vdd
+n1 y a 0 0 nmos_lvt l=20n nfin=2
+n2 y a vdd vdd pmos_lvt l=20n nfin=2
+n3 z a 0 0 nmos_lvt l=20n nfin=2
+n4 w a vdd vdd pmos_lvt l=20n nfin=1
 c1 y 0 0.5f
 .ends
 .subckt word_clock a vdd

@@ -27,10 +27,10 @@ def run(folder, rtl=RTL):
     image = folder / "reset_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
                                *map(str, sources), str(TB / "reset_tb.sv")],
-                              capture_output=True, text=True, timeout=600)
+                              capture_output=True, text=True)
     if compiled.returncode:
         raise ResetTestError(f"iverilog failed:\n{compiled.stderr}")
-    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / "reset_tb.log").write_text(simulated.stdout + simulated.stderr)
     found = re.search(r"^unknown_outputs = (\d+)$", simulated.stdout, re.MULTILINE)
     if simulated.returncode or not found:

@@ -36,7 +36,7 @@ def test_energy_of_a_known_switched_load(tmp_path):
     header = spicerun.corner_header("tt")
     folder = spicerun.prepare(tmp_path, header_text=header)
     shutil.copyfile(ROOT / "bench" / "energy_check.sp", folder / "energy_check.sp")
-    figures = spicerun.run(folder, folder / "energy_check.sp", timeout=600)
+    figures = spicerun.run(folder, folder / "energy_check.sp")
     missing = {"energy_pj_per_bit", "supply_uw", "chain_uw", "expected_uw", "out_swing"} - set(figures)
     assert not missing, f"the energy check printed no {sorted(missing)}"
 

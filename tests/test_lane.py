@@ -41,13 +41,16 @@ def test_lane_words_wrong_clock_fails():
 
 class Burst:
     """Synthetic slice waveforms: received bit j is sent bit first + j, evaluated by slice
-    j % 4 from data_start + (first + j) UI + latency, with dh rising 40 ps into it and dl
-    after it by gap (before it for a 0). Words load half a UI after slice 3's shift edge."""
+    j % 4 from data_start + (first + j) UI + latency, with dh of both branches rising 40 ps
+    into it and dl after it by that branch's gap (before it for a 0). The slice's latch
+    shows the decided bit on q from 2 UI into the evaluation for one period. Words load
+    half a UI after slice 3's shift edge."""
 
-    def __init__(self, gaps, victim, first=9, latency=400e-12, data_start=1e-9):
+    def __init__(self, gaps, victim, first=9, latency=400e-12, data_start=1e-9, other=None, decided=None):
         self.count = len(gaps)
         self.first = first
         self.data_start = data_start
+        self.latency = latency
         self.victim = list(victim)
         span = data_start + (first + self.count + 16) * UI + latency + lane.PERIOD
         self.time = np.arange(0.0, span, STEP)
@@ -59,18 +62,33 @@ class Burst:
             for edge in edges:
                 phb[(self.time >= edge) & (self.time < edge + lane.PERIOD / 2)] = HIGH
             self.columns[f"phb{k}"] = phb
-            self.columns[f"dh{k}"] = np.zeros_like(self.time)
-            self.columns[f"dl{k}"] = np.zeros_like(self.time)
-        for j, gap in enumerate(gaps):
-            raw = gap if self.victim[first + j] else -gap
-            self.set_edge(j, "dh", 40e-12)
-            self.set_edge(j, "dl", 40e-12 + raw)
+            self.columns[f"q{k}"] = np.zeros_like(self.time)
+            for branch in range(2):
+                self.columns[f"dh{k}_{branch}"] = np.zeros_like(self.time)
+                self.columns[f"dl{k}_{branch}"] = np.zeros_like(self.time)
+        # the decided bits, sent bits unless given, from one bit before the first compared
+        self.decided = list(self.victim) if decided is None else list(decided)
+        for j in range(-1, self.count + 4):
+            start = data_start + (first + j) * UI + latency
+            window = (self.time >= start + 2 * UI + 10e-12) & (self.time < start + 6 * UI + 10e-12)
+            self.columns[f"q{j % 4}"][window] = self.decided[first + j] * HIGH
+        other = gaps if other is None else other
+        for j in range(self.count):
+            for branch in range(2):
+                gap = gaps[j] if branch == self.branch(j) else other[j]
+                raw = gap if self.victim[first + j] else -gap
+                self.set_edge(j, "dh", 40e-12, branch)
+                self.set_edge(j, "dl", 40e-12 + raw, branch)
         self.captures = np.array([data_start + (first + 16 * word + 19.5) * UI + latency
                                   for word in range(self.count // 16)])
 
-    def set_edge(self, j, node, delay):
+    def branch(self, j):
+        return self.decided[self.first + j - 1]
+
+    def set_edge(self, j, node, delay, branch=None):
+        branch = self.branch(j) if branch is None else branch
         start = self.starts[j]
-        column = self.columns[f"{node}{j % 4}"]
+        column = self.columns[f"{node}{j % 4}_{branch}"]
         window = (self.time >= start) & (self.time < start + lane.PERIOD / 2)
         column[window] = np.where(self.time[window] >= start + delay, HIGH, 0.0)
 
@@ -104,6 +122,31 @@ def test_margin_worst_at_either_end():
         assert Burst(gaps, VICTIM).margin()["worst_gap_ps"] == pytest.approx(2.0, abs=0.2)
 
 
+def test_margin_takes_the_branch_of_the_previous_bit():
+    previous = np.array(VICTIM[8:72])
+    for after_0, after_1 in ((10e-12, 4e-12), (4e-12, 10e-12)):
+        branch_1 = np.full(64, after_1)
+        branch_0 = np.full(64, after_0)
+        burst = Burst(np.where(previous == 1, branch_1, branch_0), VICTIM, other=np.where(previous == 1, branch_0,
+                                                                                          branch_1))
+        margin = burst.margin()
+        assert margin["branches"] == previous.tolist()
+        expected = np.where(previous == 1, after_1, after_0) * 1e12
+        assert np.array(margin["gaps_ps"]) == pytest.approx(expected, abs=0.2)
+        assert margin["worst_gap_ps"] == pytest.approx(4.0, abs=0.2)
+
+
+def test_branch_follows_the_decided_bit_not_the_sent_one():
+    # sent bit 30 is decided wrongly, so bit 31 takes the branch of the wrong decision
+    decided = list(VICTIM)
+    decided[30] = 1 - decided[30]
+    burst = Burst(np.full(64, 10e-12), VICTIM, other=np.full(64, 2e-12), decided=decided)
+    margin = burst.margin()
+    assert margin["branches"][22] == decided[30] != VICTIM[30]
+    assert margin["gaps_ps"][22] == pytest.approx(10.0, abs=0.2)
+    assert margin["worst_gap_ps"] == pytest.approx(10.0, abs=0.2)
+
+
 def test_swapped_edges_give_a_negative_gap():
     for j in (28, 29):
         burst = Burst(np.full(64, 10e-12), VICTIM)
@@ -121,11 +164,11 @@ def test_wrong_sign_of_sent_bits_fails():
 
 def test_missing_and_stale_edges_are_failures():
     burst = Burst(np.full(64, 10e-12), VICTIM)
-    column = burst.columns["dl2"]
+    column = burst.columns[f"dl2_{burst.branch(18)}"]
     start = burst.starts[18]
     column[(burst.time >= start) & (burst.time < start + lane.PERIOD / 2)] = 0.0
     # dh of bit 23 stays high from its slice's previous evaluation, so it has no rising edge
-    column = burst.columns["dh3"]
+    column = burst.columns[f"dh3_{burst.branch(23)}"]
     column[(burst.time >= burst.starts[19] + 40e-12) & (burst.time < burst.starts[23] + lane.PERIOD / 2)] = HIGH
     margin = burst.margin()
     assert margin["gap_failures"] == 2
@@ -133,9 +176,17 @@ def test_missing_and_stale_edges_are_failures():
     assert margin["worst_gap_ps"] == pytest.approx(10.0, abs=0.2)
 
 
+def test_missing_edge_on_the_other_branch_is_no_failure():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    column = burst.columns[f"dl2_{1 - burst.branch(18)}"]
+    start = burst.starts[18]
+    column[(burst.time >= start) & (burst.time < start + lane.PERIOD / 2)] = 0.0
+    assert burst.margin()["gap_failures"] == 0
+
+
 def test_doubled_edge_is_a_failure():
     burst = Burst(np.full(64, 10e-12), VICTIM)
-    column = burst.columns["dh1"]
+    column = burst.columns[f"dh1_{burst.branch(5)}"]
     start = burst.starts[5]
     column[(burst.time >= start + 60e-12) & (burst.time < start + 70e-12)] = 0.0
     assert burst.margin()["gap_failures"] == 1
@@ -162,10 +213,25 @@ def test_bits_outside_the_burst_fail():
         burst.margin(victim=VICTIM[:60])
 
 
+def test_margin_without_a_latch_output_fails():
+    burst = Burst(np.full(64, 10e-12), VICTIM)
+    del burst.columns["q2"]
+    with pytest.raises(KeyError):
+        burst.margin()
+
+
 def test_too_few_evaluations_fail():
     phb = [np.array([1e-9, 1.25e-9]) + k * UI for k in range(4)]
     with pytest.raises(MeasurementError):
         lane.evaluation_starts(np.array([1.5e-9]), phb)
+
+
+def test_deck_writes_the_saved_columns():
+    text = (pathlib.Path(lane.__file__).parent / "lane.sp").read_text()
+    lines = text.split("wrdata lane.txt", 1)[1].split("\n.endc")[0]
+    written = [word[2:-1] for word in lines.replace("\n+", " ").split()]
+    assert written == list(lane.SAVED)
+    assert {"xlane.q0", "xlane.dh3_1", "xlane.dl0_0"} <= set(written)
 
 
 def test_window_power_needs_every_window():
@@ -179,19 +245,46 @@ def test_window_power_needs_every_window():
         lane.window_power(figures)
 
 
+CODES = {"trim": [16] * 4, "dfe": [3, 5], "fine": [[0, 0]] * 4, "deskew": 0}
+
+
 def test_stimulus_carries_codes_and_record():
-    text, record = lane.stimulus({"trim": [10, 12, 18, 12], "dfe": 4, "deskew": 19}, bits=60)
+    codes = {"trim": [10, 12, 18, 12], "dfe": [4, 6], "fine": [[3, -5], [0, 15], [-15, 1], [7, 0]], "deskew": 19}
+    text, record = lane.stimulus(codes, bits=60)
     assert record["victim_bits"] == prbs.prbs7(60)
     assert record["aggressor_bits"]["a1"] == prbs.seeded_bits(60, lane.AGGRESSOR_SEEDS["a1"])
     lines = text.splitlines()
-    assert "vset_trim2_4 trim2_4 0 pwl(0 0 100p {vdd})" in lines
-    assert "vset_trim2_1 trim2_1 0 pwl(0 0 100p {vdd})" in lines
-    assert "vset_trim2_0 trim2_0 0 0" in lines
-    assert "vset_dfe2 dfe2 0 pwl(0 0 100p {vdd})" in lines
-    assert "vset_deskew0 deskew0 0 pwl(0 0 100p {vdd})" in lines
-    assert "vset_deskew2 deskew2 0 0" in lines
+    high = "pwl(0 0 100p {vdd})"
+    def level(net):
+        found = [line for line in lines if line.startswith(f"vset_{net} {net} 0 ")]
+        assert len(found) == 1, net
+        return int(found[0].endswith(high))
+
+    assert [level(f"trim2_{bit}") for bit in range(4, -1, -1)] == [1, 0, 0, 1, 0]
+    assert [level(f"dfe0_{bit}") for bit in range(2, -1, -1)] == [1, 0, 0]
+    assert [level(f"dfe1_{bit}") for bit in range(2, -1, -1)] == [1, 1, 0]
+    # sign and magnitude: -5 is 10101, -15 is 11111, +15 is 01111
+    assert [level(f"fine0_1_{bit}") for bit in range(4, -1, -1)] == [1, 0, 1, 0, 1]
+    assert [level(f"fine0_0_{bit}") for bit in range(4, -1, -1)] == [0, 0, 0, 1, 1]
+    assert [level(f"fine2_0_{bit}") for bit in range(4, -1, -1)] == [1, 1, 1, 1, 1]
+    assert [level(f"fine1_1_{bit}") for bit in range(4, -1, -1)] == [0, 1, 1, 1, 1]
+    assert [level(f"fine3_1_{bit}") for bit in range(4, -1, -1)] == [0, 0, 0, 0, 0]
+    assert level("force1") == level("force0") == 0
+    assert [level(f"deskew{bit}") for bit in range(5, -1, -1)] == [0, 1, 0, 0, 1, 1]
     assert f".csparam tstop={2.0e-9 + 64 * UI:.6e}" in lines
     assert ".csparam static_open_from=9.000000e-10" in lines
+
+
+def test_stimulus_with_a_fine_value_out_of_range_or_missing_fails():
+    codes = dict(CODES, fine=[[0, 0], [0, 16], [0, 0], [0, 0]])
+    with pytest.raises(ValueError):
+        lane.stimulus(codes, bits=60)
+    with pytest.raises(ValueError):
+        lane.stimulus(dict(CODES, fine=[[0, 0], [0, 1.5], [0, 0], [0, 0]]), bits=60)
+    with pytest.raises(KeyError):
+        lane.stimulus({key: value for key, value in CODES.items() if key != "fine"}, bits=60)
+    with pytest.raises(TypeError):
+        lane.stimulus(dict(CODES, dfe=4), bits=60)
 
 
 FIGURES = {"energy_pj_per_bit": 0.076, "static_closed_uw": 200.0, "static_open_uw": 175.0,
@@ -199,20 +292,20 @@ FIGURES = {"energy_pj_per_bit": 0.076, "static_closed_uw": 200.0, "static_open_u
 
 
 def test_measure_without_waveform_fails(tmp_path):
-    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    _, record = lane.stimulus(CODES, bits=60)
     with pytest.raises(waveform.WaveformError):
         lane.measure(tmp_path, FIGURES, record)
 
 
 def test_measure_with_garbled_waveform_fails(tmp_path):
-    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    _, record = lane.stimulus(CODES, bits=60)
     (tmp_path / "lane.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     with pytest.raises(waveform.WaveformError):
         lane.measure(tmp_path, FIGURES, record)
 
 
 def test_measure_without_energy_fails(tmp_path):
-    _, record = lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=60)
+    _, record = lane.stimulus(CODES, bits=60)
     figures = dict(FIGURES)
     figures["energy_pj_per_bit"] = 0.0
     with pytest.raises(MeasurementError):
@@ -224,7 +317,7 @@ def test_measure_without_energy_fails(tmp_path):
 
 def test_burst_too_short_for_a_word_fails():
     with pytest.raises(MeasurementError):
-        lane.stimulus({"trim": [16] * 4, "dfe": 0, "deskew": 0}, bits=20)
+        lane.stimulus(CODES, bits=20)
 
 
 class Session:
@@ -243,7 +336,6 @@ class Session:
         return dict(FIGURES), "folder"
 
 
-CODES = {"trim": [16] * 4, "dfe": 0, "deskew": 0}
 TOO_SMALL = "lane.sp: ngspice failed (exit 1); doAnalyses: TRAN:  Timestep too small; time = 3.1e-09"
 
 
