@@ -124,6 +124,7 @@ def measure_blocks(session):
         return figures, None
     table = {"format": "maywake-blocks-2",
              "generator": "bench/run.py blocks",
+             "notes": {"fine_shift_ps": slices.FINE_FILL_NOTE},
              "corner": session.corner,
              "source": "schematic",
              "ui_ps": round(session.ui * 1e12, 9),
@@ -142,23 +143,39 @@ def select_slack(session, table):
     return figures, {"slack_ps": figures.get("dfe_loop_slack_ps"), "spacing_ps": spacing}
 
 
-def train(session, table_path):
-    """The RTL's cold training and fast wake of eight DQs on this corner's model."""
-    folder = session.folder / "training"
+def train(session, table_path, moves_path=None, name="training"):
+    """The RTL's cold training and fast wake of eight DQs on this corner's model, with DQ 0's
+    moves from moves_path where given."""
+    folder = session.folder / name
     command = [sys.executable, str(ROOT / "tb" / "train.py"), "--table", str(table_path), "--folder", str(folder)]
+    if moves_path is not None:
+        command += ["--moves", str(moves_path)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (session.folder / "training.log").write_text(result.stdout + result.stderr)
+    (session.folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise spicerun.SimulationError(f"training failed: {(result.stderr or result.stdout).strip()[-400:]}")
+        raise spicerun.SimulationError(f"{name} failed: {(result.stderr or result.stdout).strip()[-400:]}")
     return json.loads((folder / "training.json").read_text())
 
 
 def trained_codes(training):
     """DQ 0's codes from the training: trims [4], the branch DFE codes [2], the signed fine
-    values [4][2] after the DFE step's moves, deskew and slip."""
+    values [4][2] after the DFE step's moves, deskew and slip, and the dfe step's inputs
+    (fine values before the moves, the moves and each branch's target in mV, [4][2])."""
     return {"trim": list(training["trims"][0]), "dfe": list(training["dfe"]),
             "fine": [list(pair) for pair in training["fine"][0]],
-            "deskew": training["deskew"][0], "slip": training["slip"][0]}
+            "deskew": training["deskew"][0], "slip": training["slip"][0],
+            "fine_trained": [list(pair) for pair in training["fine_trained"][0]],
+            "move": [list(pair) for pair in training["fine_moves"][0]],
+            "target_mv": [list(pair) for pair in training["target_mv"][0]]}
+
+
+def replayed(first, second):
+    """Fails unless the training with the corrected moves ran as the first up to the dfe
+    hold, where the model and the RTL with their fixed seeds repeat every code."""
+    for key in ("trims", "fine_trained", "dfe", "target_mv"):
+        if first[key] != second[key]:
+            raise characterise.MeasurementError(f"the second training's {key} differ from the first's, so the "
+                                                "corrected moves do not apply to its codes")
 
 
 def training_figures(training, codes):
@@ -207,12 +224,57 @@ class Costs:
         self.last = now
 
 
-def blocks(session, costs=None, figures=None):
+def table_fine_thresholds(table, trims):
+    """Each slice's and branch's fine thresholds at DFE code 0 as the table estimates them
+    ([4][2][31]), where no fine deck was run."""
+    rows = []
+    for converter, trim in zip(table["converters"], trims):
+        estimates = slices.fine_estimates(converter, trim)
+        rows.append([[estimates[(trim, 0, branch, value)] for value in slices.FINE_VALUES]
+                     for branch in range(slices.BRANCHES)])
+    return rows
+
+
+def corrections(table, codes, fine, first, figures):
+    """DQ 0's corrected moves ([4][2] of slices.corrected_move's results) from the first
+    placement decks, each branch's step taken from its fine deck, or from the table's
+    estimates where no fine deck was run; None, with the reason on stderr, where a deck gave
+    nothing. With fine decks, figures gets the number of branches whose move the table's
+    step would have made otherwise, which is how far the lane bench's codes can differ."""
+    if any(result is None for result in first):
+        print("corrections: not made: a placement deck gave nothing", file=sys.stderr)
+        return None
+    inputs = (codes["target_mv"], codes["fine_trained"], codes["move"])
+    estimated = characterise.measured(table_fine_thresholds, table, codes["trim"])
+    if fine is None:
+        return None if estimated is None else characterise.measured(slices.corrected_moves, first, inputs[0],
+                                                                    estimated, *inputs[1:])
+    if any(result is None for result in fine):
+        print("corrections: not made: a fine deck gave nothing", file=sys.stderr)
+        return None
+    thresholds = [[branch["fine_thresholds_mv"] for branch in result["branches"]] for result in fine]
+    rows = characterise.measured(slices.corrected_moves, first, inputs[0], thresholds, *inputs[1:])
+    by_table = None if estimated is None else characterise.measured(slices.corrected_moves, first, inputs[0],
+                                                                     estimated, *inputs[1:])
+    if rows is not None and by_table is not None:
+        figures["fine_correction_table_differs"] = sum(mine["move"] != other["move"] for row, other_row in
+                                                       zip(rows, by_table) for mine, other in zip(row, other_row))
+    return rows
+
+
+def correction_figures(rows):
+    return {f"fine_correction_{index}_{branch}": item["steps"]
+            for index, row in enumerate(rows) for branch, item in enumerate(row)}
+
+
+def blocks(session, costs=None, figures=None, fine_rows=True):
     """Block figures and the corner table, the select's slack, the training on the model,
-    the branch decks at the trained codes and the model's margin with their thresholds,
-    gathered into figures as they come, so that a later failure keeps the earlier ones. A
-    part that gives nothing to measure leaves its figures out, so that their rows fail as
-    not measured."""
+    the fine decks (where fine_rows) and a first placement deck at the trained codes, DQ 0's
+    moves corrected from the placed thresholds and the training again with them, the
+    placement deck at the final codes and the model's margin with its thresholds, gathered
+    into figures as they come, so that a later failure keeps the earlier ones. A part that
+    gives nothing to measure leaves its figures out, so that their rows fail as not
+    measured; without a correction the codes of the first training are kept."""
     costs = costs or Costs()
     figures = {} if figures is None else figures
     measured, table = measure_blocks(session)
@@ -231,12 +293,37 @@ def blocks(session, costs=None, figures=None):
     figures.update(training_figures(training, codes))
     costs.mark("training")
 
-    branch, placed = slices.branch_figures(session, table, codes["trim"], codes["dfe"], codes["fine"])
-    figures.update(branch)
-    if placed is not None:
-        table["placed"] = placed
-        table_path.write_text(json.dumps(table, indent=1) + "\n")
+    fine, first = slices.trained_decks(session, table, codes["trim"], codes["dfe"], codes["fine"], fine_rows)
+    if fine is not None:
+        figures.update(slices.fine_worst(fine))
+    figures.update(slices.placement_worst(first, "_first")[0])
+    rows = corrections(table, codes, fine, first, figures)
     costs.mark("branch")
+
+    if rows is not None:
+        figures.update(correction_figures(rows))
+        moves = {"dfe": codes["dfe"], "move": [[item["move"] for item in row] for row in rows]}
+        moves_path = session.folder / "moves.json"
+        moves_path.write_text(json.dumps(moves) + "\n")
+        (session.folder / "placement.json").write_text(json.dumps(
+            {"first": first, "corrections": rows, "target_mv": codes["target_mv"],
+             "fine_trained": codes["fine_trained"], "move": codes["move"]}, indent=1) + "\n")
+        second = train(session, table_path, moves_path, "retraining")
+        replayed(training, second)
+        codes = trained_codes(second)
+        wanted = [[item["fine"] for item in row] for row in rows]
+        if codes["move"] != moves["move"] or codes["fine"] != wanted:
+            raise characterise.MeasurementError(f"the second training wrote moves {codes['move']} and fine values "
+                                                f"{codes['fine']}, not {moves['move']} and {wanted}")
+        figures.update(training_figures(second, codes))
+        costs.mark("retraining")
+
+        placement, placed = slices.placement_worst(slices.final_decks(session, first, rows))
+        figures.update(placement)
+        if placed is not None:
+            table["placed"] = placed
+            table_path.write_text(json.dumps(table, indent=1) + "\n")
+        costs.mark("placement")
 
     link = links.Link(measurements.load(table_path))
     figures.update(model_figures(link, codes))
@@ -293,7 +380,8 @@ def main():
     failed = None
     try:
         session = session_from_environment(args.corner, args.workers, args.rate * 1e9, args.folder)
-        _, trained = blocks(session, costs, results)
+        # the lane bench's rows are lane figures only, so it leaves out the fine decks
+        _, trained = blocks(session, costs, results, fine_rows=args.bench == "blocks")
         if args.bench == "lane":
             if trained is None:
                 raise characterise.MeasurementError("the block measurements gave no model, so no codes and no lane run")

@@ -14,6 +14,16 @@ DFE_CODES = 8
 TRIM_CODES = 32
 FINE_LIMIT = 15
 FINE_VALUES = tuple(range(-FINE_LIMIT, FINE_LIMIT + 1))
+MOVE_LIMITS = (-32, 31)
+
+# The fine loads are binary-weighted gate loads, so the slice deck times each weight alone on
+# either side, and the end values, and the table's other values are sums of the measured
+# weights of the same sign. The fine deck still finds every value's threshold directly.
+FINE_WEIGHTS = (1, 2, 4, 8)
+TABLE_FINE_VALUES = tuple(sorted({0, FINE_LIMIT, -FINE_LIMIT} | {sign * weight for weight in FINE_WEIGHTS
+                                                                  for sign in (1, -1)}))
+FINE_FILL_NOTE = ("fine_shift_ps is timed at values 0, +-1, +-2, +-4, +-8 and +-15; every other value is the sum "
+                  "of the measured shifts of its binary weights (1, 2, 4, 8) of the same sign")
 
 # a slice deck whose step falls too small at 2 ps is repeated at 1 ps, as the lane deck is
 # (the skew deck of slice 0 at 18 Gb/s and tt stopped 15 ps after a phase edge at 2 ps)
@@ -53,10 +63,17 @@ WARM_UP = 3
 GAP_RESOLUTION = 0.25e-12
 
 # held levels about each case's estimate: the direct deck's estimates come from a line
-# through three thresholds, the branch deck's from the measured table
+# through three thresholds, the fine and placement decks' from the measured table
 DIRECT_OFFSETS_MV = (-4.0, 4.0)
 RETRY_OFFSETS_MV = (-4.0, 0.0, 4.0)
+# The fine deck keeps three levels a case. Two levels at +-2.5 mV, read over 5 to 8 mV, put
+# the end values' thresholds up to 0.24 mV from a deck of five levels 0.4 mV apart, because
+# the gain there rises by a fifth over 4 mV, and lifted the largest step of the tt run (final
+# cells, transistors) from 0.95 to 1.01 mV.
 BRANCH_OFFSETS_MV = (-2.0, 0.0, 2.0)
+FINE_OFFSETS_MV = BRANCH_OFFSETS_MV
+# fine values each side of the trained one over which the correction takes its step
+STEP_SPAN = 3
 # two cases whose estimates lie within this share one set of levels, widened by half their
 # distance each way
 SHARE_MV = 4.0
@@ -197,12 +214,13 @@ def slice_deck(session, index, schedule, name, moves=None, steps=None):
 
 def slice_schedule():
     """Evaluations of the slice deck: the curve at trim 16, the anchor codes at 0 mV, each
-    DFE code and each fine value on both branches at 0 mV, and the steps in the track."""
+    DFE code and the table's measured fine values on both branches at 0 mV, and the steps
+    in the track."""
     base = (16, 0, 0, 0, 0)
     schedule = [(level,) + base for level in CURVE_MV]
     schedule += [(0, code, 0, 0, 0, 0) for code in ANCHOR_CODES]
     schedule += [(0, 16, code, code, 0, 0) for code in range(DFE_CODES)]
-    schedule += [(0, 16, 0, 0, value, value) for value in FINE_VALUES]
+    schedule += [(0, 16, 0, 0, value, value) for value in TABLE_FINE_VALUES]
     # the same steps settled in the hold before, as references that follow the same levels
     schedule += [(-MOTION_MV,) + base, (MOTION_MV,) + base, (-MOTION_MV,) + base]
     schedule += [(sign * MOTION_MV,) + base for _ in MOTION_BEFORE for sign in (1, -1)]
@@ -212,7 +230,7 @@ def slice_schedule():
 def schedule_parts():
     """Where each part of slice_schedule lies in it."""
     counts = [("curve", len(CURVE_MV)), ("anchor", len(ANCHOR_CODES)), ("dfe", DFE_CODES),
-              ("fine", len(FINE_VALUES)), ("settled", 3), ("moving", 2 * len(MOTION_BEFORE))]
+              ("fine", len(TABLE_FINE_VALUES)), ("settled", 3), ("moving", 2 * len(MOTION_BEFORE))]
     parts, start = {}, 0
     for name, count in counts:
         parts[name] = slice(start, start + count)
@@ -249,11 +267,35 @@ def shifts(gaps, reference, what):
     return (gaps - gaps[reference]) * 1e12
 
 
+def filled_fine_shifts(measured):
+    """Shifts (ps) of all 31 fine values from those of TABLE_FINE_VALUES (value -> ps): a
+    value not measured takes the sum of its binary weights' shifts of the same sign."""
+    missing = [value for value in TABLE_FINE_VALUES if value not in measured]
+    if missing:
+        raise MeasurementError(f"no fine shift at values {missing}")
+    filled = []
+    for value in FINE_VALUES:
+        if value in measured:
+            filled.append(float(measured[value]))
+            continue
+        sign = 1 if value > 0 else -1
+        filled.append(float(sum(measured[sign * weight] for weight in FINE_WEIGHTS if abs(value) & weight)))
+    return filled
+
+
+def fine_fill_error(measured):
+    """The larger miss (ps) of the sum of the weights' shifts against the end value measured
+    directly, over both signs."""
+    return max(abs(sum(measured[sign * weight] for weight in FINE_WEIGHTS) - measured[sign * FINE_LIMIT])
+               for sign in (1, -1))
+
+
 def slice_figures(schedule, gaps, latest):
     """Per branch: curve, gain and threshold at trim 16, the anchor codes' thresholds by
-    the curve, the DFE and fine shifts; per converter: undecided levels, latest edge and
-    the fraction of a step in the track that it misses; from the gaps and latest edges (s),
-    [evaluation][branch], of slice_schedule's evaluations."""
+    the curve, the DFE shifts, and the fine shifts filled from the measured weights; per
+    converter: undecided levels, latest edge and the fraction of a step in the track that it
+    misses; from the gaps and latest edges (s), [evaluation][branch], of slice_schedule's
+    evaluations."""
     parts = schedule_parts()
     gaps = np.asarray(gaps, dtype=float)
     latest = np.asarray(latest, dtype=float)
@@ -272,6 +314,8 @@ def slice_figures(schedule, gaps, latest):
         at_zero = float(np.interp(0.0, curve_levels, curve_gaps))
         anchors = [float(np.interp(at_zero - gap, curve_gaps, curve_levels, left=np.nan, right=np.nan))
                    if np.isfinite(gap) else float("nan") for gap in gaps[parts["anchor"], branch]]
+        fine_measured = dict(zip(TABLE_FINE_VALUES, shifts(gaps[parts["fine"], branch],
+                                                          TABLE_FINE_VALUES.index(0), "fine value")))
         settled = gaps[parts["settled"], branch][1:]
         moving = gaps[parts["moving"], branch].reshape(len(MOTION_BEFORE), 2)
         branches.append({
@@ -281,7 +325,8 @@ def slice_figures(schedule, gaps, latest):
             "curve_threshold_mv": float(np.interp(0.0, curve_gaps, curve_levels, left=np.nan, right=np.nan)),
             "anchor_threshold_mv": dict(zip(ANCHOR_CODES, anchors)),
             "dfe_shift_ps": shifts(gaps[parts["dfe"], branch], 0, "DFE code").tolist(),
-            "fine_shift_ps": shifts(gaps[parts["fine"], branch], FINE_LIMIT, "fine value").tolist(),
+            "fine_shift_ps": filled_fine_shifts(fine_measured),
+            "fine_fill_error_ps": float(fine_fill_error(fine_measured)),
             "motion_fraction": motion_fractions(settled, moving, curve_levels, curve_gaps)})
     return {"gain_ps_per_mv": min(branch["gain_ps_per_mv"] for branch in branches),
             "undecided_levels": undecided,
@@ -541,8 +586,9 @@ def directed(shift, branch):
 
 def worst_of_slices(slices):
     """The worst of the four slices' eight branches: least gain, trim range, DFE range and
-    step, and DFE shift at each code; latest edge and largest trim step; every undecided
-    level, unbracketed code and trim reversal. A figure that a branch did not give is nan."""
+    step, and DFE shift at each code; latest edge, largest trim step and largest miss of the
+    table's filled fine shifts; every undecided level, unbracketed code and trim reversal. A
+    figure that a branch did not give is nan."""
     branches = [(branch_index, branch) for table in slices for branch_index, branch in enumerate(table["branches"])]
     shifts_ps = np.array([directed(branch["dfe_shift_ps"], index) for index, branch in branches])
     worst = {"vtc_undecided_levels": int(sum(table["undecided_levels"] for table in slices)),
@@ -559,10 +605,12 @@ def worst_of_slices(slices):
     for level in (-60, 0, 60):
         gaps = [np.interp(level, branch["curve_mv"], branch["curve_ps"]) for _, branch in branches]
         worst[f"vtc_gap_ps_{'m' if level < 0 else 'p'}{abs(level)}"] = float(np.mean(gaps))
+    if all("fine_fill_error_ps" in branch for _, branch in branches):
+        worst["fine_fill_error_ps"] = float(max(branch["fine_fill_error_ps"] for _, branch in branches))
     return worst
 
 
-# branch deck at the trained codes
+# fine and placement decks at the trained codes
 
 def moved_threshold(branch, base_mv, shift_ps):
     """Where a branch's threshold at base_mv moves when its gap gains shift_ps: the code-16
@@ -571,19 +619,32 @@ def moved_threshold(branch, base_mv, shift_ps):
     return float(base_mv + np.interp(-shift_ps, curve_ps, curve_mv) - np.interp(0.0, curve_ps, curve_mv))
 
 
-def branch_estimates(converter, trim, dfe, fine):
-    """Estimated thresholds (mV) of a converter's cases for the branch deck: each branch at
-    trim, DFE code 0 and every fine value, and at its own DFE code and fine value, from its
-    table entry."""
+def trim_threshold(converter, branch_index, trim):
+    base = converter["branches"][branch_index]["threshold_mv"][trim]
+    if base is None or not np.isfinite(base):
+        raise MeasurementError(f"branch {branch_index}: trim code {trim} has no threshold to start from")
+    return base
+
+
+def fine_estimates(converter, trim):
+    """Estimated thresholds (mV) of both branches at trim, DFE code 0 and every fine value,
+    from the converter's table entry."""
     estimates = {}
     for branch_index, branch in enumerate(converter["branches"]):
-        base = branch["threshold_mv"][trim]
-        if base is None or not np.isfinite(base):
-            raise MeasurementError(f"branch {branch_index}: trim code {trim} has no threshold to start from")
-        fine_shift = branch["fine_shift_ps"]
+        base = trim_threshold(converter, branch_index, trim)
         for value in FINE_VALUES:
-            estimates[(trim, 0, branch_index, value)] = moved_threshold(branch, base, fine_shift[value + FINE_LIMIT])
-        shift = branch["dfe_shift_ps"][dfe[branch_index]] + fine_shift[fine[branch_index] + FINE_LIMIT]
+            estimates[(trim, 0, branch_index, value)] = moved_threshold(branch, base,
+                                                                        branch["fine_shift_ps"][value + FINE_LIMIT])
+    return estimates
+
+
+def placement_estimates(converter, trim, dfe, fine):
+    """Estimated threshold (mV) of each branch at trim and its own DFE code and fine value,
+    from the converter's table entry."""
+    estimates = {}
+    for branch_index, branch in enumerate(converter["branches"]):
+        base = trim_threshold(converter, branch_index, trim)
+        shift = branch["dfe_shift_ps"][dfe[branch_index]] + branch["fine_shift_ps"][fine[branch_index] + FINE_LIMIT]
         estimates[(trim, dfe[branch_index], branch_index, fine[branch_index])] = moved_threshold(branch, base, shift)
     return estimates
 
@@ -604,73 +665,176 @@ def fine_figures(thresholds):
             "range_mv": float(min(values[-1] - zero, zero - values[0]))}
 
 
-def branch_result(fine_found, placed_found, trim, dfe, fine):
-    """Each branch's thresholds at the 31 fine values and at its placed codes, their fine
-    figures and the slice's midpoint, from the cases found by the fine and placement decks."""
-    result = {"trim": trim, "dfe": list(dfe), "fine": list(fine), "branches": []}
+def fine_deck(session, index, converter, trim, offsets=FINE_OFFSETS_MV):
+    """Slice index's thresholds at every fine value of both branches, at its trained trim and
+    DFE code 0, found directly about the table's estimates, with their fine figures."""
+    kept, _, retried = bracketed_deck(session, index, paired_schedule(fine_estimates(converter, trim), offsets),
+                                      f"fine{index}")
+    found = case_thresholds(kept)
+    branches = []
     for branch in range(BRANCHES):
-        thresholds = [fine_found.get((trim, 0, branch, value), float("nan")) for value in FINE_VALUES]
-        placed = placed_found.get((trim, dfe[branch], branch, fine[branch]), float("nan"))
-        result["branches"].append(dict(fine_figures(thresholds), fine_thresholds_mv=thresholds, placed_mv=placed))
-    placed = [branch["placed_mv"] for branch in result["branches"]]
-    result["midpoint_mv"] = float(np.mean(placed))
-    return result
+        thresholds = [found.get((trim, 0, branch, value), float("nan")) for value in FINE_VALUES]
+        branches.append(dict(fine_figures(thresholds), fine_thresholds_mv=thresholds))
+    return {"trim": trim, "branches": branches, "retried_cases": retried}
+
+
+def placement_deck(session, index, estimates, name):
+    """Each branch's threshold at its own codes, found directly at 1 ps about estimates
+    ({(trim, DFE code, branch, fine value): mV}, one case a branch at one trim), and the
+    slice's midpoint."""
+    cases = sorted(estimates, key=lambda case: case[2])
+    if [case[2] for case in cases] != list(range(BRANCHES)) or cases[0][0] != cases[1][0]:
+        raise ValueError(f"placement cases {cases} are not one a branch at one trim")
+    kept, _, retried = bracketed_deck(session, index, paired_schedule(estimates, BRANCH_OFFSETS_MV), name,
+                                      steps=PLACEMENT_STEPS)
+    found = case_thresholds(kept)
+    placed = [found.get(case, float("nan")) for case in cases]
+    return {"trim": cases[0][0], "dfe": [case[1] for case in cases], "fine": [case[3] for case in cases],
+            "placed_mv": placed, "midpoint_mv": float(np.mean(placed)), "retried_cases": retried}
+
+
+def table_placement(session, index, converter, trim, dfe, fine, name):
+    """The placement deck about the table's estimates of the codes."""
+    return placement_deck(session, index, placement_estimates(converter, trim, dfe, fine), name)
 
 
 def branch_deck(session, index, converter, trim, dfe, fine):
-    """Slice index's branches at its trained trim, each threshold found directly, three
-    levels about each case's estimate from the table: every fine value of both branches at
-    DFE code 0 in one deck, and each branch at its own DFE code and fine value in another."""
-    estimates = branch_estimates(converter, trim, dfe, fine)
-    placed = {(trim, dfe[branch], branch, fine[branch]) for branch in range(BRANCHES)}
-    fine_cases = {(trim, 0, branch, value): estimates[(trim, 0, branch, value)]
-                  for branch in range(BRANCHES) for value in FINE_VALUES}
-    fine_kept, _, fine_retried = bracketed_deck(session, index, paired_schedule(fine_cases, BRANCH_OFFSETS_MV),
-                                                f"fine{index}")
-    placed_kept, _, placed_retried = bracketed_deck(
-        session, index, paired_schedule({case: estimates[case] for case in placed}, BRANCH_OFFSETS_MV),
-        f"placed{index}", steps=PLACEMENT_STEPS)
-    result = branch_result(case_thresholds(fine_kept), case_thresholds(placed_kept), trim, dfe, fine)
-    result["retried_cases"] = fine_retried + placed_retried
+    """The fine deck and the placement deck of one slice at the given codes, one after the
+    other."""
+    result = fine_deck(session, index, converter, trim)
+    placement = table_placement(session, index, converter, trim, dfe, fine, f"placed{index}")
+    result.update({key: placement[key] for key in ("dfe", "fine", "placed_mv", "midpoint_mv")})
+    result["retried_cases"] += placement["retried_cases"]
     return result
 
 
-def branch_worst(results):
-    """Figures of the four slices' branch decks: per branch its fine step and range and its
-    placed threshold, per slice its midpoint; the worst over all only where every slice gave
-    it, with the placed block of the corner table then."""
+def trained_decks(session, table, trims, dfe, fines, fine_rows=True):
+    """The fine decks (where fine_rows) and the placement decks of the four slices at the
+    trained codes, all on the session's workers: ([4] fine results, or None without
+    fine_rows; [4] placement results), a slice that gave nothing None."""
+    converters = table["converters"]
+    jobs = []
+    if fine_rows:
+        jobs += [(measured, (fine_deck, session, index, converter, trims[index]))
+                 for index, converter in enumerate(converters)]
+    jobs += [(measured, (table_placement, session, index, converter, trims[index], tuple(dfe), tuple(fines[index]),
+                         f"first{index}")) for index, converter in enumerate(converters)]
+    results = session.parallel(jobs)
+    return (results[:len(converters)] if fine_rows else None), results[-len(converters):]
+
+
+def fine_worst(results):
+    """Each branch's fine step and range, and the largest step, least range and every
+    reversal of the eight branches where all four slices gave every value."""
     figures = {}
     for index, result in enumerate(results):
         if result is None:
             continue
         for branch, values in enumerate(result["branches"]):
-            for key, name in (("max_step_mv", "fine_max_step_mv"), ("range_mv", "fine_range_mv"),
-                              ("placed_mv", "placed_mv")):
+            for key, name in (("max_step_mv", "fine_max_step_mv"), ("range_mv", "fine_range_mv")):
                 if np.isfinite(values[key]):
                     figures[f"{name}_{index}_{branch}"] = values[key]
-        if np.isfinite(result["midpoint_mv"]):
-            figures[f"dfe_skew_mv_{index}"] = result["midpoint_mv"]
-        figures[f"branch_retried_cases_{index}"] = result["retried_cases"]
+        figures[f"fine_retried_cases_{index}"] = result["retried_cases"]
     if len(results) != 4 or any(result is None for result in results):
-        return figures, None
+        return figures
     branches = [branch for result in results for branch in result["branches"]]
     if all(np.isfinite(branch["max_step_mv"]) for branch in branches):
         figures["fine_max_step_mv"] = float(max(branch["max_step_mv"] for branch in branches))
         figures["fine_min_range_mv"] = float(min(branch["range_mv"] for branch in branches))
         figures["fine_reversals"] = int(sum(branch["reversals"] for branch in branches))
-    if not all(np.isfinite(result["midpoint_mv"]) for result in results):
+    return figures
+
+
+def placement_worst(results, tag=""):
+    """Each branch's placed threshold and each slice's midpoint (placed{tag}_mv_k_b,
+    dfe_skew{tag}_mv_k), the worst midpoint where all four slices gave theirs, and the
+    placed block of the corner table then (else None)."""
+    figures = {}
+    for index, result in enumerate(results):
+        if result is None:
+            continue
+        for branch, value in enumerate(result["placed_mv"]):
+            if np.isfinite(value):
+                figures[f"placed{tag}_mv_{index}_{branch}"] = value
+        if np.isfinite(result["midpoint_mv"]):
+            figures[f"dfe_skew{tag}_mv_{index}"] = result["midpoint_mv"]
+        figures[f"placement{tag}_retried_cases_{index}"] = result["retried_cases"]
+    if len(results) != 4 or any(result is None or not np.isfinite(result["midpoint_mv"]) for result in results):
         return figures, None
-    figures["dfe_skew_mv"] = float(max(abs(result["midpoint_mv"]) for result in results))
+    figures[f"dfe_skew{tag}_mv"] = float(max(abs(result["midpoint_mv"]) for result in results))
     placed = {"trims": [result["trim"] for result in results],
               "dfe": results[0]["dfe"],
               "fine": [result["fine"] for result in results],
-              "thresholds_mv": [[branch["placed_mv"] for branch in result["branches"]] for result in results]}
+              "thresholds_mv": [list(result["placed_mv"]) for result in results]}
     return figures, placed
 
 
-def branch_figures(session, table, trims, dfe, fines):
-    """The branch decks of the four slices at the trained codes, in parallel: figures and
-    the placed block (None where a slice gave no placement)."""
-    jobs = [(measured, (branch_deck, session, index, converter, trims[index], tuple(dfe), tuple(fines[index])))
-            for index, converter in enumerate(table["converters"])]
-    return branch_worst(session.parallel(jobs))
+# moves from the placed thresholds
+
+def fine_step_mv(thresholds, trained, span=STEP_SPAN):
+    """mV a fine step of one branch about its trained value: the slope of a line through the
+    branch's thresholds (the 31 values at DFE code 0) within span values of it, the window
+    kept inside the range."""
+    if len(thresholds) != len(FINE_VALUES):
+        raise MeasurementError(f"{len(thresholds)} fine thresholds, not {len(FINE_VALUES)}")
+    low = min(max(trained - span, -FINE_LIMIT), FINE_LIMIT - 2 * span)
+    values = np.arange(low, low + 2 * span + 1)
+    levels = np.array([thresholds[value + FINE_LIMIT] for value in values], dtype=float)
+    known = np.isfinite(levels)
+    if np.count_nonzero(known) < 2:
+        raise MeasurementError(f"fewer than two fine thresholds within {span} values of {trained}")
+    step = float(np.polyfit(values[known], levels[known], 1)[0])
+    if not step > 0:
+        raise MeasurementError(f"the fine values about {trained} move the threshold by {step:.3g} mV a step")
+    return step
+
+
+def corrected_move(placed_mv, target_mv, step_mv, trained, move):
+    """One branch's move from its threshold measured at its placed codes: the move that the
+    sequencer applied, plus the whole fine steps of step_mv that bring placed_mv nearest
+    target_mv, within the move register; the fine value that the sequencer makes of it,
+    clipped to -15..15 with the saturation flag, and the threshold expected there."""
+    if not (np.isfinite(placed_mv) and np.isfinite(target_mv)):
+        raise MeasurementError(f"no placed threshold ({placed_mv}) or target ({target_mv})")
+    # a saturated move is counted from where it left the fine value, not from the move itself
+    placed_fine = int(np.clip(trained + move, -FINE_LIMIT, FINE_LIMIT))
+    steps = int(np.floor((target_mv - placed_mv) / step_mv + 0.5))
+    new = int(np.clip(placed_fine - trained + steps, *MOVE_LIMITS))
+    fine = int(np.clip(trained + new, -FINE_LIMIT, FINE_LIMIT))
+    return {"move": new, "fine": fine, "saturated": fine != trained + new, "steps": steps, "step_mv": step_mv,
+            "expected_mv": float(placed_mv + (fine - placed_fine) * step_mv)}
+
+
+def corrected_moves(placements, targets, fine_thresholds, trained, moves):
+    """Each slice's and branch's corrected move ([4][2] of corrected_move's results) from
+    the placement decks at the trained codes, the targets (mV), each branch's fine
+    thresholds at DFE code 0 ([4][2][31]), and the trained fine values and moves."""
+    rows = []
+    for index, placement in enumerate(placements):
+        row = []
+        for branch in range(BRANCHES):
+            trained_value, move = trained[index][branch], moves[index][branch]
+            if placement["fine"][branch] != int(np.clip(trained_value + move, -FINE_LIMIT, FINE_LIMIT)):
+                raise MeasurementError(f"slice {index} branch {branch}: placed at fine value "
+                                       f"{placement['fine'][branch]}, not at {trained_value} moved by {move}")
+            step = fine_step_mv(fine_thresholds[index][branch], trained_value)
+            row.append(corrected_move(placement["placed_mv"][branch], targets[index][branch], step, trained_value,
+                                      move))
+        rows.append(row)
+    return rows
+
+
+def final_estimates(placement, corrections):
+    """Estimates for the placement deck at the corrected codes: each branch's threshold
+    found at its first codes, moved by its fine steps."""
+    trim, dfe = placement["trim"], placement["dfe"]
+    return {(trim, dfe[branch], branch, correction["fine"]): correction["expected_mv"]
+            for branch, correction in enumerate(corrections)}
+
+
+def final_decks(session, first, corrections):
+    """The placement decks of the four slices at the corrected codes, on the session's
+    workers; a slice that gave nothing None."""
+    return session.parallel([(measured, (placement_deck, session, index, final_estimates(placement, row),
+                                         f"placed{index}"))
+                             for index, (placement, row) in enumerate(zip(first, corrections))])

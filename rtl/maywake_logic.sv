@@ -34,6 +34,8 @@ module maywake_logic (
     logic [7:0]   trim_write;
     logic [15:0]  fine_write;
     logic [15:0]  move_write;
+    logic [19:0]  moved;
+    logic [3:0]   saturating;
     logic [7:0]   deskew_write;
     logic [7:0]   slip_write;
     logic [31:0]  write_data;
@@ -45,7 +47,6 @@ module maywake_logic (
     logic [31:0]  cal_timeout;
     logic [63:0]  fine_timeout;
     logic [63:0]  fine_saturated;
-    logic [383:0] move;
     logic [1:0]   select_force;
     logic [7:0]   deskew_timeout;
     logic [7:0]   align_failed;
@@ -66,19 +67,19 @@ module maywake_logic (
     maywake_regs regs (
         .clk, .rst_n, .addr, .wdata, .write, .rdata,
         .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .force_written, .settle,
-        .trim_write, .fine_write, .move_write, .deskew_write, .slip_write, .write_data,
+        .trim_write, .fine_write, .move_write, .moved, .saturating, .deskew_write, .slip_write, .write_data,
         .busy, .done, .fast_wake_failed, .step, .cycles, .cal_timeout, .fine_timeout,
         .fine_saturated, .deskew_timeout, .align_failed, .dfe_code, .force_code,
-        .trim, .fine, .move, .deskew, .slip
+        .trim, .fine, .deskew, .slip
     );
 
     maywake_sequencer sequencer (
         .clk, .rst_n,
         .start_cold, .start_fast, .sleep, .dfe_hold, .dfe_written, .force_written, .settle,
-        .trim_write, .fine_write, .move_write, .deskew_write, .slip_write, .write_data,
-        .take, .chunk, .last_chunk, .valid, .word,
+        .trim_write, .fine_write, .move_write, .moved, .saturating, .deskew_write, .slip_write,
+        .write_data, .take, .chunk, .last_chunk, .valid, .word,
         .en, .gate, .byte_mode, .word_mode, .pattern, .trim, .fine, .select_force, .deskew, .slip,
-        .dfe, .dfe_code, .force_code, .move, .dead,
+        .dfe, .dfe_code, .force_code, .dead,
         .cal_timeout, .fine_timeout, .fine_saturated, .deskew_timeout, .align_failed, .fast_wake_failed,
         .busy, .done, .step, .cycles
     );

@@ -16,6 +16,8 @@ module maywake_regs (
     output logic [7:0]   trim_write,
     output logic [15:0]  fine_write,
     output logic [15:0]  move_write,
+    output logic [19:0]  moved,
+    output logic [3:0]   saturating,
     output logic [7:0]   deskew_write,
     output logic [7:0]   slip_write,
     output logic [31:0]  write_data,
@@ -34,7 +36,6 @@ module maywake_regs (
     input  logic [1:0]   force_code,
     input  logic [159:0] trim,
     input  logic [319:0] fine,
-    input  logic [383:0] move,
     input  logic [47:0]  deskew,
     input  logic [39:0]  slip
 );
@@ -54,6 +55,7 @@ module maywake_regs (
     localparam logic [3:0] SLIP   = 4'd3;
     localparam logic [3:0] FINE0  = 4'd4;
     localparam logic [3:0] FINE1  = 4'd5;
+    // MOVE is written only
     localparam logic [3:0] MOVE0  = 4'd6;
     localparam logic [3:0] MOVE1  = 4'd7;
 
@@ -62,6 +64,16 @@ module maywake_regs (
     logic [3:0]  group;
     logic [2:0]  lane;
     logic        word_write;
+    logic [19:0] fine_word;
+
+    // fine code plus a move, held to +-15; bit 5 set when it was held
+    function automatic logic [5:0] moved_fine(input logic [4:0] code, input logic [5:0] amount);
+        logic [6:0] sum;
+        sum = (code[4] ? 7'd0 - 7'(code[3:0]) : 7'(code[3:0])) + {amount[5], amount};
+        if ($signed(sum) > 7'sd15) return {1'b1, 5'd15};
+        if ($signed(sum) < -7'sd15) return {1'b1, 5'b11111};
+        return sum[6] ? {2'b01, 4'(7'd0 - sum)} : {2'b00, sum[3:0]};
+    endfunction
 
     assign error = |cal_timeout || |fine_timeout || |fine_saturated || |deskew_timeout || |align_failed
                    || fast_wake_failed;
@@ -81,7 +93,6 @@ module maywake_regs (
             settle        <= 8'd16;
             trim_write    <= '0;
             fine_write    <= '0;
-            move_write    <= '0;
             deskew_write  <= '0;
             slip_write    <= '0;
             write_data    <= '0;
@@ -93,7 +104,6 @@ module maywake_regs (
             force_written <= write && addr == FORCE;
             trim_write    <= '0;
             fine_write    <= '0;
-            move_write    <= '0;
             deskew_write  <= '0;
             slip_write    <= '0;
             if (write) write_data <= wdata;
@@ -108,16 +118,31 @@ module maywake_regs (
                     SLIP:    slip_write[lane] <= 1'b1;
                     FINE0:   fine_write[2 * lane] <= 1'b1;
                     FINE1:   fine_write[2 * lane + 1] <= 1'b1;
-                    MOVE0:   move_write[2 * lane] <= 1'b1;
-                    MOVE1:   move_write[2 * lane + 1] <= 1'b1;
                     default: ;
                 endcase
             end
         end
     end
 
-    // reads
+    // fine codes of the addressed DQ and branch (addr[5]), for FINE reads and MOVE writes
     always_comb begin
+        logic [19:0] fine_words [16];
+        for (int n = 0; n < 16; n++)
+            for (int phase = 0; phase < 4; phase++)
+                fine_words[n][5 * phase +: 5] = fine[5 * (8 * (n / 2) + 2 * phase + n % 2) +: 5];
+        fine_word = fine_words[{lane, group[0]}];
+        for (int phase = 0; phase < 4; phase++)
+            {saturating[phase], moved[5 * phase +: 5]} = moved_fine(fine_word[5 * phase +: 5], wdata[8 * phase +: 6]);
+        move_write = '0;
+        if (word_write && (group == MOVE0 || group == MOVE1)) move_write[{lane, group[0]}] = 1'b1;
+    end
+
+    // reads: each group's word of the addressed DQ, then the group
+    always_comb begin
+        logic [19:0] trim_words [8];
+        logic [19:0] trim_word;
+        for (int i = 0; i < 8; i++) trim_words[i] = trim[20 * i +: 20];
+        trim_word = trim_words[lane];
         read_value = '0;
         case (group)
             4'd0: begin
@@ -133,28 +158,24 @@ module maywake_regs (
                     default:     read_value = '0;
                 endcase
             end
-            4'd8: begin
-                case (addr)
-                    FINE_TIMEOUT:         read_value = fine_timeout[31:0];
-                    FINE_TIMEOUT + 9'd4:  read_value = fine_timeout[63:32];
-                    FINE_SATURATED:       read_value = fine_saturated[31:0];
-                    FINE_SATURATED + 9'd4: read_value = fine_saturated[63:32];
-                    default:              read_value = '0;
-                endcase
-            end
             TRIM: begin
                 for (int phase = 0; phase < 4; phase++)
-                    read_value[8 * phase +: 5] = trim[20 * lane + 5 * phase +: 5];
+                    read_value[8 * phase +: 5] = trim_word[5 * phase +: 5];
             end
             DESKEW: read_value = {26'd0, deskew[6 * lane +: 6]};
             SLIP:   read_value = {27'd0, slip[5 * lane +: 5]};
             FINE0, FINE1: begin
                 for (int phase = 0; phase < 4; phase++)
-                    read_value[8 * phase +: 5] = fine[5 * (8 * lane + 2 * phase + (group == FINE1 ? 1 : 0)) +: 5];
+                    read_value[8 * phase +: 5] = fine_word[5 * phase +: 5];
             end
-            MOVE0, MOVE1: begin
-                for (int phase = 0; phase < 4; phase++)
-                    read_value[8 * phase +: 6] = move[6 * (8 * lane + 2 * phase + (group == MOVE1 ? 1 : 0)) +: 6];
+            4'd8: begin
+                case (addr)
+                    FINE_TIMEOUT:          read_value = fine_timeout[31:0];
+                    FINE_TIMEOUT + 9'd4:   read_value = fine_timeout[63:32];
+                    FINE_SATURATED:        read_value = fine_saturated[31:0];
+                    FINE_SATURATED + 9'd4: read_value = fine_saturated[63:32];
+                    default:               read_value = '0;
+                endcase
             end
             default: read_value = '0;
         endcase

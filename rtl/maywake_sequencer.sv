@@ -29,6 +29,8 @@ module maywake_sequencer #(
     input  logic [7:0]   trim_write,
     input  logic [15:0]  fine_write,
     input  logic [15:0]  move_write,
+    input  logic [19:0]  moved,
+    input  logic [3:0]   saturating,
     input  logic [7:0]   deskew_write,
     input  logic [7:0]   slip_write,
     input  logic [31:0]  write_data,
@@ -52,7 +54,6 @@ module maywake_sequencer #(
     output logic [5:0]   dfe,
     output logic [5:0]   dfe_code,
     output logic [1:0]   force_code,
-    output logic [383:0] move,
     output logic [7:0]   dead,
     output logic [31:0]  cal_timeout,
     output logic [63:0]  fine_timeout,
@@ -99,6 +100,10 @@ module maywake_sequencer #(
     localparam logic [4:0] TRIM_TOP = 5'd31;
     localparam logic [4:0] FINE_TOP = 5'd30;
     localparam logic [4:0] FINE_MID = 5'd15;
+    // votes at a tracked code: the offset step's decisions, or the fine step's each counted
+    // FINE_WEIGHT times
+    localparam int FINE_WEIGHT = TRACK_CHUNKS / FINE_TRACK_CHUNKS;
+    localparam logic [6:0] HALF = 7'(4 * TRACK_CHUNKS);
 
     logic [3:0]  state;
     logic        cold;
@@ -107,8 +112,7 @@ module maywake_sequencer #(
     logic        dfe_fresh;
 
     logic [4:0]  trim_code [32];
-    logic [4:0]  fine_value [64];
-    logic [5:0]  move_value [64];
+    logic [4:0]  fine_code [64];
     logic [5:0]  deskew_code [8];
     logic [4:0]  slip_code [8];
 
@@ -120,25 +124,37 @@ module maywake_sequencer #(
     logic [4:0]  probe [32];
     logic [10:0] search_limit;
     logic [3:0]  track_chunks;
-    logic [6:0]  half;
     logic [4:0]  top;
     logic [31:0] probe_high;
-    logic [6:0]  low_count [32];
-    logic [6:0]  high_count [32];
+    logic        finish;
     logic [31:0] straddles;
-    logic [31:0] nearer_low;
     logic [31:0] walk_up;
     logic [31:0] walk_down;
+    logic [31:0] above_mid;
+    logic [31:0] open;
+    logic [4:0]  middle [32];
+    logic [4:0]  walk_low [32];
+    logic [6:0]  chunk_votes [32];
+    logic [31:0] code_write;
+    logic [4:0]  written_code [32];
+    logic [31:0] track_load;
+    logic [19:0] register_fine;
+    logic [63:0] register_write;
+    logic [4:0]  fine_moved [64];
+    logic [15:0] move_taken;
+    logic        release_hold;
     logic [7:0]  measure_count;
     logic [3:0]  seen [8];
     logic [7:0]  got;
     logic [7:0]  quiet;
-    logic [6:0]  ones [32];
+    logic [6:0]  votes [32];
     logic [4:0]  low [32];
     logic [4:0]  high [32];
     logic [31:0] decision_low;
     logic [31:0] track_ok;
-    logic [6:0]  track_ones [32];
+    // the tracked count is kept only as the tests need it
+    logic [9:0]  track_class [32];
+    logic [9:0]  votes_class [32];
     logic [31:0] converged;
 
     // deskew search
@@ -162,52 +178,58 @@ module maywake_sequencer #(
     logic [7:0]  align_seen;
     logic [5:0]  frame_at [8];
 
-    // fine values are held in two's complement, the port and FINE carry sign and magnitude
-    function automatic logic [4:0] sign_magnitude(input logic [4:0] value);
-        return value[4] ? {1'b1, 4'(5'd0 - value)} : value;
+    // fine codes are held in sign and magnitude as the port carries them, with zero always positive
+    function automatic logic [4:0] fine_of_index(input logic [4:0] search_index);
+        return search_index >= FINE_MID ? search_index - FINE_MID : {1'b1, ~search_index[3:0]};
     endfunction
 
-    function automatic logic [4:0] from_sign_magnitude(input logic [4:0] code);
-        return code[4] ? 5'd0 - {1'b0, code[3:0]} : {1'b0, code[3:0]};
+    function automatic logic [4:0] positive_zero(input logic [4:0] code);
+        return code == 5'b10000 ? 5'd0 : code;
     endfunction
 
-    function automatic logic [6:0] fine_sum(input logic [4:0] value, input logic [5:0] amount);
-        return {{2{value[4]}}, value} + {amount[5], amount};
-    endfunction
-
-    function automatic logic beyond_fine(input logic [6:0] sum);
-        return $signed(sum) > 7'sd15 || $signed(sum) < -7'sd15;
-    endfunction
-
-    function automatic logic [4:0] clamped_fine(input logic [6:0] sum);
-        if ($signed(sum) > 7'sd15) return 5'd15;
-        if ($signed(sum) < -7'sd15) return 5'b10001;
-        return sum[4:0];
+    // distance from half, above the edge of the straddle's low side, below that of its high
+    // side, above half, below half
+    function automatic logic [9:0] count_class(input logic [6:0] count);
+        return {6'(count >= HALF ? count - HALF : HALF - count), count >= HALF - HALF / 4,
+                count <= HALF + HALF / 4, count > HALF, count < HALF};
     endfunction
 
     // code outputs
     always_comb begin
         for (int c = 0; c < 32; c++) trim[5 * c +: 5] = trim_code[c];
-        for (int n = 0; n < 64; n++) begin
-            fine[5 * n +: 5] = sign_magnitude(fine_value[n]);
-            move[6 * n +: 6] = move_value[n];
-        end
+        for (int n = 0; n < 64; n++) fine[5 * n +: 5] = fine_code[n];
         for (int i = 0; i < 8; i++) begin
             deskew[6 * i +: 6] = deskew_code[i];
             slip[5 * i +: 5] = slip_code[i];
         end
     end
 
+    // FINE writes while idle
+    always_comb begin
+        for (int k = 0; k < 4; k++) register_fine[5 * k +: 5] = positive_zero(write_data[8 * k +: 5]);
+        for (int n = 0; n < 64; n++) register_write[n] = state == IDLE && fine_write[n / 8 * 2 + n % 2];
+    end
+
+    assign release_hold = state == DFE && (!dfe_hold || dfe_fresh);
+
+    // Each MOVE write keeps its DQ's and branch's fine codes plus the moves, so the last write
+    // counts, and the lane takes them with the DFE codes when the hold is released. A branch
+    // that timed out keeps 0.
+    always_ff @(posedge clk)
+        for (int n = 0; n < 64; n++)
+            if (state == DFE && move_write[n / 8 * 2 + n % 2]) fine_moved[n] <= moved[5 * (n % 8 / 2) +: 5];
+
     // codes of the next measurement: the halvings stop once every bracket is closed
     always_comb begin
-        logic open_bracket;
-        open_bracket = 1'b0;
-        for (int c = 0; c < 32; c++)
-            if (!converged[c] && high[c] - low[c] > 5'd1) open_bracket = 1'b1;
-        probe_round = round >= 4'd1 && round <= 4'd6 && !open_bracket ? 4'd7 : round;
+        for (int c = 0; c < 32; c++) begin
+            // high is above low throughout, so the bracket is open while its middle is not low
+            middle[c] = 5'((6'(low[c]) + 6'(high[c])) >> 1);
+            open[c] = middle[c] != low[c];
+        end
+        probe_round = round >= 4'd1 && round <= 4'd6 && !(|(open & ~converged)) ? 4'd7 : round;
         for (int c = 0; c < 32; c++) begin
             if (probe_round == 4'd0) probe[c] = 5'd0;
-            else if (probe_round <= 4'd6) probe[c] = 5'((6'(low[c]) + 6'(high[c])) >> 1);
+            else if (probe_round <= 4'd6) probe[c] = middle[c];
             else probe[c] = probe_high[c] ? high[c] : low[c];
         end
         if (state == OFFSET) begin
@@ -219,23 +241,61 @@ module maywake_sequencer #(
             track_chunks = 4'(FINE_TRACK_CHUNKS);
             top = FINE_TOP;
         end
-        half = {1'b0, track_chunks, 2'b00};
     end
 
-    // the tracked pair must straddle half, within an eighth of its decisions, else it walks
-    // one code towards half
+    // Votes count the decisions that agree with the one at code 0, and the fine step counts
+    // each decision FINE_WEIGHT times, so that both steps test against the constant HALF.
+    // A halving keeps the upper half on a majority of 1s, a tie included.
     always_comb begin
+        finish = (measure == APPLY && &converged) || step_count + 11'd1 >= search_limit;
         for (int c = 0; c < 32; c++) begin
-            logic [6:0] low_side;
-            logic [6:0] high_side;
-            low_count[c] = probe_high[c] ? track_ones[c] : ones[c];
-            high_count[c] = probe_high[c] ? ones[c] : track_ones[c];
-            low_side = decision_low[c] ? low_count[c] : (half << 1) - low_count[c];
-            high_side = decision_low[c] ? high_count[c] : (half << 1) - high_count[c];
-            straddles[c] = low_side + (half >> 2) >= half && high_side <= half + (half >> 2);
-            nearer_low[c] = from_half(low_side, half) <= from_half(high_side, half);
-            walk_up[c] = high_side > half && high[c] != top;
-            walk_down[c] = low_side < half && low[c] != 5'd0;
+            logic [3:0] count;
+            logic [9:0] now;
+            logic [9:0] kept;
+            logic       tracking;
+            logic       nearer_low;
+            logic [4:0] index;
+
+            count = slice_votes(chunk[32 * (c / 4) +: 32], c % 4, decision_low[c]);
+            chunk_votes[c] = state == FINE ? 7'(count * FINE_WEIGHT) : 7'(count);
+            above_mid[c] = state == FINE ? votes[c] >= 7'(4 * FINE_WEIGHT)
+                                         : votes[c] >= (decision_low[c] ? 7'd4 : 7'd5);
+
+            // the tracked pair must straddle half within an eighth of its decisions, else it
+            // walks one code towards half
+            votes_class[c] = count_class(votes[c]);
+            now = votes_class[c];
+            kept = track_class[c];
+            if (probe_high[c]) begin
+                straddles[c] = kept[3] && now[2];
+                walk_up[c] = now[1] && high[c] != top;
+                walk_down[c] = kept[0] && low[c] != 5'd0;
+                nearer_low = kept[9:4] <= now[9:4];
+            end else begin
+                straddles[c] = now[3] && kept[2];
+                walk_up[c] = kept[1] && high[c] != top;
+                walk_down[c] = now[0] && low[c] != 5'd0;
+                nearer_low = now[9:4] <= kept[9:4];
+            end
+            walk_low[c] = walk_up[c] ? high[c] : low[c] - 5'd1;
+
+            // a walk keeps the count of the code it keeps
+            tracking = measure == UPDATE && round >= 4'd7 && got[c / 4] && !converged[c];
+            track_load[c] = tracking && (!track_ok[c] || (!straddles[c] && (walk_up[c] ? probe_high[c]
+                                                                                       : walk_down[c] && !probe_high[c])));
+
+            // the code that the search writes: a time-out's, the next probe, or the nearer of the pair
+            if (finish) begin
+                code_write[c] = !converged[c] || (state == FINE && cal_timeout[c]);
+                index = state == OFFSET ? 5'd16 : FINE_MID;
+            end else if (measure == APPLY) begin
+                code_write[c] = !converged[c];
+                index = probe[c];
+            end else begin
+                code_write[c] = tracking && track_ok[c] && straddles[c];
+                index = nearer_low ? low[c] : high[c];
+            end
+            written_code[c] = state == OFFSET ? index : fine_of_index(index);
         end
     end
 
@@ -274,10 +334,11 @@ module maywake_sequencer #(
         return error;
     endfunction
 
-    function automatic logic [3:0] slice_ones(input logic [31:0] value, input int slice);
+    // decisions of one slice in a chunk that agree with the decision at code 0
+    function automatic logic [3:0] slice_votes(input logic [31:0] value, input int slice, input logic decision);
         logic [3:0] count;
         count = 4'd0;
-        for (int n = 0; n < 8; n++) count = count + {3'd0, value[4 * n + slice]};
+        for (int n = 0; n < 8; n++) count = count + {3'd0, value[4 * n + slice] == decision};
         return count;
     endfunction
 
@@ -289,10 +350,6 @@ module maywake_sequencer #(
         position = 6'd0;
         for (int p = 31; p >= 0; p--) if (window[p +: 32] == FRAME) position = {1'b1, 5'(p)};
         return position;
-    endfunction
-
-    function automatic logic [6:0] from_half(input logic [6:0] count, input logic [6:0] half);
-        return count >= half ? count - half : half - count;
     endfunction
 
     always_comb
@@ -336,6 +393,7 @@ module maywake_sequencer #(
             cal_timeout <= '0;
             fine_timeout <= '0;
             fine_saturated <= '0;
+            move_taken <= '0;
             deskew_timeout <= '0;
             align_failed <= '0;
             fast_wake_failed <= 1'b0;
@@ -360,15 +418,12 @@ module maywake_sequencer #(
             align_seen <= '0;
             for (int c = 0; c < 32; c++) begin
                 trim_code[c] <= 5'd16;
-                ones[c] <= '0;
+                votes[c] <= '0;
                 low[c] <= '0;
                 high[c] <= '0;
-                track_ones[c] <= '0;
+                track_class[c] <= '0;
             end
-            for (int n = 0; n < 64; n++) begin
-                fine_value[n] <= 5'd0;
-                move_value[n] <= 6'd0;
-            end
+            for (int n = 0; n < 64; n++) fine_code[n] <= 5'd0;
             for (int i = 0; i < 8; i++) begin
                 deskew_code[i] <= '0;
                 slip_code[i] <= '0;
@@ -383,27 +438,27 @@ module maywake_sequencer #(
         end else begin
             if (busy) run_count <= run_count + 16'd1;
 
-            // DFE codes, moves and the force are taken at any time
+            // DFE codes and the force are taken at any time
             if (dfe_written) begin
                 dfe_code <= {write_data[10:8], write_data[2:0]};
                 dfe_fresh <= 1'b1;
             end
             // both branches forced at once is not a mode of the select
             if (force_written) force_code <= write_data[1:0] == 2'b11 ? 2'b00 : write_data[1:0];
-            for (int i = 0; i < 8; i++)
-                for (int b = 0; b < 2; b++)
-                    if (move_write[2 * i + b])
-                        for (int k = 0; k < 4; k++) move_value[8 * i + 2 * k + b] <= write_data[8 * k +: 6];
+
+            for (int n = 0; n < 64; n++) begin
+                if (register_write[n]) fine_code[n] <= register_fine[5 * (n % 8 / 2) +: 5];
+                if (state == DFE && move_write[n / 8 * 2 + n % 2] && !fine_timeout[n])
+                    fine_saturated[n] <= saturating[n % 8 / 2];
+                if (release_hold && move_taken[n / 8 * 2 + n % 2] && !fine_timeout[n]) fine_code[n] <= fine_moved[n];
+            end
+            if (state == DFE) move_taken <= move_taken | move_write;
 
             // software writes the codes only while idle, when the gate is closed
             if (state == IDLE) begin
                 for (int i = 0; i < 8; i++) begin
                     if (trim_write[i])
                         for (int k = 0; k < 4; k++) trim_code[4 * i + k] <= write_data[8 * k +: 5];
-                    for (int b = 0; b < 2; b++)
-                        if (fine_write[2 * i + b])
-                            for (int k = 0; k < 4; k++)
-                                fine_value[8 * i + 2 * k + b] <= from_sign_magnitude(write_data[8 * k +: 5]);
                     if (deskew_write[i]) deskew_code[i] <= write_data[5:0];
                     if (slip_write[i]) slip_code[i] <= write_data[4:0];
                 end
@@ -420,7 +475,7 @@ module maywake_sequencer #(
                         run_count <= '0;
                         done <= 1'b0;
                         fast_wake_failed <= 1'b0;
-                        // the offset search runs with no DFE code, no move and every fine value at 0
+                        // the offset search runs with no DFE code and every fine value at 0
                         if (start_cold) begin
                             dfe <= 6'd0;
                             dfe_code <= 6'd0;
@@ -430,12 +485,10 @@ module maywake_sequencer #(
                             cal_timeout <= '0;
                             fine_timeout <= '0;
                             fine_saturated <= '0;
+                            move_taken <= '0;
                             deskew_timeout <= '0;
                             align_failed <= '0;
-                            for (int n = 0; n < 64; n++) begin
-                                fine_value[n] <= 5'd0;
-                                move_value[n] <= 6'd0;
-                            end
+                            for (int n = 0; n < 64; n++) fine_code[n] <= 5'd0;
                         end
                     end
                 end
@@ -451,6 +504,7 @@ module maywake_sequencer #(
                             round <= '0;
                             quiet <= '0;
                             converged <= '0;
+                            decision_low <= '1;
                             track_ok <= '0;
                             probe_high <= '0;
                             for (int c = 0; c < 32; c++) begin
@@ -469,12 +523,6 @@ module maywake_sequencer #(
                     case (measure)
                         APPLY: begin
                             round <= probe_round;
-                            for (int c = 0; c < 32; c++) begin
-                                if (!converged[c]) begin
-                                    if (state == OFFSET) trim_code[c] <= probe[c];
-                                    else fine_value[2 * c + 32'(branch)] <= probe[c] - FINE_MID;
-                                end
-                            end
                             for (int i = 0; i < 8; i++) seen[i] <= '0;
                             got <= '0;
                             measure_count <= '0;
@@ -485,12 +533,10 @@ module maywake_sequencer #(
                             for (int i = 0; i < 8; i++) begin
                                 if (take[i] && !got[i]) begin
                                     seen[i] <= seen[i] + 4'd1;
-                                    if (seen[i] == 4'(MEASURE_SKIP))
+                                    if (seen[i] >= 4'(MEASURE_SKIP))
                                         for (int k = 0; k < 4; k++)
-                                            ones[4 * i + k] <= {3'd0, slice_ones(chunk[32 * i +: 32], k)};
-                                    else if (seen[i] > 4'(MEASURE_SKIP))
-                                        for (int k = 0; k < 4; k++)
-                                            ones[4 * i + k] <= ones[4 * i + k] + {3'd0, slice_ones(chunk[32 * i +: 32], k)};
+                                            votes[4 * i + k] <= (seen[i] == 4'(MEASURE_SKIP) ? 7'd0 : votes[4 * i + k])
+                                                                + chunk_votes[4 * i + k];
                                     if (seen[i] == 4'(MEASURE_SKIP) + (round >= 4'd7 ? track_chunks - 4'd1 : 4'd0))
                                         got[i] <= 1'b1;
                                 end
@@ -502,33 +548,24 @@ module maywake_sequencer #(
                             if (round == 4'd0) quiet <= ~got;
                             for (int c = 0; c < 32; c++) begin
                                 if (round == 4'd0) begin
-                                    if (got[c / 4]) decision_low[c] <= ones[c] >= 7'd4;
+                                    // votes count 1s until the decision at code 0 is known
+                                    if (got[c / 4]) decision_low[c] <= votes[c] >= 7'd4;
                                 end else if (round <= 4'd6) begin
-                                    if (got[c / 4] && high[c] - low[c] > 5'd1) begin
-                                        if ((ones[c] >= 7'd4) == decision_low[c])
-                                            low[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
-                                        else
-                                            high[c] <= 5'((6'(low[c]) + 6'(high[c])) >> 1);
+                                    if (got[c / 4] && open[c]) begin
+                                        if (above_mid[c]) low[c] <= middle[c];
+                                        else high[c] <= middle[c];
                                     end
                                 end else if (got[c / 4] && !converged[c]) begin
+                                    if (track_load[c]) track_class[c] <= votes_class[c];
                                     if (!track_ok[c]) begin
-                                        track_ones[c] <= ones[c];
                                         track_ok[c] <= 1'b1;
                                         probe_high[c] <= !probe_high[c];
                                     end else if (straddles[c]) begin
                                         converged[c] <= 1'b1;
-                                        if (state == OFFSET) trim_code[c] <= nearer_low[c] ? low[c] : high[c];
-                                        else fine_value[2 * c + 32'(branch)] <= (nearer_low[c] ? low[c] : high[c]) - FINE_MID;
-                                    end else if (walk_up[c]) begin
-                                        low[c] <= high[c];
-                                        high[c] <= high[c] + 5'd1;
-                                        track_ones[c] <= high_count[c];
-                                        probe_high[c] <= 1'b1;
-                                    end else if (walk_down[c]) begin
-                                        high[c] <= low[c];
-                                        low[c] <= low[c] - 5'd1;
-                                        track_ones[c] <= low_count[c];
-                                        probe_high[c] <= 1'b0;
+                                    end else if (walk_up[c] || walk_down[c]) begin
+                                        low[c] <= walk_low[c];
+                                        high[c] <= walk_low[c] + 5'd1;
+                                        probe_high[c] <= walk_up[c];
                                     end else begin
                                         track_ok[c] <= 1'b0;
                                         probe_high[c] <= 1'b0;
@@ -540,7 +577,15 @@ module maywake_sequencer #(
                         end
                     endcase
 
-                    if ((measure == APPLY && &converged) || step_count + 11'd1 >= search_limit) begin
+                    for (int c = 0; c < 32; c++) begin
+                        if (code_write[c]) begin
+                            if (state == OFFSET) trim_code[c] <= written_code[c];
+                            else if (branch) fine_code[2 * c + 1] <= written_code[c];
+                            else fine_code[2 * c] <= written_code[c];
+                        end
+                    end
+
+                    if (finish) begin
                         // positive fine values raise the threshold, so the direction is known
                         // and the fine search starts with its first halving
                         measure <= APPLY;
@@ -557,7 +602,6 @@ module maywake_sequencer #(
                             for (int c = 0; c < 32; c++) begin
                                 cal_timeout[c] <= !converged[c];
                                 converged[c] <= !converged[c];
-                                if (!converged[c]) trim_code[c] <= 5'd16;
                             end
                             state <= FINE;
                             branch <= 1'b0;
@@ -565,8 +609,8 @@ module maywake_sequencer #(
                         end else begin
                             for (int c = 0; c < 32; c++) begin
                                 if (!converged[c] || cal_timeout[c]) begin
-                                    fine_timeout[2 * c + 32'(branch)] <= 1'b1;
-                                    fine_value[2 * c + 32'(branch)] <= 5'd0;
+                                    if (branch) fine_timeout[2 * c + 1] <= 1'b1;
+                                    else fine_timeout[2 * c] <= 1'b1;
                                 end
                             end
                             converged <= cal_timeout;
@@ -580,16 +624,10 @@ module maywake_sequencer #(
                     end
                 end
 
-                // software's DFE codes, and its fine moves added with saturation
+                // software's DFE codes and moved fine codes
                 DFE: begin
-                    if (!dfe_hold || dfe_fresh) begin
+                    if (release_hold) begin
                         dfe <= dfe_code;
-                        for (int n = 0; n < 64; n++) begin
-                            if (!fine_timeout[n]) begin
-                                fine_value[n] <= clamped_fine(fine_sum(fine_value[n], move_value[n]));
-                                fine_saturated[n] <= beyond_fine(fine_sum(fine_value[n], move_value[n]));
-                            end
-                        end
                         state <= DESKEW;
                         gate_step <= CLOSE;
                         search <= COARSE;
@@ -627,9 +665,11 @@ module maywake_sequencer #(
                             gate_step <= TEST;
                         end
                         default: begin
+                            // the coarse results pass bit 0 in code order, in the sweep and in the scan
                             if (search == SCAN) begin
                                 for (int i = 0; i < 8; i++) begin
-                                    if (coarse_pass[i][index]) begin
+                                    coarse_pass[i] <= {coarse_pass[i][0], coarse_pass[i][31:1]};
+                                    if (coarse_pass[i][0]) begin
                                         run_length[i] <= run_length[i] + 6'd1;
                                         if (run_length[i] == 6'd0) run_start[i] <= index;
                                         if (run_length[i] + 6'd1 > best_length[i]) begin
@@ -649,7 +689,7 @@ module maywake_sequencer #(
                                 gate_step <= CLOSE;
                                 case (search)
                                     COARSE: begin
-                                        for (int i = 0; i < 8; i++) coarse_pass[i][index] <= test_pass[i];
+                                        for (int i = 0; i < 8; i++) coarse_pass[i] <= {test_pass[i], coarse_pass[i][31:1]};
                                         index <= index + 5'd1;
                                         if (index == 5'd31) begin
                                             search <= SCAN;

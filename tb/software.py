@@ -1,6 +1,7 @@
 """Register access and the training sequence as software runs them, for the cocotb tests."""
 
 import dataclasses
+import json
 import os
 import pathlib
 
@@ -51,8 +52,33 @@ def move_field(move):
     return move & 0x3F
 
 
-def signed_move(field):
-    return field - 64 if field & 32 else field
+class MovesError(ValueError):
+    pass
+
+
+def whole(value, low, high):
+    return isinstance(value, int) and not isinstance(value, bool) and low <= value <= high
+
+
+def load_moves(path):
+    """DQ 0's DFE codes and fine moves from a moves file, {"dfe": [c0, c1], "move": [[m0, m1]]
+    for each of the four slices}, as (dfe, move)."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise MovesError(f"{path}: cannot be read ({error.strerror})") from error
+    except json.JSONDecodeError as error:
+        raise MovesError(f"{path}: not JSON ({error})") from error
+    if not isinstance(data, dict) or set(data) != {"dfe", "move"}:
+        raise MovesError(f"{path}: not an object of dfe and move")
+    dfe, move = data["dfe"], data["move"]
+    if not (isinstance(dfe, list) and len(dfe) == BRANCHES and all(whole(code, 0, 7) for code in dfe)):
+        raise MovesError(f"{path}: dfe {dfe!r} is not two codes in 0..7")
+    if not (isinstance(move, list) and len(move) == SLICES
+            and all(isinstance(pair, list) and len(pair) == BRANCHES and all(whole(value, -32, 31) for value in pair)
+                    for pair in move)):
+        raise MovesError(f"{path}: move {move!r} is not four pairs of moves in -32..31")
+    return tuple(dfe), [list(pair) for pair in move]
 
 
 async def write(dut, address, value):
@@ -125,12 +151,6 @@ async def fines(dut):
              for k in range(SLICES)] for dq in range(DQS)]
 
 
-async def moves(dut):
-    values = await read_block(dut, [MOVE[branch] + 4 * dq for dq in range(DQS) for branch in range(BRANCHES)])
-    return [[[signed_move(bytes_of(values[BRANCHES * dq + branch], 6)[k]) for branch in range(BRANCHES)]
-             for k in range(SLICES)] for dq in range(DQS)]
-
-
 async def codes(dut):
     trim = await trims(dut)
     deskew = await read_block(dut, [DESKEW + 4 * dq for dq in range(DQS)])
@@ -187,11 +207,15 @@ def placements(byte, trims, fine_trained, dfe=None):
     return results
 
 
-async def cold_train(dut, byte, limit=4000, dfe=None, adjust=None, at_hold=None):
+async def cold_train(dut, byte, limit=4000, dfe=None, adjust=None, at_hold=None, placed=None):
     """Cold training with the DFE codes and fine moves written from the model on the trained
-    trims and fine values. at_hold() is awaited first at the dfe step, and adjust(moves,
-    fine_trained) may change the [8][4][2] moves before they are written. Returns a
-    Training; its cycles (start write to done) are None when the sequence did not finish."""
+    trims and fine values. A MOVE word is taken only in the dfe hold, where it replaces any
+    earlier word of its DQ and branch, and the lane gets the moved fine codes with the DFE
+    codes when the DFE write ends the hold. at_hold() is awaited first at the dfe step, and
+    adjust(moves, fine_trained) may change the [8][4][2] moves before they are written.
+    placed, a (dfe, move) pair as load_moves gives it, sets the DFE codes and DQ 0's moves,
+    the other DQs taking the model's moves at those codes. Returns a Training; its cycles
+    (start write to done) are None when the sequence did not finish."""
     training = Training()
     began = get_sim_time(unit="ps")
     await write(dut, CTRL, START_COLD | DFE_HOLD)
@@ -202,9 +226,15 @@ async def cold_train(dut, byte, limit=4000, dfe=None, adjust=None, at_hold=None)
         await at_hold()
     training.trims = await trims(dut)
     training.fine_trained = await fines(dut)
+    if placed is not None:
+        if dfe is not None:
+            raise ValueError("the DFE codes come either from dfe or from placed")
+        dfe = placed[0]
     training.placements = placements(byte, training.trims, training.fine_trained, dfe)
     training.dfe = tuple(training.placements[0]["dfe"])
     training.moves = [result["move"] for result in training.placements]
+    if placed is not None:
+        training.moves[0] = [list(pair) for pair in placed[1]]
     if adjust is not None:
         training.moves = adjust([[list(pair) for pair in dq] for dq in training.moves], training.fine_trained)
     pairs = [(MOVE[branch] + 4 * dq,

@@ -27,6 +27,9 @@ ENDS = (14, -14)
 # moves past each end, and moves that land exactly on each end
 SATURATING = {(2, 1, 0): 31, (4, 3, 1): -32}
 LANDING = {(5, 0, 0): 15, (5, 0, 1): -15}
+# a MOVE word written first in the hold, which saturates every slice unless the software's
+# own word for that DQ and branch replaces it
+REPLACED = (5, 0, 0x1F1F1F1F)
 TRAINING_LIMIT = 2000
 TRAINING_NS_LIMIT = 4000
 WAKE_LIMIT = 50
@@ -49,8 +52,9 @@ class Monitor:
     after the edge); the DFE codes must be 0 while the line rests at V_TT and every fine
     value 0 in the offset step; the select must be forced to the branch under search (from
     the second cycle of each step or branch) and free once training has passed the dfe
-    step. It also counts the cycles of each step and of each branch's fine search, and
-    keeps the fine values that each branch took in the fine step."""
+    step; the fine port must not change in the dfe step, whatever MOVE words are written. It
+    also counts the cycles of each step and of each branch's fine search, and keeps the fine
+    values that each branch took in the fine step."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -63,6 +67,8 @@ class Monitor:
         self.steps = {}
         self.fine_branch_cycles = [0, 0]
         self.fine_seen = [set() for _ in range(64)]
+        self.fine_left = None
+        self.fine_moved_in_hold = 0
         cocotb.start_soon(self.watch())
 
     async def watch(self):
@@ -87,6 +93,10 @@ class Monitor:
                 self.force_wrong += force != wanted
             if step in TRAINED and force != int(dut.sequencer.force_code.value):
                 self.force_after_training += 1
+            if step == sw.DFE_STEP and previous is not None and previous[0] == sw.FINE_STEP:
+                self.fine_left = fine
+            if step == sw.DFE_STEP and fine != self.fine_left:
+                self.fine_moved_in_hold += 1
             if step == sw.FINE_STEP:
                 self.fine_branch_cycles[branch] += 1
                 for index in range(64):
@@ -232,9 +242,11 @@ async def case_cold_training(dut):
            cycles_to_hold=training.cycles_to_hold, steps=monitor.step_cycles(),
            fine_branch_cycles=monitor.fine_branch_cycles, dfe=training.dfe, trims=trims, deskew=deskew, slip=slip,
            fine_trained=training.fine_trained, moves=training.moves, fine=fine, logic_cycles=status["cycles"],
-           unsearched=unsearched, force_wrong=monitor.force_wrong, misses=misses)
+           unsearched=unsearched, force_wrong=monitor.force_wrong, fine_moved_in_hold=monitor.fine_moved_in_hold,
+           misses=misses)
     assert ns(training.cycles) <= TRAINING_NS_LIMIT, f"training took {ns(training.cycles)} ns"
     assert trims == training.trims, "trims moved after the dfe step"
+    assert monitor.fine_moved_in_hold == 0, f"fine port changed on {monitor.fine_moved_in_hold} cycles of the hold"
     assert int(dut.dfe.value) == training.dfe[0] | training.dfe[1] << 3, "DFE codes on the port are not the ones written"
     assert dfe_read == training.dfe[0] | training.dfe[1] << 8, "DFE register is not what was written"
     assert not status["error"], f"flags raised: {status}"
@@ -344,7 +356,11 @@ async def case_fine_saturated(dut):
             trained[(dq, k, branch)] = fine_trained[dq][k][branch]
         return moves
 
-    training = await sw.cold_train(dut, byte, TRAINING_LIMIT, adjust=adjust)
+    async def at_hold():
+        dq, branch, word = REPLACED
+        await sw.write(dut, sw.MOVE[branch] + 4 * dq, word)
+
+    training = await sw.cold_train(dut, byte, TRAINING_LIMIT, adjust=adjust, at_hold=at_hold)
     assert training.cycles is not None, "training did not finish"
     fine = await sw.fines(dut)
     status = await sw.flags(dut)
@@ -391,17 +407,18 @@ async def case_retraining(dut):
     first = await sw.cold_train(dut, byte, TRAINING_LIMIT, dfe=(7, 7))
     assert first.cycles is not None, "first training did not finish"
     assert int(dut.dfe.value) == 0o77
-    cleared = {}
+    held = {}
 
     async def at_hold():
-        cleared["moves"] = await sw.moves(dut)
+        # MOVE words taken before this training's own writes
+        held["moves"] = bin(int(dut.sequencer.move_taken.value)).count("1")
 
     training = await sw.cold_train(dut, byte, TRAINING_LIMIT, at_hold=at_hold)
     assert training.cycles is not None, "retraining did not finish"
     trims, deskew, slip = await sw.codes(dut)
     fine = await sw.fines(dut)
     misses = check_codes(byte, training, deskew, fine)
-    moves_left = sum(1 for dq in cleared["moves"] for pair in dq for move in pair if move)
+    moves_left = held["moves"]
     record("retraining", cycles=training.cycles, dfe_during_offset=monitor.dfe_during_offset,
            fine_during_offset=monitor.fine_during_offset, moves_left=moves_left, misses=misses)
     assert monitor.dfe_during_offset == 0, f"DFE code nonzero on {monitor.dfe_during_offset} cycles at V_TT"
@@ -529,6 +546,7 @@ async def case_registers(dut):
         await sw.write(dut, DESKEW + 4 * dq, values[dq][1] | 0xC0)
         await sw.write(dut, SLIP + 4 * dq, values[dq][2] | 0xE0)
         await sw.write(dut, sw.FINE[dq % 2] + 4 * dq, values[dq][3] | 0xE0E0E0E0)
+        # moves are taken only in the dfe step, so these are dropped
         await sw.write(dut, sw.MOVE[dq % 2] + 4 * dq, values[dq][4] | 0xC0C0C0C0)
     await sw.write(dut, DFE, 0xFFFD)
     await sw.write(dut, SETTLE, 0x1A5)
@@ -552,7 +570,7 @@ async def case_registers(dut):
         fine_out = int(dut.fine.value)
         for k in range(4):
             assert (fine_out >> (5 * (8 * dq + 2 * k + branch))) & 31 == fine_codes[k]
-        assert await sw.read(dut, sw.MOVE[branch] + 4 * dq) == values[dq][4]
+        assert await sw.read(dut, sw.MOVE[branch] + 4 * dq) == 0
         assert await sw.read(dut, sw.MOVE[1 - branch] + 4 * dq) == 0
     assert await sw.read(dut, DFE) == 0x0705
     assert await sw.read(dut, SETTLE) == 0xA5

@@ -31,7 +31,9 @@ async def train(dut):
     byte, front, monitor = await test_logic.start(dut)
     rows = []
     cocotb.start_soon(trace(dut, rows))
-    training = await sw.cold_train(dut, byte, test_logic.TRAINING_LIMIT)
+    moves = os.environ.get("TRAIN_MOVES")
+    placed = sw.load_moves(moves) if moves else None
+    training = await sw.cold_train(dut, byte, test_logic.TRAINING_LIMIT, placed=placed)
     trained = training.cycles is not None
     trims, deskew, slip = await sw.codes(dut)
     fine = await sw.fines(dut)
@@ -51,6 +53,7 @@ async def train(dut):
     result = {
         "generator": "tb/train.py",
         "table": os.environ.get("MAYWAKE_TABLE"),
+        "moves": moves or None,
         "clk_ps": sw.clock_ps(),
         "training_ns": test_logic.ns(training.cycles),
         "training_cycles": training.cycles,
@@ -64,6 +67,8 @@ async def train(dut):
         "fine": fine,
         "fine_trained": training.fine_trained,
         "fine_moves": training.moves,
+        "target_mv": None if training.placements is None else [result["target_mv"]
+                                                               for result in training.placements],
         "deskew": deskew,
         "slip": slip,
         "cal_timeout": status["cal_timeout"],

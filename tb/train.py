@@ -11,6 +11,7 @@ TB = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(TB))
 
 import simulate  # noqa: E402
+import software  # noqa: E402
 
 
 def children_cpu():
@@ -22,11 +23,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", required=True, type=pathlib.Path)
     parser.add_argument("--folder", required=True, type=pathlib.Path)
+    parser.add_argument("--moves", type=pathlib.Path,
+                        help='DQ 0\'s DFE codes and moves, {"dfe": [c0, c1], "move": [[m0, m1]] x 4}')
     arguments = parser.parse_args()
     table = arguments.table.resolve()
     folder = arguments.folder.resolve()
     if not table.is_file():
         sys.exit(f"missing table: {table}")
+    environment = {"MAYWAKE_TABLE": str(table), "TRAIN_FOLDER": str(folder), "TRAIN_MOVES": ""}
+    if arguments.moves is not None:
+        try:
+            software.load_moves(arguments.moves)
+        except software.MovesError as error:
+            sys.exit(f"moves: {error}")
+        environment["TRAIN_MOVES"] = str(arguments.moves.resolve())
+    # the runner lays this process's environment over the one it is given, so a table or
+    # moves file named there would win over the arguments
+    os.environ.update(environment)
     folder.mkdir(parents=True, exist_ok=True)
     result_path = folder / "training.json"
     if result_path.exists():
@@ -34,7 +47,7 @@ def main():
     began = children_cpu()
 
     runner = simulate.build(folder)
-    cases = simulate.run(runner, folder, "test_train", {"MAYWAKE_TABLE": str(table), "TRAIN_FOLDER": str(folder)})
+    cases = simulate.run(runner, folder, "test_train", environment)
     cpu = children_cpu() - began
     if not result_path.exists():
         sys.exit(f"no training.json, see {folder / 'test_train.log'}")

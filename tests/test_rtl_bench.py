@@ -72,7 +72,6 @@ def test_branch_flags_follow_the_fine_port_order():
 @pytest.mark.parametrize("move, field", [(0, 0), (1, 1), (-1, 63), (31, 31), (-32, 32), (-5, 59)])
 def test_move_fields_are_six_bit_twos_complement(move, field):
     assert software.move_field(move) == field
-    assert software.signed_move(field) == move
 
 
 @pytest.mark.parametrize("move", [32, -33])
@@ -85,3 +84,48 @@ def test_fine_fields_are_sign_and_magnitude():
     import test_logic
     value = (0b10011 << 5 * 3) | (0b00111 << 5 * 4) | (0b10000 << 5 * 63)
     assert [test_logic.fine_field(value, index) for index in (3, 4, 63, 0)] == [-3, 7, 0, 0]
+
+
+def test_moves_file_of_dq_0(tmp_path):
+    path = tmp_path / "moves.json"
+    path.write_text('{"dfe": [5, 6], "move": [[2, -1], [0, 0], [-32, 31], [-3, 4]]}')
+    assert software.load_moves(path) == ((5, 6), [[2, -1], [0, 0], [-32, 31], [-3, 4]])
+
+
+@pytest.mark.parametrize("text", [
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0], [1, 1]]}',
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0], [1, 1], [3]]}',
+    '{"dfe": [5, 8], "move": [[2, -1], [0, 0], [1, 1], [3, 3]]}',
+    '{"dfe": [5], "move": [[2, -1], [0, 0], [1, 1], [3, 3]]}',
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0], [1, 32], [3, 3]]}',
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0], [1, 1.5], [3, 3]]}',
+    '{"dfe": [5, true], "move": [[2, -1], [0, 0], [1, 1], [3, 3]]}',
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0], [1, 1], [3, 3]], "fine": []}',
+    '{"dfe": [5, 6]}',
+    '[[5, 6]]',
+    '{"dfe": [5, 6], "move": [[2, -1], [0, 0',
+])
+def test_garbled_moves_file_is_refused(tmp_path, text):
+    path = tmp_path / "moves.json"
+    path.write_text(text)
+    with pytest.raises(software.MovesError):
+        software.load_moves(path)
+
+
+def test_missing_moves_file_is_refused(tmp_path):
+    with pytest.raises(software.MovesError, match="cannot be read"):
+        software.load_moves(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", [None, '{"dfe": [5, 6], "move": [[2, -1]]}'])
+def test_training_run_stops_on_a_missing_or_garbled_moves_file(tmp_path, text):
+    import subprocess
+    table = tmp_path / "table.json"
+    table.write_text("{}")
+    moves = tmp_path / "moves.json"
+    if text is not None:
+        moves.write_text(text)
+    result = subprocess.run([sys.executable, str(ROOT / "tb" / "train.py"), "--table", str(table), "--folder",
+                             str(tmp_path / "run"), "--moves", str(moves)], capture_output=True, text=True)
+    assert result.returncode != 0 and "moves:" in result.stderr
+    assert not (tmp_path / "run").exists()

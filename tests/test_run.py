@@ -74,6 +74,7 @@ def test_measure_blocks_builds_the_corner_table(monkeypatch):
     assert table["format"] == "maywake-blocks-2"
     assert table["corner"] == "tt" and table["source"] == "schematic" and table["ui_ps"] == 62.5
     assert "loop" not in table and "placed" not in table
+    assert table["notes"] == {"fine_shift_ps": slices.FINE_FILL_NOTE}
     converter = table["converters"][3]
     assert set(converter) == {"latest_edge_ps", "undecided_levels", "motion_before_ps", "motion_fraction", "branches"}
     assert len(converter["branches"]) == 2
@@ -108,10 +109,12 @@ def training_record():
 
     record = {"training_ns": 1700.0, "wake_ns": 80.0, "dfe": [5, 6],
               "trims": [[15, 17, 16, 18]] + [[16] * 4] * 7, "deskew": [30] + [20] * 7, "slip": [2] * 8,
-              "fine": per_branch(0), "fine_trained": per_branch(1), "fine_timeout": per_branch(0),
+              "fine": per_branch(0), "fine_trained": per_branch(1), "fine_moves": per_branch(-1),
+              "target_mv": [[[-13.5, 13.5]] * 4] * 8, "fine_timeout": per_branch(0),
               "fine_saturated": per_branch(0), "cal_timeout": [[0] * 4 for _ in range(8)],
               "deskew_timeout": [0] * 8}
     record["fine"][0] = [[2, -3], [0, 1], [-15, 15], [4, 4]]
+    record["fine_moves"][0] = [[1, -4], [-1, 0], [-16, 14], [3, 3]]
     record["fine_saturated"][0][2] = [1, 1]
     record["fine_timeout"][5][1] = [0, 1]
     return record
@@ -121,12 +124,28 @@ def test_trained_codes_and_training_figures():
     record = training_record()
     codes = run.trained_codes(record)
     assert codes == {"trim": [15, 17, 16, 18], "dfe": [5, 6], "fine": [[2, -3], [0, 1], [-15, 15], [4, 4]],
-                     "deskew": 30, "slip": 2}
+                     "deskew": 30, "slip": 2, "fine_trained": [[1, 1]] * 4,
+                     "move": [[1, -4], [-1, 0], [-16, 14], [3, 3]], "target_mv": [[-13.5, 13.5]] * 4}
     figures = run.training_figures(record, codes)
     assert figures["dfe_code_0"] == 5 and figures["dfe_code_1"] == 6
     assert figures["fine_2_0"] == -15 and figures["fine_0_1"] == -3 and figures["fine_trained_3_1"] == 1
     assert figures["fine_saturations"] == 2 and figures["fine_timeouts"] == 1
     assert figures["trim_3"] == 18 and figures["deskew_code"] == 30 and figures["cal_timeouts"] == 0
+
+
+def test_replay_must_repeat_the_codes_up_to_the_hold():
+    first = training_record()
+    second = training_record()
+    second["deskew"][0] = 31
+    second["fine"][0][0] = [1, 1]
+    run.replayed(first, second)
+    for key, change in (("trims", lambda record: record["trims"][3].__setitem__(2, 17)),
+                        ("fine_trained", lambda record: record["fine_trained"][6][1].__setitem__(0, 2)),
+                        ("dfe", lambda record: record.__setitem__("dfe", [5, 5]))):
+        changed = training_record()
+        change(changed)
+        with pytest.raises(MeasurementError, match=key):
+            run.replayed(first, changed)
 
 
 class FakeLink:
@@ -151,54 +170,137 @@ class FakeLink:
         return 31
 
 
-def test_blocks_places_the_thresholds_before_the_margin(monkeypatch, tmp_path):
-    fake_parts(monkeypatch)
-    order = []
-    record = training_record()
+def line(step):
+    return [step * value for value in slices.FINE_VALUES]
 
-    def select_slack(session, table):
-        order.append("loop")
+
+def first_placements(record):
+    """Placement results at the record's codes: slice 0's branch 0 1.1 mV above its target
+    of -13.5 mV, every other branch on its target."""
+    results = []
+    for index in range(4):
+        placed = [-12.4 if index == 0 else -13.5, 13.5]
+        results.append({"trim": record["trims"][0][index], "dfe": list(record["dfe"]),
+                        "fine": list(record["fine"][0][index]), "placed_mv": placed,
+                        "midpoint_mv": sum(placed) / 2, "retried_cases": 0})
+    return results
+
+
+class Bench:
+    """Fakes of the block bench's parts that log their order: trainings that apply the
+    moves of a moves file to the record's trained values, fine decks whose branches step
+    0.6 and 0.9 mV, and final placements 0.1 mV above the corrected targets."""
+
+    def __init__(self, monkeypatch, replay=True):
+        self.order = []
+        self.moves = None
+        fake_parts(monkeypatch)
+        monkeypatch.setattr(run.loop, "select_slack", self.select_slack)
+        monkeypatch.setattr(run, "train", self.train)
+        monkeypatch.setattr(slices, "trained_decks", self.trained_decks)
+        monkeypatch.setattr(slices, "final_decks", self.final_decks)
+        monkeypatch.setattr(run.measurements, "load", self.load)
+        monkeypatch.setattr(run.links, "Link", FakeLink)
+        self.replay = replay
+
+    def select_slack(self, session, table):
+        self.order.append("loop")
         return {"dfe_loop_slack_ps": 4.5, "dfe_loop_spacing_ps": 47.955}
 
-    def train(session, path):
-        order.append("train")
-        written = json.loads(path.read_text())
-        assert written["loop"] == {"slack_ps": 4.5, "spacing_ps": 47.955} and "placed" not in written
+    def train(self, session, path, moves_path=None, name="training"):
+        assert "placed" not in json.loads(path.read_text())
+        record = training_record()
+        if moves_path is None:
+            self.order.append("train")
+            return record
+        self.order.append(name)
+        self.moves = json.loads(moves_path.read_text())
+        record["fine_moves"][0] = self.moves["move"]
+        record["fine"][0] = [[max(-15, min(15, trained + move)) for trained, move in zip(pair, moves)]
+                             for pair, moves in zip(record["fine_trained"][0], self.moves["move"])]
+        record["deskew"][0] = 31
+        if not self.replay:
+            record["trims"][2][1] = 20
         return record
 
-    def branch_figures(session, table, trims, dfe, fines):
-        order.append("branch")
+    def trained_decks(self, session, table, trims, dfe, fines, fine_rows=True):
+        self.order.append("decks" if fine_rows else "placement decks")
         assert (trims, dfe, fines) == ([15, 17, 16, 18], [5, 6], [[2, -3], [0, 1], [-15, 15], [4, 4]])
-        placed = {"trims": trims, "dfe": dfe, "fine": fines, "thresholds_mv": [[-13.0, 13.2]] * 4}
-        return {"dfe_skew_mv": 0.1, "fine_max_step_mv": 0.9}, placed
+        fine = [{"trim": trim, "retried_cases": 0,
+                 "branches": [dict(slices.fine_figures(line(step)), fine_thresholds_mv=line(step))
+                              for step in (0.6, 0.9)]} for trim in trims]
+        return (fine if fine_rows else None), first_placements(training_record())
 
-    def load(path):
-        order.append("model")
+    def final_decks(self, session, first, rows):
+        self.order.append("final")
+        self.rows = rows
+        return [{"trim": result["trim"], "dfe": result["dfe"], "fine": [item["fine"] for item in row],
+                 "placed_mv": [-13.4, 13.6], "midpoint_mv": 0.1, "retried_cases": 0}
+                for result, row in zip(first, rows)]
+
+    def load(self, path):
+        self.order.append("model")
         return json.loads(path.read_text())
 
-    monkeypatch.setattr(run.loop, "select_slack", select_slack)
-    monkeypatch.setattr(run, "train", train)
-    monkeypatch.setattr(slices, "branch_figures", branch_figures)
-    monkeypatch.setattr(run.measurements, "load", load)
-    monkeypatch.setattr(run.links, "Link", FakeLink)
+
+def test_blocks_trains_again_with_the_moves_of_the_placed_thresholds(monkeypatch, tmp_path):
+    bench = Bench(monkeypatch)
     figures, (link, codes) = run.blocks(FakeSession(tmp_path))
-    assert order == ["loop", "train", "branch", "model"]
-    assert link.table["placed"]["thresholds_mv"][0] == [-13.0, 13.2]
-    assert link.margin_codes == ([15, 17, 16, 18], [5, 6], 30, [[2, -3], [0, 1], [-15, 15], [4, 4]])
-    assert figures["margin_ui"] == 0.15 and figures["dfe_skew_mv"] == 0.1 and figures["dfe_loop_slack_ps"] == 4.5
-    assert figures["offset_mv_2"] == 0.3 and figures["model_deskew_code"] == 31 and figures["h1_mv"] == 13.5
+    assert bench.order == ["loop", "train", "decks", "retraining", "final", "model"]
+    # slice 0's branch 0 is 1.1 mV above its target, 1.83 steps of 0.6 mV: two steps down
+    assert bench.moves == {"dfe": [5, 6], "move": [[-1, -4], [-1, 0], [-16, 14], [3, 3]]}
+    assert figures["fine_correction_0_0"] == -2 and figures["fine_correction_0_1"] == 0
+    assert figures["fine_correction_2_0"] == 0
+    # 1.38 steps of the table's 0.8 mV would have made one step
+    assert figures["fine_correction_table_differs"] == 1
+    assert figures["dfe_skew_first_mv"] == pytest.approx(0.55) and figures["dfe_skew_first_mv_1"] == 0.0
+    assert figures["dfe_skew_mv"] == pytest.approx(0.1) and figures["placed_mv_3_1"] == 13.6
+    assert figures["fine_max_step_mv"] == pytest.approx(0.9)
+    assert bench.rows[0][0]["expected_mv"] == pytest.approx(-12.4 - 1.2)
+    final = [[0, -3], [0, 1], [-15, 15], [4, 4]]
+    assert codes["fine"] == final and codes["deskew"] == 31 and figures["fine_0_0"] == 0
+    assert link.table["placed"]["fine"] == final and link.table["placed"]["thresholds_mv"][0] == [-13.4, 13.6]
+    assert link.margin_codes == ([15, 17, 16, 18], [5, 6], 31, final)
+    assert figures["margin_ui"] == 0.15 and figures["model_deskew_code"] == 31 and figures["h1_mv"] == 13.5
     written = json.loads((tmp_path / "codes.json").read_text())
-    assert written == {"trims": [15, 17, 16, 18], "dfe": [5, 6], "fine": [[2, -3], [0, 1], [-15, 15], [4, 4]],
-                       "deskew": 30, "slip": 2}
+    assert written == {"trims": [15, 17, 16, 18], "dfe": [5, 6], "fine": final, "deskew": 31, "slip": 2}
+    table = json.loads((tmp_path / "blocks.json").read_text())
+    assert table["notes"]["fine_shift_ps"] == slices.FINE_FILL_NOTE
+    assert table["loop"] == {"slack_ps": 4.5, "spacing_ps": 47.955}
 
 
-def test_blocks_without_a_placement_keeps_the_table_unplaced(monkeypatch, tmp_path):
-    fake_parts(monkeypatch)
+def test_lane_bench_takes_the_step_from_the_table_without_fine_decks(monkeypatch, tmp_path):
+    bench = Bench(monkeypatch)
+    figures, (_, codes) = run.blocks(FakeSession(tmp_path), fine_rows=False)
+    assert bench.order == ["loop", "train", "placement decks", "retraining", "final", "model"]
+    # the ideal table steps 0.8 mV on both branches: 1.1 mV is one step
+    assert bench.moves["move"][0] == [0, -4] and codes["fine"][0] == [1, -3]
+    assert "fine_max_step_mv" not in figures and "fine_correction_table_differs" not in figures
+    assert figures["dfe_skew_mv"] == pytest.approx(0.1)
+
+
+def test_blocks_fails_when_the_second_training_does_not_replay_the_first(monkeypatch, tmp_path):
+    Bench(monkeypatch, replay=False)
+    figures = {}
+    with pytest.raises(MeasurementError, match="trims"):
+        run.blocks(FakeSession(tmp_path), figures=figures)
+    assert figures["dfe_skew_first_mv"] == pytest.approx(0.55) and "dfe_skew_mv" not in figures
+
+
+def test_blocks_without_a_first_placement_keeps_the_first_codes_unplaced(monkeypatch, tmp_path):
+    bench = Bench(monkeypatch)
+
+    def trained_decks(session, table, trims, dfe, fines, fine_rows=True):
+        bench.order.append("decks")
+        first = first_placements(training_record())
+        first[1] = None
+        return None, first
+
+    monkeypatch.setattr(slices, "trained_decks", trained_decks)
     monkeypatch.setattr(run.loop, "select_slack", lambda session, table: {})
-    monkeypatch.setattr(run, "train", lambda session, path: training_record())
-    monkeypatch.setattr(slices, "branch_figures", lambda *args: ({"dfe_skew_mv_0": 0.2}, None))
-    monkeypatch.setattr(run.measurements, "load", lambda path: json.loads(path.read_text()))
-    monkeypatch.setattr(run.links, "Link", FakeLink)
-    figures, (link, _) = run.blocks(FakeSession(tmp_path))
+    figures, (link, codes) = run.blocks(FakeSession(tmp_path))
+    assert bench.order == ["train", "decks", "model"]
     assert "placed" not in link.table and link.table["loop"]["slack_ps"] is None
-    assert "dfe_skew_mv" not in figures and "dfe_loop_slack_ps" not in figures
+    assert "dfe_skew_mv" not in figures and "dfe_skew_first_mv" not in figures and "dfe_loop_slack_ps" not in figures
+    assert figures["dfe_skew_first_mv_0"] == pytest.approx(0.55)
+    assert codes["fine"] == [[2, -3], [0, 1], [-15, 15], [4, 4]] and not (tmp_path / "moves.json").exists()

@@ -60,12 +60,13 @@ def characterised(ideal=None):
 def test_slice_schedule_order():
     schedule = slices.slice_schedule()
     parts = slices.schedule_parts()
-    assert len(schedule) == 17 + 2 + 8 + 31 + 3 + 8
+    assert len(schedule) == 17 + 2 + 8 + 11 + 3 + 8
     assert schedule[0] == (-80, 16, 0, 0, 0, 0) and schedule[16] == (80, 16, 0, 0, 0, 0)
     assert schedule[parts["anchor"]] == [(0, 8, 0, 0, 0, 0), (0, 24, 0, 0, 0, 0)]
     assert schedule[parts["dfe"]][0] == (0, 16, 0, 0, 0, 0) and schedule[parts["dfe"]][7] == (0, 16, 7, 7, 0, 0)
     fine = schedule[parts["fine"]]
-    assert fine[0] == (0, 16, 0, 0, -15, -15) and fine[15] == (0, 16, 0, 0, 0, 0) and fine[30] == (0, 16, 0, 0, 15, 15)
+    assert [entry[4] for entry in fine] == [-15, -8, -4, -2, -1, 0, 1, 2, 4, 8, 15]
+    assert all(entry[:4] == (0, 16, 0, 0) and entry[5] == entry[4] for entry in fine)
     assert schedule[parts["settled"]] == [(-30, 16, 0, 0, 0, 0), (30, 16, 0, 0, 0, 0), (-30, 16, 0, 0, 0, 0)]
     moves = slices.slice_moves()
     assert len(moves) == len(schedule) and moves[parts["settled"].stop - 1] is None
@@ -318,6 +319,50 @@ def test_motion_fractions_known_answer():
     gaps[-1, 1] = np.nan
     with pytest.raises(MeasurementError, match="step in the track"):
         slices.slice_figures(schedule, gaps, latest)
+
+
+def weighted_shifts(weights_up, weights_down, end_up, end_down):
+    """Measured fine shifts (ps) of a trim whose binary weights shift the gap unequally."""
+    measured = {0: 0.0, 15: end_up, -15: end_down}
+    for weight, up, down in zip(slices.FINE_WEIGHTS, weights_up, weights_down):
+        measured[weight], measured[-weight] = up, down
+    return measured
+
+
+def test_filled_fine_shifts_add_the_weights_of_the_same_sign():
+    measured = weighted_shifts((-0.3, -0.7, -1.5, -3.2), (0.4, 0.9, 1.6, 2.9), -5.5, 5.6)
+    filled = slices.filled_fine_shifts(measured)
+    assert len(filled) == 31
+    # value 7 is 1 + 2 + 4 of the positive side and -11 is 8 + 2 + 1 of the negative side
+    assert filled[FINE + 7] == pytest.approx(-0.3 - 0.7 - 1.5)
+    assert filled[FINE - 11] == pytest.approx(2.9 + 0.9 + 0.4)
+    assert filled[FINE + 8] == -3.2 and filled[FINE - 2] == 0.9 and filled[FINE] == 0.0
+    # the end values stay as measured, not the sums of their weights
+    assert filled[FINE + 15] == -5.5 and filled[FINE - 15] == 5.6
+    assert filled[FINE + 14] == pytest.approx(-0.7 - 1.5 - 3.2)
+    # sums of the weights: -5.7 up against -5.5 measured, 5.8 down against 5.6
+    assert slices.fine_fill_error(measured) == pytest.approx(0.2)
+    lopsided = weighted_shifts((-0.3, -0.7, -1.5, -3.2), (0.4, 0.9, 1.6, 2.9), -5.7, 5.0)
+    assert slices.fine_fill_error(lopsided) == pytest.approx(0.8)
+    del measured[-4]
+    with pytest.raises(MeasurementError, match="-4"):
+        slices.filled_fine_shifts(measured)
+
+
+def test_slice_figures_fill_the_table_from_the_measured_weights():
+    schedule, gaps, latest = characterised()
+    parts = slices.schedule_parts()
+    # branch 1's weight 4 reads 0.2 ps further than a straight line gives
+    index = parts["fine"].start + slices.TABLE_FINE_VALUES.index(4)
+    gaps[index, 1] -= 0.2e-12
+    figures = slices.slice_figures(schedule, gaps, latest)
+    second = figures["branches"][1]["fine_shift_ps"]
+    assert second[FINE + 4] == pytest.approx(-4 * 0.36 - 0.2, abs=1e-6)
+    assert second[FINE + 5] == pytest.approx(-5 * 0.36 - 0.2, abs=1e-6)
+    assert second[FINE + 3] == pytest.approx(-3 * 0.36, abs=1e-6)
+    assert second[FINE + 15] == pytest.approx(-15 * 0.36, abs=1e-6)
+    assert figures["branches"][1]["fine_fill_error_ps"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["branches"][0]["fine_fill_error_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_slice_figures_undecided_levels_and_anchor_without_decision():
@@ -661,7 +706,7 @@ def test_worst_of_slices_reads_a_branch_wired_the_wrong_way_as_negative():
     assert worst["dfe_min_step_ps"] == pytest.approx(-1.5)
 
 
-# branch deck at the trained codes
+# fine and placement decks at the trained codes
 
 def converter_entry(ideal=None):
     schedule, gaps, latest = characterised(ideal)
@@ -672,9 +717,11 @@ def converter_entry(ideal=None):
     return slices.table_entry(figures)
 
 
-def test_branch_estimates_move_along_the_curve():
+def test_fine_and_placement_estimates_move_along_the_curve():
     ideal = IdealSlice()
-    estimates = slices.branch_estimates(converter_entry(), 18, (5, 3), (2, -4))
+    estimates = slices.fine_estimates(converter_entry(), 18)
+    assert len(estimates) == 2 * 31
+    estimates.update(slices.placement_estimates(converter_entry(), 18, (5, 3), (2, -4)))
     assert len(estimates) == 2 * 31 + 2
     for (trim, dfe, branch, fine), value in estimates.items():
         assert value == pytest.approx(ideal.threshold_mv(branch, trim, dfe, fine), abs=1e-9)
@@ -684,7 +731,9 @@ def test_branch_estimates_move_along_the_curve():
     entry = converter_entry()
     entry["branches"][1]["threshold_mv"][18] = None
     with pytest.raises(MeasurementError, match="branch 1"):
-        slices.branch_estimates(entry, 18, (5, 3), (2, -4))
+        slices.fine_estimates(entry, 18)
+    with pytest.raises(MeasurementError, match="branch 1"):
+        slices.placement_estimates(entry, 18, (5, 3), (2, -4))
 
 
 def test_fine_figures_known_answer():
@@ -713,98 +762,219 @@ def test_fine_figures_without_a_value_are_nan_and_a_short_list_fails():
         slices.fine_figures(values[:-1])
 
 
-def branch_truth(ideal, trim, dfe, fine, extra=(0.0, 0.0)):
-    truth = {}
-    for branch in (0, 1):
-        for value in slices.FINE_VALUES:
-            truth[(trim, 0, branch, value)] = ideal.threshold_mv(branch, trim, 0, value)
-        truth[(trim, dfe[branch], branch, fine[branch])] = ideal.threshold_mv(branch, trim, dfe[branch],
-                                                                              fine[branch]) + extra[branch]
-    return truth
+def fine_truth(ideal, trim):
+    return {(trim, 0, branch, value): ideal.threshold_mv(branch, trim, 0, value)
+            for branch in (0, 1) for value in slices.FINE_VALUES}
 
 
-def test_branch_deck_known_answer(monkeypatch):
+def placed_truth(ideal, trim, dfe, fine, extra=(0.0, 0.0)):
+    return {(trim, dfe[branch], branch, fine[branch]): ideal.threshold_mv(branch, trim, dfe[branch], fine[branch])
+            + extra[branch] for branch in (0, 1)}
+
+
+def test_fine_deck_holds_each_pair_of_values_on_shared_levels(monkeypatch):
+    fake_decks(monkeypatch)
+    session = DeckSession(fine_truth(IdealSlice(), 18))
+    slices.fine_deck(session, 1, converter_entry(), 18)
+    # each value of branch 0 shares its three levels with the same value of branch 1, 3 mV away
+    assert session.decks == [(1, "fine1", 93)] and session.steps == [None]
+    ideal = IdealSlice(fine_steps=(0.4e-12, 0.54e-12))
+    result = slices.fine_deck(DeckSession(fine_truth(ideal, 18)), 1, converter_entry(ideal), 18)
+    first, second = result["branches"]
+    assert first["fine_thresholds_mv"][FINE + 3] == pytest.approx(ideal.threshold_mv(0, 18, 0, 3), abs=1e-9)
+    assert first["max_step_mv"] == pytest.approx(0.8, abs=1e-9)
+    assert second["max_step_mv"] == pytest.approx(1.2, abs=1e-9)
+    assert second["range_mv"] == pytest.approx(18.0, abs=1e-9)
+    assert result["trim"] == 18 and result["retried_cases"] == 0
+
+
+def test_placement_deck_known_answer(monkeypatch):
     fake_decks(monkeypatch)
     ideal = IdealSlice()
     # the placed thresholds lie 0.6 mV and 0.2 mV above what the table's shifts give
-    truth = branch_truth(ideal, 18, (5, 6), (2, -4), extra=(0.6, 0.2))
-    session = DeckSession(truth)
-    result = slices.branch_deck(session, 1, converter_entry(), 18, (5, 6), (2, -4))
-    # the fine values pair up in 31 sets of three levels; the placement, 27 mV apart, takes two
-    assert session.decks == [(1, "fine1", 93), (1, "placed1", 6)]
-    assert session.steps == [None, slices.PLACEMENT_STEPS]
-    first, second = result["branches"]
-    assert first["placed_mv"] == pytest.approx(-1.0 - 12.5 + 1.6 + 0.6, abs=1e-9)
-    assert second["placed_mv"] == pytest.approx(-4.0 + 6 * 1.1 / 0.45 - 4 * 0.36 / 0.45 + 0.2, abs=1e-9)
-    assert result["midpoint_mv"] == pytest.approx((first["placed_mv"] + second["placed_mv"]) / 2)
-    assert first["max_step_mv"] == pytest.approx(0.8, abs=1e-9)
-    assert second["max_step_mv"] == pytest.approx(0.8, abs=1e-9)
-    assert first["range_mv"] == pytest.approx(12.0, abs=1e-9)
-    assert first["reversals"] == 0 and result["retried_cases"] == 0
+    session = DeckSession(placed_truth(ideal, 18, (5, 6), (2, -4), extra=(0.6, 0.2)))
+    result = slices.table_placement(session, 1, converter_entry(), 18, (5, 6), (2, -4), "first1")
+    # 27 mV apart, the two branches take a set of three levels each
+    assert session.decks == [(1, "first1", 6)] and session.steps == [slices.PLACEMENT_STEPS]
+    first, second = result["placed_mv"]
+    assert first == pytest.approx(-1.0 - 12.5 + 1.6 + 0.6, abs=1e-9)
+    assert second == pytest.approx(-4.0 + 6 * 1.1 / 0.45 - 4 * 0.36 / 0.45 + 0.2, abs=1e-9)
+    assert result["midpoint_mv"] == pytest.approx((first + second) / 2)
+    assert result["dfe"] == [5, 6] and result["fine"] == [2, -4] and result["trim"] == 18
+    with pytest.raises(ValueError):
+        slices.placement_deck(session, 1, {(18, 5, 0, 2): -12.0, (18, 5, 0, 3): -11.0}, "first1")
 
 
-def slice_result(midpoint, steps=(0.8, 0.9), ranges=(13.0, 12.5), reversals=(0, 0), trim=17, fine=(1, -2)):
-    branches = []
-    for branch in (0, 1):
-        placed = midpoint + (-12.0 if branch == 0 else 12.0)
-        branches.append({"max_step_mv": steps[branch], "range_mv": ranges[branch], "reversals": reversals[branch],
-                         "placed_mv": placed, "fine_thresholds_mv": []})
-    return {"trim": trim, "dfe": [5, 5], "fine": list(fine), "branches": branches, "midpoint_mv": midpoint,
-            "retried_cases": 0}
-
-
-def test_branch_worst_in_either_order():
-    plain = slice_result(0.2)
-    rough = slice_result(-0.7, steps=(0.8, 1.3), ranges=(11.0, 13.0), reversals=(0, 1))
-    for order, signed in (([plain, rough, plain, plain], -0.7), ([plain, plain, plain, rough], -0.7)):
-        figures, placed = slices.branch_worst(order)
-        assert figures["fine_max_step_mv"] == pytest.approx(1.3)
-        assert figures["fine_min_range_mv"] == pytest.approx(11.0)
-        assert figures["fine_reversals"] == 1
-        assert figures["dfe_skew_mv"] == pytest.approx(0.7)
-        assert signed in [figures[f"dfe_skew_mv_{index}"] for index in range(4)]
-        assert placed["thresholds_mv"][order.index(rough)] == pytest.approx([-12.7, 11.3])
-        assert placed["dfe"] == [5, 5] and placed["trims"] == [17] * 4 and placed["fine"][0] == [1, -2]
-    figures, _ = slices.branch_worst([slice_result(0.3), slice_result(-0.6), slice_result(0.1), slice_result(0.45)])
-    assert figures["dfe_skew_mv"] == pytest.approx(0.6)
-    assert figures["dfe_skew_mv_1"] == pytest.approx(-0.6) and figures["placed_mv_3_1"] == pytest.approx(12.45)
-
-
-def test_branch_worst_without_a_slice_or_a_value_leaves_the_worst_out():
-    figures, placed = slices.branch_worst([slice_result(0.2), None, slice_result(0.1), slice_result(0.3)])
-    assert placed is None and "dfe_skew_mv" not in figures and "fine_max_step_mv" not in figures
-    assert figures["dfe_skew_mv_2"] == pytest.approx(0.1)
-    gapped = slice_result(0.2, steps=(float("nan"), 0.9))
-    gapped["branches"][1]["placed_mv"] = float("nan")
-    gapped["midpoint_mv"] = float("nan")
-    figures, placed = slices.branch_worst([slice_result(0.2), gapped, slice_result(0.1), slice_result(0.3)])
-    assert placed is None and "dfe_skew_mv" not in figures and "fine_max_step_mv" not in figures
-    assert "dfe_skew_mv_1" not in figures and figures["fine_max_step_mv_1_1"] == pytest.approx(0.9)
-    assert "fine_max_step_mv_1_0" not in figures
-
-
-def test_branch_figures_of_four_slices(monkeypatch):
+def test_trained_decks_with_and_without_the_fine_rows(monkeypatch):
     fake_decks(monkeypatch)
     ideal = IdealSlice()
     trims, dfe, fines = [18, 16, 17, 18], (5, 6), [(2, -4), (0, 0), (-3, 1), (15, -15)]
-    extras = [(0.6, 0.2), (-0.1, -0.5), (0.0, 0.0), (0.3, 0.4)]
-    truths = [branch_truth(ideal, trim, dfe, fine, extra) for trim, fine, extra in zip(trims, fines, extras)]
-    session = DeckSession(truths)
+    truths = [fine_truth(ideal, trim) | placed_truth(ideal, trim, dfe, fine) for trim, fine in zip(trims, fines)]
     table = {"converters": [converter_entry()] * 4}
-    figures, placed = slices.branch_figures(session, table, trims, list(dfe), [list(fine) for fine in fines])
-    midpoints = [0.5 * sum(ideal.threshold_mv(branch, trim, dfe[branch], fine[branch]) + extra[branch]
-                           for branch in (0, 1)) for trim, fine, extra in zip(trims, fines, extras)]
-    assert [figures[f"dfe_skew_mv_{index}"] for index in range(4)] == pytest.approx(midpoints, abs=1e-9)
-    assert figures["dfe_skew_mv"] == pytest.approx(max(abs(value) for value in midpoints), abs=1e-9)
-    assert figures["fine_max_step_mv"] == pytest.approx(0.8, abs=1e-9)
-    assert figures["fine_min_range_mv"] == pytest.approx(12.0, abs=1e-9)
-    assert figures["fine_reversals"] == 0
-    assert placed["fine"][3] == [15, -15] and placed["trims"] == trims
-    json.loads(json.dumps(placed, allow_nan=False))
-    # a slice whose trained trim has no threshold gives nothing, so no worst and no placement
+    session = DeckSession(truths)
+    fine, first = slices.trained_decks(session, table, trims, list(dfe), [list(pair) for pair in fines])
+    assert [name for _, name, _ in session.decks] == ["fine0", "fine1", "fine2", "fine3",
+                                                      "first0", "first1", "first2", "first3"]
+    assert [result["trim"] for result in fine] == trims
+    assert first[3]["fine"] == [15, -15]
+    assert first[2]["placed_mv"][1] == pytest.approx(ideal.threshold_mv(1, 17, 6, 1), abs=1e-9)
+    session = DeckSession(truths)
+    fine, first = slices.trained_decks(session, table, trims, list(dfe), [list(pair) for pair in fines], False)
+    assert fine is None and [name for _, name, _ in session.decks] == ["first0", "first1", "first2", "first3"]
+    # a slice whose trained trim has no threshold gives nothing
     broken = converter_entry()
     broken["branches"][0]["threshold_mv"][16] = None
     table = {"converters": [converter_entry(), broken, converter_entry(), converter_entry()]}
-    figures, placed = slices.branch_figures(DeckSession(truths), table, trims, list(dfe), [list(f) for f in fines])
+    fine, first = slices.trained_decks(DeckSession(truths), table, trims, list(dfe), [list(f) for f in fines])
+    assert fine[1] is None and first[1] is None and first[0] is not None
+
+
+def fine_result(steps=(0.8, 0.9), ranges=(13.0, 12.5), reversals=(0, 0)):
+    return {"trim": 17, "retried_cases": 0,
+            "branches": [{"max_step_mv": steps[branch], "range_mv": ranges[branch], "reversals": reversals[branch],
+                          "fine_thresholds_mv": []} for branch in (0, 1)]}
+
+
+def placement_result(midpoint, fine=(1, -2)):
+    return {"trim": 17, "dfe": [5, 5], "fine": list(fine), "placed_mv": [midpoint - 12.0, midpoint + 12.0],
+            "midpoint_mv": midpoint, "retried_cases": 0}
+
+
+def test_fine_worst_in_either_order():
+    plain = fine_result()
+    rough = fine_result(steps=(0.8, 1.3), ranges=(11.0, 13.0), reversals=(0, 1))
+    for order in ([plain, rough, plain, plain], [plain, plain, plain, rough]):
+        figures = slices.fine_worst(order)
+        assert figures["fine_max_step_mv"] == pytest.approx(1.3)
+        assert figures["fine_min_range_mv"] == pytest.approx(11.0)
+        assert figures["fine_reversals"] == 1
+        assert figures[f"fine_max_step_mv_{order.index(rough)}_1"] == pytest.approx(1.3)
+    figures = slices.fine_worst([plain, None, plain, plain])
+    assert "fine_max_step_mv" not in figures and figures["fine_range_mv_2_1"] == pytest.approx(12.5)
+    gapped = fine_result(steps=(float("nan"), 0.9))
+    figures = slices.fine_worst([plain, gapped, plain, plain])
+    assert "fine_max_step_mv" not in figures and "fine_max_step_mv_1_0" not in figures
+    assert figures["fine_max_step_mv_1_1"] == pytest.approx(0.9)
+
+
+def test_placement_worst_in_either_order():
+    plain, off = placement_result(0.2), placement_result(-0.7)
+    for order in ([plain, off, plain, plain], [plain, plain, plain, off]):
+        figures, placed = slices.placement_worst(order)
+        assert figures["dfe_skew_mv"] == pytest.approx(0.7)
+        assert figures[f"dfe_skew_mv_{order.index(off)}"] == pytest.approx(-0.7)
+        assert placed["thresholds_mv"][order.index(off)] == pytest.approx([-12.7, 11.3])
+        assert placed["dfe"] == [5, 5] and placed["trims"] == [17] * 4 and placed["fine"][0] == [1, -2]
+    figures, _ = slices.placement_worst([placement_result(0.3), placement_result(-0.6), placement_result(0.1),
+                                         placement_result(0.45)], "_first")
+    assert figures["dfe_skew_first_mv"] == pytest.approx(0.6) and "dfe_skew_mv" not in figures
+    assert figures["dfe_skew_first_mv_1"] == pytest.approx(-0.6)
+    assert figures["placed_first_mv_3_1"] == pytest.approx(12.45)
+    json.loads(json.dumps(placed, allow_nan=False))
+
+
+def test_placement_worst_without_a_slice_or_a_value_leaves_the_worst_out():
+    figures, placed = slices.placement_worst([placement_result(0.2), None, placement_result(0.1),
+                                              placement_result(0.3)])
+    assert placed is None and "dfe_skew_mv" not in figures and figures["dfe_skew_mv_2"] == pytest.approx(0.1)
+    gapped = placement_result(0.2)
+    gapped["placed_mv"][1] = float("nan")
+    gapped["midpoint_mv"] = float("nan")
+    figures, placed = slices.placement_worst([placement_result(0.2), gapped, placement_result(0.1),
+                                              placement_result(0.3)])
     assert placed is None and "dfe_skew_mv" not in figures and "dfe_skew_mv_1" not in figures
-    assert figures["dfe_skew_mv_0"] == pytest.approx(midpoints[0], abs=1e-9)
+    assert figures["placed_mv_1_0"] == pytest.approx(-11.8) and "placed_mv_1_1" not in figures
+
+
+# moves from the placed thresholds
+
+def line(step, at_zero=0.0):
+    return [at_zero + step * value for value in slices.FINE_VALUES]
+
+
+def test_fine_step_about_the_trained_value():
+    thresholds = line(0.7)
+    # values 3 to 5 step 1.0 mV: the window about 2 takes them, the one about -6 does not
+    for value in (3, 4, 5):
+        thresholds[FINE + value] += 0.3 * (value - 2)
+    assert slices.fine_step_mv(thresholds, -6) == pytest.approx(0.7)
+    assert slices.fine_step_mv(thresholds, 2) > 0.8
+    # near the end the window stays inside the range: 9..15 about 14
+    assert slices.fine_step_mv(line(0.6), 14) == pytest.approx(0.6)
+    assert slices.fine_step_mv(line(0.6), -15) == pytest.approx(0.6)
+    gapped = line(0.9)
+    gapped[FINE + 1] = float("nan")
+    assert slices.fine_step_mv(gapped, 0) == pytest.approx(0.9)
+
+
+def test_fine_step_refuses_a_falling_trim_too_few_values_and_a_short_list():
+    with pytest.raises(MeasurementError, match="-0.5"):
+        slices.fine_step_mv(line(-0.5), 0)
+    empty = [float("nan")] * 31
+    empty[FINE] = 0.0
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        slices.fine_step_mv(empty, 0)
+    with pytest.raises(MeasurementError):
+        slices.fine_step_mv(line(0.7)[:-1], 0)
+
+
+def test_corrected_move_with_unequal_steps_in_both_orders():
+    # branch 0 1.49 mV above its target, branch 1 0.31 mV above its own
+    placed, targets = (-12.1, 13.9), (-13.59, 13.59)
+    for steps, wanted in (((0.6, 1.2), (-2, 0)), ((1.2, 0.6), (-1, -1))):
+        found = [slices.corrected_move(placed[branch], targets[branch], steps[branch], trained=1, move=2)
+                 for branch in (0, 1)]
+        assert [item["steps"] for item in found] == list(wanted)
+        assert [item["move"] for item in found] == [2 + step for step in wanted]
+        assert [item["fine"] for item in found] == [3 + step for step in wanted]
+        assert not any(item["saturated"] for item in found)
+        assert found[0]["expected_mv"] == pytest.approx(-12.1 + wanted[0] * steps[0])
+    # a threshold below its target moves up
+    assert slices.corrected_move(-14.5, -13.6, 0.6, trained=-2, move=-3)["move"] == -3 + 2
+
+
+def test_corrected_move_saturates_as_the_sequencer_does():
+    up = slices.corrected_move(10.0, 12.0, 0.7, trained=13, move=1)
+    assert (up["steps"], up["move"], up["fine"], up["saturated"]) == (3, 4, 15, True)
+    assert up["expected_mv"] == pytest.approx(10.7)
+    # a first move that saturated is counted from the fine value it left: 15, not 18
+    back = slices.corrected_move(-11.0, -11.7, 0.7, trained=10, move=8)
+    assert (back["move"], back["fine"], back["saturated"]) == (4, 14, False)
+    down = slices.corrected_move(-12.0, -13.4, 0.7, trained=-14, move=-5)
+    assert (down["move"], down["fine"], down["saturated"]) == (-3, -15, True)
+    # the sum stays inside the move register, -32..31
+    wide = slices.corrected_move(0.0, 20.0, 0.5, trained=-15, move=31)
+    assert (wide["move"], wide["fine"], wide["saturated"]) == (31, 15, True)
+    with pytest.raises(MeasurementError):
+        slices.corrected_move(float("nan"), -13.0, 0.7, trained=0, move=0)
+
+
+def test_corrected_moves_take_each_branch_own_step():
+    placements = [placement_result(0.0, fine=(3, 1))] * 4
+    placements[2] = dict(placement_result(0.0, fine=(3, 1)), placed_mv=[-12.1, 13.9])
+    targets = [[-12.0, 12.0]] * 2 + [[-13.59, 13.59]] + [[-12.0, 12.0]]
+    trained, moves = [[1, 0]] * 4, [[2, 1]] * 4
+    for steps, wanted in (((0.6, 1.2), [2 - 2, 1 + 0]), ((1.2, 0.6), [2 - 1, 1 - 1])):
+        thresholds = [[line(steps[0]), line(steps[1])]] * 4
+        rows = slices.corrected_moves(placements, targets, thresholds, trained, moves)
+        assert [item["move"] for item in rows[2]] == wanted
+        assert [item["move"] for item in rows[0]] == [2, 1]
+        assert rows[2][1]["step_mv"] == pytest.approx(steps[1])
+    # a placement measured at other fine values than the training's is refused
+    with pytest.raises(MeasurementError, match="slice 1 branch 0"):
+        slices.corrected_moves(placements, targets, [[line(0.6), line(0.6)]] * 4, trained, [[2, 1], [3, 1], [2, 1],
+                                                                                         [2, 1]])
+
+
+def test_final_decks_aim_at_the_expected_thresholds(monkeypatch):
+    fake_decks(monkeypatch)
+    first = [dict(placement_result(0.0, fine=(3, 1)), trim=trim) for trim in (18, 16, 17, 18)]
+    rows = [[{"fine": 5, "expected_mv": -13.1}, {"fine": 0, "expected_mv": 13.4}]] * 4
+    assert slices.final_estimates(first[1], rows[1]) == {(16, 5, 0, 5): -13.1, (16, 5, 1, 0): 13.4}
+    truths = [{(trim, 5, 0, 5): -13.3, (trim, 5, 1, 0): 13.2} for trim in (18, 16, 17, 18)]
+    session = DeckSession(truths)
+    results = slices.final_decks(session, first, rows)
+    assert [name for _, name, _ in session.decks] == ["placed0", "placed1", "placed2", "placed3"]
+    assert session.steps == [slices.PLACEMENT_STEPS] * 4
+    assert results[3]["placed_mv"] == pytest.approx([-13.3, 13.2], abs=1e-9)
+    assert results[3]["midpoint_mv"] == pytest.approx(-0.05, abs=1e-9)
