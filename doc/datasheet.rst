@@ -7,22 +7,30 @@ differential strobe on a V_TT-terminated line with relaxed impedance matching, a
 delivers 16 bits on its 1 GHz word clock (ck1g). The lane is a quarter-rate time-domain
 receiver. Four track-and-holds sample the line, and each held voltage is converted to the
 time gap between two rising edges by a voltage-to-time converter (VTC) with N- and P-type
-dynamic amplifiers and a 5-bit offset trim. A 1-tap DFE acts on that gap by loading one
-edge's path, selected by the previous slice's decision, and a phase detector turns the
-earlier edge into an NRZ bit. The technique follows the letter "A time-domain receiver
-for V_TT-terminated signalling with relaxed impedance matching" (Section II.1),
-with the track-and-hold ahead of the VTC as in its Section II.3.
+dynamic amplifiers and a 5-bit offset trim. The 1-tap DFE is loop-unrolled. Each converter
+drives two DFE delay branches, branch 0 with its threshold lowered for a previous 0 and
+branch 1 with it raised for a previous 1, and each branch has its own arbiter. The
+previous slice's final bit selects one of the two decisions, and a latch holds it as the
+slice's NRZ bit. Each branch also carries a signed fine trim on time, so that both
+thresholds of every slice can be placed about zero. The technique follows the letter "A
+time-domain receiver for V_TT-terminated signalling with relaxed impedance matching"
+(Section II.1), with the track-and-hold ahead of the VTC as in its Section II.3, and the
+DFE departs from it as described under Departures from the specification and the plan.
 
-Synthesisable SystemVerilog trains a byte of eight such lanes (offset trim, DFE code,
-deskew and word alignment) and brings each DQ's words into a free-running 500 MHz clock.
-A Python link model, built from the blocks' transistor measurements at each corner,
-stands in for the analog front end while the logic trains, and gives the statistical eye.
+Synthesisable SystemVerilog trains a byte of eight such lanes (offset trim, the fine trim
+of every branch, the two DFE codes, deskew and word alignment) and brings each DQ's words
+into a free-running 500 MHz clock. A Python link model, built from the blocks' transistor
+measurements at each corner, stands in for the analog front end while the logic trains,
+and gives the statistical eye.
 
 Every figure in this manual names its run and its source. Transistor figures come from
 the cell schematics in ngspice 45 with junction areas, an estimated wire load of 0.15 fF
 on every local net (times cscale) and the lane's fixed mismatch draw. No block is drawn on
 this kit, so no figure comes from an extracted layout. Model figures come from the link
-model built from the same run's block measurements at the same corner.
+model built from the same run's block measurements at the same corner. The loop-unrolled
+DFE has not yet been through a sign-off run, so its figures come from design runs outside
+CI, each named where it is quoted, and the per-corner results are still those of the
+closed-loop design.
 
 Operating conditions
 --------------------
@@ -83,9 +91,24 @@ The lane top is ``rx_lane`` in lane/rx_lane.spice. Buses are separate pins, MSB 
    * - trim0_4 .. trim3_0
      - in
      - offset trim of each slice's VTC, offset binary, 16 in the middle of the range
-   * - dfe2 .. dfe0
+   * - dfe0_2 .. dfe0_0
      - in
-     - DFE code, shared by the four slices
+     - DFE code of branch 0 (used after a 0), shared by the four slices, which lowers the
+       branch's threshold
+   * - dfe1_2 .. dfe1_0
+     - in
+     - DFE code of branch 1 (used after a 1), shared by the four slices, which raises the
+       branch's threshold
+   * - fine0_0_4 .. fine3_1_0
+     - in
+     - fine trim of slice k and branch b on fine{k}_{b}_4 to fine{k}_{b}_0, sign and
+       magnitude: bit 4 low raises the branch's threshold by the magnitude (bits 3 to 0),
+       bit 4 high lowers it, and codes 0 and 16 are both zero
+   * - force1, force0
+     - in
+     - select of all four slices: force0 high takes branch 0, force1 high takes branch 1,
+       both low leaves each slice's select to the previous slice's final bit. Both high is
+       not used.
    * - deskew5 .. deskew0
      - in
      - deskew code, changed only while gate is low
@@ -106,13 +129,15 @@ The strobe receiver converts the strobe to complementary CMOS clocks. The deskew
 adds 0 to 63 steps to both, and the phase divider makes four 4 GHz phases ph0 to ph3 in
 quadrature with their complements, and ck1g at 1 GHz. Slice k serves bits 4n+k. Its
 track-and-hold tracks while ph[k] is high and holds from the falling edge. Its VTC
-evaluates while phb[k] is high, its DFE loads follow the decision of slice k-1 (slice 0
-takes slice 3's decision of the previous group), and its deserializer captures the
-decision on the next rising edge of phb[k] and presents four bits on each rising edge of
-ck1g. ck1g rises about half a UI after ph1, so at each of its edges the four deserializers
-hold bits of one group. The hold lasts 125 ps (2 UI), and both converter edges must reach
-the phase detector within 100 ps of the evaluation edge so that the DFE and its loop fit
-in it.
+evaluates while phb[k] is high, and both DFE branches and their arbiters decide in the same
+phase. While ph[k] is high again the slice's latch passes the branch decision that the
+final bit of slice k-1 selects (slice 0 takes slice 3's bit of the previous group), and it
+holds that bit through the next evaluation. The deserializer captures the latch's output
+on the next rising edge of phb[k], as the latch closes, and presents four bits on each
+rising edge of ck1g. ck1g rises about half a UI after ph1, so at each of its edges the
+four deserializers hold bits of one group. The hold lasts 125 ps (2 UI), and both
+converter edges must reach the phase detector within 100 ps of the evaluation edge so
+that both branches decide in it.
 
 Gate rules
 ~~~~~~~~~~
@@ -140,9 +165,10 @@ Blocks
 
 Each leaf cell is one xschem schematic in cells/, with the reason for each size beside
 its device. The lane top, the channel and the benches are SPICE. The figures of every
-block at the five corners are in Results, grouped by block. The figures quoted in this
-section come from the design decks of each cell (bench/devblock.py, transistors,
-schematic, the lane's draw) or from the run named with them.
+block at the five corners from the last CI run, made on the closed-loop design, are in
+Results, grouped by block. The figures quoted in this section come from the design decks
+of each cell (bench/devblock.py, transistors, schematic, the lane's draw) or from the run
+named with them.
 
 .. list-table::
    :header-rows: 1
@@ -165,13 +191,21 @@ schematic, the lane's draw) or from the run named with them.
      - Two inverters a path. The first node carries 1, 2 and 4 units of NMOS-gate load,
        each behind one PMOS switch whose gate takes prevb (H path) or prev (L path)
        through a transmission gate while its code bit is on, so the code adds no load to
-       the path that prev does not select.
+       the path that prev does not select. In the lane prev is tied, so each branch's
+       code loads one path only. The fine trim puts gate loads of 4, 8, 16 and 32 fins on
+       the first node of the H path (sign bit low) or the L path (sign bit high). Each is a
+       gate whose source and drain are its control, held low to add its channel and high
+       to leave only its overlap, and every control is driven by an inverter sized with its
+       weight behind a NOR decode.
    * - phase_detector
-     - A cross-coupled NAND arbiter whose nodes reset only when both inputs are low, so it
-       holds its decision as an SR latch until the next evaluation. Each node drives the
-       pull-up of one output directly and the other output's pull-down through one
-       inverter, and a weak keeper holds q and qb, its pull-ups off while their output
-       falls.
+     - Two arbiters, one a branch. Each is a cross-coupled NAND arbiter whose nodes reset
+       only when both inputs are low, so it holds its branch decision (b0, b1) as an SR
+       latch until its next evaluation. Each node drives the pull-up of one output
+       directly and the other output's pull-down through one inverter, with a weak keeper.
+       A transmission-gate select passes b1 to the latch's input d when force1 is high, or
+       when sel is high and force0 is low, and b0 otherwise. The latch is transparent while
+       en (ph[k]) is high, holds through a clocked-inverter feedback while en is low, and
+       drives q and qb.
    * - deserializer
      - Four TSPC flops shifting on phb[k] and four TSPC flops loading on a buffered ck1g,
        with keepers on the dynamic nodes.
@@ -213,10 +247,10 @@ threshold is held again about the crossing that its own gaps point to. Each slic
 repeats its first evaluation three times before the schedule, while the sampled
 reference settles after the supply ramp.
 
-After the training the bench measures, on each slice at its trained trim, the thresholds
-after a 0 and after a 1 with DFE code 0 and with the trained DFE code, each found
-directly on three held levels 2 mV apart. The DFE midpoint's skew (blocks.dfe_skew_mv) is
-the move of their midpoint from code 0 to the trained code, worst of the four slices.
+After the training the bench finds each branch's threshold directly at the slice's
+trained trim, DFE codes and fine values (placement deck, under DFE delay). The DFE
+midpoint's skew (blocks.dfe_skew_mv) is the midpoint of the two branch thresholds of a
+slice, the largest in magnitude of the four slices.
 
 In design runs on the cells of commit 28e8f30 (`python3 bench/devblock.py skewN --corner C
 --dfe 6`, transistors, schematic, the lane's draw) the largest step within +-30 mV is 3.31
@@ -227,48 +261,158 @@ draws about 85 uW at tt, against 49 uW with the former 5 fF reference.
 DFE delay
 ~~~~~~~~~
 
-The DFE range is the shift between codes 0 and 7 measured through the whole slice, worst
-of the four slices, and its smallest step is the least change between adjacent codes. An
-enabled code adds under 0.05 ps to the idle path at every corner. A select change couples
-20 to 25 mV into the first nodes, which recover within about 15 ps at ff_cold, so a late
-select gives slightly less than the settled shift.
+Each slice drives two dfe_delay cells from the same converter outputs. In branch 0
+(xdfe{k}_0) prev is tied low, so its code loads the L path and lowers the branch's
+threshold, which serves after a 0. In branch 1 (xdfe{k}_1) prev is tied high, so its code
+loads the H path and raises the threshold, which serves after a 1. The code of each branch
+(dfe0 and dfe1) is shared by the four slices, and no load is switched while the lane
+runs. An enabled code adds under 0.05 ps to the path that it does not load (design runs
+of the closed-loop cell, whose code loads are unchanged). The DFE
+range is the shift between codes 0 and 7 through the whole slice, taken in the direction
+that the branch's loads move the gap (up on branch 0, down on branch 1), least of the
+eight branches, and its smallest step is the least change between adjacent codes.
 
-The loop slack is the time from the previous slice's decision, which selects this slice's
-loads, to this slice's earlier converter edge, at a phase spacing of 48 ps. That spacing
-is one UI less 4 ps of clock error and 7.03 sigma of 1.5 ps rms jitter. The decision is
-read at the later of q and qb, since the select takes both, and a crossing of either
-alone counts. The loop deck first finds the deciding slice's threshold after a 0 at the
-loop's codes directly, on a short slice deck, and then holds that slice 7.03, 10, 20 and
-80 mV either side of it, with large and small bits of either sign on the next slice.
-7.03 mV is 7.03 sigma of the 1 mV rms noise of the statistical eye, so the smallest bit is
-the nearest one that the eye at 1e-12 counts as decided. The worst case is reported. Beside it the bench prints the select's
-slack (dfe_loop_select_slack_ps), taken from the later crossing of the next slice's switch
-gates, which the transmission gates put 4 to 6 ps after q and qb at the slow corners. At
-code 0 no gate moves and that figure is left out.
+The fine trim takes a signed value v from -15 to +15, with fine4 as the sign and fine3 to
+fine0 as the magnitude. A positive value loads the H path, which makes out_h later and
+raises the branch's threshold, and a negative value loads the L path and lowers it. The
+loads are counted in fins (4, 8, 16 and 32 on each path), so the weights stay binary at
+every corner, and an idle load leaves only its overlap capacitance, which is the same on
+both paths at every code. The three rows of the fine trim are read after the training,
+when the fine deck finds every value's threshold on both branches directly at the slice's
+trained trim and DFE code 0, at a 2 ps step.
 
-The output PMOS of each path has 12 fins, so that the loaded path of the deciding slice
-reaches the phase detector sooner. In design runs on slice 0 (transistors, schematic,
-`python3 bench/devblock.py slice0`, cells of commit 59e715f) the range is 8.20 ps at tt,
-9.29 at ss_hot, 9.57 at ss_cold, 6.94 at ff_cold and 6.89 at ff_hot, and slices 1 to 3
-give 6.79 to 7.02 ps at the fast corners. The shift after a 0 less the shift after a 1
-grows with the code to -0.25 ps at tt and -0.61 and -0.68 ps at ss_hot and ss_cold at
-code 7, no more than with the 6-fin output device.
+.. csv-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   Row, Limit, Figure
+   fine_step (blocks.fine_max_step_mv), at most 1 mV, "largest threshold step between adjacent fine values, worst branch of the four slices"
+   fine_range (blocks.fine_min_range_mv), at least 12 mV, "reach from value 0, the smaller of the two directions, least branch of the four slices"
+   fine_monotonic (blocks.fine_reversals), 0, "steps that do not raise the threshold, over the 31 values of every branch"
+
+The placement deck then finds each branch's threshold at its final trim, DFE code and fine
+value on three held levels at a 1 ps step, and the slice's midpoint of the two is the row
+dfe_midpoint_skew. The placed thresholds go into the corner table's placed block, which
+the model uses at those codes. At a 2 ps step every threshold of a slice reads about 0.2 mV low, a bias
+that the table's trim thresholds share, so a midpoint read at 2 ps would hide the offset
+that the trained codes leave on the circuit. At 1 ps it lies within 0.05 mV of a 0.5 ps
+step (design notes, Loop-unrolled DFE).
+
+A design deck of one slice with both branches (transistors, schematic, nominal devices,
+the final cells, outside the repository) gave the figures below. Every fine code was held
+for three evaluations with dq at 0 mV and the third one read, and each step is the gap's
+change over the converter's gain at its threshold (trim 16, DFE code 0, fine value 0).
+
+.. csv-table:: Fine trim and DFE range of one slice (design deck, transistors, nominal devices)
+   :header-rows: 1
+
+   Corner, "Gain at the threshold (ps/mV)", "Fine step (mV)", "Fine reach down, up (mV)", "DFE range, branch 0, branch 1 (ps)", "Latest edge, DFE 7 at fine 0 and +-15 (ps)"
+   tt, 0.538, 0.64 to 0.74, "10.2, 10.0", "8.54, 8.40", "79.0, 84.3"
+   ss_hot, 0.541, 0.62 to 0.74, "10.1, 10.1", "8.60, 8.51", "98.5, 103.0"
+   ss_cold, 0.546, 0.65 to 0.72, "10.2, 10.3", "9.69, 9.73", "94.7, 100.0"
+   ff_cold, 0.459, 0.65 to 0.94, "12.0, 11.6", "7.43, 7.20", "64.5, 70.0"
+   ff_hot, 0.402, 0.73 to 0.97, "13.2, 12.7", "7.37, 7.25", "67.2, 72.1"
+
+Every fine step is positive at every corner, every DFE shift is monotonic, and code 16
+reads within 0.007 ps of code 0. The step in picoseconds hardly moves with the corner
+while the converter's gain does, so a unit sized for at most 1 mV at ff_hot leaves the
+reach at the slow corners short of 12 mV. Read on the converter's curve instead of at its
+threshold's gain, the steps reach 1.38 mV at ff_cold below the threshold, where the gain
+falls to about 0.25 ps/mV. Sweeping one branch's fine value moves the other branch's gap
+by at most 0.115 ps (ss_hot), through the shared converter outputs. The placement deck
+measures both branches at their final codes together, so it includes this.
+
+The latest edge in the table is the later edge with DFE code 7, held levels of 0, +-40
+and +-80 mV and trims 0, 16 and 31, at fine value 0 and at the end of the fine range. At
+ss_cold the second branch on the converter and the idle fine gates on each first node
+take it from 85.6 ps, with one dfe_delay and no fine loads, to 93.2 and 94.7 ps, about
+3 to 4.5 ps for the second branch and 4.6 ps for the idle gates. At the blocks bench's
+own latest-edge cases (0 mV, trim 16, DFE codes 0 to 7, fine value 0) the same cells give
+84.1 ps at ss_cold and 78.4 ps at ss_hot. With the fine trim at its end the edge reaches
+103.0 ps at ss_hot, past the 100 ps in which both edges must arrive, and the row
+vtc_latest_edge holds no fine value other than 0.
+
+The blocks bench at tt on the same cells (design run of ``python3 bench/run.py blocks
+--corner tt --workers 3``, transistors, schematic, the lane's draw, 2064 CPU s) trained DFE
+codes 5 and 6 and gave a largest fine step of 0.956 mV, a least reach of 9.13 mV and no
+reversal, and slice midpoints of +0.88, +0.85, +0.98 and +0.02 mV after placement
+(dfe_midpoint_skew 0.98 mV against 0.5). In the offset bench at ss_cold, with each
+converter's own draw, the fine step read about 1 to 1.3 mV on two converters (Offset trim
+over mismatch).
 
 Phase detector
 ~~~~~~~~~~~~~~
 
-The arbiter's inputs have 8 fins in series with 10-fin cross-coupled NMOS. Each reset
+Each arbiter's inputs have 8 fins in series with 10-fin cross-coupled NMOS. Each reset
 pull-up is two PMOS in series, a 10-fin device away from the node and a 6-fin device next
 to it, gated by that node's own input, so the winner's inner node is not discharged
-during the evaluation. The outputs rise through 8-fin PMOS straight from the arbiter
-nodes and fall through 10-fin NMOS behind 6-fin inverters. In the loop deck at ss_hot
-(design runs, transistors, schematic) the later of q and qb comes 18.7 to 19.4 ps after
-the first input for gaps of 3.8 ps and more, and 13.8 to 14.1 ps at tt for gaps of 2.8 ps
-and more (cells of commit 59e715f). Near-metastable decisions take far longer: a 0.07 ps
-gap at ss_cold takes 34.6 ps, which sets the loop slack there. After a strong decision,
-gaps of the opposite sign from 0.28 ps at tt, 0.20 ps at ff_hot, 0.08 ps at ff_cold and
-0.54 ps at ss_cold are decided right in a design deck whose phase detector inputs return
-low about 30 ps into the next evaluation.
+during the evaluation. The branch decisions b0 and b1 rise through 8-fin PMOS straight
+from the arbiter nodes and fall through 10-fin NMOS behind 6-fin inverters. Both arbiters
+keep the sizes of the closed-loop cell of commit 59e715f, whose output came 18.7 to
+19.4 ps after the first input at ss_hot for gaps of 3.8 ps and more, and 13.8 to 14.1 ps
+at tt for gaps of 2.8 ps and more (design runs of its loop deck, transistors, schematic).
+Near-metastable decisions take far longer, 34.6 ps for a 0.07 ps gap at ss_cold. After a
+strong decision, gaps of the opposite sign from 0.28 ps at tt, 0.20 ps at ff_hot, 0.08 ps
+at ff_cold and 0.54 ps at ss_cold are decided right in a design deck whose phase detector
+inputs return low about 30 ps into the next evaluation.
+
+The select passes b1 when force1 is high, or when sel is high and force0 is low, and b0
+otherwise, through 2-fin transmission gates into the latch's input d. sel is the final bit
+q of the previous slice. force0 and force1 are static and shared by the four slices, so
+that the offset and fine steps of the training can search one branch at a time. The latch
+is transparent while en is high. en is the slice's own ph[k], which is high in its track
+phase after its evaluation, so the latch stays closed through the evaluation and through
+the deserializer's capture edge. While en is low a clocked-inverter feedback holds the
+bit, and that feedback is off while the latch is transparent, so d never fights it. q
+drives the deserializer and the next slice's select through 4-fin devices, and qb has no
+load in the lane. Only two adjacent phases are high at a time (three for a few
+picoseconds at the edges), so the four selects of the lane never close a combinational
+ring, whatever the branches decide.
+
+In a design deck of one slice with both branches at tt (transistors, schematic, nominal
+devices) all 12 cases of force, sel and level gave the right b0, b1, d and q, and with
+sel toggled every 37 ps q moved by at most 0.4 mV while en was low. In a design deck of
+two slices at a phase spacing of 48 ps, with the first slice forced to branch 0 and held
+7.03 mV from its threshold and the second at a DFE code where its branches disagree, the
+first slice's branch decision came 84 to 88 ps after its evaluation edge at ss_cold and 83
+to 86 ps at ss_hot, and its q moved 27 to 30 ps and 30 to 34 ps after its en rose. The
+second slice's d then settled 114.8 ps (ss_cold) and 106.9 ps (ss_hot) before its en fell,
+its q moved by at most 0.17 and 0.34 mV while its en was low, and every captured bit was
+right.
+
+Select's slack
+~~~~~~~~~~~~~~
+
+The row dfe_loop_slack is the select's slack: the time by which the previous slice's final
+bit, through this slice's select, settles on the latch's input before the latch closes,
+less the latch's set-up, at a phase spacing of 48 ps (one UI less 4 ps of clock error and
+7.03 sigma of 1.5 ps rms jitter). Its limit is 0 ps at every corner, and the model cancels
+h1 only where it is positive (Link model).
+
+The loop deck (bench/loop.py) runs lane slices 1, 2 and 3 (a, b and c), each with its
+track-and-hold, converter, both dfe_delay branches, phase detector and deserializer, on
+phases placed 48 ps apart and started as the divider leaves reset, where ph2 and ph3 are
+high and the latches of slices 2 and 3 start transparent and chained. The codes are those
+that the table gives through the model: the trims nearest zero on branch 0, the fine
+values that the fine step finds, and the DFE codes and fine moves of software's DFE step.
+A short centre deck first finds each branch's threshold at those codes directly. Slice a
+is then held 7.03 mV either side of each branch's threshold with its select driven to that
+branch, and at the midpoint of its two thresholds, while slices b and c sit at their own
+midpoints, where their branches disagree, so that every change of the bit before them
+moves their d and the change ripples through two selects. 7.03 mV is 7.03 sigma of the
+1 mV rms noise of the statistical eye. The slack at each closing of the latches of slices b
+and c is the closing (en falling at half supply) less the last crossing of d before it,
+less the set-up, and the row is the least over the counted cases. The set-up is the
+largest d-to-q delay of the deck's latches, read in one late cycle in which slice a's
+select input moves 5 ps after its latch opens. The deck fails when any q moves while its
+en is low, when slice a decides a small bit wrongly, or when no d-to-q delay is seen.
+
+In design runs of the loop deck on the cells of commit 6617a5b (transistors, schematic, the
+lane's draw) the select's slack is 68.06 ps at ss_cold (312 CPU s), set by the ripple
+through three slices, and 102.45 ps at tt (224 CPU s), and no q moved while its en was
+low. On the stage-1 netlists, whose phase detector is the same, the same deck at ss_cold
+read 68.06 ps on slice c and 77.90 ps on slice b over 16 cases, with a set-up of 26.42 ps,
+and at tt a set-up of 20.75 ps. ss_hot and the fast corners have not been run.
 
 Deserializer
 ~~~~~~~~~~~~
@@ -341,7 +485,7 @@ holds a full 32-bit word. Reset (rst_n) is asynchronous and active low.
      - asynchronous reset, active low
    * - addr, wdata, write
      - in
-     - 8, 32, 1
+     - 9, 32, 1
      - register write port on clk (byte address)
    * - rdata
      - out
@@ -365,8 +509,19 @@ holds a full 32-bit word. Reset (rst_n) is asynchronous and active low.
      - DQ d at bits 6d+5 to 6d
    * - dfe
      - out
-     - 3
-     - DFE code, 0 from a cold start until the dfe step
+     - 6
+     - DFE codes, branch 0 at bits 2 to 0 and branch 1 at bits 5 to 3, 0 from a cold start
+       until the dfe step
+   * - fine
+     - out
+     - 320
+     - fine trim of DQ d, phase k and branch b at bits 5(8d+2k+b)+4 to 5(8d+2k+b), sign
+       and magnitude as the lane's port
+   * - force
+     - out
+     - 2
+     - bit 0 forces every select of the byte to branch 0, bit 1 to branch 1, 0 leaves them
+       free (the port's name is escaped in SystemVerilog)
    * - ck1g
      - in
      - 8
@@ -385,78 +540,129 @@ holds a full 32-bit word. Reset (rst_n) is asynchronous and active low.
      - 1
      - word valid for one clk cycle
 
-.. list-table:: Registers (code registers are written only while the sequencer is idle)
+.. list-table:: Registers (TRIM, DESKEW, SLIP and FINE are written only while the sequencer is idle)
    :header-rows: 1
-   :widths: 12 14 74
+   :widths: 14 16 70
 
    * - Address
      - Name
      - Fields
-   * - 0x00
+   * - 0x000
      - CTRL
      - 0 start_cold, 1 start_fast and 2 sleep act on a write of 1 and read 0. 3 dfe_hold
        makes the dfe step wait for a write of DFE.
-   * - 0x04
+   * - 0x004
      - STATUS
      - read only: 0 busy, 1 done, 2 error, 3 fast_wake_failed, 7:4 step (0 idle, 1 wake,
-       2 offset, 3 dfe, 4 deskew, 5 align, 6 fast, 7 run), 31:16 cycles of the last
-       training or wake
-   * - 0x08
+       2 offset, 3 dfe, 4 deskew, 5 align, 6 fast, 7 run, 8 fine), 8 any fine_timeout,
+       9 any fine_saturated, 31:16 cycles of the last training or wake. error is set by
+       any bit of CAL_TIMEOUT, FLAGS, FINE_TIMEOUT or FINE_SATURATED and by
+       fast_wake_failed.
+   * - 0x008
      - CAL_TIMEOUT
      - read only: bit 4d+k set when converter k of DQ d timed out
-   * - 0x0C
+   * - 0x00C
      - FLAGS
      - read only: 7:0 deskew_timeout per DQ, 15:8 align_failed per DQ
-   * - 0x10
+   * - 0x010
      - DFE
-     - 2:0 code, reset 0
-   * - 0x14
+     - 2:0 code of branch 0, 10:8 code of branch 1, reset 0 and cleared by a cold start.
+       A write releases the dfe step's hold.
+   * - 0x014
      - SETTLE
      - 7:0 wait before the gate opens, reset 16
-   * - 0x20 + 4d
+   * - 0x018
+     - FORCE
+     - 1:0, 1 forces every select to branch 0, 2 to branch 1, 0 leaves them free. A write
+       of 3 leaves 0. Reset 0 and cleared by a cold start. In the offset and fine steps the
+       sequencer forces the branch under search, whatever FORCE holds.
+   * - 0x020 + 4d
      - TRIM
      - phase k at bits 8k+4 to 8k, reset 16
-   * - 0x40 + 4d
+   * - 0x040 + 4d
      - DESKEW
      - 5:0, reset 0
-   * - 0x60 + 4d
+   * - 0x060 + 4d
      - SLIP
      - 4:0, bit slip over the 32-bit word, reset 0
+   * - 0x080 + 4d
+     - FINE, branch 0
+     - phase k at bits 8k+4 to 8k, sign and magnitude as the lane's port, reset 0 and
+       cleared by a cold start
+   * - 0x0A0 + 4d
+     - FINE, branch 1
+     - as FINE, branch 0
+   * - 0x0C0 + 4d
+     - MOVE, branch 0
+     - write only, reads 0: phase k at bits 8k+5 to 8k, two's complement -32 to 31. A word
+       is taken only in the dfe step. It adds its four moves to the DQ's and branch's
+       trained fine values, held to -15 to +15, sets or clears each slice's
+       fine_saturated at once, and replaces any earlier word of the same DQ and branch. The
+       lane and FINE keep the trained values until the hold is released, when the moved
+       values are taken together with the DFE codes. A branch with fine_timeout keeps 0
+       and is not flagged. A word written at any other time is dropped.
+   * - 0x0E0 + 4d
+     - MOVE, branch 1
+     - as MOVE, branch 0
+   * - 0x100, 0x104
+     - FINE_TIMEOUT
+     - read only: bit 8d+2k+b set when branch b of converter k of DQ d timed out in the
+       fine step (DQs 0 to 3 in 0x100, DQs 4 to 7 in 0x104 at bit 8d+2k+b-32)
+   * - 0x108, 0x10C
+     - FINE_SATURATED
+     - read only: as FINE_TIMEOUT, set when a move was held at the end of the range
 
 Training sequence
 ~~~~~~~~~~~~~~~~~
 
-A cold training is started by writing start_cold with dfe_hold set. Software reads the
-trained trims when STATUS shows the dfe step, computes the DFE code from the model's pulse
-response on those trims (the rule under Link model), and writes DFE, which releases the
-sequence. The DFE is applied after the offset step, so the search is not pulled to +-h1,
-and before the deskew sweep, because the eye is closed without it. The steps run as
-follows.
+A cold training is started by writing start_cold with dfe_hold set. The offset step trims
+every converter with the select forced to branch 0, and the fine step then trims the fine
+value of each branch with the select forced to that branch. At the dfe step the sequencer
+holds. Software reads TRIM and both FINE words of every DQ, computes each branch's DFE
+code and each slice's fine moves (DFE codes and moves, under Link model), writes one MOVE
+word for each DQ and branch and then DFE, which releases the hold. The lane takes the DFE
+codes and the moved fine values together at the release. The DFE codes are applied after
+the offset and fine steps, so that the searches are not pulled to +-h1, and before the
+deskew sweep, because the eye is closed without them. The steps run as follows.
 
 .. list-table:: Training sequence (clk cycles of 2 ns)
    :header-rows: 1
-   :widths: 12 62 13 13
+   :widths: 12 60 14 14
 
    * - Step
      - Action
-     - Budget
-     - At tt
+     - Cycles
+     - Time-out
    * - wake
      - en is asserted, and the gate opens after the settle count.
      - 16
-     - 16
+     - settle count
    * - offset
-     - With every DFE code held at 0 and DQ released to V_TT, each converter's 5-bit trim
-       is found by a binary search on its decisions. A tracking check over 64 decisions at
-       each of the two last codes keeps the code whose count of ones is nearest half. A
-       converter that never toggles times out (128 cycles), keeps code 16 and is flagged
-       in CAL_TIMEOUT.
-     - 80
-     - 100
+     - With DQ released to V_TT, every DFE code and fine value at 0 and the select forced
+       to branch 0, each converter's 5-bit trim is found by a binary search on its
+       decisions. A tracking check then counts 64 decisions at each of the two last codes.
+       When the counts lie on either side of half, within an eighth of the decisions, the
+       code whose count is nearer half is kept, and otherwise the pair walks one code
+       towards half. A converter that never toggles keeps code 16, is flagged in
+       CAL_TIMEOUT and gets no fine search.
+     - 91 (107 with one walk)
+     - 128
+   * - fine, branch 0
+     - With the select forced to branch 0, each branch 0's signed fine value is found by a
+       binary search over -15 to +15 on its decisions at V_TT. A positive value raises the
+       threshold, so the search starts at its first halving. The tracking check is that of
+       the offset step over 32 decisions a value. A branch that never toggles keeps 0 and
+       is flagged in FINE_TIMEOUT, and the rest of the training runs.
+     - 82
+     - 128 into the step
+   * - fine, branch 1
+     - The same with the select forced to branch 1.
+     - 82
+     - 256 into the step
    * - dfe
-     - Software writes the DFE code.
-     - 2
-     - 5 (software read and write)
+     - The sequencer holds while software reads 24 words and writes 17 (MOVE and DFE).
+     - 45 (software's reads and writes back to back)
+     - none
    * - deskew
      - Each code is written with the gate closed, and then the gate reopens. A coarse
        sweep of the 64 codes in steps of 2 on PRBS7 runs a self-synchronising checker over
@@ -464,25 +670,32 @@ follows.
        window, and its centre is kept. A DQ that delivers no word within 24 cycles fails
        that code, so a silent DQ cannot stall the byte. A DQ with no passing window is
        flagged in FLAGS.
-     - 770, time-out 1600
-     - 508
+     - 508 (988 with a silent DQ)
+     - 1400
    * - align
      - The bit slip is found that puts the first bit of the burst's frame word
        (0x000000FF) at bit 0.
-     - 32
      - 11
+     - 3 + 48
    * - fast wake
      - A wake with the retained codes is followed by one checked frame word. A failed
        check sets fast_wake_failed.
-     - 40
      - 26
+     - 32
 
-The "At tt" column is DQ 0's trace of the cold training and fast wake on the tt model of
-the CI run of commit d1f6dfd. A full training there takes 642 cycles (1284 ns) from the
-write of start_cold and a fast wake 26 cycles (52 ns), against 4 us and 100 ns, and
-doc/training_trace.png shows DQ 0's codes and step from the same run. The offset step
-takes 100 cycles against its budget of 80 because of the tracking check's 64 decisions at
-each of the two last codes, and stays inside its 128-cycle time-out.
+The Cycles column counts the byte's cold training and fast wake in the logic bench
+(seed 7), on a provisional tt table made from the previous cells' table with branch 1
+mirrored and a fine step of about 0.6 to 0.7 mV. It is not a table of the present cells.
+A full training there takes 837 cycles (1674 ns) from the write of start_cold, two of them
+before the wake step, and a fast wake 26 cycles (52 ns), against 4 us (stretch 2 us) and
+100 ns. With every step at its time-out and the dfe hold at the software's 45 cycles, a
+training takes 1899 cycles (3.80 us). Over byte seeds 1, 2, 3, 5, 7 and 11 the offset step
+took 91 to 107 cycles and the fine step 164 to 176, and the slowest branch 0 took 94 of
+its 128. The same cycles were counted after the logic's area was reduced (design notes,
+Loop-unrolled DFE). The logic bench now runs on tb/blocks_tt.json, made from a design run
+on the cells of commit 6617a5b, and its cycle counts on that table are not yet recorded.
+doc/training_trace.png is still the closed-loop logic's trace from the CI run of commit
+d1f6dfd.
 
 Logic bench
 ~~~~~~~~~~~
@@ -490,10 +703,16 @@ Logic bench
 tb/ closes the training around the link model in cocotb on Icarus. The model's ``Byte``
 is the analog front end of eight DQs. DQ 0 carries the lane's own draw, and DQs 1 to 7
 carry seeded extra converter offsets (8 mV rms) and strobe skews (within 20 ps). Each DQ's
-ck1g runs only while en is high and the gate is open, after a strobe latency. The model
-is built from tb/blocks_tt.json, the corner table that the blocks bench wrote at tt (its
-``run`` field names the run). The bench (``python3 tb/logic_bench.py``, the signoff bench
-logic) runs these cases and prints the failed ones as listed misses.
+ck1g runs only while en is high and the gate is open, after a strobe latency. With DQ at
+V_TT each slice decides on the branch that the force port selects, or, with the select
+free, on the branch that the previous decision selects. The model is built from tb/blocks_tt.json, a corner table written at tt by
+scripts/blocks_table.py (its ``run`` field names the run, a design run of the lane bench on
+the cells of commit 6617a5b). The bench (``python3 tb/logic_bench.py``, the signoff bench
+logic) runs these cases and prints the failed ones as listed misses. A monitor checks on
+every clk cycle of every case that the select is forced to the branch under search in the
+offset and fine steps and free after the training, that the DFE codes are 0 while DQ rests
+at V_TT, that every fine value is 0 in the offset step, and that the fine port does not
+change in the dfe step.
 
 .. list-table::
    :header-rows: 1
@@ -502,17 +721,32 @@ logic) runs these cases and prints the failed ones as listed misses.
    * - Case
      - Passes when
    * - cold training
-     - every trim is within one code of the model's best, the DFE code is as written,
+     - every trim and every trained fine value is within one code of the model's best,
+       every fine value after the dfe step is the trained value plus the written move held
+       to +-15, the DFE codes on the port and in DFE are as written, every branch's fine
+       value moved in the fine step, no flag is raised, the training takes at most 4 us,
        and every deskew code lies within two codes (or half the window) of the centre of a
        window as wide as the widest, where the window is the run of codes at which each
-       converter's model BER lets a 128-bit check pass at least half the time
+       slice's model BER lets a 128-bit check pass at least half the time
    * - calibration time-out
-     - a converter 200 mV beyond the trim range times out with its flag set while the
-       others train
+     - a converter 200 mV beyond the trim range times out with its flag set, both its
+       branches are flagged in FINE_TIMEOUT and keep 0, and the others train
+   * - fine ends
+     - two branches whose best fine values lie at 14 and -14 train without a fine time-out
+   * - fine beyond range
+     - a branch 40 mV beyond its fine range is the only one flagged in FINE_TIMEOUT, keeps
+       0 through the dfe step, and the others train within 4 us
+   * - fine saturated
+     - moves past either end of the range set FINE_SATURATED and leave the value at the
+       end, moves that land on an end do not, and the software's own MOVE word replaces an
+       earlier word of the same DQ and branch
    * - fast wake
-     - retained codes, one checked word, within 100 ns
+     - retained codes, fine values and DFE codes, the select free, one checked word,
+       within 100 ns
    * - retraining
-     - every DFE code stays 0 through the offset step of a trained lane
+     - on a trained lane every DFE code stays 0 while DQ rests at V_TT and every fine value
+       is 0 in the offset step, and no MOVE word of the first training is taken in the
+       second
    * - deskew static
      - the deskew code never changes while the gate is open, over a whole training
    * - cold from sleep
@@ -527,7 +761,9 @@ logic) runs these cases and prints the failed ones as listed misses.
      - a DQ that delivers no word fails its codes and flags deskew_timeout, and the
        others train
    * - registers
-     - every register reads back what was written
+     - every register reads its reset value and then back what was written, MOVE reads 0
+       and a MOVE word written while idle changes nothing, a write of 3 to FORCE leaves it
+       0, and no DFE code reaches the port before a training
 
 The deskew reference is the window that the logic's check can see, because at tt the
 model's eye is closed at 1e-12 on some converters, which is the margin's shortfall and
@@ -540,13 +776,15 @@ Link model
 ----------
 
 The link model (model/maywake) reads the corner table that the blocks bench writes at the
-same corner (blocks.json). It holds the pulse responses at the track-and-hold output of
-the victim and both aggressors, each converter's transfer curve at trim 16 and its
-threshold at every trim code, the DFE shift of each converter at every code, the deskew
-table with its lost and shrunk codes, the strobe path's per-phase sampling instants,
-insertion delay, duty-cycle and quadrature errors, and the DFE loop slack with the phase
-spacing at which it was measured. All of these are measured on the schematic with the
-lane's mismatch draw.
+same corner (blocks.json, format maywake-blocks-2). It holds the pulse responses at the
+track-and-hold output of the victim and both aggressors, and for each branch of each
+converter its own curve (gap against held level at trim 16, DFE code 0 and fine value 0),
+its threshold at every trim code found directly, its DFE shift at every code and its fine
+shift at every value. It also holds the deskew table with its lost and shrunk codes, the
+strobe path's per-phase sampling instants, insertion delay, duty-cycle and quadrature
+errors, and the select's slack with the phase spacing at which it was measured. The
+blocks bench adds a placed block, each branch's threshold found directly at the trained
+codes. All of these are measured on the schematic with the lane's mismatch draw.
 
 The pulse is the node of a track-and-hold held in track, read earlier by the aperture of
 the lane's four track-and-holds. These switch on their own phases on a second copy of the
@@ -565,13 +803,17 @@ Statistical eye
 The eye of each converter is built at its sampling instant. The cursors are half the
 single-bit response at that instant plus whole UIs, for symbols of plus and minus one. The
 distribution of the held voltage for each sent bit is the convolution of the two-point
-distributions of every other victim cursor and every aggressor cursor. The threshold is
-the converter's residual offset at its trim code. The DFE moves the threshold by its
-measured shift, taken back to the input through the converter's curve, so a quantised
-code leaves a residual h1. The BER at each instant is the mean over both bits of the
-probability of crossing the threshold. The eye width at an estimated BER of 1e-12 is the
-width of the run of instants around the trained sampling instant where the BER is below
-1e-12, and blocks.margin_ui is the least of the four converters. The model rests on these
+distributions of every other victim cursor and every aggressor cursor. A bit after a 0 is
+read against branch 0's threshold and a bit after a 1 against branch 1's. Each branch's
+threshold at its trim, DFE code and fine value is the held level at which its own curve
+equals its gap at the trim's threshold less the DFE and fine shifts, each counted from its
+own zero, so that a quantised code leaves a residual h1. Where the placed block holds a
+branch's threshold at the same trim, DFE code and fine value, that measured threshold is
+used instead. The BER at each instant is the mean over both bits of the probability of
+crossing the threshold. The eye width at an estimated BER of 1e-12 is the width of the run
+of instants around the trained sampling instant where the BER is below 1e-12, and
+blocks.margin_ui is the least of the four slices. Each slice's offset
+(blocks.offset_mv_k) is the midpoint of its two thresholds. The model rests on these
 assumptions:
 
 - Noise is Gaussian, 1 mV rms at the held node, and is convolved into the voltage
@@ -579,12 +821,16 @@ assumptions:
 - Jitter is Gaussian, 1.5 ps rms, and the BER is convolved with it in time. The DFE tap
   does not follow the jittered instant, so its shift is held while the instant is
   swept.
-- The DFE cancels h1 only where the loop slack at that corner is positive at the 48 ps
-  spacing. Where it is negative (ss_hot and ss_cold) the eye is taken without the DFE.
-- Each converter's curve away from its threshold is the curve at trim 16, moved along
-  the gap axis to the trained threshold. The trim moves the curve along the input axis
-  instead, so the DFE midpoints of the model differ from those measured at the trained
-  codes by up to 1.3 mV (Link model in the design notes).
+- The DFE cancels h1 only where the select's slack at that corner is positive at the
+  48 ps spacing. Where it is not, both DFE codes are taken as 0 and each branch keeps its
+  own fine value, so the shift is lost but the right branch is still selected. A late
+  select would really pick a branch from a stale bit, which matters only where the row
+  dfe_loop_slack fails.
+- Away from the placed codes each branch's threshold is read from its trim-16 curve,
+  moved along the gap axis to the trained threshold. At tt this put branch 0's threshold at
+  DFE code 5 1.3 to 1.8 mV below the one that the placement deck found, and branch 1's at
+  code 6 within 0.7 mV (design run of the blocks bench, design notes, Loop-unrolled DFE).
+  The margin at the trained codes is therefore read on the placed thresholds.
 - The fraction of the input's motion that a converter misses is linear in the input,
   the same for all four converters (their mean), and nothing beyond 90 ps before the
   sample.
@@ -596,40 +842,58 @@ error rate is measured on transistors. The eye was checked against 2e6 Monte Car
 at one instant (8.14e-4 against 8.27e-4 with DFE code 0, 2.75e-5 against 3.21e-5 with code
 4) and against a hand-computed width for a single-cursor pulse (30.693 against 30.692 ps).
 
-DFE code
-~~~~~~~~
+DFE codes and moves
+~~~~~~~~~~~~~~~~~~~
 
-The DFE code that software writes is found from each converter's measured curve. At each
-code, the converter's thresholds after a 0 and after a 1 are its trained threshold moved by
-the code's measured shift, taken back to the input through its curve, and half their
-distance is the h1 that the code cancels on that converter. The four slices share one
-code, so the code chosen is the one that leaves the least residual h1 on the worst
-converter.
+Software's DFE step places each slice's branch 0 threshold at -h1 and its branch 1
+threshold at +h1, each slice with its own h1 at its sampling instant. For each branch and
+each of the eight codes it finds, on every slice, the whole fine steps from the trained
+value that bring the branch's threshold nearest its target. The moves are searched from
+-31 to +31, with the fine shift carried on linearly past +-15 along the end step, so that
+the sum that the sequencer holds to +-15 saturates where the model's does. The code shared
+by the four slices is the one that saturates the fewest slices, then the one with the
+smallest worst miss among those that saturate, then the one with the smallest moves.
+Software then writes the moves as MOVE words and the codes as DFE. A branch beyond its
+fine range pulls the shared code, because every code saturates it, and the other slices
+then sit near an end of their range. The choice does not yet leave out the branches that
+FINE_TIMEOUT flags.
+
+The dfe step runs before deskew, so h1 is read at the deskew code whose slice 0 instant
+lies nearest the pulse centre (33 on the provisional tt table), while deskew later keeps
+another (31 there). h1 is 13.5 to 14.0 mV at code 33 and 14.1 to 14.6 mV at code 31, so
+each branch lands 0.3 to 1.0 mV short of +-h1 at the trained instant. On that table the
+model's margin is 0.158 UI with the moves found at code 33, 0.163 UI with moves found
+again at code 31 and 0.119 UI with no moves (model, provisional table). A second pass of
+the moves after deskew is not built.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The lane bench compares the model with the transistors over one burst. For every compared
-bit, the model's gap at the phase detector's inputs is the converter's curve at the held
-voltage from every bit of the victim and both aggressors, less the curve at its trimmed
-threshold, with the DFE shift by the previous bit. The comparison takes the DFE when the
-loop slack, moved by the difference between the 48 ps spacing and the burst's own phase
-spacing (one UI less the quadrature error, no jitter), is positive. The transistor gap is
-taken from the rising edges at the phase detector's inputs in the evaluation that decided
-that bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference
-of the two worst gaps over the transistor one.
+bit, the model's gap is taken on the branch that the previous sent bit selects: that
+branch's own curve at the held voltage from every bit of the victim and both aggressors,
+less the curve at its threshold at the branch's codes. The comparison takes the DFE codes
+when the select's slack, moved by the difference between the 48 ps spacing and the burst's
+own phase spacing (one UI less the quadrature error, no jitter), is positive. The
+transistor gap is taken from the rising edges at the inputs of the branch that the
+previous slice's final bit selected, read from its q, in the evaluation that decided that
+bit, and a missing edge counts as a failure. lane.margin_error_pct is the difference of
+the two worst gaps over the transistor one.
 
-Over all compared bits of the CI run of commit ff2e409 the model's gap lay 0.5 to 0.8 ps
-above the transistors' on average (1.5 ps at ss_cold). The switched track-and-hold's
-aperture and the converter's missed fraction of the input's motion, now both in the
-table, take that to +0.2 to +0.5 ps (+1.2 ps at ss_cold), recomputed on that run's data
-with design runs of the new decks. The rest is not traced.
+Over all compared bits of the CI run of commit ff2e409, on the closed-loop design, the
+model's gap lay 0.5 to 0.8 ps above the transistors' on average (1.5 ps at ss_cold). The
+switched track-and-hold's aperture and the converter's missed fraction of the input's
+motion, now both in the table, take that to +0.2 to +0.5 ps (+1.2 ps at ss_cold),
+recomputed on that run's data with design runs of the new decks. The rest is not traced,
+and the bias per slice and previous bit has not been measured on the unrolled DFE.
 
 Results
 -------
 
-All figures below come from the sign-off run of ``.ci/run`` on commit d1f6dfd
-(2026-12-22) in a fresh clone with an empty HOME, on the present cells. Each row names the
+The tables of this section are the last CI run's, made on the closed-loop design (one
+dfe_delay and one arbiter a slice), and the next sign-off run replaces them. All figures
+below come from the sign-off run of ``.ci/run`` on commit d1f6dfd (2026-12-22) in a fresh
+clone with an empty HOME. Each row names the
 figure as its bench prints it, and its source. Transistors means the schematics in ngspice
 with the lane's draw, model means the link model built from that run's block figures at
 the same corner, RTL means the training logic in Icarus around that model, and layout
@@ -735,34 +999,51 @@ doc/eye_ss_hot.png, doc/eye_ss_cold.png, doc/eye_ff_cold.png and doc/eye_ff_hot.
 each corner's lane bench of the same run. doc/pulse_response.png, doc/vtc_transfer.png and
 doc/training_trace.png come from its tt lane bench, and doc/channel_loss.png from the
 channel model. The doubled wire loads and the crossed corners below were run on the cells
-of commit e84b3c7 and were not run again on the present converter and phase detector.
+of commit e84b3c7 and were not run again on the present converter, DFE delay and phase
+detector.
 
 Offset trim over mismatch
 -------------------------
 
 The offset bench (bench/offset.py, rows offset_residual and offset_runs at ss_hot and
-ss_cold) builds 64 converters, each a track-and-hold, vtc, dfe_delay at code 0 and phase
-detector with the deserializer's clock load, each with its own draw of 15 mV sigma
-delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It trims each by
-the sequencer's search (code 0, then five halvings of [low, high], low kept when the
-decision there is the first and the one at high is not) on the transistors'
-decisions with the input at V_TT, then finds the input-referred threshold at the kept code
-on held levels. A converter that cannot be trimmed keeps code 16 and counts with its
-untrimmed offset.
+ss_cold) builds 64 converters, each a track-and-hold, vtc, both dfe_delay branches at DFE
+code 0 and the phase detector with the deserializer's clock load, each with its own draw
+of 15 mV sigma delvtrand on every device (seeds maywake-offset-0 to maywake-offset-63). It
+trims each as the sequencer does, coarse and then fine. The trim search (code 0, then
+five halvings of [low, high], low kept when the decision there is the first and the one
+at high is not) runs on branch 0's decisions with the input at V_TT and every fine value
+at 0. Each branch's fine search then runs over -15 to +15 at the kept code, both branches
+in the same evaluations, since one branch's fine value moves the other's gap by at most
+0.115 ps (DFE delay). Each branch's threshold after
+the fine step is read from its gap at V_TT over its gain, taken on two held levels near
+V_TT, and the coarse residual likewise from branch 0 at fine value 0. The bench prints the
+worst residual after the fine step over all branches (offset.residual_mv), the coarse
+residual, the largest fine value that a branch needs and the count of fine time-outs. A
+converter that cannot be trimmed keeps code 16 and counts with its untrimmed offset, and a
+branch whose fine search times out keeps 0 and is read over far levels.
 
-.. csv-table:: Design runs of commit 204a184 (transistors, schematic)
+Four converters at ss_cold on the cells of commit 6617a5b (design run, transistors,
+schematic, the converters' own draws, 196.2 CPU s in nine decks) gave a worst residual
+after the fine step of 1.14 mV (converter 2, branch 0), a coarse residual of 3.84 mV, a
+largest fine value of 8 of 15, 0.71 mV rms and no time-out. The 64 converters have not
+been run on these cells. With about 2.3 times the devices of the closed-loop converter a
+converter-period costs 2.3 times as much, so the 64 would take about 3100 CPU s at ss_cold
+(estimate from four converters on the stage-1 cells), against 1337 CPU s in the CI run of
+commit d1f6dfd.
+
+.. csv-table:: Design runs of commit 204a184, closed-loop converter (transistors, schematic)
    :header-rows: 1
 
    Corner, Converters trimmed, Kept codes, Worst residual (mV), Worst converter, RMS residual (mV), CPU s
    ss_hot, 64 of 64, 2 to 28, 3.60, 47, 2.18, 2556
    ss_cold, 64 of 64, 3 to 28, 4.76, 23, 2.37, 2664
 
-On the present converter (0.12 fF trim units) the CI run of commit d1f6dfd trims all 64
-converters at both corners, within 3.68 mV at ss_hot and 4.05 mV at ss_cold, in 1285 and
-1337 CPU s. On the earlier converter the CI runs of commits ea17ccf and ff2e409 gave the
-same worst residuals as the table, in 2530 and 2542 CPU s and in 1063 and 1108 CPU s. The search keeps the lower of the two codes that straddle the
-threshold, so every residual lies on one side of zero, within one trim step. The limit
-is 12 mV.
+On the closed-loop converter with 0.12 fF trim units the CI run of commit d1f6dfd trims
+all 64 converters at both corners, within 3.68 mV at ss_hot and 4.05 mV at ss_cold, in
+1285 and 1337 CPU s, and the CI runs of commits ea17ccf and ff2e409 gave the table's worst
+residuals on the earlier converter, in 2530 and 2542 CPU s and in 1063 and 1108 CPU s.
+The trim search keeps the lower of the two codes that straddle the threshold, so every
+coarse residual lies on one side of zero, within one trim step. The limit is 12 mV.
 
 Doubled wire loads
 ------------------
@@ -960,13 +1241,68 @@ was run on the logic, because the flow's ``make lvs`` fails as installed, and th
 KLayout DRC was not run either; the routing violations are the detailed router's own
 count.
 
+These routed figures are those of the closed-loop design's logic. The logic of the
+loop-unrolled DFE (the fine step, the branch DFE codes, FORCE and MOVE) grew to 52,560
+cells in Yosys (``read_slang; synth -top maywake_logic; stat``, the count that
+tests/test_rtl_synth.py prints) against 27,431 before it, and was brought back to 33,744
+cells with the same records in the logic bench (design notes, Loop-unrolled DFE). It has
+not yet been through the routed flow.
+
+Short flow bench
+~~~~~~~~~~~~~~~~
+
+The bench flow_early (``python3 flow/run.py --stop cts``) runs the same flow up to
+clock-tree synthesis and times the design there on the placement's estimated parasitics,
+at the slow and the fast Liberty corner. Its row flow_early_crossings takes the worst slack
+of the clock-domain crossings' maximum-delay paths alone (OpenSTA's path group "path
+delay"), at least 0 ns. The whole setup slack cannot be the row, because after clock-tree
+synthesis a clk path (a FIFO read pair into the sequencer's count of ones) misses by
+0.0137 ns at the slow corner, which the routed flow's repair closes (0.09 to 0.13 ns of
+routed slack).
+
 The layout fault (tests/faults/layout_gray_bound_ns.patch, a deliberate test bug applied
 to a copy) enters the Gray pointer bound as 1, one ck1g period in ns, where the
-constraints are in ps. In the CI run the setup slack of the patched copy fell to
--152.3 ps at the slow corner and -67.7 ps at the fast one, and flow_setup caught it.
+constraints are in ps, and aims at flow_early_crossings. On the RTL of commit 7d4718c
+(design run with ``NUM_CORES=2``) the short flow took 305 CPU s and gave crossing slacks of
++0.5435 ns (slow) and +0.9307 ns (fast), and the patched copy -0.1350 and -0.0602 ns, so
+the fault is caught in about 310 CPU s against about 6300 for a routed flow. In the CI run
+of commit d1f6dfd, before the short bench, the setup slack of the routed patched copy fell
+to -152.3 ps at the slow corner and -67.7 ps at the fast one, and flow_setup caught it.
 
 Departures from the specification and the plan
 ----------------------------------------------
+
+Loop-unrolled DFE
+   The specification's DFE is a 1-tap time-domain DFE, one 3-bit switched-load delay after
+   each converter whose loads the previous slice's decision selects, so that decision must
+   reach the next slice's loads within one phase spacing (a closed loop). Maywake unrolls
+   the tap. Each converter drives two dfe_delay branches whose prev is tied, branch 0 with
+   its code on the L path for a previous 0 and branch 1 with its code on the H path for a
+   previous 1, and each branch has its own arbiter. A 2:1 select by the previous slice's
+   final bit passes one of the two decisions, and a latch transparent in the slice's own
+   track phase holds it. The codes are then static, and what must fit in time is the
+   select's slack into the next slice's latch. The closed loop could not be made to fit at
+   the slow corners. At ss_cold a bit 7.03 mV from its threshold reaches q 80 to 87 ps
+   after its phase (60 ps for an 80 mV bit), against about 76 ps (the 48 ps spacing and the
+   next slice's earliest edge) that a closed loop allows, after eight recorded attempts on
+   the closed loop (faster arbiters, outputs off the arbiter nodes, a limit on the earliest
+   edge, smaller reset devices), and the CI run of commit d1f6dfd gave -6.9 ps at ss_hot
+   and -11.6 ps at ss_cold (Design review of the plan, Fourth round, R25; design notes,
+   Rows still open, dfe_loop_slack). The unrolled form doubles the dfe_delay cells and
+   arbiters, and the second branch and the fine loads make the latest edge about 8 ps
+   later at ss_cold (DFE delay).
+
+Fine trims on the DFE branches
+   The specification's DFE delay has only its 3-bit code, and the converter only its 5-bit
+   offset trim. Maywake adds to each dfe_delay a signed fine trim on time, a sign and four
+   binary bits of gate load on the H or the L path (-15 to +15 steps). The sequencer
+   searches it for each branch with the select forced to that branch, and software moves
+   it at the dfe step. The 5-bit trim leaves up to about 2 mV (half its 3.5 to 4.5 mV
+   step), and in the closed-loop design one DFE code shared by the four slices put the
+   midpoint of a slice's two thresholds 0.4 to 4.8 mV off on a curve steeper on one side,
+   while the margin at tt needs each slice within about 0.5 mV (Design review of the plan,
+   Fourth round, R26 and R31). The fine trim brings with it the registers FORCE, FINE,
+   MOVE, FINE_TIMEOUT and FINE_SATURATED and the fine step of the training.
 
 Converter trim by switched capacitors
    The specification and "A time-domain receiver for V_TT-terminated signalling with
@@ -984,12 +1320,14 @@ Converter trim by switched capacitors
    cell as built meets (Converter under Redesign for the slow corners in the design
    notes).
 
-Phase detector without a separate latch
+Arbiters without a separate SR latch
    The specification's phase detector restores NRZ with an SR latch, which the plan
-   places after the arbiter. In Maywake the arbiter's NAND pair holds the decision,
-   because its nodes reset only when both inputs are low, and q and qb are taken straight
-   from its nodes. A NAND latch with output inverters settled 40 ps after the winning
-   edge, and outputs buffered through three or four stages cost 7 to 10 ps.
+   places after each arbiter. In Maywake each arbiter's NAND pair holds its branch
+   decision, because its nodes reset only when both inputs are low, and b0 and b1 are
+   taken straight from its nodes. On the closed-loop cell a NAND latch with output
+   inverters settled 40 ps after the winning edge, and outputs buffered through three or
+   four stages cost 7 to 10 ps. The latch after the select belongs to the unrolled DFE and
+   holds the final bit for the deserializer and the next slice's select.
 
 Deskew loads on switched plates
    The plan switches MOS-gate loads through series switches, with the top two bits
@@ -1003,20 +1341,26 @@ Deskew sweep in steps of 2
    The plan sweeps the 64 codes in steps of 4. The sequencer steps by 2 and checks 128
    bits a code, because with steps of 4 and 64 bits a wide-open eye passed every coarse
    point on some DQs, and the windows one UI apart merged. Deskew takes about 470 to 510
-   cycles, within its budget of 770.
+   cycles, within the plan's 770.
 
-Tracking check by the count of ones
-   The plan's tracking check must see the decision toggle between adjacent codes. When a
-   converter's threshold lies within the noise of 0 mV at one of the two final codes, the
-   majority decisions at both codes often agree, and 2 of 32 converters timed out. The
-   check keeps the code whose count of ones over 64 decisions is nearest half, which is
-   why the offset step takes 100 cycles against the plan's 80.
+Tracking check by counts, with a walk
+   A tracking check that must see the decision toggle between adjacent codes fails when a
+   converter's threshold lies within the noise of 0 mV at one of the two final codes,
+   because the majority decisions at both codes then often agree (2 of 32 converters
+   timed out on the first logic). The check counts 64 decisions at each of the two codes
+   (32 in the fine step, whose steps lie closer than the noise), keeps the code whose count
+   is nearer half when the two counts lie on either side of half within an eighth of the
+   decisions, and otherwise walks the pair one code towards half. The offset step takes 91
+   cycles (107 with one walk) and the fine step 164 in the logic bench on the provisional
+   table (Training sequence).
 
 Rows not met
 ------------
 
-Each row below is on signoff/pending with its figure from the CI run of commit d1f6dfd and
-at least three recorded attempts in the design notes (Rows still open).
+Each row below was on signoff/pending after the CI run of commit d1f6dfd, made on the
+closed-loop design, with its figure from that run and at least three recorded attempts in
+the design notes (Rows still open). Design runs of the loop-unrolled DFE give the figures
+named in the reasons, and the next sign-off run replaces the table.
 
 .. list-table::
    :header-rows: 1
@@ -1034,19 +1378,26 @@ at least three recorded attempts in the design notes (Rows still open).
        corners with no offset. At ff_cold the four converters' eyes overlap only at deskew
        codes 10, 11, 47 and 48 (0.143 UI), and the training kept code 46. At ss_hot and
        ss_cold the loop slack is negative and the 60 ohm termination closes the eye even
-       with an ideal tap.
+       with an ideal tap. A design run of the blocks bench on the unrolled DFE at tt gave
+       0.138 UI on the placed thresholds.
    * - dfe_loop_slack
      - at least 0 ps
-     - -6.9 at ss_hot, -11.6 at ss_cold (transistors)
-     - With the first slice's bits 7.03 mV from its threshold, a small bit is decided
+     - -6.9 at ss_hot, -11.6 at ss_cold (transistors, closed loop)
+     - With the first slice's bits 7.03 mV from its threshold, a small bit was decided
        87.8 ps after its phase at ss_cold, against the next slice's earliest edge 28.2 ps
-       after its own. The loop-unrolled form is not built.
+       after its own. The loop-unrolled DFE replaces the closed loop, and the row is now
+       the select's slack, 68.06 ps at ss_cold and 102.45 ps at tt in design runs of the
+       loop deck (Select's slack).
    * - dfe_midpoint_skew
      - at most 0.5 mV
-     - 1.40 at tt, 0.93 at ss_hot, 4.82 at ss_cold, 2.76 at ff_cold (transistors)
+     - 1.40 at tt, 0.93 at ss_hot, 4.82 at ss_cold, 2.76 at ff_cold (transistors, closed
+       loop)
      - The trim balances the edges' times behind the pairs, so the draw on the converter,
        dfe_delay and the phase detector leaves the trained threshold on the shoulder of a
-       curve that is narrowest at the cold corners.
+       curve that is narrowest at the cold corners. With the fine trims the row is the
+       midpoint of each slice's two placed branch thresholds, 0.98 mV at tt in a design run
+       of the blocks bench, where the model's branch 0 threshold at its DFE code lay 1.3 to
+       1.8 mV below the placed one.
    * - model_agreement
      - at most 20 %
      - 52.2 % at ff_cold (model and transistors)
@@ -1083,8 +1434,32 @@ at least three recorded attempts in the design notes (Rows still open).
      - The divider passes on the deskew output's duty-cycle error. The same corrector gave
        1.09, 1.90 and 1.65 ps there but 4.11 ps at ss_cold while it settles.
 
+Of the rows that came with the unrolled DFE, fine_range (at least 12 mV) is missed in
+every design run: 9.13 mV at tt in the design run of the blocks bench (the lane's draw),
+and 10.1 and 10.2 mV at ss_hot and ss_cold at the converter's gain in the design deck of
+one slice (nominal devices). The fine step in picoseconds varies little over the corners,
+while the converter's gain at its threshold falls from 0.546 ps/mV at ss_cold to 0.402 at
+ff_hot, and the unit is sized for at most 1 mV at ff_hot (DFE delay). fine_step (0.956 mV) and fine_monotonic (no reversal) are met in the
+same run at tt.
+
 Not built or not run
 --------------------
+
+- The loop-unrolled DFE has not been through a sign-off run. Its figures come from design
+  runs: the blocks and lane benches at tt, the loop deck at tt and ss_cold, the offset
+  bench on four converters at ss_cold and a design deck of one slice at the five corners.
+  The lane bench at tt on its cells carried 272 bits without error (the design run
+  recorded in tb/blocks_tt.json).
+- The calibrated termination and its zq step are not built, so the termination is 50 ohm
+  times rscale, 60 ohm at the slow corners. A zq step with its 64-cycle time-out would
+  take the training with every time-out to 1964 cycles (3.93 us).
+- The deskew step still centres each DQ's widest passing window. The hold after the window
+  in which software picks the code where the narrowest slice's eye is widest (Design
+  review of the plan, Fourth round, R32) is not built, nor is a second pass of the fine
+  moves after deskew.
+- With the fine trim at the end of its range the latest edge reaches 103.0 ps at ss_hot in
+  the design deck of one slice, and the row vtc_latest_edge does not hold fine values
+  other than 0.
 
 - No LVS or DRC was run on the routed logic: the flow's ``make lvs`` fails as installed,
   and its KLayout DRC was not run. The routing violations are the detailed router's own

@@ -933,7 +933,10 @@ with the lane's draw. From commit e84b3c7 they are the cells in cells/. The figu
 the subsections are those of the block decks while each cell was designed; the
 development sign-off run of commit e84b3c7 (`signoff run` whole, every bench at all five
 corners, outside CI) took them through the lane, and its figures are under Through the
-lane at the end.
+lane at the end. The dfe_delay and phase detector described here are the closed-loop
+cells, which the loop-unrolled DFE of commit 6617a5b replaced (Loop-unrolled DFE). Each of
+its branches keeps this dfe_delay's code loads and output device, and each of its arbiters
+the sizes of the phase detector of commit 59e715f.
 
 Converter
 ~~~~~~~~~
@@ -2074,7 +2077,7 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
       at ss_cold a 7.03 mV bit is decided 87.8 ps after its phase, 27 ps later than an
       80 mV one, while the next slice's earliest edge leaves 28.2 ps after its own phase.
       No sizing of attempts 4 to 7 moved a decision by that much, so the loop-unrolled
-      form of the plan is the next step. It is not built.
+      form of the plan is the next step. It was built next (Loop-unrolled DFE, below).
 
    The loop deck's waveforms show that the phase detector's output stage, not its
    regeneration, set the slack of the committed cell at ss_hot: it took 16.0 to 17.4 ps of
@@ -2086,7 +2089,10 @@ dfe_loop_slack (at least 0 ps at 48 ps spacing)
    product -4.4 ps at ss_hot and -3.3 ps at ss_cold (CI); in design runs of commit 59e715f
    +2.2 ps at ss_hot and +1.5 ps at ss_cold with trims 18 17, and -17.0 ps at ss_cold with
    trims 19 17. On the cells of commit 3210ace the row at ss_cold is set by a near-metastable
-   decision of the first slice against the next slice's +20 mV edge (attempt 6).
+   decision of the first slice against the next slice's +20 mV edge (attempt 6). The
+   closed loop was then replaced by the loop-unrolled DFE of commit 6617a5b, on which the
+   row is the select's slack, 68.06 ps at ss_cold and 102.45 ps at tt in design runs (Rows
+   of the unrolled DFE, under Loop-unrolled DFE).
 
 model_agreement (at most 20 %)
    1. First cells (run 90f4274): 6.5 % at tt, 31.0 % at ff_hot, not measured elsewhere.
@@ -2326,7 +2332,9 @@ dfe_midpoint_skew (at most 0.5 mV)
    about +-15 mV at the cold corners, or a trim that balances the pair rather than the
    edges, and the draw of dfe_delay and the phase detector takes up to 1.3 mV of it on
    slice 2. Open. Best figure per corner: 1.29 mV at tt, 1.07 at ss_hot, 5.45 at ss_cold,
-   3.48 at ff_cold and 1.05 at ff_hot.
+   3.48 at ff_cold and 1.05 at ff_hot. With the loop-unrolled DFE the row became the
+   midpoint of each slice's two placed branch thresholds, which the fine trims can move
+   (Rows of the unrolled DFE, under Loop-unrolled DFE).
 
 deskew_duty (at most 2 ps)
    1. First line: 6.2 ps at tt.
@@ -2659,7 +2667,9 @@ Why the loop stays open at ss_cold
    earliest edge moved it by at most 0.5 ps, and 1-fin output reset devices gave +2.96 ps
    at ss_hot but -1.91 ps at ss_cold once the training moved the codes, at a cost in gain.
    The deck's small bits need a defined distance from that threshold before a sizing can
-   be judged on this row at ss_cold.
+   be judged on this row at ss_cold. Once they had one (Loop deck held about its own
+   threshold) the loop was 7 to 12 ps short at the slow corners, and the closed loop was
+   replaced by the loop-unrolled DFE (Loop-unrolled DFE, below).
 
 Model against the burst at ff_cold
    The worst bit at ff_cold is the same on both sides (a 0 after 0110 on slice 2). A slice
@@ -2667,3 +2677,576 @@ Model against the burst at ff_cold
    lane gives 1.1 to 1.3 ps less, so the shortfall lies in the lane alone. Memory of the
    previous level, the pad's level under the switching track-and-holds, the real latch's
    select and the sampling instant were each ruled out in short decks.
+
+Loop-unrolled DFE
+-----------------
+
+The closed loop of the DFE could not meet its slack at the slow corners (dfe_loop_slack
+under Rows still open), so the DFE was unrolled as the fourth round of the design review
+asked (R25 and R26). Each slice now drives two dfe_delay branches with prev tied, each
+with its own DFE code shared by the four slices and a signed 5-bit fine trim, and a phase
+detector with two arbiters, a select driven by the previous slice's final bit or forced by
+force[1:0], and a latch transparent in the slice's own track phase. The cells are those
+of commit 6617a5b, the logic and model those of commit cde6a1f, and the block, loop,
+lane and offset benches those of commits 544a9c3 and 0cd71be. No sign-off run of the
+unrolled DFE has been made, so every figure below comes from a design run or a design deck
+outside CI, transistors and schematic unless marked model or RTL.
+
+Fine trim of dfe_delay
+~~~~~~~~~~~~~~~~~~~~~~
+
+The fine trim was designed on a design deck of one slice with both branches
+(transistors, schematic, nominal devices, outside the repository), first at tt and then at
+every corner. Its target was a step of at most 1 mV at the converter's gain at every
+corner and at least 12 mV each way where the step is smallest.
+
+Gates whose control is on their source and drain
+   The first unit was an NMOS gate on first_h whose source and drain took a NAND-decoded
+   control. A 1-fin unit moved the gap by only 0.09 ps (about 0.2 mV), and 7 units moved
+   it more than 8 units (0.661 against 0.653 ps at tt), so the trim was not monotonic. The
+   gate's fringe and overlap capacitance stay whether or not the channel forms, and the
+   channel's charge lifts the control node, more for the larger loads on the same 1-fin
+   NAND.
+
+The DFE loads' own structure
+   A PMOS switch and an NMOS gate for each unit on first_h, as the DFE loads are built,
+   moved the gap by 0.79 ps at tt with a 1-fin switch and a 1-fin gate, 1.47 mV at
+   0.54 ps/mV. That is 1.6 times too large, and no unit can be smaller.
+
+Loads on the output node
+   An NMOS switch and a PMOS gate on out_h gave 0.22 ps (0.40 mV) with 1 and 1 fins and
+   the same with 1 and 2 fins, and the weights compressed (weight 8 moved the gap by 4.7
+   to 5.7 units). Each device's junction perimeter (80 nm of psej a device whatever its
+   fins) and the fixed holders add the same load to every bit. The trim stepped by
+   -0.08 mV at the carry from 7 to 8.
+
+Controls held by a NAND
+   Back on first_h with switched source and drain, each control driven by a 1-fin NAND
+   scaled with the weight, at 4 fins a unit, gave binary weights within 1 % (0.341, 0.681,
+   1.371 and 2.691 ps at tt), but code 16 read 0.207 ps away from code 0. The NAND's
+   pull-up had one or two PMOS on depending on the sign, so the idle gates' overlap saw a
+   stiffer or a softer control node on each path. Each control is now driven by an
+   inverter sized with the weight behind a NOR decode, so every idle control is held by one
+   PMOS of the same size whatever the sign, and code 16 reads within 0.002 ps of code 0.
+
+Weights with an end capacitance
+   With 5, 10, 20 and 40 fins the weight-1 step read 7 % above the others at tt, which
+   suggested a fixed part of about 0.4 fin a device. Weights of 4, 8, 17 and 35 fins for a
+   4-fin unit then overshot at every carry (3 to 4 read 0.47 ps and 7 to 8 read 0.56 ps
+   against 0.37 ps, ss_cold), because the estimate had come from the deck's noise on one
+   step. Plain weights of 4, 8, 16 and 32 fins give steps within about 4 % at ss_cold
+   (0.657 to 0.718 mV at the threshold's gain), and they are the cell's.
+
+Step against the converter's gain
+   With a 5-fin unit the step in picoseconds hardly moves with the corner (0.45 ps at
+   ss_cold, 0.46 at tt, 0.457 at ss_hot, 0.468 at ff_cold and 0.433 at ff_hot), while the
+   converter's gain at its threshold does (0.544, 0.535, 0.54, 0.459 and 0.399 ps/mV). The
+   step in millivolts is therefore 1.31 times larger at ff_hot than at ss_cold, against the
+   1.25 that a step of at most 1 mV everywhere and 15 steps of at least 12 mV at the
+   smallest-step corner allow, before any irregularity of the steps. The DFE loads spread
+   1.2 times over the corners by the same measure. A gate in inversion adds charge over
+   the whole swing above its threshold, and that swing grows with the supply at the fast
+   corners. The unit is sized for at most 1 mV at ff_hot, 4 fins, so the reach at the slow
+   corners falls short of 12 mV. Along the range the converter's local gain changes as
+   well (0.40 to 0.54 ps/mV at tt between -20 and 0 mV, 0.37 to 0.66 ps/mV at ss_cold
+   between -18 and +14 mV), so steps of 0.46 ps read 0.77 to 1.17 mV on the curve at tt.
+   The curve is steeper above its threshold at ss_cold, so the upward reach is the short
+   one there.
+
+Coupling between the branches
+   The sign bit of one branch reaches the other branch of the same slice through the
+   shared converter outputs, because the input inverters' overlap capacitance carries a
+   slower first node back onto th and tl. Sweeping one branch from -15 to +15 moved the
+   other branch's gap by up to 0.17 ps of either sign at ss_hot and ff_cold (0.3 mV) and
+   0.08 ps at tt on the first cells, and by -0.10 to +0.115 ps at ss_hot on the final
+   cells. It is not fixed. The placement deck measures both branches at their final codes
+   together, so the row dfe_midpoint_skew includes it.
+
+First evaluation after a change
+   The first evaluation after a large change of level reads off by about 2 % of the
+   change (0.25 ps at ss_hot after a 24 mV step), the converter's known memory of an
+   earlier step, so the deck repeats the first evaluation of every block and keeps dq at
+   one level through each fine sweep. After a change of the fine code the first evaluation
+   read up to 0.18 ps (ff_cold) and 0.09 ps (ff_hot) away from the third at the same code,
+   most at the start of a sweep, where the code moves from 0 to -15, and the deck's figures
+   are taken from the third. In the lane a fine code is held over many decisions, but a
+   search must not judge a code by its first decision after a change.
+
+Latest edge with the fine loads
+   At ss_cold, with DFE code 7, held levels of 0, +-40 and +-80 mV and trims 0, 16 and 31,
+   one dfe_delay without fine ports gave a latest edge of 85.6 ps. Two on the converter
+   without fine loads gave 88.6 and 90.0 ps, two with the 4-fin fine loads 93.2 and
+   94.7 ps, and 100.0 ps with fine value -15 on the path that DFE code 7 loads. At ss_hot
+   the final cells give 98.5 ps at fine value 0 and 103.0 ps at +-15. The idle fine gates,
+   60 fins of overlap on each first node, cost about 4.6 ps, and the second dfe_delay on
+   the converter about 3 to 4.5 ps. At the blocks bench's own cases (0 mV, trim 16, DFE
+   codes 0 to 7, fine value 0) the final cells give 84.1 ps at ss_cold and 78.4 ps at
+   ss_hot, against 76.0 ps for one dfe_delay without fine loads at ss_cold.
+
+   A smaller reset PMOS in dfe_delay (N8 and N33) was tried at ss_hot to win the edge back.
+   With 3 fins the latest edge fell to 93.5 and 96.8 ps, but the DFE range fell from 8.6 to
+   6.5 ps. With 2 fins the range was 1.2 ps, not monotonic, with undecided evaluations,
+   because the selected DFE loads were no longer recharged within the reset. The reset
+   stays at 4 fins.
+
+Figures of the final cells
+   On the final cells each fine step lies between 0.62 and 0.97 mV at the converter's gain
+   at its threshold over the five corners, and every step is positive. The reach at that
+   gain is 10.0 mV at tt, 10.1 mV at ss_hot, 10.2 mV at ss_cold, 11.6 mV at ff_cold and
+   12.7 mV at ff_hot the short way. Read on the curve itself the steps reach 1.38 mV at
+   ff_cold below the threshold, where the gain falls to about 0.25 ps/mV. The DFE range is
+   7.20 to 9.73 ps over the branches and corners, and every DFE shift is monotonic. The
+   table is in the datasheet (DFE delay). The deck took 336 to 369 CPU s a corner.
+
+Phase detector with a select and a latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cases and hold
+   In the design deck of one slice with both branches at tt all 12 cases of force, sel
+   and level gave the right b0, b1, d and q (41 CPU s). With sel toggled every 37 ps q
+   moved by at most 0.4 mV while en was low, from 20 ps after its fall until its rise.
+   One q crossing finished 2.0 ps after en fell, from a d edge just before the fall, which
+   is a set-up case of the test and not a failure to hold.
+
+Select timing over two slices
+   A design deck of two slices at 48 ps spacing at ss_cold and ss_hot held slice A,
+   forced to branch 0, 7.03, 20 and 80 mV either side of its threshold, and slice B at
+   0 mV with DFE code 7, so that B's branches disagree and B's d follows A's final bit.
+   For 7.03 mV A's branch decision came 84 to 88 ps after its evaluation edge at ss_cold
+   and 83 to 86 ps at ss_hot, and its q moved 27 to 30 ps and 30 to 34 ps after its en
+   rose. B's d settled 114.8 ps (ss_cold) and 106.9 ps (ss_hot) before B's en fell, B's q
+   moved by at most 0.17 and 0.34 mV while its en was low, and every captured bit was
+   right (95 and 60 CPU s). A closed loop allowed the same decision only about 76 ps from
+   its phase (Design review of the plan, Fourth round, R25).
+
+Select's slack deck
+~~~~~~~~~~~~~~~~~~~
+
+The loop deck (bench/loop.py, bench/dfe_loop.sp) measures the row dfe_loop_slack as the
+select's slack over three lane slices (datasheet, Select's slack).
+
+Start from the divider's reset
+   The phase_divider alone at tt with rst high holds ph0 and ph1 low and ph2 and ph3 high,
+   and after the release ph0 rises first. The deck therefore runs lane slices 1, 2 and 3,
+   whose latches 2 and 3 start transparent and chained, as in the lane.
+
+A late cycle for the set-up
+   In every normal cycle the next slice's d lands within 3 ps of that slice's own en rise
+   (q of the slice before moves 21 ps after its en rises and the select takes 22 ps, at
+   48 ps spacing), so no d-to-q delay can be read there. The first late cycle moved slice
+   a's select input at 70 % of its latch's transparent phase. At tt the select input takes
+   31 ps to d and d 21 ps to q, so d moved 4 ps before the latch closed, q never followed,
+   no latch gave a d-to-q delay, and the bench failed as it should. The late move now comes
+   5 ps after slice a's latch opens, and the set-up taken off every slack is the largest
+   d-to-q delay of the deck's latches.
+
+Levels 3 mV apart in floating point
+   The centre deck finds each branch's threshold between held levels. At ss_cold the
+   model's estimates lay 2 to 5 mV from the thresholds found, beyond the first deck's
+   +-4 mV, so the centre deck's levels now span +-6 mV in 3 mV steps. A second centre deck
+   at ss_cold then held every threshold again. Levels 3 mV apart about an estimate such as
+   -14.907 mV differ by 3.0000000000000004 mV in floating point, more than the 3 mV over
+   which a threshold could be read. The bracket is now 3.5 mV, and the rerun needed one
+   centre deck (235.6 CPU s for the whole row, the same slack).
+
+Solver
+   KLU with abstol 1e-10 and vntol 1e-5 gave the same slack within 0.001 ps on the loop
+   deck at 1.05 times the CPU time, so the deck keeps the default solver.
+
+Figures
+   On the stage-1 cells (the final phase detector with the first-guess fine unit) the
+   deck gave 102.44 ps on slice b and 103.92 ps on slice c at tt with a set-up of 20.75 ps,
+   and 68.06 ps on slice c (the ripple through three slices) and 77.90 ps on slice b at
+   ss_cold with a set-up of 26.42 ps, 16 cases each, and no q moved while its en was low.
+   On the cells of commit 6617a5b it gives 68.06 ps at ss_cold (312 CPU s, one centre
+   deck) and 102.45 ps at tt (224 CPU s, two centre decks on an older tt table). ss_hot and
+   the fast corners were not run.
+
+Block benches
+~~~~~~~~~~~~~
+
+The slice deck measures both branches of a slice on the same held levels, and after the
+training the fine decks find every fine value's threshold of both branches and the
+placement decks each branch's threshold at its final codes (datasheet, DFE delay).
+
+Slice deck on the first-guess unit
+   ``python3 bench/devblock.py slice0 --corner tt`` on the stage-1 cells (191 CPU s, a
+   slice deck of 69 evaluations and a direct deck of 64) gave, for branches 0 and 1 of
+   slice 0, a gain of 0.357 ps/mV, code-16 thresholds of 6.40 and 7.54 mV by the curve
+   against 6.47 and 7.64 mV found directly, trim steps of 4.13 and 4.05 mV, reaches of
+   54.0 and 51.9 mV and a latest edge of 67.2 ps. The DFE shift at code 7 was +9.51 and
+   -8.90 ps, and the fine shift at +15 -2.04 and -2.00 ps, with value 8 below value 7, the
+   reversal of the first-guess unit. The branch deck at trim 18, DFE codes 5 and 5 and fine
+   values 3 and -2 (149.5 CPU s, 96 evaluations) found every fine threshold within
+   0.15 mV of the table's estimate and the placed thresholds within 0.34 and 0.14 mV, with
+   a fine step of 0.41 mV, ranges of 3.5 and 3.7 mV and 2 reversals a branch.
+
+Cost of the branch decks
+   Four branch decks take about 600 CPU s a corner at three levels a case, against the
+   150 to 250 CPU s of the plan. Two levels a case would save a third, and leaving out the
+   deserializer (124 of the deck's 525 devices, needed only as the final bit's load) about
+   a fifth. Neither was done, so that each case keeps three levels and the deck keeps the
+   slice as the lane holds it.
+
+Time step of the placement deck
+   The whole branch deck at 1 ps (252 against 150 CPU s at 2 ps) moved every fine
+   threshold up by 0.18 to 0.22 mV on both branches, and the steps between adjacent values
+   by at most 0.019 mV, so the fine rows hold at 2 ps. A short deck of the two placement
+   cases and values -15, 0 and +15 at 2, 1 and 0.5 ps read the placed thresholds at
+   -14.331, -14.226 and -14.186 mV (branch 0) and 11.011, 11.223 and 11.275 mV (branch 1),
+   midpoints of -1.660, -1.502 and -1.455 mV. The 2 ps step reads a slice's thresholds
+   about 0.2 mV low, a bias that every trim threshold of the table shares, so a midpoint
+   read at 2 ps hides the offset that the trained codes leave, and at 1 ps it is within
+   0.05 mV of 0.5 ps. The fine decks run at 2 ps and the placement decks at 1 ps (six
+   evaluations and the warm-up, about 25 CPU s a slice).
+
+Latch enable on the strobe path
+   The strobe path deck now carries the phase detector's latch enable as a gate load on
+   each phase (the fins of its en input: an inverter of 2 and 2 fins, a 2-fin pass device
+   and a 1-fin keeper). At tt the quadrature error moved from 2.06 ps (CI run of commit
+   d1f6dfd) to 2.10 ps and the duty-cycle error from 1.10 to 1.08 ps, on cells otherwise
+   the same.
+
+Placement against the model
+   The blocks bench at tt on the final cells (``python3 bench/run.py blocks --corner tt
+   --workers 3``, the lane's draw, 2064 CPU s) trained DFE codes 5 and 6 and placed the
+   slices' midpoints at +0.88, +0.85, +0.98 and +0.02 mV, against 0.5 mV. At DFE code 0 the
+   model's thresholds at the trained fine values agreed with the fine decks within
+   0.15 mV, but at branch 0's code 5 the model put the threshold 1.3 to 1.8 mV lower than
+   the placement deck found it, while branch 1 at code 6 lay within 0.7 mV. The shift that
+   makes the model match is 0.89 to 0.92 of the table's on the three slices whose trim-16
+   threshold lies 6 to 10 mV above 0 mV, and 0.98 on slice 3, whose threshold lies 8 mV
+   below. The table timed every DFE code at 0 mV, up to 20 mV from where the code acts, so
+   a DFE deck after the slice deck was tried that times each code at its own threshold at
+   trim 16 (28 evaluations a slice).
+
+   Run on slices 0 to 2 at tt (``python3 bench/devblock.py sliceN --corner tt``, 296 to
+   319 CPU s a slice with the DFE deck's 57 CPU s), it moved every shift by at most 0.16 ps
+   from its value at 0 mV (slice 0 branch 0 at code 5: 6.38 ps at 0 mV, 6.39 ps at
+   -7.2 mV), and the model's threshold at the trained codes by at most 0.46 mV, still 1.1
+   to 1.5 mV from the placement deck's. The held level is not the cause, and the DFE deck
+   was removed. At trim 18 slice 0's code 5 moved its branch 0 threshold by 13.1 mV on
+   transistors, the same move in millivolts as on the trim-16 curve, while the model takes
+   the shift on the trim-16 curve at the trimmed threshold's level, 7.7 mV below the
+   trim-16 threshold, where the curve is flatter, and moves it 14.5 mV. Moving the code-16
+   curve along the input to the trimmed threshold instead gave -12.00 against -12.12 mV on
+   slice 0, but -13.49 against -12.41 mV on slice 1 and -15.75 against -13.79 mV on
+   slice 3, so neither reading of a curve moved from trim 16 places a branch within
+   0.5 mV. The placement needs each branch's thresholds measured at the trained trim about
+   the DFE codes and fine values that it will use, or a second move from the placement
+   deck's own thresholds. The blocks bench now takes the second way. After the first
+   placement deck it corrects each branch's move by the whole fine steps that bring the
+   placed threshold nearest its target, with the step read from the branch's fine deck
+   within three values of the trained one, trains again with those moves and places again
+   at the corrected codes. No run of it is recorded yet. Open.
+
+Blocks bench figures
+   On the stage-1 cells (``MAYWAKE_NETLISTS`` on a copy of their netlists, ``python3
+   bench/run.py blocks --corner tt --workers 3``) the bench ran to its end in 2078 CPU s:
+   1288 for the characterisation, 198 for the loop deck, 10 for the training and 583 for
+   the four branch decks. It gave a gain of 0.356 ps/mV, a latest edge of 68.9 ps, a trim
+   step of 4.19 mV and reach of 41.1 mV, a DFE range of 8.70 ps with a least step of
+   0.86 ps, a fine step of 0.41 mV and least reach of 3.30 mV with 16 reversals over the
+   eight branches, midpoints of +1.18, +0.77, +0.89 and -0.92 mV and a margin of
+   0.129 UI (model). Software's fine moves could not place the thresholds with that unit.
+   On the final cells the same bench took 2064 CPU s (983 s on three workers): 1210 for
+   the characterisation, 172 for the loop deck, 9 for the training, 671 for the fine and
+   placement decks and 0.7 for the model. It gave a fine step of
+   0.956 mV, a least reach of 9.13 mV, no reversal and a margin of 0.138 UI (model). A
+   lane run at tt on the same cells carried 272 bits without error, and it made the logic
+   bench's table (commit b33ce6a).
+
+Offset bench with two branches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cost of the larger converter
+   The converter grew from about 173 to about 397 devices (two dfe_delay of 114 to 122
+   devices and a phase detector of 76), so a converter-period costs 2.3 times as much.
+   Both fine searches run in the same evaluations. Value 0 of each fine search is read from
+   the trim search's evaluation at the kept code. Each fine deck holds every value that the
+   search may ask for in its next two rounds, which a model of the search over random
+   tables put at 36.4 periods a group for both searches against 49.5 for one round a deck
+   (36.1 with three rounds). The six levels at the kept code became two near V_TT, from
+   which each branch's gain is read, and each threshold near V_TT from the gap at V_TT over
+   that gain (coarse residual 3.25 mV against 3.22 mV from six levels on two converters at
+   tt). KLU with abstol 1e-10 and vntol 1e-5 gave gaps within 0.001 ps in 0.78 times the
+   CPU time and is kept for this bench.
+
+Trim search two rounds a deck
+   With the trim search also two rounds a deck, converter 0's coarse residual read 2.90 mV
+   instead of 1.77 mV and converter 3 kept code 20 instead of 19 (four converters at
+   ss_cold). After a trim change of 5 to 15 codes the first evaluation read 0.10 to
+   0.47 ps away from the same code after its own warm-up, and the second 0.006 to
+   0.034 ps, while after a fine change the first read within 0.06 ps. The trim search is
+   back to one code a deck after its own warm-up, and the fine searches keep two rounds a
+   deck.
+
+Other attempts
+   A 4 ps largest step on the ss_cold deck took 0.69 times the CPU time but moved gaps by
+   up to 0.26 ps (about 0.5 mV), so the step stays at 2 ps. Decks continued from the
+   previous deck's node voltages (wrnodev, .ic and uic) read the first evaluation 0.6 to
+   2.4 ps off the continuous run, the second 0.01 to 0.08 ps and the third under
+   0.025 ps, so a continued deck would still need a warm-up and would save about 20 %. It
+   was not adopted. On the draft dfe_delay, whose fine step was about 0.2 to 0.3 mV, one
+   branch of two converters at tt needed 19.5 steps and timed out.
+
+Figures
+   Four converters at ss_cold on the stage-1 cells (197 CPU s, six decks) gave a worst
+   residual after the fine step of 1.48 mV, a coarse residual of 3.79 mV, a largest fine
+   value of 10 of 15, 0.88 mV rms and no time-out. On the cells of commit 6617a5b
+   (196.2 CPU s, nine decks) they give 1.14 mV (converter 2, branch 0), a coarse residual
+   of 3.84 mV, a largest fine value of 8, 0.71 mV rms and no time-out. Converter 3's
+   branch 0 moved from 3.07 mV at fine value 0 to -0.93 mV at -4 while -3 still decided 0,
+   and converter 2's from 3.84 to -1.14 mV at -4, so with the draw the fine step is about 1
+   to 1.3 mV at ss_cold, at or above the 1 mV of the plan. At about 1.1 CPU s a
+   converter-period a group of eight takes about 400 CPU s, so the 64 converters would
+   take about 3100 CPU s at ss_cold (est.), 2.4 times the 1300 of the closed-loop bench.
+   The 64 were not run.
+
+Link model
+~~~~~~~~~~
+
+The model reads format maywake-blocks-2 only. Each branch has its own curve, trim
+thresholds and DFE and fine shifts, and the placed block replaces a branch's threshold
+where its trim, DFE code and fine value all match. The figures below are the model's on a
+provisional tt table (the previous cells' table, branch 1 mirrored with offsets of +3.0,
+-2.5, +4.0 and -3.5 mV by slice and fine shifts of -0.35 and -0.34 ps a step), made
+for development only and not committed. The committed table was remade from the
+cells of commit 6617a5b in commit b33ce6a.
+
+h1 at the centre code
+   The dfe step runs at the centre deskew code (33 on the provisional table) before deskew
+   chooses 31, and h1 moves with the code: 13.5 to 14.0 mV at code 33 and 14.1 to 14.6 mV
+   at code 31. Each branch lands 0.3 to 1.0 mV short of +-h1 at the trained instant. The
+   margin is 0.158 UI with the moves found at code 33, 0.163 UI with moves found again at
+   code 31 and 0.119 UI with no moves. A second pass of the moves after deskew (five
+   cycles of software) would recover about 0.005 UI. It is not in the plan.
+
+A branch beyond its range
+   When one slice's branch lies beyond its fine range, every DFE code saturates it, and
+   the code is chosen to saturate the fewest slices and then for the smallest worst miss,
+   so that branch pulls the shared code. A branch 25 mV off gives branch 1 code 0 with
+   moves of +12 on the three healthy slices, against code 4 with no moves. The healthy
+   slices still land within half a step, but near the end of their range. The choice does
+   not yet leave out the branches that FINE_TIMEOUT flags.
+
+A late select
+   A select without slack is modelled as the loss of the DFE shift with the right branch
+   still selected, while a late select really picks a branch from a stale bit. This
+   matters only where dfe_loop_slack fails.
+
+Moves past the end of the range
+   Software's move is searched within -31 to 31, with the fine shift carried on linearly
+   past +-15 along the end step, so that a target beyond the range gives a sum past +-15
+   and the sequencer's saturation flag agrees with the model's.
+
+Checks of the table
+   The loader refuses a branch whose DFE code 7 moves the gap the wrong way for its branch
+   and a fine range whose end values do not lie either side of value 0. It does not require
+   the shifts to be monotonic, because that is a design failure that the rows report.
+   loop.spacing_ps is required whenever loop.slack_ps is a number, and the step fractions
+   that the previous loader allowed to be missing are now required.
+
+Training logic
+~~~~~~~~~~~~~~
+
+The figures below come from the logic bench on the provisional table, with Monte Carlo
+figures from a Python model of the search with 1 mV rms noise and the clk cycles of each
+round fitted to the RTL's (RTL and model).
+
+Fine search on the trim search's rules
+   Two branch 1 fine values of the cold training case came out 2 steps from the model's
+   best (DQ 1 slice 3: 7 against 5, DQ 4 slice 2: -8 against -6). The fine step (0.6 to
+   0.7 mV on that table) is smaller than the 1 mV rms noise, so a majority of 8 decisions
+   within about 0.5 mV of the threshold is wrong about a third of the time, the last pair
+   of the binary search can lie wholly on one side, and a tracking check that asked only
+   that the two counts be ordered kept the nearer of two wrong codes. In the Monte Carlo
+   19.5 % of branch searches at 0.6 mV steps left some slice more than one code off. The
+   check now asks that the pair lie either side of half, and otherwise walks the pair one
+   code towards half, keeping the count of the code that it keeps and measuring only the
+   new one. With the walk no slice was more than one code off.
+
+Walk with 64 decisions a code
+   With 64 decisions a code the fine step took 113 to 126 cycles a branch on average and
+   145 at p99 (Monte Carlo), past the 128 cycles of branch 0. The fine step's check takes
+   32 decisions a code, which leaves a residual of 0.56 mV at p99 at 0.6 mV steps against
+   0.47 mV with 64.
+
+Direction learnt at -15
+   A fine direction learnt from a majority at value -15, as the trim search learns its own
+   at code 0, was wrong 10 to 20 % of the time for a branch whose best value is -14, whose
+   threshold lies only 0.3 to 0.6 mV below zero there. The bracket then ran to the top and
+   the branch was flagged falsely. A positive value raises the threshold by the lane's
+   port, so the search takes the direction as known and starts at its first halving, which
+   saves one round (about 10 cycles) a branch.
+
+Strict straddle in the offset step
+   The same walk with a strict straddle took the offset step to 107 cycles against 91,
+   because a converter whose threshold sits almost on a code gives a count near half and
+   walks a round without changing its code (4 mV steps against 1 mV of noise). The
+   straddle is taken within an eighth of the decisions (8 of 64, 4 of 32), which keeps the
+   strict test's accuracy in the Monte Carlo (fine residual 0.59 against 0.57 mV at p99)
+   and brings the offset step back to 91 cycles.
+
+An ends case aimed at a converter between two codes
+   The case that puts two branches' best fine values near the ends of the range aimed its
+   branch 1 offset at the model's best trim of a fixed slice. With byte seed 3 that
+   converter sat almost halfway between two trim codes, the RTL chose the neighbour
+   (within the bench's one-code tolerance), and the aimed fine value came out 8 instead
+   of 14. The case now takes the two converters of DQs 1 to 7 whose branch 0 lies nearest
+   zero at its best trim.
+
+   .. csv-table::
+      :header-rows: 1
+      :widths: 46 14 20 20
+
+      Attempt, Offset cycles, "Fine cycles (branch 0, 1)", Training cycles (ns)
+      trim search's rules for the fine step, 91, "206 (119, 87)", "879 (1758), two values 2 off"
+      "walk, strict straddle, 32 decisions a value", 107, "176 (94, 82)", 865 (1730)
+      "walk, straddle within an eighth", 91, "164 (82, 82)", 837 (1674)
+      "the same, with the ends case on unambiguous trims", 91, "164 (82, 82)", "837 (1674), and 929 (1858) with a branch beyond its range"
+
+   Over byte seeds 1, 2, 3, 5, 7 and 11 the offset step took 91 to 107 cycles (107 when one
+   converter walks a code) and the fine step 164 to 176 (94 for the slowest branch against
+   its 128). Only the branch beyond its range was flagged, and the ends were found at 14
+   and -14 or -13.
+
+Moves added as they are written
+   The logic first added each MOVE word to the fine port as it was written, so the lane's
+   fine values changed in the hold once for each word instead of once at the release. The
+   model's front end draws a new block of decision errors for every new set of codes, so
+   every later random draw moved, and the retraining case failed at seed 7 (DQ 4 took
+   deskew code 9 in the window 0 to 18, cut by code 0, while 31 to 53 is 4 codes wider).
+   Over seeds 1 to 16 (seed 7 aside) the logic of commit cde6a1f failed at seeds 12 and
+   16, and the moves-as-written logic at seeds 1, 6, 12 and 15, every time with a DQ
+   centred in a window cut by code 0 or 63, or 3 codes off in another. A Monte Carlo of the coarse sweep
+   on DQ 4's pass probabilities at seed 7 picks the cut window 9.3 % of the time, so the
+   failure is the bench's own spread, not the logic's. The lane now keeps the trained fine
+   values through the hold and takes the moved ones with the DFE codes at the release. A
+   MOVE word writes the trained values plus its moves into a second set (320 flops, no
+   adder) and marks its DQ and branch, and the last word of a DQ and branch counts. With
+   it every record of the bench equals that of commit cde6a1f at seeds 7, 12 and 16,
+   their failures included.
+
+Logic area
+~~~~~~~~~~
+
+The logic of commit cde6a1f synthesised to 52,560 cells (``yosys read_slang; synth -top
+maywake_logic; stat``, the count that tests/test_rtl_synth.py prints) against 27,431 at
+commit 6a6a2fa. With the hierarchy kept the sequencer went from 19,910 to 40,706 cells and
+the register block from 945 to 4,938. Removing one part at a time from a copy gave:
+
+=================================================  ===========  ======
+Part removed                                       Cells left   Share
+=================================================  ===========  ======
+the tracking tests (straddle, nearer, walks)       38,466       14,094
+the fine search's writes into the 64 fine values   44,749       7,811
+the register read multiplexer                      45,959       6,601
+the 64 saturating adders of the moves              49,156       3,404
+the frame search of the align step                 49,698       2,862
+the PRBS checkers                                  51,267       1,293
+=================================================  ===========  ======
+
+The count at half depended on the step, so every converter had run-time subtractors and
+comparators against it. The fine search wrote its value with the branch as a run-time
+index, which becomes a 64-entry decoder for each of the 32 converters. The register reads
+selected from the 320-bit fine and 384-bit move buses with multiplied run-time part
+selects. The changes, each checked on the logic bench at seed 7:
+
+.. csv-table::
+   :header-rows: 1
+   :widths: 64 12 24
+
+   Change, Cells, Bench (seed 7)
+   none (commit cde6a1f), "52,560", 0 failures
+   "votes against a constant half, fine values held as the port carries them, explicit branch writes, moves added as written, simpler reads", "41,250", retraining fails (Moves added as they are written)
+   "one value written per converter a cycle, the tracked count loaded or held, one walk step", "35,253", "as above, every step's cycles unchanged"
+   "MOVE added in the register block on the FINE read path, coarse deskew results in a shift register", "33,930", as above
+   "bracket open while its middle is not low, nearer code by distances from half", "33,470", as above
+   "moved values taken by the lane at the release (320 flops, 16 taken flags)", "34,708", "0 failures, every record equal"
+   tracked count kept as its distance from half, "33,744", "0 failures, every record equal"
+
+Votes count the decisions that agree with the decision at code 0, and the fine step counts
+each decision twice, so every test of both steps compares against the constant 32. The
+halving keeps the rule of a majority of ones, a tie included. The tracked count is kept
+only as its distance from 32 with its four comparisons. Each converter computes one write a
+cycle and converts it once, and the fine values are held in sign and magnitude, so the
+port needs no conversion. The step cycles are unchanged: wake 16, offset 91, fine 164,
+dfe hold 45, deskew 508, align 11, 837 cycles in all and a fast wake of 26.
+
+Short flow bench
+~~~~~~~~~~~~~~~~
+
+The layout fault reran the routed flow (about 6300 CPU s). The short flow bench stops
+after clock-tree synthesis and times the design on the placement's estimated parasitics
+(``make cts``, then estimate_parasitics -placement). On the RTL of commit 7d4718c with
+NUM_CORES=2 it took 305 CPU s. Its worst setup slack was -0.0137 ns at the slow corner, on
+a clk path from a FIFO read pair through half and full adders into the sequencer's count
+of ones, which the routed flow's repair closes (+0.09 to +0.13 ns routed), so the row
+cannot take the whole setup slack. It takes the crossings' maximum-delay paths alone
+(OpenSTA's path group "path delay"), +0.5435 ns at the slow corner and +0.9307 ns at the
+fast one, and with the layout fault -0.1350 and -0.0602 ns, so the fault is caught in
+about 310 CPU s.
+
+Rows of the unrolled DFE
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+fine_range (at least 12 mV)
+   The attempts on the unit and its switches (Fine trim of dfe_delay):
+
+   1. An NMOS gate on first_h with a NAND-decoded control on its source and drain: about
+      0.2 mV a unit, and 7 units more than 8.
+   2. A PMOS switch and an NMOS gate a unit, as the DFE loads are built: 1.47 mV for the
+      smallest unit at tt.
+   3. An NMOS switch and a PMOS gate on out_h: 0.40 mV a unit, weights compressed to 4.7 to
+      5.7 units for weight 8, and a step of -0.08 mV from 7 to 8.
+   4. Gates on first_h with controls held by NANDs scaled with the weight: binary within
+      1 %, but code 16 0.207 ps from code 0.
+   5. Controls driven by inverters behind a NOR decode, 5-fin unit: 0.43 to 0.47 ps a step
+      over the corners, 1.31 times larger in millivolts at ff_hot than at ss_cold.
+   6. 4-fin unit with weights of 4, 8, 17 and 35 fins: overshoot at every carry.
+   7. 4-fin unit with weights of 4, 8, 16 and 32 fins (the final cells): 10.0, 10.1 and
+      10.2 mV at tt, ss_hot and ss_cold at the converter's gain in the design deck, and
+      9.13 mV in the blocks bench at tt with the lane's draw.
+
+   The first-guess unit of the stage-1 cells, with steps of about 0.4 mV, gave a least
+   reach of 3.30 mV with 16 reversals in the blocks bench at tt. The fine step hardly moves with the corner in picoseconds while the gain does, so a
+   unit at most 1 mV at ff_hot cannot reach 12 mV at the slow corners (1.31 against the
+   1.25 that both limits allow). Open. Best figure 9.13 mV in the blocks bench at tt.
+
+fine_step (at most 1 mV) and fine_monotonic (none)
+   Met in the blocks bench at tt on the final cells (0.956 mV, no reversal). On the curve
+   the steps reach 1.38 mV at ff_cold below the threshold, and in the offset bench at
+   ss_cold with each converter's draw the step read about 1 to 1.3 mV.
+
+dfe_midpoint_skew (at most 0.5 mV, as the placed midpoint)
+   1. Stage-1 cells, blocks bench at tt: 1.18 mV (+1.18, +0.77, +0.89, -0.92).
+   2. Final cells, blocks bench at tt: 0.98 mV (+0.88, +0.85, +0.98, +0.02).
+   3. DFE shifts timed at each code's own threshold: the model's thresholds moved by at
+      most 0.46 mV, still 1.1 to 1.5 mV from the placed ones on branch 0 (Placement against
+      the model). Dropped.
+
+   Open. The blocks bench's second move from the placed thresholds (Placement against the
+   model) has no recorded run yet.
+
+dfe_loop_slack (at least 0 ps, as the select's slack)
+   Met in design runs: 68.06 ps at ss_cold and 102.45 ps at tt on the final cells. Not
+   run at ss_hot and the fast corners.
+
+vtc_latest_edge (at most 100 ps)
+   The row's cases hold fine value 0, where the final cells give 84.1 ps at ss_cold and
+   78.4 ps at ss_hot. With the fine trim at the end of its range the edge reaches 100.0 ps
+   at ss_cold and 103.0 ps at ss_hot. A smaller reset PMOS in dfe_delay won 1.7 to 1.9 ps
+   at 3 fins but cost 2.1 ps of DFE range (Latest edge with the fine loads). Open for the
+   fine values that the row does not hold.
+
+cost-block-characterisation and cost-offset-bench
+   The branch decks add 583 to 671 CPU s at tt to a blocks bench of 2064 to 2078 CPU s,
+   and the offset bench would take about 3100 CPU s at ss_cold (est.), 2.4 times the
+   closed-loop bench, because a converter-period costs 2.3 times as much. Two levels a case
+   in the branch decks and leaving out the deserializer were not tried.
+
+cost-flow-bench
+   The layout fault aims at the short flow bench, about 310 CPU s against about 6300 for
+   the routed flow (Short flow bench). The routed flow itself stays in CI and has not been
+   run on the logic of the unrolled DFE.

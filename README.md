@@ -4,22 +4,31 @@ Maywake is the read-path receiver IP of an LPDDR-style DRAM interface on ASAP7 L
 FinFETs. One lane receives a single-ended DQ at 16 Gb/s beside a forwarded 8 GHz strobe on
 a V_TT-terminated line with relaxed impedance matching, and delivers 16 bits on its own
 1 GHz clock. The receiver is quarter-rate and works in the time domain: a track-and-hold
-ahead of each voltage-to-time converter (VTC) holds the bit, the VTC turns it into the gap
-between two edges, a 1-tap DFE acts on that gap, and a phase detector with an SR latch
-restores NRZ. The technique is that of "A time-domain receiver for V_TT-terminated
-signalling with relaxed impedance matching" (Sections II.1 and II.3). Synthesisable
-SystemVerilog trains a byte of eight such DQs (offset trim, DFE code, deskew and word
-alignment) and brings each DQ's words into a free-running 500 MHz clock, and a Python link
-model built from the blocks' own measurements stands in for the analog front end while the
-logic trains and gives the statistical eye.
+ahead of each voltage-to-time converter (VTC) holds the bit, and the VTC turns it into the
+gap between two edges. The 1-tap DFE is loop-unrolled. Each VTC drives two DFE delay
+branches, branch 0 with its threshold lowered for a previous 0 and branch 1 with it raised
+for a previous 1, each with its own DFE code shared by the four slices and its own signed
+fine trim, and each decided by its own arbiter. The previous slice's final bit selects one
+of the two decisions, and a latch that is transparent in the slice's own track phase holds
+it as the slice's NRZ bit. The technique is that of "A time-domain receiver for
+V_TT-terminated signalling with relaxed impedance matching" (Sections II.1 and II.3), and
+the unrolled DFE with its fine trims departs from it and from the specification's closed
+1-tap DFE (datasheet, Departures from the specification and the plan). Synthesisable
+SystemVerilog trains a byte of eight such DQs (offset trim, the fine trim of every branch,
+the two DFE codes with software's fine moves, deskew and word alignment) and brings each
+DQ's words into a free-running 500 MHz clock, and a Python link model built from the
+blocks' own measurements stands in for the analog front end while the logic trains and
+gives the statistical eye.
 
 ```
- dq pad ── 50 ohm to vtt ──┬────────────── slice k = 0..3 (bits 4n+k) ───────────────────────────┐
-                           └ track_hold ─► vtc (trim k) ─► dfe_delay ─► phase_detector ─┬► deserializer ─► data[4j+k]
-                              ph[k]/phb[k]   phb[k]       ▲ prev = q of slice k-1       │    phb[k], ck1g
-                                                          └─────────────────────────────┘ (to slice k+1)
+ dq pad ── 50 ohm to vtt ──┐   slice k = 0..3 (bits 4n+k): track on ph[k], evaluate on phb[k]
+                           └► track_hold ─► vtc (trim k) ─┬► dfe_delay, branch 0 (dfe0, fine k_0) ─► arbiter 0 ─┐
+                                                          └► dfe_delay, branch 1 (dfe1, fine k_1) ─► arbiter 1 ─┤
+    q of slice k-1 (slice 0: q3), force1..0 ─► select: branch 0 after a 0, branch 1 after a 1 ◄─────────────────┘
+                                               └► latch (open while ph[k] is high) ─► q[k] ─┬► deserializer ─► data[4j+k]
+                                                                                            └► select of slice k+1
  dqs pads ─► strobe_receiver (en, gate) ─► deskew_delay (6 bit) ─► phase_divider ─► ph0..3, phb0..3, ck1g
- data[15:0], ck1g (x8 DQs) ─► maywake_logic: FIFO per DQ ─► 32-bit words on clk; sequencer ─► en, gate, trim, dfe, deskew
+ data[15:0], ck1g (x8 DQs) ─► maywake_logic: FIFO per DQ ─► 32-bit words on clk; sequencer ─► en, gate, trim, fine, dfe, force, deskew
 ```
 
 doc/datasheet.rst is the reference manual of the IP, with its ports, clocking, blocks,
@@ -130,13 +139,11 @@ lane deck took 1.49 to 1.73 CPU s a bit at the 2 ps step at every corner. The fl
 small at 2 ps; its row is a stretch row, and the commit after this run repeats such a
 slice deck at 1 ps.
 
-The lane carries the burst without error at every corner with the codes that the RTL found
-on each corner's model. The converter acts on both outputs with its N and P amplifiers,
-samples VREF onto about 20 fF whose kickback matches the held node's, and trims it with
-0.12 fF units whose zero is code 16; the blocks bench measures every trim code's threshold
-directly and, after the training, the thresholds after a 0 and after a 1 at the trained
-codes. The phase detector's outputs are driven straight from its arbiter nodes, and the
-loop slack is read at the later of q and qb. What is still missed is listed in
+In that run, on the closed-loop design, the lane carries the burst without error at every
+corner with the codes that the RTL found on each corner's model. The converter acts on
+both outputs with its N and P amplifiers, samples VREF onto about 20 fF whose kickback
+matches the held node's, and trims it with 0.12 fF units whose zero is code 16; the blocks
+bench measures every trim code's threshold directly. What is still missed is listed in
 signoff/pending, each row with its recorded attempts in the design notes (Rows still
 open): the DFE midpoint's skew (dfe_midpoint_skew, 0.44 to 4.82 mV), the loop slack at ss_hot and ss_cold (-6.9 and
 -11.6 ps for the first slice's bits 7.03 mV from its threshold), the model's timing
@@ -200,19 +207,25 @@ alone, and `make plots RUN=FOLDER` draws the datasheet's plots from one lane run
 `make wire-loads` runs, outside CI, the blocks, lane and short benches at tt, ss_hot and
 ss_cold with the wire loads doubled and writes how each margin moves to doc/wire_loads.rst
 (NOMINAL=FOLDER/report.json takes the nominal figures from an earlier signoff run). On the
-present cells the lane stays error-free at tt and ss_hot, and at ss_cold the converter's
-curve folds at -80 mV so the run gives no lane result (datasheet, Doubled wire loads). While designing, `python3 bench/devblock.py
-PART --corner C` runs one part of the block characterisation (slice0 to slice3, deskew,
-strobe, pulse, loop) exactly as the blocks bench does, and `--at vdd=0.665` runs it at a
-crossing, and `--rate 18` at 18 Gb/s.
+cells of commit e84b3c7 the lane stays error-free at tt and ss_hot, and at ss_cold the
+converter's curve folds at -80 mV so the run gives no lane result (datasheet, Doubled wire
+loads). It has not been run on the present cells. While designing, `python3
+bench/devblock.py PART --corner C` runs one part of the block characterisation (slice0 to
+slice3, deskew, strobe, pulse) exactly as the blocks bench does, and branch0 to branch3
+run a slice's fine and placement decks at the codes given by `--trim`, `--dfe` and
+`--fine`. `--at vdd=0.665` runs a part at a crossing, and `--rate 18` at 18 Gb/s.
 
 `make flow` takes rtl/ through the stock OpenROAD flow on asap7 (flow/config.mk and
 flow/constraint.sdc) into build/flow. It then times the routed logic at the slow and the
 fast Liberty corner, each with only its own Liberty loaded, and prints the worst setup and
-hold slack, the routing violations and the CPU seconds; it is signoff's bench flow, and its
-layout fault (a Gray pointer bound entered in ns) reruns it on a patched copy. The flow
-takes about 5600 CPU s (21 minutes on 6 threads), most of it in detailed routing, with up
-to 13.4 GB in use. `make layout-picture` draws doc/layout.png with KLayout from a run's GDS
+hold slack, the routing violations and the CPU seconds; it is signoff's bench flow. The
+flow takes about 5600 CPU s (21 minutes on 6 threads), most of it in detailed routing,
+with up to 13.4 GB in use. signoff's bench flow_early (`python3 flow/run.py --stop cts`,
+with no make target) runs the same flow only up to clock-tree synthesis and times the
+clock-domain crossings' maximum-delay paths on the placement's estimated parasitics. The
+layout fault (a Gray pointer bound entered in ns) reruns that short bench on a patched
+copy, in about 310 CPU s against about 6300 for the routed flow (design run on the RTL of
+commit 7d4718c). `make layout-picture` draws doc/layout.png with KLayout from a run's GDS
 (GDS=FILE). The flow's own `make lvs` fails as installed, so no LVS of the logic is run.
 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
@@ -224,12 +237,17 @@ at once, so each bench keeps to one ngspice process at a time.
 ## How the codes are chosen
 
 The blocks bench writes the corner's measurements as a table (blocks.json in its run
-folder), from which the link model (model/maywake) is built. The training logic (rtl/)
-then trains eight DQs in cocotb on Icarus around that model (tb/train.py), DQ 0 carrying
-the lane's own draw, and software writes the DFE code that the model computes from the
-trained trims. The lane bench runs the transistor lane with DQ 0's trims, DFE code and
-deskew code. The loop deck, which runs before the training, takes the trims nearest zero
-and the model's DFE code.
+folder, format maywake-blocks-2, with each DFE branch's own curve and shifts), from which
+the link model (model/maywake) is built. The training logic (rtl/) then trains eight DQs
+in cocotb on Icarus around that model (tb/train.py), DQ 0 carrying the lane's own draw.
+It trims each converter with the select forced to branch 0 and each branch's fine value
+with the select forced to that branch, and at the dfe step software writes each branch's
+DFE code and each slice's fine moves, which the model computes from the trained codes.
+After the training the blocks bench finds every fine value's threshold and each branch's
+threshold at its final codes on transistors, and the model's margin is read on those
+placed thresholds. The lane bench runs the transistor lane with DQ 0's trims, fine values,
+DFE codes and deskew code. The loop deck, which runs before the training, takes the codes
+that the model gives on the table.
 
 ## Bench stimulus
 
