@@ -227,9 +227,11 @@ module maywake_sequencer #(
             open[c] = middle[c] != low[c];
         end
         probe_round = round >= 4'd1 && round <= 4'd6 && !(|(open & ~converged)) ? 4'd7 : round;
+        // A closed bracket's middle is its low code, and no code is tracked before round 7, so
+        // the probe does not wait for every bracket to close.
         for (int c = 0; c < 32; c++) begin
-            if (probe_round == 4'd0) probe[c] = 5'd0;
-            else if (probe_round <= 4'd6) probe[c] = middle[c];
+            if (round == 4'd0) probe[c] = 5'd0;
+            else if (round <= 4'd6) probe[c] = middle[c];
             else probe[c] = probe_high[c] ? high[c] : low[c];
         end
         if (state == OFFSET) begin
