@@ -3250,3 +3250,40 @@ cost-flow-bench
    The layout fault aims at the short flow bench, about 310 CPU s against about 6300 for
    the routed flow (Short flow bench). The routed flow itself stays in CI and has not been
    run on the logic of the unrolled DFE.
+
+Placement from measured thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the moves chosen on the model alone, the worst slice's midpoint read 0.98 mV at tt
+(blocks bench on the cells of commit 6617a5b), because the model put branch 0's threshold
+at its DFE code 1.3 to 1.8 mV below the transistors. The blocks and lane benches now replay
+the deterministic training: the placement deck measures each branch at the trained codes,
+software corrects each move by the whole fine steps that bring the branch nearest its
+target (the step taken from the fine deck at DFE code 0), and the training runs again from
+cold with those moves. In the CI run of commit 0e9518b the midpoint went from 0.98 to
+0.280 mV at tt and from 1.79 to 0.543 mV at ss_hot, where the fine step reaches 1.19 mV
+and the step at the branch's DFE code is larger than at code 0, so half a step is left.
+Two levels a case in the fine deck cut its cost by a third but read the largest step as
+1.008 mV at tt against 0.954 on three levels, so three were kept.
+
+Setup slack of the routed logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic of the fine step first synthesised to 52,560 cells against 27,431. Moves added
+as each MOVE word is written, fine codes held as the port carries them and the tracking
+test against a constant half brought it to 33,744 cells, whose routed flow met every row
+with only +0.0024 ns of setup slack at the slow corner (design run on 3 cores, 7833 CPU s).
+The slowest path ran from a converter's low code through the middle adder and the
+all-closed test of the 32 brackets into the probe mux. The probe no longer waits on that
+test, since a closed bracket's middle is its low code: +0.105 ns after clock-tree synthesis
+against +0.006, with the logic bench's records unchanged. The routed flow was not run again
+on it before the commit.
+
+CI time
+~~~~~~~
+
+The run of commit 0e9518b started eight bench corners at once in the order of the
+configuration, so the offset bench (about 3100 CPU s a slow corner on one worker) and the
+routed flow waited behind the lanes and blocks, and the run could not finish within the
+session. The benches are now listed longest first, and the 18 Gb/s lane (0 errors in 272
+bits at tt in that run, 2177 CPU s) left CI for `make lane18`.
