@@ -3276,8 +3276,12 @@ with only +0.0024 ns of setup slack at the slow corner (design run on 3 cores, 7
 The slowest path ran from a converter's low code through the middle adder and the
 all-closed test of the 32 brackets into the probe mux. The probe no longer waits on that
 test, since a closed bracket's middle is its low code: +0.105 ns after clock-tree synthesis
-against +0.006, with the logic bench's records unchanged. The routed flow was not run again
-on it before the commit.
+against +0.006, with the logic bench's records unchanged, and the routed flow of that logic
+(design run on 3 cores, 8038 CPU s) met every row with +0.0746 ns of setup slack, +0.0237 ns
+of hold slack and no violation. A MOVE word is stored with the trained codes and reaches the
+lane only when the hold is released: adding it to the lane's codes as it was written changed
+the port's sequence during the hold, which re-draws the model front end's errors, and the
+retraining case then failed at seed 7.
 
 CI time
 ~~~~~~~
