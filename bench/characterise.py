@@ -76,14 +76,14 @@ STROBE_BIAS = 0.01
 TOGGLE_PREAMBLE = 8
 
 
-def strobe_sources(bits, data_start, ui=UI):
+def strobe_sources(bits, data_start, ui=UI, toggles=TOGGLE_PREAMBLE):
     """The strobe released (both legs at V_TT) until a static preamble (p low, n high) in
-    which the gate opens, then TOGGLE_PREAMBLE cycles of toggling before the first bit,
-    edge-aligned with dq at the driver; en from the start."""
-    toggle_start = data_start - TOGGLE_PREAMBLE * 2 * ui
+    which the gate opens, then toggling for the given number of cycles before the first
+    bit, edge-aligned with dq at the driver; en from the start."""
+    toggle_start = data_start - toggles * 2 * ui
     drive_at = toggle_start - STATIC_PREAMBLE
     gate_open = drive_at + STATIC_PREAMBLE / 2
-    count = bits + 2 * TOGGLE_PREAMBLE + 4
+    count = bits + 2 * toggles + 4
     toggles = [index % 2 == 0 for index in range(count)]
     leg_p = prbs.released_pwl(toggles, ui, EDGE, 0.0, SWING, toggle_start,
                               RELEASED - STROBE_BIAS, drive_at, 0.0)

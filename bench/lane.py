@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 import spicerun
-from characterise import MeasurementError, code_bits, spicerun_vdd, strobe_sources
+from characterise import (SUPPLY_RAMP, TOGGLE_PREAMBLE, MeasurementError, code_bits, spicerun_vdd,
+                          strobe_sources)
 from maywake import UI, measurements, prbs, waveform
 
 LANE_BITS = 300
@@ -17,12 +18,18 @@ AGGRESSOR_SEEDS = {"a1": 0x5A17, "a2": 0x2E4B}
 DATA_START = 2.0e-9
 PERIOD = 4 * UI
 
+# strobe cycles toggled before the first bit. The strobe receiver drops a toggle after the
+# static preamble at the slow corners, and with eight cycles the first bit then meets the
+# first evaluation after the divider's reset and is decided wrong at ss_hot
+TOGGLES = 9
+
 # internal steps tried in turn. Against 1 ps, 2 ps moves the worst gap by 0.09 ps and no
 # gap by more than 0.51 ps for 0.72 times the CPU time. A run that still stops on a time
 # step too small at 2 ps is repeated at 1 ps
 STEPS = (2e-12, 1e-12)
 
-# the first word compared: past the channel, the strobe path and the deserializer's pipeline
+# errors count from the first bit; the alignment, the gaps and the burst's energy are read
+# from this long after it, past the channel, the strobe path and the deserializer's pipeline
 PIPELINE = 2.5e-9
 
 # supply windows before the burst, (from, to) in s: en high with the gate closed, the
@@ -45,9 +52,18 @@ def burst_bits(ui=UI):
     return LANE_BITS + round(PIPELINE / ui - PIPELINE / UI)
 
 
-def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0], ui=UI):
+def first_bit(ui=UI, toggles=TOGGLES):
+    """Launch of the burst's first bit: the strobe starts toggling where the block decks
+    start it, TOGGLE_PREAMBLE cycles before DATA_START, and the burst follows toggles
+    cycles later, so that en, the gate and the static preamble keep their times."""
+    return DATA_START + (toggles - TOGGLE_PREAMBLE) * 2 * ui
+
+
+def stimulus(codes, bits=LANE_BITS, step=STEPS[0], ui=UI, toggles=TOGGLES):
     """Sources of the lane deck and the burst record: PRBS7 on the victim and seeded bits on
-    the aggressors, all released at V_TT until data_start, the strobe, en, gate and codes."""
+    the aggressors, all released at V_TT until the first bit, the strobe (toggling for the
+    given number of cycles before that bit), en, gate and codes."""
+    data_start = first_bit(ui, toggles)
     stop = data_start + (bits + 4) * ui
     if stop <= data_start + PIPELINE + WORD * ui:
         raise MeasurementError(f"a burst of {bits} bits ends before the first word compared")
@@ -58,7 +74,7 @@ def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0], ui=UI)
     for line, pattern in [("v", victim)] + list(aggressors.items()):
         points = prbs.released_pwl(pattern, ui, EDGE, 0.0, SWING, data_start, RELEASED)
         lines.append(f"vsrc_{line} src_{line} 0 {prbs.pwl_text(points)}")
-    lines += strobe_sources(bits, data_start, ui)
+    lines += strobe_sources(bits, data_start, ui, toggles)
 
     settings = []
     for slice_index in range(SLICES):
@@ -81,7 +97,8 @@ def stimulus(codes, bits=LANE_BITS, data_start=DATA_START, step=STEPS[0], ui=UI)
     for name, (start, end) in WINDOWS.items():
         lines.append(f".csparam {name}_from={start:.6e}")
         lines.append(f".csparam {name}_to={end:.6e}")
-    record = {"victim_bits": victim, "aggressor_bits": aggressors, "data_start": data_start, "ui": ui}
+    record = {"victim_bits": victim, "aggressor_bits": aggressors, "data_start": data_start, "ui": ui,
+              "toggles": toggles}
     return "\n".join(lines) + "\n", record
 
 
@@ -102,25 +119,55 @@ def lane_words(time, columns, threshold, after, ui=UI):
     return words, edges[keep], period
 
 
-def evaluation_starts(capture_edges, phb_edges):
+def evaluation_starts(capture_edges, phb_edges, partial=False):
     """Start of the evaluation that decided each received bit, in stream order.
 
     Bit 4p+k of a word is slice k's. Its deserializer shifts the decision in on the rising
     phb edge after the evaluation, and the word is loaded on ck1g, so the newest bit (p = 3)
-    was evaluated from the second-last phb edge before the loading ck1g edge."""
+    was evaluated from the second-last phb edge before the loading ck1g edge. A bit whose
+    slice had not yet evaluated fails, or is nan where partial (the words as the phases start)."""
     starts = []
     for capture in capture_edges:
-        word = np.zeros(WORD)
+        word = np.full(WORD, np.nan)
         for k in range(SLICES):
             before = np.nonzero(phb_edges[k] < capture)[0]
-            if len(before) < SLICES + 1:
+            if len(before) < SLICES + 1 and not partial:
                 raise MeasurementError(f"slice {k} has {len(before)} evaluations before the word at "
                                        f"{capture * 1e9:.3f} ns")
-            last = before[-1]
+            last = before[-1] if len(before) else -1
             for position in range(SLICES):
-                word[SLICES * position + k] = phb_edges[k][last - SLICES + position]
+                if last - SLICES + position >= 0:
+                    word[SLICES * position + k] = phb_edges[k][last - SLICES + position]
         starts.extend(word)
     return np.array(starts)
+
+
+def first_bit_errors(stream, starts, first, sent, data_start, latency, ui=UI):
+    """Errors and bits compared from the burst's first bit, where received bit j is sent bit
+    first + j and starts[j] the start of its evaluation (nan where none came before its
+    word). Decisions before the first bit are left out. A sent bit that no evaluation
+    decided counts as an error, as do the first sent bits when the first word starts past
+    them. A bit whose evaluation lies more than half a UI from latency after its launch, or
+    past the sent burst, fails."""
+    stream = np.asarray(stream, dtype=int)
+    starts = np.asarray(starts, dtype=float)
+    if stream.size == 0 or stream.size != starts.size:
+        raise MeasurementError(f"{stream.size} received bits against {starts.size} evaluation starts")
+    if np.any((stream != 0) & (stream != 1)):
+        raise MeasurementError("received values other than 0 and 1")
+    indices = first + np.arange(stream.size)
+    if indices[-1] >= len(sent):
+        raise MeasurementError(f"received bits map to sent bits up to {indices[-1]} of {len(sent)}")
+    kept = indices >= 0
+    evaluated = kept & np.isfinite(starts)
+    late = starts[evaluated] - (data_start + indices[evaluated] * ui) - latency
+    if late.size and np.max(np.abs(late)) > ui / 2:
+        raise MeasurementError(f"an evaluation lies {np.max(np.abs(late)) * 1e12:.1f} ps from the burst's latency")
+    sent = np.asarray(sent, dtype=int)
+    wrong = int(np.count_nonzero(stream[evaluated] != sent[indices[evaluated]]))
+    unevaluated = int(np.count_nonzero(kept & ~evaluated))
+    lost = max(int(first), 0)
+    return wrong + unevaluated + lost, int(np.count_nonzero(kept)) + lost
 
 
 def sent_indices(offset, starts, data_start, sent_count, period=prbs.PERIOD, ui=UI):
@@ -239,7 +286,9 @@ def run(session, codes, bits=None, deck="lane.sp", name=None, ui=UI):
 
 
 def measure(folder, figures, record):
-    """Figures of a finished lane run from its waveforms and printed figures."""
+    """Figures of a finished lane run from its waveforms and printed figures: errors and
+    bits from the burst's first bit, and the alignment, the gaps and their branches from
+    the words after PIPELINE."""
     if "energy_pj_per_bit" not in figures:
         raise MeasurementError("the lane deck printed no energy_pj_per_bit")
     # ngspice gives an average of 0 for a window that ends before it starts
@@ -247,15 +296,30 @@ def measure(folder, figures, record):
         raise MeasurementError("the lane deck gave no supply current over the burst")
     power = window_power(figures)
     time, columns = waveform.read_wrdata(folder / "lane.txt", [column_name(vector) for vector in SAVED])
-    supply = spicerun_vdd(folder)
+    threshold = spicerun_vdd(folder) / 2
     ui = record["ui"]
-    words, capture_edges, _ = lane_words(time, columns, supply / 2, record["data_start"] + PIPELINE, ui)
+    data_start = record["data_start"]
+    victim = record["victim_bits"]
+    words, capture_edges, period = lane_words(time, columns, threshold, data_start, ui)
+    settled = capture_edges + period / 2 > data_start + PIPELINE
+    early = int(np.count_nonzero(~settled))
+    if early == len(words):
+        raise MeasurementError("no word after the pipeline")
     stream = [bit for word in words for bit in word]
-    errors, count, offset = waveform.compare(stream, prbs.prbs7(prbs.PERIOD))
-    margin = sampling_margin(time, columns, supply / 2, capture_edges, offset, record["victim_bits"],
-                             record["data_start"], ui)
+    settled_errors, _, offset = waveform.compare(stream[WORD * early:], prbs.prbs7(prbs.PERIOD))
+    margin = sampling_margin(time, columns, threshold, capture_edges[settled], offset, victim, data_start, ui)
 
-    result = {"errors": errors, "bits": count, "prbs_offset": offset,
+    # the words before the pipeline, aligned to the settled ones. phb0 and phb1 rise with
+    # the supply and stay high while the divider is held in reset, which is no evaluation
+    phb_edges = [waveform.crossings(time, columns[f"phb{k}"], threshold, rising=True) for k in range(SLICES)]
+    phb_edges = [edges[edges > SUPPLY_RAMP] for edges in phb_edges]
+    starts = evaluation_starts(capture_edges, phb_edges, partial=True)
+    first = margin["compared"][0][0] - WORD * early
+    settled_indices = first + np.arange(WORD * early, len(stream))
+    latency = float(np.median(starts[WORD * early:] - (data_start + settled_indices * ui)))
+    errors, count = first_bit_errors(stream, starts, first, victim, data_start, latency, ui)
+
+    result = {"errors": errors, "bits": count, "errors_after_pipeline": settled_errors, "prbs_offset": offset,
               "energy_pj_per_bit": figures["energy_pj_per_bit"],
               "worst_gap_ps": margin["worst_gap_ps"], "gap_failures": margin["gap_failures"]}
     result.update(power)

@@ -57,7 +57,8 @@ its own seed.
 The far end is a driver that swings 0 to 0.7 V with 20 ps edges through 150 ohm. The DQ
 line is a coupled three-conductor RLGC ladder with skin and dielectric branches, 10 dB of
 loss at 8 GHz and 150 fF of pad at each end, and its two outer conductors carry aggressor
-data. The strobe pair runs through a matched ladder of the same loss. VREF and V_TT are
+data. The strobe pair is driven through 50 ohm on each leg and runs through a matched
+ladder of the same loss. VREF and V_TT are
 0.35 V. The channel and its sources do not move with the corner.
 
 Lane ports
@@ -148,8 +149,9 @@ is started the same way for every burst:
 1. en is asserted, and the gate opens after the settle count (SETTLE, 16 cycles of clk at
    reset, 32 ns). The count must exceed the strobe receiver's start-up from sleep.
 2. The gate opens only while the strobe is static (a driven preamble, p low and n high).
-   The strobe then toggles a fixed number of cycles before the first bit (eight in the
-   benches).
+   The strobe then toggles at least 9 cycles before the first bit, driven through 50 ohm
+   on each leg (or through the source used). With eight cycles the first bit of a burst
+   is decided wrong at ss_hot.
 3. While the gate is low, the phases are held, the divider is in reset (ph2, ph3, phb0 and
    phb1 high, the other phases low) and the logic holds the FIFOs in reset.
 4. The divider leaves reset on the second falling edge of the gated, deskewed clock after
@@ -899,7 +901,9 @@ with the lane's draw, model means the link model built from that run's block fig
 the same corner, RTL means the training logic in Icarus around that model, and layout
 means the routed logic of the flow bench. A blank cell is a corner at which the row is not
 held. The logic and flow benches have no corner, and their figures stand in the tt column.
-The lane compares one burst of 256 to 272 bits, which proves no low error rate.
+The lane compares one burst of 256 to 272 bits, which proves no low error rate. In
+this run the bits compared start 2.5 ns after the first bit of the burst. The lane bench
+now counts them from the first bit.
 
 .. csv-table::
    :header-rows: 1
@@ -1054,7 +1058,8 @@ benches at tt, ss_hot and ss_cold with 0.3 fF, and scripts/wire_loads.py writes 
 table to doc/wire_loads.rst (Margins with doubled wire loads). The nominal figures are
 those of the development sign-off run of commit e84b3c7, and the doubled ones come from
 ``make wire-loads`` on the same cells (commit 204a184 and its Makefile change). Both are
-transistors, schematic, with the lane's draw.
+transistors, schematic, with the lane's draw, and their bits compared start 2.5 ns after
+the first bit of the burst.
 
 .. csv-table:: Nominal and doubled wire loads (nominal, doubled)
    :header-rows: 1
@@ -1122,8 +1127,9 @@ path, the pulse response to one 55.6 ps bit, and the DFE loop at a phase spacing
 model is built from that table, and the RTL trains the byte on it with clk at 563.1 MHz
 (1776 ps), twice the model's ck1g period, because 32-bit words at 500 MHz carry only
 16 Gb/s. The model's ck1g period is 888 ps, 0.1 % short of 16 UI, because the logic
-simulation steps in whole picoseconds. The burst is 305 bits, so that as many word
-periods follow the fixed 2.5 ns wait for the pipeline as at 16 Gb/s.
+simulation steps in whole picoseconds. Errors count from the first bit, and the gaps
+are read from 2.5 ns after it, past the pipeline. The burst is 305 bits, so that as many
+word periods follow that wait as at 16 Gb/s.
 
 In the CI run of commit d1f6dfd the bench lane18 stopped in the skew deck of slice 0,
 whose step fell too small at 2 ps; the next commit repeats such a slice deck at 1 ps, as

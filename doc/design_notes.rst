@@ -143,7 +143,8 @@ Duty-cycle error from the channel's slow tail
    the line settle over about 10 ns, so a strobe driven low for the whole preamble
    arrives with a 24 mV differential offset that decays slowly. The lane bench now keeps
    the strobe released (both legs at V_TT) until a short static preamble of 0.5 ns,
-   followed by eight toggling cycles before the first bit. The dq driver is likewise
+   followed by toggling cycles before the first bit (First bit of a burst, under Lane
+   bench). The dq driver is likewise
    released before the burst, as on an idle terminated bus.
 
 Deskew delay
@@ -289,6 +290,27 @@ Lane error at ss_hot
    must therefore be taken to the second slice's earlier converter edge rather than to
    the falling first node, and the phase detector must return to rest within the reset
    phase.
+
+First bit of a burst
+   The lane bench compared words only from 2.5 ns after the first bit, so the first bits
+   of a burst were never compared. After the static preamble the strobe receiver drops a
+   toggle at the slow corners before it runs, and the divider leaves reset a strobe
+   period late. Read again from the first bit, the loop-unrolled lane deck with eight
+   toggling cycles decided bit 0 wrong at ss_hot (1 error in 270 bits, trims 18 20 20 14,
+   DFE codes 6 and 6, deskew code 27, the lane's draw), and every later bit right. There
+   the phases started at 2.406 ns, and bit 0 met the first evaluation of slice 2 after
+   reset. At ss_cold they started 190 ps earlier, bit 0 met the fifth evaluation, and no
+   bit was wrong from the first (283 bits). With nine or more cycles bit 0 comes later
+   against the phases: design runs of that lane deck on a 96-bit burst gave no error from
+   the first bit at ss_hot with 9, 10, 11 and 12 cycles and at ss_cold with 9 and 10
+   (70 to 76 bits compared, about 290 CPU s each). The lane deck now toggles nine cycles,
+   the least that passes, and counts errors and bits from the first bit. A sent bit that
+   no evaluation decided counts as an error, and the alignment, the gaps and the burst's
+   energy are still read from 2.5 ns after the first bit. The block decks keep eight
+   cycles, because they judge no bit of a burst. In earlier design runs on nominal
+   devices (no draw) a 150 ohm strobe source lost two toggles at the slow corners against
+   one with 50 ohm, and with sixteen cycles every bit from the first was right there, so
+   nine cycles hold for the 50 ohm source of the benches only.
 
 Block characterisation
 ----------------------

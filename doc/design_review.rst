@@ -9,7 +9,8 @@ the figures of that lane moved the plan first (R15 to R19), and a reviewer who h
 in it then read the changed plan (R20 to R24). The fourth round took the figures of the
 symmetric converter and the faster phase detector (R25 to R33). They moved the plan first
 (R25 to R29), to a loop-unrolled DFE with a fine trim on each branch, and a reviewer who
-had no part in it then read the changed plan (R30 to R33). Each row gives the failing case,
+had no part in it then read the changed plan (R30 to R33). R34 was met later in the lane
+bench's own runs. Each row gives the failing case,
 its severity, the fix and the test or run that covers it. A row marked pending has no
 covering test yet, one marked for the calibrated termination waits for that part of the
 plan, and one marked for a later part waits for the deskew and model work that follows the
@@ -411,3 +412,9 @@ row, until the next sign-off run.
        flow_early catches the layout fault in about 310 CPU s against about 6300 for the
        routed flow (design run on the RTL of commit 7d4718c); CI time at the next sign-off
        run
+   * - R34
+     - The lane bench compared words from 2.5 ns after the first bit, and with eight strobe
+       cycles the first bit is decided wrong at ss_hot.
+     - breaks prbs_corners
+     - Nine toggling cycles, errors counted from the first bit.
+     - prbs_corners and prbs_bits

@@ -271,8 +271,99 @@ def test_stimulus_carries_codes_and_record():
     assert [level(f"fine3_1_{bit}") for bit in range(4, -1, -1)] == [0, 0, 0, 0, 0]
     assert level("force1") == level("force0") == 0
     assert [level(f"deskew{bit}") for bit in range(5, -1, -1)] == [0, 1, 0, 0, 1, 1]
-    assert f".csparam tstop={2.0e-9 + 64 * UI:.6e}" in lines
+    assert f".csparam tstop={lane.first_bit() + 64 * UI:.6e}" in lines
     assert ".csparam static_open_from=9.000000e-10" in lines
+    assert record["data_start"] == lane.first_bit()
+
+
+def first_rise(line):
+    body = line.split("pwl(", 1)[1].rsplit(")", 1)[0]
+    values = [float(word) for word in body.split() if word != "+"]
+    points = list(zip(values[::2], values[1::2]))
+    return next(time for (time, value), (_, after) in zip(points, points[1:]) if after > value + 0.2)
+
+
+def test_strobe_toggles_before_the_first_bit():
+    for toggles in (8, 12):
+        text, record = lane.stimulus(CODES, bits=60, toggles=toggles)
+        lines = {line.split()[0]: line for line in text.replace("\n+", " ").splitlines() if line.startswith("v")}
+        # the strobe starts at 1 ns whatever the count, and the victim's first 1 follows it
+        assert first_rise(lines["vsrc_p"]) == pytest.approx(1.0e-9, abs=1e-15)
+        assert record["data_start"] == pytest.approx(1.0e-9 + toggles * 2 * UI, abs=1e-15)
+        first_one = prbs.prbs7(60).index(1)
+        assert first_rise(lines["vsrc_v"]) == pytest.approx(record["data_start"] + first_one * UI, abs=1e-15)
+    assert lane.first_bit(toggles=8) == pytest.approx(lane.DATA_START)
+
+
+SENT = prbs.prbs7(80)
+
+
+def evaluations(count, first, latency=300e-12, data_start=1e-9):
+    return data_start + (first + np.arange(count)) * UI + latency
+
+
+def test_first_bit_errors_known_answer():
+    # five decisions before the burst, then sent bits 0 to 58 with bit 0 wrong
+    first = -5
+    stream = [1, 0, 1, 1, 0] + SENT[:59]
+    stream[5] = 1 - stream[5]
+    starts = evaluations(len(stream), first)
+    assert lane.first_bit_errors(stream, starts, first, SENT, 1e-9, 300e-12) == (1, 59)
+    stream[5] = SENT[0]
+    assert lane.first_bit_errors(stream, starts, first, SENT, 1e-9, 300e-12) == (0, 59)
+    # a wrong decision before the burst is no error
+    stream[0] = 1 - stream[0]
+    assert lane.first_bit_errors(stream, starts, first, SENT, 1e-9, 300e-12) == (0, 59)
+
+
+def test_first_bits_without_an_evaluation_are_errors():
+    first = -3
+    stream = [0, 0, 0] + SENT[:40]
+    starts = evaluations(len(stream), first)
+    # sent bits 0 and 1 lie in the word but their slices had not yet evaluated
+    starts[:5] = np.nan
+    assert lane.first_bit_errors(stream, starts, first, SENT, 1e-9, 300e-12) == (2, 40)
+    # the first word starts at sent bit 2: bits 0 and 1 reached no word
+    stream = SENT[2:42]
+    assert lane.first_bit_errors(stream, evaluations(40, 2), 2, SENT, 1e-9, 300e-12) == (2, 42)
+
+
+def test_first_bit_errors_off_the_latency_fail():
+    stream = SENT[:40]
+    starts = evaluations(40, 0)
+    starts[3] += 40e-12
+    with pytest.raises(MeasurementError):
+        lane.first_bit_errors(stream, starts, 0, SENT, 1e-9, 300e-12)
+    # the same bits read one UI off in either direction
+    for shift in (-UI, UI):
+        with pytest.raises(MeasurementError):
+            lane.first_bit_errors(stream, evaluations(40, 0), 0, SENT, 1e-9, 300e-12 + shift)
+
+
+def test_first_bit_errors_with_garbled_input_fail():
+    starts = evaluations(40, 0)
+    with pytest.raises(MeasurementError):
+        lane.first_bit_errors(SENT[:40], starts, 50, SENT, 1e-9, 300e-12)
+    with pytest.raises(MeasurementError):
+        lane.first_bit_errors(SENT[:40], starts[:39], 0, SENT, 1e-9, 300e-12)
+    with pytest.raises(MeasurementError):
+        lane.first_bit_errors([2] + SENT[1:40], starts, 0, SENT, 1e-9, 300e-12)
+    with pytest.raises(MeasurementError):
+        lane.first_bit_errors([], [], 0, SENT, 1e-9, 300e-12)
+
+
+def test_evaluation_starts_as_the_phases_start():
+    # slice k evaluates from 1 ns + k UI every period, and a word is loaded 19.5 UI after its
+    # first bit's evaluation: the word of 0.5 ns holds the first eight evaluations as its
+    # newest bits, and nothing before them
+    phb = [1e-9 + k * UI + lane.PERIOD * np.arange(8) for k in range(4)]
+    captures = np.array([0.5e-9, 1.5e-9]) + 19.5 * UI
+    starts = lane.evaluation_starts(captures, phb, partial=True)
+    assert np.isnan(starts[:8]).all()
+    assert starts[8:16] * 1e9 == pytest.approx(1.0 + (np.arange(8)) * UI * 1e9)
+    assert starts[16:] * 1e9 == pytest.approx(1.5 + np.arange(16) * UI * 1e9)
+    with pytest.raises(MeasurementError):
+        lane.evaluation_starts(captures, phb)
 
 
 def test_stimulus_with_a_fine_value_out_of_range_or_missing_fails():
@@ -363,3 +454,62 @@ def test_run_keeps_other_failures(monkeypatch):
     session = Session({2e-12: TOO_SMALL, 1e-12: TOO_SMALL})
     with pytest.raises(lane.spicerun.SimulationError):
         lane.run(session, CODES, bits=60)
+
+
+PRE_BURST = [1, 0, 0, 1, 1, 0]
+
+
+def lane_run(monkeypatch, tmp_path, wrong=(), phases_from=0):
+    """A finished lane run on synthetic waveforms: four words of decisions from six before
+    the first bit (decisions at V_TT, PRE_BURST), with the sent bits listed in wrong decided
+    wrong. The phases run from received bit phases_from; before it the divider is in reset
+    and phb0 and phb1 stay high from the supply ramp on."""
+    _, record = lane.stimulus(CODES, bits=80)
+    sent = PRE_BURST + list(record["victim_bits"])
+    decided = list(sent)
+    for index in wrong:
+        decided[len(PRE_BURST) + index] ^= 1
+    burst = Burst(np.full(64, 10e-12), sent, first=0, data_start=record["data_start"] - len(PRE_BURST) * UI,
+                  decided=decided)
+    columns = dict(burst.columns)
+    for k in range(4):
+        first = phases_from + (k - phases_from) % 4
+        columns[f"phb{k}"][burst.time < burst.starts[first]] = 0.0
+        if k < 2:
+            columns[f"phb{k}"][(burst.time > 60e-12) & (burst.time < burst.starts[first] - 2 * UI)] = HIGH
+    period = 16 * UI
+    columns["ck1g"] = np.zeros_like(burst.time)
+    for index in range(16):
+        columns[f"data{index}"] = np.zeros_like(burst.time)
+    for word, capture in enumerate(burst.captures):
+        columns["ck1g"][(burst.time >= capture) & (burst.time < capture + period / 2)] = HIGH
+        held = (burst.time >= capture + 10e-12) & (burst.time < capture + period + 10e-12)
+        for index in range(16):
+            columns[f"data{index}"][held] = decided[16 * word + index] * HIGH
+    monkeypatch.setattr(waveform, "read_wrdata", lambda path, names: (burst.time, columns))
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    return lane.measure(tmp_path, FIGURES, record)
+
+
+def test_measure_counts_from_the_first_bit(monkeypatch, tmp_path):
+    result, burst = lane_run(monkeypatch, tmp_path)
+    # 64 decisions less the six before the burst
+    assert (result["errors"], result["bits"], result["errors_after_pipeline"]) == (0, 58, 0)
+    # only the words after the pipeline carry gaps and the model's comparison
+    assert burst["compared"][0] == [10, 0]
+    assert result["worst_gap_ps"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_measure_finds_a_wrong_first_bit(monkeypatch, tmp_path):
+    result, _ = lane_run(monkeypatch, tmp_path, wrong=[0])
+    assert (result["errors"], result["bits"], result["errors_after_pipeline"]) == (1, 58, 0)
+    result, _ = lane_run(monkeypatch, tmp_path, wrong=[1, 40])
+    assert (result["errors"], result["errors_after_pipeline"]) == (2, 1)
+
+
+def test_measure_counts_bits_before_the_phases_run(monkeypatch, tmp_path):
+    # sent bits 0 to 3 reach the deserializer before any slice has evaluated
+    result, _ = lane_run(monkeypatch, tmp_path, phases_from=len(PRE_BURST) + 4)
+    assert (result["errors"], result["bits"], result["errors_after_pipeline"]) == (4, 58, 0)
+    result, _ = lane_run(monkeypatch, tmp_path, phases_from=len(PRE_BURST))
+    assert (result["errors"], result["bits"]) == (0, 58)

@@ -62,7 +62,8 @@ CODES = {"trim": [16] * 4, "dfe": [0, 0], "fine": [[0, 0]] * 4, "deskew": 0}
 def test_stimulus_at_18g():
     text, record = lane.stimulus(CODES, bits=60, ui=UI18)
     lines = text.splitlines()
-    assert f".csparam tstop={2.0e-9 + 64 * UI18:.6e}" in lines
+    assert f".csparam tstop={lane.first_bit(UI18) + 64 * UI18:.6e}" in lines
+    assert lane.first_bit(UI18) == pytest.approx(2.0e-9 + (lane.TOGGLES - 8) * 2 * UI18)
     assert ".csparam bit_rate=1.800000e+10" in lines
     assert record["ui"] == UI18
     text16, record16 = lane.stimulus(CODES, bits=60)

@@ -49,7 +49,9 @@ verdict is not given here. Lane figures are transistors (schematic, estimated wi
 lane's draw); margin and agreement figures use the link model built from the same run's block
 measurements, with each branch's thresholds measured at its trained codes. A burst of 256 to
 272 bits proves no low error rate, and the model's rate is an estimate with 1 mV rms noise
-and 1.5 ps rms jitter.
+and 1.5 ps rms jitter. In that run the strobe toggled eight cycles before the first bit and
+the bits compared start 2.5 ns after it. The lane bench now toggles nine cycles and counts
+errors and bits from the first bit (Bench stimulus).
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +92,8 @@ estimated wire loads and the lane's fixed mismatch draw; rows marked model come 
 link model built from that run's block measurements at the same corner; training figures
 come from the RTL in Icarus around that model; rows marked layout come from the routed
 logic of the flow bench. A burst of 256 to 272 bits proves no low error rate, and a model
-rate is an estimate with 1 mV rms noise and 1.5 ps rms jitter. Each row names the figure as
+rate is an estimate with 1 mV rms noise and 1.5 ps rms jitter. The bits compared start
+2.5 ns after the first bit of the burst. Each row names the figure as
 its bench prints it. A blank cell is a corner at which the row is not held, and the logic
 and flow benches, which have no corner, stand in the tt column.
 
@@ -243,7 +246,7 @@ bench lane18 (`python3 bench/run.py lane --rate 18`). Every step takes the rate:
 are characterised with the strobe at 9 GHz, the phases at 4.5 GHz and ck1g at 1.125 GHz,
 the model is built from that table, and the RTL trains on it with clk at 563.1 MHz
 (1776 ps), since 32-bit words at 500 MHz carry only 16 Gb/s. The burst is 305 bits, so
-that as many words follow the fixed 2.5 ns wait as at 16 Gb/s. Its row, prbs_18g, is a
+that as many words follow the 2.5 ns from which the gaps are read as at 16 Gb/s. Its row, prbs_18g, is a
 stretch row and gates nothing. Without --rate every bench runs at 16 Gb/s.
 
 `make check` runs the tests (`make test`, which also synthesises the RTL with Yosys) and
@@ -297,10 +300,13 @@ that the model gives on the table.
 ## Bench stimulus
 
 The dq and strobe drivers are released (the line at V_TT) until the burst, as on an idle
-terminated bus. The released strobe legs rest 10 mV each side of V_TT, so that the
-receiver's output is defined. The strobe is then driven static (p low) for 0.5 ns, in which
-the gate opens, and toggles for eight cycles before the first bit. vdd ramps from zero
-over 100 ps at the start of every deck.
+terminated bus. The dq driver has a 150 ohm source and each strobe leg a 50 ohm one. The
+released strobe legs rest 10 mV each side of V_TT, so that the receiver's output is
+defined. The strobe is then driven static (p low) for 0.5 ns, in which the gate opens, and
+toggles before the first bit: eight cycles in the block decks and nine in the lane deck,
+which counts errors and bits from the burst's first bit. With eight the first bit of a
+burst is decided wrong at ss_hot. The lane bench reads the gaps and the burst's energy from
+2.5 ns after the first bit. vdd ramps from zero over 100 ps at the start of every deck.
 
 ## Mismatch
 
