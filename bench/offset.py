@@ -36,8 +36,9 @@ from maywake import measurements, prbs, waveform  # noqa: E402
 ROOT = spicerun.ROOT
 CONVERTERS = 64
 GROUP = 8
-# under signoff every bench and corner runs at once, so the bench keeps to one worker
-SIGNOFF_WORKERS = 1
+# signoff starts this bench only as the first lane benches end, and on one worker it ran
+# alone for the last half hour of CI, so it takes four
+SIGNOFF_WORKERS = 4
 SEED_FORMAT = "maywake-offset-{}"
 SIGMA_V = 0.015
 CELLS = (("xth", "track_hold"), ("xvtc", "vtc"), ("xdfe0", "dfe_delay"), ("xdfe1", "dfe_delay"),

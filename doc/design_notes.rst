@@ -3313,3 +3313,12 @@ configuration, so the offset bench (about 3100 CPU s a slow corner on one worker
 routed flow waited behind the lanes and blocks, and the run could not finish within the
 session. The benches are now listed longest first, and the 18 Gb/s lane (0 errors in 272
 bits at tt in that run, 2177 CPU s) left CI for `make lane18`.
+
+The order of the list did not help. In the run of commit dca8ee6 (fresh clone, empty HOME)
+signoff started the five lanes and three blocks benches first, because it starts the runs
+in the order of the rows that need them, the locked rows first. The offset bench started
+about 32 minutes in and ran alone on one worker a corner for the last half hour (3802 and
+3919 s wall at ss_hot and ss_cold), so ``make check`` took 6209 s against the aim of 30
+minutes and the limit of 100. The offset bench now takes four workers under signoff. Its
+ss_cold corner alone (signoff sim, the same cells) then took 922 s wall and 3499 CPU s, and
+printed the same figures as in that CI run.

@@ -279,8 +279,9 @@ commit 7d4718c). `make layout-picture` draws doc/layout.png with KLayout from a 
 `signoff` is a tool this project needs: it judges the benches against the locked limits of
 the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one
-list of unmet figures and of parts not built yet. Under signoff every bench and corner runs
-at once, so each bench keeps to one ngspice process at a time.
+list of unmet figures and of parts not built yet. Under signoff eight bench corners run at
+once, so each bench keeps to one ngspice process at a time, except the offset bench, which
+signoff starts only as the first lane benches end and which takes four.
 
 ## How the codes are chosen
 
