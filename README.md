@@ -41,48 +41,52 @@ doc/design_notes.rst.
 
 ### Loop-unrolled lane
 
-Figures from the run of `.ci/run` on commit 0e9518b (2026-12-22) in a fresh clone with an
-empty HOME, read from the benches that had finished when this table was written: the lane
-bench at every corner, the blocks bench at tt and ss_hot, and lane18 at tt. The offset, flow
-and remaining blocks benches and the faults of that run had not finished then, and the run's
-verdict is not given here. Lane figures are transistors (schematic, estimated wire loads, the
-lane's draw); margin and agreement figures use the link model built from the same run's block
-measurements, with each branch's thresholds measured at its trained codes. A burst of 256 to
-272 bits proves no low error rate, and the model's rate is an estimate with 1 mV rms noise
-and 1.5 ps rms jitter. In that run the strobe toggled eight cycles before the first bit and
-the bits compared start 2.5 ns after it. The lane bench now toggles nine cycles and counts
-errors and bits from the first bit (Bench stimulus).
+Figures from the run of `.ci/run` on commit dca8ee6 (2026-12-23) in a fresh clone with an
+empty HOME, whose signoff verdict was SIGNOFF OPEN: every failed row is on signoff/pending,
+and the four planted faults were caught. Lane and block figures are transistors (schematic,
+estimated wire loads, the lane's draw); margin and agreement figures use the link model built
+from the same run's block measurements, with each branch's thresholds measured at its
+trained codes. The strobe toggles nine cycles before the first bit, and errors and bits
+count from the burst's first bit (Bench stimulus). A burst of 277 to 284 bits proves no low
+error rate, and the model's rate is an estimate with 1 mV rms noise and 1.5 ps rms jitter.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors (lane.errors) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
-| bits compared (lane.bits) | transistors | 272 | 256 | 272 | 272 | 272 | at least 256 |
+| PRBS7 errors from the first bit (lane.errors) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits compared from the first bit (lane.bits) | transistors | 278 | 284 | 281 | 277 | 277 | at least 256 |
 | energy per bit, pJ (lane.energy_pj_per_bit) | transistors | 0.107 | 0.093 | 0.088 | 0.134 | 0.134 | at most 0.6 at tt |
-| worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 4.92 | 7.13 | 4.72 | 3.85 | 4.38 |  |
-| worst gap of the model, ps (lane.model_worst_gap_ps) | model | 5.21 | 7.73 | 5.44 | 5.11 | 4.50 |  |
-| model agreement, % (lane.margin_error_pct) | model and transistors | 5.8 | 8.4 | 15.1 | 32.7 | 2.9 | at most 20 |
-| timing margin at an estimated 1e-12, UI (lane.margin_ui) | model | 0.159 | 0 | 0 | 0.213 | 0.212 | at least 0.15 (row on blocks) |
-| select's slack at 48 ps spacing, ps (lane.dfe_loop_slack_ps) | transistors | 102.5 | 47.3 | 68.1 | 125.2 | 118.1 | at least 0 (row on blocks) |
+| worst gap at the phase detector, ps (lane.worst_gap_ps) | transistors | 5.44 | 6.88 | 4.45 | 3.85 | 4.41 |  |
+| worst gap of the model, ps (lane.model_worst_gap_ps) | model | 5.58 | 7.60 | 5.32 | 4.80 | 4.61 |  |
+| model agreement, % (lane.margin_error_pct) | model and transistors | 2.5 | 10.4 | 19.5 | 24.7 | 4.7 | at most 20 |
+| select's slack at 48 ps spacing, ps (blocks.dfe_loop_slack_ps) | transistors | 102.5 | 47.3 | 68.1 | 125.2 | 118.1 | at least 0 |
 | DFE codes of branch 0 and branch 1 | RTL and software | 5, 6 | 6, 6 | 4, 7 | 5, 6 | 4, 4 |  |
 | trims 0 to 3 | RTL | 18 18 18 14 | 18 20 20 14 | 19 19 20 15 | 16 17 18 13 | 16 17 17 12 |  |
 | deskew code | RTL | 29 | 27 | 26 | 46 | 23 |  |
-| full training from cold, ns | RTL | 1674 | 1674 | 1706 | 1706 | 1674 | at most 4000 |
-| lane bench CPU s (lane deck CPU s a bit) |  | 2269 (2.55) | 2169 (2.33) | 2507 (2.39) | 2320 (2.55) | 2212 (2.48) |  |
-| DFE midpoint, worst slice, mV (blocks.dfe_skew_mv) | transistors | 0.280 | 0.543 |  |  |  | at most 0.5 |
-| the same before the correction from measured thresholds, mV | transistors | 0.98 | 1.79 |  |  |  |  |
-| timing margin, UI (blocks.margin_ui) | model | 0.161 | 0 |  |  |  | at least 0.15 |
-| largest fine step, mV (blocks.fine_max_step_mv) | transistors | 0.954 | 1.193 |  |  |  | at most 1 |
-| least fine reach, mV (blocks.fine_min_range_mv) | transistors | 9.13 | 8.85 |  |  |  | at least 12 |
-| fine reversals (blocks.fine_reversals) | transistors | 0 | 0 |  |  |  | 0 |
-| latest converter edge, ps (blocks.vtc_latest_edge_ps) | transistors | 71.9 | 90.9 |  |  |  | at most 100 |
-| DFE range and least step, ps (blocks.dfe_range_ps, dfe_min_step_ps) | transistors | 8.05, 0.85 | 7.52, 0.68 |  |  |  | at least 6, 0 |
-| blocks bench CPU s |  | 2036 | 2029 |  |  |  |  |
+| full training from cold, ns (blocks.training_ns) | RTL | 1674 | 1674 | 1706 | 1706 | 1674 | at most 4000 |
+| fast wake, ns (blocks.wake_ns) | RTL | 52 | 52 | 52 | 52 | 52 | at most 100 |
+| timing margin at an estimated 1e-12, UI (blocks.margin_ui) | model | 0.161 | 0 | 0 | 0.213 | 0.212 | at least 0.15 |
+| DFE midpoint, worst slice, mV (blocks.dfe_skew_mv) | transistors | 0.280 | 0.543 | 0.550 | 0.371 | 0.385 | at most 0.5 |
+| largest fine step, mV (blocks.fine_max_step_mv) | transistors | 0.954 | 1.193 | 1.584 | 2.355 | 1.271 | at most 1 |
+| least fine reach, mV (blocks.fine_min_range_mv) | transistors | 9.13 | 8.85 | 7.29 | 8.33 | 11.92 | at least 12 |
+| fine reversals (blocks.fine_reversals) | transistors | 0 | 0 | 0 | 0 | 0 | 0 |
+| latest converter edge, ps (blocks.vtc_latest_edge_ps) | transistors | 71.9 | 90.9 | 89.2 | 59.2 | 60.9 | at most 100 |
+| least converter gain, ps/mV (blocks.vtc_gain_ps_per_mv) | transistors | 0.355 | 0.386 | 0.390 | 0.301 | 0.280 | at least 0.4 |
+| DFE range and least step, ps (blocks.dfe_range_ps, dfe_min_step_ps) | transistors | 8.05, 0.85 | 7.51, 0.68 | 8.71, 0.65 | 6.83, 0.81 | 6.78, 0.81 | at least 6, 0 |
+| quadrature error, ps (blocks.quad_err_ps) | transistors | 2.10 | 0.81 | 1.42 | 4.06 | 3.33 | at most 2 |
+| worst residual offset of 64 converters, mV (offset.residual_mv) | transistors |  | 11.61 | 7.23 |  |  | at most 12 |
+| lane bench CPU s (lane deck CPU s a bit) |  | 1883 (2.21) | 1847 (2.14) | 2109 (2.12) | 1976 (2.28) | 1860 (2.22) |  |
+| blocks bench CPU s |  | 1683 | 1696 | 1960 | 1830 | 1722 |  |
 
-The lane at 18 Gb/s (lane18, tt, the same run) gave 0 errors in 272 bits at 0.108 pJ/bit in
-2177 CPU s; its model margin is 0 UI. It has since left CI for cost and runs as
-`make lane18`. The DFE midpoint misses its row at ss_hot and stays in signoff/pending with
-the fine step and reach, the margin at the slow corners (which wait for the calibrated
-termination) and model agreement at ff_cold.
+The logic bench passed every case with the calibration time-out flagged, the reset test
+left no output unknown, and the routed flow met setup (+0.0746 ns) and hold (+0.0237 ns)
+with no violation in 8319 CPU s. The offset bench took 3226 and 3378 CPU s, on one worker a
+corner in that run, and `make check` took 6209 s on 8 cores, past the 100 minutes that CI
+must keep to (design notes, CI time); the offset bench now takes four workers.
+
+The lane at 18 Gb/s (lane18, tt, the CI run of commit 0e9518b) gave 0 errors in 272 bits
+compared from 2.5 ns after the first bit, at 0.108 pJ/bit in 2177 CPU s; its model margin is
+0 UI. It has since left CI for cost and runs as `make lane18`. The rows still open are on
+signoff/pending with their figures.
 
 ### Closed-loop lane (former design)
 
