@@ -27,9 +27,10 @@ Every figure in this manual names its run and its source. Transistor figures com
 the cell schematics in ngspice 45 with junction areas, an estimated wire load of 0.15 fF
 on every local net (times cscale) and the lane's fixed mismatch draw. No block is drawn on
 this kit, so no figure comes from an extracted layout. Model figures come from the link
-model built from the same run's block measurements at the same corner. The loop-unrolled
-DFE has not yet been through a sign-off run, so its figures come from design runs outside
-CI, each named where it is quoted, and the per-corner results are still those of the
+model built from the same run's block measurements at the same corner. The first sign-off
+run of the loop-unrolled DFE (commit dca8ee6) is tabulated in the README's results. The
+figures quoted in this manual for the loop-unrolled DFE come from design runs outside CI,
+each named where it is quoted, and the per-corner results below are still those of the
 closed-loop design.
 
 Operating conditions
