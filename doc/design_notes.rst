@@ -3321,4 +3321,6 @@ about 32 minutes in and ran alone on one worker a corner for the last half hour 
 3919 s wall at ss_hot and ss_cold), so ``make check`` took 6209 s against the aim of 30
 minutes and the limit of 100. The offset bench now takes four workers under signoff. Its
 ss_cold corner alone (signoff sim, the same cells) then took 922 s wall and 3499 CPU s, and
-printed the same figures as in that CI run.
+printed the same figures as in that CI run. In the CI run of commit d59e83d (fresh clone,
+empty HOME, SIGNOFF OPEN with the same figures) the offset bench took 1614 and 1662 s wall
+and ``make check`` 4687 s, still past the aim of 30 minutes.
