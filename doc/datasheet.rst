@@ -151,8 +151,9 @@ is started the same way for every burst:
    reset, 32 ns). The count must exceed the strobe receiver's start-up from sleep.
 2. The gate opens only while the strobe is static (a driven preamble, p low and n high).
    The strobe then toggles at least 9 cycles before the first bit, driven through 50 ohm
-   on each leg (or through the source used). With eight cycles the first bit of a burst
-   is decided wrong at ss_hot.
+   on each leg. Nine cycles hold for that source only. With each leg driven through
+   150 ohm and nine cycles, the first bit of a burst is decided wrong at ss_cold and
+   ss_hot. With eight cycles it is decided wrong at ss_hot.
 3. While the gate is low, the phases are held, the divider is in reset (ph2, ph3, phb0 and
    phb1 high, the other phases low) and the logic holds the FIFOs in reset.
 4. The divider leaves reset on the second falling edge of the gated, deskewed clock after

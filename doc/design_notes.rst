@@ -307,10 +307,12 @@ First bit of a burst
    the least that passes, and counts errors and bits from the first bit. A sent bit that
    no evaluation decided counts as an error, and the alignment, the gaps and the burst's
    energy are still read from 2.5 ns after the first bit. The block decks keep eight
-   cycles, because they judge no bit of a burst. In earlier design runs on nominal
-   devices (no draw) a 150 ohm strobe source lost two toggles at the slow corners against
-   one with 50 ohm, and with sixteen cycles every bit from the first was right there, so
-   nine cycles hold for the 50 ohm source of the benches only.
+   cycles, because they judge no bit of a burst. In design runs on nominal devices (no
+   draw) a 150 ohm strobe source lost two toggles at the slow corners against one with
+   50 ohm: with nine cycles bit 0 was decided wrong at ss_cold and ss_hot (1 error in 93
+   and in 94 bits compared, every later bit right), and with sixteen every bit from the
+   first was right there. Nine cycles hold for the 50 ohm source of the benches only, and
+   the datasheet's gate rules say so.
 
 Block characterisation
 ----------------------

@@ -413,8 +413,8 @@ row, until the next sign-off run.
        routed flow (design run on the RTL of commit 7d4718c); CI time at the next sign-off
        run
    * - R34
-     - The lane bench compared words from 2.5 ns after the first bit, and with eight strobe
-       cycles the first bit is decided wrong at ss_hot.
+     - Lane bench began comparing 2.5 ns late; bit 0 wrong at ss_hot with eight strobe
+       cycles, at ss_cold and ss_hot with nine through 150 ohm.
      - breaks prbs_corners
-     - Nine toggling cycles, errors counted from the first bit.
-     - prbs_corners and prbs_bits
+     - Nine cycles, 50 ohm source only; errors from bit 0.
+     - prbs_corners, prbs_bits
