@@ -3326,3 +3326,15 @@ ss_cold corner alone (signoff sim, the same cells) then took 922 s wall and 3499
 printed the same figures as in that CI run. In the CI run of commit d59e83d (fresh clone,
 empty HOME, SIGNOFF OPEN with the same figures) the offset bench took 1614 and 1662 s wall
 and ``make check`` 4687 s, still past the aim of 30 minutes.
+
+In the CI run of commit 228b44a (fresh clone, empty HOME) the blocks bench at ff_cold and
+ff_hot reached its time-out of 60 minutes in its last decks, and the run failed. Those two
+corners start only when the first blocks benches end, 37 minutes in, and then ran beside
+the offset bench (four workers a corner) and the routed flow and its early stop (eight
+threads each), so that up to about 27 threads shared the 8 cores. Every bench also took
+more CPU seconds than in the run of commit d59e83d (the lanes 2407 to 2895 against 1847 to
+2109, the offset bench 4257 and 4484 against 3226 and 3378, the flow 10212 against 7826),
+on a machine that others share. The blocks bench now has the lane bench's time-out of 110
+minutes. The lane bench repeats the blocks bench's characterisation, training and
+placement decks at its corner (about 1500 CPU s of its 2487 at tt in that run), which is
+the largest share of CI time that a change of the benches could save.
