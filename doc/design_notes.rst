@@ -3332,9 +3332,13 @@ ff_hot reached its time-out of 60 minutes in its last decks, and the run failed.
 corners start only when the first blocks benches end, 37 minutes in, and then ran beside
 the offset bench (four workers a corner) and the routed flow and its early stop (eight
 threads each), so that up to about 27 threads shared the 8 cores. Every bench also took
-more CPU seconds than in the run of commit d59e83d (the lanes 2407 to 2895 against 1847 to
-2109, the offset bench 4257 and 4484 against 3226 and 3378, the flow 10212 against 7826),
+more CPU seconds than in the run of commit dca8ee6 (the lanes 2407 to 2895 against 1847 to
+2109, the offset bench 4257 and 4484 against 3226 and 3378, the flow 10212 against 8319),
 on a machine that others share. The blocks bench now has the lane bench's time-out of 110
 minutes. The lane bench repeats the blocks bench's characterisation, training and
 placement decks at its corner (about 1500 CPU s of its 2487 at tt in that run), which is
-the largest share of CI time that a change of the benches could save.
+the largest share of CI time that a change of the benches could save. In the CI run of
+commit 8e85449 (fresh clone, empty HOME, SIGNOFF OPEN with the same figures) the blocks
+bench took 3568 and 3445 s wall at ff_cold and ff_hot, and ``make check`` 6184 s, past the
+limit of 100 minutes, with every bench taking 17 to 36 % more CPU seconds than in the run
+of commit dca8ee6.

@@ -82,7 +82,9 @@ left no output unknown, and the routed flow met setup (+0.0746 ns) and hold (+0.
 with no violation in 8319 CPU s. The offset bench took 3226 and 3378 CPU s, on one worker a
 corner in that run, and `make check` took 6209 s on 8 cores, past the 100 minutes that CI
 must keep to (design notes, CI time). The offset bench now takes four workers, and the CI
-run of commit d59e83d, with the same figures, took 4687 s for `make check`.
+run of commit d59e83d, with the same figures, took 4687 s for `make check`, and that of
+commit 8e85449 6184 s, past the 100 minutes, with every bench taking 17 to 36 % more CPU
+seconds than in the run of commit dca8ee6.
 
 The lane at 18 Gb/s (lane18, tt, the CI run of commit 0e9518b) gave 0 errors in 272 bits
 compared from 2.5 ns after the first bit, at 0.108 pJ/bit in 2177 CPU s; its model margin is
