@@ -3334,7 +3334,7 @@ the offset bench (four workers a corner) and the routed flow and its early stop 
 threads each), so that up to about 27 threads shared the 8 cores. Every bench also took
 more CPU seconds than in the run of commit dca8ee6 (the lanes 2407 to 2895 against 1847 to
 2109, the offset bench 4257 and 4484 against 3226 and 3378, the flow 10212 against 8319),
-on a machine that others share. The blocks bench now has the lane bench's time-out of 110
+and the cause of that rise was not found. The blocks bench now has the lane bench's time-out of 110
 minutes. The lane bench repeats the blocks bench's characterisation, training and
 placement decks at its corner (about 1500 CPU s of its 2487 at tt in that run), which is
 the largest share of CI time that a change of the benches could save. In the CI run of
